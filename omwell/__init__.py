@@ -1,0 +1,1 @@
+"""Omwell: a double-height standard-cell library for IHP SG13G2 with isolated p-wells."""
