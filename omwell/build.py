@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cdl, layout
+from . import cdl, layout, lef
 from .canvas import canvas
 from .converter import convert
 
@@ -42,7 +42,7 @@ def write_gds(drawing: layout.Drawing, path: Path) -> None:
     tmp.replace(path)  # nothing half-written
 
 
-def build(out: Path) -> dict[str, layout.Drawing]:
+def build(out: Path, lef_dir: Path = ROOT / "lef") -> dict[str, layout.Drawing]:
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
     made = {}
@@ -52,15 +52,19 @@ def build(out: Path) -> dict[str, layout.Drawing]:
         write_gds(drawing, out / "gds" / f"{drawing.name}.gds")
         (out / "cdl" / f"{drawing.name}.cdl").write_text(cdl.write_lvs_netlist(sub))
         made[drawing.name] = drawing
+    lef_dir.mkdir(parents=True, exist_ok=True)
+    text = lef.library([(d, sub.pin_dirs) for d, sub in pairs])
+    (lef_dir / "omwell.lef").write_text(text)
     return made
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", type=Path, default=ROOT / "build")
+    ap.add_argument("--lef-dir", type=Path, default=ROOT / "lef")
     args = ap.parse_args(argv)
     try:
-        made = build(args.out)
+        made = build(args.out, args.lef_dir)
     except cdl.CdlError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

@@ -120,9 +120,15 @@ class OmwellCanvas(StdCellCanvas):
 
     @cached_property
     def bias_track(self) -> tuple[int, int]:
-        """VPW track (lower half); VNW is its mirror in the upper half."""
-        bottom = self.nsrc_cont[1] + self.m1_endcap + self.m1_space
-        return bottom, bottom + nm(0.30)
+        """VPW track (lower half), centred on a Metal1 routing track; VNW is its mirror.
+
+        The source pads below it take their Metal1 end cap sideways, so the track
+        sits one Metal1 space above the source contacts.
+        """
+        pitch = nm(self.M1_PITCH)
+        half = nm(0.30) // 2
+        centre = self.snap_up(self.nsrc_cont[1] + self.m1_space + half, pitch)
+        return centre - half, centre + half
 
     @cached_property
     def nmos_top(self) -> int:

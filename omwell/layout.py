@@ -125,7 +125,9 @@ def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
                          cx + half + cv.cont_act_enc, cv.nsrc_act_top)
             for y0 in (cv.nsrc_cont[0], h - cv.nsrc_cont[1]):
                 _contact(d, cx, y0)
-            d.mirror_box("Metal1", cx - half, 0, cx + half, cv.nsrc_cont[1] + cv.m1_endcap)
+            d.mirror_box("Metal1", cx - half, 0, cx + half, cv.nsrc_cont[1])
+            d.mirror_box("Metal1", cx - half - cv.m1_endcap, cv.nsrc_cont[0],
+                         cx + half + cv.m1_endcap, cv.nsrc_cont[1])
         # PMOS side
         if sd["p"] == "VDD":
             _contact(d, cx, cv.mid - half)
@@ -139,7 +141,9 @@ def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
             d.mirror_box("Metal1", cx - half - cv.m1_endcap, cv.pdrain_cont[0],
                          cx + half + cv.m1_endcap, cv.pdrain_cont[1])
             if sd["n"] in p.ports:
-                d.pin(sd["n"], kdb.Box(cx - half, y_lo, cx + half, cv.pdrain_cont[0]))
+                bar = kdb.Box(cx - half, y_lo, cx + half, cv.pdrain_cont[0])
+                for box in _reach_track(d, bar, cv.gate_cont):
+                    d.pin(sd["n"], box)
         elif sd["p"] not in SUPPLY.values() or sd["n"] not in SUPPLY.values():
             if not _internal(p, sd):
                 raise ConversionError(p.name, 0, f"{p.name}: net {sd['n']}/{sd['p']} needs routing "
@@ -169,8 +173,25 @@ def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
         _contact(d, cx, g0)
         bar0 = cv.bias_track[1] + cv.m1_space
         bar1 = cv.pdrain_cont[0] - cv.m1_space
-        d.pin(col.gate, d.box("Metal1", cx - c // 2, bar0, cx + c // 2, bar1))
+        bar = d.box("Metal1", cx - c // 2, bar0, cx + c // 2, bar1)
+        for box in _reach_track(d, bar, cv.gate_cont):
+            d.pin(col.gate, box)
     return d
+
+
+def _reach_track(d: Drawing, bar: kdb.Box, span: tuple[int, int]) -> list[kdb.Box]:
+    """Widen a pin bar over the nearest Metal2 track (x on the M2 pitch) within span."""
+    cv = d.cv
+    pitch = int(round(cv.M2_PITCH * 1000))
+    if -(-bar.left // pitch) * pitch <= bar.right:
+        return [bar]  # a track already runs over the bar
+    left, right = bar.left // pitch * pitch, -(-bar.right // pitch) * pitch
+    track = left if bar.left - left <= right - bar.right else right
+    if track < pitch // 2 or track > d.width - pitch // 2:
+        track = right if track == left else left
+    half = cv.m1_width // 2
+    tab = d.box("Metal1", min(bar.left, track - half), span[0], max(bar.right, track + half), span[1])
+    return [bar, tab]
 
 
 def _internal(p: Placement, sd: dict) -> bool:
