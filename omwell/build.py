@@ -42,12 +42,12 @@ def write_gds(drawing: layout.Drawing, path: Path) -> None:
     tmp.replace(path)  # nothing half-written
 
 
-def build(out: Path, lef_dir: Path = ROOT / "lef") -> dict[str, layout.Drawing]:
+def build(out: Path, lef_dir: Path = ROOT / "lef", root: Path = ROOT) -> dict[str, layout.Drawing]:
+    # convert everything first, so one bad source writes nothing
+    pairs = [drawing_for(p) for p in cell_sources(root)]
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
     made = {}
-    # convert everything first, so one bad source writes nothing
-    pairs = [drawing_for(p) for p in cell_sources()]
     for drawing, sub in pairs:
         write_gds(drawing, out / "gds" / f"{drawing.name}.gds")
         (out / "cdl" / f"{drawing.name}.cdl").write_text(cdl.write_lvs_netlist(sub))

@@ -111,13 +111,13 @@ def _substrate_tie(layout: kdb.Layout, top: kdb.Cell) -> None:
     top.shapes(layout.layer(8, 0)).insert(kdb.Box(cx - 80, -canvas.rail_half, 0, canvas.rail_half))
 
 
-def lvs_wrapper(gds_dir: Path, cell: str, out: Path) -> Path:
+def lvs_wrapper(gds_dir: Path, cell: str, out: Path, names: list[str] | None = None) -> Path:
     """END | TAP | cell | TAP | END, flattened, with the cell's own name as top.
 
     A lone cell's p-wells are open at its left and right edges; the end cells close
     them and the taps tie them, so the kit's LVS sees each NMOS body on VPW.
     """
-    names = ["omw_end", "omw_tap"] + ([cell] if cell not in ("omw_tap", "omw_end") else []) + ["omw_tap", "omw_end"]
+    names = names or ["omw_end", "omw_tap", cell, "omw_tap", "omw_end"]
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(f"{cell}__wrap")

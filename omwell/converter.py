@@ -93,28 +93,29 @@ def map_fingers(sub: Subckt, cv: OmwellCanvas = default_canvas,
         other = SUPPLY["pmos" if kind == "nmos" else "nmos"]
         if other in (dev.drain, dev.source):
             raise ConversionError(path, dev.line, f"{dev.name}: {kind} connects to {other}")
-        l_nm = _grid(scale(dev.l), "l", dev, path, cv)
-        if l_nm != cv.gate_l:
+        if abs(scale(dev.l) * 1000 - cv.gate_l) > 0.5:
             raise ConversionError(path, dev.line, f"{dev.name}: l = {scale(dev.l):g} um; the "
                                   f"canvas draws l = {cv.gate_l / 1000:g} um")
         w_um = scale(dev.w)
         fingers = dev.ng * dev.m
         if kind == "nmos":
             # every NMOS finger is folded into both p-well halves
-            half = _grid(w_um / fingers / 2, "width per half finger", dev, path, cv)
+            half_um = w_um / fingers / 2
             low, high = cv.cont + 2 * cv.cont_act_enc, cv.max_nmos_w
-            if not low <= half <= high:
+            if not low <= half_um * 1000 <= high:
                 raise ConversionError(path, dev.line, f"{dev.name}: w = {w_um:g} um gives "
-                                      f"{half / 1000:g} um per half finger; the canvas fits "
+                                      f"{half_um:g} um per half finger; the canvas fits "
                                       f"{low / 1000:g} to {high / 1000:g} um (raise or lower ng)")
+            half = _grid(half_um, "width per half finger", dev, path, cv)
             nfingers += [Finger(dev.name, dev.gate, dev.source, dev.drain, half)] * fingers
         else:
-            width = _grid(w_um / fingers, "width per finger", dev, path, cv)
+            width_um = w_um / fingers
             low, high = cv.min_pmos_w, cv.max_pmos_w
-            if not low <= width <= high:
+            if not low <= width_um * 1000 <= high:
                 raise ConversionError(path, dev.line, f"{dev.name}: w = {w_um:g} um gives "
-                                      f"{width / 1000:g} um per finger; the canvas fits "
+                                      f"{width_um:g} um per finger; the canvas fits "
                                       f"{low / 1000:g} to {high / 1000:g} um (raise or lower ng)")
+            width = _grid(width_um, "width per finger", dev, path, cv)
             pfingers += [Finger(dev.name, dev.gate, dev.source, dev.drain, width)] * fingers
     return nfingers, pfingers
 

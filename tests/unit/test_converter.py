@@ -1,0 +1,94 @@
+"""Converter: scaling, mapping, ordering, errors — no DRC needed."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from omwell import build, cdl, converter
+from omwell.canvas import canvas
+from omwell.converter import ConversionError
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def inv():
+    return cdl.read(ROOT / "cells" / "omw_inv_1" / "omw_inv_1.cdl")["omw_inv_1"]
+
+
+def test_scaling_is_metres_to_micrometres():
+    assert converter.metres_to_micrometres(0.74e-6) == pytest.approx(0.74)
+    assert converter.metres_to_micrometres(130e-9) == pytest.approx(0.13)
+
+
+def test_inverter_maps_to_folded_nmos_and_tall_pmos():
+    n, p = converter.map_fingers(inv())
+    assert [f.w for f in n] == [370]  # 0.74 um split over the two p-well halves
+    assert [f.w for f in p] == [1120]
+    placement = converter.convert(inv())
+    assert len(placement.columns) == 1 and placement.breaks == []
+    assert placement.columns[0].gate == "A"
+
+
+def test_dropped_unit_scaling_must_fail():
+    """A converter run without the metres-to-micrometres step cannot produce a cell."""
+    with pytest.raises(ConversionError) as err:
+        converter.convert(inv(), scale=lambda metres: metres)
+    # the first device's length is then 1.3e-07 'um': refused against the canvas's 0.13 um
+    assert err.value.line == 10
+    assert "l = 1.3e-07 um; the canvas draws l = 0.13 um" in err.value.message
+
+
+def test_ng_splits_into_fingers():
+    sub = cdl.parse(".subckt c A Y VDD VSS VPW VNW\n"
+                    "XM1 Y A VSS VPW sg13_lv_nmos w=1.48u l=0.13u ng=2\n"
+                    "XM2 Y A VDD VNW sg13_lv_pmos w=2.24u l=0.13u ng=2\n.ends\n", "c.cdl")["c"]
+    placement = converter.convert(sub)
+    assert len(placement.columns) == 2
+    assert placement.breaks == []  # the two fingers share their drain
+    assert all(c.nmos.w == 370 and c.pmos.w == 1120 for c in placement.columns)
+    # shared diffusion: the middle column is the output, the outer ones the supplies
+    assert placement.columns[0].nmos.right == "Y" == placement.columns[1].nmos.left
+    assert placement.columns[0].nmos.left == "VSS" == placement.columns[1].nmos.right
+
+
+def test_order_finds_shared_diffusion_for_nand2():
+    sub = cdl.read(CASES / "nand2_order.cdl")["nand2"]
+    placement = converter.convert(sub)
+    assert placement.breaks == []
+    nets = [placement.columns[0].nmos.left] + [c.nmos.right for c in placement.columns]
+    assert nets in (["VSS", "net1", "Y"], ["Y", "net1", "VSS"])
+    pnets = [placement.columns[0].pmos.left] + [c.pmos.right for c in placement.columns]
+    assert pnets[1] in ("Y", "VDD") and len(set(pnets)) == 2
+
+
+@pytest.mark.parametrize("case,line,words", [
+    ("bad_hv_model.cdl", 2, "sg13_hv_nmos is not supported yet"),
+    ("bad_bulk.cdl", 2, "nmos bulk is 'VSS'; Omwell puts every nmos body on VPW"),
+    ("bad_too_wide.cdl", 2, "1 um per half finger; the canvas fits 0.3 to"),
+])
+def test_converter_errors_name_file_and_line(case, line, words):
+    sub = next(iter(cdl.read(CASES / case).values()))
+    with pytest.raises(ConversionError) as err:
+        converter.convert(sub)
+    assert err.value.line == line and err.value.path == str(CASES / case)
+    assert words in err.value.message
+
+
+def test_canvas_frame_fits_the_rules():
+    assert canvas.height == 7560 and canvas.mid == 3780
+    pitch = int(canvas.M1_PITCH * 1000)
+    assert sum(canvas.bias_track) // 2 % pitch == 0  # VPW on a Metal1 track
+    assert canvas.nsrc_act_bottom - canvas.ring_half >= canvas.iso_space  # nmosi.c
+    assert canvas.max_nmos_w >= 370 and canvas.min_pmos_w <= 1120
+
+
+def test_bad_source_writes_nothing(tmp_path):
+    root = tmp_path / "lib"
+    shutil.copytree(ROOT / "cells", root / "cells")
+    (root / "cells" / "omw_bad").mkdir()
+    shutil.copy(CASES / "bad_net_count.cdl", root / "cells" / "omw_bad" / "omw_bad.cdl")
+    out, lef_dir = tmp_path / "build", tmp_path / "lef"
+    with pytest.raises(cdl.CdlError):
+        build.build(out, lef_dir, root)
+    assert not out.exists() and not lef_dir.exists()

@@ -1,0 +1,7 @@
+# Test inputs written by the project
+
+- `bad_*.cdl`: each carries one fault the CDL reader or the converter must name
+  (file, line, cause). The expected line and words are in `tests/unit/test_cdl.py`
+  and `tests/unit/test_converter.py`.
+- `nand2_order.cdl`: a NAND2 netlist for the column-ordering test (its layout is
+  not drawn yet).
