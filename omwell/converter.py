@@ -2,8 +2,8 @@
 
 Stages, each a function a test can call on its own:
   scale    metres -> micrometres (one explicit step) -> nm integers
-  map      each device model to NMOS/PMOS fingers (ng splits, NMOS folds
-           across the two p-well halves, PMOS is one tall device per finger)
+  map      each device model to NMOS/PMOS fingers (ng splits; NMOS fingers pair
+           across the two p-well halves; a PMOS finger is one tall device)
   order    pair N and P fingers by gate and search the column order that
            shares the most diffusion (an Euler-path search by depth first)
 The layout stage (omwell.layout) draws the placement.
@@ -36,18 +36,26 @@ class Finger:
     gate: str
     left: str
     right: str
-    w: int  # nm; per half for NMOS, whole for PMOS
+    w: int  # nm
+    twin: str = ""  # NMOS: the device of the upper-half finger paired with this one
 
     def flipped(self) -> "Finger":
-        return Finger(self.device, self.gate, self.right, self.left, self.w)
+        return Finger(self.device, self.gate, self.right, self.left, self.w, self.twin)
 
 
 @dataclass(frozen=True)
 class Column:
-    """One gate column: an NMOS finger in each p-well half and a PMOS finger between."""
-    gate: str
+    """One gate column: an NMOS finger in each p-well half and a PMOS finger between.
+
+    When the NMOS and PMOS gates differ (a transmission gate, a clocked inverter) the
+    poly is split between them and each piece gets its own contact.
+    """
     nmos: Finger
     pmos: Finger
+
+    @property
+    def split(self) -> bool:
+        return self.nmos.gate != self.pmos.gate
 
 
 @dataclass
@@ -57,6 +65,8 @@ class Placement:
     columns: list[Column]
     breaks: list[int]  # column indices that start a new diffusion run
     pin_dirs: dict[str, str]
+    path: str = "<netlist>"
+    line: int = 0
 
     @property
     def signal_ports(self) -> tuple[str, ...]:
@@ -99,15 +109,14 @@ def map_fingers(sub: Subckt, cv: OmwellCanvas = default_canvas,
         w_um = scale(dev.w)
         fingers = dev.ng * dev.m
         if kind == "nmos":
-            # every NMOS finger is folded into both p-well halves
-            half_um = w_um / fingers / 2
+            width_um = w_um / fingers
             low, high = cv.cont + 2 * cv.cont_act_enc, cv.max_nmos_w
-            if not low <= half_um * 1000 <= high:
+            if not low <= width_um * 1000 <= high:
                 raise ConversionError(path, dev.line, f"{dev.name}: w = {w_um:g} um gives "
-                                      f"{half_um:g} um per half finger; the canvas fits "
+                                      f"{width_um:g} um per finger; a p-well half fits "
                                       f"{low / 1000:g} to {high / 1000:g} um (raise or lower ng)")
-            half = _grid(half_um, "width per half finger", dev, path, cv)
-            nfingers += [Finger(dev.name, dev.gate, dev.source, dev.drain, half)] * fingers
+            width = _grid(width_um, "width per finger", dev, path, cv)
+            nfingers += [Finger(dev.name, dev.gate, dev.source, dev.drain, width)] * fingers
         else:
             width_um = w_um / fingers
             low, high = cv.min_pmos_w, cv.max_pmos_w
@@ -120,47 +129,105 @@ def map_fingers(sub: Subckt, cv: OmwellCanvas = default_canvas,
     return nfingers, pfingers
 
 
+def pair_halves(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]) -> list[Finger]:
+    """Pair NMOS fingers across the two p-well halves: one finger below VDD, its twin above.
+
+    Twins share gate and width; their source/drain nets are equal, or are series nodes
+    of the NMOS network alone (no contact), which each half keeps for itself — so a
+    stacked NMOS network is written twice in the CDL, once per half.
+    """
+    gates = {f.gate for f in nfingers + pfingers}
+    pnets = {n for f in pfingers for n in (f.left, f.right)}
+    internal = {n for f in nfingers for n in (f.left, f.right)
+                if n not in sub.ports and n not in gates and n not in pnets}
+    upper_of: dict[str, str] = {}
+
+    def fits(a: str, b: str) -> bool:
+        if a == b:
+            return True
+        return a in internal and b in internal and upper_of.get(a, b) == b
+
+    remaining = list(nfingers)
+    pairs: list[Finger] = []
+    while remaining:
+        f = remaining.pop(0)
+        for k, g in enumerate(remaining):
+            match = next((o for o in (g, g.flipped()) if o.gate == f.gate and o.w == f.w
+                          and fits(f.left, o.left) and fits(f.right, o.right)), None)
+            if match is not None:
+                for a, b in ((f.left, match.left), (f.right, match.right)):
+                    if a != b:
+                        upper_of[a] = b
+                pairs.append(Finger(f.device, f.gate, f.left, f.right, f.w, match.device))
+                remaining.pop(k)
+                break
+        else:
+            line = next(d.line for d in sub.devices if d.name == f.device)
+            raise ConversionError(sub.path, line, f"{f.device}: NMOS fingers pair across the two "
+                                  "p-well halves, and this one has no twin (same gate and width); "
+                                  "give it an even ng, or write its upper-half twin")
+    return pairs
+
+
+SEARCH_BUDGET = 200_000  # search steps; the best order found so far is kept
+
+
 def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
                   ) -> tuple[list[Column], list[int]]:
-    """Pair fingers by gate and order columns for the fewest diffusion breaks."""
-    gates_n = sorted(f.gate for f in nfingers)
-    gates_p = sorted(f.gate for f in pfingers)
-    if gates_n != gates_p:
-        raise ConversionError(sub.path, sub.line, f"{sub.name}: every gate needs as many NMOS as "
-                              f"PMOS fingers (NMOS gates {gates_n}, PMOS gates {gates_p})")
+    """Pair N and P fingers and order the columns for the fewest diffusion breaks.
+
+    Fingers pair by gate where they can; the surplus of one gate pairs with the surplus
+    of another in a split column. Cost: 2 per diffusion break, 1 per split column.
+    """
+    if len(nfingers) != len(pfingers):
+        raise ConversionError(sub.path, sub.line, f"{sub.name}: {len(nfingers)} NMOS fingers but "
+                              f"{len(pfingers)} PMOS fingers; the canvas pairs them in columns")
     if not nfingers:
         return [], []
     best: dict = {"cost": None, "cols": None}
+    steps = [0]
+
+    def count(fingers, gate):
+        return sum(1 for f in fingers if f.gate == gate)
 
     def search(cols: list[Column], n_left: list[Finger], p_left: list[Finger], cost: int):
+        steps[0] += 1
+        if steps[0] > SEARCH_BUDGET and best["cols"] is not None:
+            return
         if best["cost"] is not None and cost >= best["cost"]:
             return
         if not n_left:
             best["cost"], best["cols"] = cost, list(cols)
             return
         tried = set()
+        options = []
         for i, nf in enumerate(n_left):
             for j, pf in enumerate(p_left):
-                if pf.gate != nf.gate:
+                if nf.gate != pf.gate and not (
+                        count(n_left, nf.gate) > count(p_left, nf.gate)
+                        and count(p_left, pf.gate) > count(n_left, pf.gate)):
                     continue
                 for n_or in (nf, nf.flipped()):
                     for p_or in (pf, pf.flipped()):
-                        key = (n_or.gate, n_or.left, n_or.right, n_or.w, p_or.left, p_or.right, p_or.w)
+                        key = (n_or, p_or)
                         if key in tried:
                             continue
                         tried.add(key)
-                        step = 0
+                        step = 0 if nf.gate == pf.gate else 1
                         if cols:
                             prev = cols[-1]
-                            shares = prev.nmos.right == n_or.left and prev.pmos.right == p_or.left
-                            step = 0 if shares else 1
-                        cols.append(Column(nf.gate, n_or, p_or))
-                        search(cols, n_left[:i] + n_left[i + 1:], p_left[:j] + p_left[j + 1:],
-                               cost + step)
-                        cols.pop()
+                            if not (prev.nmos.right == n_or.left and prev.pmos.right == p_or.left):
+                                step += 2
+                        options.append((step, i, j, n_or, p_or))
+        for step, i, j, n_or, p_or in sorted(options, key=lambda o: o[0]):
+            cols.append(Column(n_or, p_or))
+            search(cols, n_left[:i] + n_left[i + 1:], p_left[:j] + p_left[j + 1:], cost + step)
+            cols.pop()
 
     search([], nfingers, pfingers, 0)
     cols = best["cols"]
+    if cols is None:
+        raise ConversionError(sub.path, sub.line, f"{sub.name}: no pairing of NMOS and PMOS fingers")
     breaks = [i for i in range(1, len(cols))
               if not (cols[i - 1].nmos.right == cols[i].nmos.left
                       and cols[i - 1].pmos.right == cols[i].pmos.left)]
@@ -170,5 +237,5 @@ def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
 def convert(sub: Subckt, cv: OmwellCanvas = default_canvas,
             scale: Callable[[float], float] = metres_to_micrometres) -> Placement:
     nfingers, pfingers = map_fingers(sub, cv, scale)
-    cols, breaks = order_columns(sub, nfingers, pfingers)
-    return Placement(sub.name, sub.ports, cols, breaks, dict(sub.pin_dirs))
+    cols, breaks = order_columns(sub, pair_halves(sub, nfingers, pfingers), pfingers)
+    return Placement(sub.name, sub.ports, cols, breaks, dict(sub.pin_dirs), sub.path, sub.line)

@@ -5,6 +5,7 @@ import klayout.db as kdb
 
 from .canvas import OmwellCanvas, canvas as default_canvas
 from .converter import ConversionError, Placement, SUPPLY
+from .route import Router, RoutingError, Terminal, finish
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -76,51 +77,168 @@ def _contact(d: Drawing, cx: int, y0: int) -> None:
     d.box("Cont", cx - c // 2, y0, cx + c // 2, y0 + c)
 
 
-def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
-    h, c = cv.height, cv.cont
-    # x of each gate column and each source/drain column's active span and contact
+def _columns_x(p: Placement, cv: OmwellCanvas, spread: int = 0) -> tuple[list[int], list[dict], int]:
+    """x of each gate column, each source/drain column's span and contact, and the width.
+
+    `spread` widens the source/drain columns between gates to make room for routing.
+    """
+    c = cv.cont
     x = cv.edge_margin
     gates: list[int] = []
-    sds: list[dict] = []  # {x0, x1, cx, n, p, left_gate, right_gate}
+    sds: list[dict] = []
     for i, col in enumerate(p.columns):
         if i == 0 or i in p.breaks:
             if i:
                 x = sds[-1]["x1"] + cv.act_space
-            sds.append({"x0": x, "x1": x + cv.sd_width_end, "cx": x + cv.sd_width_end - cv.cont_gate_space - c // 2,
+            sds.append({"x0": x, "x1": x + cv.sd_width_end,
+                        "cx": x + cv.sd_width_end - cv.cont_gate_space - c // 2,
                         "n": col.nmos.left, "p": col.pmos.left, "left": None, "right": i})
             x += cv.sd_width_end
         gates.append(x)
         x += cv.gate_l
         last = i == len(p.columns) - 1 or (i + 1) in p.breaks
-        width = cv.sd_width_end if last else cv.sd_width_inner
-        cx = x + cv.cont_gate_space + c // 2
-        sds.append({"x0": x, "x1": x + width, "cx": cx, "n": col.nmos.right, "p": col.pmos.right,
+        width = cv.sd_width_end if last else cv.sd_width_inner + spread
+        cx = x + cv.cont_gate_space + c // 2 if last else x + width // 2
+        sds.append({"x0": x, "x1": x + width, "cx": cx,
+                    "n": col.nmos.right, "p": col.pmos.right,
                     "left": i, "right": None if last else i + 1})
         x += width
-    width = cv.snap_up(x + cv.edge_margin, int(round(cv.SITE_WIDTH * 1000)))
+    return gates, sds, cv.snap_up(x + cv.edge_margin, int(round(cv.SITE_WIDTH * 1000)))
+
+
+def _needs_contact(p: Placement, net: str, sds: list[dict]) -> bool:
+    """A source/drain net needs a contact unless it is a series node inside one column."""
+    if net in SUPPLY.values():
+        return False
+    if net in p.ports or any(net in (col.nmos.gate, col.pmos.gate) for col in p.columns):
+        return True
+    uses = sum((sd["n"] == net) + (sd["p"] == net) for sd in sds)
+    return uses > 1
+
+
+SPREADS = (0, 120, 240, 360, 480)  # nm added between gates when routing does not fit
+
+
+def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
+    """The most compact spread of the columns whose Metal1 routing fits."""
+    error = None
+    for spread in SPREADS:
+        try:
+            return _draw_placement(p, cv, spread)
+        except RoutingError as err:
+            error = err
+    raise ConversionError(p.path, p.line, f"{p.name}: {error}")
+
+
+def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
+    h, c = cv.height, cv.cont
+    gates, sds, width = _columns_x(p, cv, spread)
     d = Drawing(p.name, width, cv)
     draw_frame(d)
+    gl, half = cv.gate_l, c // 2
 
-    # gates: poly from the lower NMOS end cap through the PMOS to the upper end cap
+    # rows of the lower half: NMOS contacts, gate-contact rows, PMOS contacts
+    n_row = cv.nmos_top - cv.cont_act_enc - half
+    p_row = (cv.pdrain_cont[0] + cv.pdrain_cont[1]) // 2
+    g_rows = [(cv.gate_cont[0] + cv.gate_cont[1]) // 2 + k * (cv.m1_width + cv.m1_space)
+              for k in range(3)]
+    pitch2 = int(round(cv.M2_PITCH * 1000))
+    tracks = list(range(pitch2, width - pitch2 // 2, pitch2))
+    gate_x = [g + gl // 2 for g in gates]
+    xs = [sd["cx"] for sd in sds] + gate_x + tracks
+    ys = [n_row] + g_rows + [p_row]
+    # a gate contact sits on the gate or shifted by `shift` toward a source/drain column
+    shift = cv.m1_space + half - cv.gate_l // 2 - cv.cont_gate_space
+    contact_x = [x + dx for x in gate_x for dx in (-shift, 0, shift)]
+    fixed: list = []
+    router = Router(xs + contact_x, ys, cv.m1_width,
+                    {"Metal1": cv.m1_space, "GatPoly": cv.poly_space, "Metal2": cv.m2_space}, fixed)
+    xi = {x: k for k, x in enumerate(router.xs)}
+    pad_w = c + 2 * cv.m1_endcap
+    e = cv.cont_poly_enc
+
+    def sd_pad(x: int, y: int) -> kdb.Box:
+        return kdb.Box(x - pad_w // 2, y - half, x + pad_w // 2, y + half)
+
+    # PMOS width under each x span: gate columns and source/drain columns
+    spans = [(gates[i], gates[i] + gl, col.pmos.w) for i, col in enumerate(p.columns)]
+    spans += [(sd["x0"], sd["x1"], max(p.columns[k].pmos.w for k in (sd["left"], sd["right"])
+                                       if k is not None)) for sd in sds]
+
+    def gate_options(k: int, rows: list[int]) -> list:
+        """Contact over gate k: on it or shifted, in each row clear of the PMOS, pad along x or y."""
+        options = []
+        for dx in (0, -shift, shift):
+            x = gate_x[k] + dx
+            x0, x1 = x - half - e, x + half + e
+            p_w = max(w for a, b, w in spans if a < x1 and b > x0)
+            for r in rows:
+                y = ys[r]
+                if y + half + cv.polycont_act_space > cv.mid - p_w // 2:
+                    continue
+                poly = ("GatPoly", kdb.Box(x - half - e, y - half - e, x + half + e, y + half + e))
+                for pad in (kdb.Box(x - half, y - pad_w // 2, x + half, y + pad_w // 2), sd_pad(x, y)):
+                    options.append(((xi[x], r), [("Metal1", pad), poly]))
+        return options
+
+    terminals: list[Terminal] = []
     for i, col in enumerate(p.columns):
         gx = gates[i]
         n_bottom = cv.nmos_top - col.nmos.w
-        d.box("GatPoly", gx, n_bottom - cv.poly_ext, gx + cv.gate_l, h - n_bottom + cv.poly_ext)
-        d.mirror_box("Activ", gx, n_bottom, gx + cv.gate_l, cv.nmos_top)
-        d.box("Activ", gx, cv.mid - col.pmos.w // 2, gx + cv.gate_l, cv.mid + col.pmos.w // 2)
+        d.mirror_box("Activ", gx, n_bottom, gx + gl, cv.nmos_top)
+        d.box("Activ", gx, cv.mid - col.pmos.w // 2, gx + gl, cv.mid + col.pmos.w // 2)
+        p_bottom = cv.mid - col.pmos.w // 2
+        if not col.split:
+            d.box("GatPoly", gx, n_bottom - cv.poly_ext, gx + gl, h - n_bottom + cv.poly_ext)
+            fixed.append(("GatPoly", kdb.Box(gx, n_bottom - cv.poly_ext, gx + gl, cv.mid), col.nmos.gate))
+            continue
+        # split gate: NMOS pieces end above their contact row, the PMOS piece below its own
+        n_cut = g_rows[0] + half + cv.cont_poly_enc
+        p_cut = g_rows[2] - half - cv.cont_poly_enc
+        if p_bottom - cv.polycont_act_space < g_rows[2] + half:
+            most = 2 * (cv.mid - g_rows[2] - half - cv.polycont_act_space) / 1000
+            raise ConversionError(p.path, p.line, f"{p.name}: PMOS {col.pmos.device} is too wide for "
+                                  f"a split gate (at most {most:g} um)")
+        d.mirror_box("GatPoly", gx, n_bottom - cv.poly_ext, gx + gl, n_cut)
+        d.box("GatPoly", gx, p_cut, gx + gl, h - p_cut)
+        fixed.append(("GatPoly", kdb.Box(gx, n_bottom - cv.poly_ext, gx + gl, n_cut), col.nmos.gate))
+        fixed.append(("GatPoly", kdb.Box(gx, p_cut, gx + gl, cv.mid), col.pmos.gate))
+
+    # gate terminals: adjacent unsplit columns of one gate share a poly strap in the gap
+    groups: list[list[int]] = []
+    for i, col in enumerate(p.columns):
+        prev = p.columns[groups[-1][-1]] if groups else None
+        if (prev is not None and not col.split and not prev.split
+                and prev.nmos.gate == col.nmos.gate and i not in p.breaks):
+            groups[-1].append(i)
+        else:
+            groups.append([i])
+    strap0 = cv.nmos_top + cv.poly_act_space
+    strap1 = g_rows[0] - half - cv.cont_poly_enc + cv.poly_space  # overlaps the row-0 pads
+    for group in groups:
+        col = p.columns[group[0]]
+        if len(group) > 1:
+            d.mirror_box("GatPoly", gates[group[0]], strap0, gates[group[-1]] + gl, strap1)
+            fixed.append(("GatPoly", kdb.Box(gates[group[0]], strap0, gates[group[-1]] + gl, strap1),
+                          col.nmos.gate))
+        if col.split:
+            k = group[0]
+            terminals.append(Terminal(col.nmos.gate, gate_options(k, [1]), "gate"))
+            terminals.append(Terminal(col.pmos.gate, gate_options(k, [3]), "gate"))
+            continue
+        options = [o for k in group for o in gate_options(k, [1, 2, 3])]
+        terminals.append(Terminal(col.nmos.gate, options, "gate"))
 
     for sd in sds:
         cols = [p.columns[k] for k in (sd["left"], sd["right"]) if k is not None]
-        n_w = max(col.nmos.w for col in cols)
-        p_w = max(col.pmos.w for col in cols)
-        d.mirror_box("Activ", sd["x0"], cv.nmos_top - n_w, sd["x1"], cv.nmos_top)
-        d.box("Activ", sd["x0"], cv.mid - p_w // 2, sd["x1"], cv.mid + p_w // 2)
-        cx, half = sd["cx"], c // 2
-        # NMOS side
+        _draw_sd_active(d, p, sd)
+        cx = sd["cx"]
         if sd["n"] == "VSS":
+            # source strip under the VPW track down to a pad whose Metal1 meets the rail
+            n_w_min = min(col.nmos.w for col in cols)
             sx0 = sd["x0"] + (cv.poly_act_space if sd["left"] is not None else 0)
             sx1 = sd["x1"] - (cv.poly_act_space if sd["right"] is not None else 0)
-            d.mirror_box("Activ", sx0, cv.nsrc_act_top, sx1, cv.nmos_top - n_w)
+            d.mirror_box("Activ", sx0, cv.nsrc_act_top, sx1, cv.nmos_top - n_w_min)
             d.mirror_box("Activ", cx - half - cv.cont_act_enc, cv.nsrc_act_bottom,
                          cx + half + cv.cont_act_enc, cv.nsrc_act_top)
             for y0 in (cv.nsrc_cont[0], h - cv.nsrc_cont[1]):
@@ -128,76 +246,89 @@ def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
             d.mirror_box("Metal1", cx - half, 0, cx + half, cv.nsrc_cont[1])
             d.mirror_box("Metal1", cx - half - cv.m1_endcap, cv.nsrc_cont[0],
                          cx + half + cv.m1_endcap, cv.nsrc_cont[1])
-        # PMOS side
+        elif _needs_contact(p, sd["n"], sds):
+            terminals.append(Terminal(sd["n"], [((xi[cx], 0), [("Metal1", sd_pad(cx, n_row))])], "sd"))
         if sd["p"] == "VDD":
             _contact(d, cx, cv.mid - half)
-        elif sd["p"] == sd["n"]:
-            top = cv.nmos_top - cv.cont_act_enc
-            for y0 in (cv.pdrain_cont[0], h - cv.pdrain_cont[1], top - c, h - top):
-                _contact(d, cx, y0)
-            # drain line in each half: NMOS drain contact to PMOS drain contact
-            y_lo = cv.nmos_top - cv.cont_act_enc - c - cv.m1_endcap
-            d.mirror_box("Metal1", cx - half, y_lo, cx + half, cv.pdrain_cont[1])
-            d.mirror_box("Metal1", cx - half - cv.m1_endcap, cv.pdrain_cont[0],
-                         cx + half + cv.m1_endcap, cv.pdrain_cont[1])
-            if sd["n"] in p.ports:
-                bar = kdb.Box(cx - half, y_lo, cx + half, cv.pdrain_cont[0])
-                for box in _reach_track(d, bar, cv.gate_cont):
-                    d.pin(sd["n"], box)
-        elif sd["p"] not in SUPPLY.values() or sd["n"] not in SUPPLY.values():
-            if not _internal(p, sd):
-                raise ConversionError(p.name, 0, f"{p.name}: net {sd['n']}/{sd['p']} needs routing "
-                                      "the canvas cannot draw yet")
+        elif _needs_contact(p, sd["p"], sds):
+            terminals.append(Terminal(sd["p"], [((xi[cx], len(ys) - 1), [("Metal1", sd_pad(cx, p_row))])],
+                                      "sd"))
+    # every cell pin reaches a Metal2 track in a gate row
+    for net in p.signal_ports:
+        options = [((xi[t], 1 + r), []) for t in tracks for r in range(len(g_rows))]
+        terminals.append(Terminal(net, options, "pin"))
+    # a net that neither PMOS diffusion nor a gate carries across the VDD rail gets a
+    # Metal2 strap joining its two halves
+    v = cv.via1
+    for net in _unbridged(p, sds):
+        options = []
+        for t in tracks:
+            for r in range(len(g_rows)):
+                y = ys[1 + r]
+                pad = kdb.Box(t - v // 2 - cv.m1_endcap, y - v // 2 - 10, t + v // 2 + cv.m1_endcap, y + v // 2 + 10)
+                strap = kdb.Box(t - cv.m2_width // 2, y - v // 2 - 50, t + cv.m2_width // 2, h - y + v // 2 + 50)
+                options.append(((xi[t], 1 + r), [("Metal1", pad), ("Metal2", strap)]))
+        terminals.append(Terminal(net, options, "strap"))
 
-    # gate contacts and input pins, shifted toward a neighbour without a drain line
-    for i, col in enumerate(p.columns):
-        if col.gate not in p.ports:
-            raise ConversionError(p.name, 0, f"{p.name}: internal gate net {col.gate} needs "
-                                  "routing the canvas cannot draw yet")
-        gx = gates[i]
-        left = next(sd for sd in sds if sd["right"] == i)
-        right = next(sd for sd in sds if sd["left"] == i)
-        free_left = left["n"] in SUPPLY.values() and left["p"] in SUPPLY.values()
-        free_right = right["n"] in SUPPLY.values() and right["p"] in SUPPLY.values()
-        # the pin bar keeps M1 space from the drain line on the other side
-        if free_left:
-            cx = gx + cv.gate_l + cv.cont_gate_space - cv.m1_space - c // 2
-        elif free_right:
-            cx = gx - cv.cont_gate_space + cv.m1_space + c // 2
-        else:
-            raise ConversionError(p.name, 0, f"{p.name}: gate {col.gate} has drain lines on both "
-                                  "sides; the canvas cannot place its contact yet")
-        g0, g1 = cv.gate_cont
-        d.box("GatPoly", cx - c // 2 - cv.cont_poly_enc, g0 - cv.cont_poly_enc,
-              cx + c // 2 + cv.cont_poly_enc, g1 + cv.cont_poly_enc)
-        _contact(d, cx, g0)
-        bar0 = cv.bias_track[1] + cv.m1_space
-        bar1 = cv.pdrain_cont[0] - cv.m1_space
-        bar = d.box("Metal1", cx - c // 2, bar0, cx + c // 2, bar1)
-        for box in _reach_track(d, bar, cv.gate_cont):
-            d.pin(col.gate, box)
+    routed = router.route(terminals)
+    metal1 = finish(router, routed, int(round(cv.tech.primitives["Metal1"].min_area * 1e6)))
+
+    for term in terminals:
+        node, _ = routed[term.net].chosen[id(term)]
+        x, y = router.xs[node[0]], router.ys[node[1]]
+        if term.kind == "sd":
+            for y0 in (y - half, h - y - half):
+                _contact(d, x, y0)
+        elif term.kind == "gate":
+            d.mirror_box("GatPoly", x - half - e, y - half - e, x + half + e, y + half + e)
+            for y0 in (y - half, h - y - half):
+                _contact(d, x, y0)
+        elif term.kind == "strap":
+            _, shapes = routed[term.net].chosen[id(term)]
+            for y0 in (y, h - y):
+                d.box("Via1", x - v // 2, y0 - v // 2, x + v // 2, y0 + v // 2)
+            d.shapes["Metal2"].insert(next(b for lay, b in shapes if lay == "Metal2"))
+    for net, lower in metal1.items():
+        shapes = lower + lower.transformed(kdb.Trans(kdb.Trans.M0, kdb.Vector(0, h)))
+        d.shapes["Metal1"] += shapes
+        if net in p.ports:
+            for poly in shapes.merged().each():
+                for trap in poly.decompose_trapezoids():
+                    d.pin(net, trap.bbox())
     return d
 
 
-def _reach_track(d: Drawing, bar: kdb.Box, span: tuple[int, int]) -> list[kdb.Box]:
-    """Widen a pin bar over the nearest Metal2 track (x on the M2 pitch) within span."""
+def _unbridged(p: Placement, sds: list[dict]) -> list[str]:
+    """Routed nets that reach the upper half through neither PMOS diffusion nor poly."""
+    bridged = {sd["p"] for sd in sds} | {col.pmos.gate for col in p.columns}
+    bridged |= {col.nmos.gate for col in p.columns if not col.split}
+    routed = {sd["n"] for sd in sds if _needs_contact(p, sd["n"], sds)}
+    routed |= {col.nmos.gate for col in p.columns}
+    return sorted(n for n in routed - bridged if n not in SUPPLY.values())
+
+
+def _draw_sd_active(d: Drawing, p: Placement, sd: dict) -> None:
+    """A source/drain column's Activ; where its two gates differ in width the wider part
+    keeps Gat.d from the narrower gate's poly (a dog-bone step)."""
     cv = d.cv
-    pitch = int(round(cv.M2_PITCH * 1000))
-    if -(-bar.left // pitch) * pitch <= bar.right:
-        return [bar]  # a track already runs over the bar
-    left, right = bar.left // pitch * pitch, -(-bar.right // pitch) * pitch
-    track = left if bar.left - left <= right - bar.right else right
-    if track < pitch // 2 or track > d.width - pitch // 2:
-        track = right if track == left else left
-    half = cv.m1_width // 2
-    tab = d.box("Metal1", min(bar.left, track - half), span[0], max(bar.right, track + half), span[1])
-    return [bar, tab]
-
-
-def _internal(p: Placement, sd: dict) -> bool:
-    """A series node: shared diffusion only, no contact needed."""
-    nets = {sd["n"], sd["p"]} - set(SUPPLY.values())
-    return all(net not in p.ports for net in nets) and sd["left"] is not None and sd["right"] is not None
+    left = p.columns[sd["left"]] if sd["left"] is not None else None
+    right = p.columns[sd["right"]] if sd["right"] is not None else None
+    for kind in ("nmos", "pmos"):
+        wl = getattr(left, kind).w if left else None
+        wr = getattr(right, kind).w if right else None
+        widths = [w for w in (wl, wr) if w is not None]
+        base = min(widths)
+        spans = [(sd["x0"], sd["x1"], base)]
+        if wl is not None and wr is not None and wl != wr:
+            if wl > wr:
+                spans.append((sd["x0"], sd["x1"] - cv.poly_act_space, wl))
+            else:
+                spans.append((sd["x0"] + cv.poly_act_space, sd["x1"], wr))
+        for x0, x1, w in spans:
+            if kind == "nmos":
+                d.mirror_box("Activ", x0, cv.nmos_top - w, x1, cv.nmos_top)
+            else:
+                d.box("Activ", x0, cv.mid - w // 2, x1, cv.mid + w // 2)
 
 
 def draw_tap(cv: OmwellCanvas = default_canvas) -> Drawing:

@@ -1,5 +1,5 @@
 ** omw_inv_1: inverter, Y = !A. Hand-written; the layout is generated from it.
-** NMOS folds into both isolated p-well halves (0.37 um each); PMOS is one tall finger.
+** NMOS: two 0.37 um fingers, one in each isolated p-well half; PMOS: one tall finger.
 .subckt omw_inv_1 A Y VDD VSS VPW VNW
 *.ipin A
 *.opin Y
@@ -7,6 +7,6 @@
 *.iopin VSS
 *.iopin VPW
 *.iopin VNW
-XM1 Y A VSS VPW sg13_lv_nmos w=0.74u l=0.13u ng=1
+XM1 Y A VSS VPW sg13_lv_nmos w=0.74u l=0.13u ng=2
 XM2 Y A VDD VNW sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends
