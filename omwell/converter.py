@@ -176,8 +176,8 @@ def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
                   ) -> tuple[list[Column], list[int]]:
     """Pair N and P fingers and order the columns for the fewest diffusion breaks.
 
-    Fingers pair by gate where they can; the surplus of one gate pairs with the surplus
-    of another in a split column. Cost: 2 per diffusion break, 1 per split column.
+    Any NMOS pair may stand over any PMOS finger; different gates make a split column.
+    Cost: 2 per diffusion break, 1 per split column.
     """
     if len(nfingers) != len(pfingers):
         raise ConversionError(sub.path, sub.line, f"{sub.name}: {len(nfingers)} NMOS fingers but "
@@ -186,9 +186,6 @@ def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
         return [], []
     best: dict = {"cost": None, "cols": None}
     steps = [0]
-
-    def count(fingers, gate):
-        return sum(1 for f in fingers if f.gate == gate)
 
     def search(cols: list[Column], n_left: list[Finger], p_left: list[Finger], cost: int):
         steps[0] += 1
@@ -203,10 +200,6 @@ def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
         options = []
         for i, nf in enumerate(n_left):
             for j, pf in enumerate(p_left):
-                if nf.gate != pf.gate and not (
-                        count(n_left, nf.gate) > count(p_left, nf.gate)
-                        and count(p_left, pf.gate) > count(n_left, pf.gate)):
-                    continue
                 for n_or in (nf, nf.flipped()):
                     for p_or in (pf, pf.flipped()):
                         key = (n_or, p_or)

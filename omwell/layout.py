@@ -5,7 +5,7 @@ import klayout.db as kdb
 
 from .canvas import OmwellCanvas, canvas as default_canvas
 from .converter import ConversionError, Placement, SUPPLY
-from .route import Router, RoutingError, Terminal, finish
+from .route import WIRE, Hub, Router, RoutingError, finish
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -135,76 +135,84 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
     gates, sds, width = _columns_x(p, cv, spread)
     d = Drawing(p.name, width, cv)
     draw_frame(d)
-    gl, half = cv.gate_l, c // 2
+    gl, half, e = cv.gate_l, c // 2, cv.cont_poly_enc
+    pad_w = c + 2 * cv.m1_endcap
 
-    # rows of the lower half: NMOS contacts, gate-contact rows, PMOS contacts
+    # rows of the lower half: NMOS contacts, three gate-contact rows, PMOS contacts
     n_row = cv.nmos_top - cv.cont_act_enc - half
     p_row = (cv.pdrain_cont[0] + cv.pdrain_cont[1]) // 2
     g_rows = [(cv.gate_cont[0] + cv.gate_cont[1]) // 2 + k * (cv.m1_width + cv.m1_space)
               for k in range(3)]
+    lower = [n_row] + g_rows + [p_row]
+    rows = {"L": lower, "U": [h - y for y in lower]}
+    P_ROW, GATE_ROWS = len(lower) - 1, (1, 2, 3)
     pitch2 = int(round(cv.M2_PITCH * 1000))
     tracks = list(range(pitch2, width - pitch2 // 2, pitch2))
     gate_x = [g + gl // 2 for g in gates]
-    xs = [sd["cx"] for sd in sds] + gate_x + tracks
-    ys = [n_row] + g_rows + [p_row]
-    # a gate contact sits on the gate or shifted by `shift` toward a source/drain column
-    shift = cv.m1_space + half - cv.gate_l // 2 - cv.cont_gate_space
+    # a gate contact sits on its gate or shifted to keep Metal1 space from a drain line
+    shift = cv.m1_space + half - gl // 2 - cv.cont_gate_space
     contact_x = [x + dx for x in gate_x for dx in (-shift, 0, shift)]
     fixed: list = []
-    router = Router(xs + contact_x, ys, cv.m1_width,
+    router = Router([sd["cx"] for sd in sds] + gate_x + tracks + contact_x, rows, cv.m1_width,
                     {"Metal1": cv.m1_space, "GatPoly": cv.poly_space, "Metal2": cv.m2_space}, fixed)
-    xi = {x: k for k, x in enumerate(router.xs)}
-    pad_w = c + 2 * cv.m1_endcap
-    e = cv.cont_poly_enc
 
-    def sd_pad(x: int, y: int) -> kdb.Box:
+    def m1_pad_x(x: int, y: int) -> kdb.Box:
         return kdb.Box(x - pad_w // 2, y - half, x + pad_w // 2, y + half)
 
-    # PMOS width under each x span: gate columns and source/drain columns
+    def m1_pad_y(x: int, y: int) -> kdb.Box:
+        return kdb.Box(x - half, y - pad_w // 2, x + half, y + pad_w // 2)
+
+    # PMOS width under each x span, for gate contacts clear of the PMOS Activ
     spans = [(gates[i], gates[i] + gl, col.pmos.w) for i, col in enumerate(p.columns)]
     spans += [(sd["x0"], sd["x1"], max(p.columns[k].pmos.w for k in (sd["left"], sd["right"])
                                        if k is not None)) for sd in sds]
 
-    def gate_options(k: int, rows: list[int]) -> list:
-        """Contact over gate k: on it or shifted, in each row clear of the PMOS, pad along x or y."""
+    def gate_options(k: int, halves: str, rows_: tuple[int, ...]) -> list:
         options = []
         for dx in (0, -shift, shift):
             x = gate_x[k] + dx
             x0, x1 = x - half - e, x + half + e
             p_w = max(w for a, b, w in spans if a < x1 and b > x0)
-            for r in rows:
-                y = ys[r]
-                if y + half + cv.polycont_act_space > cv.mid - p_w // 2:
+            for r in rows_:
+                if lower[r] + half + cv.polycont_act_space > cv.mid - p_w // 2:
                     continue
-                poly = ("GatPoly", kdb.Box(x - half - e, y - half - e, x + half + e, y + half + e))
-                for pad in (kdb.Box(x - half, y - pad_w // 2, x + half, y + pad_w // 2), sd_pad(x, y)):
-                    options.append(((xi[x], r), [("Metal1", pad), poly]))
+                for hf in halves:
+                    y = rows[hf][r]
+                    poly = ("GatPoly", kdb.Box(x0, y - half - e, x1, y + half + e))
+                    node = router.node(hf, x, r)
+                    for pad in (m1_pad_y(x, y), m1_pad_x(x, y)):
+                        options.append((node, [(WIRE, pad), poly], "gate"))
         return options
 
-    terminals: list[Terminal] = []
+    hubs: dict[str, list[str]] = {}
+
+    def hub(name: str, net: str, conducts: bool, options: list) -> None:
+        if not options:
+            raise RoutingError(f"{name}: no place for its contact")
+        router.add_hub(Hub(name, net, conducts, options))
+        hubs.setdefault(net, []).append(name)
+
+    # devices and their poly
     for i, col in enumerate(p.columns):
         gx = gates[i]
         n_bottom = cv.nmos_top - col.nmos.w
         d.mirror_box("Activ", gx, n_bottom, gx + gl, cv.nmos_top)
         d.box("Activ", gx, cv.mid - col.pmos.w // 2, gx + gl, cv.mid + col.pmos.w // 2)
-        p_bottom = cv.mid - col.pmos.w // 2
         if not col.split:
             d.box("GatPoly", gx, n_bottom - cv.poly_ext, gx + gl, h - n_bottom + cv.poly_ext)
-            fixed.append(("GatPoly", kdb.Box(gx, n_bottom - cv.poly_ext, gx + gl, cv.mid), col.nmos.gate))
+            fixed.append(("GatPoly", kdb.Box(gx, n_bottom - cv.poly_ext, gx + gl, h - n_bottom + cv.poly_ext),
+                          col.nmos.gate))
             continue
         # split gate: NMOS pieces end above their contact row, the PMOS piece below its own
-        n_cut = g_rows[0] + half + cv.cont_poly_enc
-        p_cut = g_rows[2] - half - cv.cont_poly_enc
-        if p_bottom - cv.polycont_act_space < g_rows[2] + half:
-            most = 2 * (cv.mid - g_rows[2] - half - cv.polycont_act_space) / 1000
-            raise ConversionError(p.path, p.line, f"{p.name}: PMOS {col.pmos.device} is too wide for "
-                                  f"a split gate (at most {most:g} um)")
+        n_cut = g_rows[0] + half + e
+        p_cut = g_rows[2] - half - e
         d.mirror_box("GatPoly", gx, n_bottom - cv.poly_ext, gx + gl, n_cut)
         d.box("GatPoly", gx, p_cut, gx + gl, h - p_cut)
-        fixed.append(("GatPoly", kdb.Box(gx, n_bottom - cv.poly_ext, gx + gl, n_cut), col.nmos.gate))
-        fixed.append(("GatPoly", kdb.Box(gx, p_cut, gx + gl, cv.mid), col.pmos.gate))
+        for y0, y1 in ((n_bottom - cv.poly_ext, n_cut), (h - n_cut, h - n_bottom + cv.poly_ext)):
+            fixed.append(("GatPoly", kdb.Box(gx, y0, gx + gl, y1), col.nmos.gate))
+        fixed.append(("GatPoly", kdb.Box(gx, p_cut, gx + gl, h - p_cut), col.pmos.gate))
 
-    # gate terminals: adjacent unsplit columns of one gate share a poly strap in the gap
+    # gate hubs: adjacent unsplit columns of one gate share a poly strap in the gap
     groups: list[list[int]] = []
     for i, col in enumerate(p.columns):
         prev = p.columns[groups[-1][-1]] if groups else None
@@ -214,27 +222,29 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
         else:
             groups.append([i])
     strap0 = cv.nmos_top + cv.poly_act_space
-    strap1 = g_rows[0] - half - cv.cont_poly_enc + cv.poly_space  # overlaps the row-0 pads
+    strap1 = g_rows[0] - half - e + cv.poly_space
     for group in groups:
-        col = p.columns[group[0]]
+        col, k = p.columns[group[0]], group[0]
         if len(group) > 1:
             d.mirror_box("GatPoly", gates[group[0]], strap0, gates[group[-1]] + gl, strap1)
-            fixed.append(("GatPoly", kdb.Box(gates[group[0]], strap0, gates[group[-1]] + gl, strap1),
-                          col.nmos.gate))
+            for y0, y1 in ((strap0, strap1), (h - strap1, h - strap0)):
+                fixed.append(("GatPoly", kdb.Box(gates[group[0]], y0, gates[group[-1]] + gl, y1),
+                              col.nmos.gate))
         if col.split:
-            k = group[0]
-            terminals.append(Terminal(col.nmos.gate, gate_options(k, [1]), "gate"))
-            terminals.append(Terminal(col.pmos.gate, gate_options(k, [3]), "gate"))
-            continue
-        options = [o for k in group for o in gate_options(k, [1, 2, 3])]
-        terminals.append(Terminal(col.nmos.gate, options, "gate"))
+            hub(f"polyN_L{k}", col.nmos.gate, False, gate_options(k, "L", (1,)))
+            hub(f"polyN_U{k}", col.nmos.gate, False, gate_options(k, "U", (1,)))
+            hub(f"polyP{k}", col.pmos.gate, True, gate_options(k, "LU", (3,)))
+        else:
+            hub(f"poly{k}", col.nmos.gate, True,
+                [o for j in group for o in gate_options(j, "LU", GATE_ROWS)])
 
-    for sd in sds:
-        cols = [p.columns[k] for k in (sd["left"], sd["right"]) if k is not None]
+    # source/drain columns: supply connections, contact hubs
+    for s, sd in enumerate(sds):
         _draw_sd_active(d, p, sd)
         cx = sd["cx"]
         if sd["n"] == "VSS":
             # source strip under the VPW track down to a pad whose Metal1 meets the rail
+            cols = [p.columns[k] for k in (sd["left"], sd["right"]) if k is not None]
             n_w_min = min(col.nmos.w for col in cols)
             sx0 = sd["x0"] + (cv.poly_act_space if sd["left"] is not None else 0)
             sx1 = sd["x1"] - (cv.poly_act_space if sd["right"] is not None else 0)
@@ -247,64 +257,57 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
             d.mirror_box("Metal1", cx - half - cv.m1_endcap, cv.nsrc_cont[0],
                          cx + half + cv.m1_endcap, cv.nsrc_cont[1])
         elif _needs_contact(p, sd["n"], sds):
-            terminals.append(Terminal(sd["n"], [((xi[cx], 0), [("Metal1", sd_pad(cx, n_row))])], "sd"))
+            for hf in "LU":
+                y = rows[hf][0]
+                hub(f"nsd_{hf}{s}", sd["n"], False,
+                    [(router.node(hf, cx, 0), [(WIRE, m1_pad_x(cx, y))], "sd")])
         if sd["p"] == "VDD":
             _contact(d, cx, cv.mid - half)
         elif _needs_contact(p, sd["p"], sds):
-            terminals.append(Terminal(sd["p"], [((xi[cx], len(ys) - 1), [("Metal1", sd_pad(cx, p_row))])],
-                                      "sd"))
-    # every cell pin reaches a Metal2 track in a gate row
-    for net in p.signal_ports:
-        options = [((xi[t], 1 + r), []) for t in tracks for r in range(len(g_rows))]
-        terminals.append(Terminal(net, options, "pin"))
-    # a net that neither PMOS diffusion nor a gate carries across the VDD rail gets a
-    # Metal2 strap joining its two halves
-    v = cv.via1
-    for net in _unbridged(p, sds):
-        options = []
-        for t in tracks:
-            for r in range(len(g_rows)):
-                y = ys[1 + r]
-                pad = kdb.Box(t - v // 2 - cv.m1_endcap, y - v // 2 - 10, t + v // 2 + cv.m1_endcap, y + v // 2 + 10)
-                strap = kdb.Box(t - cv.m2_width // 2, y - v // 2 - 50, t + cv.m2_width // 2, h - y + v // 2 + 50)
-                options.append(((xi[t], 1 + r), [("Metal1", pad), ("Metal2", strap)]))
-        terminals.append(Terminal(net, options, "strap"))
+            hub(f"psd{s}", sd["p"], True,
+                [(router.node(hf, cx, P_ROW), [(WIRE, m1_pad_x(cx, rows[hf][P_ROW]))], "sd")
+                 for hf in "LU"])
 
-    routed = router.route(terminals)
+    # every cell pin reaches a Metal2 track in a gate row of either half
+    for net in p.signal_ports:
+        hub(f"pin_{net}", net, False,
+            [(router.node(hf, t, r), [], "pin") for t in tracks for r in GATE_ROWS for hf in "LU"])
+    # Metal2 straps join the halves where poly or PMOS diffusion does not
+    v = cv.via1
+    for t in tracks:
+        for r in GATE_ROWS:
+            for r2 in GATE_ROWS:
+                yl, yu = rows["L"][r], rows["U"][r2]
+                shapes = [(WIRE, kdb.Box(t - v // 2 - cv.m1_endcap, y - v // 2 - 10,
+                                         t + v // 2 + cv.m1_endcap, y + v // 2 + 10)) for y in (yl, yu)]
+                shapes.append(("Metal2", kdb.Box(t - cv.m2_width // 2, yl - v // 2 - 50,
+                                                 t + cv.m2_width // 2, yu + v // 2 + 50)))
+                router.add_strap(router.node("L", t, r), router.node("U", t, r2), shapes, (t, yl, yu))
+
+    routed = router.route(hubs)
     metal1 = finish(router, routed, int(round(cv.tech.primitives["Metal1"].min_area * 1e6)))
 
-    for term in terminals:
-        node, _ = routed[term.net].chosen[id(term)]
-        x, y = router.xs[node[0]], router.ys[node[1]]
-        if term.kind == "sd":
-            for y0 in (y - half, h - y - half):
-                _contact(d, x, y0)
-        elif term.kind == "gate":
-            d.mirror_box("GatPoly", x - half - e, y - half - e, x + half + e, y + half + e)
-            for y0 in (y - half, h - y - half):
-                _contact(d, x, y0)
-        elif term.kind == "strap":
-            _, shapes = routed[term.net].chosen[id(term)]
-            for y0 in (y, h - y):
-                d.box("Via1", x - v // 2, y0 - v // 2, x + v // 2, y0 + v // 2)
-            d.shapes["Metal2"].insert(next(b for lay, b in shapes if lay == "Metal2"))
-    for net, lower in metal1.items():
-        shapes = lower + lower.transformed(kdb.Trans(kdb.Trans.M0, kdb.Vector(0, h)))
-        d.shapes["Metal1"] += shapes
+    for net, r in routed.items():
+        for kind, data in r.used:
+            if kind == "strap":
+                t, yl, yu = data
+                for y in (yl, yu):
+                    d.box("Via1", t - v // 2, y - v // 2, t + v // 2, y + v // 2)
+                d.shapes["Metal2"] += kdb.Region([b for lay, b in r.shapes if lay == "Metal2"])
+                continue
+            name, node, tag = data
+            if tag == "pin":
+                continue
+            x, y = router.xs[node[1]], router.rows[node[0]][node[2]]
+            _contact(d, x, y - half)
+            if tag == "gate":
+                d.box("GatPoly", x - half - e, y - half - e, x + half + e, y + half + e)
+        d.shapes["Metal1"] += metal1[net]
         if net in p.ports:
-            for poly in shapes.merged().each():
+            for poly in metal1[net].merged().each():
                 for trap in poly.decompose_trapezoids():
                     d.pin(net, trap.bbox())
     return d
-
-
-def _unbridged(p: Placement, sds: list[dict]) -> list[str]:
-    """Routed nets that reach the upper half through neither PMOS diffusion nor poly."""
-    bridged = {sd["p"] for sd in sds} | {col.pmos.gate for col in p.columns}
-    bridged |= {col.nmos.gate for col in p.columns if not col.split}
-    routed = {sd["n"] for sd in sds if _needs_contact(p, sd["n"], sds)}
-    routed |= {col.nmos.gate for col in p.columns}
-    return sorted(n for n in routed - bridged if n not in SUPPLY.values())
 
 
 def _draw_sd_active(d: Drawing, p: Placement, sd: dict) -> None:

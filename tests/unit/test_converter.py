@@ -21,13 +21,15 @@ def test_scaling_is_metres_to_micrometres():
     assert converter.metres_to_micrometres(130e-9) == pytest.approx(0.13)
 
 
-def test_inverter_maps_to_folded_nmos_and_tall_pmos():
+def test_inverter_maps_to_nmos_twins_and_a_tall_pmos():
     n, p = converter.map_fingers(inv())
-    assert [f.w for f in n] == [370]  # 0.74 um split over the two p-well halves
+    assert [f.w for f in n] == [370, 370]  # ng=2: one finger in each p-well half
     assert [f.w for f in p] == [1120]
+    pairs = converter.pair_halves(inv(), n, p)
+    assert len(pairs) == 1 and pairs[0].twin == "XM1"
     placement = converter.convert(inv())
     assert len(placement.columns) == 1 and placement.breaks == []
-    assert placement.columns[0].gate == "A"
+    assert placement.columns[0].nmos.gate == placement.columns[0].pmos.gate == "A"
 
 
 def test_dropped_unit_scaling_must_fail():
@@ -41,7 +43,7 @@ def test_dropped_unit_scaling_must_fail():
 
 def test_ng_splits_into_fingers():
     sub = cdl.parse(".subckt c A Y VDD VSS VPW VNW\n"
-                    "XM1 Y A VSS VPW sg13_lv_nmos w=1.48u l=0.13u ng=2\n"
+                    "XM1 Y A VSS VPW sg13_lv_nmos w=1.48u l=0.13u ng=4\n"
                     "XM2 Y A VDD VNW sg13_lv_pmos w=2.24u l=0.13u ng=2\n.ends\n", "c.cdl")["c"]
     placement = converter.convert(sub)
     assert len(placement.columns) == 2
@@ -57,7 +59,8 @@ def test_order_finds_shared_diffusion_for_nand2():
     placement = converter.convert(sub)
     assert placement.breaks == []
     nets = [placement.columns[0].nmos.left] + [c.nmos.right for c in placement.columns]
-    assert nets in (["VSS", "net1", "Y"], ["Y", "net1", "VSS"])
+    assert nets in (["VSS", "n1a", "Y"], ["Y", "n1a", "VSS"])
+    assert {c.nmos.twin for c in placement.columns} == {"XM5", "XM6"}
     pnets = [placement.columns[0].pmos.left] + [c.pmos.right for c in placement.columns]
     assert pnets[1] in ("Y", "VDD") and len(set(pnets)) == 2
 
@@ -65,7 +68,8 @@ def test_order_finds_shared_diffusion_for_nand2():
 @pytest.mark.parametrize("case,line,words", [
     ("bad_hv_model.cdl", 2, "sg13_hv_nmos is not supported yet"),
     ("bad_bulk.cdl", 2, "nmos bulk is 'VSS'; Omwell puts every nmos body on VPW"),
-    ("bad_too_wide.cdl", 2, "1 um per half finger; the canvas fits 0.3 to"),
+    ("bad_too_wide.cdl", 2, "2 um per finger; a p-well half fits 0.3 to 0.62 um"),
+    ("bad_no_twin.cdl", 2, "this one has no twin (same gate and width)"),
 ])
 def test_converter_errors_name_file_and_line(case, line, words):
     sub = next(iter(cdl.read(CASES / case).values()))
