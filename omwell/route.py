@@ -40,6 +40,7 @@ class Routed:
     shapes: list[Shape] = field(default_factory=list)
     nodes: set = field(default_factory=set)
     used: list = field(default_factory=list)  # (kind, data) of option and strap edges taken
+    keyed: list = field(default_factory=list)  # (edge key, shapes) for congestion accounting
 
     def boxes(self, layer: str = WIRE) -> list[kdb.Box]:
         return [b for lay, b in self.shapes if lay == layer]
@@ -71,12 +72,15 @@ class Router:
         x, y, h = self.xs[i], self.rows[half][j], self.w // 2
         return kdb.Box(x - h, y - h, x + h, y + h)
 
-    def clear(self, layer: str, box: kdb.Box, others: list[Shape]) -> bool:
+    def clear(self, layer: str, box: kdb.Box, others) -> bool:
+        """True if box keeps the layer's space to every shape in others (a ShapeIndex or list)."""
+        if isinstance(others, ShapeIndex):
+            return not others.hits(layer, box, self.spaces[layer])
         s = self.spaces[layer] - 1
         grown = box.enlarged(s, s)
         return not any(lay == layer and grown.overlaps(o) for lay, o in others)
 
-    def all_clear(self, shapes: list[Shape], others: list[Shape]) -> bool:
+    def all_clear(self, shapes: list[Shape], others) -> bool:
         return all(self.clear(lay, b, others) for lay, b in shapes)
 
     def add_hub(self, hub: Hub) -> None:
@@ -103,24 +107,6 @@ class Router:
         return out
 
     # --- search -----------------------------------------------------------------
-    def _edges(self, node, tree_nodes):
-        """(next node, shapes, cost, used-record) from a grid node or a hub."""
-        if isinstance(node, str):  # a hub: leave by any option
-            hub = self.hubs[node]
-            for grid, shapes, tag in hub.options:
-                yield grid, [(WIRE, self.node_box(grid))] + shapes, 100, ("option", (node, grid, tag))
-            return
-        for nb in self.grid_neighbours(node):
-            box = self.node_box(node) + self.node_box(nb)
-            x0, x1 = self.xs[node[1]], self.xs[nb[1]]
-            y0, y1 = self.rows[node[0]][node[2]], self.rows[nb[0]][nb[2]]
-            yield nb, [(WIRE, box)], abs(x1 - x0) + abs(y1 - y0), None
-        for name in self._hubs_at.get(node, ()):
-            yield name, [], 100, None  # the option record is kept when the hub is entered
-        for node_l, node_u, shapes, tag in self._straps_at.get(node, ()):
-            other = node_u if node == node_l else node_l
-            yield other, [(WIRE, self.node_box(other))] + shapes, 3000, ("strap", tag)
-
     def _index(self, net: str) -> None:
         self._hubs_at: dict = {}
         for hub in self.hubs.values():
@@ -133,11 +119,31 @@ class Router:
             self._straps_at.setdefault(strap[0], []).append(strap)
             self._straps_at.setdefault(strap[1], []).append(strap)
 
-    def _search(self, sources: set, target: str, others: list[Shape]):
+    def _moves(self, node):
+        """(next node, shapes, cost, record) leaving a grid node or a hub."""
+        if isinstance(node, str):
+            for grid, shapes, tag in self.hubs[node].options:
+                yield grid, [(WIRE, self.node_box(grid))] + shapes, 100, ("option", (node, grid, tag))
+            return
+        for nb in self.grid_neighbours(node):
+            box = self.node_box(node) + self.node_box(nb)
+            dx = abs(self.xs[nb[1]] - self.xs[node[1]])
+            dy = abs(self.rows[nb[0]][nb[2]] - self.rows[node[0]][node[2]])
+            yield nb, [(WIRE, box)], dx + dy, None
+        for name in self._hubs_at.get(node, ()):
+            for grid, shapes, tag in self.hubs[name].options:
+                if grid == node:
+                    yield name, shapes, 100, ("option", (name, grid, tag))
+        for node_l, node_u, shapes, tag in self._straps_at.get(node, ()):
+            other = node_u if node == node_l else node_l
+            yield other, [(WIRE, self.node_box(other))] + shapes, 3000, ("strap", tag)
+
+    def _search(self, sources: set, target: str, hard: "ShapeIndex", soft: "ShapeIndex",
+                penalty: float, history: dict):
         heap, best = [], {}
         counter = itertools.count()
         for s in sources:
-            heapq.heappush(heap, (0, next(counter), s, ()))
+            heapq.heappush(heap, (0.0, next(counter), s, ()))
         while heap:
             cost, _, node, path = heapq.heappop(heap)
             if node == target:
@@ -147,94 +153,134 @@ class Router:
             best[node] = cost
             if isinstance(node, str) and path and not self.hubs[node].conducts:
                 continue  # a pin or a single contact is an end, not a way through
-            for nb, shapes, step, record in self._edges(node, sources):
-                if nb in sources:
+            for nb, shapes, step, record in self._moves(node):
+                if nb in sources or (nb in best and best[nb] <= cost):
                     continue
-                if isinstance(nb, str):
-                    # entering a hub uses the option at this grid node
-                    hub = self.hubs[nb]
-                    opts = [o for o in hub.options if o[0] == node]
-                    opt = next((o for o in opts if self.all_clear(o[1], others)), None)
-                    if opt is None:
-                        continue
-                    shapes, record = opt[1], ("option", (nb, node, opt[2]))
-                elif not self.all_clear(shapes, others):
+                if not self.all_clear(shapes, hard):
                     continue
-                heapq.heappush(heap, (cost + step, next(counter), nb, path + ((nb, shapes, record),)))
+                crowd = sum(soft.nets_hit(lay, b, self.spaces[lay]) for lay, b in shapes)
+                key = _key(node, nb, record)
+                extra = crowd * penalty + history.get(key, 0.0)
+                heapq.heappush(heap, (cost + step + extra, next(counter), nb,
+                                      path + ((nb, shapes, record, key),)))
         return None
 
-    # --- nets ---------------------------------------------------------------------
-    def route(self, terminals: dict[str, list[str]], tries: int = 60) -> dict[str, Routed]:
-        """terminals: net -> hub names it must join."""
-        nets = sorted(terminals)
-        size = {n: sum(len(self.hubs[h].options) for h in terminals[n]) for n in nets}
-        base = sorted(nets, key=lambda n: (size[n] / max(1, len(terminals[n])), n))
-        last = None
-        for order in itertools.islice(_orders(base), tries):
-            try:
-                return self._route_order(order, terminals)
-            except RoutingError as err:
-                last = err
-        raise RoutingError(f"no legal routing found ({last})")
-
-    def _route_order(self, order, terminals) -> dict[str, Routed]:
-        done: dict[str, Routed] = {}
-        reserved = {}
-        for net, hubs in terminals.items():
-            shapes = []
+    # --- nets: negotiated congestion ----------------------------------------------
+    def route(self, terminals: dict[str, list[str]], iterations: int = 40) -> dict[str, Routed]:
+        """terminals: net -> hubs it must join. Nets may overlap at a rising price until
+        none does (PathFinder-style negotiation)."""
+        nets = sorted(terminals, key=lambda n: (-len(terminals[n]), n))
+        hard_base = [(lay, b, owner) for lay, b, owner in self.fixed]
+        for net, hubs in terminals.items():  # single-option contacts are fixed places
             for name in hubs:
                 opts = self.hubs[name].options
                 if len(opts) == 1:
-                    shapes += [(WIRE, self.node_box(opts[0][0]))] + opts[0][1]
-            reserved[net] = shapes
-        for net in order:
-            others = self.obstacles(net, done, reserved)
-            done[net] = self._route_net(net, terminals[net], others)
-        return done
+                    for lay, b in [(WIRE, self.node_box(opts[0][0]))] + opts[0][1]:
+                        hard_base.append((lay, b, net))
+        routes: dict[str, Routed] = {}
+        history: dict = {}
+        penalty = 400.0
+        for _ in range(iterations):
+            for net in nets:
+                routes.pop(net, None)
+                hard = ShapeIndex([(lay, b, o) for lay, b, o in hard_base if o != net])
+                soft = ShapeIndex([(lay, b, n) for n, r in routes.items() for lay, b in r.shapes])
+                routes[net] = self._route_net(net, terminals[net], hard, soft, penalty, history)
+            clashes = self._clashes(routes)
+            if not clashes:
+                return routes
+            for key in clashes:
+                history[key] = history.get(key, 0.0) + 300.0
+            penalty *= 1.6
+        raise RoutingError("no legal routing found: nets still clash after "
+                           f"{iterations} rounds")
 
-    def _route_net(self, net: str, hubs: list[str], others: list[Shape]) -> Routed:
+    def _clashes(self, routes: dict[str, Routed]) -> set:
+        index = ShapeIndex([(lay, b, n) for n, r in routes.items() for lay, b in r.shapes])
+        clashes = set()
+        for net, r in routes.items():
+            for key, shapes in r.keyed:
+                if any(index.nets_hit(lay, b, self.spaces[lay], exclude=net) for lay, b in shapes):
+                    clashes.add(key)
+        return clashes
+
+    def _route_net(self, net: str, hubs: list[str], hard, soft, penalty, history) -> Routed:
         self._index(net)
         r = Routed(net)
         hubs = sorted(hubs, key=lambda h: len(self.hubs[h].options))
         first = hubs[0]
-        if not self.hubs[first].conducts and len(hubs) > 1:
-            # start from the first hub through one of its options
-            path = self._search({first}, hubs[1], others)
-            if path is None:
-                raise RoutingError(f"net {net}: cannot join {first} and {hubs[1]}")
-            self._take(r, path, first)
-            rest = hubs[2:]
-        else:
-            r.nodes.add(first)
-            rest = hubs[1:]
-            if len(hubs) == 1:
-                opt = next((o for o in self.hubs[first].options
-                            if self.all_clear([(WIRE, self.node_box(o[0]))] + o[1], others)), None)
-                if opt is None:
-                    raise RoutingError(f"net {net}: no free place for {first}")
-                r.nodes.add(opt[0])
-                r.shapes += [(WIRE, self.node_box(opt[0]))] + opt[1]
-                r.used.append(("option", (first, opt[0], opt[2])))
-        for hub in rest:
+        if len(hubs) == 1:
+            opts = [o for o in self.hubs[first].options
+                    if self.all_clear([(WIRE, self.node_box(o[0]))] + o[1], hard)]
+            if not opts:
+                raise RoutingError(f"net {net}: no free place for {first}")
+            grid, shapes, tag = min(opts, key=lambda o: sum(
+                soft.nets_hit(lay, b, self.spaces[lay]) for lay, b in [(WIRE, self.node_box(o[0]))] + o[1]))
+            r.nodes.update((first, grid))
+            r.shapes += [(WIRE, self.node_box(grid))] + shapes
+            r.used.append(("option", (first, grid, tag)))
+            r.keyed.append((("option", first, grid), [(WIRE, self.node_box(grid))] + shapes))
+            return r
+        r.nodes.add(first)
+        for hub in hubs[1:]:
             if hub in r.nodes:
                 continue
             sources = {n for n in r.nodes if not (isinstance(n, str) and not self.hubs[n].conducts)}
-            path = self._search(sources, hub, others)
+            sources = sources or {first}
+            path = self._search(sources, hub, hard, soft, penalty, history)
             if path is None:
                 raise RoutingError(f"net {net}: cannot reach {hub}")
-            self._take(r, path, None)
+            for node, shapes, record, key in path:
+                r.nodes.add(node)
+                full = list(shapes)
+                if not isinstance(node, str):
+                    full.append((WIRE, self.node_box(node)))
+                r.shapes += full
+                r.keyed.append((key, full))
+                if record is not None:
+                    r.used.append(record)
         return r
 
-    def _take(self, r: Routed, path, start) -> None:
-        if start is not None:
-            r.nodes.add(start)
-        for node, shapes, record in path:
-            r.nodes.add(node)
-            r.shapes += shapes
-            if not isinstance(node, str):
-                r.shapes.append((WIRE, self.node_box(node)))
-            if record is not None:
-                r.used.append(record)
+
+def _key(node, nb, record):
+    if record is not None:
+        kind, data = record
+        return (kind, data[0], data[1]) if kind == "option" else (kind, data)
+    return ("move",) + tuple(sorted([node, nb], key=str))
+
+
+class ShapeIndex:
+    """Shapes binned on a coarse grid for fast spacing look-ups."""
+    BIN = 1000
+
+    def __init__(self, shapes):
+        self.bins: dict = {}
+        for lay, box, net in shapes:
+            for key in self._keys(box, 0):
+                self.bins.setdefault((lay,) + key, []).append((box, net))
+
+    def _keys(self, box: kdb.Box, margin: int):
+        b = self.BIN
+        for i in range((box.left - margin) // b, (box.right + margin) // b + 1):
+            for j in range((box.bottom - margin) // b, (box.top + margin) // b + 1):
+                yield (i, j)
+
+    def _near(self, layer, box, space):
+        grown = box.enlarged(space - 1, space - 1)
+        seen = set()
+        for key in self._keys(box, space):
+            for other, net in self.bins.get((layer,) + key, ()):
+                if id(other) in seen:
+                    continue
+                seen.add(id(other))
+                if grown.overlaps(other):
+                    yield net
+
+    def hits(self, layer, box, space) -> bool:
+        return next(self._near(layer, box, space), None) is not None
+
+    def nets_hit(self, layer, box, space, exclude=None) -> int:
+        return len({n for n in self._near(layer, box, space) if n != exclude})
 
 
 def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str, kdb.Region]:
@@ -261,8 +307,9 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
             for node in sorted(n for n in r.nodes if not isinstance(n, str)):
                 if not any(p.bbox().overlaps(router.node_box(node)) for p in small):
                     continue
-                for nb in router.grid_neighbours(node):
-                    if nb not in r.nodes and nb[1] == node[1]:
+                # a vertical step first (a bar), else a horizontal one
+                for nb in sorted(router.grid_neighbours(node), key=lambda n: n[1] != node[1]):
+                    if nb not in r.nodes:
                         box = router.node_box(node) + router.node_box(nb)
                         if router.clear(WIRE, box, others):
                             grown = (nb, box)
@@ -275,12 +322,3 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
             r.shapes.append((WIRE, grown[1]))
         shapes[net] = region
     return shapes
-
-
-def _orders(base: list[str]):
-    """The given order, then each net moved to the front, then other permutations."""
-    yield list(base)
-    for i in range(1, len(base)):
-        yield [base[i]] + base[:i] + base[i + 1:]
-    for perm in itertools.permutations(base):
-        yield list(perm)
