@@ -38,7 +38,9 @@ def write_gds(drawing: layout.Drawing, path: Path) -> None:
     lay.dbu = 0.001
     drawing.to_cell(lay)
     tmp = path.with_suffix(".tmp.gds")
-    lay.write(str(tmp))
+    options = kdb.SaveLayoutOptions()
+    options.write_timestamp = False  # the same source gives the same bytes
+    lay.write(str(tmp), options)
     tmp.replace(path)  # nothing half-written
 
 

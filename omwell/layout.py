@@ -269,9 +269,16 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
                  for hf in "LU"])
 
     # every cell pin reaches a Metal2 track in a gate row of either half
+    # as a bar over two gate rows, long enough for the Metal1 minimum area
     for net in p.signal_ports:
-        hub(f"pin_{net}", net, False,
-            [(router.node(hf, t, r), [], "pin") for t in tracks for r in GATE_ROWS for hf in "LU"])
+        options = []
+        for t in tracks:
+            for r in GATE_ROWS[:-1]:
+                for hf in "LU":
+                    y0, y1 = sorted((rows[hf][r], rows[hf][r + 1]))
+                    bar = kdb.Box(t - half, y0 - half - 60, t + half, y1 + half + 60)
+                    options.append((router.node(hf, t, r), [(WIRE, bar)], "pin"))
+        hub(f"pin_{net}", net, False, options)
     # Metal2 straps join the halves where poly or PMOS diffusion does not
     v = cv.via1
     for t in tracks:
@@ -287,6 +294,7 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
     routed = router.route(hubs)
     metal1 = finish(router, routed, int(round(cv.tech.primitives["Metal1"].min_area * 1e6)))
 
+    contacts: list[kdb.Box] = []
     for net, r in routed.items():
         for kind, data in r.used:
             if kind == "strap":
@@ -299,6 +307,12 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
             if tag == "pin":
                 continue
             x, y = router.xs[node[1]], router.rows[node[0]][node[2]]
+            # a second contact of the net closer than the Cont space sits in the same
+            # Metal1 (notches are filled): one is enough, two would break Cnt.b
+            near = kdb.Box(x - half, y - half, x + half, y + half).enlarged(cv.cont_space - 1, cv.cont_space - 1)
+            if any(near.overlaps(b) for b in contacts):
+                continue
+            contacts.append(kdb.Box(x - half, y - half, x + half, y + half))
             _contact(d, x, y - half)
             if tag == "gate":
                 d.box("GatPoly", x - half - e, y - half - e, x + half + e, y + half + e)

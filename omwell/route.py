@@ -23,6 +23,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 WIRE = "Metal1"
+GRID = 5  # nm
 Shape = tuple[str, kdb.Box]
 
 
@@ -142,7 +143,7 @@ class Router:
                 penalty: float, history: dict):
         heap, best = [], {}
         counter = itertools.count()
-        for s in sources:
+        for s in sorted(sources, key=str):  # a fixed order keeps the result reproducible
             heapq.heappush(heap, (0.0, next(counter), s, ()))
         while heap:
             cost, _, node, path = heapq.heappop(heap)
@@ -297,7 +298,8 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
             for box in r.boxes():
                 region.insert(box)
             # each connected piece must meet the minimum area on its own
-            pieces = list(region.merged().sized(space // 2).sized(-(space // 2)).each())
+            region = _widen_necks(region.merged().sized(space // 2).sized(-(space // 2)), router.w)
+            pieces = list(region.each())
             small = [p for p in pieces if p.area() < min_area]
             if not small:
                 region = kdb.Region(pieces)
@@ -320,5 +322,27 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
                 raise RoutingError(f"net {net}: no room to reach the Metal1 minimum area")
             r.nodes.add(grown[0])
             r.shapes.append((WIRE, grown[1]))
+        others = kdb.Region([b for lay, b in router.obstacles(net, routed, {}) if lay == WIRE])
+        if not region.separation_check(others, space).is_empty():
+            raise RoutingError(f"net {net}: widening a narrow neck broke Metal1 space")
         shapes[net] = region
     return shapes
+
+
+def _widen_necks(region: kdb.Region, width: int) -> kdb.Region:
+    """Shapes of one net that overlap only at a corner leave a neck under the minimum
+    width; cover each such neck with a box of the minimum width."""
+    for _ in range(3):
+        necks = region.width_check(width)
+        if necks.is_empty():
+            return region
+        for pair in necks.each():
+            box = pair.bbox()
+            grow_x = max(0, (width - box.width() + 1) // 2)
+            grow_y = max(0, (width - box.height() + 1) // 2)
+            box = box.enlarged(grow_x, grow_y)
+            g = GRID  # outward onto the manufacturing grid
+            region.insert(kdb.Box(box.left // g * g, box.bottom // g * g,
+                                  -(-box.right // g) * g, -(-box.top // g) * g))
+        region.merge()
+    return region
