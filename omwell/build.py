@@ -30,6 +30,9 @@ def drawing_for(path: Path) -> tuple[layout.Drawing, cdl.Subckt]:
     sub = subckts[name]
     if name in SPECIAL:
         return SPECIAL[name](), sub
+    if name.startswith("omw_fill_"):
+        sites = int(name.rsplit("_", 1)[1])
+        return layout.draw_fill(name, sites), sub
     return layout.draw_placement(convert(sub)), sub
 
 

@@ -295,6 +295,7 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
     metal1 = finish(router, routed, int(round(cv.tech.primitives["Metal1"].min_area * 1e6)))
 
     contacts: list[kdb.Box] = []
+    gate_pads: dict[str, kdb.Region] = {}
     for net, r in routed.items():
         for kind, data in r.used:
             if kind == "strap":
@@ -315,7 +316,13 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
             contacts.append(kdb.Box(x - half, y - half, x + half, y + half))
             _contact(d, x, y - half)
             if tag == "gate":
-                d.box("GatPoly", x - half - e, y - half - e, x + half + e, y + half + e)
+                gate_pads.setdefault(net, kdb.Region()).insert(
+                    kdb.Box(x - half - e, y - half - e, x + half + e, y + half + e))
+        if net in gate_pads:
+            # pads of one gate net closer than the poly space are joined (no notch)
+            own = gate_pads[net] + kdb.Region([b for lay, b, o in fixed if lay == "GatPoly" and o == net])
+            closed = own.merged().sized(cv.poly_space // 2).sized(-(cv.poly_space // 2))
+            d.shapes["GatPoly"] += closed
         d.shapes["Metal1"] += metal1[net]
         if net in p.ports:
             for poly in metal1[net].merged().each():
@@ -393,6 +400,13 @@ def draw_tap(cv: OmwellCanvas = default_canvas) -> Drawing:
     d.box("Activ", ntap_x0, n0, ntap_x1, n0 + tall)
     _contact(d, ncx, n0 + e)
     d.box("Metal1", ncx - c // 2, n0 + e - cv.m1_endcap, ncx + c // 2, h - t1)
+    return d
+
+
+def draw_fill(name: str, sites: int, cv: OmwellCanvas = default_canvas) -> Drawing:
+    """A filler: the frame alone (rails, bias tracks, wells, nBuLay, pSD band)."""
+    d = Drawing(name, sites * int(round(cv.SITE_WIDTH * 1000)), cv)
+    draw_frame(d)
     return d
 
 

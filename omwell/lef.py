@@ -11,6 +11,12 @@ POWER_USE = {"VDD": "POWER", "VSS": "GROUND", "VNW": "POWER", "VPW": "GROUND"}
 CLASSES = {"omw_tap": "CORE WELLTAP", "omw_end": "ENDCAP POST"}
 
 
+def macro_class(name: str) -> str:
+    if name.startswith("omw_fill_") or name.startswith("omw_decap_"):
+        return "CORE SPACER"
+    return CLASSES.get(name, "CORE")
+
+
 def _um(v: int) -> str:
     return f"{v / 1000:.3f}".rstrip("0").rstrip(".")
 
@@ -25,7 +31,7 @@ def _rects(region: kdb.Region) -> list[kdb.Box]:
 
 def macro(d: Drawing, pin_dirs: dict[str, str]) -> str:
     out = [f"MACRO {d.name}",
-           f"  CLASS {CLASSES.get(d.name, 'CORE')} ;",
+           f"  CLASS {macro_class(d.name)} ;",
            "  ORIGIN 0 0 ;",
            f"  FOREIGN {d.name} 0 0 ;",
            f"  SIZE {_um(d.width)} BY {_um(canvas.height)} ;",
