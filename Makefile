@@ -18,7 +18,8 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 build: venv
-	$(PY) -m omwell.build
+	$(PY) -m omwell.build --jobs $(JOBS)
+	$(PY) -m omwell.report
 
 unit: venv
 	$(PY) -m pytest -q tests/unit

@@ -1,18 +1,22 @@
-"""Build every cell: CDL -> converter -> layout -> build/gds/<cell>.gds, plus LVS netlists.
+"""Build every cell: CDL -> converter -> layout -> build/gds/<cell>.gds, the kit-style LVS
+netlists in build/cdl/, and the LEF views in lef/ (one file per cell and the library).
 
-    python -m omwell.build [--out build]
+    python -m omwell.build [--out build] [--lef-dir lef] [--jobs N]
 """
 from __future__ import annotations
 
 import argparse
+import os
+import shutil
 import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
 
 from . import cdl, layout, lef
 from .canvas import canvas
-from .converter import convert
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIAL = {"omw_tap": layout.draw_tap, "omw_end": layout.draw_end}
@@ -20,6 +24,10 @@ SPECIAL = {"omw_tap": layout.draw_tap, "omw_end": layout.draw_end}
 
 def cell_sources(root: Path = ROOT) -> list[Path]:
     return sorted((root / "cells").glob("*/*.cdl"))
+
+
+def cell_names(root: Path = ROOT) -> list[str]:
+    return [p.stem for p in cell_sources(root)]
 
 
 def drawing_for(path: Path) -> tuple[layout.Drawing, cdl.Subckt]:
@@ -31,50 +39,63 @@ def drawing_for(path: Path) -> tuple[layout.Drawing, cdl.Subckt]:
     if name in SPECIAL:
         return SPECIAL[name](), sub
     if name.startswith("omw_fill_"):
-        sites = int(name.rsplit("_", 1)[1])
-        return layout.draw_fill(name, sites), sub
-    return layout.draw_placement(convert(sub)), sub
+        return layout.draw_fill(name, int(name.rsplit("_", 1)[1])), sub
+    return layout.draw_placement(layout.convert(sub)), sub
 
 
 def write_gds(drawing: layout.Drawing, path: Path) -> None:
     lay = kdb.Layout()
     lay.dbu = 0.001
     drawing.to_cell(lay)
-    tmp = path.with_suffix(".tmp.gds")
     options = kdb.SaveLayoutOptions()
     options.write_timestamp = False  # the same source gives the same bytes
-    lay.write(str(tmp), options)
-    tmp.replace(path)  # nothing half-written
+    lay.write(str(path), options)
 
 
-def build(out: Path, lef_dir: Path = ROOT / "lef", root: Path = ROOT) -> dict[str, layout.Drawing]:
-    # convert everything first, so one bad source writes nothing
-    pairs = [drawing_for(p) for p in cell_sources(root)]
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "cdl").mkdir(parents=True, exist_ok=True)
-    made = {}
-    for drawing, sub in pairs:
-        write_gds(drawing, out / "gds" / f"{drawing.name}.gds")
-        (out / "cdl" / f"{drawing.name}.cdl").write_text(cdl.write_lvs_netlist(sub))
-        made[drawing.name] = drawing
-    lef_dir.mkdir(parents=True, exist_ok=True)
-    text = lef.library([(d, sub.pin_dirs) for d, sub in pairs])
-    (lef_dir / "omwell.lef").write_text(text)
-    return made
+def _make(job: tuple[Path, Path]) -> tuple[str, int, str, str]:
+    """One cell into the staging folder: (name, width, LEF macro, LVS netlist)."""
+    path, staging = job
+    drawing, sub = drawing_for(path)
+    write_gds(drawing, staging / f"{drawing.name}.gds")
+    return drawing.name, drawing.width, lef.macro(drawing, sub.pin_dirs), cdl.write_lvs_netlist(sub)
+
+
+def build(out: Path, lef_dir: Path = ROOT / "lef", root: Path = ROOT, jobs: int = 1) -> dict[str, int]:
+    """All cells or nothing: every cell is made in a staging folder first."""
+    sources = cell_sources(root)
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=out) as tmp:
+        staging = Path(tmp)
+        jobs_ = [(p, staging) for p in sources]
+        if jobs > 1:
+            with ProcessPoolExecutor(jobs) as pool:
+                made = list(pool.map(_make, jobs_))
+        else:
+            made = [_make(j) for j in jobs_]
+        for sub in ("gds", "cdl"):
+            (out / sub).mkdir(exist_ok=True)
+        (lef_dir / "cells").mkdir(parents=True, exist_ok=True)
+        for name, _, macro, netlist in made:
+            shutil.move(str(staging / f"{name}.gds"), out / "gds" / f"{name}.gds")
+            (out / "cdl" / f"{name}.cdl").write_text(netlist)
+            (lef_dir / "cells" / f"{name}.lef").write_text(lef.cell_file(macro))
+        (lef_dir / "omwell.lef").write_text(lef.library([m for _, _, m, _ in made]))
+    return {name: width for name, width, _, _ in made}
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", type=Path, default=ROOT / "build")
     ap.add_argument("--lef-dir", type=Path, default=ROOT / "lef")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = ap.parse_args(argv)
     try:
-        made = build(args.out, args.lef_dir)
+        made = build(args.out, args.lef_dir, jobs=args.jobs)
     except cdl.CdlError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    for name, d in made.items():
-        print(f"{name}: {d.width / 1000:.2f} x {canvas.height / 1000:.2f} um")
+    for name, width in made.items():
+        print(f"{name}: {width / 1000:.2f} x {canvas.height / 1000:.2f} um")
     return 0
 
 

@@ -131,3 +131,175 @@ def lvs_wrapper(gds_dir: Path, cell: str, out: Path, names: list[str] | None = N
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out
+
+
+POWER_NETS = ("VDD", "VSS", "VPW", "VNW")
+FRAME = ("omw_tap", "omw_end")
+TAP_PITCH = 15000  # nm between taps: LU.a/LU.b allow 20 um from any Activ to a tap
+
+
+def array_rows(cells: list[str], widths: dict[str, int], rows: int = 3) -> list[list[str]]:
+    """Rows in which every cell meets others on its left and right, and (through the
+    flipped middle row) above and below: row k is the list rotated by a third each time,
+    the middle one reversed. Taps every TAP_PITCH, ends at both sides."""
+    out = []
+    n = len(cells)
+    for r in range(rows):
+        order = cells[(r * n) // rows:] + cells[:(r * n) // rows]
+        if r % 2:
+            order = order[::-1]
+        row, run = ["omw_end", "omw_tap"], 0
+        for name in order:
+            if run + widths[name] > TAP_PITCH:
+                row.append("omw_tap")
+                run = 0
+            row.append(name)
+            run += widths[name]
+        out.append(row + ["omw_tap", "omw_end"])
+    return out
+
+
+def array_layout(gds_dir: Path, rows: list[list[str]], out: Path, top_name: str = "omw_array") -> Path:
+    """The abutment array, flat, with only the power and bias labels kept (the signal
+    pins are inner nets here) and the substrate tie on VSS."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(top_name)
+    for r, names in enumerate(rows):
+        place_row(layout, top, gds_dir, names, r * canvas.height, flipped=bool(r % 2))
+    _substrate_tie(layout, top)
+    _power_spine(layout, top, len(rows))
+    top.flatten(-1, True)
+    for c in list(layout.each_cell()):
+        if c.cell_index() != top.cell_index():
+            layout.delete_cell(c.cell_index())
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        for shape in list(shapes.each(kdb.Shapes.STexts)):
+            if shape.text_string not in POWER_NETS:
+                shapes.erase(shape)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
+
+
+def _power_spine(layout: kdb.Layout, top: kdb.Cell, rows: int) -> None:
+    """What a block's power grid does for its rows: Metal2 spines left of the array join
+    each row's VDD rail, VPW track and VNW track (VSS rails already meet at row edges)."""
+    h, t0, t1 = canvas.height, *canvas.bias_track
+    r = canvas.rail_half
+    m1, via, m2 = layout.layer(8, 0), layout.layer(19, 0), layout.layer(10, 0)
+    spans = {"VDD": lambda y0: (y0 + canvas.mid - r, y0 + canvas.mid + r),
+             "VPW": lambda y0: (y0 + t0, y0 + t1), "VNW": lambda y0: (y0 + h - t1, y0 + h - t0)}
+    for k, (net, span) in enumerate(spans.items()):
+        x = -4000 - 700 * k
+        ys = []
+        for row in range(rows):
+            y0 = row * h
+            lo, hi = span(y0)
+            if row % 2:  # a flipped row mirrors its shapes about its own middle
+                lo, hi = 2 * y0 + h - hi, 2 * y0 + h - lo
+            top.shapes(m1).insert(kdb.Box(x - 150, lo, 0, hi))
+            yc = (lo + hi) // 2
+            top.shapes(via).insert(kdb.Box(x - 95, yc - 95, x + 95, yc + 95))
+            ys.append(yc)
+        top.shapes(m2).insert(kdb.Box(x - 150, min(ys) - 150, x + 150, max(ys) + 150))
+
+
+def array_netlist(netlist_dir: Path, rows: list[list[str]], out: Path, top_name: str = "omw_array") -> Path:
+    """The schematic of the array: every cell's hand-written CDL (as M lines) and a top
+    circuit that instantiates them, with a net of its own for each signal pin."""
+    names = sorted({n for row in rows for n in row})
+    parts = [(netlist_dir / f"{n}.cdl").read_text() for n in names]
+    ports = {}
+    for text in parts:
+        head = text.splitlines()[0].split()
+        ports[head[1]] = head[2:]
+    lines = [f".SUBCKT {top_name} {' '.join(POWER_NETS)}"]
+    k = 0
+    for row in rows:
+        for name in row:
+            k += 1
+            nets = [p if p in POWER_NETS else f"i{k}_{p}" for p in ports[name]]
+            lines.append(f"X{k} {' '.join(nets)} {name}")
+    lines.append(".ENDS")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts + lines) + "\n")
+    return out
+
+
+def kit_twins(gds_dir: Path, cells: list[str], kit_gds: Path) -> list[tuple[str, str]]:
+    """(Omwell cell, kit cell) pairs whose Activ, GatPoly and Metal1 are equal (XOR empty)."""
+    layers = [(1, 0), (5, 0), (8, 0)]
+    kit = kdb.Layout()
+    kit.read(str(kit_gds))
+
+    def regions(layout: kdb.Layout, cell: kdb.Cell) -> list[kdb.Region]:
+        out = []
+        for ln, dt in layers:
+            index = layout.find_layer(ln, dt)
+            r = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
+            out.append(r.merged())
+        return out
+
+    kit_regions = {c.name: regions(kit, c) for c in kit.each_cell()}
+    twins = []
+    for name in cells:
+        lay = kdb.Layout()
+        lay.read(str(gds_dir / f"{name}.gds"))
+        ours = regions(lay, lay.cell(name))
+        for kit_name, theirs in kit_regions.items():
+            if all((a ^ b).is_empty() for a, b in zip(ours, theirs)):
+                twins.append((name, kit_name))
+    return twins
+
+
+def lef_pins(lef_text: str) -> list[tuple[str, str, str, kdb.Box]]:
+    """(macro, pin, layer, rect) of every pin shape in a LEF text."""
+    out, macro, pin, layer, in_port = [], None, None, None, False
+    for raw in lef_text.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if words[0] == "MACRO":
+            macro = words[1]
+        elif words[0] == "PIN":
+            pin = words[1]
+        elif words[0] == "PORT":
+            in_port = True
+        elif words[0] == "END" and in_port and len(words) == 1:
+            in_port = False
+        elif words[0] == "LAYER" and in_port:
+            layer = words[1]
+        elif words[0] == "RECT" and in_port:
+            x0, y0, x1, y1 = (int(round(float(v) * 1000)) for v in words[1:5])
+            out.append((macro, pin, layer, kdb.Box(x0, y0, x1, y1)))
+    return out
+
+
+def lef_pin_faults(lef_text: str, gds_dir: Path) -> list[str]:
+    """Every LEF pin rectangle must lie inside one layout shape of its layer that carries
+    the pin's label: the pin is where the cell's own net is."""
+    layer_numbers = {"Metal1": ((8, 0), (8, 25)), "Metal2": ((10, 0), (10, 25))}
+    faults = []
+    cache: dict = {}
+    for macro, pin, layer, rect in lef_pins(lef_text):
+        if macro not in cache:
+            lay = kdb.Layout()
+            lay.read(str(gds_dir / f"{macro}.gds"))
+            cache[macro] = lay
+        lay = cache[macro]
+        cell = lay.cell(macro)
+        (draw, text) = layer_numbers[layer]
+        polys = kdb.Region(cell.begin_shapes_rec(lay.layer(*draw))).merged()
+        labels = [(s.text_string, s.text_pos) for s in cell.shapes(lay.layer(*text)).each(kdb.Shapes.STexts)]
+        home = [p for p in polys.each() if kdb.Region(p).covering(kdb.Region(rect)).count() == 1
+                or (kdb.Region(rect) - kdb.Region(p)).is_empty()]
+        if not home:
+            faults.append(f"{macro} pin {pin}: {layer} rect {rect} lies on no {layer} shape")
+            continue
+        nets = {t for t, pos in labels if home[0].inside(kdb.Point(pos.x, pos.y))}
+        if pin not in nets:
+            faults.append(f"{macro} pin {pin}: {layer} rect {rect} lies on a shape of "
+                          f"{', '.join(sorted(nets)) or 'no labelled net'}")
+    return faults

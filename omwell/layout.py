@@ -4,7 +4,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from .canvas import OmwellCanvas, canvas as default_canvas
-from .converter import ConversionError, Placement, SUPPLY
+from .converter import ConversionError, Placement, SUPPLY, convert
 from .route import WIRE, Hub, Router, RoutingError, finish
 
 LAYERS = {

@@ -95,4 +95,4 @@ def test_bad_source_writes_nothing(tmp_path):
     out, lef_dir = tmp_path / "build", tmp_path / "lef"
     with pytest.raises(cdl.CdlError):
         build.build(out, lef_dir, root)
-    assert not out.exists() and not lef_dir.exists()
+    assert not (out / "gds").exists() and not lef_dir.exists()

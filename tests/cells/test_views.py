@@ -1,0 +1,50 @@
+"""Views against the layout: LEF pins, kit-cell XOR, regenerated LEF (needs `make build`)."""
+import os
+from pathlib import Path
+
+import klayout.db as kdb
+
+from omwell import build, checks
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+GDS = ROOT / "build" / "gds"
+KIT_GDS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+           / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+
+def test_every_lef_pin_lies_on_its_own_net():
+    faults = checks.lef_pin_faults((ROOT / "lef" / "omwell.lef").read_text(), GDS)
+    assert faults == []
+
+
+def test_moved_lef_pin_is_caught(tmp_path):
+    text = (ROOT / "lef" / "cells" / "omw_inv_1.lef").read_text()
+    macro, pin, layer, rect = next(p for p in checks.lef_pins(text) if p[1] == "A")
+    um = lambda v: f"{v / 1000:.3f}".rstrip("0").rstrip(".")
+    old = f"RECT {um(rect.left)} {um(rect.bottom)} {um(rect.right)} {um(rect.top)} ;"
+    moved = rect.moved(0, 5000)  # into the upper half, off the pin's shape
+    new = f"RECT {um(moved.left)} {um(moved.bottom)} {um(moved.right)} {um(moved.top)} ;"
+    assert old in text
+    assert checks.lef_pin_faults(text.replace(old, new, 1), GDS)
+
+
+def test_no_omwell_cell_equals_a_kit_cell():
+    assert checks.kit_twins(GDS, build.cell_names(), KIT_GDS) == []
+
+
+def test_xor_check_finds_a_copied_kit_cell(tmp_path):
+    kit = kdb.Layout()
+    kit.read(str(KIT_GDS))
+    copy = kdb.Layout()
+    copy.dbu = kit.dbu
+    cell = copy.create_cell("omw_copied")
+    cell.copy_tree(kit.cell("sg13g2_inv_1"))
+    copy.write(str(tmp_path / "omw_copied.gds"))
+    assert ("omw_copied", "sg13g2_inv_1") in checks.kit_twins(tmp_path, ["omw_copied"], KIT_GDS)
+
+
+def test_lef_regenerates_equal(tmp_path):
+    build.build(tmp_path / "build", tmp_path / "lef", jobs=os.cpu_count() or 1)
+    for path in sorted((ROOT / "lef").rglob("*.lef")):
+        fresh = tmp_path / "lef" / path.relative_to(ROOT / "lef")
+        assert fresh.read_text() == path.read_text(), f"{path} differs from a fresh build"
