@@ -10,7 +10,7 @@ The layout stage (omwell.layout) draws the placement.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Callable
 
 from .canvas import OmwellCanvas, canvas as default_canvas
@@ -67,6 +67,10 @@ class Placement:
     pin_dirs: dict[str, str]
     path: str = "<netlist>"
     line: int = 0
+    upper_net: dict[str, str] = field(default_factory=dict)  # series nodes of the upper half
+
+    def upper(self, net: str) -> str:
+        return self.upper_net.get(net, net)
 
     @property
     def signal_ports(self) -> tuple[str, ...]:
@@ -129,7 +133,8 @@ def map_fingers(sub: Subckt, cv: OmwellCanvas = default_canvas,
     return nfingers, pfingers
 
 
-def pair_halves(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]) -> list[Finger]:
+def pair_halves(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger],
+                upper_of: dict[str, str] | None = None) -> list[Finger]:
     """Pair NMOS fingers across the two p-well halves: one finger below VDD, its twin above.
 
     Twins share gate and width; their source/drain nets are equal, or are series nodes
@@ -140,7 +145,7 @@ def pair_halves(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]) -> 
     pnets = {n for f in pfingers for n in (f.left, f.right)}
     internal = {n for f in nfingers for n in (f.left, f.right)
                 if n not in sub.ports and n not in gates and n not in pnets}
-    upper_of: dict[str, str] = {}
+    upper_of = {} if upper_of is None else upper_of  # lower-half net -> its upper-half twin
 
     def fits(a: str, b: str) -> bool:
         if a == b:
@@ -221,14 +226,63 @@ def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
     cols = best["cols"]
     if cols is None:
         raise ConversionError(sub.path, sub.line, f"{sub.name}: no pairing of NMOS and PMOS fingers")
+    cols = improve_order(cols)
     breaks = [i for i in range(1, len(cols))
               if not (cols[i - 1].nmos.right == cols[i].nmos.left
                       and cols[i - 1].pmos.right == cols[i].pmos.left)]
     return cols, breaks
 
 
+def _flip(col: Column) -> Column:
+    return Column(col.nmos.flipped(), col.pmos.flipped())
+
+
+def order_cost(cols: list[Column]) -> float:
+    """Diffusion breaks, then how far each signal net spreads over the columns (its
+    Metal1 must cross everything in between)."""
+    breaks = sum(1 for a, b in zip(cols, cols[1:])
+                 if not (a.nmos.right == b.nmos.left and a.pmos.right == b.pmos.left))
+    where: dict[str, list[float]] = {}
+    for i, col in enumerate(cols):
+        for net in {col.nmos.gate, col.pmos.gate}:
+            where.setdefault(net, []).append(i)
+        for net in {col.nmos.left, col.pmos.left}:
+            where.setdefault(net, []).append(i - 0.5)
+        for net in {col.nmos.right, col.pmos.right}:
+            where.setdefault(net, []).append(i + 0.5)
+    span = sum(max(v) - min(v) for net, v in where.items() if net not in SUPPLY.values())
+    return 4 * breaks + 0.5 * span
+
+
+def improve_order(cols: list[Column]) -> list[Column]:
+    """Local search over the column order: reverse a run of columns, or move one."""
+    best, best_cost = list(cols), order_cost(cols)
+    improved = True
+    while improved:
+        improved = False
+        n = len(best)
+        for i in range(n):
+            for j in range(i + 1, n + 1):
+                trial = best[:i] + [_flip(c) for c in reversed(best[i:j])] + best[j:]
+                cost = order_cost(trial)
+                if cost < best_cost - 1e-9:
+                    best, best_cost, improved = trial, cost, True
+            for j in range(n):
+                if j == i:
+                    continue
+                for col in (best[i], _flip(best[i])):
+                    rest = best[:i] + best[i + 1:]
+                    trial = rest[:j] + [col] + rest[j:]
+                    cost = order_cost(trial)
+                    if cost < best_cost - 1e-9:
+                        best, best_cost, improved = trial, cost, True
+    return best
+
+
 def convert(sub: Subckt, cv: OmwellCanvas = default_canvas,
             scale: Callable[[float], float] = metres_to_micrometres) -> Placement:
     nfingers, pfingers = map_fingers(sub, cv, scale)
-    cols, breaks = order_columns(sub, pair_halves(sub, nfingers, pfingers), pfingers)
-    return Placement(sub.name, sub.ports, cols, breaks, dict(sub.pin_dirs), sub.path, sub.line)
+    upper_of: dict[str, str] = {}
+    cols, breaks = order_columns(sub, pair_halves(sub, nfingers, pfingers, upper_of), pfingers)
+    return Placement(sub.name, sub.ports, cols, breaks, dict(sub.pin_dirs), sub.path, sub.line,
+                     upper_of)

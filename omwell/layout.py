@@ -259,7 +259,7 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
         elif _needs_contact(p, sd["n"], sds):
             for hf in "LU":
                 y = rows[hf][0]
-                hub(f"nsd_{hf}{s}", sd["n"], False,
+                hub(f"nsd_{hf}{s}", sd["n"] if hf == "L" else p.upper(sd["n"]), False,
                     [(router.node(hf, cx, 0), [(WIRE, m1_pad_x(cx, y))], "sd")])
         if sd["p"] == "VDD":
             _contact(d, cx, cv.mid - half)

@@ -191,7 +191,7 @@ class Router:
             if not clashes:
                 return routes
             for key in clashes:
-                history[key] = history.get(key, 0.0) + 300.0
+                history[key] = history.get(key, 0.0) + 1000.0
             penalty *= 1.6
         raise RoutingError("no legal routing found: nets still clash after "
                            f"{iterations} rounds")
