@@ -81,9 +81,11 @@ class OmwellCanvas(StdCellCanvas):
         self.m1_endcap = nm(self.M1_ENDCAP_ENC_CONT)
         self.via1 = nm(via1.width)
         self.via1_m1_enc = nm(via1.min_bottom_enclosure[0].max())
+        self.via1_m1_side = nm(via1.min_bottom_enclosure[0].min())  # V1.c, opposite sides
         self.via1_m2_enc = nm(via1.min_top_enclosure[0].max())
         self.m2_width = nm(metal2.min_width)
         self.m2_space = nm(metal2.min_space)
+        self.via1_space = nm(via1.min_space)
         self.nwell_enc_pact = nm(self.pmos.computed.min_active_well_enclosure.max())  # NW.c
         self.psd_enc_pact = nm(active.min_implant_enclosure[0].max())  # pSD.c
         self.psd_nact_space = nm(tech.computed.min_space(active, prims["pSD"]))  # pSD.d

@@ -32,6 +32,9 @@ class CdlError(Exception):
         self.path, self.line, self.message = str(path), line, message
         super().__init__(f"{path}:{line}: {message}")
 
+    def __reduce__(self):  # keeps the error whole across build worker processes
+        return (type(self), (self.path, self.line, self.message))
+
 
 @dataclass(frozen=True)
 class Device:

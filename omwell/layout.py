@@ -122,15 +122,17 @@ SPREADS = (0, 120, 240, 360, 480)  # nm added between gates when routing does no
 def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
     """The most compact spread of the columns whose Metal1 routing fits."""
     error = None
-    for spread in SPREADS:
-        try:
-            return _draw_placement(p, cv, spread)
-        except RoutingError as err:
-            error = err
+    # Metal1 alone first, in every spread; Metal2 inside a cell only where that fails
+    for use_m2 in (False, True):
+        for spread in SPREADS:
+            try:
+                return _draw_placement(p, cv, spread, use_m2)
+            except RoutingError as err:
+                error = err
     raise ConversionError(p.path, p.line, f"{p.name}: {error}")
 
 
-def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
+def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int, use_m2: bool) -> Drawing:
     h, c = cv.height, cv.cont
     gates, sds, width = _columns_x(p, cv, spread)
     d = Drawing(p.name, width, cv)
@@ -152,9 +154,17 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
     # a gate contact sits on its gate or shifted to keep Metal1 space from a drain line
     shift = cv.m1_space + half - gl // 2 - cv.cont_gate_space
     contact_x = [x + dx for x in gate_x for dx in (-shift, 0, shift)]
-    fixed: list = []
+    # the rails and bias tracks are everybody's obstacles
+    r, (t0, t1) = cv.rail_half, cv.bias_track
+    fixed: list = [(WIRE, kdb.Box(0, y0, width, y1), None) for y0, y1 in
+                   ((-r, r), (h - r, h + r), (cv.mid - r, cv.mid + r), (t0, t1), (h - t1, h - t0))]
+    v = cv.via1
+    m2 = {"width": cv.m2_width, "via": v,
+          "m1_pad": (v + 2 * cv.m1_endcap, v + 2 * cv.via1_m1_side),  # V1.c1, V1.c on Metal1
+          "m2_pad": (cv.m2_width, v + 2 * cv.m1_endcap)}  # Metal2 end cap 0.05
     router = Router([sd["cx"] for sd in sds] + gate_x + tracks + contact_x, rows, cv.m1_width,
-                    {"Metal1": cv.m1_space, "GatPoly": cv.poly_space, "Metal2": cv.m2_space}, fixed)
+                    {"Metal1": cv.m1_space, "GatPoly": cv.poly_space, "Metal2": cv.m2_space,
+                     "Via1": cv.via1_space}, fixed, tracks=tracks, m2=m2 if use_m2 else None)
 
     def m1_pad_x(x: int, y: int) -> kdb.Box:
         return kdb.Box(x - pad_w // 2, y - half, x + pad_w // 2, y + half)
@@ -279,30 +289,16 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
                     bar = kdb.Box(t - half, y0 - half - 60, t + half, y1 + half + 60)
                     options.append((router.node(hf, t, r), [(WIRE, bar)], "pin"))
         hub(f"pin_{net}", net, False, options)
-    # Metal2 straps join the halves where poly or PMOS diffusion does not
-    v = cv.via1
-    for t in tracks:
-        for r in GATE_ROWS:
-            for r2 in GATE_ROWS:
-                yl, yu = rows["L"][r], rows["U"][r2]
-                shapes = [(WIRE, kdb.Box(t - v // 2 - cv.m1_endcap, y - v // 2 - 10,
-                                         t + v // 2 + cv.m1_endcap, y + v // 2 + 10)) for y in (yl, yu)]
-                shapes.append(("Metal2", kdb.Box(t - cv.m2_width // 2, yl - v // 2 - 50,
-                                                 t + cv.m2_width // 2, yu + v // 2 + 50)))
-                router.add_strap(router.node("L", t, r), router.node("U", t, r2), shapes, (t, yl, yu))
-
     routed = router.route(hubs)
-    metal1 = finish(router, routed, int(round(cv.tech.primitives["Metal1"].min_area * 1e6)))
+    metal = finish(router, routed, int(round(cv.tech.primitives["Metal1"].min_area * 1e6)))
 
     contacts: list[kdb.Box] = []
     gate_pads: dict[str, kdb.Region] = {}
     for net, r in routed.items():
         for kind, data in r.used:
-            if kind == "strap":
-                t, yl, yu = data
-                for y in (yl, yu):
-                    d.box("Via1", t - v // 2, y - v // 2, t + v // 2, y + v // 2)
-                d.shapes["Metal2"] += kdb.Region([b for lay, b in r.shapes if lay == "Metal2"])
+            if kind == "via":
+                x, y = data
+                d.box("Via1", x - v // 2, y - v // 2, x + v // 2, y + v // 2)
                 continue
             name, node, tag = data
             if tag == "pin":
@@ -323,9 +319,10 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int) -> Drawing:
             own = gate_pads[net] + kdb.Region([b for lay, b, o in fixed if lay == "GatPoly" and o == net])
             closed = own.merged().sized(cv.poly_space // 2).sized(-(cv.poly_space // 2))
             d.shapes["GatPoly"] += closed
-        d.shapes["Metal1"] += metal1[net]
+        d.shapes["Metal1"] += metal[net]["Metal1"]
+        d.shapes["Metal2"] += metal[net]["Metal2"]
         if net in p.ports:
-            for poly in metal1[net].merged().each():
+            for poly in metal[net]["Metal1"].merged().each():
                 for trap in poly.decompose_trapezoids():
                     d.pin(net, trap.bbox())
     return d

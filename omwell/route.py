@@ -23,6 +23,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 WIRE = "Metal1"
+M2 = "M2"  # first element of a Metal2 grid node
+VIA_COST = 6000  # Metal2 only where Metal1, poly and diffusion cannot do
 GRID = 5  # nm
 Shape = tuple[str, kdb.Box]
 
@@ -53,13 +55,16 @@ class RoutingError(Exception):
 
 class Router:
     def __init__(self, xs, rows: dict[str, list[int]], wire: int, spaces: dict[str, int],
-                 fixed=()):
+                 fixed=(), tracks=(), m2: dict | None = None):
+        """tracks: x of the Metal2 tracks; m2: Metal2 width and the via geometry
+        (via, m1_pad (w, h), m2_pad (w, h)); without them the router stays on Metal1."""
         self.xs = sorted(set(xs))
+        self.track_index = sorted(self.xs.index(t) for t in tracks)
+        self.m2 = m2
         self.rows = rows  # half -> y of each row, absolute
         self.w, self.spaces = wire, spaces
         self.fixed = list(fixed)  # (layer, box, owner net or None)
         self.hubs: dict[str, Hub] = {}
-        self.straps: list = []  # (node_l, node_u, [shapes], tag)
 
     @property
     def space(self) -> int:
@@ -69,9 +74,37 @@ class Router:
         return (half, self.xs.index(x), row)
 
     def node_box(self, node) -> kdb.Box:
-        half, i, j = node
-        x, y, h = self.xs[i], self.rows[half][j], self.w // 2
+        if node[0] == M2:
+            _, half, i, j = node
+            h = self.m2["width"] // 2
+        else:
+            half, i, j = node
+            h = self.w // 2
+        x, y = self.xs[i], self.rows[half][j]
         return kdb.Box(x - h, y - h, x + h, y + h)
+
+    def node_shape(self, node) -> Shape:
+        return ("Metal2" if node[0] == M2 else WIRE, self.node_box(node))
+
+    def _via_shapes(self, x: int, y: int) -> list[Shape]:
+        v = self.m2["via"] // 2
+        (w1, h1), (w2, h2) = self.m2["m1_pad"], self.m2["m2_pad"]
+        return [(WIRE, kdb.Box(x - w1 // 2, y - h1 // 2, x + w1 // 2, y + h1 // 2)),
+                ("Via1", kdb.Box(x - v, y - v, x + v, y + v)),
+                ("Metal2", kdb.Box(x - w2 // 2, y - h2 // 2, x + w2 // 2, y + h2 // 2))]
+
+    def m2_neighbours(self, node):
+        _, half, i, j = node
+        k = self.track_index.index(i)
+        for kk in (k - 1, k + 1):
+            if 0 <= kk < len(self.track_index):
+                yield (M2, half, self.track_index[kk], j)
+        last = len(self.rows[half]) - 1
+        for jj in (j - 1, j + 1):
+            if 0 <= jj <= last:
+                yield (M2, half, i, jj)
+        if j == last:  # across the VDD rail to the other half
+            yield (M2, "U" if half == "L" else "L", i, last)
 
     def clear(self, layer: str, box: kdb.Box, others) -> bool:
         """True if box keeps the layer's space to every shape in others (a ShapeIndex or list)."""
@@ -86,9 +119,6 @@ class Router:
 
     def add_hub(self, hub: Hub) -> None:
         self.hubs[hub.name] = hub
-
-    def add_strap(self, node_l, node_u, shapes, tag) -> None:
-        self.straps.append((node_l, node_u, shapes, tag))
 
     def grid_neighbours(self, node):
         half, i, j = node
@@ -115,16 +145,20 @@ class Router:
                 continue
             for grid, shapes, tag in hub.options:
                 self._hubs_at.setdefault(grid, []).append(hub.name)
-        self._straps_at: dict = {}
-        for strap in self.straps:
-            self._straps_at.setdefault(strap[0], []).append(strap)
-            self._straps_at.setdefault(strap[1], []).append(strap)
 
     def _moves(self, node):
         """(next node, shapes, cost, record) leaving a grid node or a hub."""
         if isinstance(node, str):
             for grid, shapes, tag in self.hubs[node].options:
                 yield grid, [(WIRE, self.node_box(grid))] + shapes, 100, ("option", (node, grid, tag))
+            return
+        if node[0] == M2:
+            for nb in self.m2_neighbours(node):
+                box = self.node_box(node) + self.node_box(nb)
+                yield nb, [("Metal2", box)], 4 * (box.width() + box.height()), None
+            _, half, i, j = node
+            x, y = self.xs[i], self.rows[half][j]
+            yield (half, i, j), self._via_shapes(x, y), VIA_COST, ("via", (x, y))
             return
         for nb in self.grid_neighbours(node):
             box = self.node_box(node) + self.node_box(nb)
@@ -135,9 +169,11 @@ class Router:
             for grid, shapes, tag in self.hubs[name].options:
                 if grid == node:
                     yield name, shapes, 100, ("option", (name, grid, tag))
-        for node_l, node_u, shapes, tag in self._straps_at.get(node, ()):
-            other = node_u if node == node_l else node_l
-            yield other, [(WIRE, self.node_box(other))] + shapes, 3000, ("strap", tag)
+        half, i, j = node
+        if self.m2 and i in self.track_index:
+            x, y = self.xs[i], self.rows[half][j]
+            up = (M2, half, i, j)
+            yield up, self._via_shapes(x, y) + [self.node_shape(up)], VIA_COST, ("via", (x, y))
 
     def _search(self, sources: set, target: str, hard: "ShapeIndex", soft: "ShapeIndex",
                 penalty: float, history: dict):
@@ -181,8 +217,9 @@ class Router:
         routes: dict[str, Routed] = {}
         history: dict = {}
         penalty = 400.0
-        for _ in range(iterations):
-            for net in nets:
+        for round_ in range(iterations):
+            # alternate the order so that no net always comes last
+            for net in (nets if round_ % 2 == 0 else nets[::-1]):
                 routes.pop(net, None)
                 hard = ShapeIndex([(lay, b, o) for lay, b, o in hard_base if o != net])
                 soft = ShapeIndex([(lay, b, n) for n, r in routes.items() for lay, b in r.shapes])
@@ -235,7 +272,7 @@ class Router:
                 r.nodes.add(node)
                 full = list(shapes)
                 if not isinstance(node, str):
-                    full.append((WIRE, self.node_box(node)))
+                    full.append(self.node_shape(node))
                 r.shapes += full
                 r.keyed.append((key, full))
                 if record is not None:
@@ -278,7 +315,7 @@ class ShapeIndex:
                     yield net
 
     def hits(self, layer, box, space) -> bool:
-        return next(self._near(layer, box, space), None) is not None
+        return any(True for _ in self._near(layer, box, space))
 
     def nets_hit(self, layer, box, space, exclude=None) -> int:
         return len({n for n in self._near(layer, box, space) if n != exclude})
@@ -306,7 +343,7 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
                 break
             others = router.obstacles(net, routed, {})
             grown = None
-            for node in sorted(n for n in r.nodes if not isinstance(n, str)):
+            for node in sorted(n for n in r.nodes if not isinstance(n, str) and n[0] != M2):
                 if not any(p.bbox().overlaps(router.node_box(node)) for p in small):
                     continue
                 # a vertical step first (a bar), else a horizontal one
@@ -319,13 +356,30 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
                 if grown:
                     break
             if grown is None:
+                # no free grid step: stretch a node of the piece by a little instead
+                for node in sorted(n for n in r.nodes if not isinstance(n, str) and n[0] != M2):
+                    b = router.node_box(node)
+                    if not any(p.bbox().overlaps(b) for p in small):
+                        continue
+                    for dl, db, dr, dt in ((0, 0, 0, 200), (0, 200, 0, 0), (200, 0, 0, 0), (0, 0, 200, 0)):
+                        box = kdb.Box(b.left - dl, b.bottom - db, b.right + dr, b.top + dt)
+                        if router.clear(WIRE, box, others):
+                            grown = (node, box)
+                            break
+                    if grown:
+                        break
+            if grown is None:
                 raise RoutingError(f"net {net}: no room to reach the Metal1 minimum area")
             r.nodes.add(grown[0])
             r.shapes.append((WIRE, grown[1]))
         others = kdb.Region([b for lay, b in router.obstacles(net, routed, {}) if lay == WIRE])
         if not region.separation_check(others, space).is_empty():
             raise RoutingError(f"net {net}: widening a narrow neck broke Metal1 space")
-        shapes[net] = region
+        metal2 = kdb.Region([b for lay, b in r.shapes if lay == "Metal2"]).merged()
+        if not metal2.is_empty():
+            m2_space = router.spaces["Metal2"]
+            metal2 = metal2.sized(m2_space // 2).sized(-(m2_space // 2))
+        shapes[net] = {WIRE: region, "Metal2": metal2}
     return shapes
 
 
