@@ -112,24 +112,17 @@ def map_fingers(sub: Subckt, cv: OmwellCanvas = default_canvas,
                                   f"canvas draws l = {cv.gate_l / 1000:g} um")
         w_um = scale(dev.w)
         fingers = dev.ng * dev.m
-        if kind == "nmos":
-            width_um = w_um / fingers
-            low, high = cv.cont + 2 * cv.cont_act_enc, cv.max_nmos_w
-            if not low <= width_um * 1000 <= high:
-                raise ConversionError(path, dev.line, f"{dev.name}: w = {w_um:g} um gives "
-                                      f"{width_um:g} um per finger; a p-well half fits "
-                                      f"{low / 1000:g} to {high / 1000:g} um (raise or lower ng)")
-            width = _grid(width_um, "width per finger", dev, path, cv)
-            nfingers += [Finger(dev.name, dev.gate, dev.source, dev.drain, width)] * fingers
-        else:
-            width_um = w_um / fingers
-            low, high = cv.min_pmos_w, cv.max_pmos_w
-            if not low <= width_um * 1000 <= high:
-                raise ConversionError(path, dev.line, f"{dev.name}: w = {w_um:g} um gives "
-                                      f"{width_um:g} um per finger; the canvas fits "
-                                      f"{low / 1000:g} to {high / 1000:g} um (raise or lower ng)")
-            width = _grid(width_um, "width per finger", dev, path, cv)
-            pfingers += [Finger(dev.name, dev.gate, dev.source, dev.drain, width)] * fingers
+        # an NMOS finger fits one p-well half; a PMOS finger is one tall device
+        low, high, place = ((cv.cont + 2 * cv.cont_act_enc, cv.max_nmos_w, "a p-well half")
+                            if kind == "nmos" else (cv.min_pmos_w, cv.max_pmos_w, "the canvas"))
+        width_um = w_um / fingers
+        if not low <= width_um * 1000 <= high:
+            raise ConversionError(path, dev.line, f"{dev.name}: w = {w_um:g} um gives "
+                                  f"{width_um:g} um per finger; {place} fits "
+                                  f"{low / 1000:g} to {high / 1000:g} um (raise or lower ng)")
+        width = _grid(width_um, "width per finger", dev, path, cv)
+        finger = Finger(dev.name, dev.gate, dev.source, dev.drain, width)
+        (nfingers if kind == "nmos" else pfingers).extend([finger] * fingers)
     return nfingers, pfingers
 
 
