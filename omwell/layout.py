@@ -116,7 +116,7 @@ def _needs_contact(p: Placement, net: str, sds: list[dict]) -> bool:
     return uses > 1
 
 
-SPREADS = (0, 120, 240, 360, 480)  # nm added between gates when routing does not fit
+SPREADS = (0, 120, 240, 360, 480, 600, 720)  # nm added between gates when routing does not fit
 
 
 def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
@@ -161,7 +161,9 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int, use_m2: bool) -
     v = cv.via1
     m2 = {"width": cv.m2_width, "via": v,
           "m1_pad": (v + 2 * cv.m1_endcap, v + 2 * cv.via1_m1_side),  # V1.c1, V1.c on Metal1
-          "m2_pad": (cv.m2_width, v + 2 * cv.m1_endcap)}  # Metal2 end cap 0.05
+          "m2_pad": (cv.m2_width, v + 2 * cv.m1_endcap),  # Metal2 end cap 0.05
+          # a Metal2 lane over each bias track: no Metal1 routing lies there to cross
+          "lanes": {"L": sum(cv.bias_track) // 2, "U": h - sum(cv.bias_track) // 2}}
     router = Router([sd["cx"] for sd in sds] + gate_x + tracks + contact_x, rows, cv.m1_width,
                     {"Metal1": cv.m1_space, "GatPoly": cv.poly_space, "Metal2": cv.m2_space,
                      "Via1": cv.via1_space}, fixed, tracks=tracks, m2=m2 if use_m2 else None)

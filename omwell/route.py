@@ -24,6 +24,7 @@ import klayout.db as kdb
 
 WIRE = "Metal1"
 M2 = "M2"  # first element of a Metal2 grid node
+STALL_ROUNDS = 8  # negotiation gives up after this many rounds without progress
 VIA_COST = 6000  # Metal2 only where Metal1, poly and diffusion cannot do
 GRID = 5  # nm
 Shape = tuple[str, kdb.Box]
@@ -80,8 +81,12 @@ class Router:
         else:
             half, i, j = node
             h = self.w // 2
-        x, y = self.xs[i], self.rows[half][j]
+        x, y = self.xs[i], self._y(half, j)
         return kdb.Box(x - h, y - h, x + h, y + h)
+
+    def _y(self, half: str, j: int) -> int:
+        """Row j of a half; row -1 is the half's Metal2 lane over its bias track."""
+        return self.m2["lanes"][half] if j < 0 else self.rows[half][j]
 
     def node_shape(self, node) -> Shape:
         return ("Metal2" if node[0] == M2 else WIRE, self.node_box(node))
@@ -100,8 +105,9 @@ class Router:
             if 0 <= kk < len(self.track_index):
                 yield (M2, half, self.track_index[kk], j)
         last = len(self.rows[half]) - 1
+        first = -1 if "lanes" in self.m2 else 0
         for jj in (j - 1, j + 1):
-            if 0 <= jj <= last:
+            if first <= jj <= last:
                 yield (M2, half, i, jj)
         if j == last:  # across the VDD rail to the other half
             yield (M2, "U" if half == "L" else "L", i, last)
@@ -157,8 +163,9 @@ class Router:
                 box = self.node_box(node) + self.node_box(nb)
                 yield nb, [("Metal2", box)], 4 * (box.width() + box.height()), None
             _, half, i, j = node
-            x, y = self.xs[i], self.rows[half][j]
-            yield (half, i, j), self._via_shapes(x, y), VIA_COST, ("via", (x, y))
+            if j >= 0:  # no via on the lane: the bias track lies under it
+                x, y = self.xs[i], self.rows[half][j]
+                yield (half, i, j), self._via_shapes(x, y), VIA_COST, ("via", (x, y))
             return
         for nb in self.grid_neighbours(node):
             box = self.node_box(node) + self.node_box(nb)
@@ -217,6 +224,7 @@ class Router:
         routes: dict[str, Routed] = {}
         history: dict = {}
         penalty = 400.0
+        fewest, stalled = float("inf"), 0
         for round_ in range(iterations):
             # alternate the order so that no net always comes last
             for net in (nets if round_ % 2 == 0 else nets[::-1]):
@@ -227,11 +235,14 @@ class Router:
             clashes = self._clashes(routes)
             if not clashes:
                 return routes
+            stalled = stalled + 1 if len(clashes) >= fewest else 0
+            fewest = min(fewest, len(clashes))
+            if stalled > STALL_ROUNDS:
+                break
             for key in clashes:
                 history[key] = history.get(key, 0.0) + 1000.0
             penalty *= 1.6
-        raise RoutingError("no legal routing found: nets still clash after "
-                           f"{iterations} rounds")
+        raise RoutingError(f"no legal routing found: {len(clashes)} clashes remain")
 
     def _clashes(self, routes: dict[str, Routed]) -> set:
         index = ShapeIndex([(lay, b, n) for n, r in routes.items() for lay, b in r.shapes])

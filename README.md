@@ -26,6 +26,7 @@ Both commands use `nproc` jobs (`make JOBS=2 test` to change).
 | `omw_aoi21_1` | Y = !((A1 & A2) \| B1) | |
 | `omw_mux2_1` | X = S ? A1 : A0 | |
 | `omw_dlhq_1` | D latch, transparent while GATE is high | clocked-inverter latch |
+| `omw_dfrtp_1` | D flip-flop, rising CLK, asynchronous active-low RESET_B (Q = 0) | clocked-inverter master and slave, each loop closed by a NAND2 with RESET_B |
 | `omw_tiehi`, `omw_tielo` | HI = 1, LO = 0 | |
 | `omw_decap_4` | decoupling capacitor | no gate on a rail |
 | `omw_fill_1/2/4` | filler | |
@@ -41,8 +42,9 @@ Sizes and their ratio to the kit's cells: [docs/area.md](docs/area.md) (generate
         │  omwell/converter.py    metres -> micrometres, devices -> fingers, NMOS twins across the
         │                         two p-well halves, column pairing and order (search + local search)
         │  omwell/layout.py       draws the placement on the canvas (klayout.db)
-        │  omwell/route.py        routes inside the cell (Metal1, poly and PMOS diffusion as
-        │                         bridges between the halves, Metal2 only where those fail)
+        │  omwell/route.py        routes inside the cell by negotiated congestion (Metal1, poly
+        │                         and PMOS diffusion as bridges between the halves; Metal2,
+        │                         with a lane over each bias track, only where those fail)
         ▼
     build/gds/<cell>.gds       generated layout, top cell <cell> (never committed)
     build/cdl/<cell>.cdl       the same circuit as M lines for the kit's LVS reader
@@ -101,7 +103,5 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
 
 ## Not yet
 
-- The D flip-flop with reset (`omw_dfrtp_1`, source in `cells_wip/` until it routes):
-  its 15 columns do not route inside the cell yet; see the closing note of issue 3.
 - Liberty, Verilog, extraction, characterization, the OpenROAD platform and the proof
   benches are later issues.

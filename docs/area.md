@@ -13,6 +13,7 @@ Ratio = Omwell area / kit area (the aim is at most 1.4).
 | omw_buf_8 | 3.84 x 7.56 | 29.03 | sg13g2_buf_8 | 6.24 x 3.78 | 23.59 | 1.23 |
 | omw_clkbuf_1 | 1.92 x 7.56 | 14.52 | sg13g2_buf_1 | 1.92 x 3.78 | 7.26 | 2.00 |
 | omw_decap_4 | 2.40 x 7.56 | 18.14 | sg13g2_decap_4 | 1.92 x 3.78 | 7.26 | 2.50 |
+| omw_dfrtp_1 | 13.92 x 7.56 | 105.24 | sg13g2_dfrbp_1 | 13.92 x 3.78 | 52.62 | 2.00 |
 | omw_dlhq_1 | 6.24 x 7.56 | 47.17 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.84 | 1.53 |
 | omw_end | 1.44 x 7.56 | 10.89 | — | — | — | — |
 | omw_fill_1 | 0.48 x 7.56 | 3.63 | sg13g2_fill_1 | 0.48 x 3.78 | 1.81 | 2.00 |
