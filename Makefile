@@ -20,6 +20,7 @@ $(VENV)/.installed: requirements.txt
 build: venv
 	$(PY) -m omwell.build --jobs $(JOBS)
 	$(PY) -m omwell.report
+	$(PY) -m omwell.verilog
 
 unit: venv
 	$(PY) -m pytest -q tests/unit
