@@ -6,7 +6,8 @@ so a block can trade leakage for speed at run time by moving the well biases.
 
 ## Two commands
 
-    make          # builds the library: venv, every cell's layout (build/gds), LEF (lef/), docs/area.md
+    make          # builds the library: venv, every cell's layout (build/gds), LEF (lef/),
+                  # Verilog (verilog/), docs/area.md
     make test     # runs every check: unit tests, the kit's DRC and LVS on cells, rows and arrays
 
 `make` creates `.venv` with the pinned packages of `requirements.txt` (PDKMaster,
@@ -50,6 +51,8 @@ Sizes and their ratio to the kit's cells: [docs/area.md](docs/area.md) (generate
     build/cdl/<cell>.cdl       the same circuit as M lines for the kit's LVS reader
     lef/omwell.lef             SITE OmwellSite and every MACRO (committed, generated)
     lef/cells/<cell>.lef       one MACRO per file (committed, generated)
+    verilog/omwell.v           functional models with specify blocks, power and bias pins
+    verilog/cells/<cell>.v     under `USE_POWER_PINS` (committed, generated from definition.json)
 
 `omwell/canvas.py` is the Omwell canvas, a subclass of flexcell's `StdCellCanvas`: it takes
 its rule values from the PDKMaster technology of `c4m-pdk-ihpsg13g2` (plus the isolated-well
@@ -61,6 +64,8 @@ half (`../shared/design/FEASIBILITY.md`).
 ### Writing a cell's CDL
 
 - Ports include `VDD VSS VPW VNW`; every NMOS body is `VPW`, every PMOS body `VNW`.
+- Beside it, `definition.json` gives the description and the function (a Verilog expression
+  per output, or the latch/flip-flop pins); the Verilog models are written from it.
 - **NMOS fingers come in pairs**, one in each isolated p-well half (below and above the VDD
   rail): give a single NMOS an even `ng`. A stacked NMOS network is written twice, once per
   half, with its series nodes named apart (`n1a`, `n1b`), because the two halves' series
@@ -97,11 +102,18 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   reversed, taps every 15 um): DRC and flat LVS against all the CDLs; negative cases that
   must fail LVS: no tap, and a broken NWell ring (the test layouts have a substrate tie on
   VSS, as a chip does, so a leaking p-well shows up as `VPW|VSS`).
+- `tests/unit/test_functions.py`: each logic cell's CDL evaluated at switch level
+  (`omwell/switchsim.py`) against its Verilog model in Icarus Verilog: every input
+  combination, and reset/capture/hold/transparency sequences for the latch and flip-flop
+  (and a wrong model is caught).
+- `tests/cells/test_damage.py`: damaged copies must be caught — a Metal1 spacing cut (kit
+  DRC reports `M1.b`), removed gate contacts, swapped AOI21 inputs, a cut inner node (LVS
+  fails).
 - `tests/cells/test_views.py`: every LEF pin lies on a layout shape of its own net and layer
   (and a moved pin is caught); no Omwell cell equals a kit cell in Activ, GatPoly and Metal1
   (and a copied kit cell is caught); the LEF regenerates equal to the committed one.
 
 ## Not yet
 
-- Liberty, Verilog, extraction, characterization, the OpenROAD platform and the proof
-  benches are later issues.
+- Liberty, extraction, characterization, the OpenROAD platform and the proof benches are
+  later issues. The Verilog path delays are zero specparams for SDF to annotate.
