@@ -138,25 +138,60 @@ FRAME = ("omw_tap", "omw_end")
 TAP_PITCH = 15000  # nm between taps: LU.a/LU.b allow 20 um from any Activ to a tap
 
 
-def array_rows(cells: list[str], widths: dict[str, int], rows: int = 3) -> list[list[str]]:
-    """Rows in which every cell meets others on its left and right, and (through the
-    flipped middle row) above and below: row k is the list rotated by a third each time,
-    the middle one reversed. Taps every TAP_PITCH, ends at both sides."""
-    out = []
+def pair_walk(cells: list[str]) -> list[str]:
+    """A sequence in which every two cells stand side by side at least once (and each
+    cell beside itself): an Euler circuit of the complete graph with loops, after
+    doubling a perfect matching when the number of cells is even."""
     n = len(cells)
-    for r in range(rows):
-        order = cells[(r * n) // rows:] + cells[:(r * n) // rows]
-        if r % 2:
-            order = order[::-1]
-        row, run = ["omw_end", "omw_tap"], 0
-        for name in order:
-            if run + widths[name] > TAP_PITCH:
-                row.append("omw_tap")
-                run = 0
-            row.append(name)
-            run += widths[name]
-        out.append(row + ["omw_tap", "omw_end"])
-    return out
+    edges: dict[int, list[int]] = {i: [] for i in range(n)}
+    for i in range(n):
+        for j in range(i, n):
+            edges[i].append(j)
+            if j != i:
+                edges[j].append(i)
+    if n % 2 == 0:  # every degree odd: add a matching
+        for i in range(0, n, 2):
+            edges[i].append(i + 1)
+            edges[i + 1].append(i)
+    for i in edges:
+        edges[i].sort(reverse=True)
+    stack, walk = [0], []
+    while stack:  # Hierholzer
+        v = stack[-1]
+        if edges[v]:
+            u = edges[v].pop()
+            if u != v:
+                edges[u].remove(v)
+            else:
+                pass  # a loop: once is enough
+            stack.append(u)
+        else:
+            walk.append(stack.pop())
+    return [cells[i] for i in walk[::-1]]
+
+
+def array_rows(cells: list[str], widths: dict[str, int], row_width: int = 60000) -> list[list[str]]:
+    """Rows holding the pair walk: every two cells abut left to right somewhere, and the
+    rows alternate flipped, so cells meet cells above and below. A tap goes in at least
+    every TAP_PITCH, with the cell before it repeated after it so that no pair is lost;
+    a row that ends repeats its last cell at the start of the next. At least three rows."""
+    walk = pair_walk(cells)
+    rows, row, run, width = [], ["omw_end", "omw_tap"], 0, 0
+    for k, name in enumerate(walk):
+        if run + widths[name] > TAP_PITCH and k:
+            row.append("omw_tap")
+            if width > row_width:
+                rows.append(row + ["omw_end"])
+                row, width = ["omw_end", "omw_tap"], 0
+            row.append(walk[k - 1])
+            run, width = widths[walk[k - 1]], width + widths[walk[k - 1]]
+        row.append(name)
+        run += widths[name]
+        width += widths[name]
+    rows.append(row + ["omw_tap", "omw_end"])
+    while len(rows) < 3:
+        rows.append(list(rows[len(rows) % len(rows)]))
+    return rows
 
 
 def array_layout(gds_dir: Path, rows: list[list[str]], out: Path, top_name: str = "omw_array") -> Path:

@@ -102,7 +102,8 @@ def test_lvs_fails_with_broken_nwell_ring():
 
 
 def test_array_of_every_cell_drc_and_flat_lvs():
-    """Every row cell beside every other and, through the flipped row, above and below."""
+    """Every two row cells side by side somewhere (a pair walk over 14 rows), the rows
+    alternately flipped so that cells also meet cells above and below."""
     widths = {}
     for c in ROW_CELLS:
         lay = kdb.Layout()
