@@ -2,11 +2,14 @@
 PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
+# klayout-pex wants Python 3.12; it lives in a venv of its own
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
+PEX_VENV := .venv-pex
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build venv test unit clean
+.PHONY: all build venv pex-venv test unit clean
 
 all: build
 
@@ -17,6 +20,12 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
+pex-venv: $(PEX_VENV)/.installed
+$(PEX_VENV)/.installed: requirements-pex.txt
+	$(PYTHON312) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/python -m pip install --quiet -r requirements-pex.txt
+	touch $@
+
 build: venv
 	$(PY) -m omwell.build --jobs $(JOBS)
 	$(PY) -m omwell.report
@@ -25,7 +34,7 @@ build: venv
 unit: venv
 	$(PY) -m pytest -q tests/unit
 
-test: build
+test: build pex-venv
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

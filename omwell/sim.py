@@ -1,0 +1,115 @@
+"""Simulation set-up that every bench reuses: kit models, .spiceinit, corners, well biases,
+and a batch ngspice run.
+
+Corners: typical (tt, 1.2 V, 25 C) and slow (ss, 1.08 V, 125 C).
+Biases: zero (VPW = 0, VNW = VDD) and forward (VPW = +0.3 V, VNW = VDD - 0.3 V).
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str  # of cornerMOSlv.lib
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Bias:
+    name: str
+    forward: float  # volts: VPW = +forward, VNW = VDD - forward
+
+    def vpw(self, corner: Corner) -> float:
+        return self.forward
+
+    def vnw(self, corner: Corner) -> float:
+        return corner.vdd - self.forward
+
+
+CORNERS = (Corner("tt", "mos_tt", 1.20, 25.0), Corner("ss", "mos_ss", 1.08, 125.0))
+BIASES = (Bias("zero", 0.0), Bias("fwd", 0.3))
+
+
+def spiceinit(run_dir: Path) -> None:
+    """The kit's .spiceinit with one thread per run (parallel runs stall otherwise)."""
+    text = (NGSPICE_DIR / ".spiceinit").read_text()
+    text = text.replace("$PDK_ROOT/$PDK", str(PDK_ROOT / "ihp-sg13g2")).replace("$PDK_ROOT", str(PDK_ROOT))
+    (run_dir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+def header(corner: Corner, bias: Bias) -> list[str]:
+    return [f".lib {NGSPICE_DIR / 'models' / 'cornerMOSlv.lib'} {corner.section}",
+            f".temp {corner.temp}",
+            f"Vvdd VDD 0 {corner.vdd}", "Vvss VSS 0 0",
+            f"Vvpw VPW 0 {bias.vpw(corner)}", f"Vvnw VNW 0 {bias.vnw(corner)}"]
+
+
+def run(deck: str, run_dir: Path, name: str, timeout: int = 600) -> dict[str, float]:
+    """Run a deck in batch mode; returns its .meas results."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_dir)
+    (run_dir / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
+                          text=True, timeout=timeout, env=env)
+    (run_dir / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    found = dict((m.group(1).lower(), float(m.group(2))) for m in
+                 re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
+    if proc.returncode != 0 and not found:
+        raise RuntimeError(f"ngspice failed on {run_dir / name}.sp: see {name}.log")
+    return found
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].upper() == ".SUBCKT" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"{netlist}: no .SUBCKT {name}")
+
+
+PERIOD = 2e-9  # seconds per input vector
+EDGE = 50e-12
+LOAD = 2e-15  # farads on each output
+
+
+def logic_run(netlist: Path, cell: str, vectors: list[dict], outputs: list[str],
+              corner: Corner, bias: Bias, run_dir: Path) -> list[dict]:
+    """Drive the vectors into the extracted cell; each output's voltage just before the
+    next vector, as 1 (above 80 % of VDD), 0 (below 20 %) or X."""
+    ports = subckt_ports(netlist, cell)
+    lines = [f"* {cell} {corner.name} {bias.name}", f".include {netlist}"] + header(corner, bias)
+    n = len(vectors)
+    for pin in vectors[0]:
+        points, prev = [], vectors[0][pin]
+        for k, vec in enumerate(vectors):
+            t = k * PERIOD
+            points += [f"{t:.4g} {prev * corner.vdd:.3f}", f"{t + EDGE:.4g} {vec[pin] * corner.vdd:.3f}"]
+            prev = vec[pin]
+        lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
+    lines.append(f"Xdut {' '.join(ports)} {cell}")
+    lines += [f"C{o} {o} 0 {LOAD}" for o in outputs]
+    lines.append(f".tran 10p {n * PERIOD:.4g}")
+    for k in range(n):
+        for o in outputs:
+            lines.append(f".meas tran {o.lower()}_{k} find v({o}) at={(k + 1) * PERIOD - 0.1e-9:.4g}")
+    lines.append(".end")
+    found = run("\n".join(lines) + "\n", run_dir, f"{cell}_{corner.name}_{bias.name}")
+    seen = []
+    for k in range(n):
+        row = {}
+        for o in outputs:
+            v = found.get(f"{o.lower()}_{k}")
+            row[o] = "X" if v is None else 1 if v > 0.8 * corner.vdd else 0 if v < 0.2 * corner.vdd else "X"
+        seen.append(row)
+    return seen
