@@ -113,3 +113,32 @@ def logic_run(netlist: Path, cell: str, vectors: list[dict], outputs: list[str],
             row[o] = "X" if v is None else 1 if v > 0.8 * corner.vdd else 0 if v < 0.2 * corner.vdd else "X"
         seen.append(row)
     return seen
+
+
+def dc_levels(netlist: Path, cell: str, corner: Corner, bias: Bias, run_dir: Path,
+              nodes: list[str], inputs: dict[str, int] | None = None) -> dict[str, float]:
+    """Each node's settled voltage with the supplies and biases on (inputs held at logic
+    levels), and the currents of the VDD, VPW and VNW sources."""
+    ports = subckt_ports(netlist, cell)
+    lines = [f"* {cell} {corner.name} {bias.name} dc", f".include {netlist}"] + header(corner, bias)
+    lines += [f"V{pin} {pin} 0 {level * corner.vdd}" for pin, level in (inputs or {}).items()]
+    lines += [f"Xdut {' '.join(ports)} {cell}", ".tran 10p 10n"]
+    lines += [f".meas tran v_{n.lower()} find v({n}) at=9n" for n in nodes]
+    lines += [f".meas tran i_{s} find i({s}) at=9n" for s in ("vvdd", "vvpw", "vvnw")] + [".end"]
+    return run("\n".join(lines) + "\n", run_dir, f"{cell}_{corner.name}_{bias.name}_dc")
+
+
+def decap(netlist: Path, cell: str, corner: Corner, bias: Bias, run_dir: Path) -> tuple[float, float]:
+    """(capacitance in F, leakage in A) between VDD and VSS: the leakage settled at 9 ns,
+    the capacitance from the charge a 0.1 V, 1 ns ramp of VDD draws."""
+    ports = subckt_ports(netlist, cell)
+    lines = [f"* {cell} {corner.name} {bias.name} decap", f".include {netlist}"]
+    lines += [line for line in header(corner, bias) if not line.startswith("Vvdd")]
+    v0, v1 = corner.vdd, corner.vdd + 0.1
+    lines += [f"Vvdd VDD 0 PWL(0 {v0} 10n {v0} 11n {v1})", f"Xdut {' '.join(ports)} {cell}",
+              ".tran 5p 12n", ".meas tran ileak find i(Vvdd) at=9n",
+              ".meas tran iramp avg i(Vvdd) from=10.2n to=10.8n", ".end"]
+    found = run("\n".join(lines) + "\n", run_dir, f"{cell}_{corner.name}_{bias.name}_decap")
+    leak = -found["ileak"]
+    cap = -(found["iramp"] - found["ileak"]) * 1e-9 / 0.1
+    return cap, leak
