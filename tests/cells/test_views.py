@@ -1,5 +1,6 @@
 """Views against the layout: LEF pins, kit-cell XOR, regenerated LEF (needs `make build`)."""
 import os
+import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -43,8 +44,11 @@ def test_xor_check_finds_a_copied_kit_cell(tmp_path):
     assert ("omw_copied", "sg13g2_inv_1") in checks.kit_twins(tmp_path, ["omw_copied"], KIT_GDS)
 
 
-def test_lef_regenerates_equal(tmp_path):
-    build.build(tmp_path / "build", tmp_path / "lef", jobs=os.cpu_count() or 1)
-    for path in sorted((ROOT / "lef").rglob("*.lef")):
-        fresh = tmp_path / "lef" / path.relative_to(ROOT / "lef")
-        assert fresh.read_text() == path.read_text(), f"{path} differs from a fresh build"
+def test_generated_views_equal_the_committed_ones():
+    """`make test` runs `make build` first, which writes lef/, verilog/ and docs/area.md
+    again from the sources: they must come out as committed (deterministic, and no
+    source changed without its views)."""
+    views = ["lef", "verilog", "docs/area.md"]
+    diff = subprocess.run(["git", "status", "--porcelain", "--", *views], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout
+    assert diff == "", f"regenerated views differ from the committed ones:\n{diff}"

@@ -34,10 +34,3 @@ def test_a_wrong_model_is_caught(tmp_path):
     vecs, outputs = vectors.vectors_for(spec)
     model = vectors.icarus(tmp_path / "wrong.v", "omw_nand2_1", vecs, outputs, tmp_path)
     assert switchsim.run(sub, vecs, outputs) != model
-
-
-def test_verilog_regenerates_equal(tmp_path):
-    verilog.write(ROOT, tmp_path)
-    for path in sorted((ROOT / "verilog").rglob("*.v")):
-        fresh = tmp_path / path.relative_to(ROOT / "verilog")
-        assert fresh.read_text() == path.read_text(), f"{path} differs from a fresh write"
