@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build venv pex-venv test unit clean
+.PHONY: all build venv pex-venv extract test unit clean
 
 all: build
 
@@ -30,6 +30,9 @@ build: venv
 	$(PY) -m omwell.build --jobs $(JOBS)
 	$(PY) -m omwell.report
 	$(PY) -m omwell.verilog
+
+extract: build pex-venv
+	$(PY) -m omwell.extract
 
 unit: venv
 	$(PY) -m pytest -q tests/unit

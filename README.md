@@ -12,7 +12,8 @@ so a block can trade leakage for speed at run time by moving the well biases.
 
 `make` creates `.venv` with the pinned packages of `requirements.txt` (PDKMaster,
 c4m-flexcell, c4m-pdk-ihpsg13g2, pdkmaster-io-klayout, klayout, pytest, pytest-xdist) from
-PyPI. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
+PyPI; `make test` also creates `.venv-pex` (Python 3.12, `requirements-pex.txt`:
+klayout-pex) for RC extraction. `make extract` extracts every logic cell into `build/pex/`. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
 `KIT_PYTHON=`), from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` calls `make test`.
 Both commands use `nproc` jobs (`make JOBS=2 test` to change).
 
@@ -106,14 +107,25 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   (`omwell/switchsim.py`) against its Verilog model in Icarus Verilog: every input
   combination, and reset/capture/hold/transparency sequences for the latch and flip-flop
   (and a wrong model is caught).
+- `tests/cells/test_extracted_function.py`: every logic cell extracted with klayout-pex
+  (2.5D RC, inside END|TAP|cell|TAP|END) and simulated in ngspice through the same
+  vectors as its Verilog model, at tt 1.2 V 25 °C and ss 1.08 V 125 °C, each at zero bias
+  (VPW 0, VNW VDD) and forward bias (VPW +0.3 V, VNW VDD − 0.3 V); any output that differs
+  fails (outputs read as 1 above 80 % of VDD, 0 below 20 %, 2 fF load, 2 ns per vector).
+- `tests/cells/test_extracted_dc.py`: stated DC figures at every corner and bias — tie
+  outputs within 10 mV of their rail; `omw_decap_4` at least 14 fF and at most 10 nA;
+  the taps' bias sources carry at most 10 nA (junction leakage, no DC path).
+  The simulation set-up (models, `.spiceinit` with one thread, corners, bias sources) lives
+  in `omwell/sim.py`.
 - `tests/cells/test_damage.py`: damaged copies must be caught — a Metal1 spacing cut (kit
   DRC reports `M1.b`), removed gate contacts, swapped AOI21 inputs, a cut inner node (LVS
   fails).
 - `tests/cells/test_views.py`: every LEF pin lies on a layout shape of its own net and layer
   (and a moved pin is caught); no Omwell cell equals a kit cell in Activ, GatPoly and Metal1
-  (and a copied kit cell is caught); the LEF regenerates equal to the committed one.
+  (and a copied kit cell is caught); after `make build` the regenerated LEF, Verilog and
+  area report equal the committed ones.
 
 ## Not yet
 
-- Liberty, extraction, characterization, the OpenROAD platform and the proof benches are
-  later issues. The Verilog path delays are zero specparams for SDF to annotate.
+- Liberty and characterization, the OpenROAD platform and the proof benches are later
+  issues. The Verilog path delays are zero specparams for SDF to annotate.
