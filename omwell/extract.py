@@ -11,7 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import build, checks
+from . import build, cdl, checks
 
 ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
@@ -37,20 +37,12 @@ def extract_all(cells: list[str], jobs: int = os.cpu_count() or 1) -> dict[str, 
         return dict(zip(cells, pool.map(extract, cells)))
 
 
-def logic_cells() -> list[str]:
-    from . import verilog
-    return [p.parent.name for p in build.cell_sources()
-            if set(verilog.definition(p.parent)) & {"function", "sequential"}
-            or any(True for _ in cdl_devices(p))]
-
-
-def cdl_devices(path: Path):
-    from . import cdl
-    return cdl.read(path)[path.stem].devices
+def cells_with_devices() -> list[str]:
+    return [p.stem for p in build.cell_sources() if cdl.read(p)[p.stem].devices]
 
 
 def main(argv=None) -> int:
-    cells = (argv or sys.argv[1:]) or logic_cells()
+    cells = (argv or sys.argv[1:]) or cells_with_devices()
     for cell, path in extract_all(cells).items():
         print(f"{cell}: {path}")
     return 0
