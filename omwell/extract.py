@@ -17,12 +17,13 @@ ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
 
 
-def extract(cell: str, out: Path = ROOT / "build" / "pex") -> Path:
+def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> Path:
+    """mode: klayout-pex's RC (resistors and capacitors) or CC (capacitors only)."""
     run = out / cell
     gds = checks.lvs_wrapper(ROOT / "build" / "gds", cell, run / f"{cell}.gds")
     cmd = [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
            "--schematic", str(ROOT / "build" / "cdl" / f"{cell}.cdl"),
-           "--2.5D", "--mode", "RC", "--out-dir", str(run / "kpex")]
+           "--2.5D", "--mode", mode, "--out-dir", str(run / "kpex")]
     env = dict(os.environ, PDK="ihp-sg13g2")
     proc = subprocess.run(cmd, capture_output=True, text=True, env=env)
     (run / "kpex.log").write_text(proc.stdout + proc.stderr)
@@ -50,3 +51,35 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+
+
+def extract_kit(cell: str, out: Path = ROOT / "build" / "pex" / "kit", mode: str = "RC") -> Path:
+    """A kit cell extracted the same way, for the proof benches: its layout taken from the
+    kit's GDS and its subckt from the kit's CDL, both into build/ (never committed)."""
+    import klayout.db as kdb
+
+    run = out / cell
+    run.mkdir(parents=True, exist_ok=True)
+    found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
+    if found:
+        return found[0]
+    lay = kdb.Layout()
+    lay.read(str(KIT / "gds" / "sg13g2_stdcell.gds"))
+    options = kdb.SaveLayoutOptions()
+    options.select_cell(lay.cell(cell).cell_index())
+    lay.write(str(run / f"{cell}.gds"), options)
+    text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
+    start = text.index(f".SUBCKT {cell} ")
+    (run / f"{cell}.cdl").write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
+    cmd = [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(run / f"{cell}.gds"), "--cell", cell,
+           "--schematic", str(run / f"{cell}.cdl"), "--2.5D", "--mode", mode,
+           "--out-dir", str(run / "kpex")]
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    (run / "kpex.log").write_text(proc.stdout + proc.stderr)
+    found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
+    if not found:
+        raise RuntimeError(f"kpex failed on kit cell {cell}: see {run / 'kpex.log'}")
+    return found[0]

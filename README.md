@@ -13,7 +13,8 @@ so a block can trade leakage for speed at run time by moving the well biases.
 `make` creates `.venv` with the pinned packages of `requirements.txt` (PDKMaster,
 c4m-flexcell, c4m-pdk-ihpsg13g2, pdkmaster-io-klayout, klayout, pytest, pytest-xdist) from
 PyPI; `make test` also creates `.venv-pex` (Python 3.12, `requirements-pex.txt`:
-klayout-pex) for RC extraction. `make extract` extracts every logic cell into `build/pex/`. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
+klayout-pex) for RC extraction. `make extract` extracts every cell with devices into
+`build/pex/`; `make proof` runs the proof benches and writes `docs/proof.md`. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
 `KIT_PYTHON=`), from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` calls `make test`.
 Both commands use `nproc` jobs (`make JOBS=2 test` to change).
 
@@ -117,6 +118,9 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   the taps' bias sources carry at most 10 nA (junction leakage, no DC path).
   The simulation set-up (models, `.spiceinit` with one thread, corners, bias sources) lives
   in `omwell/sim.py`.
+- `tests/cells/test_proof.py`: a reduced proof bench — the extracted 11-stage ring of
+  omw_inv_1 is faster and leakier at forward than at zero bias, and the flip-flop's
+  toggle-rate bisection is consistent (half the passing rate passes, the failing rate fails).
 - `tests/cells/test_damage.py`: damaged copies must be caught — a Metal1 spacing cut (kit
   DRC reports `M1.b`), removed gate contacts, swapped AOI21 inputs, a cut inner node (LVS
   fails).
@@ -127,5 +131,12 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
 
 ## Not yet
 
-- Liberty and characterization, the OpenROAD platform and the proof benches are later
-  issues. The Verilog path delays are zero specparams for SDF to annotate.
+- Liberty and characterization and the OpenROAD platform are later issues.
+
+## Proof benches (`make proof`, docs/proof.md)
+
+`omwell/proof.py`: an 11-stage ring of `omw_inv_1` beside the same ring of the kit's
+`sg13g2_inv_1`, and the highest toggle rate of `omw_dfrtp_1` (an `omw_inv_1` from Q back to
+D) beside `sg13g2_dfrbp_1` (Q_N back to D), found by bisection; tt and ss, Omwell at zero,
+forward and reverse bias, the kit at zero bias. All from netlists extracted with
+klayout-pex (kit cells from the kit's GDS and CDL, into `build/`). The Verilog path delays are zero specparams for SDF to annotate.
