@@ -10,6 +10,7 @@ import os
 import shutil
 import sys
 import tempfile
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -89,6 +90,7 @@ def main(argv=None) -> int:
     ap.add_argument("--lef-dir", type=Path, default=ROOT / "lef")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = ap.parse_args(argv)
+    start = time.monotonic()
     try:
         made = build(args.out, args.lef_dir, jobs=args.jobs)
     except cdl.CdlError as err:
@@ -96,6 +98,7 @@ def main(argv=None) -> int:
         return 1
     for name, width in made.items():
         print(f"{name}: {width / 1000:.2f} x {canvas.height / 1000:.2f} um")
+    print(f"build: {len(made)} cells in {time.monotonic() - start:.1f} s")
     return 0
 
 

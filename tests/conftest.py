@@ -3,3 +3,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+# Stage of each test file, for the time summary at the end of `make test`.
+STAGES = {
+    "test_cdl.py": "unit", "test_converter.py": "unit", "test_functions.py": "unit",
+    "test_drc_lvs.py": "DRC and LVS", "test_views.py": "views",
+    "test_extracted_function.py": "extraction and functional", "test_extracted_dc.py": "extraction and functional",
+    "test_proof.py": "proof", "test_damage.py": "damage",
+}
+_durations: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report):
+    stage = STAGES.get(report.nodeid.split("::")[0].rsplit("/", 1)[-1], "other")
+    _durations[stage] = _durations.get(stage, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    terminalreporter.write_sep("-", "time per stage (test seconds, summed over parallel workers)")
+    for stage, seconds in sorted(_durations.items(), key=lambda kv: -kv[1]):
+        terminalreporter.write_line(f"{stage:28s} {seconds:8.1f} s")
