@@ -1,5 +1,5 @@
 """Routing inside a cell: Metal1 in both halves, poly and PMOS diffusion as bridges
-between them, and Metal2 straps where nothing else joins the halves.
+between them, and Metal2 where nothing else will do.
 
 The graph:
   grid nodes   Metal1 wire positions in the lower ("L") and upper ("U") half: columns at
@@ -9,10 +9,12 @@ The graph:
                is entered from a grid node by an option edge (a contact with its pads);
                poly and PMOS diffusion hubs conduct, so a net may pass through them from
                one half to the other
-  straps       Metal2 from a node of the lower half to a node of the upper half
-Each net grows a tree terminal by terminal with a shortest-path search; every edge
-keeps each layer's space to the other nets' shapes, so what the router accepts is
-legal by construction. The kit's DRC judges it again.
+  Metal2       (when enabled) nodes on the Metal2 tracks in every row, a lane over each
+               bias track, vias to Metal1, and a crossing over the VDD rail
+Nets are routed by negotiated congestion (PathFinder): each net takes its cheapest tree,
+shapes of other nets cost more every round, until no two nets clash. Every edge keeps
+each layer's space to fixed obstacles, so what the router accepts is legal by
+construction; the kit's DRC judges it again.
 """
 from __future__ import annotations
 
@@ -43,7 +45,7 @@ class Routed:
     net: str
     shapes: list[Shape] = field(default_factory=list)
     nodes: set = field(default_factory=set)
-    used: list = field(default_factory=list)  # (kind, data) of option and strap edges taken
+    used: list = field(default_factory=list)  # (kind, data) of the option and via edges taken
     keyed: list = field(default_factory=list)  # (edge key, shapes) for congestion accounting
 
     def boxes(self, layer: str = WIRE) -> list[kdb.Box]:
