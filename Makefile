@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build venv pex-venv extract proof test unit clean
+.PHONY: all build venv pex-venv extract lib proof test unit clean
 
 all: build
 
@@ -33,6 +33,9 @@ build: venv
 
 extract: build pex-venv
 	$(PY) -m omwell.extract
+
+lib: build pex-venv
+	$(PY) -m omwell.liberty
 
 proof: build pex-venv
 	$(PY) -m omwell.proof

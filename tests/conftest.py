@@ -9,7 +9,7 @@ STAGES = {
     "test_cdl.py": "unit", "test_converter.py": "unit", "test_functions.py": "unit",
     "test_drc_lvs.py": "DRC and LVS", "test_views.py": "views",
     "test_extracted_function.py": "extraction and functional", "test_extracted_dc.py": "extraction and functional",
-    "test_proof.py": "proof", "test_damage.py": "damage",
+    "test_proof.py": "proof", "test_damage.py": "damage", "test_liberty.py": "Liberty",
 }
 _durations: dict[str, float] = {}
 

@@ -14,7 +14,8 @@ so a block can trade leakage for speed at run time by moving the well biases.
 c4m-flexcell, c4m-pdk-ihpsg13g2, pdkmaster-io-klayout, klayout, pytest, pytest-xdist) from
 PyPI; `make test` also creates `.venv-pex` (Python 3.12, `requirements-pex.txt`:
 klayout-pex) for RC extraction. `make extract` extracts every cell with devices into
-`build/pex/`; `make proof` runs the proof benches and writes `docs/proof.md`. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
+`build/pex/`; `make lib` characterizes them and writes the Liberty files in `lib/`;
+`make proof` runs the proof benches and writes `docs/proof.md`. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
 `KIT_PYTHON=`), from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` calls `make test`.
 Both commands use `nproc` jobs (`make JOBS=2 test` to change).
 
@@ -55,6 +56,7 @@ Sizes and their ratio to the kit's cells: [docs/area.md](docs/area.md) (generate
     lef/cells/<cell>.lef       one MACRO per file (committed, generated)
     verilog/omwell.v           functional models with specify blocks, power and bias pins
     verilog/cells/<cell>.v     under `USE_POWER_PINS` (committed, generated from definition.json)
+    lib/omwell_<corner>_<bias>.lib   Liberty at tt/ss x zero/forward bias (committed, `make lib`)
 
 `omwell/canvas.py` is the Omwell canvas, a subclass of flexcell's `StdCellCanvas`: it takes
 its rule values from the PDKMaster technology of `c4m-pdk-ihpsg13g2` (plus the isolated-well
@@ -118,6 +120,8 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   the taps' bias sources carry at most 10 nA (junction leakage, no DC path).
   The simulation set-up (models, `.spiceinit` with one thread, corners, bias sources) lives
   in `omwell/sim.py`.
+- `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
+  a small netlist of Omwell cells (`tests/cases/sta_small.v`).
 - `tests/cells/test_proof.py`: a reduced proof bench — the extracted 11-stage ring of
   omw_inv_1 is faster and leakier at forward than at zero bias, and the flip-flop's
   toggle-rate bisection is consistent (half the passing rate passes, the failing rate fails).
@@ -131,7 +135,15 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
 
 ## Not yet
 
-- Liberty and characterization and the OpenROAD platform are later issues.
+- Liberty (`omwell/liberty.py`, `make lib`, about 5 min on 8 cores): written by the project
+  (CharLib and lctime do not know the bias pins) from ngspice runs on the extracted
+  netlists, all points of an arc in one run: NLDM `cell_rise/cell_fall/rise_transition/
+  fall_transition` over 3 input slews (20/100/400 ps, 20–80 %) x 3 loads (1/4/16 fF times the
+  drive), clock-to-Q of the latch and flip-flop, input capacitances, leakage per input state
+  (incl. the well-bias currents), `pg_pin` VPW `pwell` / VNW `nwell`, `voltage_map`,
+  `related_bias_pin`. Not yet: setup/hold, recovery/removal, pulse widths, internal power,
+  the D->Q arc of the latch, datasheets; `make test` only has OpenSTA read the files.
+- The OpenROAD platform is a later issue.
 
 ## Proof benches (`make proof`, docs/proof.md)
 
