@@ -55,14 +55,15 @@ def arcs(spec: dict) -> list[tuple[str, str, dict, str]]:
 
 
 def _sweep(netlist: Path, cell: str, out: str, stimulus: list[str], meas: list[str],
-           corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str) -> list[list[float]]:
+           corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str,
+           slews=SLEWS, loads=None) -> list[list[float]]:
     """All slew x load points of one arc in one ngspice run: the four measures per point."""
-    loads = [c * drive(cell) for c in LOADS]
+    loads = loads or [c * drive(cell) for c in LOADS]
     ports = sim.subckt_ports(netlist, cell)
     lines = [f"* {name}", f".include {netlist}"] + sim.header(corner, bias)
     lines += [".param tslew=100p cload=4f"] + stimulus
     lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 'cload'", ".control",
-              f"foreach s {' '.join(f'{x * 1e12:g}p' for x in SLEWS)}",
+              f"foreach s {' '.join(f'{x * 1e12:g}p' for x in slews)}",
               f"  foreach c {' '.join(f'{x * 1e15:g}f' for x in loads)}",
               "    alterparam tslew=$s", "    alterparam cload=$c", "    reset", "    tran 1p 7n"]
     lines += [f"    meas tran m{k} {m}" for k, m in enumerate(meas)]
@@ -77,14 +78,14 @@ def _sweep(netlist: Path, cell: str, out: str, stimulus: list[str], meas: list[s
     (run_dir / f"{name}.log").write_text(proc.stdout + proc.stderr)
     points = [[float(x) for x in line.split()[1:]] for line in proc.stdout.splitlines()
               if line.startswith("POINT")]
-    if len(points) != len(SLEWS) * len(loads) or any(len(p) != len(meas) for p in points):
+    if len(points) != len(slews) * len(loads) or any(len(p) != len(meas) for p in points):
         raise RuntimeError(f"{name}: not every table point was measured; see {run_dir / name}.log")
     return points
 
 
-def _tables(points: list[list[float]], rise_first: bool, loads) -> dict:
+def _tables(points: list[list[float]], rise_first: bool, loads, slews=SLEWS) -> dict:
     n = len(loads)
-    grid = lambda k: [[points[i * n + j][k] for j in range(n)] for i in range(len(SLEWS))]
+    grid = lambda k: [[points[i * n + j][k] for j in range(n)] for i in range(len(slews))]
     first, second = ("rise", "fall") if rise_first else ("fall", "rise")
     return {f"cell_{first}": grid(0), f"{first}_transition": grid(1),
             f"cell_{second}": grid(2), f"{second}_transition": grid(3), "loads": loads}
@@ -98,20 +99,21 @@ def _edge_meas(trig: str, trig_edge: str, n_trig: int, out: str, out_edge: str, 
 
 
 def arc_tables(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str,
-               corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> dict:
+               corner: sim.Corner, bias: sim.Bias, run_dir: Path, slews=SLEWS, loads=None) -> dict:
     """A combinational arc: the input rises (at 0.3 ns), then falls (at 3 ns)."""
     v = corner.vdd
     stimulus = [f"V{pin} {pin} 0 PWL(0 0 0.3n 0 '0.3n+tslew/0.6' {v} 3n {v} '3n+tslew/0.6' 0)"]
     stimulus += [f"V{p} {p} 0 {val * v}" for p, val in side.items()]
     out_r, out_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
     meas = _edge_meas(pin, "rise", 1, out, out_r, v) + _edge_meas(pin, "fall", 1, out, out_f, v)
+    loads = loads or [c * drive(cell) for c in LOADS]
     points = _sweep(netlist, cell, out, stimulus, meas, corner, bias, run_dir,
-                    f"{cell}_{pin}_{out}_{corner.name}_{bias.name}")
-    return _tables(points, out_r == "rise", [c * drive(cell) for c in LOADS])
+                    f"{cell}_{pin}_{out}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}", slews, loads)
+    return _tables(points, out_r == "rise", loads, slews)
 
 
 def clock_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: sim.Bias,
-                 run_dir: Path) -> dict:
+                 run_dir: Path, slews=SLEWS, loads=None) -> dict:
     """Clock (or enable) -> Q: Q rises at the first rising edge (D high), falls at the
     second (D low). The flip-flop is reset first; the latch starts transparent with D low."""
     v = corner.vdd
@@ -125,9 +127,10 @@ def clock_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: 
     if "reset_b" in seq:
         stimulus.append(f"V{seq['reset_b']} {seq['reset_b']} 0 PWL(0 0 0.4n 0 0.42n {v})")
     meas = _edge_meas(clk, "rise", 1, q, "rise", v) + _edge_meas(clk, "rise", 2, q, "fall", v)
+    loads = loads or [c * drive(cell) for c in LOADS]
     points = _sweep(netlist, cell, q, stimulus, meas, corner, bias, run_dir,
-                    f"{cell}_{clk}_{q}_{corner.name}_{bias.name}")
-    return _tables(points, True, [c * drive(cell) for c in LOADS])
+                    f"{cell}_{clk}_{q}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}", slews, loads)
+    return _tables(points, True, loads, slews)
 
 
 def pin_capacitance(netlist: Path, cell: str, pin: str, side: dict, corner: sim.Corner,
@@ -265,6 +268,52 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
         out.append("  }")
     out.append("}")
     return "\n".join(out) + "\n"
+
+
+def _interpolate(xs, ys, table, x, y) -> float:
+    """Bilinear interpolation in a 2-D table (x along rows, y along columns)."""
+    import bisect
+    i = min(max(bisect.bisect(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(bisect.bisect(ys, y) - 1, 0), len(ys) - 2)
+    fx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    fy = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - fx) * (1 - fy) * table[i][j] + fx * (1 - fy) * table[i + 1][j]
+            + (1 - fx) * fy * table[i][j + 1] + fx * fy * table[i + 1][j + 1])
+
+
+SPOT_SLEW = 0.2e-9  # between the table's 0.1 and 0.4 ns
+SPOT_LOAD = 8e-15  # times the drive: between 4 and 16 fF
+
+
+def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias: sim.Bias,
+               run_dir: Path) -> dict[str, tuple[float, float]]:
+    """One arc of the cell re-simulated between table points: {table: (simulated, from the
+    Liberty's interpolation)} for cell_rise and cell_fall, in seconds."""
+    from liberty.parser import parse_liberty
+
+    lib = parse_liberty(lib_text)
+    template = lib.get_groups("lu_table_template", "delay_3x3")[0]
+    index_1 = [float(v) * 1e-9 for v in template.get_array("index_1")[0]]
+    group = lib.get_groups("cell", cell)[0]
+    spec = verilog.definition(ROOT / "cells" / cell)
+    load = SPOT_LOAD * drive(cell)
+    if "function" in spec:
+        pin, out, side, sense = arcs(spec)[0]
+        sim_tables = arc_tables(netlist, cell, pin, out, side, sense, corner, bias, run_dir,
+                                (SPOT_SLEW,), [load])
+    else:
+        seq = spec["sequential"]
+        pin, out = seq.get("clock") or seq["enable"], seq["output"]
+        sim_tables = clock_tables(netlist, cell, seq, corner, bias, run_dir, (SPOT_SLEW,), [load])
+    timing = next(t for t in group.get_groups("pin", out)[0].get_groups("timing")
+                  if str(t["related_pin"]).strip('"') == pin)
+    result = {}
+    for key in ("cell_rise", "cell_fall"):
+        table = timing.get_groups(key)[0]
+        index_2 = [float(v) * 1e-12 for v in table.get_array("index_2")[0]]
+        values = [[float(v) * 1e-9 for v in row] for row in table.get_array("values")]
+        result[key] = (sim_tables[key][0][0], _interpolate(index_1, index_2, values, SPOT_SLEW, load))
+    return result
 
 
 def main() -> int:
