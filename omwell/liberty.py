@@ -2,7 +2,7 @@
 
 For every combinational arc (input -> output, with the other inputs set to sensitize it)
 and for clock -> Q of the latch and flip-flop: cell_rise/cell_fall and rise/fall transition
-over input slew x output load, all table points of an arc in one ngspice run. Input pin
+over 5 input slews x 5 output loads, all table points of an arc in one ngspice run. Input pin
 capacitance from the charge an input draws; leakage per input state. Thresholds: delays at
 50 % of VDD, slews 20-80 %.
 
@@ -22,8 +22,8 @@ from . import build, extract, sim, verilog
 
 ROOT = build.ROOT
 RUNS = ROOT / "build" / "char"
-SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)  # input transition, 20-80 %
-LOADS = (1e-15, 4e-15, 16e-15)  # output load for a drive-1 cell; scaled by the drive
+SLEWS = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9)  # input transition, 20-80 %
+LOADS = (1e-15, 2e-15, 4e-15, 8e-15, 16e-15)  # output load for a drive-1 cell; times the drive
 
 
 def drive(cell: str) -> int:
@@ -217,7 +217,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
            f"  default_operating_conditions : {corner.name}_{bias.name};",
            f"  voltage_map (VDD, {corner.vdd});", "  voltage_map (VSS, 0);",
            f"  voltage_map (VPW, {vpw:g});", f"  voltage_map (VNW, {vnw:g});",
-           "  lu_table_template (delay_3x3) {", "    variable_1 : input_net_transition;",
+           "  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
            "    variable_2 : total_output_net_capacitance;",
            '    index_1 ("' + ", ".join(f"{s * 1e9:g}" for s in SLEWS) + '");',
            '    index_2 ("' + ", ".join(f"{c * 1e12:g}" for c in LOADS) + '");', "  }"]
@@ -260,7 +260,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
                 out += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
                         f"        timing_type : {kind};"]
                 for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    out += [f"        {key} (delay_3x3) {{",
+                    out += [f"        {key} (delay_5x5) {{",
                             '          index_2 ("' + ", ".join(f"{c * 1e12:g}" for c in tables["loads"]) + '");',
                             f"          values ({_vals(tables[key], 1e9)});", "        }"]
                 out.append("      }")
@@ -281,8 +281,8 @@ def _interpolate(xs, ys, table, x, y) -> float:
             + (1 - fx) * fy * table[i][j + 1] + fx * fy * table[i + 1][j + 1])
 
 
-SPOT_SLEW = 0.2e-9  # between the table's 0.1 and 0.4 ns
-SPOT_LOAD = 8e-15  # times the drive: between 4 and 16 fF
+SPOT_SLEW = 0.15e-9  # between the table's 0.1 and 0.2 ns
+SPOT_LOAD = 6e-15  # times the drive: between 4 and 8 fF
 
 
 def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias: sim.Bias,
@@ -292,7 +292,7 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
     from liberty.parser import parse_liberty
 
     lib = parse_liberty(lib_text)
-    template = lib.get_groups("lu_table_template", "delay_3x3")[0]
+    template = lib.get_groups("lu_table_template", "delay_5x5")[0]
     index_1 = [float(v) * 1e-9 for v in template.get_array("index_1")[0]]
     group = lib.get_groups("cell", cell)[0]
     spec = verilog.definition(ROOT / "cells" / cell)

@@ -1,10 +1,16 @@
-"""OpenSTA reads every committed Liberty file with the library's cells and reports a
-path through a small netlist (tests/cases/sta_small.v)."""
+"""The committed Liberty files: OpenSTA reads each and times a path through a small
+netlist (tests/cases/sta_small.v); one arc per cell re-simulated between table points
+agrees with the table's interpolation within 10 %; a halved delay is caught."""
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from omwell import liberty, sim, verilog
+
+from test_extracted_function import extracted
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIBS = sorted((ROOT / "lib").glob("omwell_*.lib"))
@@ -30,3 +36,34 @@ exit
     (ROOT / "build" / "checks" / f"sta_{lib.stem}.log").write_text(text)
     assert "Error" not in text and "data arrival time" in text, text
     assert "omw_dfrtp_1" in text
+
+
+SPECS = {p.parent.name: verilog.definition(p.parent) for p in sorted((ROOT / "cells").glob("*/*.cdl"))}
+LOGIC = [c for c, spec in SPECS.items() if "sequential" in spec or liberty.arcs(spec)]
+TT_ZERO = ROOT / "lib" / "omwell_tt_zero.lib"
+
+
+def errors(cell: str, lib_text: str, run: Path) -> dict[str, float]:
+    found = liberty.spot_check(cell, lib_text, extracted(cell).resolve(), sim.CORNERS[0],
+                               sim.BIASES[0], run.resolve())
+    return {k: abs(table - simulated) / simulated for k, (simulated, table) in found.items()}
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_arc_between_table_points_agrees_within_10_percent(cell):
+    """One arc per cell re-simulated at 0.15 ns and 6 fF x drive (between table points)."""
+    err = errors(cell, TT_ZERO.read_text(), ROOT / "build" / "checks" / "spot" / cell)
+    assert max(err.values()) <= 0.10, err
+
+
+def test_halved_liberty_delay_is_caught():
+    """Damage: omw_inv_1's cell_rise table halved in a copy of the Liberty."""
+    text = TT_ZERO.read_text()
+    start = text.index("cell (omw_inv_1)")
+    block = text.index("cell_rise (delay_5x5)", start)
+    values = text.index("values (", block)
+    end = text.index(");", values)
+    halved = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group()) / 2:.5f}", text[values:end])
+    damaged = text[:values] + halved + text[end:]
+    err = errors("omw_inv_1", damaged, ROOT / "build" / "checks" / "damage_liberty")
+    assert err["cell_rise"] > 0.10, err

@@ -121,7 +121,9 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   The simulation set-up (models, `.spiceinit` with one thread, corners, bias sources) lives
   in `omwell/sim.py`.
 - `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
-  a small netlist of Omwell cells (`tests/cases/sta_small.v`).
+  a small netlist of Omwell cells (`tests/cases/sta_small.v`); for every cell one arc is
+  re-simulated at 0.15 ns and 6 fF x drive (between table points) and must agree with the
+  table's interpolation within 10 % (tt, zero bias); a halved Liberty delay is caught.
 - `tests/cells/test_proof.py`: a reduced proof bench — the extracted 11-stage ring of
   omw_inv_1 is faster and leakier at forward than at zero bias, and the flip-flop's
   toggle-rate bisection is consistent (half the passing rate passes, the failing rate fails).
@@ -138,11 +140,11 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
 - Liberty (`omwell/liberty.py`, `make lib`, about 5 min on 8 cores): written by the project
   (CharLib and lctime do not know the bias pins) from ngspice runs on the extracted
   netlists, all points of an arc in one run: NLDM `cell_rise/cell_fall/rise_transition/
-  fall_transition` over 3 input slews (20/100/400 ps, 20–80 %) x 3 loads (1/4/16 fF times the
+  fall_transition` over 5 input slews (20–400 ps, 20–80 %) x 5 loads (1–16 fF times the
   drive), clock-to-Q of the latch and flip-flop, input capacitances, leakage per input state
   (incl. the well-bias currents), `pg_pin` VPW `pwell` / VNW `nwell`, `voltage_map`,
   `related_bias_pin`. Not yet: setup/hold, recovery/removal, pulse widths, internal power,
-  the D->Q arc of the latch, datasheets; `make test` only has OpenSTA read the files.
+  the D->Q arc of the latch, datasheets; `make test` does not regenerate the files.
 - The OpenROAD platform is a later issue.
 
 ## Proof benches (`make proof`, docs/proof.md)
