@@ -18,7 +18,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import build, extract, sim, verilog
+from . import build, extract, report, sim, verilog
 
 ROOT = build.ROOT
 RUNS = ROOT / "build" / "char"
@@ -318,8 +318,7 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
 
 def main() -> int:
     cells = build.cell_names()
-    areas = {c: w * 7.56 for c, (w, _) in __import__("omwell.report", fromlist=["x"]).lef_sizes(
-        ROOT / "lef" / "omwell.lef").items()}
+    areas = {c: w * h for c, (w, h) in report.lef_sizes(ROOT / "lef" / "omwell.lef").items()}
     logic = [c for c in cells if set(verilog.definition(ROOT / "cells" / c)) & {"function", "sequential"}]
     extract.extract_all(logic)
     jobs = [(c, corner, bias) for corner in sim.CORNERS for bias in sim.BIASES for c in logic]
