@@ -13,7 +13,6 @@ from __future__ import annotations
 import itertools
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -69,14 +68,8 @@ def _sweep(netlist: Path, cell: str, out: str, stimulus: list[str], meas: list[s
     lines += [f"    meas tran m{k} {m}" for k, m in enumerate(meas)]
     lines += ['    echo "POINT ' + " ".join(f"$&m{k}" for k in range(len(meas))) + '"',
               "  end", "end", ".endc", ".end"]
-    run_dir.mkdir(parents=True, exist_ok=True)
-    sim.spiceinit(run_dir)
-    (run_dir / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK_ROOT=str(sim.PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
-                          text=True, env=env, timeout=600)
-    (run_dir / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    points = [[float(x) for x in line.split()[1:]] for line in proc.stdout.splitlines()
+    stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
+    points = [[float(x) for x in line.split()[1:]] for line in stdout.splitlines()
               if line.startswith("POINT")]
     if len(points) != len(slews) * len(loads) or any(len(p) != len(meas) for p in points):
         raise RuntimeError(f"{name}: not every table point was measured; see {run_dir / name}.log")

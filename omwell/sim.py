@@ -54,8 +54,8 @@ def header(corner: Corner, bias: Bias) -> list[str]:
             f"Vvpw VPW 0 {bias.vpw(corner)}", f"Vvnw VNW 0 {bias.vnw(corner)}"]
 
 
-def run(deck: str, run_dir: Path, name: str, timeout: int = 600) -> dict[str, float]:
-    """Run a deck in batch mode; returns its .meas results."""
+def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> str:
+    """Run a deck in batch mode in run_dir; returns what ngspice printed."""
     run_dir.mkdir(parents=True, exist_ok=True)
     spiceinit(run_dir)
     (run_dir / f"{name}.sp").write_text(deck)
@@ -63,11 +63,16 @@ def run(deck: str, run_dir: Path, name: str, timeout: int = 600) -> dict[str, fl
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
                           text=True, timeout=timeout, env=env)
     (run_dir / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    found = dict((m.group(1).lower(), float(m.group(2))) for m in
-                 re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
-    if proc.returncode != 0 and not found:
+    if proc.returncode != 0 and "=" not in proc.stdout:
         raise RuntimeError(f"ngspice failed on {run_dir / name}.sp: see {name}.log")
-    return found
+    return proc.stdout
+
+
+def run(deck: str, run_dir: Path, name: str, timeout: int = 600) -> dict[str, float]:
+    """Run a deck in batch mode; returns its .meas results."""
+    out = run_deck(deck, run_dir, name, timeout)
+    return dict((m.group(1).lower(), float(m.group(2))) for m in
+                re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M))
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:
