@@ -200,6 +200,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
            "  capacitive_load_unit (1, pf);", '  leakage_power_unit : "1nW";',
            '  pulling_resistance_unit : "1kohm";',
+           f"  default_max_transition : {SLEWS[-1] * 1e9:g};",
            "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
            "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
            "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_rise : 80;",
@@ -244,7 +245,9 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
         outputs = list(spec.get("function", {})) + ([seq["output"]] if seq else [])
         for o in outputs:
             func = liberty_function(spec["function"][o]) if "function" in spec else "IQ"
+            # the tables' largest load is the largest one the cell is characterized for
             out += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{func}";',
+                    f"      max_capacitance : {LOADS[-1] * drive(cell) * 1e12:g};",
                     '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
                     '      related_bias_pin : "VPW VNW";']
             for pin, arc_out, sense, kind, tables in data["arcs"]:
