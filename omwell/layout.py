@@ -10,7 +10,7 @@ from .route import WIRE, Hub, Router, RoutingError, finish
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Via1": (19, 0), "Metal2": (10, 0), "NWell": (31, 0), "nBuLay": (32, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "NWell": (31, 0), "nBuLay": (32, 0),
     "prBoundary": (189, 4),
 }
 
@@ -21,7 +21,7 @@ class Drawing:
     def __init__(self, name: str, width: int, cv: OmwellCanvas):
         self.name, self.width, self.cv = name, width, cv
         self.shapes = {layer: kdb.Region() for layer in LAYERS}
-        self.pins: list[tuple[str, kdb.Box]] = []
+        self.pins: list[tuple[str, kdb.Box, str]] = []  # net, box, layer
 
     def box(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
         b = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -34,9 +34,9 @@ class Drawing:
         self.box(layer, x0, y0, x1, y1)
         self.box(layer, x0, h - y0, x1, h - y1)
 
-    def pin(self, net: str, box: kdb.Box) -> None:
-        self.shapes["Metal1.pin"].insert(box)
-        self.pins.append((net, box))
+    def pin(self, net: str, box: kdb.Box, layer: str = "Metal1") -> None:
+        self.shapes[f"{layer}.pin"].insert(box)
+        self.pins.append((net, box, layer))
 
     def to_cell(self, layout: kdb.Layout) -> kdb.Cell:
         cell = layout.create_cell(self.name)
@@ -45,8 +45,8 @@ class Drawing:
                 continue
             index = layout.layer(*LAYERS[layer])
             cell.shapes(index).insert(region.merged())
-        text = layout.layer(*LAYERS["Metal1.text"])
-        for net, box in self.pins:
+        for net, box, layer in self.pins:
+            text = layout.layer(*LAYERS[f"{layer}.text"])
             cell.shapes(text).insert(kdb.Text(net, kdb.Trans(box.center())))
         return cell
 
@@ -281,14 +281,16 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int, use_m2: bool) -
                  for hf in "LU"])
 
     # every cell pin reaches a Metal2 track in a gate row of either half
-    # as a bar over two gate rows, long enough for the Metal1 minimum area
+    # as a bar over two gate rows, long enough for the Metal1 minimum area and as
+    # wide as a Via1's Metal1 pad (V1.c), so a block router lands a via in it
+    bar_half = (v + 2 * cv.via1_m1_side) // 2
     for net in p.signal_ports:
         options = []
         for t in tracks:
             for r in GATE_ROWS[:-1]:
                 for hf in "LU":
                     y0, y1 = sorted((rows[hf][r], rows[hf][r + 1]))
-                    bar = kdb.Box(t - half, y0 - half - 60, t + half, y1 + half + 60)
+                    bar = kdb.Box(t - bar_half, y0 - half - 60, t + bar_half, y1 + half + 60)
                     options.append((router.node(hf, t, r), [(WIRE, bar)], "pin"))
         hub(f"pin_{net}", net, False, options)
     routed = router.route(hubs)
@@ -324,9 +326,11 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int, use_m2: bool) -
         d.shapes["Metal1"] += metal[net]["Metal1"]
         d.shapes["Metal2"] += metal[net]["Metal2"]
         if net in p.ports:
-            for poly in metal[net]["Metal1"].merged().each():
-                for trap in poly.decompose_trapezoids():
-                    d.pin(net, trap.bbox())
+            # a port's Metal2 is part of its pin: a block router may connect there too
+            for layer in ("Metal1", "Metal2"):
+                for poly in metal[net][layer].merged().each():
+                    for trap in poly.decompose_trapezoids():
+                        d.pin(net, trap.bbox(), layer)
     return d
 
 

@@ -37,9 +37,9 @@ def macro(d: Drawing, pin_dirs: dict[str, str]) -> str:
            f"  SIZE {_um(d.width)} BY {_um(canvas.height)} ;",
            "  SYMMETRY X Y ;",
            f"  SITE {SITE} ;"]
-    nets: dict[str, kdb.Region] = {}
-    for net, box in d.pins:
-        nets.setdefault(net, kdb.Region()).insert(box)
+    nets: dict[str, dict[str, kdb.Region]] = {}
+    for net, box, layer in d.pins:
+        nets.setdefault(net, {}).setdefault(layer, kdb.Region()).insert(box)
     signal = sorted(n for n in nets if n not in POWER_USE)
     for net in signal + ["VDD", "VSS", "VPW", "VNW"]:
         if net not in nets:
@@ -49,14 +49,18 @@ def macro(d: Drawing, pin_dirs: dict[str, str]) -> str:
                 f"    USE {POWER_USE.get(net, 'SIGNAL')} ;"]
         if net in ("VDD", "VSS"):
             out.append("    SHAPE ABUTMENT ;")
-        out += ["    PORT", "      LAYER Metal1 ;"]
-        out += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
-                for b in _rects(nets[net])]
+        out.append("    PORT")
+        for layer in ("Metal1", "Metal2"):
+            if layer in nets[net]:
+                out.append(f"      LAYER {layer} ;")
+                out += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
+                        for b in _rects(nets[net][layer])]
         out += ["    END", f"  END {net}"]
-    pins_all = kdb.Region()
-    for region in nets.values():
-        pins_all += region
-    obs = [("Metal1", d.shapes["Metal1"] - pins_all), ("Metal2", d.shapes["Metal2"])]
+    pins_on = {layer: kdb.Region() for layer in ("Metal1", "Metal2")}
+    for layers in nets.values():
+        for layer, region in layers.items():
+            pins_on[layer] += region
+    obs = [(layer, d.shapes[layer] - pins_on[layer]) for layer in ("Metal1", "Metal2")]
     if any(not r.is_empty() for _, r in obs):
         out.append("  OBS")
         for layer, region in obs:

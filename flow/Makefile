@@ -1,0 +1,32 @@
+# The Omwell block through OpenROAD-flow-scripts with the out-of-tree platform in
+# platform/omwell. Results land in ../build/flow (never committed).
+#   make -C flow            synthesis .. GDS merge of designs/omw_demo
+#   make -C flow OMWELL_CORNER=ss OMWELL_BIAS=fwd   the same against another Liberty
+OMWELL_HOME := $(abspath ..)
+BUILD       := $(OMWELL_HOME)/build/flow
+FLOW_HOME   ?= /opt/orfs/flow
+DESIGN      ?= omw_demo
+ORFS = $(MAKE) -C $(FLOW_HOME) --no-print-directory \
+	DESIGN_CONFIG=$(OMWELL_HOME)/flow/designs/$(DESIGN)/config.mk \
+	DESIGN_DIR=$(OMWELL_HOME)/flow/designs/$(DESIGN) \
+	PLATFORM_DIR=$(OMWELL_HOME)/flow/platform/omwell \
+	OMWELL_HOME=$(OMWELL_HOME) WORK_HOME=$(BUILD)/work
+
+.PHONY: all prep clean-block
+all: prep
+	$(ORFS) finish
+	$(ORFS) gds
+	$(ORFS) $(BUILD)/work/results/omwell/$(DESIGN)/base/6_final.cdl
+
+# Run-time copies outside the repository: the kit's KLayout tech with an absolute
+# layer map, and the cells' LVS netlists gathered for write_cdl.
+prep: $(BUILD)/omwell.lyt $(BUILD)/omwell.cdl
+$(BUILD)/omwell.lyt: $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyt
+	mkdir -p $(BUILD)
+	sed 's|<map-file>sg13g2.map</map-file>|<map-file>$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map</map-file>|' $< > $@
+$(BUILD)/omwell.cdl: $(wildcard $(OMWELL_HOME)/build/cdl/*.cdl)
+	mkdir -p $(BUILD)
+	cat $^ > $@
+
+clean-block:
+	rm -rf $(BUILD)/work

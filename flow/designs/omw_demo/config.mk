@@ -1,0 +1,15 @@
+export DESIGN_NAME = omw_demo
+export DESIGN_NICKNAME = omw_demo
+export PLATFORM = omwell
+
+export VERILOG_FILES = $(DESIGN_DIR)/omw_demo.v
+export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+# One thread: global placement with several threads stalls on these hosts
+export NUM_CORES = 1
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/keep_on.tcl
+export PRE_PDN_TCL = $(DESIGN_DIR)/keep_off.tcl
+export POST_PDN_TCL = $(DESIGN_DIR)/keep_on.tcl
+export TNS_END_PERCENT = 100
