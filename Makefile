@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build venv pex-venv extract lib proof test unit clean
+.PHONY: all build venv pex-venv extract lib proof block test unit clean
 
 all: build
 
@@ -40,11 +40,15 @@ lib: build pex-venv
 proof: build pex-venv
 	$(PY) -m omwell.proof
 
+# the OpenROAD block (flow/): place and route, kit DRC/LVS, STA, docs/block.md
+block: build
+	$(PY) -m omwell.block
+
 unit: venv
 	$(PY) -m pytest -q tests/unit
 
 test: build pex-venv
-	$(PY) -m pytest -q -n $(JOBS) tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup tests
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ OMWELL_HOME := $(abspath ..)
 BUILD       := $(OMWELL_HOME)/build/flow
 FLOW_HOME   ?= /opt/orfs/flow
 DESIGN      ?= omw_demo
+RESULTS     := $(BUILD)/work/results/omwell/$(DESIGN)/base
 ORFS = $(MAKE) -C $(FLOW_HOME) --no-print-directory \
 	DESIGN_CONFIG=$(OMWELL_HOME)/flow/designs/$(DESIGN)/config.mk \
 	DESIGN_DIR=$(OMWELL_HOME)/flow/designs/$(DESIGN) \
@@ -16,7 +17,8 @@ ORFS = $(MAKE) -C $(FLOW_HOME) --no-print-directory \
 all: prep
 	$(ORFS) finish
 	$(ORFS) gds
-	$(ORFS) $(BUILD)/work/results/omwell/$(DESIGN)/base/6_final.cdl
+	RESULTS_DIR=$(RESULTS) CDL_FILE=$(BUILD)/omwell.cdl OUT=$(BUILD)/$(DESIGN).cdl \
+	  openroad -no_init -exit lvs_netlist.tcl > $(BUILD)/lvs_netlist.log
 
 # Run-time copies outside the repository: the kit's KLayout tech with an absolute
 # layer map, and the cells' LVS netlists gathered for write_cdl.

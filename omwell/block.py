@@ -37,9 +37,11 @@ def run_flow() -> float:
     return time.monotonic() - t0
 
 
-def cell_counts(netlist: Path = RESULTS / "6_final.v") -> Counter:
-    """Instances per cell type in the final netlist (fill and frame cells included)."""
-    return Counter(re.findall(r"^\s*(omw_\w+)\s+\S+\s*\(", netlist.read_text(), re.M))
+def cell_counts(def_file: Path = RESULTS / "6_final.def") -> Counter:
+    """Instances per cell type in the final DEF (taps, ends, fill and decap included)."""
+    text = def_file.read_text()
+    components = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
+    return Counter(re.findall(r"^\s*-\s+\S+\s+(omw_\w+)", components, re.M))
 
 
 def row_cells() -> list[str]:
@@ -94,16 +96,26 @@ def sta(corner: str, bias: str, results: Path = RESULTS) -> dict[str, float]:
     vals = dict(re.findall(r"^(WNS_MAX|WNS_MIN|TNS) (\S+)", proc.stdout, re.M))
     if len(vals) != 3 or re.search(r"^Error", proc.stdout + proc.stderr, re.M):
         raise RuntimeError(f"sta at {corner}/{bias} failed:\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
-    return {"setup_slack": float(vals["WNS_MAX"]), "hold_slack": float(vals["WNS_MIN"]),
-            "tns": float(vals["TNS"])}
+    # OpenSTA's Tcl commands answer in seconds
+    return {"setup_slack": float(vals["WNS_MAX"]) * 1e9, "hold_slack": float(vals["WNS_MIN"]) * 1e9,
+            "tns": float(vals["TNS"]) * 1e9}
 
 
 def lvs_layout(gds: Path, out: Path) -> Path:
     """The merged GDS with a substrate tie on VSS beside the first row's left end
-    (as in the cell checks: a leaking p-well then shorts VPW to VSS)."""
+    (as in the cell checks: a leaking p-well then shorts VPW to VSS), and without the
+    cells' own pin labels: flat, the deck would take every one of them for a port of
+    the block; the block's ports are the labels the flow put on its top cell."""
+    out.parent.mkdir(parents=True, exist_ok=True)
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.cell(DESIGN)
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            for layer in layout.layer_indexes():
+                texts = [s for s in cell.shapes(layer).each(kdb.Shapes.STexts)]
+                for shape in texts:
+                    cell.shapes(layer).erase(shape)
     core = _core_origin()
     tie = layout.create_cell("omw_lvs_substrate_tie")
     checks._substrate_tie(layout, tie)
@@ -123,7 +135,7 @@ def _core_origin() -> tuple[int, int]:
 
 def lvs_netlist(out: Path) -> Path:
     """The final netlist expanded with the cells' hand-written CDL (as M lines)."""
-    cdl = (RESULTS / "6_final.cdl").read_text()
+    cdl = (BUILD / f"{DESIGN}.cdl").read_text()
     out.write_text((BUILD / "omwell.cdl").read_text() + "\n" + cdl)
     return out
 

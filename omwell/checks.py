@@ -27,12 +27,12 @@ def _load(layout: kdb.Layout, gds_dir: Path, name: str) -> kdb.Cell:
 
 def place_row(layout: kdb.Layout, top: kdb.Cell, gds_dir: Path, names: list[str],
               y: int, flipped: bool = False) -> int:
-    """Abut cells left to right; a leading omw_end is mirrored to face the row. Returns width."""
+    """Abut cells left to right; a trailing omw_end is mirrored to face the row. Returns width."""
     x = 0
     for k, name in enumerate(names):
         cell = _load(layout, gds_dir, name)
         w = cell.bbox_per_layer(layout.layer(189, 4)).width()
-        mirror_x = name.startswith("omw_end") and k == 0
+        mirror_x = name.startswith("omw_end") and k == len(names) - 1 and k > 0
         if flipped:
             # MX row: mirror about the row's own bottom edge, placed at y .. y + height
             rot = kdb.Trans.M0
@@ -41,7 +41,7 @@ def place_row(layout: kdb.Layout, top: kdb.Cell, gds_dir: Path, names: list[str]
             rot, disp = kdb.Trans.R0, kdb.Vector(x, y)
         trans = kdb.Trans(rot, disp)
         if mirror_x:
-            # left end: mirror about the y axis (R180 of the X-mirror)
+            # right end: mirror about the y axis (R180 of the X-mirror)
             trans = kdb.Trans(kdb.Trans.M90 if not flipped else kdb.Trans.R180, disp + kdb.Vector(w, 0))
         top.insert(kdb.CellInstArray(cell.cell_index(), trans))
         x += w

@@ -417,16 +417,17 @@ def draw_end(cv: OmwellCanvas = default_canvas, name: str = "omw_end") -> Drawin
     """Closes the NWell ring at a row end: an NWell column over nBuLay on the outer side.
     A Metal2 strap ties its two VSS rails.
 
-    Drawn as a right end; SYMMETRY X Y lets the placer mirror it for the left end.
+    Drawn as a left end (as placers put an ENDCAP unmirrored at a row's start);
+    SYMMETRY X Y lets the placer mirror it for the right end.
     """
     h = cv.height
     width = 3 * int(round(cv.SITE_WIDTH * 1000))
     d = Drawing(name, width, cv)
     draw_frame(d)
     inner = cv.iso_space - cv.edge_margin  # nmosi.c from the neighbour's Activ
-    d.box("NWell", inner, -cv.ring_half, width, h + cv.ring_half)
+    d.box("NWell", 0, -cv.ring_half, width - inner, h + cv.ring_half)
     # Metal2 strap joins the two VSS rails, so a row is one VSS net on its own
-    v, x1 = cv.via1, width - int(round(cv.M2_PITCH * 1000)) // 2
+    v, x1 = cv.via1, int(round(cv.M2_PITCH * 1000)) // 2
     for y in (0, h):
         d.box("Via1", x1 - v // 2, y - v // 2, x1 + v // 2, y + v // 2)
     d.box("Metal2", x1 - v // 2 - 50, -v // 2 - 50, x1 + v // 2 + 50, h + v // 2 + 50)

@@ -10,6 +10,7 @@ STAGES = {
     "test_drc_lvs.py": "DRC and LVS", "test_views.py": "views",
     "test_extracted_function.py": "extraction and functional", "test_extracted_dc.py": "extraction and functional",
     "test_proof.py": "proof", "test_damage.py": "damage", "test_liberty.py": "Liberty",
+    "test_block.py": "block",
 }
 _durations: dict[str, float] = {}
 
