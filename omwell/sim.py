@@ -44,7 +44,14 @@ def spiceinit(run_dir: Path) -> None:
     """The kit's .spiceinit with one thread per run (parallel runs stall otherwise)."""
     text = (NGSPICE_DIR / ".spiceinit").read_text()
     text = text.replace("$PDK_ROOT/$PDK", str(PDK_ROOT / "ihp-sg13g2")).replace("$PDK_ROOT", str(PDK_ROOT))
-    (run_dir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    text += "\nset num_threads=1\n"
+    target = run_dir / ".spiceinit"
+    if target.exists() and target.read_text() == text:
+        return
+    # parallel runs share a folder: write aside and rename, so no run reads half a file
+    tmp = run_dir / f".spiceinit.{os.getpid()}"
+    tmp.write_text(text)
+    os.replace(tmp, target)
 
 
 def header(corner: Corner, bias: Bias) -> list[str]:

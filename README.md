@@ -154,3 +154,34 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
 D) beside `sg13g2_dfrbp_1` (Q_N back to D), found by bisection; tt and ss, Omwell at zero,
 forward and reverse bias, the kit at zero bias. All from netlists extracted with
 klayout-pex (kit cells from the kit's GDS and CDL, into `build/`). The Verilog path delays are zero specparams for SDF to annotate.
+
+## The block (`make block`, docs/block.md)
+
+`flow/` takes a small design through OpenROAD-flow-scripts (`$FLOW_HOME`, used where it
+lies) with Omwell's own out-of-tree platform, `flow/platform/omwell` (`PLATFORM_DIR`):
+
+- `config.mk`: the kit's technology LEF and RC set-up, `lef/omwell.lef`, the Liberty of
+  `OMWELL_CORNER` (tt|ss) and `OMWELL_BIAS` (zero|fwd), the cells' GDS from `build/gds`,
+  ties, latch map, fill and decap cells, the dont-use list (frame, spacer and analog cells).
+- `make_tracks.tcl`: the kit's pitches (Metal1/3/5 at 0.42, 18 tracks per row; Metal2/4 at
+  0.48) from the origin, so rails, bias tracks and pins lie on tracks.
+- `tapcell.tcl`: `omw_end` at both ends of every row (drawn as a left end, mirrored at the
+  right), `omw_tap` every 28.8 um in the same columns in every row (each double-height row
+  is a p-well of its own: no checkerboard; LU.a/LU.b allow 20 um to a tap), and after each
+  tap but the first an `omw_fill_4`: a strap column.
+- `pdn.tcl`: VSS, VDD, VPW and VNW as Metal1 stripes on every row's rails and tracks (the
+  bias tracks swap places in flipped rows), and one TopMetal1 strap per strap column, nets
+  in turn, whose via stacks stand on the fill cells only — cells may carry Metal2 across
+  their rails and tracks, so a stack anywhere else could short them.
+- `designs/omw_demo`: an LFSR, a counter, an accumulator and a CRC-8 (about 600 cells with
+  fill), plus one hand-placed instance (`keep_*`, dont_touch) of each cell synthesis would
+  not pick, so the routed block holds every row cell.
+
+`make -C flow` runs synthesis to GDS merge into `build/flow` (one thread: global placement
+with several stalls on these hosts) and writes the LVS netlist with `write_cdl
+-include_fillers` (the decaps carry devices). `tests/block/test_block.py` runs it and checks:
+every row cell is in the final DEF, the kit DRC (`--no_density`) finds nothing in the
+merged GDS, the kit LVS (flat) matches it to the final netlist expanded with the cells'
+hand-written CDL (on a copy with a substrate tie on VSS and without the cells' own pin
+labels, which flat would all become ports), and OpenSTA with the routed parasitics (OpenRCX,
+the kit's rules) meets the 4 ns clock at every corner and bias.
