@@ -5,6 +5,7 @@ frame its p-wells need, into build/pex/<cell>/. kpex runs the kit's LVS first.
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import subprocess
 import sys
@@ -31,6 +32,19 @@ def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> 
     if proc.returncode != 0 or not found:
         raise RuntimeError(f"kpex failed on {cell}: see {run / 'kpex.log'}")
     return found[0]
+
+
+def cached(cell: str, out: Path = ROOT / "build" / "pex") -> Path:
+    """The cell's extracted netlist, made once (a lock keeps parallel workers from
+    extracting the same cell twice) and again whenever the layout is newer."""
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / f"{cell}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        found = sorted((out / cell).glob("kpex/*/*_k25d_pex_netlist.spice"))
+        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        if found and found[0].stat().st_mtime > gds.stat().st_mtime:
+            return found[0]
+        return extract(cell, out)
 
 
 def extract_all(cells: list[str], jobs: int = os.cpu_count() or 1) -> dict[str, Path]:

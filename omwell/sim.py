@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,7 +45,14 @@ def spiceinit(run_dir: Path) -> None:
     """The kit's .spiceinit with one thread per run (parallel runs stall otherwise)."""
     text = (NGSPICE_DIR / ".spiceinit").read_text()
     text = text.replace("$PDK_ROOT/$PDK", str(PDK_ROOT / "ihp-sg13g2")).replace("$PDK_ROOT", str(PDK_ROOT))
-    (run_dir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    text += "\nset num_threads=1\n"
+    path = run_dir / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+    # atomic: parallel runs in the same folder must never read a half-written file
+    tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 def header(corner: Corner, bias: Bias) -> list[str]:

@@ -1,7 +1,6 @@
 """Every logic cell's extracted RC netlist (klayout-pex) simulated with ngspice through the
 same vectors as its Verilog model, at tt 1.2 V 25 C and ss 1.08 V 125 C, at zero and at
 forward well bias: any output that differs from the model fails (needs `make build`)."""
-import fcntl
 from pathlib import Path
 
 import pytest
@@ -14,17 +13,7 @@ LOGIC = [c.name for c in CELLS if set(verilog.definition(c)) & {"function", "seq
 PEX = ROOT / "build" / "pex"
 
 
-def extracted(cell: str) -> Path:
-    """The cell's extracted netlist, made once (a lock keeps parallel workers from
-    extracting the same cell twice) and again whenever the layout is newer."""
-    PEX.mkdir(parents=True, exist_ok=True)
-    with open(PEX / f"{cell}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        found = sorted((PEX / cell).glob("kpex/*/*_k25d_pex_netlist.spice"))
-        gds = ROOT / "build" / "gds" / f"{cell}.gds"
-        if found and found[0].stat().st_mtime > gds.stat().st_mtime:
-            return found[0]
-        return extract.extract(cell, PEX)
+extracted = extract.cached  # imported by the other extracted-netlist tests
 
 
 @pytest.mark.parametrize("bias", sim.BIASES, ids=lambda b: b.name)
