@@ -1,20 +1,46 @@
 """Characterization from extracted netlists and the Liberty writer.
 
-For every combinational arc (input -> output, with the other inputs set to sensitize it)
-and for clock -> Q of the latch and flip-flop: cell_rise/cell_fall and rise/fall transition
-over 5 input slews x 5 output loads, all table points of an arc in one ngspice run. Input pin
-capacitance from the charge an input draws; leakage per input state. Thresholds: delays at
-50 % of VDD, slews 20-80 %.
+Every ngspice run is a batch: all table points of an arc in one run (`alterparam`, `reset`,
+`tran` in a `.control` loop), every pin capacitance of a cell in one run, every leakage state
+of a combinational cell in one run, and each constraint found by bisection inside one run
+(the bisection is ngspice control code). The runs of all cells, corners and biases are one
+pool of `jobs` workers, longest first.
 
-    python -m omwell.liberty      # writes lib/omwell_<corner>_<bias>.lib (make lib)
+- Combinational arcs (input -> output, the other inputs set to sensitize it), clock (enable)
+  -> Q of the flip-flop (latch), the latch's D -> Q while transparent and the flip-flop's
+  RESET_B -> Q (clear): cell_rise/cell_fall and rise/fall transition over 5 input slews x 5
+  output loads; internal energy per transition over the same points, rise_power /
+  fall_power = (charge drawn from VDD, VNW and VPW times their voltages) minus, for a
+  rising output, the load's charge C x VDD times VDD.
+- Setup and hold of the flip-flop's D against the rising CLK and of the latch's D against
+  the falling GATE, recovery and removal of RESET_B against CLK: 3 clock slews x 3 data
+  slews, 4 fF x drive on Q. A check passes when Q still crosses 50 % no later than 10 %
+  after its crossing with the data far from the edge (clock-to-Q push-out of 10 %; for the
+  latch's setup, the D -> Q delay) and ends at the right level; hold of the latch and
+  removal pass when Q never moves more than 10 % of VDD off its held level. Each value is the
+  bisected edge of passing (9 steps, about 2 ps).
+- Minimum pulse widths (CLK high and low, GATE high, RESET_B low; 50 ps edges): the
+  narrowest pulse (bisected) after which Q still makes its transition with at most 10 %
+  push-out and ends at the right level.
+- Input pin capacitance from the charge an input draws while it rises; leakage per input
+  state (including the well-bias currents).
+
+Thresholds: delays at 50 % of VDD, slews 20-80 %. Values are printed rounded (delays to
+10 fs, constraints to 0.1 ps), and the runs repeat bit for bit, so the files regenerate
+byte for byte.
+
+    python -m omwell.liberty [--out DIR] [--jobs N]   # lib/omwell_<corner>_<bias>.lib (make lib)
 """
 from __future__ import annotations
 
+import argparse
 import itertools
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import build, extract, report, sim, verilog
@@ -23,6 +49,13 @@ ROOT = build.ROOT
 RUNS = ROOT / "build" / "char"
 SLEWS = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9)  # input transition, 20-80 %
 LOADS = (1e-15, 2e-15, 4e-15, 8e-15, 16e-15)  # output load for a drive-1 cell; times the drive
+CSLEWS = (0.02e-9, 0.1e-9, 0.4e-9)  # constraint tables: clock (related) x data (constrained)
+CLOAD = 4e-15  # load on Q for the constraints and pulse widths, times the drive
+PULSE_SLEW = 0.05e-9  # edges of the minimum-pulse-width tests
+PUSH_OUT = 1.1  # a constraint fails once Q crosses later than 110 % of its delay
+STEPS = 9  # bisection steps: about 2 ps
+TSTEP = "10p"  # transient step: ngspice's largest step is min(TSTEP, stop/50)
+PROBE_TSTEP = "20p"  # bisection runs: the checks read levels, not slopes (same results as 5p)
 
 
 def drive(cell: str) -> int:
@@ -53,67 +86,117 @@ def arcs(spec: dict) -> list[tuple[str, str, dict, str]]:
     return out
 
 
+def _ns(t: float) -> str:
+    return f"{t * 1e9:.6g}n"
+
+
+def _pwl(pin: str, level: float, edges: list[tuple[str, float, str]]) -> str:
+    """A PWL source from its first level and edges (50 % time, new level, 20-80 % slew);
+    times and slews may be parameter expressions."""
+    points = [f"0 {level:g}"]
+    for t50, new, slew in edges:
+        points += [f"'{t50}-{slew}/1.2' {level:g}", f"'{t50}+{slew}/1.2' {new:g}"]
+        level = new
+    return f"V{pin} {pin} 0 PWL({' '.join(points)})"
+
+
+def _head(netlist: Path, cell: str, corner: sim.Corner, bias: sim.Bias, name: str) -> list[str]:
+    return [f"* {name}", f".include {netlist}"] + sim.header(corner, bias) + [".option klu"]
+
+
+def _energy_meas(a: float, b: float) -> list[str]:
+    return [f"integ i(V{s}) from={_ns(a)} to={_ns(b)}" for s in ("vdd", "vnw", "vpw")]
+
+
+def _energy(q: list[float], corner: sim.Corner, bias: sim.Bias, load: float, rises: bool) -> float:
+    """Internal energy (J) of one transition from the charges of VDD, VNW and VPW."""
+    drawn = -(q[0] * corner.vdd + q[1] * bias.vnw(corner) + q[2] * bias.vpw(corner))
+    return drawn - (load * corner.vdd * corner.vdd if rises else 0.0)
+
+
 def _sweep(netlist: Path, cell: str, out: str, stimulus: list[str], meas: list[str],
            corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str,
-           slews=SLEWS, loads=None) -> list[list[float]]:
-    """All slew x load points of one arc in one ngspice run: the four measures per point."""
-    loads = loads or [c * drive(cell) for c in LOADS]
+           slews, loads, stop: float) -> list[list[float]]:
+    """All slew x load points of one arc in one ngspice run: the measures per point."""
     ports = sim.subckt_ports(netlist, cell)
-    lines = [f"* {name}", f".include {netlist}"] + sim.header(corner, bias)
+    lines = _head(netlist, cell, corner, bias, name)
     lines += [".param tslew=100p cload=4f"] + stimulus
     lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 'cload'", ".control",
               f"foreach s {' '.join(f'{x * 1e12:g}p' for x in slews)}",
               f"  foreach c {' '.join(f'{x * 1e15:g}f' for x in loads)}",
-              "    alterparam tslew=$s", "    alterparam cload=$c", "    reset", "    tran 1p 7n"]
+              "    alterparam tslew=$s", "    alterparam cload=$c", "    reset",
+              f"    tran {TSTEP} {_ns(stop)}"]
     lines += [f"    meas tran m{k} {m}" for k, m in enumerate(meas)]
     lines += ['    echo "POINT ' + " ".join(f"$&m{k}" for k in range(len(meas))) + '"',
-              "  end", "end", ".endc", ".end"]
+              "    destroy all", "  end", "end", ".endc", ".end"]
     stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
-    points = [[float(x) for x in line.split()[1:]] for line in stdout.splitlines()
-              if line.startswith("POINT")]
+    points = []
+    for line in stdout.splitlines():
+        if line.startswith("POINT"):
+            try:
+                points.append([float(x) for x in line.split()[1:]])
+            except ValueError:
+                break
     if len(points) != len(slews) * len(loads) or any(len(p) != len(meas) for p in points):
         raise RuntimeError(f"{name}: not every table point was measured; see {run_dir / name}.log")
     return points
 
 
-def _tables(points: list[list[float]], rise_first: bool, loads, slews=SLEWS) -> dict:
-    n = len(loads)
-    grid = lambda k: [[points[i * n + j][k] for j in range(n)] for i in range(len(slews))]
-    first, second = ("rise", "fall") if rise_first else ("fall", "rise")
-    return {f"cell_{first}": grid(0), f"{first}_transition": grid(1),
-            f"cell_{second}": grid(2), f"{second}_transition": grid(3), "loads": loads}
+def _grid(points, k, n_slews, n_loads, f=lambda x: x):
+    return [[f(points[i * n_loads + j], k) for j in range(n_loads)] for i in range(n_slews)]
 
 
 def _edge_meas(trig: str, trig_edge: str, n_trig: int, out: str, out_edge: str, v: float) -> list[str]:
     h, lo, hi = v / 2, 0.2 * v, 0.8 * v
     a, b = (lo, hi) if out_edge == "rise" else (hi, lo)
-    return [f"trig v({trig}) val={h} {trig_edge}={n_trig} targ v({out}) val={h} {out_edge}=1",
-            f"trig v({out}) val={a} {out_edge}=1 targ v({out}) val={b} {out_edge}=1"]
+    return [f"trig v({trig}) val={h:g} {trig_edge}={n_trig} targ v({out}) val={h:g} {out_edge}=1",
+            f"trig v({out}) val={a:g} {out_edge}=1 targ v({out}) val={b:g} {out_edge}=1"]
+
+
+def _two_edge_tables(netlist, cell, out, stimulus, meas, windows, first, corner, bias, run_dir,
+                     name, slews, loads, stop) -> dict:
+    """Tables of an arc whose output makes its `first` transition, then the other one:
+    meas holds (delay, transition) of each, windows the time spans of their energy."""
+    meas = meas + _energy_meas(*windows[0]) + _energy_meas(*windows[1])
+    points = _sweep(netlist, cell, out, stimulus, meas, corner, bias, run_dir, name, slews, loads, stop)
+    second = "fall" if first == "rise" else "rise"
+    n, m = len(slews), len(loads)
+    energy = lambda k, rises: [[_energy(points[i * m + j][k:k + 3], corner, bias, loads[j], rises)
+                                for j in range(m)] for i in range(n)]
+    plain = lambda k: _grid(points, k, n, m, lambda p, k: p[k])
+    return {f"cell_{first}": plain(0), f"{first}_transition": plain(1),
+            f"cell_{second}": plain(2), f"{second}_transition": plain(3),
+            f"{first}_power": energy(4, first == "rise"), f"{second}_power": energy(7, second == "rise"),
+            "loads": list(loads), "slews": list(slews)}
 
 
 def arc_tables(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str,
                corner: sim.Corner, bias: sim.Bias, run_dir: Path, slews=SLEWS, loads=None) -> dict:
-    """A combinational arc: the input rises (at 0.3 ns), then falls (at 3 ns)."""
+    """A combinational arc (or the latch's D -> Q with GATE high in `side`): the input
+    rises (at 0.3 ns), then falls (at 3 ns)."""
     v = corner.vdd
     stimulus = [f"V{pin} {pin} 0 PWL(0 0 0.3n 0 '0.3n+tslew/0.6' {v} 3n {v} '3n+tslew/0.6' 0)"]
     stimulus += [f"V{p} {p} 0 {val * v}" for p, val in side.items()]
     out_r, out_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
     meas = _edge_meas(pin, "rise", 1, out, out_r, v) + _edge_meas(pin, "fall", 1, out, out_f, v)
     loads = loads or [c * drive(cell) for c in LOADS]
-    points = _sweep(netlist, cell, out, stimulus, meas, corner, bias, run_dir,
-                    f"{cell}_{pin}_{out}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}", slews, loads)
-    return _tables(points, out_r == "rise", loads, slews)
+    return _two_edge_tables(netlist, cell, out, stimulus, meas, ((0.25e-9, 2.95e-9), (2.95e-9, 5.5e-9)),
+                            out_r, corner, bias, run_dir,
+                            f"{cell}_{pin}_{out}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
+                            slews, loads, 5.5e-9)
 
 
 def clock_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: sim.Bias,
                  run_dir: Path, slews=SLEWS, loads=None) -> dict:
-    """Clock (or enable) -> Q: Q rises at the first rising edge (D high), falls at the
-    second (D low). The flip-flop is reset first; the latch starts transparent with D low."""
+    """Clock (or enable) -> Q: Q rises at the first rising edge (1 ns, D high), falls at the
+    second (4 ns, D low). The flip-flop is reset first; the latch starts transparent with D
+    low."""
     v = corner.vdd
     clk = seq.get("clock") or seq["enable"]
     d, q = seq["data"], seq["output"]
     ramp = "'{t}+tslew/0.6'"
-    stimulus = [f"V{clk} {clk} 0 PWL(0 {v if 'enable' in seq else 0} 0.5n {v if 'enable' in seq else 0} "
+    start = v if "enable" in seq else 0
+    stimulus = [f"V{clk} {clk} 0 PWL(0 {start} 0.5n {start} "
                 f"0.52n 0 1n 0 {ramp.format(t='1n')} {v} 2.5n {v} {ramp.format(t='2.5n')} 0 "
                 f"4n 0 {ramp.format(t='4n')} {v})",
                 f"V{d} {d} 0 PWL(0 0 0.7n 0 0.72n {v} 3n {v} 3.02n 0)"]
@@ -121,59 +204,303 @@ def clock_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: 
         stimulus.append(f"V{seq['reset_b']} {seq['reset_b']} 0 PWL(0 0 0.4n 0 0.42n {v})")
     meas = _edge_meas(clk, "rise", 1, q, "rise", v) + _edge_meas(clk, "rise", 2, q, "fall", v)
     loads = loads or [c * drive(cell) for c in LOADS]
+    return _two_edge_tables(netlist, cell, q, stimulus, meas, ((0.95e-9, 2.45e-9), (3.95e-9, 6.5e-9)),
+                            "rise", corner, bias, run_dir,
+                            f"{cell}_{clk}_{q}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
+                            slews, loads, 6.5e-9)
+
+
+def clear_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: sim.Bias,
+                 run_dir: Path, slews=SLEWS, loads=None) -> dict:
+    """RESET_B -> Q of the flip-flop: Q is clocked high (D high, CLK at 0.6 ns), then RESET_B
+    falls at 2 ns: cell_fall, fall_transition and fall_power."""
+    v = corner.vdd
+    clk, d, q, r = seq["clock"], seq["data"], seq["output"], seq["reset_b"]
+    stimulus = [_pwl(clk, 0, [("0.6n", v, "20p"), ("1.2n", 0, "20p")]), f"V{d} {d} 0 {v}",
+                f"V{r} {r} 0 PWL(0 0 0.2n 0 0.22n {v} 2n {v} '2n+tslew/0.6' 0)"]
+    loads = loads or [c * drive(cell) for c in LOADS]
+    meas = _edge_meas(r, "fall", 1, q, "fall", v) + _energy_meas(1.95e-9, 4e-9)
     points = _sweep(netlist, cell, q, stimulus, meas, corner, bias, run_dir,
-                    f"{cell}_{clk}_{q}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}", slews, loads)
-    return _tables(points, True, loads, slews)
+                    f"{cell}_{r}_{q}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
+                    slews, loads, 4e-9)
+    n, m = len(slews), len(loads)
+    return {"cell_fall": _grid(points, 0, n, m, lambda p, k: p[k]),
+            "fall_transition": _grid(points, 1, n, m, lambda p, k: p[k]),
+            "fall_power": [[_energy(points[i * m + j][2:5], corner, bias, loads[j], False)
+                            for j in range(m)] for i in range(n)],
+            "loads": list(loads), "slews": list(slews)}
 
 
-def pin_capacitance(netlist: Path, cell: str, pin: str, side: dict, corner: sim.Corner,
-                    bias: sim.Bias, run_dir: Path) -> float:
-    """The charge an input draws while it rises (100 ps, 20-80 %), over VDD: farads."""
+def pin_capacitances(netlist: Path, cell: str, inputs: list[str], corner: sim.Corner,
+                     bias: sim.Bias, run_dir: Path) -> dict[str, float]:
+    """The charge each input draws while it rises (100 ps, 20-80 %; the others low), over
+    VDD: farads. One run: the inputs rise one after the other, 2.5 ns apart."""
     v = corner.vdd
     ports = sim.subckt_ports(netlist, cell)
-    lines = [f"* {cell} {pin} capacitance", f".include {netlist}"] + sim.header(corner, bias)
-    lines += [f"V{pin} {pin} 0 PWL(0 0 0.5n 0 0.667n {v})"]
-    lines += [f"V{p} {p} 0 {val * v}" for p, val in side.items() if p != pin]
-    lines += [f"Xdut {' '.join(ports)} {cell}", ".tran 1p 2n",
-              f".meas tran q integ i(V{pin}) from=0.4n to=1.8n", ".end"]
-    found = sim.run("\n".join(lines) + "\n", run_dir, f"{cell}_{pin}_cap_{corner.name}_{bias.name}")
-    return abs(found["q"]) / v
+    name = f"{cell}_cap_{corner.name}_{bias.name}"
+    lines = _head(netlist, cell, corner, bias, name)
+    meas = []
+    for k, pin in enumerate(inputs):
+        t = 0.5e-9 + 2.5e-9 * k
+        lines.append(_pwl(pin, 0, [(_ns(t + 0.1e-9 / 1.2), v, "100p"), (_ns(t + 1.6e-9), 0, "100p")]))
+        meas.append(f".meas tran q{k} integ i(V{pin}) from={_ns(t - 0.1e-9)} to={_ns(t + 1.3e-9)}")
+    lines += [f"Xdut {' '.join(ports)} {cell}", f".tran {TSTEP} {_ns(0.5e-9 + 2.5e-9 * len(inputs))}"]
+    found = sim.run("\n".join(lines + meas + [".end"]) + "\n", run_dir, name)
+    return {pin: abs(found[f"q{k}"]) / v for k, pin in enumerate(inputs)}
+
+
+def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, bias: sim.Bias,
+             run_dir: Path) -> list[float]:
+    """Static power (W) from VDD and the well biases in each input state, one operating
+    point per state, all in one run (combinational cells)."""
+    v = corner.vdd
+    ports = sim.subckt_ports(netlist, cell)
+    name = f"{cell}_leak_{corner.name}_{bias.name}"
+    pins = list(states[0])
+    lines = _head(netlist, cell, corner, bias, name)
+    lines += [".param " + " ".join(f"l{p}=0" for p in pins)] if pins else []
+    lines += [f"V{p} {p} 0 'l{p}'" for p in pins] + [f"Xdut {' '.join(ports)} {cell}", ".control"]
+    for state in states:
+        lines += [f"alterparam l{p}={state[p] * v:g}" for p in pins]
+        lines += ["reset", "op", "let a = i(vvdd)", "let b = i(vvpw)", "let c = i(vvnw)",
+                  'echo "LEAK $&a $&b $&c"', "destroy all"]
+    lines += [".endc", ".end"]
+    stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
+    found = [[float(x) for x in line.split()[1:]] for line in stdout.splitlines() if line.startswith("LEAK ")]
+    if len(found) != len(states):
+        raise RuntimeError(f"{name}: not every state was measured; see {run_dir / name}.log")
+    return [abs(a) * v + abs(b * bias.vpw(corner)) + abs(c * bias.vnw(corner)) for a, b, c in found]
 
 
 def leakage(netlist: Path, cell: str, inputs: dict, corner: sim.Corner, bias: sim.Bias,
             run_dir: Path) -> float:
-    """Static power from VDD and the well biases in one input state: watts."""
+    """Static power of a sequential cell after 10 ns of transient (its stored state settles)."""
     found = sim.dc_levels(netlist, cell, corner, bias, run_dir, [], inputs)
     return (abs(found["i_vvdd"]) * corner.vdd + abs(found["i_vvpw"] * bias.vpw(corner))
             + abs(found["i_vvnw"] * bias.vnw(corner)))
 
 
-def characterize(cell: str, corner: sim.Corner, bias: sim.Bias) -> dict:
+@dataclass(frozen=True)
+class Probe:
+    """One bisection: sources with the parameters tt (the bisected time), cs and ds (clock
+    and data slews). check 'rise'/'fall': Q must cross 50 % by event + PUSH_OUT x its
+    delay (measured at tt = hi, the passing end) and end beyond 80 % / below 20 %; event =
+    base + k x tt is what Q's delay counts from. check 'low'/'high': Q stays within 10 % of
+    VDD of its level from `after` on. Passing lies at large tt."""
+    sources: tuple[str, ...]
+    check: str
+    lo: float
+    hi: float
+    base: float = 2.4e-9
+    k: float = 0.0
+    after: float = 0.3e-9
+    stop: float = 4e-9
+
+
+def bisect(netlist: Path, cell: str, out: str, probe: Probe, points: list[tuple[float, float]],
+           corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str) -> list[float]:
+    """The smallest passing tt at each (clock slew, data slew) point: seconds."""
+    v = corner.vdd
+    h = v / 2
+    ports = sim.subckt_ports(netlist, cell)
+    lines = _head(netlist, cell, corner, bias, name)
+    lines += [f".param tt={probe.hi:g} cs=100p ds=100p"] + list(probe.sources)
+    lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 {CLOAD * drive(cell):g}", ".control"]
+    lines += [f"let {x} = 0" for x in ("lo", "hi", "mid", "dref", "tlim")]
+    tran = f"tran {PROBE_TSTEP} {_ns(probe.stop)}"
+    for cs, ds in points:
+        lines += [f"alterparam cs={cs:g}", f"alterparam ds={ds:g}"]
+        if probe.check in ("rise", "fall"):
+            lines += [f"alterparam tt={probe.hi:g}", "reset", tran,
+                      f"meas tran tq when v({out})={h:g} {probe.check}=1 td=1.3n",
+                      f"let dref = tq - {probe.base + probe.k * probe.hi:g}", 'echo "REF $&dref"',
+                      "destroy all"]
+        lines += [f"let lo = {probe.lo:g}", f"let hi = {probe.hi:g}", f"repeat {STEPS}",
+                  "  let mid = (lo + hi) / 2", "  alterparam tt=$&mid", "  reset", "  " + tran]
+        if probe.check in ("rise", "fall"):
+            lines += [f"  let tlim = {probe.base:g} + {probe.k:g} * mid + {PUSH_OUT} * dref",
+                      f"  meas tran qa find v({out}) at=$&tlim",
+                      f"  meas tran qe find v({out}) at={_ns(probe.stop - 20e-12)}"]
+            cond = (f"(qa > {h:g}) & (qe > {0.8 * v:g})" if probe.check == "rise"
+                    else f"(qa < {h:g}) & (qe < {0.2 * v:g})")
+        else:
+            lines.append(f"  meas tran qm {'max' if probe.check == 'low' else 'min'} v({out}) "
+                         f"from={_ns(probe.after)} to={_ns(probe.stop)}")
+            cond = f"qm < {0.1 * v:g}" if probe.check == "low" else f"qm > {0.9 * v:g}"
+        lines += [f"  if {cond}", "    let hi = mid", "  else", "    let lo = mid", "  end",
+                  "  destroy all", "end", 'echo "POINT $&lo $&hi"']
+    lines += [".endc", ".end"]
+    stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
+    found, refs = [], []
+    for line in stdout.splitlines():
+        for tag, into in (("POINT ", found), ("REF ", refs)):
+            if line.startswith(tag):
+                try:
+                    into.append(float(line.split()[-1]))
+                except ValueError:
+                    pass
+    log = run_dir / f"{name}.log"
+    if len(found) != len(points) or (probe.check in ("rise", "fall") and len(refs) != len(points)):
+        raise RuntimeError(f"{name}: not every point was measured; see {log}")
+    step = (probe.hi - probe.lo) / 2 ** STEPS
+    for t in found:
+        if t >= probe.hi - step / 2 or t <= probe.lo + 1.5 * step:
+            raise RuntimeError(f"{name}: {t:g} s is at the end of the range searched "
+                               f"({probe.lo:g} .. {probe.hi:g}); see {log}")
+    return found
+
+
+def _constraint_points() -> list[tuple[float, float]]:
+    return [(c, d) for c in CSLEWS for d in CSLEWS]
+
+
+def flop_probes(seq: dict, v: float) -> dict[tuple[str, str, str], Probe]:
+    """(constrained pin, timing type, rise/fall constraint) -> probe of the flip-flop, and
+    (pin, 'min_pulse_width', high/low) -> probe. CLK rises at 2.4 ns for the test; before
+    it, RESET_B is released at 0.2 ns, a first CLK edge at 0.6 ns stores D's first level and
+    CLK falls again at 1.2 ns; Q's delay counts from 2.4 ns."""
+    clk, d, r = seq["clock"], seq["data"], seq["reset_b"]
+    fast = "20p"
+    clk_test = _pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("2.4n", v, "cs")])
+    release = _pwl(r, 0, [("0.2n", v, fast)])
+    dd = lambda first, edges: _pwl(d, first, edges)
+    su, ho = dict(lo=-0.3e-9, hi=0.9e-9), dict(lo=-0.8e-9, hi=0.4e-9)
+    pw = dict(lo=0.09e-9, hi=0.85e-9)
+    return {
+        (d, "setup_rising", "rise"): (Probe((clk_test, release, dd(0, [("2.4n-tt", v, "ds")])), "rise", **su)),
+        (d, "setup_rising", "fall"): (Probe((clk_test, release, dd(v, [("2.4n-tt", 0, "ds")])), "fall", **su)),
+        (d, "hold_rising", "rise"): (Probe((clk_test, release, dd(v, [("0.9n", 0, fast), ("2.4n+tt", v, "ds")])),
+                                           "fall", **ho)),
+        (d, "hold_rising", "fall"): (Probe((clk_test, release, dd(0, [("0.9n", v, fast), ("2.4n+tt", 0, "ds")])),
+                                           "rise", **ho)),
+        (r, "recovery_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", _pwl(r, 0, [("2.4n-tt", v, "ds")])),
+                                               "rise", **su)),
+        (r, "removal_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", _pwl(r, 0, [("2.4n+tt", v, "ds")])),
+                                              "low", **ho)),
+        (clk, "min_pulse_width", "high"): (Probe((
+            _pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("2.4n", v, "cs"), ("2.4n+tt", 0, "cs")]),
+            release, dd(0, [("0.9n", v, fast)])), "rise", **pw)),
+        (clk, "min_pulse_width", "low"): (Probe((
+            _pwl(clk, 0, [("0.6n", v, fast), ("2.4n-tt", 0, "cs"), ("2.4n", v, "cs")]),
+            release, dd(0, [("0.9n", v, fast)])), "rise", **pw)),
+        (r, "min_pulse_width", "low"): (Probe((
+            _pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast)]),
+            _pwl(r, 0, [("0.2n", v, fast), ("2.4n", 0, "cs"), ("2.4n+tt", v, "cs")]),
+            f"V{d} {d} 0 {v:g}"), "fall", **pw)),
+    }
+
+
+def latch_probes(seq: dict, v: float) -> dict[tuple[str, str, str], Probe]:
+    """The latch's: GATE falls at 2.4 ns (transparent before, D's first level on Q); setup
+    counts Q's delay from D's edge (D -> Q push-out), hold watches Q stay put."""
+    g, d = seq["enable"], seq["data"]
+    fast = "20p"
+    close = _pwl(g, v, [("2.4n", 0, "cs")])
+    su, ho = dict(lo=-0.3e-9, hi=0.9e-9, k=-1.0), dict(lo=-0.8e-9, hi=0.4e-9)
+    return {
+        (d, "setup_falling", "rise"): (Probe((close, _pwl(d, 0, [("2.4n-tt", v, "ds")])), "rise", **su)),
+        (d, "setup_falling", "fall"): (Probe((close, _pwl(d, v, [("2.4n-tt", 0, "ds")])), "fall", **su)),
+        (d, "hold_falling", "rise"): (Probe((close, _pwl(d, 0, [("2.4n+tt", v, "ds")])), "low", **ho)),
+        (d, "hold_falling", "fall"): (Probe((close, _pwl(d, v, [("2.4n+tt", 0, "ds")])), "high", **ho)),
+        (g, "min_pulse_width", "high"): (Probe((
+            _pwl(g, v, [("0.5n", 0, fast), ("2.4n", v, "cs"), ("2.4n+tt", 0, "cs")]),
+            _pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=0.09e-9, hi=0.85e-9)),
+    }
+
+
+def sequential_probes(seq: dict, v: float) -> dict:
+    return flop_probes(seq, v) if seq["kind"] == "flipflop" else latch_probes(seq, v)
+
+
+def _netlist_size(netlist: Path) -> int:
+    return sum(1 for line in netlist.read_text().splitlines() if line[:1] in "RCXMrcxm")
+
+
+def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[tuple[float, tuple, object]]:
+    """The runs of one cell at one corner and bias: (estimated cost, key, call)."""
     spec = verilog.definition(ROOT / "cells" / cell)
-    netlist = extract.extract(cell).resolve()
     run = (RUNS / cell).resolve()
     sub = build.cdl.read(ROOT / "cells" / cell / f"{cell}.cdl")[cell]
     inputs = [p for p in sub.ports if sub.pin_dirs.get(p) == "input"]
-    data: dict = {"arcs": [], "caps": {}, "leakage": {}}
-    for pin in inputs:
-        data["caps"][pin] = pin_capacitance(netlist, cell, pin, {i: 0 for i in inputs}, corner, bias, run)
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
-        state = dict(zip(inputs, bits))
-        if "sequential" in spec and "reset_b" in spec["sequential"]:
-            state[spec["sequential"]["reset_b"]] = 1
-        data["leakage"][tuple(sorted(state.items()))] = leakage(netlist, cell, state, corner, bias, run)
-        if "sequential" in spec:
-            break  # one state: the stored value is not an input
-    if "function" in spec:
-        for pin, out, side, sense in arcs(spec):
-            data["arcs"].append((pin, out, sense, "combinational",
-                                 arc_tables(netlist, cell, pin, out, side, sense, corner, bias, run)))
-    elif "sequential" in spec:
-        seq = spec["sequential"]
+    size = _netlist_size(netlist)
+    table = len(SLEWS) * len(LOADS)
+    key = (cell, corner.name, bias.name)
+    out = []
+    if inputs:
+        out.append((size * 0.3 * len(inputs), key + ("caps",),
+                    lambda: pin_capacitances(netlist, cell, inputs, corner, bias, run)))
+    seq = spec.get("sequential")
+    if seq:
+        state = {p: 0 for p in inputs}
+        if "reset_b" in seq:
+            state[seq["reset_b"]] = 1
+        out.append((size * 1.0, key + ("leakage",), lambda: {tuple(sorted(state.items())): leakage(
+            netlist, cell, state, corner, bias, run)}))
         clk = seq.get("clock") or seq["enable"]
-        data["arcs"].append((clk, seq["output"], "non_unate", "rising_edge",
-                             clock_tables(netlist, cell, seq, corner, bias, run)))
-    return data
+        out.append((size * table * 6.5, key + ("arc", clk, seq["output"], "non_unate", "rising_edge"),
+                    lambda: clock_tables(netlist, cell, seq, corner, bias, run)))
+        if seq["kind"] == "latch":
+            side = {seq["enable"]: 1}
+            out.append((size * table * 5.5, key + ("arc", seq["data"], seq["output"], "positive_unate",
+                                                   "combinational"),
+                        lambda: arc_tables(netlist, cell, seq["data"], seq["output"], side, "positive_unate",
+                                           corner, bias, run)))
+        else:
+            out.append((size * table * 4, key + ("arc", seq["reset_b"], seq["output"], "positive_unate", "clear"),
+                        lambda: clear_tables(netlist, cell, seq, corner, bias, run)))
+        for (pin, kind, edge), probe in sequential_probes(seq, corner.vdd).items():
+            points = [(PULSE_SLEW, PULSE_SLEW)] if kind == "min_pulse_width" else _constraint_points()
+            name = f"{cell}_{pin}_{kind}_{edge}_{corner.name}_{bias.name}"
+            out.append((size * len(points) * (STEPS + 1) * probe.stop * 1e9, key + ("probe", pin, kind, edge),
+                        lambda probe=probe, points=points, name=name: bisect(
+                            netlist, cell, seq["output"], probe, points, corner, bias, run, name)))
+    elif "function" in spec:
+        states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+        out.append((size * 0.2 * len(states), key + ("leakages",), lambda: {
+            tuple(sorted(s.items())): w for s, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
+        for pin, o, side, sense in arcs(spec):
+            out.append((size * table * 5.5, key + ("arc", pin, o, sense, "combinational"),
+                        lambda pin=pin, o=o, side=side, sense=sense: arc_tables(
+                            netlist, cell, pin, o, side, sense, corner, bias, run)))
+    return out
+
+
+def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> dict:
+    """{(cell, corner name, bias name): data} for every cell at every corner and bias; all
+    runs in one pool of `jobs` workers, the costliest first."""
+    netlists = {c: extract.cached(c).resolve() for c in cells}
+    work = [t for c in cells for corner in sim.CORNERS for bias in sim.BIASES
+            for t in tasks(c, netlists[c], corner, bias)]
+    work.sort(key=lambda t: -t[0])
+    start = time.time()
+
+    def run(task):
+        value = task[2]()
+        log(f"  {time.time() - start:6.0f} s  {' '.join(str(k) for k in task[1])}")
+        return task[1], value
+
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+        done = list(pool.map(run, work))
+    results: dict = {}
+    for key, value in done:
+        data = results.setdefault(key[:3], {"arcs": [], "caps": {}, "leakage": {}, "constraints": {},
+                                            "pulse": {}})
+        part = key[3]
+        if part == "caps":
+            data["caps"].update(value)
+        elif part in ("leakage", "leakages"):
+            data["leakage"].update(value)
+        elif part == "arc":
+            data["arcs"].append(key[4:] + (value,))
+        elif part == "probe":
+            pin, kind, edge = key[4:]
+            if kind == "min_pulse_width":
+                data["pulse"][(pin, edge)] = value[0]
+            else:
+                data["constraints"].setdefault((pin, kind), {})[edge] = value
+    for data in results.values():
+        data["arcs"].sort(key=lambda a: (a[1], a[0]))
+    return results
 
 
 def liberty_function(expr: str) -> str:
@@ -182,12 +509,21 @@ def liberty_function(expr: str) -> str:
     return expr.replace("1'b1", "1").replace("1'b0", "0")
 
 
-def _vals(rows: list[list[float]], scale: float) -> str:
-    return ", \\\n          ".join('"' + ", ".join(f"{x * scale:.5f}" for x in row) + '"' for row in rows)
+def _num(x: float, digits: int) -> str:
+    text = f"{x:.{digits}f}"
+    return "0." + "0" * digits if text == "-0." + "0" * digits else text  # no negative zero
+
+
+def _vals(rows: list[list[float]], scale: float, digits: int = 5) -> str:
+    return ", \\\n          ".join('"' + ", ".join(_num(x * scale, digits) for x in row) + '"' for row in rows)
 
 
 def _when(state: tuple) -> str:
     return " & ".join(p if v else f"!{p}" for p, v in state)
+
+
+def _index(values, scale: float) -> str:
+    return '"' + ", ".join(f"{x * scale:g}" for x in values) + '"'
 
 
 def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], areas: dict[str, float]) -> str:
@@ -196,6 +532,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
     out = [f"/* Generated by `make lib` (python -m omwell.liberty); do not edit. */",
            f"/* {corner.name} {corner.vdd} V {corner.temp:g} C, VPW {vpw:g} V, VNW {vnw:g} V; "
            "from ngspice runs on klayout-pex extracted netlists. */",
+           "/* Internal power tables: energy per transition in pJ (pF x V^2). */",
            f"library ({name}) {{", "  technology (cmos);", "  delay_model : table_lookup;",
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
            "  capacitive_load_unit (1, pf);", '  leakage_power_unit : "1nW";',
@@ -212,10 +549,15 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
            f"  voltage_map (VPW, {vpw:g});", f"  voltage_map (VNW, {vnw:g});",
            "  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
            "    variable_2 : total_output_net_capacitance;",
-           '    index_1 ("' + ", ".join(f"{s * 1e9:g}" for s in SLEWS) + '");',
-           '    index_2 ("' + ", ".join(f"{c * 1e12:g}" for c in LOADS) + '");', "  }"]
+           f"    index_1 ({_index(SLEWS, 1e9)});", f"    index_2 ({_index(LOADS, 1e12)});", "  }",
+           "  power_lut_template (energy_5x5) {", "    variable_1 : input_transition_time;",
+           "    variable_2 : total_output_net_capacitance;",
+           f"    index_1 ({_index(SLEWS, 1e9)});", f"    index_2 ({_index(LOADS, 1e12)});", "  }",
+           "  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
+           "    variable_2 : constrained_pin_transition;",
+           f"    index_1 ({_index(CSLEWS, 1e9)});", f"    index_2 ({_index(CSLEWS, 1e9)});", "  }"]
     for cell in sorted(areas):
-        data = results.get(cell, {"arcs": [], "caps": {}, "leakage": {}})
+        data = results.get(cell, {"arcs": [], "caps": {}, "leakage": {}, "constraints": {}, "pulse": {}})
         spec = verilog.definition(ROOT / "cells" / cell)
         leak = data["leakage"]
         out += [f"  cell ({cell}) {{", f"    area : {areas[cell]:.4f};"]
@@ -237,10 +579,26 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
             out += ['    latch (IQ, IQN) {', f'      enable : "{seq["enable"]}";',
                     f'      data_in : "{seq["data"]}";', "    }"]
         for pin, cap in sorted(data["caps"].items()):
-            extra = ["      clock : true;"] if seq and pin == seq.get("clock") else []
+            extra = ["      clock : true;"] if seq and pin in (seq.get("clock"), seq.get("enable")) else []
+            for edge in ("high", "low"):
+                if (pin, edge) in data["pulse"]:
+                    extra.append(f"      min_pulse_width_{edge} : {_num(data['pulse'][(pin, edge)] * 1e9, 4)};")
             out += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {cap * 1e12:.5f};",
                     '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
-                    '      related_bias_pin : "VPW VNW";'] + extra + ["    }"]
+                    '      related_bias_pin : "VPW VNW";'] + extra
+            for (cpin, kind), tables in sorted(data["constraints"].items()):
+                if cpin != pin:
+                    continue
+                related = seq.get("clock") or seq["enable"]
+                out += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+                for edge in ("rise", "fall"):
+                    if edge in tables:
+                        n = len(CSLEWS)
+                        grid = [tables[edge][i * n:(i + 1) * n] for i in range(n)]
+                        out += [f"        {edge}_constraint (constraint_3x3) {{",
+                                f"          values ({_vals(grid, 1e9, 4)});", "        }"]
+                out.append("      }")
+            out.append("    }")
         outputs = list(spec.get("function", {})) + ([seq["output"]] if seq else [])
         for o in outputs:
             func = liberty_function(spec["function"][o]) if "function" in spec else "IQ"
@@ -250,12 +608,23 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
             for pin, arc_out, sense, kind, tables in data["arcs"]:
                 if arc_out != o:
                     continue
+                index_2 = f"          index_2 ({_index(tables['loads'], 1e12)});"
                 out += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
                         f"        timing_type : {kind};"]
                 for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    out += [f"        {key} (delay_5x5) {{",
-                            '          index_2 ("' + ", ".join(f"{c * 1e12:g}" for c in tables["loads"]) + '");',
-                            f"          values ({_vals(tables[key], 1e9)});", "        }"]
+                    if key in tables:
+                        out += [f"        {key} (delay_5x5) {{", index_2,
+                                f"          values ({_vals(tables[key], 1e9)});", "        }"]
+                out.append("      }")
+            for pin, arc_out, sense, kind, tables in data["arcs"]:
+                if arc_out != o:
+                    continue
+                index_2 = f"          index_2 ({_index(tables['loads'], 1e12)});"
+                out += ["      internal_power () {", f'        related_pin : "{pin}";']
+                for key in ("rise_power", "fall_power"):
+                    if key in tables:
+                        out += [f"        {key} (energy_5x5) {{", index_2,
+                                f"          values ({_vals(tables[key], 1e12, 6)});", "        }"]
                 out.append("      }")
             out.append("    }")
         out.append("  }")
@@ -265,9 +634,9 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
 
 def _interpolate(xs, ys, table, x, y) -> float:
     """Bilinear interpolation in a 2-D table (x along rows, y along columns)."""
-    import bisect
-    i = min(max(bisect.bisect(xs, x) - 1, 0), len(xs) - 2)
-    j = min(max(bisect.bisect(ys, y) - 1, 0), len(ys) - 2)
+    import bisect as bs
+    i = min(max(bs.bisect(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(bs.bisect(ys, y) - 1, 0), len(ys) - 2)
     fx = (x - xs[i]) / (xs[i + 1] - xs[i])
     fy = (y - ys[j]) / (ys[j + 1] - ys[j])
     return ((1 - fx) * (1 - fy) * table[i][j] + fx * (1 - fy) * table[i + 1][j]
@@ -309,21 +678,34 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
     return result
 
 
-def main() -> int:
-    cells = build.cell_names()
+def logic_cells() -> list[str]:
+    return [c for c in build.cell_names() if set(verilog.definition(ROOT / "cells" / c)) & {"function", "sequential"}]
+
+
+def generate(out_dir: Path, jobs: int | None = None, log=print) -> list[Path]:
+    """Characterize every logic cell and write the four Liberty files into out_dir."""
     areas = {c: w * h for c, (w, h) in report.lef_sizes(ROOT / "lef" / "omwell.lef").items()}
-    logic = [c for c in cells if set(verilog.definition(ROOT / "cells" / c)) & {"function", "sequential"}]
-    extract.extract_all(logic)
-    jobs = [(c, corner, bias) for corner in sim.CORNERS for bias in sim.BIASES for c in logic]
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        done = list(pool.map(lambda j: (j, characterize(*j)), jobs))
-    (ROOT / "lib").mkdir(exist_ok=True)
+    results = characterize_all(logic_cells(), jobs, log)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
     for corner in sim.CORNERS:
         for bias in sim.BIASES:
-            results = {c: data for (c, co, b), data in done if co == corner and b == bias}
-            path = ROOT / "lib" / f"omwell_{corner.name}_{bias.name}.lib"
-            path.write_text(write_lib(corner, bias, results, areas))
-            print(f"wrote {path}")
+            cells = {c: data for (c, co, b), data in results.items() if co == corner.name and b == bias.name}
+            path = out_dir / f"omwell_{corner.name}_{bias.name}.lib"
+            path.write_text(write_lib(corner, bias, cells, areas))
+            paths.append(path)
+    return paths
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=ROOT / "lib")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    start = time.time()
+    for path in generate(args.out, args.jobs):
+        print(f"wrote {path}")
+    print(f"characterization: {time.time() - start:.0f} s with {args.jobs} jobs")
     return 0
 
 
