@@ -1,5 +1,6 @@
 """The committed Liberty files: OpenSTA reads each and times a path through a small
-netlist (tests/cases/sta_small.v); one arc per cell re-simulated between table points
+netlist (tests/cases/sta_small.v), with the flip-flop's setup, hold, recovery, removal and
+pulse-width checks; one arc per cell re-simulated between table points
 agrees with the table's interpolation within 10 %; a halved delay is caught."""
 import re
 import shutil
@@ -28,6 +29,9 @@ set_input_delay 0.1 -clock clk [get_ports {{a b rst_n}}]
 set_output_delay 0.1 -clock clk [get_ports y]
 set_load 0.004 [get_ports y]
 report_checks -path_delay max -fields {{slew cap}} -digits 3
+report_checks -path_delay min_max -to [get_pins u3/D] -digits 3
+report_checks -path_delay min_max -to [get_pins u3/RESET_B] -digits 3
+report_check_types -min_pulse_width -verbose
 exit
 """)
     proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
@@ -36,6 +40,10 @@ exit
     (ROOT / "build" / "checks" / f"sta_{lib.stem}.log").write_text(text)
     assert "Error" not in text and "data arrival time" in text, text
     assert "omw_dfrtp_1" in text
+    # the flip-flop's timing checks are read: setup, hold, recovery, removal, pulse width
+    for check in ("library setup time", "library hold time", "library recovery time",
+                  "library removal time", "sequential_clock_pulse_width"):
+        assert check in text, check
 
 
 SPECS = {p.parent.name: verilog.definition(p.parent) for p in sorted((ROOT / "cells").glob("*/*.cdl"))}
