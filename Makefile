@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build venv pex-venv extract lib proof test unit clean
+.PHONY: all build venv pex-venv extract lib datasheet plots proof test unit clean
 
 all: build
 
@@ -34,8 +34,17 @@ build: venv
 extract: build pex-venv
 	$(PY) -m omwell.extract
 
+# Liberty (lib/) and the datasheets (docs/cells/) from them; prints the characterization time
 lib: build pex-venv
-	$(PY) -m omwell.liberty
+	$(PY) -m omwell.liberty --jobs $(JOBS)
+	$(PY) -m omwell.datasheet
+
+datasheet: venv
+	$(PY) -m omwell.datasheet
+
+# delay-versus-load plots of every cell into build/plots/ (SVG)
+plots: venv
+	$(PY) -m omwell.datasheet --plots build/plots
 
 proof: build pex-venv
 	$(PY) -m omwell.proof
