@@ -10,8 +10,16 @@ STAGES = {
     "test_drc_lvs.py": "DRC and LVS", "test_views.py": "views",
     "test_extracted_function.py": "extraction and functional", "test_extracted_dc.py": "extraction and functional",
     "test_proof.py": "proof", "test_damage.py": "damage", "test_liberty.py": "Liberty",
+    "test_regenerate.py": "Liberty regeneration",
 }
 _durations: dict[str, float] = {}
+FIRST = "test_regenerate.py::test_liberty_regenerates_byte_for_byte"
+
+
+def pytest_collection_modifyitems(items):
+    """The Liberty regeneration (about ten minutes on its own pool of nproc ngspice runs)
+    goes first, so that xdist starts it at once and the other tests fill in around it."""
+    items.sort(key=lambda item: not item.nodeid.endswith(FIRST))
 
 
 def pytest_runtest_logreport(report):

@@ -1,0 +1,38 @@
+"""Regeneration is deterministic: the four Liberty files characterized again (every ngspice
+run of `make lib`, on nproc cores) into build/lib_regen/ equal the committed lib/ files byte
+for byte, and the datasheets written again from lib/ equal docs/cells/. The Liberty test is
+put first in the run (tests/conftest.py) so that its ten minutes overlap the rest."""
+import filecmp
+import os
+from pathlib import Path
+
+from omwell import datasheet, liberty
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+
+def _differences(new: list[Path], committed: Path, pattern: str) -> list[str]:
+    old = sorted(p.name for p in committed.glob(pattern))
+    names = sorted(p.name for p in new)
+    faults = [f"{n}: not committed" for n in sorted(set(names) - set(old))]
+    faults += [f"{n}: not regenerated" for n in sorted(set(old) - set(names))]
+    faults += [f"{p.name}: differs from {committed / p.name}" for p in new
+               if p.name in old and not filecmp.cmp(p, committed / p.name, shallow=False)]
+    return faults
+
+
+def test_liberty_regenerates_byte_for_byte():
+    out = ROOT / "build" / "lib_regen"
+    new = liberty.generate(out, jobs=os.cpu_count(), log=lambda *a: None)
+    assert _differences(new, ROOT / "lib", "omwell_*.lib") == []
+
+
+def test_datasheets_regenerate_from_the_committed_liberty(tmp_path):
+    new = datasheet.write_all(tmp_path)
+    assert _differences(new, ROOT / "docs" / "cells", "*.md") == []
+
+
+def test_changed_datasheet_is_caught(tmp_path):
+    new = datasheet.write_all(tmp_path)
+    new[0].write_text(new[0].read_text().replace("|", "||", 1))
+    assert _differences(new, ROOT / "docs" / "cells", "*.md") != []
