@@ -7,6 +7,8 @@ from __future__ import annotations
 
 import fcntl
 import os
+import platform
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,16 +18,22 @@ from . import build, cdl, checks
 
 ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
+# KLayout's deep-mode LVS inside kpex numbers unnamed nets in an order that follows memory
+# addresses, so two extractions of one layout differ in net names and element order (and
+# ngspice's results in the last digits). Without address randomization (setarch -R) and
+# with a fixed hash seed, the netlist comes out the same every time.
+STEADY = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
+STEADY_ENV = {"PDK": "ihp-sg13g2", "PYTHONHASHSEED": "0"}
 
 
 def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> Path:
     """mode: klayout-pex's RC (resistors and capacitors) or CC (capacitors only)."""
     run = out / cell
     gds = checks.lvs_wrapper(ROOT / "build" / "gds", cell, run / f"{cell}.gds")
-    cmd = [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+    cmd = STEADY + [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
            "--schematic", str(ROOT / "build" / "cdl" / f"{cell}.cdl"),
            "--2.5D", "--mode", mode, "--out-dir", str(run / "kpex")]
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, **STEADY_ENV)
     proc = subprocess.run(cmd, capture_output=True, text=True, env=env)
     (run / "kpex.log").write_text(proc.stdout + proc.stderr)
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
@@ -88,10 +96,10 @@ def extract_kit(cell: str, out: Path = ROOT / "build" / "pex" / "kit", mode: str
     text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
     start = text.index(f".SUBCKT {cell} ")
     (run / f"{cell}.cdl").write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
-    cmd = [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(run / f"{cell}.gds"), "--cell", cell,
+    cmd = STEADY + [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(run / f"{cell}.gds"), "--cell", cell,
            "--schematic", str(run / f"{cell}.cdl"), "--2.5D", "--mode", mode,
            "--out-dir", str(run / "kpex")]
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, **STEADY_ENV))
     (run / "kpex.log").write_text(proc.stdout + proc.stderr)
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
     if not found:
