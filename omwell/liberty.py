@@ -272,12 +272,28 @@ def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, b
     return [abs(a) * v + abs(b * bias.vpw(corner)) + abs(c * bias.vnw(corner)) for a, b, c in found]
 
 
-def leakage(netlist: Path, cell: str, inputs: dict, corner: sim.Corner, bias: sim.Bias,
-            run_dir: Path) -> float:
-    """Static power of a sequential cell after 10 ns of transient (its stored state settles)."""
-    found = sim.dc_levels(netlist, cell, corner, bias, run_dir, [], inputs)
-    return (abs(found["i_vvdd"]) * corner.vdd + abs(found["i_vvpw"] * bias.vpw(corner))
-            + abs(found["i_vvnw"] * bias.vnw(corner)))
+def leakage(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: sim.Bias,
+            run_dir: Path) -> tuple[tuple, float]:
+    """Static power (W) of a sequential cell with Q = 0 held: the flip-flop reset (RESET_B
+    low until 1 ns), the latch closed on D low (GATE high until 1 ns); read at 9 ns.
+    Returns (input state, watts)."""
+    v = corner.vdd
+    ports = sim.subckt_ports(netlist, cell)
+    name = f"{cell}_leak_{corner.name}_{bias.name}"
+    clk = seq.get("clock") or seq["enable"]
+    state = {seq["data"]: 0, clk: 0}
+    lines = _head(netlist, cell, corner, bias, name) + [f"V{seq['data']} {seq['data']} 0 0"]
+    if "reset_b" in seq:
+        state[seq["reset_b"]] = 1
+        lines += [f"V{clk} {clk} 0 0", _pwl(seq["reset_b"], 0, [("1n", v, "20p")])]
+    else:
+        lines.append(_pwl(clk, v, [("1n", 0, "20p")]))
+    lines += [f"Xdut {' '.join(ports)} {cell}", ".tran 10p 10n"]
+    lines += [f".meas tran i_{s} find i({s}) at=9n" for s in ("vvdd", "vvpw", "vvnw")] + [".end"]
+    found = sim.run("\n".join(lines) + "\n", run_dir, name)
+    watts = (abs(found["i_vvdd"]) * v + abs(found["i_vvpw"] * bias.vpw(corner))
+             + abs(found["i_vvnw"] * bias.vnw(corner)))
+    return tuple(sorted(state.items())), watts
 
 
 @dataclass(frozen=True)
@@ -431,11 +447,8 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
                     lambda: pin_capacitances(netlist, cell, inputs, corner, bias, run)))
     seq = spec.get("sequential")
     if seq:
-        state = {p: 0 for p in inputs}
-        if "reset_b" in seq:
-            state[seq["reset_b"]] = 1
-        out.append((size * 1.0, key + ("leakage",), lambda: {tuple(sorted(state.items())): leakage(
-            netlist, cell, state, corner, bias, run)}))
+        out.append((size * 1.0, key + ("leakage",),
+                    lambda: dict([leakage(netlist, cell, seq, corner, bias, run)])))
         clk = seq.get("clock") or seq["enable"]
         out.append((size * table * 6.5, key + ("arc", clk, seq["output"], "non_unate", "rising_edge"),
                     lambda: clock_tables(netlist, cell, seq, corner, bias, run)))
@@ -468,7 +481,8 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
 def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> dict:
     """{(cell, corner name, bias name): data} for every cell at every corner and bias; all
     runs in one pool of `jobs` workers, the costliest first."""
-    netlists = {c: extract.cached(c).resolve() for c in cells}
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+        netlists = dict(zip(cells, pool.map(lambda c: extract.cached(c).resolve(), cells)))
     work = [t for c in cells for corner in sim.CORNERS for bias in sim.BIASES
             for t in tasks(c, netlists[c], corner, bias)]
     work.sort(key=lambda t: -t[0])

@@ -66,5 +66,5 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.4370 | 1.5297 | 2.3186 | 41.9005 |
-| `!CLK & !D & RESET_B` | 0.4370 | 1.5297 | 2.3186 | 41.9005 |
+| mean over the states | 1.6032 | 3.1664 | 2.6541 | 37.0112 |
+| `!CLK & !D & RESET_B` | 1.6032 | 3.1664 | 2.6541 | 37.0112 |

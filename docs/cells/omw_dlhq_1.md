@@ -64,5 +64,5 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.2519 | 0.8518 | 1.1367 | 26.5895 |
-| `!D & !GATE` | 0.2519 | 0.8518 | 1.1367 | 26.5895 |
+| mean over the states | 54.9924 | 63.0315 | 29.2810 | 74.4246 |
+| `!D & !GATE` | 54.9924 | 63.0315 | 29.2810 | 74.4246 |
