@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,13 +46,13 @@ def spiceinit(run_dir: Path) -> None:
     text = (NGSPICE_DIR / ".spiceinit").read_text()
     text = text.replace("$PDK_ROOT/$PDK", str(PDK_ROOT / "ihp-sg13g2")).replace("$PDK_ROOT", str(PDK_ROOT))
     text += "\nset num_threads=1\n"
-    target = run_dir / ".spiceinit"
-    if target.exists() and target.read_text() == text:
+    path = run_dir / ".spiceinit"
+    if path.exists() and path.read_text() == text:
         return
-    # parallel runs share a folder: write aside and rename, so no run reads half a file
-    tmp = run_dir / f".spiceinit.{os.getpid()}"
+    # atomic: parallel runs in the same folder must never read a half-written file
+    tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
     tmp.write_text(text)
-    os.replace(tmp, target)
+    os.replace(tmp, path)
 
 
 def header(corner: Corner, bias: Bias) -> list[str]:
