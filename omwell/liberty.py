@@ -23,7 +23,9 @@ pool of `jobs` workers, longest first.
   narrowest pulse (bisected) after which Q still makes its transition with at most 10 %
   push-out and ends at the right level.
 - Input pin capacitance from the charge an input draws while it rises; leakage per input
-  state (including the well-bias currents).
+  state (including the well-bias currents); for the flip-flop the states in reset, for the
+  latch the transparent ones (an operating point of a holding cell would pick its content
+  at random).
 
 Thresholds: delays at 50 % of VDD, slews 20-80 %. Values are printed rounded (delays to
 10 fs, constraints to 0.1 ps), and the runs repeat bit for bit, so the files regenerate
@@ -252,7 +254,7 @@ def pin_capacitances(netlist: Path, cell: str, inputs: list[str], corner: sim.Co
 def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, bias: sim.Bias,
              run_dir: Path) -> list[float]:
     """Static power (W) from VDD and the well biases in each input state, one operating
-    point per state, all in one run (combinational cells)."""
+    point per state, all in one run (for a sequential cell: states that fix its content)."""
     v = corner.vdd
     ports = sim.subckt_ports(netlist, cell)
     name = f"{cell}_leak_{corner.name}_{bias.name}"
@@ -270,30 +272,6 @@ def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, b
     if len(found) != len(states):
         raise RuntimeError(f"{name}: not every state was measured; see {run_dir / name}.log")
     return [abs(a) * v + abs(b * bias.vpw(corner)) + abs(c * bias.vnw(corner)) for a, b, c in found]
-
-
-def leakage(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: sim.Bias,
-            run_dir: Path) -> tuple[tuple, float]:
-    """Static power (W) of a sequential cell with Q = 0 held: the flip-flop reset (RESET_B
-    low until 1 ns), the latch closed on D low (GATE high until 1 ns); read at 9 ns.
-    Returns (input state, watts)."""
-    v = corner.vdd
-    ports = sim.subckt_ports(netlist, cell)
-    name = f"{cell}_leak_{corner.name}_{bias.name}"
-    clk = seq.get("clock") or seq["enable"]
-    state = {seq["data"]: 0, clk: 0}
-    lines = _head(netlist, cell, corner, bias, name) + [f"V{seq['data']} {seq['data']} 0 0"]
-    if "reset_b" in seq:
-        state[seq["reset_b"]] = 1
-        lines += [f"V{clk} {clk} 0 0", _pwl(seq["reset_b"], 0, [("1n", v, "20p")])]
-    else:
-        lines.append(_pwl(clk, v, [("1n", 0, "20p")]))
-    lines += [f"Xdut {' '.join(ports)} {cell}", ".tran 10p 10n"]
-    lines += [f".meas tran i_{s} find i({s}) at=9n" for s in ("vvdd", "vvpw", "vvnw")] + [".end"]
-    found = sim.run("\n".join(lines) + "\n", run_dir, name)
-    watts = (abs(found["i_vvdd"]) * v + abs(found["i_vvpw"] * bias.vpw(corner))
-             + abs(found["i_vvnw"] * bias.vnw(corner)))
-    return tuple(sorted(state.items())), watts
 
 
 @dataclass(frozen=True)
@@ -447,8 +425,12 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
                     lambda: pin_capacitances(netlist, cell, inputs, corner, bias, run)))
     seq = spec.get("sequential")
     if seq:
-        out.append((size * 1.0, key + ("leakage",),
-                    lambda: dict([leakage(netlist, cell, seq, corner, bias, run)])))
+        # states that fix what is stored: the flip-flop in reset, the latch transparent
+        fixed = {seq["reset_b"]: 0} if "reset_b" in seq else {seq["enable"]: 1}
+        free = [p for p in inputs if p not in fixed]
+        states = [{**dict(zip(free, bits)), **fixed} for bits in itertools.product((0, 1), repeat=len(free))]
+        out.append((size * 0.2 * len(states), key + ("leakages",), lambda states=states: {
+            tuple(sorted(st.items())): w for st, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
         clk = seq.get("clock") or seq["enable"]
         out.append((size * table * 6.5, key + ("arc", clk, seq["output"], "non_unate", "rising_edge"),
                     lambda: clock_tables(netlist, cell, seq, corner, bias, run)))

@@ -64,5 +64,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 54.9924 | 63.0315 | 29.2810 | 74.4246 |
-| `!D & !GATE` | 54.9924 | 63.0315 | 29.2810 | 74.4246 |
+| mean over the states | 0.2350 | 0.9421 | 1.5238 | 19.4141 |
+| `!D & GATE` | 0.2734 | 1.0526 | 1.5267 | 22.5483 |
+| `D & GATE` | 0.1967 | 0.8315 | 1.5208 | 16.2799 |
