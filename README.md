@@ -14,7 +14,9 @@ so a block can trade leakage for speed at run time by moving the well biases.
 c4m-flexcell, c4m-pdk-ihpsg13g2, pdkmaster-io-klayout, klayout, pytest, pytest-xdist) from
 PyPI; `make test` also creates `.venv-pex` (Python 3.12, `requirements-pex.txt`:
 klayout-pex) for RC extraction. `make extract` extracts every cell with devices into
-`build/pex/`; `make lib` characterizes them and writes the Liberty files in `lib/`;
+`build/pex/`; `make lib` characterizes them and writes the Liberty files in `lib/` and the
+datasheets in `docs/cells/` (`make datasheet` writes only the datasheets, `make plots` the
+delay-versus-load plots into `build/plots/`);
 `make proof` runs the proof benches and writes `docs/proof.md`. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
 `KIT_PYTHON=`), from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` calls `make test`.
 Both commands use `nproc` jobs (`make JOBS=2 test` to change).
@@ -57,6 +59,7 @@ Sizes and their ratio to the kit's cells: [docs/area.md](docs/area.md) (generate
     verilog/omwell.v           functional models with specify blocks, power and bias pins
     verilog/cells/<cell>.v     under `USE_POWER_PINS` (committed, generated from definition.json)
     lib/omwell_<corner>_<bias>.lib   Liberty at tt/ss x zero/forward bias (committed, `make lib`)
+    docs/cells/<cell>.md       datasheet per cell (committed, generated from lib/, LEF, definition.json)
 
 `omwell/canvas.py` is the Omwell canvas, a subclass of flexcell's `StdCellCanvas`: it takes
 its rule values from the PDKMaster technology of `c4m-pdk-ihpsg13g2` (plus the isolated-well
@@ -123,7 +126,13 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
 - `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
   a small netlist of Omwell cells (`tests/cases/sta_small.v`); for every cell one arc is
   re-simulated at 0.15 ns and 6 fF x drive (between table points) and must agree with the
-  table's interpolation within 10 % (tt, zero bias); a halved Liberty delay is caught.
+  table's interpolation within 10 % (tt, zero bias); a halved Liberty delay is caught;
+  OpenSTA must report the flip-flop's setup, hold, recovery, removal and pulse-width checks.
+- `tests/cells/test_regenerate.py`: the four Liberty files are characterized again (the
+  whole of `make lib`, on its own pool of `nproc` ngspice runs) into `build/lib_regen/` and
+  must equal `lib/` byte for byte; this test is put first (`tests/conftest.py`) so its
+  minutes overlap the rest of the suite. The datasheets written again from `lib/` must
+  equal `docs/cells/` (and a changed one is caught).
 - `tests/cells/test_proof.py`: a reduced proof bench — the extracted 11-stage ring of
   omw_inv_1 is faster and leakier at forward than at zero bias, and the flip-flop's
   toggle-rate bisection is consistent (half the passing rate passes, the failing rate fails).
@@ -135,16 +144,66 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   (and a copied kit cell is caught); after `make build` the regenerated LEF, Verilog and
   area report equal the committed ones.
 
+## Liberty and datasheets (`make lib`)
+
+`omwell/liberty.py` is the project's own characterizer. CharLib and lctime were the
+well-kept candidates, but neither knows bias pins: the cells have `VPW` and `VNW` besides
+`VDD`/`VSS`, each driven by its own source in every run, and the Liberty needs them as
+`pg_pin` `pwell`/`nwell` with `voltage_map` and `related_bias_pin`. The characterizer runs
+ngspice on the klayout-pex extracted netlists (`omwell/extract.py`; every run's set-up from
+`omwell/sim.py`).
+
+Corners and bias: tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C), each at zero bias (`VPW` 0 V,
+`VNW` = VDD) and at forward bias, **`VPW` +0.3 V and `VNW` VDD − 0.3 V** (0.3 V forward on
+both wells: enough to gain about 10 % in delay, while the p-well/n+ and n-well/p+ junctions
+still carry only nA, which the leakage figures include). Files: `lib/omwell_tt_zero.lib`,
+`omwell_tt_fwd.lib`, `omwell_ss_zero.lib`, `omwell_ss_fwd.lib`.
+
+What is in them (thresholds: delays 50 %, slews 20–80 %):
+- NLDM `cell_rise/cell_fall/rise_transition/fall_transition` over 5 input slews (20–400 ps)
+  x 5 loads (1–16 fF times the drive) for every combinational arc, clock (GATE) → Q of the
+  flip-flop (latch), the latch's D → Q while transparent, and RESET_B → Q of the flip-flop
+  (`timing_type : clear`, fall only).
+- `internal_power` (`rise_power`/`fall_power`, pJ per output transition) on the same points:
+  the charge drawn from VDD, VNW and VPW times their voltages, less the load's C·VDD for a
+  rising output. A falling output's energy comes out slightly negative on inverting cells:
+  the input's rising gate charge flows back into VDD then.
+- Setup/hold of D against CLK rising (flip-flop) and GATE falling (latch), recovery/removal
+  of RESET_B against CLK: 3 clock slews x 3 data slews (20, 100, 400 ps), 4 fF on Q. The
+  data edge is moved by bisection (9 steps, about 2 ps) to where Q still crosses 50 % no
+  later than 10 % after its reference delay (clock-to-Q; for the latch's setup, D-to-Q) and
+  ends at the right level; the latch's hold and the removal pass while Q moves less than
+  10 % of VDD.
+- `min_pulse_width_high/low` of CLK (high and low), GATE (high) and RESET_B (low), 50 ps
+  edges: the narrowest pulse after which Q still switches within the same 10 %.
+- Input pin capacitances, leakage per input state (incl. the well-bias currents).
+
+Speed: every ngspice run is a batch — all 25 points of an arc in one run (`alterparam`,
+`reset`, `tran` in a `.control` loop), each bisection in one run (the bisection itself is
+ngspice control code), all pin capacitances of a cell in one run, all leakage states of a
+combinational cell in one run (operating points). The 276 runs of all cells, corners and
+biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
+ngspice uses KLU and a 10 ps largest step (20 ps in the bisections, which read levels, not
+slopes; the same constraints as 5 ps). **Measured: all four files in about 6–7 minutes on 8
+cores** (347 s and 416 s for `python -m omwell.liberty`, and MAKELIB for the whole `make lib`
+including re-extraction, while another job loaded the machine; `make lib` prints it).
+Values are printed rounded and ngspice repeats bit for bit on the same netlist, so two runs
+give the same bytes (checked by hand, and by `make test` every time). The netlist must be the
+same too: klayout-pex's LVS step (KLayout deep mode) numbers unnamed nets after memory
+addresses, so two extractions of one layout differed in net names and element order, and
+ngspice's last digits with them; `omwell/extract.py` therefore runs kpex without address
+randomization (`setarch -R`) and with `PYTHONHASHSEED=0`, which makes the netlist repeat.
+The sequential cells' leakage is given for input states that fix their content (the
+flip-flop in reset, the latch transparent), where an operating point is unique.
+
+Datasheets: `omwell/datasheet.py` writes `docs/cells/<cell>.md` from the Liberty files, the
+LEF and `definition.json`: function, pins with direction and capacitance, size and area,
+delays, transitions and energies at 0.1 ns and 4 fF x drive, setup/hold/recovery/removal at
+0.1 ns slews, pulse widths, and leakage per state, with the four corners and biases side by
+side; `make plots` draws delay against load for each arc into `build/plots/<cell>.svg`.
+
 ## Not yet
 
-- Liberty (`omwell/liberty.py`, `make lib`, about 5 min on 8 cores): written by the project
-  (CharLib and lctime do not know the bias pins) from ngspice runs on the extracted
-  netlists, all points of an arc in one run: NLDM `cell_rise/cell_fall/rise_transition/
-  fall_transition` over 5 input slews (20–400 ps, 20–80 %) x 5 loads (1–16 fF times the
-  drive), clock-to-Q of the latch and flip-flop, input capacitances, leakage per input state
-  (incl. the well-bias currents), `pg_pin` VPW `pwell` / VNW `nwell`, `voltage_map`,
-  `related_bias_pin`. Not yet: setup/hold, recovery/removal, pulse widths, internal power,
-  the D->Q arc of the latch, datasheets; `make test` does not regenerate the files.
 - The OpenROAD platform is a later issue.
 
 ## Proof benches (`make proof`, docs/proof.md)
