@@ -202,10 +202,6 @@ delays, transitions and energies at 0.1 ns and 4 fF x drive, setup/hold/recovery
 0.1 ns slews, pulse widths, and leakage per state, with the four corners and biases side by
 side; `make plots` draws delay against load for each arc into `build/plots/<cell>.svg`.
 
-## Not yet
-
-- The OpenROAD platform is a later issue.
-
 ## Proof benches (`make proof`, docs/proof.md)
 
 `omwell/proof.py`: an 11-stage ring of `omw_inv_1` beside the same ring of the kit's
