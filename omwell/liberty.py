@@ -233,6 +233,37 @@ def clear_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: 
             "loads": list(loads), "slews": list(slews)}
 
 
+def comparator_tables(netlist: Path, cell: str, comp: dict, out: str, corner: sim.Corner,
+                      bias: sim.Bias, run_dir: Path, slews=SLEWS, loads=None) -> tuple[dict, dict]:
+    """The sense latch's clock arcs of one output, at its stated bias current and smallest
+    input difference around its common mode, signed so that this output resolves low: CLK
+    rises at 0.5 ns (the output falls: rising_edge) and falls at 4.5 ns (precharge, the
+    output rises again: falling_edge). Returns the two arcs' tables."""
+    v, spec = corner.vdd, comp["spec"]
+    cm, dv = spec["input_common_mode_v"], spec["min_input_difference_mv"] * 1e-3
+    low_wins = out == comp["output"]  # Q falls when INP < INN, QN when INP > INN
+    plus, minus = (cm - dv / 2, cm + dv / 2) if low_wins else (cm + dv / 2, cm - dv / 2)
+    clk = comp["clock"]
+    ramp = "'{t}+tslew/0.6'"
+    stimulus = [f"V{clk} {clk} 0 PWL(0 0 0.5n 0 {ramp.format(t='0.5n')} {v} 4.5n {v} {ramp.format(t='4.5n')} 0)",
+                f"V{comp['plus']} {comp['plus']} 0 {plus:g}", f"V{comp['minus']} {comp['minus']} 0 {minus:g}",
+                # the bias current comes from its own source, not from VDD
+                f"I{comp['bias']} 0 {comp['bias']} {spec['ibias_ua']:g}u"]
+    meas = _edge_meas(clk, "rise", 1, out, "fall", v) + _edge_meas(clk, "fall", 1, out, "rise", v)
+    meas += _energy_meas(0.45e-9, 4.45e-9) + _energy_meas(4.45e-9, 7e-9)
+    loads = loads or [c * drive(cell) for c in LOADS]
+    points = _sweep(netlist, cell, out, stimulus, meas, corner, bias, run_dir,
+                    f"{cell}_{clk}_{out}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
+                    slews, loads, 7e-9)
+    n, m = len(slews), len(loads)
+    plain = lambda k: _grid(points, k, n, m, lambda p, k: p[k])
+    energy = lambda k, rises: [[_energy(points[i * m + j][k:k + 3], corner, bias, loads[j], rises)
+                                for j in range(m)] for i in range(n)]
+    common = {"loads": list(loads), "slews": list(slews)}
+    return ({"cell_fall": plain(0), "fall_transition": plain(1), "fall_power": energy(4, False), **common},
+            {"cell_rise": plain(2), "rise_transition": plain(3), "rise_power": energy(7, True), **common})
+
+
 def pin_capacitances(netlist: Path, cell: str, inputs: list[str], corner: sim.Corner,
                      bias: sim.Bias, run_dir: Path) -> dict[str, float]:
     """The charge each input draws while it rises (100 ps, 20-80 %; the others low), over
@@ -449,6 +480,15 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
             out.append((size * len(points) * (STEPS + 1) * probe.stop * 1e9, key + ("probe", pin, kind, edge),
                         lambda probe=probe, points=points, name=name: bisect(
                             netlist, cell, seq["output"], probe, points, corner, bias, run, name)))
+    elif "comparator" in spec:
+        comp = {**spec["comparator"], "spec": spec["spec"]}
+        # without bias current, inputs low: precharge and evaluate
+        states = [{**{p: 0 for p in inputs}, comp["clock"]: k} for k in (0, 1)]
+        out.append((size * 0.2 * len(states), key + ("leakages",), lambda states=states: {
+            tuple(sorted(st.items())): w for st, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
+        for o in (comp["output"], comp["output_b"]):
+            out.append((size * table * 7, key + ("comparator", o), lambda o=o: comparator_tables(
+                netlist, cell, comp, o, corner, bias, run)))
     elif "function" in spec:
         states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
         out.append((size * 0.2 * len(states), key + ("leakages",), lambda: {
@@ -488,6 +528,10 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
             data["leakage"].update(value)
         elif part == "arc":
             data["arcs"].append(key[4:] + (value,))
+        elif part == "comparator":
+            clk = verilog.definition(ROOT / "cells" / key[0])["comparator"]["clock"]
+            data["arcs"].append((clk, key[4], "non_unate", "rising_edge", value[0]))
+            data["arcs"].append((clk, key[4], "non_unate", "falling_edge", value[1]))
         elif part == "probe":
             pin, kind, edge = key[4:]
             if kind == "min_pulse_width":
@@ -569,6 +613,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
                 '    pg_pin (VPW) { voltage_name : VPW; pg_type : pwell; physical_connection : device_layer; }',
                 '    pg_pin (VNW) { voltage_name : VNW; pg_type : nwell; physical_connection : device_layer; }']
         seq = spec.get("sequential")
+        comp = spec.get("comparator", {})
         if seq and seq["kind"] == "flipflop":
             out += ['    ff (IQ, IQN) {', f'      next_state : "{seq["data"]}";',
                     f'      clocked_on : "{seq["clock"]}";', f'      clear : "!{seq["reset_b"]}";', "    }"]
@@ -576,7 +621,8 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
             out += ['    latch (IQ, IQN) {', f'      enable : "{seq["enable"]}";',
                     f'      data_in : "{seq["data"]}";', "    }"]
         for pin, cap in sorted(data["caps"].items()):
-            extra = ["      clock : true;"] if seq and pin in (seq.get("clock"), seq.get("enable")) else []
+            clocks = (seq.get("clock"), seq.get("enable")) if seq else (comp.get("clock"),)
+            extra = ["      clock : true;"] if pin in clocks else []
             for edge in ("high", "low"):
                 if (pin, edge) in data["pulse"]:
                     extra.append(f"      min_pulse_width_{edge} : {_num(data['pulse'][(pin, edge)] * 1e9, 4)};")
@@ -597,10 +643,13 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
                 out.append("      }")
             out.append("    }")
         outputs = list(spec.get("function", {})) + ([seq["output"]] if seq else [])
+        outputs += [comp[k] for k in ("output", "output_b") if comp]
         for o in outputs:
-            func = liberty_function(spec["function"][o]) if "function" in spec else "IQ"
+            func = (liberty_function(spec["function"][o]) if "function" in spec else "IQ" if seq else None)
             # the tables' largest load is the largest one the cell is characterized for
-            out += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{func}";',
+            out += [f"    pin ({o}) {{", "      direction : output;"]
+            out += [f'      function : "{func}";'] if func else []
+            out += [
                     f"      max_capacitance : {LOADS[-1] * drive(cell) * 1e12:g};",
                     '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
                     '      related_bias_pin : "VPW VNW";']
@@ -662,6 +711,10 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
         pin, out, side, sense = arcs(spec)[0]
         sim_tables = arc_tables(netlist, cell, pin, out, side, sense, corner, bias, run_dir,
                                 (SPOT_SLEW,), [load])
+    elif "comparator" in spec:
+        comp = {**spec["comparator"], "spec": spec["spec"]}
+        pin, out = comp["clock"], comp["output"]
+        sim_tables = comparator_tables(netlist, cell, comp, out, corner, bias, run_dir, (SPOT_SLEW,), [load])[0]
     else:
         seq = spec["sequential"]
         pin, out = seq.get("clock") or seq["enable"], seq["output"]
@@ -670,6 +723,8 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
                   if str(t["related_pin"]).strip('"') == pin)
     result = {}
     for key in ("cell_rise", "cell_fall"):
+        if key not in sim_tables:
+            continue
         table = timing.get_groups(key)[0]
         index_2 = [float(v) * 1e-12 for v in table.get_array("index_2")[0]]
         values = [[float(v) * 1e-9 for v in row] for row in table.get_array("values")]
@@ -678,7 +733,7 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
 
 
 def logic_cells() -> list[str]:
-    return [c for c in build.cell_names() if set(verilog.definition(ROOT / "cells" / c)) & {"function", "sequential"}]
+    return [c for c in build.cell_names() if set(verilog.definition(ROOT / "cells" / c)) & {"function", "sequential", "comparator"}]
 
 
 def generate(out_dir: Path, jobs: int | None = None, log=print) -> list[Path]:

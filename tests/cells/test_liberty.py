@@ -47,7 +47,7 @@ exit
 
 
 SPECS = {p.parent.name: verilog.definition(p.parent) for p in sorted((ROOT / "cells").glob("*/*.cdl"))}
-LOGIC = [c for c, spec in SPECS.items() if "sequential" in spec or liberty.arcs(spec)]
+LOGIC = [c for c, spec in SPECS.items() if {"sequential", "comparator"} & set(spec) or liberty.arcs(spec)]
 TT_ZERO = ROOT / "lib" / "omwell_tt_zero.lib"
 
 
