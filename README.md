@@ -180,13 +180,14 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
 
 Speed: every ngspice run is a batch — all 25 points of an arc in one run (`alterparam`,
 `reset`, `tran` in a `.control` loop), each bisection in one run (the bisection itself is
-ngspice control code), all pin capacitances of a cell in one run, all leakage states of a
-combinational cell in one run (operating points). The 276 runs of all cells, corners and
+ngspice control code), all pin capacitances of a cell in one run, all leakage states of a cell
+in one run (operating points). The 276 runs of all cells, corners and
 biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
 ngspice uses KLU and a 10 ps largest step (20 ps in the bisections, which read levels, not
-slopes; the same constraints as 5 ps). **Measured: all four files in about 6–7 minutes on 8
-cores** (347 s and 416 s for `python -m omwell.liberty`, and MAKELIB for the whole `make lib`
-including re-extraction, while another job loaded the machine; `make lib` prints it).
+slopes; the same constraints as 5 ps). **Measured: all four files in 5 to 7 minutes on 8 cores**
+(`python -m omwell.liberty`, which prints its time: 301, 347, 416 and 428 s in four runs, and
+569 s once at a load average of 16, while another job shared the machine; one whole `make
+lib`, with `make build` and the re-extraction, took 674 s wall and 2360 CPU-seconds).
 Values are printed rounded and ngspice repeats bit for bit on the same netlist, so two runs
 give the same bytes (checked by hand, and by `make test` every time). The netlist must be the
 same too: klayout-pex's LVS step (KLayout deep mode) numbers unnamed nets after memory
