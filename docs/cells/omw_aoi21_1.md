@@ -19,9 +19,9 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 (input) | 3.76 | 3.80 | 3.61 | 3.67 |
-| A2 (input) | 4.74 | 4.83 | 4.51 | 4.61 |
-| B1 (input) | 5.46 | 5.51 | 5.18 | 5.27 |
+| A1 (input) | 3.76 | 3.81 | 3.61 | 3.67 |
+| A2 (input) | 4.77 | 4.86 | 4.53 | 4.64 |
+| B1 (input) | 5.37 | 5.43 | 5.10 | 5.19 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -34,24 +34,24 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 → Y rise delay, ps | 87.6 | 77.9 | 122.2 | 108.9 |
-| A1 → Y fall delay, ps | 85.7 | 78.9 | 117.8 | 107.6 |
-| A1 → Y rise transition, ps | 53.0 | 50.7 | 76.0 | 69.0 |
-| A1 → Y fall transition, ps | 52.9 | 50.8 | 78.3 | 72.3 |
-| A1 → Y rise energy, fJ | 11.99 | 12.55 | 9.51 | 10.10 |
-| A1 → Y fall energy, fJ | 0.12 | 0.11 | 0.53 | 0.51 |
-| A2 → Y rise delay, ps | 95.2 | 85.4 | 133.0 | 119.0 |
-| A2 → Y fall delay, ps | 89.8 | 81.2 | 127.2 | 114.9 |
-| A2 → Y rise transition, ps | 58.7 | 55.7 | 85.0 | 77.3 |
-| A2 → Y fall transition, ps | 50.4 | 48.0 | 77.7 | 71.3 |
-| A2 → Y rise energy, fJ | 14.14 | 14.69 | 11.13 | 11.72 |
-| A2 → Y fall energy, fJ | 0.33 | 0.38 | 0.70 | 0.81 |
-| B1 → Y rise delay, ps | 67.7 | 60.6 | 89.9 | 81.3 |
-| B1 → Y fall delay, ps | 67.5 | 61.5 | 89.0 | 82.2 |
-| B1 → Y rise transition, ps | 48.6 | 48.3 | 60.6 | 57.7 |
-| B1 → Y fall transition, ps | 38.8 | 38.5 | 49.2 | 47.3 |
-| B1 → Y rise energy, fJ | 8.31 | 8.55 | 6.67 | 6.80 |
-| B1 → Y fall energy, fJ | -1.16 | -0.95 | -0.66 | -0.53 |
+| A1 → Y rise delay, ps | 87.4 | 77.8 | 122.0 | 108.7 |
+| A1 → Y fall delay, ps | 85.6 | 78.8 | 117.6 | 107.5 |
+| A1 → Y rise transition, ps | 52.8 | 50.5 | 75.6 | 68.8 |
+| A1 → Y fall transition, ps | 52.7 | 50.7 | 78.0 | 72.1 |
+| A1 → Y rise energy, fJ | 11.94 | 12.49 | 9.46 | 10.06 |
+| A1 → Y fall energy, fJ | 0.12 | 0.10 | 0.53 | 0.51 |
+| A2 → Y rise delay, ps | 95.0 | 85.3 | 132.8 | 118.8 |
+| A2 → Y fall delay, ps | 89.6 | 81.1 | 127.0 | 114.7 |
+| A2 → Y rise transition, ps | 58.5 | 55.6 | 84.7 | 77.0 |
+| A2 → Y fall transition, ps | 50.3 | 47.9 | 77.5 | 71.1 |
+| A2 → Y rise energy, fJ | 14.06 | 14.61 | 11.06 | 11.66 |
+| A2 → Y fall energy, fJ | 0.35 | 0.40 | 0.72 | 0.82 |
+| B1 → Y rise delay, ps | 67.3 | 60.3 | 89.3 | 80.7 |
+| B1 → Y fall delay, ps | 67.2 | 61.2 | 88.6 | 81.8 |
+| B1 → Y rise transition, ps | 48.5 | 48.2 | 60.5 | 57.5 |
+| B1 → Y fall transition, ps | 38.8 | 38.6 | 49.1 | 47.2 |
+| B1 → Y rise energy, fJ | 8.20 | 8.44 | 6.57 | 6.70 |
+| B1 → Y fall energy, fJ | -1.13 | -0.92 | -0.64 | -0.51 |
 
 ## Leakage
 

@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.05 | 4.09 | 3.85 | 3.91 |
+| A (input) | 4.06 | 4.10 | 3.86 | 3.92 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -32,12 +32,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 108.9 | 98.9 | 152.2 | 136.6 |
+| A → X rise delay, ps | 108.9 | 98.9 | 152.3 | 136.6 |
 | A → X fall delay, ps | 110.6 | 100.2 | 152.3 | 136.6 |
 | A → X rise transition, ps | 32.0 | 29.5 | 48.5 | 43.5 |
 | A → X fall transition, ps | 31.1 | 28.8 | 48.3 | 43.4 |
 | A → X rise energy, fJ | 7.58 | 7.92 | 6.31 | 6.58 |
-| A → X fall energy, fJ | 13.50 | 13.76 | 10.86 | 10.98 |
+| A → X fall energy, fJ | 13.51 | 13.76 | 10.87 | 10.99 |
 
 ## Leakage
 

@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.87 | 4.95 | 4.66 | 4.73 |
+| A (input) | 4.87 | 4.96 | 4.66 | 4.73 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -32,12 +32,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 124.5 | 113.2 | 176.0 | 157.3 |
-| A → X fall delay, ps | 126.4 | 114.6 | 175.2 | 156.4 |
+| A → X rise delay, ps | 124.5 | 113.2 | 176.1 | 157.3 |
+| A → X fall delay, ps | 126.5 | 114.6 | 175.3 | 156.5 |
 | A → X rise transition, ps | 35.6 | 32.3 | 54.9 | 49.1 |
-| A → X fall transition, ps | 35.1 | 32.0 | 54.6 | 48.8 |
-| A → X rise energy, fJ | 15.54 | 15.92 | 12.47 | 12.89 |
-| A → X fall energy, fJ | 21.68 | 22.05 | 17.36 | 17.62 |
+| A → X fall transition, ps | 35.2 | 32.0 | 54.7 | 48.8 |
+| A → X rise energy, fJ | 15.55 | 15.93 | 12.47 | 12.90 |
+| A → X fall energy, fJ | 21.70 | 22.07 | 17.37 | 17.63 |
 
 ## Leakage
 

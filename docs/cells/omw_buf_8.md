@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 7.58 | 7.67 | 7.22 | 7.34 |
+| A (input) | 7.58 | 7.67 | 7.23 | 7.34 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -33,11 +33,11 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A → X rise delay, ps | 130.3 | 118.8 | 183.3 | 164.3 |
-| A → X fall delay, ps | 138.1 | 125.1 | 192.7 | 171.7 |
-| A → X rise transition, ps | 37.7 | 34.5 | 57.9 | 51.6 |
+| A → X fall delay, ps | 138.1 | 125.1 | 192.8 | 171.8 |
+| A → X rise transition, ps | 37.7 | 34.5 | 58.0 | 51.6 |
 | A → X fall transition, ps | 38.9 | 35.7 | 60.8 | 53.9 |
-| A → X rise energy, fJ | 31.64 | 32.39 | 25.18 | 26.00 |
-| A → X fall energy, fJ | 40.30 | 41.17 | 32.16 | 32.82 |
+| A → X rise energy, fJ | 31.65 | 32.40 | 25.19 | 26.01 |
+| A → X fall energy, fJ | 40.32 | 41.19 | 32.17 | 32.83 |
 
 ## Leakage
 

@@ -9,7 +9,7 @@ D flip-flop, rising CLK, asynchronous active-low reset.
 
 ## Size
 
-13.92 um x 7.56 um = 105.2352 um² (29 sites of OmwellSite, 0.48 x 7.56 um).
+16.32 um x 7.56 um = 123.3792 um² (34 sites of OmwellSite, 0.48 x 7.56 um).
 
 ## Corners
 
@@ -19,9 +19,9 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK (input) | 9.98 | 10.11 | 9.65 | 9.79 |
-| D (input) | 4.10 | 4.15 | 3.92 | 3.97 |
-| RESET_B (input) | 6.26 | 6.37 | 5.93 | 6.07 |
+| CLK (input) | 10.25 | 10.37 | 9.92 | 10.06 |
+| D (input) | 4.07 | 4.13 | 3.89 | 3.95 |
+| RESET_B (input) | 6.35 | 6.45 | 6.01 | 6.15 |
 | Q (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -34,15 +34,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 334.1 | 296.8 | 531.0 | 458.2 |
-| CLK → Q (rising edge) fall delay, ps | 195.8 | 175.3 | 300.7 | 264.9 |
-| CLK → Q (rising edge) rise transition, ps | 48.2 | 43.6 | 76.1 | 67.8 |
-| CLK → Q (rising edge) fall transition, ps | 33.3 | 30.4 | 52.8 | 47.4 |
-| CLK → Q (rising edge) rise energy, fJ | 29.18 | 27.66 | 29.29 | 28.83 |
-| CLK → Q (rising edge) fall energy, fJ | 18.54 | 19.00 | 15.42 | 15.82 |
-| RESET_B → Q (clear) fall delay, ps | 127.6 | 115.8 | 179.0 | 160.2 |
-| RESET_B → Q (clear) fall transition, ps | 33.8 | 31.0 | 53.0 | 47.5 |
-| RESET_B → Q (clear) fall energy, fJ | 37.75 | 38.74 | 30.07 | 31.21 |
+| CLK → Q (rising edge) rise delay, ps | 344.1 | 306.1 | 556.8 | 476.2 |
+| CLK → Q (rising edge) fall delay, ps | 197.8 | 177.6 | 305.2 | 270.1 |
+| CLK → Q (rising edge) rise transition, ps | 48.2 | 43.8 | 76.3 | 67.7 |
+| CLK → Q (rising edge) fall transition, ps | 33.6 | 30.9 | 53.1 | 48.1 |
+| CLK → Q (rising edge) rise energy, fJ | 31.97 | 30.33 | 32.11 | 31.61 |
+| CLK → Q (rising edge) fall energy, fJ | 18.33 | 18.95 | 15.32 | 15.95 |
+| RESET_B → Q (clear) fall delay, ps | 127.8 | 116.2 | 179.8 | 161.2 |
+| RESET_B → Q (clear) fall transition, ps | 33.6 | 30.9 | 52.7 | 47.3 |
+| RESET_B → Q (clear) fall energy, fJ | 37.22 | 38.58 | 29.71 | 31.26 |
 
 ## Timing checks at 0.1 ns clock and data slews
 
@@ -50,15 +50,15 @@ Found by bisection: the data edge nearest the clock edge at which Q still follow
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after CLK rising | -211.7 | -195.3 | -296.1 | -270.3 |
-| D falling: hold after CLK rising | -127.3 | -113.3 | -200.0 | -176.6 |
-| D rising: setup to CLK rising | 241.4 | 218.0 | 363.3 | 321.1 |
-| D falling: setup to CLK rising | 234.4 | 208.6 | 375.0 | 328.1 |
-| RESET_B rising: recovery to CLK rising | 70.3 | 60.9 | 110.2 | 96.1 |
-| RESET_B rising: removal after CLK rising | -43.0 | -38.3 | -57.0 | -52.3 |
-| CLK minimum pulse width high | 193.9 | 167.2 | 321.6 | 274.1 |
-| CLK minimum pulse width low | 156.8 | 139.0 | 251.8 | 219.1 |
-| RESET_B minimum pulse width low | 107.8 | 97.4 | 153.8 | 137.5 |
+| D rising: hold after CLK rising | -218.8 | -202.3 | -307.8 | -279.7 |
+| D falling: hold after CLK rising | -125.0 | -110.9 | -195.3 | -174.2 |
+| D rising: setup to CLK rising | 255.5 | 229.7 | 389.1 | 342.2 |
+| D falling: setup to CLK rising | 243.8 | 218.0 | 396.1 | 346.9 |
+| RESET_B rising: recovery to CLK rising | 77.3 | 65.6 | 121.9 | 103.1 |
+| RESET_B rising: removal after CLK rising | -45.3 | -43.0 | -61.7 | -57.0 |
+| CLK minimum pulse width high | 198.4 | 171.6 | 329.0 | 281.5 |
+| CLK minimum pulse width low | 170.2 | 149.4 | 274.1 | 238.4 |
+| RESET_B minimum pulse width low | 107.8 | 98.9 | 155.3 | 139.0 |
 
 ## Leakage
 
@@ -66,8 +66,8 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.4407 | 1.5713 | 2.7218 | 37.1467 |
-| `!CLK & !D & !RESET_B` | 0.4304 | 1.3745 | 2.4439 | 34.9594 |
-| `!CLK & D & !RESET_B` | 0.4162 | 1.4038 | 2.1619 | 40.9907 |
-| `CLK & !D & !RESET_B` | 0.4235 | 1.5476 | 2.8285 | 34.6996 |
-| `CLK & D & !RESET_B` | 0.4927 | 1.9595 | 3.4528 | 37.9369 |
+| mean over the states | 0.4407 | 1.5714 | 2.7220 | 37.9437 |
+| `!CLK & !D & !RESET_B` | 0.4304 | 1.3746 | 2.4440 | 35.7035 |
+| `!CLK & D & !RESET_B` | 0.4162 | 1.4039 | 2.1622 | 41.8705 |
+| `CLK & !D & !RESET_B` | 0.4235 | 1.5477 | 2.8287 | 35.4436 |
+| `CLK & D & !RESET_B` | 0.4928 | 1.9596 | 3.4529 | 38.7574 |

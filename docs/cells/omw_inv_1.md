@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.31 | 4.40 | 4.16 | 4.21 |
+| A (input) | 4.33 | 4.41 | 4.18 | 4.23 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -32,11 +32,11 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 60.8 | 54.2 | 79.8 | 71.7 |
-| A → Y fall delay, ps | 58.6 | 52.6 | 78.0 | 71.0 |
-| A → Y rise transition, ps | 42.0 | 41.1 | 48.6 | 47.7 |
+| A → Y rise delay, ps | 60.9 | 54.2 | 79.9 | 71.8 |
+| A → Y fall delay, ps | 58.7 | 52.7 | 78.1 | 71.1 |
+| A → Y rise transition, ps | 42.0 | 41.1 | 48.6 | 47.8 |
 | A → Y fall transition, ps | 35.9 | 35.1 | 41.7 | 41.2 |
-| A → Y rise energy, fJ | 5.13 | 5.38 | 4.02 | 4.17 |
+| A → Y rise energy, fJ | 5.15 | 5.40 | 4.04 | 4.19 |
 | A → Y fall energy, fJ | -1.22 | -1.12 | -0.83 | -0.81 |
 
 ## Leakage

@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 7.42 | 7.58 | 7.14 | 7.22 |
+| A (input) | 7.44 | 7.60 | 7.16 | 7.24 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -32,11 +32,11 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 58.8 | 52.3 | 77.6 | 69.5 |
-| A → Y fall delay, ps | 61.4 | 55.5 | 80.3 | 73.7 |
-| A → Y rise transition, ps | 42.0 | 40.6 | 47.8 | 47.3 |
-| A → Y fall transition, ps | 36.5 | 35.9 | 43.6 | 42.5 |
-| A → Y rise energy, fJ | 8.90 | 9.40 | 6.91 | 7.25 |
+| A → Y rise delay, ps | 58.8 | 52.3 | 77.7 | 69.5 |
+| A → Y fall delay, ps | 61.5 | 55.6 | 80.4 | 73.7 |
+| A → Y rise transition, ps | 42.0 | 40.6 | 47.9 | 47.3 |
+| A → Y fall transition, ps | 36.5 | 35.9 | 43.6 | 42.6 |
+| A → Y rise energy, fJ | 8.92 | 9.43 | 6.92 | 7.27 |
 | A → Y fall energy, fJ | -2.40 | -2.28 | -1.62 | -1.64 |
 
 ## Leakage

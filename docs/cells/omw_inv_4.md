@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 14.86 | 15.19 | 14.09 | 14.24 |
+| A (input) | 14.87 | 15.20 | 14.10 | 14.25 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -32,12 +32,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.1 | 50.5 | 75.5 | 67.1 |
+| A → Y rise delay, ps | 57.1 | 50.5 | 75.5 | 67.2 |
 | A → Y fall delay, ps | 59.8 | 54.0 | 78.1 | 71.4 |
 | A → Y rise transition, ps | 41.1 | 39.8 | 45.9 | 45.7 |
 | A → Y fall transition, ps | 35.9 | 35.1 | 41.8 | 41.1 |
-| A → Y rise energy, fJ | 16.94 | 17.76 | 13.00 | 13.51 |
-| A → Y fall energy, fJ | -6.20 | -5.91 | -4.50 | -4.51 |
+| A → Y rise energy, fJ | 16.96 | 17.77 | 13.01 | 13.52 |
+| A → Y fall energy, fJ | -6.20 | -5.92 | -4.50 | -4.51 |
 
 ## Leakage
 

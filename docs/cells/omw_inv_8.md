@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 29.36 | 30.02 | 27.86 | 28.16 |
+| A (input) | 29.38 | 30.04 | 27.89 | 28.18 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -36,8 +36,8 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | A → Y fall delay, ps | 60.1 | 54.3 | 78.4 | 71.7 |
 | A → Y rise transition, ps | 41.3 | 40.0 | 46.1 | 45.9 |
 | A → Y fall transition, ps | 36.0 | 35.2 | 41.9 | 41.2 |
-| A → Y rise energy, fJ | 33.49 | 35.13 | 25.69 | 26.70 |
-| A → Y fall energy, fJ | -12.16 | -11.58 | -8.80 | -8.83 |
+| A → Y rise energy, fJ | 33.51 | 35.15 | 25.71 | 26.72 |
+| A → Y fall energy, fJ | -12.17 | -11.59 | -8.81 | -8.83 |
 
 ## Leakage
 

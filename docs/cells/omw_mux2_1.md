@@ -19,9 +19,9 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 (input) | 5.53 | 5.61 | 5.32 | 5.39 |
-| A1 (input) | 3.51 | 3.56 | 3.41 | 3.48 |
-| S (input) | 8.65 | 8.78 | 8.28 | 8.42 |
+| A0 (input) | 5.70 | 5.78 | 5.48 | 5.55 |
+| A1 (input) | 3.21 | 3.26 | 3.11 | 3.18 |
+| S (input) | 8.63 | 8.76 | 8.25 | 8.39 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -34,24 +34,24 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 → X rise delay, ps | 117.5 | 106.5 | 168.1 | 150.1 |
-| A0 → X fall delay, ps | 149.4 | 134.1 | 219.2 | 192.6 |
-| A0 → X rise transition, ps | 33.1 | 30.6 | 50.6 | 45.3 |
-| A0 → X fall transition, ps | 41.4 | 38.1 | 66.0 | 59.2 |
-| A0 → X rise energy, fJ | 4.94 | 5.13 | 4.21 | 4.39 |
-| A0 → X fall energy, fJ | 14.26 | 14.71 | 11.34 | 11.73 |
-| A1 → X rise delay, ps | 118.3 | 107.1 | 169.3 | 151.2 |
-| A1 → X fall delay, ps | 150.8 | 135.3 | 221.6 | 194.6 |
-| A1 → X rise transition, ps | 33.0 | 30.6 | 50.3 | 45.2 |
-| A1 → X fall transition, ps | 41.5 | 38.0 | 65.9 | 59.2 |
-| A1 → X rise energy, fJ | 4.59 | 4.75 | 3.96 | 4.12 |
-| A1 → X fall energy, fJ | 14.72 | 15.18 | 11.71 | 12.11 |
-| S → X rise delay, ps | 121.2 | 108.2 | 176.5 | 156.4 |
-| S → X fall delay, ps | 159.8 | 141.8 | 237.4 | 208.2 |
-| S → X rise transition, ps | 32.6 | 30.5 | 50.4 | 45.2 |
+| A0 → X rise delay, ps | 118.0 | 106.8 | 168.8 | 150.7 |
+| A0 → X fall delay, ps | 150.0 | 134.6 | 220.3 | 193.5 |
+| A0 → X rise transition, ps | 33.1 | 30.6 | 50.6 | 45.4 |
+| A0 → X fall transition, ps | 41.5 | 38.2 | 66.1 | 59.4 |
+| A0 → X rise energy, fJ | 4.93 | 5.10 | 4.21 | 4.38 |
+| A0 → X fall energy, fJ | 14.35 | 14.80 | 11.42 | 11.81 |
+| A1 → X rise delay, ps | 117.7 | 106.6 | 168.3 | 150.4 |
+| A1 → X fall delay, ps | 149.9 | 134.5 | 220.0 | 193.2 |
+| A1 → X rise transition, ps | 33.1 | 30.6 | 50.5 | 45.2 |
+| A1 → X fall transition, ps | 41.4 | 38.1 | 66.0 | 59.2 |
+| A1 → X rise energy, fJ | 4.83 | 5.00 | 4.14 | 4.31 |
+| A1 → X fall energy, fJ | 14.42 | 14.87 | 11.46 | 11.86 |
+| S → X rise delay, ps | 121.2 | 108.2 | 176.6 | 156.4 |
+| S → X fall delay, ps | 159.9 | 141.8 | 237.4 | 208.2 |
+| S → X rise transition, ps | 32.6 | 30.5 | 50.5 | 45.3 |
 | S → X fall transition, ps | 37.1 | 33.9 | 58.8 | 52.9 |
-| S → X rise energy, fJ | 5.44 | 5.86 | 4.62 | 5.05 |
-| S → X fall energy, fJ | 25.24 | 25.80 | 19.88 | 20.39 |
+| S → X rise energy, fJ | 5.56 | 5.98 | 4.72 | 5.15 |
+| S → X fall energy, fJ | 25.17 | 25.73 | 19.82 | 20.33 |
 
 ## Leakage
 

@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 3.01 | 3.04 | 2.91 | 2.95 |
+| A (input) | 3.02 | 3.05 | 2.92 | 2.95 |
 | B (input) | 3.97 | 4.04 | 3.78 | 3.87 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
@@ -33,18 +33,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 65.7 | 59.0 | 85.6 | 77.6 |
-| A → Y fall delay, ps | 67.0 | 60.2 | 90.4 | 82.2 |
-| A → Y rise transition, ps | 43.3 | 43.3 | 51.9 | 50.1 |
+| A → Y rise delay, ps | 65.7 | 59.1 | 85.6 | 77.6 |
+| A → Y fall delay, ps | 67.0 | 60.3 | 90.4 | 82.2 |
+| A → Y rise transition, ps | 43.4 | 43.3 | 51.9 | 50.1 |
 | A → Y fall transition, ps | 43.2 | 42.5 | 56.1 | 53.1 |
-| A → Y rise energy, fJ | 6.49 | 6.73 | 5.16 | 5.29 |
-| A → Y fall energy, fJ | -1.12 | -0.99 | -0.71 | -0.65 |
-| B → Y rise delay, ps | 72.6 | 66.0 | 92.9 | 85.1 |
-| B → Y fall delay, ps | 72.1 | 63.9 | 99.5 | 89.1 |
-| B → Y rise transition, ps | 45.7 | 44.8 | 56.8 | 54.3 |
+| A → Y rise energy, fJ | 6.50 | 6.75 | 5.18 | 5.30 |
+| A → Y fall energy, fJ | -1.13 | -0.99 | -0.72 | -0.66 |
+| B → Y rise delay, ps | 72.7 | 66.0 | 92.9 | 85.1 |
+| B → Y fall delay, ps | 72.1 | 63.9 | 99.5 | 89.2 |
+| B → Y rise transition, ps | 45.7 | 44.9 | 56.8 | 54.4 |
 | B → Y fall transition, ps | 37.1 | 36.2 | 53.0 | 49.2 |
-| B → Y rise energy, fJ | 8.67 | 8.86 | 6.86 | 6.96 |
-| B → Y fall energy, fJ | -0.98 | -0.79 | -0.58 | -0.39 |
+| B → Y rise energy, fJ | 8.68 | 8.88 | 6.88 | 6.97 |
+| B → Y fall energy, fJ | -0.99 | -0.80 | -0.58 | -0.39 |
 
 ## Leakage
 

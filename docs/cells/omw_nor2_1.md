@@ -19,8 +19,8 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 5.08 | 5.16 | 4.80 | 4.90 |
-| B (input) | 5.42 | 5.46 | 5.18 | 5.27 |
+| A (input) | 5.08 | 5.16 | 4.80 | 4.91 |
+| B (input) | 5.42 | 5.47 | 5.19 | 5.28 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -35,15 +35,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 |---|---|---|---|---|
 | A → Y rise delay, ps | 76.9 | 67.4 | 106.4 | 94.1 |
 | A → Y fall delay, ps | 71.8 | 65.7 | 93.5 | 86.7 |
-| A → Y rise transition, ps | 48.4 | 46.6 | 66.5 | 61.1 |
+| A → Y rise transition, ps | 48.4 | 46.6 | 66.5 | 61.2 |
 | A → Y fall transition, ps | 39.1 | 39.0 | 51.0 | 48.7 |
-| A → Y rise energy, fJ | 9.95 | 10.43 | 7.79 | 8.27 |
+| A → Y rise energy, fJ | 9.95 | 10.43 | 7.80 | 8.27 |
 | A → Y fall energy, fJ | -1.00 | -1.04 | -0.46 | -0.56 |
-| B → Y rise delay, ps | 72.1 | 64.4 | 96.5 | 86.5 |
+| B → Y rise delay, ps | 72.2 | 64.5 | 96.6 | 86.6 |
 | B → Y fall delay, ps | 64.2 | 58.1 | 85.0 | 78.0 |
 | B → Y rise transition, ps | 53.7 | 52.6 | 69.3 | 65.3 |
 | B → Y fall transition, ps | 36.5 | 36.3 | 44.1 | 42.7 |
-| B → Y rise energy, fJ | 7.23 | 7.52 | 5.73 | 5.92 |
+| B → Y rise energy, fJ | 7.24 | 7.53 | 5.74 | 5.93 |
 | B → Y fall energy, fJ | -1.61 | -1.51 | -1.04 | -1.03 |
 
 ## Leakage
