@@ -96,9 +96,14 @@ def sta(corner: str, bias: str, results: Path = RESULTS) -> dict[str, float]:
     vals = dict(re.findall(r"^(WNS_MAX|WNS_MIN|TNS) (\S+)", proc.stdout, re.M))
     if len(vals) != 3 or re.search(r"^Error", proc.stdout + proc.stderr, re.M):
         raise RuntimeError(f"sta at {corner}/{bias} failed:\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
-    # OpenSTA's Tcl commands answer in seconds
+    # worst_slack_cmd answers in seconds, total_negative_slack in the Liberty's unit (ns)
     return {"setup_slack": float(vals["WNS_MAX"]) * 1e9, "hold_slack": float(vals["WNS_MIN"]) * 1e9,
-            "tns": float(vals["TNS"]) * 1e9}
+            "tns": float(vals["TNS"])}
+
+
+def clock_period() -> float:
+    sdc = (ROOT / "flow" / "designs" / DESIGN / "constraint.sdc").read_text()
+    return float(re.search(r"set clk_period ([\d.]+)", sdc).group(1))
 
 
 def lvs_layout(gds: Path, out: Path) -> Path:
@@ -161,7 +166,7 @@ def report(flow_seconds: float, times: dict, counts: Counter, area: tuple, timin
              "## Area", "",
              f"Core {core:.1f} um², standard cells (without fill and decap) {cells:.1f} um², "
              f"utilisation {util * 100:.1f} %.", "",
-             "## Timing (4 ns clock, routed, OpenRCX parasitics)", "",
+             f"## Timing ({clock_period():g} ns clock, routed, OpenRCX parasitics)", "",
              "| corner | bias | worst setup slack (ns) | worst hold slack (ns) | TNS (ns) |", "|---|---|---|---|---|"]
     for (corner, bias), t in timing.items():
         lines.append(f"| {corner} | {bias} | {t['setup_slack']:.3f} | {t['hold_slack']:.3f} | {t['tns']:.3f} |")

@@ -240,4 +240,4 @@ every row cell is in the final DEF, the kit DRC (`--no_density`) finds nothing i
 merged GDS, the kit LVS (flat) matches it to the final netlist expanded with the cells'
 hand-written CDL (on a copy with a substrate tie on VSS and without the cells' own pin
 labels, which flat would all become ports), and OpenSTA with the routed parasitics (OpenRCX,
-the kit's rules) meets the 4 ns clock at every corner and bias.
+the kit's rules) meets the 5 ns clock at every corner and bias (at 4 ns the slow corner at zero bias missed setup by 0.31 ns once the flip-flop's setup time was in the Liberty).
