@@ -171,10 +171,10 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
     if cells[0] is not None and cells[0]["cell_leakage_power"] is not None:
         lines += ["## Leakage", "", "Static power from VDD and both well biases (incl. the well "
                   "junctions' current at forward bias).", "", *_header("input state: leakage, nW"),
-                  _row("mean over the states", [float(c["cell_leakage_power"]) for c in cells], "{:.4f}")]
+                  _row("mean over the states", [float(c["cell_leakage_power"]) for c in cells], "{:.3f}")]
         for k, group in enumerate(cells[0].get_groups("leakage_power")):
             values = [float(c.get_groups("leakage_power")[k]["value"]) for c in cells]
-            lines.append(_row(f"`{_s(group['when'])}`", values, "{:.4f}"))
+            lines.append(_row(f"`{_s(group['when'])}`", values, "{:.3f}"))
         lines.append("")
     return "\n".join(lines)
 

@@ -28,7 +28,8 @@ pool of `jobs` workers, longest first.
   at random).
 
 Thresholds: delays at 50 % of VDD, slews 20-80 %. Values are printed rounded (delays to
-10 fs, constraints to 0.1 ps), and the runs repeat bit for bit, so the files regenerate
+10 fs, constraints to 0.1 ps, leakage to 1 pW, about the operating point's absolute current
+tolerance of 1 pA), and the runs repeat bit for bit, so the files regenerate
 byte for byte.
 
     python -m omwell.liberty [--out DIR] [--jobs N]   # lib/omwell_<corner>_<bias>.lib (make lib)
@@ -259,7 +260,9 @@ def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, b
     ports = sim.subckt_ports(netlist, cell)
     name = f"{cell}_leak_{corner.name}_{bias.name}"
     pins = list(states[0])
-    lines = _head(netlist, cell, corner, bias, name)
+    # the kit's own solver (Sparse), not KLU: KLU's operating points of the holding cells
+    # moved in the sixth digit from run to run
+    lines = [line for line in _head(netlist, cell, corner, bias, name) if line != ".option klu"]
     lines += [".param " + " ".join(f"l{p}=0" for p in pins)] if pins else []
     lines += [f"V{p} {p} 0 'l{p}'" for p in pins] + [f"Xdut {' '.join(ports)} {cell}", ".control"]
     for state in states:
@@ -558,11 +561,11 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
         leak = data["leakage"]
         out += [f"  cell ({cell}) {{", f"    area : {areas[cell]:.4f};"]
         if leak:
-            out.append(f"    cell_leakage_power : {sum(leak.values()) / len(leak) * 1e9:.5f};")
+            out.append(f"    cell_leakage_power : {sum(leak.values()) / len(leak) * 1e9:.3f};")
             for state, watts in sorted(leak.items()):
                 if state:
                     out += ["    leakage_power () {", f'      when : "{_when(state)}";',
-                            f"      value : {watts * 1e9:.5f};", "    }"]
+                            f"      value : {watts * 1e9:.3f};", "    }"]
         out += ['    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }',
                 '    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }',
                 '    pg_pin (VPW) { voltage_name : VPW; pg_type : pwell; physical_connection : device_layer; }',

@@ -195,7 +195,10 @@ addresses, so two extractions of one layout differed in net names and element or
 ngspice's last digits with them; `omwell/extract.py` therefore runs kpex without address
 randomization (`setarch -R`) and with `PYTHONHASHSEED=0`, which makes the netlist repeat.
 The sequential cells' leakage is given for input states that fix their content (the
-flip-flop in reset, the latch transparent), where an operating point is unique.
+flip-flop in reset, the latch transparent), where an operating point is unique. Leakage is
+printed to 1 pW (the operating point's absolute current tolerance is 1 pA; the flip-flop's
+operating points under KLU moved in the sixth digit between runs, so they use ngspice's
+Sparse solver).
 
 Datasheets: `omwell/datasheet.py` writes `docs/cells/<cell>.md` from the Liberty files, the
 LEF and `definition.json`: function, pins with direction and capacitance, size and area,

@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.0991 | 0.3949 | 0.5651 | 6.7540 |
-| `!A` | 0.1068 | 0.3979 | 0.5551 | 6.7145 |
-| `A` | 0.0913 | 0.3920 | 0.5751 | 6.7935 |
+| mean over the states | 0.099 | 0.395 | 0.565 | 6.754 |
+| `!A` | 0.107 | 0.398 | 0.555 | 6.715 |
+| `A` | 0.091 | 0.392 | 0.575 | 6.793 |

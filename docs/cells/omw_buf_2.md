@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.1497 | 0.5582 | 0.8460 | 10.0393 |
-| `!A` | 0.1700 | 0.6428 | 1.0093 | 9.7786 |
-| `A` | 0.1294 | 0.4736 | 0.6827 | 10.2999 |
+| mean over the states | 0.150 | 0.558 | 0.846 | 10.039 |
+| `!A` | 0.170 | 0.643 | 1.009 | 9.779 |
+| `A` | 0.129 | 0.474 | 0.683 | 10.300 |

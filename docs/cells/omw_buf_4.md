@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.2657 | 0.9655 | 1.4859 | 17.4896 |
-| `!A` | 0.3160 | 1.2164 | 1.9631 | 16.9086 |
-| `A` | 0.2154 | 0.7146 | 1.0088 | 18.0707 |
+| mean over the states | 0.266 | 0.966 | 1.486 | 17.490 |
+| `!A` | 0.316 | 1.216 | 1.963 | 16.909 |
+| `A` | 0.215 | 0.715 | 1.009 | 18.071 |

@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.5091 | 1.8243 | 2.8471 | 33.0553 |
-| `!A` | 0.6213 | 2.3998 | 3.9261 | 31.9336 |
-| `A` | 0.3969 | 1.2488 | 1.7682 | 34.1769 |
+| mean over the states | 0.509 | 1.824 | 2.847 | 33.055 |
+| `!A` | 0.621 | 2.400 | 3.926 | 31.934 |
+| `A` | 0.397 | 1.249 | 1.768 | 34.177 |

@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.1274 | 0.5028 | 0.7631 | 9.3837 |
-| `!A` | 0.1388 | 0.5416 | 0.8324 | 9.3291 |
-| `A` | 0.1160 | 0.4641 | 0.6937 | 9.4384 |
+| mean over the states | 0.127 | 0.503 | 0.763 | 9.384 |
+| `!A` | 0.139 | 0.542 | 0.832 | 9.329 |
+| `A` | 0.116 | 0.464 | 0.694 | 9.438 |

@@ -66,8 +66,8 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.4407 | 1.5713 | 2.7218 | 37.1467 |
-| `!CLK & !D & !RESET_B` | 0.4304 | 1.3745 | 2.4439 | 34.9594 |
-| `!CLK & D & !RESET_B` | 0.4162 | 1.4038 | 2.1619 | 40.9907 |
-| `CLK & !D & !RESET_B` | 0.4235 | 1.5476 | 2.8285 | 34.6996 |
-| `CLK & D & !RESET_B` | 0.4927 | 1.9595 | 3.4528 | 37.9369 |
+| mean over the states | 0.441 | 1.571 | 2.722 | 37.147 |
+| `!CLK & !D & !RESET_B` | 0.430 | 1.375 | 2.444 | 34.959 |
+| `!CLK & D & !RESET_B` | 0.416 | 1.404 | 2.162 | 40.991 |
+| `CLK & !D & !RESET_B` | 0.423 | 1.548 | 2.829 | 34.700 |
+| `CLK & D & !RESET_B` | 0.493 | 1.959 | 3.453 | 37.937 |

@@ -64,6 +64,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.2350 | 0.9421 | 1.5238 | 19.4141 |
-| `!D & GATE` | 0.2734 | 1.0526 | 1.5267 | 22.5483 |
-| `D & GATE` | 0.1967 | 0.8315 | 1.5208 | 16.2799 |
+| mean over the states | 0.235 | 0.942 | 1.524 | 19.414 |
+| `!D & GATE` | 0.273 | 1.053 | 1.527 | 22.548 |
+| `D & GATE` | 0.197 | 0.832 | 1.521 | 16.280 |

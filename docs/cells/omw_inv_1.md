@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.0457 | 0.1960 | 0.2876 | 3.5031 |
-| `!A` | 0.0372 | 0.1023 | 0.1044 | 3.6716 |
-| `A` | 0.0541 | 0.2897 | 0.4708 | 3.3346 |
+| mean over the states | 0.046 | 0.196 | 0.288 | 3.503 |
+| `!A` | 0.037 | 0.102 | 0.104 | 3.672 |
+| `A` | 0.054 | 0.290 | 0.471 | 3.335 |

@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.0855 | 0.3484 | 0.5665 | 6.7566 |
-| `!A` | 0.0753 | 0.1840 | 0.2120 | 7.1483 |
-| `A` | 0.0956 | 0.5129 | 0.9210 | 6.3649 |
+| mean over the states | 0.085 | 0.348 | 0.566 | 6.757 |
+| `!A` | 0.075 | 0.184 | 0.212 | 7.148 |
+| `A` | 0.096 | 0.513 | 0.921 | 6.365 |

@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.1709 | 0.6969 | 1.1327 | 13.3632 |
-| `!A` | 0.1507 | 0.3680 | 0.4235 | 14.0965 |
-| `A` | 0.1912 | 1.0258 | 1.8420 | 12.6298 |
+| mean over the states | 0.171 | 0.697 | 1.133 | 13.363 |
+| `!A` | 0.151 | 0.368 | 0.424 | 14.097 |
+| `A` | 0.191 | 1.026 | 1.842 | 12.630 |

@@ -45,6 +45,6 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.3419 | 1.3938 | 2.2655 | 26.3621 |
-| `!A` | 0.3013 | 0.7359 | 0.8470 | 27.8289 |
-| `A` | 0.3825 | 2.0516 | 3.6840 | 24.8954 |
+| mean over the states | 0.342 | 1.394 | 2.265 | 26.362 |
+| `!A` | 0.301 | 0.736 | 0.847 | 27.829 |
+| `A` | 0.382 | 2.052 | 3.684 | 24.895 |

@@ -31,4 +31,4 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.0175 | 0.0218 | 0.0061 | 3.2170 |
+| mean over the states | 0.018 | 0.022 | 0.006 | 3.217 |

@@ -31,4 +31,4 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.0160 | 0.0194 | 0.0032 | 2.7860 |
+| mean over the states | 0.016 | 0.019 | 0.003 | 2.786 |
