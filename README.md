@@ -185,11 +185,16 @@ in one run (operating points). The 276 runs of all cells, corners and
 biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
 ngspice uses KLU and a 10 ps largest step (20 ps in the bisections, which read levels, not
 slopes; the same constraints as 5 ps). **Measured: all four files in 5 to 7 minutes on 8 cores**
-(`python -m omwell.liberty`, which prints its time: 301, 347, 416 and 428 s in four runs, and
+(`python -m omwell.liberty`, which prints its time: 301, 347, 416, 428 and 521 s in five runs, and
 569 s once at a load average of 16, while another job shared the machine; one whole `make
 lib`, with `make build` and the re-extraction, took 674 s wall and 2360 CPU-seconds).
-Values are printed rounded and ngspice repeats bit for bit on the same netlist, so two runs
-give the same bytes (checked by hand, and by `make test` every time). The netlist must be the
+Values are printed rounded, and `make test` regenerates the files and compares them byte for
+byte. **Not yet met:** most runs repeat exactly (two full runs gave identical files), but the
+last make test found 6 table rows, all of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q sweeps
+(the largest netlist), one unit off in the last printed digit (about 1e-5 relative) on a
+netlist proven identical; repeating the same deck 8 times did not reproduce it. Suspects:
+KLU (the kit's `.spiceinit` warns it is not right for every simulation) or address-dependent
+order inside ngspice; `test_regenerate.py` fails until that is found. The netlist must be the
 same too: klayout-pex's LVS step (KLayout deep mode) numbers unnamed nets after memory
 addresses, so two extractions of one layout differed in net names and element order, and
 ngspice's last digits with them; `omwell/extract.py` therefore runs kpex without address
