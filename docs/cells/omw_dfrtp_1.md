@@ -66,8 +66,8 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.4407 | 1.5714 | 2.7220 | 37.9437 |
-| `!CLK & !D & !RESET_B` | 0.4304 | 1.3746 | 2.4440 | 35.7035 |
-| `!CLK & D & !RESET_B` | 0.4162 | 1.4039 | 2.1622 | 41.8705 |
-| `CLK & !D & !RESET_B` | 0.4235 | 1.5477 | 2.8287 | 35.4436 |
-| `CLK & D & !RESET_B` | 0.4928 | 1.9596 | 3.4529 | 38.7574 |
+| mean over the states | 0.441 | 1.571 | 2.722 | 37.944 |
+| `!CLK & !D & !RESET_B` | 0.430 | 1.375 | 2.444 | 35.703 |
+| `!CLK & D & !RESET_B` | 0.416 | 1.404 | 2.162 | 41.871 |
+| `CLK & !D & !RESET_B` | 0.424 | 1.548 | 2.829 | 35.444 |
+| `CLK & D & !RESET_B` | 0.493 | 1.960 | 3.453 | 38.757 |
