@@ -5,8 +5,6 @@ at every corner and bias, and write docs/block.md.
 """
 from __future__ import annotations
 
-import json
-import os
 import re
 import subprocess
 import sys
@@ -42,10 +40,6 @@ def cell_counts(def_file: Path = RESULTS / "6_final.def") -> Counter:
     text = def_file.read_text()
     components = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
     return Counter(re.findall(r"^\s*-\s+\S+\s+(omw_\w+)", components, re.M))
-
-
-def row_cells() -> list[str]:
-    return [c for c in cell_names()]
 
 
 def step_times(logs: Path = LOGS) -> dict[str, float]:
@@ -182,7 +176,7 @@ def report(flow_seconds: float, times: dict, counts: Counter, area: tuple, timin
 def main(argv=None) -> int:
     flow_seconds = run_flow()
     counts = cell_counts()
-    missing = sorted(set(row_cells()) - set(counts))
+    missing = sorted(set(cell_names()) - set(counts))
     timing = {(c.name, b.name): sta(c.name, b.name) for c in sim.CORNERS for b in sim.BIASES
               if (ROOT / "lib" / f"omwell_{c.name}_{b.name}.lib").exists()}
     verdict = check_gds()
