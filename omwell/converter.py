@@ -116,11 +116,12 @@ def map_fingers(sub: Subckt, cv: OmwellCanvas = default_canvas,
         low, high, place = ((cv.cont + 2 * cv.cont_act_enc, cv.max_nmos_w, "a p-well half")
                             if kind == "nmos" else (cv.min_pmos_w, cv.max_pmos_w, "the canvas"))
         width_um = w_um / fingers
-        if not low <= width_um * 1000 <= high:
+        # on the grid first: 3.36 um / 3 must compare as 1.12 um, not 1.1199999
+        width = _grid(width_um, "width per finger", dev, path, cv)
+        if not low <= width <= high:
             raise ConversionError(path, dev.line, f"{dev.name}: w = {w_um:g} um gives "
                                   f"{width_um:g} um per finger; {place} fits "
                                   f"{low / 1000:g} to {high / 1000:g} um (raise or lower ng)")
-        width = _grid(width_um, "width per finger", dev, path, cv)
         finger = Finger(dev.name, dev.gate, dev.source, dev.drain, width)
         (nfingers if kind == "nmos" else pfingers).extend([finger] * fingers)
     return nfingers, pfingers
@@ -263,13 +264,23 @@ def improve_order(cols: list[Column]) -> list[Column]:
             for j in range(n):
                 if j == i:
                     continue
-                for col in (best[i], _flip(best[i])):
-                    rest = best[:i] + best[i + 1:]
+                # both trials from one order: once the first improves, best[i] is
+                # another column, and moving the stale one would duplicate it
+                base = best
+                for col in (base[i], _flip(base[i])):
+                    rest = base[:i] + base[i + 1:]
                     trial = rest[:j] + [col] + rest[j:]
                     cost = order_cost(trial)
                     if cost < best_cost - 1e-9:
                         best, best_cost, improved = trial, cost, True
+    if sorted(map(_key_of, best)) != sorted(map(_key_of, cols)):
+        raise AssertionError("improve_order lost or duplicated a column")
     return best
+
+
+def _key_of(col: Column) -> tuple:
+    """A column up to its orientation."""
+    return min(col.nmos.device, col.nmos.twin), col.pmos.device, col.nmos.gate, col.pmos.gate, col.nmos.w
 
 
 def convert(sub: Subckt, cv: OmwellCanvas = default_canvas,

@@ -7,23 +7,21 @@ from __future__ import annotations
 
 import fcntl
 import os
-import platform
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import build, cdl, checks
+from . import build, cdl, checks, sim
 
 ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
 # KLayout's deep-mode LVS inside kpex numbers unnamed nets in an order that follows memory
-# addresses, so two extractions of one layout differ in net names and element order (and
-# ngspice's results in the last digits). Without address randomization (setarch -R) and
-# with a fixed hash seed, the netlist comes out the same every time.
-STEADY = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
-STEADY_ENV = {"PDK": "ihp-sg13g2", "PYTHONHASHSEED": "0"}
+# addresses, so two extractions of one layout differed in net names and element order (and
+# ngspice's results in the last digits): kpex runs steady (sim.STEADY), and the netlist
+# comes out the same every time.
+STEADY = sim.STEADY
+STEADY_ENV = {"PDK": "ihp-sg13g2", **sim.STEADY_ENV}
 
 
 def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> Path:

@@ -449,7 +449,8 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
     spec = verilog.definition(ROOT / "cells" / cell)
     run = (RUNS / cell).resolve()
     sub = build.cdl.read(ROOT / "cells" / cell / f"{cell}.cdl")[cell]
-    inputs = [p for p in sub.ports if sub.pin_dirs.get(p) == "input"]
+    analog = {spec["comparator"]["bias"]} if "comparator" in spec else set()
+    inputs = [p for p in sub.ports if sub.pin_dirs.get(p) == "input" and p not in analog]
     size = _netlist_size(netlist)
     table = len(SLEWS) * len(LOADS)
     key = (cell, corner.name, bias.name)
@@ -645,6 +646,10 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
                                 f"          values ({_vals(grid, 1e9, 4)});", "        }"]
                 out.append("      }")
             out.append("    }")
+        if comp:
+            # a current, not a logic level: no capacitance, no arc (OpenSTA skips it)
+            out += [f"    pin ({comp['bias']}) {{", "      direction : input;", "      is_analog : true;",
+                    '      related_power_pin : VDD;', '      related_ground_pin : VSS;', "    }"]
         outputs = list(spec.get("function", {})) + ([seq["output"]] if seq else [])
         outputs += [comp[k] for k in ("output", "output_b") if comp]
         for o in outputs:

@@ -348,7 +348,8 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
             for box in r.boxes():
                 region.insert(box)
             # each connected piece must meet the minimum area on its own
-            region = _widen_necks(region.merged().sized(space // 2).sized(-(space // 2)), router.w)
+            region = _widen_necks(_fill_gaps(region.merged().sized(space // 2).sized(-(space // 2)),
+                                             space), router.w)
             pieces = list(region.each())
             small = [p for p in pieces if p.area() < min_area]
             if not small:
@@ -394,6 +395,23 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
             metal2 = metal2.sized(m2_space // 2).sized(-(m2_space // 2))
         shapes[net] = {WIRE: region, "Metal2": metal2}
     return shapes
+
+
+def _fill_gaps(region: kdb.Region, space: int) -> kdb.Region:
+    """Shapes of one net whose corners face each other closer than the space rule (two
+    gate pads on one poly, offset on the diagonal: the closing above does not join them)
+    are joined by the box between the facing edges."""
+    for _ in range(3):
+        gaps = region.space_check(space)
+        if gaps.is_empty():
+            return region
+        for pair in gaps.each():
+            box = pair.bbox()
+            g = GRID
+            region.insert(kdb.Box(box.left // g * g, box.bottom // g * g,
+                                  -(-box.right // g) * g, -(-box.top // g) * g))
+        region.merge()
+    return region
 
 
 def _widen_necks(region: kdb.Region, width: int) -> kdb.Region:

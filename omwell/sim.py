@@ -7,7 +7,9 @@ Biases: zero (VPW = 0, VNW = VDD) and forward (VPW = +0.3 V, VNW = VDD - 0.3 V).
 from __future__ import annotations
 
 import os
+import platform
 import re
+import shutil
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -15,6 +17,11 @@ from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+# Without address randomization (setarch -R) and with a fixed hash seed a program that
+# orders anything by memory address (KLayout's deep-mode nets in kpex; ngspice's tables
+# and solver bindings) does the same thing in every run.
+STEADY = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
+STEADY_ENV = {"PYTHONHASHSEED": "0"}
 
 
 @dataclass(frozen=True)
@@ -68,7 +75,7 @@ def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> str:
     spiceinit(run_dir)
     (run_dir / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
+    proc = subprocess.run(STEADY + ["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
                           text=True, timeout=timeout, env=env)
     (run_dir / f"{name}.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 and "=" not in proc.stdout:
@@ -155,3 +162,37 @@ def decap(netlist: Path, cell: str, corner: Corner, bias: Bias, run_dir: Path) -
     leak = -found["ileak"]
     cap = -(found["iramp"] - found["ileak"]) * 1e-9 / 0.1
     return cap, leak
+
+
+def sense_run(netlist: Path, cell: str, comp: dict, spec: dict, corner: Corner, bias: Bias,
+              run_dir: Path, sign: int, ibias: float | None = None) -> dict[str, float]:
+    """The sense latch resolving one decision: INP - INN = sign x the stated smallest
+    difference around the stated common mode, the stated bias current into IBIAS (or
+    `ibias` amperes), CLK rising at 1 ns after a precharge. Returns the outputs just before
+    the edge (pre_q, pre_qn), at the stated resolving time after CLK's 50 % (q, qn), and
+    the delay of the output that falls (t_resolve, seconds)."""
+    ports = subckt_ports(netlist, cell)
+    v = corner.vdd
+    dv = sign * spec["min_input_difference_mv"] * 1e-3
+    cm = spec["input_common_mode_v"]
+    current = spec["ibias_ua"] * 1e-6 if ibias is None else ibias
+    clk, q, qn = comp["clock"], comp["output"], comp["output_b"]
+    t_clk = 1e-9 + EDGE / 2
+    t_read = t_clk + spec["resolve_ns"] * 1e-9
+    falls = qn if sign > 0 else q
+    lines = [f"* {cell} {corner.name} {bias.name} sign {sign:+d}", f".include {netlist}"]
+    lines += header(corner, bias)
+    lines += [f"V{clk} {clk} 0 PWL(0 0 1n 0 {1e-9 + EDGE:.4g} {v})",
+              f"V{comp['plus']} {comp['plus']} 0 {cm + dv / 2:.6g}",
+              f"V{comp['minus']} {comp['minus']} 0 {cm - dv / 2:.6g}",
+              f"I{comp['bias']} 0 {comp['bias']} {current:.6g}",  # into the pin
+              f"Xdut {' '.join(ports)} {cell}", f"C{q} {q} 0 {LOAD}", f"C{qn} {qn} 0 {LOAD}",
+              f".tran 5p {t_read + 0.5e-9:.4g}",
+              f".meas tran pre_q find v({q}) at={t_clk - EDGE:.4g}",
+              f".meas tran pre_qn find v({qn}) at={t_clk - EDGE:.4g}",
+              f".meas tran q find v({q}) at={t_read:.4g}",
+              f".meas tran qn find v({qn}) at={t_read:.4g}",
+              f".meas tran t_resolve trig v({clk}) val={v / 2:g} rise=1 targ v({falls}) val={v / 2:g} fall=1",
+              ".end"]
+    name = f"{cell}_{corner.name}_{bias.name}_{'p' if sign > 0 else 'n'}_{current * 1e6:g}u"
+    return run("\n".join(lines) + "\n", run_dir, name)

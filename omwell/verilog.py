@@ -66,6 +66,18 @@ def model(name: str, sub: cdl.Subckt, spec: dict) -> str:
                         f"    $width(posedge {c}, 0, 0, notifier);",
                         f"    $width(negedge {c}, 0, 0, notifier);",
                         f"    $width(negedge {r}, 0, 0, notifier);"]
+    elif "comparator" in spec:
+        # INP and INN are voltages; as logic, Q takes INP's level where they differ and X
+        # where they are equal (no decision a model could promise)
+        comp = spec["comparator"]
+        c, p, m, q, qn = (comp[k] for k in ("clock", "plus", "minus", "output", "output_b"))
+        lines += [f"  reg {q}_r, {qn}_r;", f"  assign {q} = {q}_r;", f"  assign {qn} = {qn}_r;",
+                  f"  always @(posedge {c}) begin",
+                  f"    {q}_r <= ({p} === {m}) ? 1'bx : {p};",
+                  f"    {qn}_r <= ({p} === {m}) ? 1'bx : !{p};",
+                  "  end",
+                  f"  always @(negedge {c}) {{{q}_r, {qn}_r}} <= 2'b11;  // precharge"]
+        specify += [f"    ({c} => {q}) = 0;", f"    ({c} => {qn}) = 0;"]
     if specify:
         lines += ["  specify"] + specify + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
