@@ -97,6 +97,23 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
             lines += [f"    {seq['output']} = {seq['data']} while {seq['enable']} = 1; held while "
                       f"{seq['enable']} = 0"]
         lines.append("")
+    elif "comparator" in spec:
+        comp, stated = spec["comparator"], spec["spec"]
+        c, q, qn = comp["clock"], comp["output"], comp["output_b"]
+        lines += ["## Function", "",
+                  f"    {c} = 0: precharge, {q} = {qn} = 1",
+                  f"    {c} rising: {q} = ({comp['plus']} > {comp['minus']}), {qn} = !{q}, held while {c} = 1",
+                  "", "## Stated specification", "",
+                  "Checked on the extracted netlist at every corner and bias, for both input signs, "
+                  "by `tests/cells/test_senselatch.py` (the delays below are the same decision "
+                  "with the Liberty's slews and loads).", "",
+                  "| figure | stated |", "|---|---|",
+                  f"| bias current into {comp['bias']} (the tail mirrors it 1:1) | {stated['ibias_ua']:g} uA |",
+                  f"| input common mode | {stated['input_common_mode_v']:g} V |",
+                  f"| smallest input difference resolved | {stated['min_input_difference_mv']:g} mV |",
+                  f"| resolving time, {c} 50 % to the outputs settled | ≤ {stated['resolve_ns']:g} ns |",
+                  f"| output swing once resolved | each output within {stated['swing_mv']:g} mV of its rail |",
+                  ""]
     lines += ["## Size", "", f"{width:.2f} um x {height:.2f} um = {width * height:.4f} um² "
               f"({round(width / 0.48)} sites of OmwellSite, 0.48 x 7.56 um).", "",
               "## Corners", "",

@@ -194,5 +194,5 @@ def sense_run(netlist: Path, cell: str, comp: dict, spec: dict, corner: Corner, 
               f".meas tran qn find v({qn}) at={t_read:.4g}",
               f".meas tran t_resolve trig v({clk}) val={v / 2:g} rise=1 targ v({falls}) val={v / 2:g} fall=1",
               ".end"]
-    name = f"{cell}_{corner.name}_{bias.name}_{'p' if sign > 0 else 'n'}_{current * 1e6:g}u"
+    name = f"{cell}_{corner.name}_{bias.name}_{'p' if sign > 0 else 'n'}{abs(dv) * 1e3:g}mV_{cm:g}V_{current * 1e6:g}uA"
     return run("\n".join(lines) + "\n", run_dir, name)

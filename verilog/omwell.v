@@ -303,6 +303,33 @@ module omw_nor2_1 (A, B, Y `ifdef USE_POWER_PINS , VDD, VSS, VPW, VNW `endif);
 endmodule
 `endcelldefine
 
+// omw_senselatch_1: Clocked sense latch: precharged (Q = QN = 1) while CLK is low, resolves Q = (INP > INN) on the rising CLK; the regenerating pair's tail mirrors the current into IBIAS
+`celldefine
+module omw_senselatch_1 (CLK, INP, INN, IBIAS, Q, QN `ifdef USE_POWER_PINS , VDD, VSS, VPW, VNW `endif);
+  input CLK;
+  input INP;
+  input INN;
+  input IBIAS;
+  output Q;
+  output QN;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VPW, VNW;
+`endif
+  reg Q_r, QN_r;
+  assign Q = Q_r;
+  assign QN = QN_r;
+  always @(posedge CLK) begin
+    Q_r <= (INP === INN) ? 1'bx : INP;
+    QN_r <= (INP === INN) ? 1'bx : !INP;
+  end
+  always @(negedge CLK) {Q_r, QN_r} <= 2'b11;  // precharge
+  specify
+    (CLK => Q) = 0;
+    (CLK => QN) = 0;
+  endspecify
+endmodule
+`endcelldefine
+
 // omw_tap: Well tap: isolated p-wells to VPW, n-wells to VNW
 `celldefine
 module omw_tap (`ifdef USE_POWER_PINS VDD, VSS, VPW, VNW `endif);

@@ -96,3 +96,38 @@ def test_bad_source_writes_nothing(tmp_path):
     with pytest.raises(cdl.CdlError):
         build.build(out, lef_dir, root)
     assert not (out / "gds").exists() and not lef_dir.exists()
+
+
+def test_width_per_finger_is_compared_on_the_grid():
+    """3.36 um over 3 fingers is 1.12 um, the canvas's smallest PMOS finger (as floats,
+    1.1199999 would be refused)."""
+    sub = cdl.parse(".subckt c A Y VDD VSS VPW VNW\n"
+                    "XM1 Y A VSS VPW sg13_lv_nmos w=2.22u l=0.13u ng=6\n"
+                    "XM2 Y A VDD VNW sg13_lv_pmos w=3.36u l=0.13u ng=3\n.ends\n", "c.cdl")["c"]
+    n, p = converter.map_fingers(sub)
+    assert [f.w for f in p] == [1120] * 3
+
+
+def test_ordering_keeps_every_finger_of_the_sense_latch():
+    """The local search once moved a stale column after an improvement: one column
+    twice, another lost. Every device's fingers must stand in the placement."""
+    name = "omw_senselatch_1"
+    sub = cdl.read(ROOT / "cells" / name / f"{name}.cdl")[name]
+    placement = converter.convert(sub)
+    placed: dict[str, int] = {}
+    for col in placement.columns:
+        for device in (col.nmos.device, col.nmos.twin, col.pmos.device):
+            placed[device] = placed.get(device, 0) + 1
+    assert placed == {d.name: d.ng * d.m for d in sub.devices}
+
+
+def test_same_net_corners_closer_than_the_space_are_joined():
+    """Two gate pads of one net, offset on the diagonal 0.01 x 0.08 um apart: Metal1 of
+    one net must keep M1.b too, so the gap is filled."""
+    import klayout.db as kdb
+
+    from omwell import route
+
+    region = kdb.Region([kdb.Box(0, 0, 160, 260), kdb.Box(170, 340, 330, 600)])
+    joined = route._fill_gaps(region, 180)
+    assert joined.count() == 1 and joined.space_check(180).is_empty()

@@ -1,6 +1,6 @@
 // Omwell demonstration block: an LFSR, a counter, an accumulator and a CRC-8,
 // plus one instance of each row cell that synthesis would not pick by itself
-// (drive strengths, clock buffer, latch, ties). Instances named keep_* are
+// (drive strengths, clock buffer, latch, ties, the sense latch). Instances named keep_* are
 // marked dont_touch in the flow so sizing and buffer removal leave them alone.
 module omw_demo (
   input  wire       clk,
@@ -14,7 +14,14 @@ module omw_demo (
   output wire       chain_out,
   output wire       dlat,
   output wire       tie_hi,
-  output wire       tie_lo
+  output wire       tie_lo,
+  // the sense latch: its own clock, the compared voltages and its bias current
+  input  wire       sense_clk,
+  input  wire       inp,
+  input  wire       inn,
+  input  wire       ibias,
+  output wire       sense_q,
+  output wire       sense_qn
 );
   reg [15:0] lfsr;
   reg [7:0]  cnt;
@@ -70,4 +77,6 @@ module omw_demo (
   omw_dlhq_1  keep_dlhq_1  (.D(l3), .GATE(gate), .Q(dlat));
   omw_tiehi   keep_tiehi   (.HI(tie_hi));
   omw_tielo   keep_tielo   (.LO(tie_lo));
+  omw_senselatch_1 keep_senselatch_1 (.CLK(sense_clk), .INP(inp), .INN(inn), .IBIAS(ibias),
+                                      .Q(sense_q), .QN(sense_qn));
 endmodule
