@@ -16,9 +16,10 @@
 *.ipin IBIAS
 *.opin Q
 *.opin QN
-** first stage
-XM1 ta CLK VSS VPW sg13_lv_nmos w=0.62u l=0.13u ng=1
-XM2 tb CLK VSS VPW sg13_lv_nmos w=0.62u l=0.13u ng=1
+** first stage: a narrow tail (0.30 per half) integrates slowly, so dn/dp part further
+** before the second stage decides (0.62 left a 7 to 20 mV offset from the layout)
+XM1 ta CLK VSS VPW sg13_lv_nmos w=0.30u l=0.13u ng=1
+XM2 tb CLK VSS VPW sg13_lv_nmos w=0.30u l=0.13u ng=1
 XM3 dn INP ta VPW sg13_lv_nmos w=0.62u l=0.13u ng=1
 XM7 dn INP tb VPW sg13_lv_nmos w=0.62u l=0.13u ng=1
 XM4 dp INN ta VPW sg13_lv_nmos w=0.62u l=0.13u ng=1

@@ -33,6 +33,7 @@ Both commands use `nproc` jobs (`make JOBS=2 test` to change).
 | `omw_mux2_1` | X = S ? A1 : A0 | |
 | `omw_dlhq_1` | D latch, transparent while GATE is high | clocked-inverter latch |
 | `omw_dfrtp_1` | D flip-flop, rising CLK, asynchronous active-low RESET_B (Q = 0) | clocked-inverter master and slave, each loop closed by a NAND2 with RESET_B |
+| `omw_senselatch_1` | clocked sense latch: CLK low precharges Q = QN = 1; CLK rising: Q = (INP > INN), QN = !Q | double tail; its second stage is the founding document's cross-coupled pair `XM11`/`XM12` on `net4`, whose tail `XM10` mirrors the diode `XM9` fed by the bias current into `IBIAS` (see below) |
 | `omw_tiehi`, `omw_tielo` | HI = 1, LO = 0 | |
 | `omw_decap_4` | decoupling capacitor | no gate on a rail |
 | `omw_fill_1/2/4` | filler | |
@@ -79,6 +80,9 @@ half (`../shared/design/FEASIBILITY.md`).
   nodes are different nets in the layout. Each half finger is 0.30 to 0.62 um wide.
 - A PMOS finger is one tall device across the middle, 1.12 to 2.42 um wide (1.32 at most
   where its gate is not the NMOS's gate in the same column).
+- A gate's poly crosses between the halves only through the PMOS row; a gate that drives
+  NMOS alone (the sense latch's INP, INN, IBIAS) gets a PMOS gate capacitor (source = drain
+  = VDD) in its column, else its two halves could meet only on Metal2 over the VDD rail.
 - Bad input is refused with `file:line: cause` and nothing is written.
 
 ### The canvas (7.56 um, two 3.78 um halves, the upper one mirrored)
@@ -123,6 +127,12 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   the taps' bias sources carry at most 10 nA (junction leakage, no DC path).
   The simulation set-up (models, `.spiceinit` with one thread, corners, bias sources) lives
   in `omwell/sim.py`.
+- `tests/cells/test_senselatch.py`: the sense latch's stated figures (its `definition.json`
+  `spec`, printed in its datasheet) on the extracted netlist at tt and ss, zero and forward
+  bias, for both input signs: with 20 uA into IBIAS, 0.7 V common mode and 10 mV difference,
+  both outputs precharged high before CLK rises and, 1.0 ns after CLK's 50 %, each output
+  within 10 mV of its rail with Q = (INP > INN); and the check fails without the bias
+  current (the mirrored tail then does not hold the losing side low).
 - `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
   a small netlist of Omwell cells (`tests/cases/sta_small.v`); for every cell one arc is
   re-simulated at 0.15 ns and 6 fF x drive (between table points) and must agree with the
