@@ -152,6 +152,8 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
                     lines.append(_row(f"{arrow} {label}", [t[MID][MID] * 1e3 for t in tables]))
             powers = [_power(cell, out, related) for cell in cells]
             for key, label in (("rise_power", "rise energy, fJ"), ("fall_power", "fall energy, fJ")):
+                if _group(timings[0], "cell_" + key.split("_")[0]) is None:
+                    continue  # the energy of a transition this arc does not make
                 tables = [None if p is None else _table(p, key) for p in powers]
                 if tables[0] is not None:
                     lines.append(_row(f"{arrow} {label}", [t[MID][MID] * 1e3 for t in tables], "{:.2f}"))

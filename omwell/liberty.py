@@ -486,8 +486,12 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
                             netlist, cell, seq["output"], probe, points, corner, bias, run, name)))
     elif "comparator" in spec:
         comp = {**spec["comparator"], "spec": spec["spec"]}
-        # without bias current, inputs low: precharge and evaluate
-        states = [{**{p: 0 for p in inputs}, comp["clock"]: k} for k in (0, 1)]
+        # precharged (CLK low, its idle state), without bias current: every node is driven.
+        # With CLK held high and no decision (equal inputs) dn/dp float and the second
+        # stage may stand half-way: an operating point there is no leakage figure.
+        data_pins = [p for p in inputs if p != comp["clock"]]
+        states = [{**dict(zip(data_pins, bits)), comp["clock"]: 0}
+                  for bits in itertools.product((0, 1), repeat=len(data_pins))]
         out.append((size * 0.2 * len(states), key + ("leakages",), lambda states=states: {
             tuple(sorted(st.items())): w for st, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
         for o in (comp["output"], comp["output_b"]):
@@ -672,15 +676,21 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
                         out += [f"        {key} (delay_5x5) {{", index_2,
                                 f"          values ({_vals(tables[key], 1e9)});", "        }"]
                 out.append("      }")
+            # one internal_power group per related pin: the sense latch's two CLK arcs
+            # give its rise_power (falling edge) and fall_power (rising edge)
+            powers: dict[str, dict] = {}
             for pin, arc_out, sense, kind, tables in data["arcs"]:
-                if arc_out != o:
-                    continue
-                index_2 = f"          index_2 ({_index(tables['loads'], 1e12)});"
+                if arc_out == o:
+                    powers.setdefault(pin, {}).update(
+                        {k: (tables[k], tables["loads"]) for k in ("rise_power", "fall_power") if k in tables})
+            for pin, groups in powers.items():
                 out += ["      internal_power () {", f'        related_pin : "{pin}";']
                 for key in ("rise_power", "fall_power"):
-                    if key in tables:
-                        out += [f"        {key} (energy_5x5) {{", index_2,
-                                f"          values ({_vals(tables[key], 1e12, 6)});", "        }"]
+                    if key in groups:
+                        values, loads = groups[key]
+                        out += [f"        {key} (energy_5x5) {{",
+                                f"          index_2 ({_index(loads, 1e12)});",
+                                f"          values ({_vals(values, 1e12, 6)});", "        }"]
                 out.append("      }")
             out.append("    }")
         out.append("  }")
