@@ -338,3 +338,65 @@ def lef_pin_faults(lef_text: str, gds_dir: Path) -> list[str]:
             faults.append(f"{macro} pin {pin}: {layer} rect {rect} lies on a shape of "
                           f"{', '.join(sorted(nets)) or 'no labelled net'}")
     return faults
+
+
+def lef_obstructions(lef_text: str) -> list[tuple[str, str, kdb.Box]]:
+    """(macro, layer, rect) of every OBS shape in a LEF text."""
+    out, macro, layer, in_obs = [], None, None, False
+    for raw in lef_text.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if words[0] == "MACRO":
+            macro = words[1]
+        elif words[0] == "OBS":
+            in_obs = True
+        elif words[0] == "END" and in_obs:
+            in_obs = False
+        elif words[0] == "LAYER" and in_obs:
+            layer = words[1]
+        elif words[0] == "RECT" and in_obs:
+            x0, y0, x1, y1 = (int(round(float(v) * 1000)) for v in words[1:5])
+            out.append((macro, layer, kdb.Box(x0, y0, x1, y1)))
+    return out
+
+
+def via_lands(rects: list[kdb.Box], metal2: kdb.Region) -> bool:
+    """True if a Via1's Metal2 pad fits on a Metal2 track inside one of the Metal1 rects,
+    at the Metal2 space from the given Metal2 (other nets')."""
+    pitch = int(round(canvas.M2_PITCH * 1000))
+    pad_w, pad_h = canvas.m2_width, canvas.via1 + 2 * canvas.via1_m2_enc
+    grown = metal2.sized(canvas.m2_space - 1)
+    for rect in rects:
+        x = -(-(rect.left + pad_w // 2) // pitch) * pitch  # first track inside
+        for xt in range(x, rect.right - pad_w // 2 + 1, pitch):
+            for y in range(rect.bottom, rect.top - pad_h + 1, 10):
+                pad = kdb.Box(xt - pad_w // 2, y, xt + pad_w // 2, y + pad_h)
+                if grown.interacting(kdb.Region(pad)).is_empty():
+                    return True
+    return False
+
+
+def pin_access_faults(lef_text: str) -> list[str]:
+    """A block router reaches a Metal1-only pin with a Via1 from Metal2: some Metal1 rect of
+    the pin must hold a Via1's Metal2 pad on a Metal2 track, clear of every other net's
+    Metal2 (the OBS and the other pins)."""
+    pins = lef_pins(lef_text)
+    metal2: dict = {}
+    for macro, pin, layer, rect in pins:
+        if layer == "Metal2":
+            metal2.setdefault(macro, []).append((pin, rect))
+    for macro, layer, rect in lef_obstructions(lef_text):
+        if layer == "Metal2":
+            metal2.setdefault(macro, []).append((None, rect))
+    faults = []
+    signal = {(m, p) for m, p, _, _ in pins if p not in ("VDD", "VSS", "VPW", "VNW")}
+    for macro, pin in sorted(signal):
+        if any(m == macro and p == pin and lay == "Metal2" for m, p, lay, _ in pins):
+            continue  # the pin is on Metal2 already
+        rects = [r for m, p, lay, r in pins if (m, p) == (macro, pin) and lay == "Metal1"]
+        others = kdb.Region([r for p, r in metal2.get(macro, []) if p != pin])
+        if not via_lands(rects, others):
+            faults.append(f"{macro} pin {pin}: no Via1 landing on its Metal1 free of other "
+                          "nets' Metal2")
+    return faults

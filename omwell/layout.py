@@ -4,7 +4,8 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from .canvas import OmwellCanvas, canvas as default_canvas
-from .converter import ConversionError, Placement, SUPPLY, convert
+from . import checks
+from .converter import FRAME_NETS, ConversionError, Placement, SUPPLY, convert
 from .route import WIRE, Hub, Router, RoutingError, finish
 
 LAYERS = {
@@ -122,17 +123,43 @@ SPREADS = (0, 120, 240, 360, 480, 600, 720)  # nm added between gates when routi
 def draw_placement(p: Placement, cv: OmwellCanvas = default_canvas) -> Drawing:
     """The most compact spread of the columns whose Metal1 routing fits."""
     error = None
-    # Metal1 alone first, in every spread; Metal2 inside a cell only where that fails
+    # Metal1 alone first, in every spread; Metal2 inside a cell only where that fails; once
+    # a pin lies under another net's Metal2, Metal2 is kept off every pin bar from then on
+    # (keeping only the covered pins moves the cover to another; the negotiation then
+    # took minutes per try)
+    keep: frozenset = frozenset()
     for use_m2 in (False, True):
         for spread in SPREADS:
-            try:
-                return _draw_placement(p, cv, spread, use_m2)
-            except RoutingError as err:
-                error = err
+            while True:
+                try:
+                    d = _draw_placement(p, cv, spread, use_m2, keep)
+                except RoutingError as err:
+                    error = err
+                    break
+                blocked = _blocked_pins(d)
+                if not blocked:
+                    return d
+                error = RoutingError(f"no Via1 landing on pin {', '.join(blocked)}")
+                if keep:
+                    break
+                keep = frozenset(p.signal_ports)
     raise ConversionError(p.path, p.line, f"{p.name}: {error}")
 
 
-def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int, use_m2: bool) -> Drawing:
+def _blocked_pins(d: Drawing) -> list[str]:
+    """Metal1-only pins without room for a block router's Via1 (checks.via_lands)."""
+    metal1: dict[str, list] = {}
+    on_metal2 = {net for net, box, layer in d.pins if layer == "Metal2"}
+    for net, box, layer in d.pins:
+        if layer == "Metal1" and net not in on_metal2 and net not in FRAME_NETS:
+            metal1.setdefault(net, []).append(box)
+    return sorted(net for net, rects in metal1.items()
+                  if not checks.via_lands(rects, d.shapes["Metal2"]))
+
+
+def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int, use_m2: bool,
+                    keep_pins: frozenset = frozenset()) -> Drawing:
+    """keep_pins: the pins over whose bars no other net's Metal2 may pass."""
     h, c = cv.height, cv.cont
     gates, sds, width = _columns_x(p, cv, spread)
     d = Drawing(p.name, width, cv)
@@ -291,7 +318,11 @@ def _draw_placement(p: Placement, cv: OmwellCanvas, spread: int, use_m2: bool) -
                 for hf in "LU":
                     y0, y1 = sorted((rows[hf][r], rows[hf][r + 1]))
                     bar = kdb.Box(t - bar_half, y0 - half - 60, t + bar_half, y1 + half + 60)
-                    options.append((router.node(hf, t, r), [(WIRE, bar)], "pin"))
+                    shapes = [(WIRE, bar)]
+                    if net in keep_pins:  # the block router's Via1 lands there
+                        shapes.append(("Metal2", bar))
+                        router.keepouts.add(("Metal2", bar))
+                    options.append((router.node(hf, t, r), shapes, "pin"))
         hub(f"pin_{net}", net, False, options)
     routed = router.route(hubs)
     metal = finish(router, routed, int(round(cv.tech.primitives["Metal1"].min_area * 1e6)))

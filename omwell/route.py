@@ -68,6 +68,9 @@ class Router:
         self.w, self.spaces = wire, spaces
         self.fixed = list(fixed)  # (layer, box, owner net or None)
         self.hubs: dict[str, Hub] = {}
+        # shapes that hold a place for their net and are never drawn (the Metal2 over a
+        # pin bar, where a block router lands its via)
+        self.keepouts: set = set()
 
     @property
     def space(self) -> int:
@@ -389,7 +392,8 @@ def finish(router: Router, routed: dict[str, Routed], min_area: int) -> dict[str
         others = kdb.Region([b for lay, b in router.obstacles(net, routed, {}) if lay == WIRE])
         if not region.separation_check(others, space).is_empty():
             raise RoutingError(f"net {net}: widening a narrow neck broke Metal1 space")
-        metal2 = kdb.Region([b for lay, b in r.shapes if lay == "Metal2"]).merged()
+        metal2 = kdb.Region([b for lay, b in r.shapes
+                             if lay == "Metal2" and (lay, b) not in router.keepouts]).merged()
         if not metal2.is_empty():
             m2_space = router.spaces["Metal2"]
             metal2 = metal2.sized(m2_space // 2).sized(-(m2_space // 2))

@@ -54,5 +54,5 @@ def test_extracted_sense_latch_reaches_its_stated_swing(cell, corner, bias, sign
 @pytest.mark.parametrize("cell", SENSE)
 def test_without_bias_current_the_swing_is_missed(cell):
     """The check can fail: with IBIAS at 0 the mirrored tail XM10 is off."""
-    spec, found = _run(cell, sim.CORNERS[0], sim.BIASES[0], 1, ibias=0.0)
-    assert _faults(found, spec, 1, sim.CORNERS[0].vdd), found
+    spec, found = _run(cell, sim.CORNERS[0], sim.BIASES[0], -1, ibias=0.0)
+    assert _faults(found, spec, -1, sim.CORNERS[0].vdd), found

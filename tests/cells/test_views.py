@@ -52,3 +52,22 @@ def test_generated_views_equal_the_committed_ones():
     diff = subprocess.run(["git", "status", "--porcelain", "--", *views], cwd=ROOT,
                           capture_output=True, text=True, check=True).stdout
     assert diff == "", f"regenerated views differ from the committed ones:\n{diff}"
+
+
+def test_every_metal1_pin_has_room_for_a_via_from_metal2():
+    """A block router lands a Via1 on a Metal1 pin (the flow stopped with DRT-0073 on the
+    sense latch's INN, whose pin bar lay under another net's Metal2)."""
+    assert checks.pin_access_faults((ROOT / "lef" / "omwell.lef").read_text()) == []
+
+
+def test_a_pin_under_foreign_metal2_is_caught():
+    text = (ROOT / "lef" / "cells" / "omw_inv_1.lef").read_text()
+    macro, pin, layer, rect = next(p for p in checks.lef_pins(text) if p[1] == "A")
+    um = lambda v: f"{v / 1000:.3f}".rstrip("0").rstrip(".")
+    cover = rect.enlarged(50, 50)
+    cover = f"    LAYER Metal2 ;\n      RECT {um(cover.left)} {um(cover.bottom)} {um(cover.right)} {um(cover.top)} ;\n"
+    assert "  OBS\n" in text
+    damaged = text.replace("  OBS\n", "  OBS\n" + cover, 1)
+    assert checks.pin_access_faults(text) == []
+    assert checks.pin_access_faults(damaged) == ["omw_inv_1 pin A: no Via1 landing on its "
+                                                 "Metal1 free of other nets' Metal2"]

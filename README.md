@@ -51,7 +51,9 @@ Sizes and their ratio to the kit's cells: [docs/area.md](docs/area.md) (generate
         │  omwell/layout.py       draws the placement on the canvas (klayout.db)
         │  omwell/route.py        routes inside the cell by negotiated congestion (Metal1, poly
         │                         and PMOS diffusion as bridges between the halves; Metal2,
-        │                         with a lane over each bias track, only where those fail)
+        │                         with a lane over each bias track, only where those fail,
+        │                         and then kept off any pin bar it would cover, so a block
+        │                         router can land a Via1 on every pin)
         ▼
     build/gds/<cell>.gds       generated layout, top cell <cell> (never committed)
     build/cdl/<cell>.cdl       the same circuit as M lines for the kit's LVS reader
@@ -131,7 +133,7 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   `spec`, printed in its datasheet) on the extracted netlist at tt and ss, zero and forward
   bias, for both input signs: with 20 uA into IBIAS, 0.7 V common mode and 10 mV difference,
   both outputs precharged high before CLK rises and, 1.0 ns after CLK's 50 %, each output
-  within 10 mV of its rail with Q = (INP > INN); and the check fails without the bias
+  within 5 mV of its rail with Q = (INP > INN); and the check fails without the bias
   current (the mirrored tail then does not hold the losing side low).
 - `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
   a small netlist of Omwell cells (`tests/cases/sta_small.v`); for every cell one arc is
@@ -150,7 +152,9 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   DRC reports `M1.b`), removed gate contacts, swapped AOI21 inputs, a cut inner node (LVS
   fails).
 - `tests/cells/test_views.py`: every LEF pin lies on a layout shape of its own net and layer
-  (and a moved pin is caught); no Omwell cell equals a kit cell in Activ, GatPoly and Metal1
+  (and a moved pin is caught); every Metal1 pin has room on a Metal2 track for a block
+  router's Via1, clear of other nets' Metal2 (and a covered pin is caught; the cell router
+  keeps other nets' Metal2 off each pin bar); no Omwell cell equals a kit cell in Activ, GatPoly and Metal1
   (and a copied kit cell is caught); after `make build` the regenerated LEF, Verilog and
   area report equal the committed ones.
 
@@ -220,6 +224,30 @@ LEF and `definition.json`: function, pins with direction and capacitance, size a
 delays, transitions and energies at 0.1 ns and 4 fF x drive, setup/hold/recovery/removal at
 0.1 ns slews, pulse widths, and leakage per state, with the four corners and biases side by
 side; `make plots` draws delay against load for each arc into `build/plots/<cell>.svg`.
+
+## The sense latch (`omw_senselatch_1`)
+
+A double-tail latch, `cells/omw_senselatch_1/omw_senselatch_1.cdl`. First stage: the
+clocked tail and the input pair discharge `dn`/`dp`, precharged to VDD while CLK is low.
+Second stage: the founding document's cross-coupled pair `XM11`/`XM12` on `net4`, whose
+tail `XM10` mirrors (1:1) the diode `XM9` fed by the current into `IBIAS`, under a PMOS
+pair on a clocked tail; `XM5`/`XM6` hold `LOP`/`LON` low until `dn`/`dp` fall, and once the
+latch has decided, the mirrored tail holds the losing side at VSS. Inverters give
+`Q = !LON`, `QN = !LOP`, both high in precharge. `net4` and the tail node are written once
+per p-well half (`net4a`/`net4b`, `ta`/`tb`).
+
+Stated (definition.json `spec`, in its datasheet, checked by `tests/cells/test_senselatch.py`
+on the extracted netlist at tt and ss, zero and forward bias, both signs): 20 uA into
+`IBIAS`, 0.7 V input common mode, 10 mV smallest difference, resolved within 1.0 ns of
+CLK's 50 %, each output within 5 mV of its rail. The first stage's tail is narrow (0.30 um
+per half): with 0.62 um the extracted cell showed a 7 mV (tt) to 20 mV (ss) offset from its
+layout, because the first stage discharged too fast to part `dn`/`dp` before the second
+stage decided. In the Liberty the cell has CLK arcs of Q and QN (`rising_edge`: the
+decision, at the stated difference; `falling_edge`: the precharge), `IBIAS` as
+`is_analog` without capacitance, and leakage in the precharged states (with CLK held high
+and no decision the second stage can stand half-way, which is no leakage figure). The
+Verilog model gives Q = INP at the rising CLK (X if INP equals INN). In the block,
+`keep_senselatch_1` has its own clock `sense_clk` and the top inputs `inp`, `inn`, `ibias`.
 
 ## Proof benches (`make proof`, docs/proof.md)
 

@@ -26,7 +26,7 @@ Ratio = Omwell area / kit area (the aim is at most 1.4).
 | omw_mux2_1 | 3.84 x 7.56 | 29.03 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.14 | 1.60 |
 | omw_nand2_1 | 1.92 x 7.56 | 14.52 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.26 | 2.00 |
 | omw_nor2_1 | 1.92 x 7.56 | 14.52 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.26 | 2.00 |
-| omw_senselatch_1 | 12.48 x 7.56 | 94.35 | — | — | — | — |
+| omw_senselatch_1 | 13.92 x 7.56 | 105.24 | — | — | — | — |
 | omw_tap | 0.96 x 7.56 | 7.26 | — | — | — | — |
 | omw_tiehi | 1.44 x 7.56 | 10.89 | sg13g2_tiehi | 1.92 x 3.78 | 7.26 | 1.50 |
 | omw_tielo | 1.44 x 7.56 | 10.89 | sg13g2_tielo | 1.92 x 3.78 | 7.26 | 1.50 |

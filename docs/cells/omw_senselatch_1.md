@@ -18,7 +18,7 @@ Checked on the extracted netlist at every corner and bias, for both input signs,
 | input common mode | 0.7 V |
 | smallest input difference resolved | 10 mV |
 | resolving time, CLK 50 % to the outputs settled | ≤ 1 ns |
-| output swing once resolved | each output within 10 mV of its rail |
+| output swing once resolved | each output within 5 mV of its rail |
 
 ## Size
 
