@@ -22,7 +22,7 @@ Checked on the extracted netlist at every corner and bias, for both input signs,
 
 ## Size
 
-12.48 um x 7.56 um = 94.3488 um² (26 sites of OmwellSite, 0.48 x 7.56 um).
+13.92 um x 7.56 um = 105.2352 um² (29 sites of OmwellSite, 0.48 x 7.56 um).
 
 ## Corners
 
@@ -32,9 +32,9 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK (input) | 9.35 | 9.48 | 8.91 | 9.06 |
-| INP (input) | 3.16 | 3.20 | 3.06 | 3.10 |
-| INN (input) | 3.55 | 3.60 | 3.43 | 3.49 |
+| CLK (input) | 9.22 | 9.36 | 8.79 | 8.95 |
+| INP (input) | 3.17 | 3.21 | 3.07 | 3.11 |
+| INN (input) | 3.61 | 3.66 | 3.48 | 3.54 |
 | IBIAS (input) | — | — | — | — |
 | Q (output) | — | — | — | — |
 | QN (output) | — | — | — | — |
@@ -49,18 +49,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 334.0 | 288.0 | 633.7 | 530.1 |
-| CLK → Q (rising edge) fall transition, ps | 72.1 | 66.1 | 173.3 | 165.5 |
-| CLK → Q (rising edge) fall energy, fJ | 39.63 | 42.60 | 31.52 | 36.86 |
-| CLK → Q (falling edge) rise delay, ps | 182.8 | 164.4 | 280.8 | 251.6 |
-| CLK → Q (falling edge) rise transition, ps | 37.8 | 34.9 | 57.9 | 52.8 |
-| CLK → Q (falling edge) rise energy, fJ | 38.01 | 38.63 | 31.11 | 31.63 |
-| CLK → QN (rising edge) fall delay, ps | 297.9 | 257.1 | 455.2 | 384.1 |
-| CLK → QN (rising edge) fall transition, ps | 57.7 | 51.8 | 100.2 | 86.7 |
-| CLK → QN (rising edge) fall energy, fJ | 36.67 | 38.65 | 26.28 | 28.96 |
-| CLK → QN (falling edge) rise delay, ps | 180.3 | 162.3 | 275.8 | 247.5 |
-| CLK → QN (falling edge) rise transition, ps | 36.6 | 34.1 | 56.7 | 51.9 |
-| CLK → QN (falling edge) rise energy, fJ | 37.77 | 38.28 | 30.93 | 31.34 |
+| CLK → Q (rising edge) fall delay, ps | 389.4 | 309.3 | 688.4 | 506.5 |
+| CLK → Q (rising edge) fall transition, ps | 98.3 | 76.1 | 199.4 | 143.7 |
+| CLK → Q (rising edge) fall energy, fJ | 44.26 | 45.99 | 33.50 | 35.90 |
+| CLK → Q (falling edge) rise delay, ps | 185.5 | 167.1 | 284.9 | 255.8 |
+| CLK → Q (falling edge) rise transition, ps | 38.2 | 35.4 | 59.0 | 53.7 |
+| CLK → Q (falling edge) rise energy, fJ | 38.90 | 39.45 | 31.93 | 32.40 |
+| CLK → QN (rising edge) fall delay, ps | 290.6 | 256.1 | 457.7 | 394.5 |
+| CLK → QN (rising edge) fall transition, ps | 53.6 | 49.8 | 99.1 | 88.8 |
+| CLK → QN (rising edge) fall energy, fJ | 36.88 | 39.10 | 26.80 | 29.95 |
+| CLK → QN (falling edge) rise delay, ps | 182.1 | 164.0 | 280.3 | 251.9 |
+| CLK → QN (falling edge) rise transition, ps | 37.6 | 34.8 | 57.6 | 52.6 |
+| CLK → QN (falling edge) rise energy, fJ | 39.38 | 39.88 | 32.30 | 32.71 |
 
 ## Leakage
 
@@ -68,8 +68,8 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.313 | 0.945 | 2.054 | 32.836 |
-| `!CLK & !INN & !INP` | 0.330 | 0.941 | 2.028 | 32.677 |
-| `!CLK & !INN & INP` | 0.315 | 0.955 | 2.064 | 32.889 |
-| `!CLK & INN & !INP` | 0.315 | 0.955 | 2.064 | 32.889 |
-| `!CLK & INN & INP` | 0.292 | 0.931 | 2.058 | 32.886 |
+| mean over the states | 0.313 | 0.945 | 2.054 | 33.406 |
+| `!CLK & !INN & !INP` | 0.330 | 0.941 | 2.028 | 33.246 |
+| `!CLK & !INN & INP` | 0.315 | 0.955 | 2.064 | 33.461 |
+| `!CLK & INN & !INP` | 0.315 | 0.955 | 2.064 | 33.461 |
+| `!CLK & INN & INP` | 0.292 | 0.931 | 2.058 | 33.458 |
