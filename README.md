@@ -195,24 +195,26 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
 Speed: every ngspice run is a batch — all 25 points of an arc in one run (`alterparam`,
 `reset`, `tran` in a `.control` loop), each bisection in one run (the bisection itself is
 ngspice control code), all pin capacitances of a cell in one run, all leakage states of a cell
-in one run (operating points). The 276 runs of all cells, corners and
+in one run (operating points). The 292 runs of all cells, corners and
 biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
 ngspice uses KLU and a 10 ps largest step (20 ps in the bisections, which read levels, not
 slopes; the same constraints as 5 ps). **Measured: all four files in 5 to 7 minutes on 8 cores**
 (`python -m omwell.liberty`, which prints its time: 301, 347, 416, 428 and 521 s in five runs, and
-569 s once at a load average of 16, while another job shared the machine; one whole `make
+569 s once at a load average of 16, while another job shared the machine; with the sense
+latch 472 and 517 s; one whole `make
 lib`, with `make build` and the re-extraction, took 674 s wall and 2360 CPU-seconds).
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
-byte. **Not yet met:** most runs repeat exactly (two full runs gave identical files), but the
-last make test found 6 table rows, all of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q sweeps
-(the largest netlist), one unit off in the last printed digit (about 1e-5 relative) on a
-netlist proven identical; repeating the same deck 8 times did not reproduce it. Suspects:
-KLU (the kit's `.spiceinit` warns it is not right for every simulation) or address-dependent
-order inside ngspice; `test_regenerate.py` fails until that is found. The netlist must be the
-same too: klayout-pex's LVS step (KLayout deep mode) numbers unnamed nets after memory
-addresses, so two extractions of one layout differed in net names and element order, and
-ngspice's last digits with them; `omwell/extract.py` therefore runs kpex without address
-randomization (`setarch -R`) and with `PYTHONHASHSEED=0`, which makes the netlist repeat.
+byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
+sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
+proven identical, and repeating the same deck 8 times did not reproduce it. ngspice now runs
+like kpex: without address randomization (`setarch -R`, `sim.STEADY`), so whatever it orders
+by memory address (its hash tables, the KLU bindings) is the same in every run. Since then
+every regeneration has repeated: three `python -m omwell.liberty` runs while the sense latch
+was added changed no byte of the other cells, and `make test`'s regeneration passed; the
+one-off cause is not proven. The netlist must be the same too: klayout-pex's LVS step
+(KLayout deep mode) numbers unnamed nets after memory addresses, so two extractions of one
+layout differed in net names and element order; `omwell/extract.py` runs kpex steady as well,
+with `PYTHONHASHSEED=0`, which makes the netlist repeat.
 The sequential cells' leakage is given for input states that fix their content (the
 flip-flop in reset, the latch transparent), where an operating point is unique. Leakage is
 printed to 1 pW (the operating point's absolute current tolerance is 1 pA; the flip-flop's
