@@ -33,6 +33,7 @@ Both commands use `nproc` jobs (`make JOBS=2 test` to change).
 | `omw_mux2_1` | X = S ? A1 : A0 | |
 | `omw_dlhq_1` | D latch, transparent while GATE is high | clocked-inverter latch |
 | `omw_dfrtp_1` | D flip-flop, rising CLK, asynchronous active-low RESET_B (Q = 0) | clocked-inverter master and slave, each loop closed by a NAND2 with RESET_B |
+| `omw_senselatch_1` | clocked sense latch: CLK low precharges Q = QN = 1; CLK rising: Q = (INP > INN), QN = !Q | double tail; its second stage is the founding document's cross-coupled pair `XM11`/`XM12` on `net4`, whose tail `XM10` mirrors the diode `XM9` fed by the bias current into `IBIAS` (see below) |
 | `omw_tiehi`, `omw_tielo` | HI = 1, LO = 0 | |
 | `omw_decap_4` | decoupling capacitor | no gate on a rail |
 | `omw_fill_1/2/4` | filler | |
@@ -50,7 +51,9 @@ Sizes and their ratio to the kit's cells: [docs/area.md](docs/area.md) (generate
         │  omwell/layout.py       draws the placement on the canvas (klayout.db)
         │  omwell/route.py        routes inside the cell by negotiated congestion (Metal1, poly
         │                         and PMOS diffusion as bridges between the halves; Metal2,
-        │                         with a lane over each bias track, only where those fail)
+        │                         with a lane over each bias track, only where those fail,
+        │                         and then kept off any pin bar it would cover, so a block
+        │                         router can land a Via1 on every pin)
         ▼
     build/gds/<cell>.gds       generated layout, top cell <cell> (never committed)
     build/cdl/<cell>.cdl       the same circuit as M lines for the kit's LVS reader
@@ -79,6 +82,9 @@ half (`../shared/design/FEASIBILITY.md`).
   nodes are different nets in the layout. Each half finger is 0.30 to 0.62 um wide.
 - A PMOS finger is one tall device across the middle, 1.12 to 2.42 um wide (1.32 at most
   where its gate is not the NMOS's gate in the same column).
+- A gate's poly crosses between the halves only through the PMOS row; a gate that drives
+  NMOS alone (the sense latch's INP, INN, IBIAS) gets a PMOS gate capacitor (source = drain
+  = VDD) in its column, else its two halves could meet only on Metal2 over the VDD rail.
 - Bad input is refused with `file:line: cause` and nothing is written.
 
 ### The canvas (7.56 um, two 3.78 um halves, the upper one mirrored)
@@ -123,6 +129,12 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   the taps' bias sources carry at most 10 nA (junction leakage, no DC path).
   The simulation set-up (models, `.spiceinit` with one thread, corners, bias sources) lives
   in `omwell/sim.py`.
+- `tests/cells/test_senselatch.py`: the sense latch's stated figures (its `definition.json`
+  `spec`, printed in its datasheet) on the extracted netlist at tt and ss, zero and forward
+  bias, for both input signs: with 20 uA into IBIAS, 0.7 V common mode and 10 mV difference,
+  both outputs precharged high before CLK rises and, 1.0 ns after CLK's 50 %, each output
+  within 5 mV of its rail with Q = (INP > INN); and the check fails without the bias
+  current (the mirrored tail then does not hold the losing side low).
 - `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
   a small netlist of Omwell cells (`tests/cases/sta_small.v`); for every cell one arc is
   re-simulated at 0.15 ns and 6 fF x drive (between table points) and must agree with the
@@ -140,7 +152,9 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
   DRC reports `M1.b`), removed gate contacts, swapped AOI21 inputs, a cut inner node (LVS
   fails).
 - `tests/cells/test_views.py`: every LEF pin lies on a layout shape of its own net and layer
-  (and a moved pin is caught); no Omwell cell equals a kit cell in Activ, GatPoly and Metal1
+  (and a moved pin is caught); every Metal1 pin has room on a Metal2 track for a block
+  router's Via1, clear of other nets' Metal2 (and a covered pin is caught; the cell router
+  keeps other nets' Metal2 off each pin bar); no Omwell cell equals a kit cell in Activ, GatPoly and Metal1
   (and a copied kit cell is caught); after `make build` the regenerated LEF, Verilog and
   area report equal the committed ones.
 
@@ -181,24 +195,26 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
 Speed: every ngspice run is a batch — all 25 points of an arc in one run (`alterparam`,
 `reset`, `tran` in a `.control` loop), each bisection in one run (the bisection itself is
 ngspice control code), all pin capacitances of a cell in one run, all leakage states of a cell
-in one run (operating points). The 276 runs of all cells, corners and
+in one run (operating points). The 292 runs of all cells, corners and
 biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
 ngspice uses KLU and a 10 ps largest step (20 ps in the bisections, which read levels, not
 slopes; the same constraints as 5 ps). **Measured: all four files in 5 to 7 minutes on 8 cores**
 (`python -m omwell.liberty`, which prints its time: 301, 347, 416, 428 and 521 s in five runs, and
-569 s once at a load average of 16, while another job shared the machine; one whole `make
+569 s once at a load average of 16, while another job shared the machine; with the sense
+latch 472 and 517 s; one whole `make
 lib`, with `make build` and the re-extraction, took 674 s wall and 2360 CPU-seconds).
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
-byte. **Not yet met:** most runs repeat exactly (two full runs gave identical files), but the
-last make test found 6 table rows, all of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q sweeps
-(the largest netlist), one unit off in the last printed digit (about 1e-5 relative) on a
-netlist proven identical; repeating the same deck 8 times did not reproduce it. Suspects:
-KLU (the kit's `.spiceinit` warns it is not right for every simulation) or address-dependent
-order inside ngspice; `test_regenerate.py` fails until that is found. The netlist must be the
-same too: klayout-pex's LVS step (KLayout deep mode) numbers unnamed nets after memory
-addresses, so two extractions of one layout differed in net names and element order, and
-ngspice's last digits with them; `omwell/extract.py` therefore runs kpex without address
-randomization (`setarch -R`) and with `PYTHONHASHSEED=0`, which makes the netlist repeat.
+byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
+sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
+proven identical, and repeating the same deck 8 times did not reproduce it. ngspice now runs
+like kpex: without address randomization (`setarch -R`, `sim.STEADY`), so whatever it orders
+by memory address (its hash tables, the KLU bindings) is the same in every run. Since then
+every regeneration has repeated: three `python -m omwell.liberty` runs while the sense latch
+was added changed no byte of the other cells, and `make test`'s regeneration passed; the
+one-off cause is not proven. The netlist must be the same too: klayout-pex's LVS step
+(KLayout deep mode) numbers unnamed nets after memory addresses, so two extractions of one
+layout differed in net names and element order; `omwell/extract.py` runs kpex steady as well,
+with `PYTHONHASHSEED=0`, which makes the netlist repeat.
 The sequential cells' leakage is given for input states that fix their content (the
 flip-flop in reset, the latch transparent), where an operating point is unique. Leakage is
 printed to 1 pW (the operating point's absolute current tolerance is 1 pA; the flip-flop's
@@ -210,6 +226,30 @@ LEF and `definition.json`: function, pins with direction and capacitance, size a
 delays, transitions and energies at 0.1 ns and 4 fF x drive, setup/hold/recovery/removal at
 0.1 ns slews, pulse widths, and leakage per state, with the four corners and biases side by
 side; `make plots` draws delay against load for each arc into `build/plots/<cell>.svg`.
+
+## The sense latch (`omw_senselatch_1`)
+
+A double-tail latch, `cells/omw_senselatch_1/omw_senselatch_1.cdl`. First stage: the
+clocked tail and the input pair discharge `dn`/`dp`, precharged to VDD while CLK is low.
+Second stage: the founding document's cross-coupled pair `XM11`/`XM12` on `net4`, whose
+tail `XM10` mirrors (1:1) the diode `XM9` fed by the current into `IBIAS`, under a PMOS
+pair on a clocked tail; `XM5`/`XM6` hold `LOP`/`LON` low until `dn`/`dp` fall, and once the
+latch has decided, the mirrored tail holds the losing side at VSS. Inverters give
+`Q = !LON`, `QN = !LOP`, both high in precharge. `net4` and the tail node are written once
+per p-well half (`net4a`/`net4b`, `ta`/`tb`).
+
+Stated (definition.json `spec`, in its datasheet, checked by `tests/cells/test_senselatch.py`
+on the extracted netlist at tt and ss, zero and forward bias, both signs): 20 uA into
+`IBIAS`, 0.7 V input common mode, 10 mV smallest difference, resolved within 1.0 ns of
+CLK's 50 %, each output within 5 mV of its rail. The first stage's tail is narrow (0.30 um
+per half): with 0.62 um the extracted cell showed a 7 mV (tt) to 20 mV (ss) offset from its
+layout, because the first stage discharged too fast to part `dn`/`dp` before the second
+stage decided. In the Liberty the cell has CLK arcs of Q and QN (`rising_edge`: the
+decision, at the stated difference; `falling_edge`: the precharge), `IBIAS` as
+`is_analog` without capacitance, and leakage in the precharged states (with CLK held high
+and no decision the second stage can stand half-way, which is no leakage figure). The
+Verilog model gives Q = INP at the rising CLK (X if INP equals INN). In the block,
+`keep_senselatch_1` has its own clock `sense_clk` and the top inputs `inp`, `inn`, `ibias`.
 
 ## Proof benches (`make proof`, docs/proof.md)
 
