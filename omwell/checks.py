@@ -289,9 +289,9 @@ def kit_twins(gds_dir: Path, cells: list[str], kit_gds: Path) -> list[tuple[str,
     return twins
 
 
-def lef_pins(lef_text: str) -> list[tuple[str, str, str, kdb.Box]]:
-    """(macro, pin, layer, rect) of every pin shape in a LEF text."""
-    out, macro, pin, layer, in_port = [], None, None, None, False
+def _lef_shapes(lef_text: str) -> list[tuple[str, str | None, str, kdb.Box]]:
+    """(macro, pin or None for an OBS, layer, rect) of every PIN PORT and OBS rect."""
+    out, macro, pin, layer, section = [], None, None, None, None
     for raw in lef_text.splitlines():
         words = raw.split()
         if not words:
@@ -300,16 +300,26 @@ def lef_pins(lef_text: str) -> list[tuple[str, str, str, kdb.Box]]:
             macro = words[1]
         elif words[0] == "PIN":
             pin = words[1]
-        elif words[0] == "PORT":
-            in_port = True
-        elif words[0] == "END" and in_port and len(words) == 1:
-            in_port = False
-        elif words[0] == "LAYER" and in_port:
+        elif words[0] in ("PORT", "OBS"):
+            section = words[0]
+        elif words[0] == "END" and section and len(words) == 1:
+            section = None
+        elif words[0] == "LAYER" and section:
             layer = words[1]
-        elif words[0] == "RECT" and in_port:
+        elif words[0] == "RECT" and section:
             x0, y0, x1, y1 = (int(round(float(v) * 1000)) for v in words[1:5])
-            out.append((macro, pin, layer, kdb.Box(x0, y0, x1, y1)))
+            out.append((macro, pin if section == "PORT" else None, layer, kdb.Box(x0, y0, x1, y1)))
     return out
+
+
+def lef_pins(lef_text: str) -> list[tuple[str, str, str, kdb.Box]]:
+    """(macro, pin, layer, rect) of every pin shape in a LEF text."""
+    return [shape for shape in _lef_shapes(lef_text) if shape[1] is not None]
+
+
+def lef_obstructions(lef_text: str) -> list[tuple[str, str, kdb.Box]]:
+    """(macro, layer, rect) of every OBS shape in a LEF text."""
+    return [(m, layer, r) for m, pin, layer, r in _lef_shapes(lef_text) if pin is None]
 
 
 def lef_pin_faults(lef_text: str, gds_dir: Path) -> list[str]:
@@ -338,27 +348,6 @@ def lef_pin_faults(lef_text: str, gds_dir: Path) -> list[str]:
             faults.append(f"{macro} pin {pin}: {layer} rect {rect} lies on a shape of "
                           f"{', '.join(sorted(nets)) or 'no labelled net'}")
     return faults
-
-
-def lef_obstructions(lef_text: str) -> list[tuple[str, str, kdb.Box]]:
-    """(macro, layer, rect) of every OBS shape in a LEF text."""
-    out, macro, layer, in_obs = [], None, None, False
-    for raw in lef_text.splitlines():
-        words = raw.split()
-        if not words:
-            continue
-        if words[0] == "MACRO":
-            macro = words[1]
-        elif words[0] == "OBS":
-            in_obs = True
-        elif words[0] == "END" and in_obs:
-            in_obs = False
-        elif words[0] == "LAYER" and in_obs:
-            layer = words[1]
-        elif words[0] == "RECT" and in_obs:
-            x0, y0, x1, y1 = (int(round(float(v) * 1000)) for v in words[1:5])
-            out.append((macro, layer, kdb.Box(x0, y0, x1, y1)))
-    return out
 
 
 def via_lands(rects: list[kdb.Box], metal2: kdb.Region) -> bool:

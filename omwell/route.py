@@ -410,12 +410,14 @@ def _fill_gaps(region: kdb.Region, space: int) -> kdb.Region:
         if gaps.is_empty():
             return region
         for pair in gaps.each():
-            box = pair.bbox()
-            g = GRID
-            region.insert(kdb.Box(box.left // g * g, box.bottom // g * g,
-                                  -(-box.right // g) * g, -(-box.top // g) * g))
+            region.insert(_outward_on_grid(pair.bbox()))
         region.merge()
     return region
+
+
+def _outward_on_grid(box: kdb.Box) -> kdb.Box:
+    g = GRID
+    return kdb.Box(box.left // g * g, box.bottom // g * g, -(-box.right // g) * g, -(-box.top // g) * g)
 
 
 def _widen_necks(region: kdb.Region, width: int) -> kdb.Region:
@@ -429,9 +431,6 @@ def _widen_necks(region: kdb.Region, width: int) -> kdb.Region:
             box = pair.bbox()
             grow_x = max(0, (width - box.width() + 1) // 2)
             grow_y = max(0, (width - box.height() + 1) // 2)
-            box = box.enlarged(grow_x, grow_y)
-            g = GRID  # outward onto the manufacturing grid
-            region.insert(kdb.Box(box.left // g * g, box.bottom // g * g,
-                                  -(-box.right // g) * g, -(-box.top // g) * g))
+            region.insert(_outward_on_grid(box.enlarged(grow_x, grow_y)))
         region.merge()
     return region
