@@ -461,7 +461,10 @@ def draw_end(cv: OmwellCanvas = default_canvas, name: str = "omw_end") -> Drawin
     v, x1 = cv.via1, int(round(cv.M2_PITCH * 1000)) // 2
     for y in (0, h):
         d.box("Via1", x1 - v // 2, y - v // 2, x1 + v // 2, y + v // 2)
-    d.box("Metal2", x1 - v // 2 - 50, -v // 2 - 50, x1 + v // 2 + 50, h + v // 2 + 50)
+    # as narrow as Metal2 may be (its end caps run along the strap): rows of unequal length
+    # put two ends' straps 0.48 apart across a shared rail, and M2.b wants 0.21 between them
+    side = (cv.m2_width - v) // 2
+    d.box("Metal2", x1 - v // 2 - side, -v // 2 - 50, x1 + v // 2 + side, h + v // 2 + 50)
     if width + cv.edge_margin < cv.nbl_enc:
         raise ConversionError(name, 0, "end cell too narrow for the nBuLay enclosure (nmosi.b)")
     return d
