@@ -36,15 +36,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 |---|---|---|---|---|
 | A1 → Y rise delay, ps | 87.4 | 77.8 | 122.0 | 108.7 |
 | A1 → Y fall delay, ps | 85.6 | 78.8 | 117.6 | 107.5 |
-| A1 → Y rise transition, ps | 52.8 | 50.5 | 75.6 | 68.8 |
+| A1 → Y rise transition, ps | 52.8 | 50.5 | 75.6 | 68.7 |
 | A1 → Y fall transition, ps | 52.7 | 50.7 | 78.0 | 72.1 |
-| A1 → Y rise energy, fJ | 11.94 | 12.49 | 9.46 | 10.06 |
+| A1 → Y rise energy, fJ | 11.93 | 12.49 | 9.46 | 10.06 |
 | A1 → Y fall energy, fJ | 0.12 | 0.10 | 0.53 | 0.51 |
 | A2 → Y rise delay, ps | 95.0 | 85.3 | 132.8 | 118.8 |
 | A2 → Y fall delay, ps | 89.6 | 81.1 | 127.0 | 114.7 |
 | A2 → Y rise transition, ps | 58.5 | 55.6 | 84.7 | 77.0 |
-| A2 → Y fall transition, ps | 50.3 | 47.9 | 77.5 | 71.1 |
-| A2 → Y rise energy, fJ | 14.06 | 14.61 | 11.06 | 11.66 |
+| A2 → Y fall transition, ps | 50.2 | 47.8 | 77.5 | 71.1 |
+| A2 → Y rise energy, fJ | 14.05 | 14.61 | 11.06 | 11.66 |
 | A2 → Y fall energy, fJ | 0.35 | 0.40 | 0.72 | 0.82 |
 | B1 → Y rise delay, ps | 67.3 | 60.3 | 89.3 | 80.7 |
 | B1 → Y fall delay, ps | 67.2 | 61.2 | 88.6 | 81.8 |

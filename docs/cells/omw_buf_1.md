@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.07 | 4.12 | 3.88 | 3.94 |
+| A (input) | 4.07 | 4.11 | 3.88 | 3.94 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -32,11 +32,11 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 98.0 | 88.6 | 135.9 | 122.3 |
-| A → X fall delay, ps | 94.7 | 84.8 | 130.8 | 117.1 |
+| A → X rise delay, ps | 97.9 | 88.6 | 135.8 | 122.3 |
+| A → X fall delay, ps | 94.6 | 84.8 | 130.8 | 117.1 |
 | A → X rise transition, ps | 29.9 | 28.3 | 45.0 | 40.5 |
 | A → X fall transition, ps | 26.0 | 24.5 | 41.1 | 36.8 |
-| A → X rise energy, fJ | 3.79 | 4.04 | 3.24 | 3.36 |
+| A → X rise energy, fJ | 3.79 | 4.03 | 3.24 | 3.36 |
 | A → X fall energy, fJ | 10.18 | 10.38 | 8.10 | 8.25 |
 
 ## Leakage

@@ -37,7 +37,7 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | A → X rise transition, ps | 35.6 | 32.3 | 54.9 | 49.1 |
 | A → X fall transition, ps | 35.2 | 32.0 | 54.7 | 48.8 |
 | A → X rise energy, fJ | 15.55 | 15.93 | 12.47 | 12.90 |
-| A → X fall energy, fJ | 21.70 | 22.07 | 17.37 | 17.63 |
+| A → X fall energy, fJ | 21.70 | 22.06 | 17.37 | 17.63 |
 
 ## Leakage
 

@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 7.58 | 7.67 | 7.23 | 7.34 |
+| A (input) | 7.58 | 7.67 | 7.22 | 7.34 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |

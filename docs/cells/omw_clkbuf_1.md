@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.57 | 4.61 | 4.35 | 4.41 |
+| A (input) | 4.56 | 4.61 | 4.35 | 4.41 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -36,7 +36,7 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | A → X fall delay, ps | 96.2 | 86.2 | 133.5 | 119.7 |
 | A → X rise transition, ps | 24.5 | 23.7 | 36.7 | 32.8 |
 | A → X fall transition, ps | 27.6 | 25.7 | 43.2 | 38.9 |
-| A → X rise energy, fJ | 5.11 | 5.41 | 4.35 | 4.56 |
+| A → X rise energy, fJ | 5.11 | 5.40 | 4.35 | 4.56 |
 | A → X fall energy, fJ | 11.92 | 12.11 | 9.50 | 9.66 |
 
 ## Leakage

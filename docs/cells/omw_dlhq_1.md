@@ -20,7 +20,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | D (input) | 3.04 | 3.12 | 2.89 | 2.98 |
-| GATE (input) | 5.69 | 7.55 | 7.16 | 5.65 |
+| GATE (input) | 5.68 | 7.55 | 7.16 | 5.65 |
 | Q (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | D → Q rise delay, ps | 175.9 | 156.2 | 272.6 | 238.7 |
-| D → Q fall delay, ps | 182.0 | 161.1 | 272.7 | 238.6 |
+| D → Q fall delay, ps | 182.0 | 161.1 | 272.7 | 238.5 |
 | D → Q rise transition, ps | 47.4 | 42.7 | 75.7 | 67.1 |
 | D → Q fall transition, ps | 46.5 | 41.9 | 73.5 | 65.1 |
-| D → Q rise energy, fJ | 12.52 | 13.04 | 10.16 | 10.69 |
+| D → Q rise energy, fJ | 12.52 | 13.03 | 10.15 | 10.69 |
 | D → Q fall energy, fJ | 22.24 | 22.98 | 17.54 | 18.30 |
-| GATE → Q (rising edge) rise delay, ps | 154.5 | 138.3 | 236.1 | 207.0 |
+| GATE → Q (rising edge) rise delay, ps | 154.5 | 138.3 | 236.0 | 207.0 |
 | GATE → Q (rising edge) fall delay, ps | 214.6 | 190.9 | 323.0 | 283.6 |
 | GATE → Q (rising edge) rise transition, ps | 47.1 | 42.4 | 75.5 | 66.8 |
 | GATE → Q (rising edge) fall transition, ps | 46.4 | 41.9 | 73.4 | 65.1 |

@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.33 | 4.41 | 4.18 | 4.23 |
+| A (input) | 4.33 | 4.41 | 4.18 | 4.22 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |

@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 7.44 | 7.60 | 7.16 | 7.24 |
+| A (input) | 7.44 | 7.60 | 7.16 | 7.23 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |

@@ -36,7 +36,7 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | A → Y fall delay, ps | 59.8 | 54.0 | 78.1 | 71.4 |
 | A → Y rise transition, ps | 41.1 | 39.8 | 45.9 | 45.7 |
 | A → Y fall transition, ps | 35.9 | 35.1 | 41.8 | 41.1 |
-| A → Y rise energy, fJ | 16.96 | 17.77 | 13.01 | 13.52 |
+| A → Y rise energy, fJ | 16.95 | 17.77 | 13.01 | 13.52 |
 | A → Y fall energy, fJ | -6.20 | -5.92 | -4.50 | -4.51 |
 
 ## Leakage

@@ -40,18 +40,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | A0 → X fall transition, ps | 41.5 | 38.2 | 66.1 | 59.4 |
 | A0 → X rise energy, fJ | 4.93 | 5.10 | 4.21 | 4.38 |
 | A0 → X fall energy, fJ | 14.35 | 14.80 | 11.42 | 11.81 |
-| A1 → X rise delay, ps | 117.7 | 106.6 | 168.3 | 150.4 |
+| A1 → X rise delay, ps | 117.7 | 106.6 | 168.3 | 150.3 |
 | A1 → X fall delay, ps | 149.9 | 134.5 | 220.0 | 193.2 |
 | A1 → X rise transition, ps | 33.1 | 30.6 | 50.5 | 45.2 |
 | A1 → X fall transition, ps | 41.4 | 38.1 | 66.0 | 59.2 |
 | A1 → X rise energy, fJ | 4.83 | 5.00 | 4.14 | 4.31 |
-| A1 → X fall energy, fJ | 14.42 | 14.87 | 11.46 | 11.86 |
+| A1 → X fall energy, fJ | 14.42 | 14.87 | 11.46 | 11.85 |
 | S → X rise delay, ps | 121.2 | 108.2 | 176.6 | 156.4 |
 | S → X fall delay, ps | 159.9 | 141.8 | 237.4 | 208.2 |
 | S → X rise transition, ps | 32.6 | 30.5 | 50.5 | 45.3 |
 | S → X fall transition, ps | 37.1 | 33.9 | 58.8 | 52.9 |
 | S → X rise energy, fJ | 5.56 | 5.98 | 4.72 | 5.15 |
-| S → X fall energy, fJ | 25.17 | 25.73 | 19.82 | 20.33 |
+| S → X fall energy, fJ | 25.17 | 25.72 | 19.82 | 20.33 |
 
 ## Leakage
 

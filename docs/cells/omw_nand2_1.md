@@ -19,7 +19,7 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 3.02 | 3.05 | 2.92 | 2.95 |
+| A (input) | 3.02 | 3.04 | 2.91 | 2.95 |
 | B (input) | 3.97 | 4.04 | 3.78 | 3.87 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |

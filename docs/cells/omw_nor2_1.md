@@ -37,13 +37,13 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | A → Y fall delay, ps | 71.8 | 65.7 | 93.5 | 86.7 |
 | A → Y rise transition, ps | 48.4 | 46.6 | 66.5 | 61.2 |
 | A → Y fall transition, ps | 39.1 | 39.0 | 51.0 | 48.7 |
-| A → Y rise energy, fJ | 9.95 | 10.43 | 7.80 | 8.27 |
+| A → Y rise energy, fJ | 9.95 | 10.43 | 7.79 | 8.27 |
 | A → Y fall energy, fJ | -1.00 | -1.04 | -0.46 | -0.56 |
-| B → Y rise delay, ps | 72.2 | 64.5 | 96.6 | 86.6 |
+| B → Y rise delay, ps | 72.2 | 64.5 | 96.5 | 86.5 |
 | B → Y fall delay, ps | 64.2 | 58.1 | 85.0 | 78.0 |
 | B → Y rise transition, ps | 53.7 | 52.6 | 69.3 | 65.3 |
 | B → Y fall transition, ps | 36.5 | 36.3 | 44.1 | 42.7 |
-| B → Y rise energy, fJ | 7.24 | 7.53 | 5.74 | 5.93 |
+| B → Y rise energy, fJ | 7.23 | 7.52 | 5.74 | 5.93 |
 | B → Y fall energy, fJ | -1.61 | -1.51 | -1.04 | -1.03 |
 
 ## Leakage

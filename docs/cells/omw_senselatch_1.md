@@ -49,14 +49,14 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 389.4 | 309.3 | 688.4 | 506.5 |
-| CLK → Q (rising edge) fall transition, ps | 98.3 | 76.1 | 199.4 | 143.7 |
-| CLK → Q (rising edge) fall energy, fJ | 44.26 | 45.99 | 33.50 | 35.90 |
+| CLK → Q (rising edge) fall delay, ps | 389.3 | 309.3 | 688.0 | 506.4 |
+| CLK → Q (rising edge) fall transition, ps | 98.2 | 76.1 | 199.2 | 143.7 |
+| CLK → Q (rising edge) fall energy, fJ | 44.26 | 45.98 | 33.49 | 35.89 |
 | CLK → Q (falling edge) rise delay, ps | 185.5 | 167.1 | 284.9 | 255.8 |
 | CLK → Q (falling edge) rise transition, ps | 38.2 | 35.4 | 59.0 | 53.7 |
 | CLK → Q (falling edge) rise energy, fJ | 38.90 | 39.45 | 31.93 | 32.40 |
-| CLK → QN (rising edge) fall delay, ps | 290.6 | 256.1 | 457.7 | 394.5 |
-| CLK → QN (rising edge) fall transition, ps | 53.6 | 49.8 | 99.1 | 88.8 |
+| CLK → QN (rising edge) fall delay, ps | 290.6 | 256.2 | 457.7 | 394.5 |
+| CLK → QN (rising edge) fall transition, ps | 53.6 | 49.8 | 99.2 | 88.8 |
 | CLK → QN (rising edge) fall energy, fJ | 36.88 | 39.10 | 26.80 | 29.95 |
 | CLK → QN (falling edge) rise delay, ps | 182.1 | 164.0 | 280.3 | 251.9 |
 | CLK → QN (falling edge) rise transition, ps | 37.6 | 34.8 | 57.6 | 52.6 |
