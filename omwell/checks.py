@@ -379,7 +379,7 @@ def pin_access_faults(lef_text: str) -> list[str]:
         if layer == "Metal2":
             metal2.setdefault(macro, []).append((None, rect))
     faults = []
-    signal = {(m, p) for m, p, _, _ in pins if p not in ("VDD", "VSS", "VPW", "VNW")}
+    signal = {(m, p) for m, p, _, _ in pins if p not in POWER_NETS}
     for macro, pin in sorted(signal):
         if any(m == macro and p == pin and lay == "Metal2" for m, p, lay, _ in pins):
             continue  # the pin is on Metal2 already
