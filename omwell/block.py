@@ -6,7 +6,6 @@ at every corner and bias, and write docs/block.md.
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 import time
 from collections import Counter
@@ -14,22 +13,24 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import checks, sim
+from . import checks, sim, tool
 from .build import ROOT, cell_names
 
 DESIGN = "omw_demo"
 BUILD = ROOT / "build" / "flow"
 RESULTS = BUILD / "work" / "results" / "omwell" / DESIGN / "base"
 LOGS = BUILD / "work" / "logs" / "omwell" / DESIGN / "base"
+# about 2 minutes here; a stalled global placement must not hold CI
+FLOW_TIMEOUT = 1800
 FRAME_CELLS = ("omw_tap", "omw_end", "omw_fill_1", "omw_fill_2", "omw_fill_4", "omw_decap_4")
 
 
 def run_flow() -> float:
     """make -C flow from a clean work folder; returns the wall time in seconds."""
-    subprocess.run(["make", "-C", str(ROOT / "flow"), "clean-block"], check=True, capture_output=True)
+    tool.run(["make", "-C", ROOT / "flow", "clean-block"], 120, check=True)
     t0 = time.monotonic()
-    proc = subprocess.run(["make", "-C", str(ROOT / "flow")], capture_output=True, text=True)
-    (BUILD / "flow.log").write_text(proc.stdout + proc.stderr)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    proc = tool.run(["make", "-C", ROOT / "flow"], FLOW_TIMEOUT, log=BUILD / "flow.log")
     if proc.returncode != 0:
         raise RuntimeError(f"flow failed: see {BUILD / 'flow.log'}\n{proc.stdout[-3000:]}{proc.stderr[-2000:]}")
     return time.monotonic() - t0
@@ -67,7 +68,7 @@ def design_area(results: Path = RESULTS) -> tuple[float, float, float]:
                       "  set area [expr $area + double([$m getWidth]) * [$m getHeight]]\n"
                       "}\n"
                       "puts \"AREA [expr double([$core dx]) * [$core dy] / $dbu / $dbu] [expr $area / $dbu / $dbu]\"\n")
-    out = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True).stdout
+    out = tool.run(["openroad", "-no_init", "-exit", script], 300).stdout
     core, cells = (float(v) for v in re.search(r"AREA (\S+) (\S+)", out).groups())
     return core, cells, cells / core
 
@@ -84,9 +85,8 @@ def sta(corner: str, bias: str, results: Path = RESULTS) -> dict[str, float]:
                       "puts \"WNS_MIN [sta::worst_slack_cmd min]\"\n"
                       "puts \"TNS [total_negative_slack -max]\"\n"
                       "exit\n")
-    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True)
-    (BUILD / f"sta_{corner}_{bias}.log").write_text(proc.stdout + proc.stderr)
+    proc = tool.run(["sta", "-no_init", "-no_splash", "-exit", script], 300,
+                    log=BUILD / f"sta_{corner}_{bias}.log")
     vals = dict(re.findall(r"^(WNS_MAX|WNS_MIN|TNS) (\S+)", proc.stdout, re.M))
     if len(vals) != 3 or re.search(r"^Error", proc.stdout + proc.stderr, re.M):
         raise RuntimeError(f"sta at {corner}/{bias} failed:\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")

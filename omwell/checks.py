@@ -3,16 +3,18 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as kdb
 
+from . import tool
 from .canvas import canvas
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_PYTHON = os.environ.get("KIT_PYTHON", "/opt/eda/bin/python")
+# the block's DRC takes under two minutes here, its flat LVS one
+DECK_TIMEOUT = 900
 DRC = PDK / "libs.tech/klayout/tech/drc/run_drc.py"
 LVS = PDK / "libs.tech/klayout/tech/lvs/run_lvs.py"
 
@@ -68,8 +70,7 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [KIT_PYTHON, str(DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--no_density"]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
-    (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
+    proc = tool.run(cmd, DECK_TIMEOUT, log=run_dir / "drc.log", retries=1)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if proc.returncode != 0 and not reports:
         raise RuntimeError(f"kit DRC did not run on {gds}: see {run_dir / 'drc.log'}")
@@ -87,9 +88,8 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path) -> tuple[bool, st
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [KIT_PYTHON, str(LVS), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--run_mode=flat", "--combine_devices"]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
+    proc = tool.run(cmd, DECK_TIMEOUT, log=run_dir / "lvs.log", retries=1)
     log = proc.stdout + proc.stderr
-    (run_dir / "lvs.log").write_text(log)
     match = bool(re.search(r"Congratulations! Netlists match", log))
     return match, log
 

@@ -7,12 +7,12 @@ from __future__ import annotations
 
 import fcntl
 import os
-import subprocess
+import threading
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import build, cdl, checks, sim
+from . import build, cdl, checks, sim, tool
 
 ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
@@ -22,18 +22,22 @@ KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
 # comes out the same every time.
 STEADY = sim.STEADY
 STEADY_ENV = {"PDK": "ihp-sg13g2", **sim.STEADY_ENV}
+# the flip-flop takes about a minute on a loaded host
+KPEX_TIMEOUT = 600
+# klayout.db is not documented as safe for several Python threads at once
+_KDB = threading.Lock()
 
 
 def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> Path:
     """mode: klayout-pex's RC (resistors and capacitors) or CC (capacitors only)."""
     run = out / cell
-    gds = checks.lvs_wrapper(ROOT / "build" / "gds", cell, run / f"{cell}.gds")
+    with _KDB:
+        gds = checks.lvs_wrapper(ROOT / "build" / "gds", cell, run / f"{cell}.gds")
     cmd = STEADY + [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
            "--schematic", str(ROOT / "build" / "cdl" / f"{cell}.cdl"),
            "--2.5D", "--mode", mode, "--out-dir", str(run / "kpex")]
     env = dict(os.environ, **STEADY_ENV)
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=env)
-    (run / "kpex.log").write_text(proc.stdout + proc.stderr)
+    proc = tool.run(cmd, KPEX_TIMEOUT, env=env, log=run / "kpex.log", retries=1)
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not found:
         raise RuntimeError(f"kpex failed on {cell}: see {run / 'kpex.log'}")
@@ -97,8 +101,7 @@ def extract_kit(cell: str, out: Path = ROOT / "build" / "pex" / "kit", mode: str
     cmd = STEADY + [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(run / f"{cell}.gds"), "--cell", cell,
            "--schematic", str(run / f"{cell}.cdl"), "--2.5D", "--mode", mode,
            "--out-dir", str(run / "kpex")]
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, **STEADY_ENV))
-    (run / "kpex.log").write_text(proc.stdout + proc.stderr)
+    tool.run(cmd, KPEX_TIMEOUT, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log", retries=1)
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
     if not found:
         raise RuntimeError(f"kpex failed on kit cell {cell}: see {run / 'kpex.log'}")

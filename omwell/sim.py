@@ -10,10 +10,11 @@ import os
 import platform
 import re
 import shutil
-import subprocess
 import threading
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import tool
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -75,9 +76,8 @@ def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> str:
     spiceinit(run_dir)
     (run_dir / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    proc = subprocess.run(STEADY + ["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
-                          text=True, timeout=timeout, env=env)
-    (run_dir / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    proc = tool.run(STEADY + ["ngspice", "-b", f"{name}.sp"], timeout, cwd=run_dir, env=env,
+                    log=run_dir / f"{name}.log")
     if proc.returncode != 0 and "=" not in proc.stdout:
         raise RuntimeError(f"ngspice failed on {run_dir / name}.sp: see {name}.log")
     return proc.stdout

@@ -5,10 +5,9 @@ changes in the same step as a clock or enable edge."""
 from __future__ import annotations
 
 import itertools
-import subprocess
 from pathlib import Path
 
-from . import verilog
+from . import tool, verilog
 
 LATCH = [dict(GATE=1, D=0), dict(GATE=1, D=1), dict(GATE=0, D=1), dict(GATE=0, D=0),
          dict(GATE=1, D=0), dict(GATE=0, D=0), dict(GATE=0, D=1), dict(GATE=1, D=1),
@@ -41,8 +40,7 @@ def icarus(library: Path, name: str, vectors: list[dict], outputs: list[str], tm
     tb += ["  end", "endmodule"]
     tmp.mkdir(parents=True, exist_ok=True)
     (tmp / "tb.v").write_text("\n".join(tb) + "\n")
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp / "sim"), str(tmp / "tb.v"), str(library)],
-                   check=True)
-    out = subprocess.run(["vvp", "-n", str(tmp / "sim")], check=True, capture_output=True, text=True)
+    tool.run(["iverilog", "-g2012", "-o", tmp / "sim", tmp / "tb.v", library], 120, check=True)
+    out = tool.run(["vvp", "-n", tmp / "sim"], 120, check=True)
     rows = [line.split() for line in out.stdout.splitlines() if line.strip()]
     return [{o: (int(v) if v in "01" else "X") for o, v in zip(outputs, row)} for row in rows]

@@ -4,12 +4,11 @@ pulse-width checks; one arc per cell re-simulated between table points
 agrees with the table's interpolation within 10 %; a halved delay is caught."""
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from omwell import liberty, sim, verilog
+from omwell import liberty, sim, tool, verilog
 
 from test_extracted_function import extracted
 
@@ -34,7 +33,7 @@ report_checks -path_delay min_max -to [get_pins u3/RESET_B] -digits 3
 report_check_types -min_pulse_width -verbose
 exit
 """)
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    proc = tool.run(["sta", "-no_init", "-exit", script], 300)
     text = proc.stdout + proc.stderr
     (ROOT / "build" / "checks").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "checks" / f"sta_{lib.stem}.log").write_text(text)

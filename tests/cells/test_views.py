@@ -1,11 +1,10 @@
 """Views against the layout: LEF pins, kit-cell XOR, regenerated LEF (needs `make build`)."""
 import os
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 
-from omwell import build, checks
+from omwell import build, checks, tool
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 GDS = ROOT / "build" / "gds"
@@ -49,8 +48,7 @@ def test_generated_views_equal_the_committed_ones():
     again from the sources: they must come out as committed (deterministic, and no
     source changed without its views)."""
     views = ["lef", "verilog", "docs/area.md"]
-    diff = subprocess.run(["git", "status", "--porcelain", "--", *views], cwd=ROOT,
-                          capture_output=True, text=True, check=True).stdout
+    diff = tool.run(["git", "status", "--porcelain", "--", *views], 60, cwd=ROOT, check=True).stdout
     assert diff == "", f"regenerated views differ from the committed ones:\n{diff}"
 
 

@@ -2,7 +2,6 @@
 Icarus Verilog: every input combination of a combinational cell, and sequences through
 reset, capture, hold and transparency for the latch and the flip-flop."""
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
