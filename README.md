@@ -104,6 +104,14 @@ column over nBuLay; a Metal2 strap there joins the two VSS rails). Site: `Omwell
 
 ## Checks (`make test`)
 
+Every outside tool (ngspice, kpex, the kit's decks, OpenROAD, sta, the flow) runs through
+`omwell/tool.py`: with stdin on /dev/null (an xdist worker's stdin is its channel to the
+controller) and a time limit, after which the tool's whole process group is killed and the
+check fails naming the command; the KLayout decks and kpex are run once more after a stall.
+A test still running after 30 minutes prints every thread's stack (`faulthandler_timeout`).
+One CI run stopped at its 7200 s limit with two tests unfinished, which a clean clone here
+never repeated (560–840 s in three runs); these limits turn such a stall into a named failure.
+
 - `tests/unit`: CDL reader and converter (parsing, suffixes, scaling, mapping, twins,
   ordering, errors naming file and line, and a run with the unit scaling dropped, which must
   fail).
