@@ -7,8 +7,8 @@ from __future__ import annotations
 
 import fcntl
 import os
-import threading
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -33,11 +33,14 @@ def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> 
     run = out / cell
     with _KDB:
         gds = checks.lvs_wrapper(ROOT / "build" / "gds", cell, run / f"{cell}.gds")
-    cmd = STEADY + [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
-           "--schematic", str(ROOT / "build" / "cdl" / f"{cell}.cdl"),
-           "--2.5D", "--mode", mode, "--out-dir", str(run / "kpex")]
-    env = dict(os.environ, **STEADY_ENV)
-    proc = tool.run(cmd, KPEX_TIMEOUT, env=env, log=run / "kpex.log", retries=1)
+    return _kpex(gds, ROOT / "build" / "cdl" / f"{cell}.cdl", cell, mode, run)
+
+
+def _kpex(gds: Path, schematic: Path, cell: str, mode: str, run: Path) -> Path:
+    """kpex (2.5D, run steady) on one cell into run/kpex; returns its netlist."""
+    cmd = STEADY + [KPEX, "--pdk", "ihp-sg13g2", "--gds", gds, "--cell", cell, "--schematic", schematic,
+                    "--2.5D", "--mode", mode, "--out-dir", run / "kpex"]
+    proc = tool.run(cmd, KPEX_TIMEOUT, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log", retries=1)
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not found:
         raise RuntimeError(f"kpex failed on {cell}: see {run / 'kpex.log'}")
@@ -98,11 +101,4 @@ def extract_kit(cell: str, out: Path = ROOT / "build" / "pex" / "kit", mode: str
     text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
     start = text.index(f".SUBCKT {cell} ")
     (run / f"{cell}.cdl").write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
-    cmd = STEADY + [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(run / f"{cell}.gds"), "--cell", cell,
-           "--schematic", str(run / f"{cell}.cdl"), "--2.5D", "--mode", mode,
-           "--out-dir", str(run / "kpex")]
-    tool.run(cmd, KPEX_TIMEOUT, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log", retries=1)
-    found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
-    if not found:
-        raise RuntimeError(f"kpex failed on kit cell {cell}: see {run / 'kpex.log'}")
-    return found[0]
+    return _kpex(run / f"{cell}.gds", run / f"{cell}.cdl", cell, mode, run)

@@ -25,14 +25,12 @@ def run(cmd: list[str], timeout: float, *, cwd: Path | None = None, env: dict | 
         check: bool = False, log: Path | None = None, retries: int = 0) -> subprocess.CompletedProcess:
     """Run cmd to completion within `timeout` seconds, capturing its text output (written
     to `log` when given, also on a timeout)."""
-    for attempt in range(retries + 1):
+    for _ in range(retries):
         try:
             return _run_once(cmd, timeout, cwd, env, check, log)
         except ToolTimeout as stall:
-            if attempt == retries:
-                raise
             sys.stderr.write(f"omwell: {stall}; running it again\n")
-    raise AssertionError("unreachable")
+    return _run_once(cmd, timeout, cwd, env, check, log)
 
 
 def _run_once(cmd, timeout, cwd, env, check, log) -> subprocess.CompletedProcess:

@@ -33,10 +33,9 @@ report_checks -path_delay min_max -to [get_pins u3/RESET_B] -digits 3
 report_check_types -min_pulse_width -verbose
 exit
 """)
-    proc = tool.run(["sta", "-no_init", "-exit", script], 300)
-    text = proc.stdout + proc.stderr
     (ROOT / "build" / "checks").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "checks" / f"sta_{lib.stem}.log").write_text(text)
+    proc = tool.run(["sta", "-no_init", "-exit", script], 300, log=ROOT / "build" / "checks" / f"sta_{lib.stem}.log")
+    text = proc.stdout + proc.stderr
     assert "Error" not in text and "data arrival time" in text, text
     assert "omw_dfrtp_1" in text
     # the flip-flop's timing checks are read: setup, hold, recovery, removal, pulse width
