@@ -55,25 +55,31 @@ def _header(first: str) -> list[str]:
     return [f"| {first} | " + " | ".join(LABELS) + " |", "|---|" + "---|" * len(LABELS)]
 
 
-def _timings(cells) -> list[tuple[str, str, str]]:
-    """(output pin, related pin, timing type) of every delay arc, in the first file's order."""
+def _when(group) -> str | None:
+    return None if group["when"] is None else _s(group["when"])
+
+
+def _timings(cells) -> list[tuple[str, str, str, str | None]]:
+    """(output pin, related pin, timing type, side state or None for the default arc) of
+    every delay arc, in the first file's order."""
     out = []
     for pin in cells[0].get_groups("pin"):
         for t in pin.get_groups("timing"):
             if _s(pin["direction"]) == "output":
-                out.append((_s(pin.args[0]), _s(t["related_pin"]), _s(t["timing_type"])))
+                out.append((_s(pin.args[0]), _s(t["related_pin"]), _s(t["timing_type"]), _when(t)))
     return out
 
 
-def _timing(cell, out: str, related: str, kind: str):
+def _timing(cell, out: str, related: str, kind: str, when: str | None = None):
     pin = _group(cell, "pin", out)
     return next(t for t in pin.get_groups("timing")
-                if _s(t["related_pin"]) == related and _s(t["timing_type"]) == kind)
+                if _s(t["related_pin"]) == related and _s(t["timing_type"]) == kind and _when(t) == when)
 
 
-def _power(cell, out: str, related: str):
+def _power(cell, out: str, related: str, when: str | None = None):
     pin = _group(cell, "pin", out)
-    return next((p for p in pin.get_groups("internal_power") if _s(p["related_pin"]) == related), None)
+    return next((p for p in pin.get_groups("internal_power")
+                 if _s(p["related_pin"]) == related and _when(p) == when), None)
 
 
 def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> str:
@@ -120,7 +126,9 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
               "tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD; "
               "fwd: forward well bias, VPW +0.3 V, VNW = VDD − 0.3 V. From ngspice on the "
               "klayout-pex extracted netlist (`make lib`).", "",
-              "## Pins", "", *_header("pin (direction): input capacitance, fF")]
+              "## Pins", "", "Input capacitance: the most a driver sees, over both edges and every "
+              "state of the other inputs (and of the stored value).", "",
+              *_header("pin (direction): input capacitance, fF")]
     for pin in sub.ports:
         if pin in POWER_PINS:
             lines.append(f"| {pin} ({POWER_PINS[pin]}) | " + " | ".join("—" for _ in LABELS) + " |")
@@ -138,19 +146,22 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
         lines += [f"## Delays at 0.1 ns input slew and {4 * drive} fF load", "",
                   "Delay from 50 % to 50 %, transition 20-80 %; internal energy per output "
                   "transition (supply energy less the load's C·VDD² on a rise; negative where "
-                  "the input's gate charge flows back into the supply). "
+                  "the input's gate charge flows back into the supply). An arc without a "
+                  "condition is the worst of its side states (its energy their mean); where the "
+                  "states differ by more than 5 %, each has its own arc (`when`). "
                   f"Plots of delay against load: `make plots` writes build/plots/{name}.svg.", "",
                   *_header("arc")]
-        for out, related, kind in arcs:
-            timings = [_timing(cell, out, related, kind) for cell in cells]
+        for out, related, kind, when in arcs:
+            timings = [_timing(cell, out, related, kind, when) for cell in cells]
             arrow = f"{related} → {out}" + ("" if kind == "combinational" else f" ({kind.replace('_', ' ')})")
+            arrow += f" when `{when}`" if when else ""
             for key, label in (("cell_rise", "rise delay, ps"), ("cell_fall", "fall delay, ps"),
                                ("rise_transition", "rise transition, ps"),
                                ("fall_transition", "fall transition, ps")):
                 tables = [_table(t, key) for t in timings]
                 if tables[0] is not None:
                     lines.append(_row(f"{arrow} {label}", [t[MID][MID] * 1e3 for t in tables]))
-            powers = [_power(cell, out, related) for cell in cells]
+            powers = [_power(cell, out, related, when) for cell in cells]
             for key, label in (("rise_power", "rise energy, fJ"), ("fall_power", "fall energy, fJ")):
                 if _group(timings[0], "cell_" + key.split("_")[0]) is None:
                     continue  # the energy of a transition this arc does not make
@@ -223,11 +234,11 @@ def plots(out_dir: Path, lib_dir: Path = ROOT / "lib") -> list[Path]:
     for cell0 in libs[0].get_groups("cell"):
         name = _s(cell0.args[0])
         cells = [_group(lib, "cell", name) for lib in libs]
-        arcs = _timings(cells)
+        arcs = [a for a in _timings(cells) if a[3] is None]
         if not arcs:
             continue
         fig, axes = plt.subplots(1, len(arcs), figsize=(4.2 * len(arcs), 3.4), squeeze=False)
-        for ax, (out, related, kind) in zip(axes[0], arcs):
+        for ax, (out, related, kind, _) in zip(axes[0], arcs):
             for k, (cell, label) in enumerate(zip(cells, LABELS)):
                 t = _timing(cell, out, related, kind)
                 for key, style in (("cell_rise", "-"), ("cell_fall", "--")):

@@ -47,6 +47,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import build, extract, report, sim, verilog
+from .function import arcs, condition
 
 ROOT = build.ROOT
 RUNS = ROOT / "build" / "char"
@@ -58,35 +59,20 @@ PULSE_SLEW = 0.05e-9  # edges of the minimum-pulse-width tests
 PUSH_OUT = 1.1  # a constraint fails once Q crosses later than 110 % of its delay
 STEPS = 9  # bisection steps: about 2 ps
 TSTEP = "10p"  # transient step: ngspice's largest step is min(TSTEP, stop/50)
+# The table sweeps let the step follow the edges: ngspice's default charge tolerance
+# (chgtol 1e-14 C) is above the charge of a few-fF node, so its truncation error control
+# never acted and the step stayed at 10 ps, too coarse for a 10 ps edge (omw_inv_1 at tt,
+# 20 ps, 1 fF: transition 12.1 ps against 10.4 ps with a 0.5 ps step). With these the
+# delays, transitions and energies are within 1 % of the 0.5 ps run, the largest step
+# 20 ps where nothing moves, at 1.1 (inverter) to 1.6 (flip-flop) times the run time.
+SWEEP_OPTIONS = ".option chgtol=1e-19 trtol=0.5"
+SWEEP_TMAX = "20p"
 PROBE_TSTEP = "20p"  # bisection runs: the checks read levels, not slopes (same results as 5p)
 
 
 def drive(cell: str) -> int:
     m = re.search(r"_(\d+)$", cell)
     return int(m.group(1)) if m else 1
-
-
-def evaluate(expr: str, values: dict[str, int]) -> int:
-    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    py = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", py)
-    py = py.replace("1'b1", "1").replace("1'b0", "0")
-    return int(bool(eval(py, {}, dict(values))))
-
-
-def arcs(spec: dict) -> list[tuple[str, str, dict, str]]:
-    """(input, output, the other inputs, timing sense) for each sensitizable arc."""
-    out = []
-    for o, expr in spec.get("function", {}).items():
-        ins = verilog._inputs(expr)
-        for pin in ins:
-            others = [i for i in ins if i != pin]
-            for bits in itertools.product((0, 1), repeat=len(others)):
-                side = dict(zip(others, bits))
-                lo, hi = evaluate(expr, {**side, pin: 0}), evaluate(expr, {**side, pin: 1})
-                if lo != hi:
-                    out.append((pin, o, side, "positive_unate" if hi else "negative_unate"))
-                    break
-    return out
 
 
 def _ns(t: float) -> str:
@@ -122,13 +108,13 @@ def _sweep(netlist: Path, cell: str, out: str, stimulus: list[str], meas: list[s
            slews, loads, stop: float) -> list[list[float]]:
     """All slew x load points of one arc in one ngspice run: the measures per point."""
     ports = sim.subckt_ports(netlist, cell)
-    lines = _head(netlist, cell, corner, bias, name)
+    lines = _head(netlist, cell, corner, bias, name) + [SWEEP_OPTIONS]
     lines += [".param tslew=100p cload=4f"] + stimulus
     lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 'cload'", ".control",
               f"foreach s {' '.join(f'{x * 1e12:g}p' for x in slews)}",
               f"  foreach c {' '.join(f'{x * 1e15:g}f' for x in loads)}",
               "    alterparam tslew=$s", "    alterparam cload=$c", "    reset",
-              f"    tran {TSTEP} {_ns(stop)}"]
+              f"    tran {TSTEP} {_ns(stop)} 0 {SWEEP_TMAX}"]
     lines += [f"    meas tran m{k} {m}" for k, m in enumerate(meas)]
     lines += ['    echo "POINT ' + " ".join(f"$&m{k}" for k in range(len(meas))) + '"',
               "    destroy all", "  end", "end", ".endc", ".end"]
@@ -183,9 +169,10 @@ def arc_tables(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: 
     out_r, out_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
     meas = _edge_meas(pin, "rise", 1, out, out_r, v) + _edge_meas(pin, "fall", 1, out, out_f, v)
     loads = loads or [c * drive(cell) for c in LOADS]
+    state = "".join(f"_{p}{val}" for p, val in sorted(side.items()))
     return _two_edge_tables(netlist, cell, out, stimulus, meas, ((0.25e-9, 2.95e-9), (2.95e-9, 5.5e-9)),
                             out_r, corner, bias, run_dir,
-                            f"{cell}_{pin}_{out}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
+                            f"{cell}_{pin}_{out}{state}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
                             slews, loads, 5.5e-9)
 
 
@@ -265,22 +252,91 @@ def comparator_tables(netlist: Path, cell: str, comp: dict, out: str, corner: si
             {"cell_rise": plain(2), "rise_transition": plain(3), "rise_power": energy(7, True), **common})
 
 
-def pin_capacitances(netlist: Path, cell: str, inputs: list[str], corner: sim.Corner,
-                     bias: sim.Bias, run_dir: Path) -> dict[str, float]:
-    """The charge each input draws while it rises (100 ps, 20-80 %; the others low), over
-    VDD: farads. One run: the inputs rise one after the other, 2.5 ns apart."""
+CAP_EDGE = 2.5e-9  # the measured edge of an input (50 %); the preamble ends before 1.9 ns
+CAP_SLEW = 0.1e-9  # its 20-80 % slew
+
+
+def _store(seq: dict, levels: dict, stored: int, pin: str, new: int) -> int:
+    """The flip-flop's or latch's content after `pin` moves to `new`."""
+    if seq["kind"] == "flipflop":
+        if (levels | {pin: new})[seq["reset_b"]] == 0:
+            return 0
+        return levels[seq["data"]] if pin == seq["clock"] and new and not levels[pin] else stored
+    after = levels | {pin: new}
+    return after[seq["data"]] if after[seq["enable"]] else stored
+
+
+def cap_states(spec: dict, inputs: list[str], pin: str) -> list[tuple[dict, list, dict, int | None]]:
+    """Every state from which `pin` makes its measured edge: (first levels of the inputs;
+    events (time, input, level) that lead from them to the state; the levels of every
+    input at the edge, the pin's own start level included; the stored value or None).
+    Inputs that store nothing start at their levels (the operating point: internal nodes
+    settled). A flip-flop starts in reset, a latch transparent: a clock edge writes the
+    stored value, then the inputs move to their levels, clock first (its edge keeps the
+    content), so no state is left undefined; the comparator's clock rises last."""
+    seq = spec.get("sequential")
+    clock = (spec.get("comparator") or {}).get("clock")
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        target = dict(zip(inputs, bits))
+        for q in ((0, 1) if seq else (None,)):
+            if seq and seq["kind"] == "flipflop":
+                c, d, r = seq["clock"], seq["data"], seq["reset_b"]
+                first, stored = {c: 0, d: 0, r: 0}, 0
+                steps = [(0.2e-9, r, 1), (0.4e-9, d, q), (0.6e-9, c, 1), (0.9e-9, c, 0)]
+                order = [c, d, r]
+            elif seq:
+                g, d = seq["enable"], seq["data"]
+                first, stored = {g: 1, d: 0}, 0
+                steps = [(0.4e-9, d, q), (0.7e-9, g, 0)]
+                order = [g, d]
+            elif clock:
+                # the comparator decides at its clock's rise, after its inputs are settled
+                first, stored, steps, order = {**target, clock: 0}, None, [], [clock]
+            else:
+                first, stored, steps, order = dict(target), None, [], []
+            steps += [(1.2e-9 + 0.25e-9 * k, p, target[p]) for k, p in enumerate(order)]
+            levels, events = dict(first), []
+            for t, p, new in steps:
+                if levels[p] != new:
+                    if seq:
+                        stored = _store(seq, levels, stored, p, new)
+                    levels[p] = new
+                    events.append((t, p, new))
+            # the value written counts even where a clear overwrote it: the flip-flop's
+            # master may still hold it (RESET_B's capacitance differs by 2.5 % then)
+            out.append((first, events, levels, stored))
+    return out
+
+
+def pin_capacitances(netlist: Path, cell: str, spec: dict, inputs: list[str], corner: sim.Corner,
+                     bias: sim.Bias, run_dir: Path) -> dict[str, dict[str, list[float]]]:
+    """Each input's capacitance in every state of the other inputs and of the stored value,
+    for a rising and a falling edge: the charge the input draws (returns) during its edge
+    (100 ps, 20-80 %) over VDD, in farads. One run: one copy of the cell per state."""
     v = corner.vdd
     ports = sim.subckt_ports(netlist, cell)
     name = f"{cell}_cap_{corner.name}_{bias.name}"
     lines = _head(netlist, cell, corner, bias, name)
-    meas = []
-    for k, pin in enumerate(inputs):
-        t = 0.5e-9 + 2.5e-9 * k
-        lines.append(_pwl(pin, 0, [(_ns(t + 0.1e-9 / 1.2), v, "100p"), (_ns(t + 1.6e-9), 0, "100p")]))
-        meas.append(f".meas tran q{k} integ i(V{pin}) from={_ns(t - 0.1e-9)} to={_ns(t + 1.3e-9)}")
-    lines += [f"Xdut {' '.join(ports)} {cell}", f".tran {TSTEP} {_ns(0.5e-9 + 2.5e-9 * len(inputs))}"]
+    meas, copies = [], []
+    for pin in inputs:
+        for first, events, levels, _ in cap_states(spec, inputs, pin):
+            k = len(copies)
+            for p in inputs:
+                edges = [(_ns(t), lv * v, "20p") for t, q, lv in events if q == p]
+                if p == pin:
+                    edges.append((_ns(CAP_EDGE), (1 - levels[p]) * v, _ns(CAP_SLEW)))
+                lines.append(_pwl(f"{p}_{k}", first[p] * v, edges))
+            lines.append(f"X{k} {' '.join(p if p in verilog.POWER else f'{p}_{k}' for p in ports)} {cell}")
+            meas.append(f".meas tran q{k} integ i(V{pin}_{k}) from={_ns(CAP_EDGE - 0.2e-9)} "
+                        f"to={_ns(CAP_EDGE + 1.3e-9)}")
+            copies.append((pin, "fall" if levels[pin] else "rise"))
+    lines += [f".tran {TSTEP} {_ns(CAP_EDGE + 1.5e-9)}"]
     found = sim.run("\n".join(lines + meas + [".end"]) + "\n", run_dir, name)
-    return {pin: abs(found[f"q{k}"]) / v for k, pin in enumerate(inputs)}
+    caps: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in inputs}
+    for k, (pin, edge) in enumerate(copies):
+        caps[pin][edge].append(abs(found[f"q{k}"]) / v)
+    return caps
 
 
 def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, bias: sim.Bias,
@@ -456,8 +512,9 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
     key = (cell, corner.name, bias.name)
     out = []
     if inputs:
-        out.append((size * 0.3 * len(inputs), key + ("caps",),
-                    lambda: pin_capacitances(netlist, cell, inputs, corner, bias, run)))
+        copies = sum(len(cap_states(spec, inputs, p)) for p in inputs)
+        out.append((size * copies * (CAP_EDGE + 1.5e-9) * 1e9, key + ("caps",),
+                    lambda: pin_capacitances(netlist, cell, spec, inputs, corner, bias, run)))
     seq = spec.get("sequential")
     if seq:
         # states that fix what is stored: the flip-flop in reset, the latch transparent
@@ -467,16 +524,17 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
         out.append((size * 0.2 * len(states), key + ("leakages",), lambda states=states: {
             tuple(sorted(st.items())): w for st, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
         clk = seq.get("clock") or seq["enable"]
-        out.append((size * table * 6.5, key + ("arc", clk, seq["output"], "non_unate", "rising_edge"),
+        out.append((size * table * 6.5, key + ("arc", clk, seq["output"], "non_unate", "rising_edge", (), "non_unate"),
                     lambda: clock_tables(netlist, cell, seq, corner, bias, run)))
         if seq["kind"] == "latch":
             side = {seq["enable"]: 1}
             out.append((size * table * 5.5, key + ("arc", seq["data"], seq["output"], "positive_unate",
-                                                   "combinational"),
+                                                   "combinational", tuple(side.items()), "positive_unate"),
                         lambda: arc_tables(netlist, cell, seq["data"], seq["output"], side, "positive_unate",
                                            corner, bias, run)))
         else:
-            out.append((size * table * 4, key + ("arc", seq["reset_b"], seq["output"], "positive_unate", "clear"),
+            out.append((size * table * 4, key + ("arc", seq["reset_b"], seq["output"], "positive_unate", "clear", (),
+                                                "positive_unate"),
                         lambda: clear_tables(netlist, cell, seq, corner, bias, run)))
         for (pin, kind, edge), probe in sequential_probes(seq, corner.vdd).items():
             points = [(PULSE_SLEW, PULSE_SLEW)] if kind == "min_pulse_width" else _constraint_points()
@@ -501,10 +559,12 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[
         states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
         out.append((size * 0.2 * len(states), key + ("leakages",), lambda: {
             tuple(sorted(s.items())): w for s, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
-        for pin, o, side, sense in arcs(spec):
-            out.append((size * table * 5.5, key + ("arc", pin, o, sense, "combinational"),
-                        lambda pin=pin, o=o, side=side, sense=sense: arc_tables(
-                            netlist, cell, pin, o, side, sense, corner, bias, run)))
+        for arc in arcs(spec):
+            for state, sense in zip(arc.states, arc.senses):
+                out.append((size * table * 5.5, key + ("arc", arc.pin, arc.out, arc.sense, "combinational",
+                                                       state, sense),
+                            lambda arc=arc, state=state, sense=sense: arc_tables(
+                                netlist, cell, arc.pin, arc.out, dict(state), sense, corner, bias, run)))
     return out
 
 
@@ -527,7 +587,7 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
         done = list(pool.map(run, work))
     results: dict = {}
     for key, value in done:
-        data = results.setdefault(key[:3], {"arcs": [], "caps": {}, "leakage": {}, "constraints": {},
+        data = results.setdefault(key[:3], {"arcs": {}, "caps": {}, "leakage": {}, "constraints": {},
                                             "pulse": {}})
         part = key[3]
         if part == "caps":
@@ -535,11 +595,12 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
         elif part in ("leakage", "leakages"):
             data["leakage"].update(value)
         elif part == "arc":
-            data["arcs"].append(key[4:] + (value,))
+            # (pin, output, timing sense, timing type) -> [(side state, its sense, tables)]
+            data["arcs"].setdefault(key[4:8], []).append((key[8], key[9], value))
         elif part == "comparator":
             clk = verilog.definition(ROOT / "cells" / key[0])["comparator"]["clock"]
-            data["arcs"].append((clk, key[4], "non_unate", "rising_edge", value[0]))
-            data["arcs"].append((clk, key[4], "non_unate", "falling_edge", value[1]))
+            for kind, tables in (("rising_edge", value[0]), ("falling_edge", value[1])):
+                data["arcs"][(clk, key[4], "non_unate", kind)] = [((), "non_unate", tables)]
         elif part == "probe":
             pin, kind, edge = key[4:]
             if kind == "min_pulse_width":
@@ -547,7 +608,8 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
             else:
                 data["constraints"].setdefault((pin, kind), {})[edge] = value
     for data in results.values():
-        data["arcs"].sort(key=lambda a: (a[1], a[0]))
+        data["arcs"] = {k: sorted(v, key=lambda s: s[0]) for k, v in sorted(
+            data["arcs"].items(), key=lambda kv: (kv[0][1], kv[0][0], kv[0][3] != "rising_edge", kv[0][3]))}
     return results
 
 
@@ -570,11 +632,88 @@ def _when(state: tuple) -> str:
     return " & ".join(p if v else f"!{p}" for p, v in state)
 
 
+TIMING_KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_KEYS = ("rise_power", "fall_power")
+# The side states of an arc get `when` arcs of their own once one of them differs from the
+# worst by more than this at some table point (delay or transition). Below it a state's
+# own table would tell an STA tool less than the tables' own error: interpolation between
+# the points is off by up to 3 % (the spot checks), an ideal input ramp by 2 to 10 %.
+SPLIT = 0.05
+
+
+def worst(states: list[tuple]) -> dict:
+    """The default table of an arc: at every point the largest delay and transition of any
+    side state (for a non-unate arc, of either input edge)."""
+    out = {"loads": states[0][2]["loads"], "slews": states[0][2]["slews"]}
+    for key in TIMING_KEYS:
+        tables = [t[key] for _, _, t in states if key in t]
+        if tables:
+            out[key] = [[max(t[i][j] for t in tables) for j in range(len(tables[0][0]))]
+                        for i in range(len(tables[0]))]
+    return out
+
+
+def spread(states: list[tuple]) -> float:
+    """The largest difference, relative to the worst, between the side states' delays or
+    transitions at one table point."""
+    top, diff = worst(states), 0.0
+    for _, _, tables in states:
+        for key in TIMING_KEYS:
+            if key in tables:
+                diff = max([diff] + [1 - x / m for row, mrow in zip(tables[key], top[key])
+                                     for x, m in zip(row, mrow)])
+    return diff
+
+
+def mean_power(states: list[tuple]) -> dict:
+    """The default internal energy of an arc: the mean over its side states (each as likely)."""
+    out = {}
+    for key in POWER_KEYS:
+        tables = [t[key] for _, _, t in states if key in t]
+        if tables:
+            out[key] = ([[sum(t[i][j] for t in tables) / len(tables) for j in range(len(tables[0][0]))]
+                         for i in range(len(tables[0]))], states[0][2]["loads"])
+    return out
+
+
+def split_arcs(results: dict) -> set[tuple[str, str, str]]:
+    """(cell, input, output) of every arc whose side states differ by more than SPLIT in any
+    file: these get `when` arcs in all four, so a cell's SDF conditions do not change
+    between corners."""
+    return {(cell, pin, out) for (cell, _, _), data in results.items()
+            for (pin, out, _, _), states in data["arcs"].items() if len(states) > 1 and spread(states) > SPLIT}
+
+
+def _timing_group(pin: str, sense: str, kind: str, tables: dict, state: tuple = ()) -> list[str]:
+    out = ["      timing () {", f'        related_pin : "{pin}";']
+    if state:
+        out += [f'        when : "{_when(state)}";', f'        sdf_cond : "{condition(state)}";']
+    out += [f"        timing_sense : {sense};", f"        timing_type : {kind};"]
+    for key in TIMING_KEYS:
+        if key in tables:
+            out += [f"        {key} (delay_5x5) {{", f"          index_2 ({_index(tables['loads'], 1e12)});",
+                    f"          values ({_vals(tables[key], 1e9)});", "        }"]
+    return out + ["      }"]
+
+
+def _power_group(pin: str, groups: dict, state: tuple = ()) -> list[str]:
+    out = ["      internal_power () {", f'        related_pin : "{pin}";']
+    out += [f'        when : "{_when(state)}";'] if state else []
+    for key in POWER_KEYS:
+        if key in groups:
+            values, loads = groups[key]
+            out += [f"        {key} (energy_5x5) {{", f"          index_2 ({_index(loads, 1e12)});",
+                    f"          values ({_vals(values, 1e12, 6)});", "        }"]
+    return out + ["      }"]
+
+
 def _index(values, scale: float) -> str:
     return '"' + ", ".join(f"{x * scale:g}" for x in values) + '"'
 
 
-def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], areas: dict[str, float]) -> str:
+def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], areas: dict[str, float],
+              split: set[tuple[str, str, str]] = frozenset()) -> str:
+    """The Liberty file of one corner and bias; `split` names the arcs written per side state."""
     name = f"omwell_{corner.name}_{bias.name}"
     vpw, vnw = bias.vpw(corner), bias.vnw(corner)
     out = [f"/* Generated by `make lib` (python -m omwell.liberty); do not edit. */",
@@ -606,7 +745,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
            "    variable_2 : constrained_pin_transition;",
            f"    index_1 ({_index(CSLEWS, 1e9)});", f"    index_2 ({_index(CSLEWS, 1e9)});", "  }"]
     for cell in sorted(areas):
-        data = results.get(cell, {"arcs": [], "caps": {}, "leakage": {}, "constraints": {}, "pulse": {}})
+        data = results.get(cell, {"arcs": {}, "caps": {}, "leakage": {}, "constraints": {}, "pulse": {}})
         spec = verilog.definition(ROOT / "cells" / cell)
         leak = data["leakage"]
         out += [f"  cell ({cell}) {{", f"    area : {areas[cell]:.4f};"]
@@ -634,7 +773,15 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
             for edge in ("high", "low"):
                 if (pin, edge) in data["pulse"]:
                     extra.append(f"      min_pulse_width_{edge} : {_num(data['pulse'][(pin, edge)] * 1e9, 4)};")
-            out += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {cap * 1e12:.5f};",
+            # what a driver sees at most, over the other inputs' and the stored states
+            pf = lambda x: f"{x * 1e12:.5f}"
+            rise, fall = cap["rise"], cap["fall"]
+            out += [f"    pin ({pin}) {{", "      direction : input;",
+                    f"      capacitance : {pf(max(rise + fall))};",
+                    f"      rise_capacitance : {pf(max(rise))};",
+                    f"      rise_capacitance_range ({pf(min(rise))}, {pf(max(rise))});",
+                    f"      fall_capacitance : {pf(max(fall))};",
+                    f"      fall_capacitance_range ({pf(min(fall))}, {pf(max(fall))});",
                     '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
                     '      related_bias_pin : "VPW VNW";'] + extra
             for (cpin, kind), tables in sorted(data["constraints"].items()):
@@ -665,33 +812,24 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
                     f"      max_capacitance : {LOADS[-1] * drive(cell) * 1e12:g};",
                     '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
                     '      related_bias_pin : "VPW VNW";']
-            for pin, arc_out, sense, kind, tables in data["arcs"]:
+            # the default arc holds the worst side state; split arcs add one per state
+            powers: dict[str, dict] = {}
+            per_state = []
+            for (pin, arc_out, sense, kind), states in data["arcs"].items():
                 if arc_out != o:
                     continue
-                index_2 = f"          index_2 ({_index(tables['loads'], 1e12)});"
-                out += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
-                        f"        timing_type : {kind};"]
-                for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    if key in tables:
-                        out += [f"        {key} (delay_5x5) {{", index_2,
-                                f"          values ({_vals(tables[key], 1e9)});", "        }"]
-                out.append("      }")
-            # one internal_power group per related pin: the sense latch's two CLK arcs
-            # give its rise_power (falling edge) and fall_power (rising edge)
-            powers: dict[str, dict] = {}
-            for pin, arc_out, sense, kind, tables in data["arcs"]:
-                if arc_out == o:
-                    powers.setdefault(pin, {}).update(
-                        {k: (tables[k], tables["loads"]) for k in ("rise_power", "fall_power") if k in tables})
+                out += _timing_group(pin, sense, kind, worst(states))
+                # one internal_power group per related pin: the sense latch's two CLK arcs
+                # give its rise_power (falling edge) and fall_power (rising edge)
+                powers.setdefault(pin, {}).update(mean_power(states))
+                if (cell, pin, o) in split:
+                    for state, state_sense, tables in states:
+                        out += _timing_group(pin, state_sense, kind, tables, state)
+                        per_state.append((pin, state, mean_power([(state, state_sense, tables)])))
             for pin, groups in powers.items():
-                out += ["      internal_power () {", f'        related_pin : "{pin}";']
-                for key in ("rise_power", "fall_power"):
-                    if key in groups:
-                        values, loads = groups[key]
-                        out += [f"        {key} (energy_5x5) {{",
-                                f"          index_2 ({_index(loads, 1e12)});",
-                                f"          values ({_vals(values, 1e12, 6)});", "        }"]
-                out.append("      }")
+                out += _power_group(pin, groups)
+            for pin, state, groups in per_state:
+                out += _power_group(pin, groups, state)
             out.append("    }")
         out.append("  }")
     out.append("}")
@@ -715,8 +853,9 @@ SPOT_LOAD = 6e-15  # times the drive: between 4 and 8 fF
 
 def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias: sim.Bias,
                run_dir: Path) -> dict[str, tuple[float, float]]:
-    """One arc of the cell re-simulated between table points: {table: (simulated, from the
-    Liberty's interpolation)} for cell_rise and cell_fall, in seconds."""
+    """One arc of the cell re-simulated between table points, in every side state: {table:
+    (the worst state simulated, from the interpolation of the default table)} for cell_rise
+    and cell_fall, in seconds."""
     from liberty.parser import parse_liberty
 
     lib = parse_liberty(lib_text)
@@ -726,9 +865,11 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
     spec = verilog.definition(ROOT / "cells" / cell)
     load = SPOT_LOAD * drive(cell)
     if "function" in spec:
-        pin, out, side, sense = arcs(spec)[0]
-        sim_tables = arc_tables(netlist, cell, pin, out, side, sense, corner, bias, run_dir,
-                                (SPOT_SLEW,), [load])
+        arc = arcs(spec)[0]
+        pin, out = arc.pin, arc.out
+        sim_tables = worst([(state, sense, arc_tables(netlist, cell, pin, out, dict(state), sense, corner, bias,
+                                                      run_dir, (SPOT_SLEW,), [load]))
+                            for state, sense in zip(arc.states, arc.senses)])
     elif "comparator" in spec:
         comp = {**spec["comparator"], "spec": spec["spec"]}
         pin, out = comp["clock"], comp["output"]
@@ -738,7 +879,7 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
         pin, out = seq.get("clock") or seq["enable"], seq["output"]
         sim_tables = clock_tables(netlist, cell, seq, corner, bias, run_dir, (SPOT_SLEW,), [load])
     timing = next(t for t in group.get_groups("pin", out)[0].get_groups("timing")
-                  if str(t["related_pin"]).strip('"') == pin)
+                  if str(t["related_pin"]).strip('"') == pin and t["when"] is None)
     result = {}
     for key in ("cell_rise", "cell_fall"):
         if key not in sim_tables:
@@ -758,13 +899,14 @@ def generate(out_dir: Path, jobs: int | None = None, log=print) -> list[Path]:
     """Characterize every logic cell and write the four Liberty files into out_dir."""
     areas = {c: w * h for c, (w, h) in report.lef_sizes(ROOT / "lef" / "omwell.lef").items()}
     results = characterize_all(logic_cells(), jobs, log)
+    split = split_arcs(results)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for corner in sim.CORNERS:
         for bias in sim.BIASES:
             cells = {c: data for (c, co, b), data in results.items() if co == corner.name and b == bias.name}
             path = out_dir / f"omwell_{corner.name}_{bias.name}.lib"
-            path.write_text(write_lib(corner, bias, cells, areas))
+            path.write_text(write_lib(corner, bias, cells, areas, split))
             paths.append(path)
     return paths
 

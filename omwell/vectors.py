@@ -7,7 +7,7 @@ from __future__ import annotations
 import itertools
 from pathlib import Path
 
-from . import tool, verilog
+from . import function, tool
 
 LATCH = [dict(GATE=1, D=0), dict(GATE=1, D=1), dict(GATE=0, D=1), dict(GATE=0, D=0),
          dict(GATE=1, D=0), dict(GATE=0, D=0), dict(GATE=0, D=1), dict(GATE=1, D=1),
@@ -23,7 +23,7 @@ def vectors_for(spec: dict) -> tuple[list[dict], list[str]]:
     if "sequential" in spec:
         seq = spec["sequential"]
         return (LATCH if seq["kind"] == "latch" else FLOP), [seq["output"]]
-    ins = sorted({i for e in spec["function"].values() for i in verilog._inputs(e)})
+    ins = sorted({i for e in spec["function"].values() for i in function.inputs(e)})
     combos = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
     return combos, list(spec["function"])
 

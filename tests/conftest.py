@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 # Stage of each test file, for the time summary at the end of `make test`.
 STAGES = {
     "test_cdl.py": "unit", "test_converter.py": "unit", "test_functions.py": "unit", "test_tool.py": "unit",
+    "test_function_arcs.py": "unit", "test_arcs.py": "Liberty arcs (independent)",
     "test_drc_lvs.py": "DRC and LVS (array)", "test_views.py": "views",
     "test_extracted_function.py": "extraction and functional", "test_extracted_dc.py": "extraction and functional",
     "test_proof.py": "proof", "test_damage.py": "damage", "test_liberty.py": "Liberty",

@@ -15,7 +15,10 @@ module omw_aoi21_1 (A1, A2, B1, Y `ifdef USE_POWER_PINS , VDD, VSS, VPW, VNW `en
   specify
     (A1 => Y) = 0;
     (A2 => Y) = 0;
-    (B1 => Y) = 0;
+    if (A1 == 1'b0 && A2 == 1'b0) (B1 => Y) = 0;
+    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = 0;
+    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = 0;
+    ifnone (B1 => Y) = 0;
   endspecify
 endmodule
 `endcelldefine
@@ -262,9 +265,15 @@ module omw_mux2_1 (A0, A1, S, X `ifdef USE_POWER_PINS , VDD, VSS, VPW, VNW `endi
 `endif
   assign X = S ? A1 : A0;
   specify
-    (A0 => X) = 0;
-    (A1 => X) = 0;
-    (S => X) = 0;
+    if (A1 == 1'b0 && S == 1'b0) (A0 => X) = 0;
+    if (A1 == 1'b1 && S == 1'b0) (A0 => X) = 0;
+    ifnone (A0 => X) = 0;
+    if (A0 == 1'b0 && S == 1'b1) (A1 => X) = 0;
+    if (A0 == 1'b1 && S == 1'b1) (A1 => X) = 0;
+    ifnone (A1 => X) = 0;
+    if (A0 == 1'b0 && A1 == 1'b1) (S => X) = 0;
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = 0;
+    ifnone (S => X) = 0;
   endspecify
 endmodule
 `endcelldefine

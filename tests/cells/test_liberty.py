@@ -44,6 +44,37 @@ exit
         assert check in text, check
 
 
+@pytest.mark.parametrize("lib", LIBS, ids=[p.stem for p in LIBS])
+def test_opensta_reads_the_when_arcs(lib, tmp_path):
+    """omw_mux2_1's S arc per side state: OpenSTA lists both conditions, and with A0 = 1,
+    A1 = 0 set it disables the other state's arc and keeps this one."""
+    script = tmp_path / "sta.tcl"
+    script.write_text(f"""read_liberty {lib}
+read_verilog {ROOT / 'tests' / 'cases' / 'sta_mux.v'}
+link_design sta_mux
+report_edges -from u1/S -to u1/X
+puts "CASE"
+set_case_analysis 1 [get_ports a0]
+set_case_analysis 0 [get_ports a1]
+report_edges -from u1/S -to u1/X
+exit
+""")
+    proc = tool.run(["sta", "-no_init", "-exit", script], 300,
+                    log=ROOT / "build" / "checks" / f"sta_when_{lib.stem}.log")
+    text = proc.stdout + proc.stderr
+    assert "Error" not in text and "Warning" not in text, text
+    free, cased = text.split("CASE")
+    # one block per arc: its condition (if any), then its edges
+    blocks = lambda report: [b for b in report.split("S -> X combinational")[1:]]
+    conditions = sorted(re.search(r"Condition: (\S+)", b).group(1) for b in blocks(free) if "Condition" in b)
+    assert conditions == ["!A0*A1", "A0*!A1"], free
+    for block in blocks(cased):
+        if "Condition: A0*!A1" in block:
+            assert "Disabled" not in block and "^ -> v" in block and "v -> ^" in block, block
+        elif "Condition: !A0*A1" in block:
+            assert "Disabled by constant" in block, block
+
+
 SPECS = {p.parent.name: verilog.definition(p.parent) for p in sorted((ROOT / "cells").glob("*/*.cdl"))}
 LOGIC = [c for c, spec in SPECS.items() if {"sequential", "comparator"} & set(spec) or liberty.arcs(spec)]
 TT_ZERO = ROOT / "lib" / "omwell_tt_zero.lib"

@@ -14,7 +14,10 @@ module omw_aoi21_1 (A1, A2, B1, Y `ifdef USE_POWER_PINS , VDD, VSS, VPW, VNW `en
   specify
     (A1 => Y) = 0;
     (A2 => Y) = 0;
-    (B1 => Y) = 0;
+    if (A1 == 1'b0 && A2 == 1'b0) (B1 => Y) = 0;
+    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = 0;
+    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = 0;
+    ifnone (B1 => Y) = 0;
   endspecify
 endmodule
 `endcelldefine

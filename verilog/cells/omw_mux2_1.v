@@ -12,9 +12,15 @@ module omw_mux2_1 (A0, A1, S, X `ifdef USE_POWER_PINS , VDD, VSS, VPW, VNW `endi
 `endif
   assign X = S ? A1 : A0;
   specify
-    (A0 => X) = 0;
-    (A1 => X) = 0;
-    (S => X) = 0;
+    if (A1 == 1'b0 && S == 1'b0) (A0 => X) = 0;
+    if (A1 == 1'b1 && S == 1'b0) (A0 => X) = 0;
+    ifnone (A0 => X) = 0;
+    if (A0 == 1'b0 && S == 1'b1) (A1 => X) = 0;
+    if (A0 == 1'b1 && S == 1'b1) (A1 => X) = 0;
+    ifnone (A1 => X) = 0;
+    if (A0 == 1'b0 && A1 == 1'b1) (S => X) = 0;
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = 0;
+    ifnone (S => X) = 0;
   endspecify
 endmodule
 `endcelldefine

@@ -148,6 +148,20 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
   re-simulated at 0.15 ns and 6 fF x drive (between table points) and must agree with the
   table's interpolation within 10 % (tt, zero bias); a halved Liberty delay is caught;
   OpenSTA must report the flip-flop's setup, hold, recovery, removal and pulse-width checks.
+- `tests/cells/test_liberty.py` also has OpenSTA read the `when` arcs of `omw_mux2_1`
+  (`tests/cases/sta_mux.v`): both conditions listed, and with A0 = 1, A1 = 0 set by case
+  analysis the other state's arc disabled.
+- `tests/independent/test_arcs.py` (its own benches and Liberty reader, see
+  `tests/independent/README.md`), on every Liberty file: every arc's `timing_sense` from the
+  output's Liberty `function`, every `when` a sensitizing state with a matching `sdf_cond`
+  and a conditional path of that condition in the Verilog model, every combinational arc
+  with both output edges; every sensitizing state and both input edges simulated at three
+  table points, against the default table (the worst state, within 2 %) and each `when`
+  table (its state, within 2 %), the output moving the way the sense says; every input's
+  capacitance from every state (the largest and least, within 2 %). Damaged copies must
+  fail: the mux's S and the AOI21's B1 arcs as first written (first state only), a
+  non-unate arc without its falling edge, a wrong `sdf_cond`, a pin capacitance of one
+  state; and each tolerance has a case just past and just inside it.
 - `tests/cells/test_regenerate.py`: the four Liberty files are characterized again (the
   whole of `make lib`, on its own pool of `nproc` ngspice runs) into `build/lib_regen/` and
   must equal `lib/` byte for byte; this test is put first (`tests/conftest.py`) so its
@@ -186,10 +200,27 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   x 5 loads (1–16 fF times the drive) for every combinational arc, clock (GATE) → Q of the
   flip-flop (latch), the latch's D → Q while transparent, and RESET_B → Q of the flip-flop
   (`timing_type : clear`, fall only).
+- **Every sensitizing side state of every combinational arc is simulated.**
+  `omwell/function.py` derives them from `definition.json`: for each input, each level of
+  the other inputs in which the output follows it, and the sense in each. The arc's
+  `timing_sense` comes from there (unate where every state agrees, `non_unate` where they
+  disagree, as `omw_mux2_1`'s S), and its table without a condition holds at every point
+  the worst (largest delay, largest transition) of its states and of both input edges, so
+  a non-unate arc carries the output's rise and fall from the input's rise and fall. Where
+  two states differ by more than **5 %** at some table point (delay or transition) in any
+  of the four files, every state also gets an arc of its own with `when` and `sdf_cond`
+  (the kit's form, `A0 == 1'b1 && A1 == 1'b0`), in all four files so a cell's SDF
+  conditions are the same at every corner. 5 % because below it a state's table tells an
+  STA tool less than the tables' own error (interpolation between points is off by up to
+  3 %, the spot checks). The Verilog models carry a conditional path per state of every
+  arc with several states, and an `ifnone` path, so SDF's COND and unconditional IOPATH
+  both annotate.
 - `internal_power` (`rise_power`/`fall_power`, pJ per output transition) on the same points:
   the charge drawn from VDD, VNW and VPW times their voltages, less the load's C·VDD for a
   rising output. A falling output's energy comes out slightly negative on inverting cells:
-  the input's rising gate charge flows back into VDD then.
+  the input's rising gate charge flows back into VDD then. Without a condition it is the
+  mean over the arc's side states (each as likely); arcs split per state have their
+  energies per state too.
 - Setup/hold of D against CLK rising (flip-flop) and GATE falling (latch), recovery/removal
   of RESET_B against CLK: 3 clock slews x 3 data slews (20, 100, 400 ps), 4 fF on Q. The
   data edge is moved by bisection (9 steps, about 2 ps) to where Q still crosses 50 % no
@@ -198,15 +229,28 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   10 % of VDD.
 - `min_pulse_width_high/low` of CLK (high and low), GATE (high) and RESET_B (low), 50 ps
   edges: the narrowest pulse after which Q still switches within the same 10 %.
-- Input pin capacitances, leakage per input state (incl. the well-bias currents).
+- **Input pin capacitance: the most a driver sees.** Each input's rising and falling edge
+  (100 ps) from every level of the other inputs and, for the flip-flop and the latch, both
+  stored values: every run starts from a defined state (the flip-flop in reset, the latch
+  transparent; a clock edge writes the value, then the inputs move to their levels, clock
+  first), one copy of the cell per state in one transient. `capacitance` is the largest of
+  all, `rise_capacitance`/`fall_capacitance` the largest per edge, and
+  `rise_capacitance_range`/`fall_capacitance_range` (least, largest) give an STA tool the
+  least for its early paths.
+- Leakage per input state (incl. the well-bias currents).
 
 Speed: every ngspice run is a batch — all 25 points of an arc in one run (`alterparam`,
 `reset`, `tran` in a `.control` loop), each bisection in one run (the bisection itself is
 ngspice control code), all pin capacitances of a cell in one run, all leakage states of a cell
 in one run (operating points). The 292 runs of all cells, corners and
 biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
-ngspice uses KLU and a 10 ps largest step (20 ps in the bisections, which read levels, not
-slopes; the same constraints as 5 ps). **Measured: all four files in 5 to 7 minutes on 8 cores**
+ngspice uses KLU. The table sweeps let the step follow the edges (`chgtol` 1e-19 C,
+`trtol` 0.5, at most 20 ps): with ngspice's default charge tolerance, above the charge of a
+few-fF node, its truncation error control never acted and the step stayed at its 10 ps
+largest, which made a 10 ps output edge 17 % slow in the transition tables (omw_inv_1 at
+tt, 20 ps and 1 fF; found by the independent bench); now delays, transitions and energies
+are within 1 % of a 0.5 ps run. The bisections keep a fixed 20 ps step (they read levels,
+not slopes; the same constraints as 5 ps), the pin capacitances 10 ps. **Measured: all four files in 5 to 7 minutes on 8 cores**
 (`python -m omwell.liberty`, which prints its time: 301, 347, 416, 428 and 521 s in five runs, and
 569 s once at a load average of 16, while another job shared the machine; with the sense
 latch 472 and 517 s; one whole `make

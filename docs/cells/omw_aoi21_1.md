@@ -17,11 +17,13 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 (input) | 3.76 | 3.81 | 3.61 | 3.67 |
-| A2 (input) | 4.77 | 4.86 | 4.53 | 4.64 |
-| B1 (input) | 5.37 | 5.43 | 5.10 | 5.19 |
+| A1 (input) | 5.83 | 5.90 | 5.54 | 5.62 |
+| A2 (input) | 5.69 | 5.76 | 5.38 | 5.48 |
+| B1 (input) | 5.37 | 5.43 | 5.12 | 5.19 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -30,28 +32,46 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_aoi21_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_aoi21_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 → Y rise delay, ps | 87.4 | 77.8 | 122.0 | 108.7 |
-| A1 → Y fall delay, ps | 85.6 | 78.8 | 117.6 | 107.5 |
-| A1 → Y rise transition, ps | 52.8 | 50.5 | 75.6 | 68.7 |
-| A1 → Y fall transition, ps | 52.7 | 50.7 | 78.0 | 72.1 |
-| A1 → Y rise energy, fJ | 11.93 | 12.49 | 9.46 | 10.06 |
-| A1 → Y fall energy, fJ | 0.12 | 0.10 | 0.53 | 0.51 |
-| A2 → Y rise delay, ps | 95.0 | 85.3 | 132.8 | 118.8 |
-| A2 → Y fall delay, ps | 89.6 | 81.1 | 127.0 | 114.7 |
-| A2 → Y rise transition, ps | 58.5 | 55.6 | 84.7 | 77.0 |
-| A2 → Y fall transition, ps | 50.2 | 47.8 | 77.5 | 71.1 |
-| A2 → Y rise energy, fJ | 14.05 | 14.61 | 11.06 | 11.66 |
-| A2 → Y fall energy, fJ | 0.35 | 0.40 | 0.72 | 0.82 |
-| B1 → Y rise delay, ps | 67.3 | 60.3 | 89.3 | 80.7 |
-| B1 → Y fall delay, ps | 67.2 | 61.2 | 88.6 | 81.8 |
-| B1 → Y rise transition, ps | 48.5 | 48.2 | 60.5 | 57.5 |
-| B1 → Y fall transition, ps | 38.8 | 38.6 | 49.1 | 47.2 |
-| B1 → Y rise energy, fJ | 8.20 | 8.44 | 6.57 | 6.70 |
-| B1 → Y fall energy, fJ | -1.13 | -0.92 | -0.64 | -0.51 |
+| A1 → Y rise delay, ps | 87.4 | 77.7 | 121.9 | 108.6 |
+| A1 → Y fall delay, ps | 85.7 | 78.9 | 117.7 | 107.5 |
+| A1 → Y rise transition, ps | 52.5 | 50.0 | 75.7 | 68.5 |
+| A1 → Y fall transition, ps | 52.2 | 50.3 | 77.9 | 72.0 |
+| A1 → Y rise energy, fJ | 11.95 | 12.51 | 9.47 | 10.06 |
+| A1 → Y fall energy, fJ | 0.12 | 0.11 | 0.53 | 0.51 |
+| A2 → Y rise delay, ps | 95.0 | 85.2 | 132.8 | 118.8 |
+| A2 → Y fall delay, ps | 89.7 | 81.1 | 127.0 | 114.7 |
+| A2 → Y rise transition, ps | 58.0 | 54.9 | 84.7 | 76.9 |
+| A2 → Y fall transition, ps | 49.6 | 47.1 | 77.3 | 70.8 |
+| A2 → Y rise energy, fJ | 14.07 | 14.62 | 11.06 | 11.67 |
+| A2 → Y fall energy, fJ | 0.35 | 0.39 | 0.72 | 0.83 |
+| B1 → Y rise delay, ps | 85.3 | 77.7 | 114.3 | 102.8 |
+| B1 → Y fall delay, ps | 68.2 | 62.1 | 89.4 | 82.7 |
+| B1 → Y rise transition, ps | 61.7 | 59.2 | 85.3 | 79.0 |
+| B1 → Y fall transition, ps | 44.5 | 44.0 | 58.5 | 55.5 |
+| B1 → Y rise energy, fJ | 8.98 | 9.17 | 7.18 | 7.31 |
+| B1 → Y fall energy, fJ | -1.06 | -0.81 | -0.58 | -0.39 |
+| B1 → Y when `!A1 & !A2` rise delay, ps | 67.4 | 60.4 | 89.4 | 80.8 |
+| B1 → Y when `!A1 & !A2` fall delay, ps | 67.4 | 61.2 | 88.7 | 81.8 |
+| B1 → Y when `!A1 & !A2` rise transition, ps | 48.5 | 47.9 | 60.8 | 58.1 |
+| B1 → Y when `!A1 & !A2` fall transition, ps | 38.3 | 37.8 | 48.6 | 46.6 |
+| B1 → Y when `!A1 & !A2` rise energy, fJ | 8.22 | 8.44 | 6.59 | 6.72 |
+| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.13 | -0.93 | -0.64 | -0.50 |
+| B1 → Y when `!A1 & A2` rise delay, ps | 76.8 | 69.2 | 102.5 | 92.0 |
+| B1 → Y when `!A1 & A2` fall delay, ps | 67.7 | 61.6 | 89.1 | 82.4 |
+| B1 → Y when `!A1 & A2` rise transition, ps | 58.1 | 56.4 | 78.2 | 72.4 |
+| B1 → Y when `!A1 & A2` fall transition, ps | 37.8 | 37.4 | 48.2 | 46.2 |
+| B1 → Y when `!A1 & A2` rise energy, fJ | 8.21 | 8.41 | 6.58 | 6.72 |
+| B1 → Y when `!A1 & A2` fall energy, fJ | -1.03 | -0.83 | -0.56 | -0.41 |
+| B1 → Y when `A1 & !A2` rise delay, ps | 85.3 | 77.7 | 114.3 | 102.8 |
+| B1 → Y when `A1 & !A2` fall delay, ps | 68.2 | 62.1 | 89.4 | 82.7 |
+| B1 → Y when `A1 & !A2` rise transition, ps | 61.7 | 59.2 | 85.3 | 79.0 |
+| B1 → Y when `A1 & !A2` fall transition, ps | 44.5 | 44.0 | 58.5 | 55.5 |
+| B1 → Y when `A1 & !A2` rise energy, fJ | 10.50 | 10.67 | 8.36 | 8.49 |
+| B1 → Y when `A1 & !A2` fall energy, fJ | -1.03 | -0.68 | -0.55 | -0.25 |
 
 ## Leakage
 

@@ -17,6 +17,8 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.07 | 4.11 | 3.88 | 3.94 |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_buf_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_buf_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 97.9 | 88.6 | 135.8 | 122.3 |
-| A → X fall delay, ps | 94.6 | 84.8 | 130.8 | 117.1 |
-| A → X rise transition, ps | 29.9 | 28.3 | 45.0 | 40.5 |
-| A → X fall transition, ps | 26.0 | 24.5 | 41.1 | 36.8 |
-| A → X rise energy, fJ | 3.79 | 4.03 | 3.24 | 3.36 |
-| A → X fall energy, fJ | 10.18 | 10.38 | 8.10 | 8.25 |
+| A → X rise delay, ps | 97.8 | 88.4 | 135.7 | 122.1 |
+| A → X fall delay, ps | 94.5 | 84.6 | 130.7 | 117.1 |
+| A → X rise transition, ps | 29.2 | 27.1 | 44.9 | 39.9 |
+| A → X fall transition, ps | 25.8 | 24.0 | 40.8 | 36.4 |
+| A → X rise energy, fJ | 3.83 | 4.06 | 3.24 | 3.39 |
+| A → X fall energy, fJ | 10.14 | 10.37 | 8.11 | 8.26 |
 
 ## Leakage
 

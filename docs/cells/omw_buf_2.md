@@ -17,6 +17,8 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.06 | 4.10 | 3.86 | 3.92 |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 8 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_buf_2.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_buf_2.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 108.9 | 98.9 | 152.3 | 136.6 |
-| A → X fall delay, ps | 110.6 | 100.2 | 152.3 | 136.6 |
-| A → X rise transition, ps | 32.0 | 29.5 | 48.5 | 43.5 |
-| A → X fall transition, ps | 31.1 | 28.8 | 48.3 | 43.4 |
-| A → X rise energy, fJ | 7.58 | 7.92 | 6.31 | 6.58 |
-| A → X fall energy, fJ | 13.51 | 13.76 | 10.87 | 10.99 |
+| A → X rise delay, ps | 108.8 | 98.8 | 152.2 | 136.5 |
+| A → X fall delay, ps | 110.6 | 100.0 | 152.3 | 136.6 |
+| A → X rise transition, ps | 31.3 | 28.6 | 48.7 | 43.2 |
+| A → X fall transition, ps | 30.5 | 28.0 | 48.5 | 43.2 |
+| A → X rise energy, fJ | 7.67 | 8.03 | 6.28 | 6.57 |
+| A → X fall energy, fJ | 13.53 | 13.73 | 10.88 | 11.01 |
 
 ## Leakage
 

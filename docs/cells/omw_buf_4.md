@@ -17,9 +17,11 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.87 | 4.96 | 4.66 | 4.73 |
+| A (input) | 4.87 | 4.96 | 4.67 | 4.73 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 16 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_buf_4.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_buf_4.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 124.5 | 113.2 | 176.1 | 157.3 |
-| A → X fall delay, ps | 126.5 | 114.6 | 175.3 | 156.5 |
-| A → X rise transition, ps | 35.6 | 32.3 | 54.9 | 49.1 |
-| A → X fall transition, ps | 35.2 | 32.0 | 54.7 | 48.8 |
-| A → X rise energy, fJ | 15.55 | 15.93 | 12.47 | 12.90 |
-| A → X fall energy, fJ | 21.70 | 22.06 | 17.37 | 17.63 |
+| A → X rise delay, ps | 124.4 | 113.1 | 176.2 | 157.3 |
+| A → X fall delay, ps | 126.4 | 114.5 | 175.3 | 156.5 |
+| A → X rise transition, ps | 35.1 | 31.6 | 55.1 | 48.5 |
+| A → X fall transition, ps | 34.6 | 31.4 | 54.6 | 48.5 |
+| A → X rise energy, fJ | 15.50 | 16.01 | 12.46 | 12.88 |
+| A → X fall energy, fJ | 21.71 | 22.09 | 17.37 | 17.65 |
 
 ## Leakage
 

@@ -17,9 +17,11 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 7.58 | 7.67 | 7.22 | 7.34 |
+| A (input) | 7.60 | 7.67 | 7.23 | 7.35 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 32 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_buf_8.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_buf_8.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 130.3 | 118.8 | 183.3 | 164.3 |
-| A → X fall delay, ps | 138.1 | 125.1 | 192.8 | 171.8 |
-| A → X rise transition, ps | 37.7 | 34.5 | 58.0 | 51.6 |
-| A → X fall transition, ps | 38.9 | 35.7 | 60.8 | 53.9 |
-| A → X rise energy, fJ | 31.65 | 32.40 | 25.19 | 26.01 |
-| A → X fall energy, fJ | 40.32 | 41.19 | 32.17 | 32.83 |
+| A → X rise delay, ps | 130.2 | 118.7 | 183.4 | 164.3 |
+| A → X fall delay, ps | 138.0 | 125.0 | 192.8 | 171.8 |
+| A → X rise transition, ps | 37.2 | 33.6 | 57.7 | 51.3 |
+| A → X fall transition, ps | 38.8 | 35.0 | 60.5 | 53.8 |
+| A → X rise energy, fJ | 31.47 | 32.44 | 25.17 | 25.99 |
+| A → X fall energy, fJ | 40.35 | 41.18 | 32.18 | 32.84 |
 
 ## Leakage
 

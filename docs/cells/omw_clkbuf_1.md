@@ -17,9 +17,11 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.56 | 4.61 | 4.35 | 4.41 |
+| A (input) | 4.57 | 4.61 | 4.35 | 4.42 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_clkbuf_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_clkbuf_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 97.2 | 88.2 | 134.3 | 121.0 |
-| A → X fall delay, ps | 96.2 | 86.2 | 133.5 | 119.7 |
-| A → X rise transition, ps | 24.5 | 23.7 | 36.7 | 32.8 |
-| A → X fall transition, ps | 27.6 | 25.7 | 43.2 | 38.9 |
-| A → X rise energy, fJ | 5.11 | 5.40 | 4.35 | 4.56 |
-| A → X fall energy, fJ | 11.92 | 12.11 | 9.50 | 9.66 |
+| A → X rise delay, ps | 97.1 | 88.1 | 134.1 | 120.8 |
+| A → X fall delay, ps | 96.0 | 86.0 | 133.5 | 119.6 |
+| A → X rise transition, ps | 23.6 | 22.3 | 36.2 | 32.3 |
+| A → X fall transition, ps | 27.1 | 25.1 | 43.2 | 38.5 |
+| A → X rise energy, fJ | 5.22 | 5.54 | 4.33 | 4.57 |
+| A → X fall energy, fJ | 11.87 | 12.09 | 9.53 | 9.67 |
 
 ## Leakage
 

@@ -17,11 +17,13 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK (input) | 10.25 | 10.37 | 9.92 | 10.06 |
-| D (input) | 4.07 | 4.13 | 3.89 | 3.95 |
-| RESET_B (input) | 6.35 | 6.45 | 6.01 | 6.15 |
+| CLK (input) | 11.80 | 11.94 | 11.35 | 11.51 |
+| D (input) | 4.08 | 4.13 | 3.89 | 3.96 |
+| RESET_B (input) | 7.56 | 7.67 | 7.01 | 7.14 |
 | Q (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -30,19 +32,19 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_dfrtp_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_dfrtp_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 344.1 | 306.1 | 556.8 | 476.2 |
-| CLK → Q (rising edge) fall delay, ps | 197.8 | 177.6 | 305.2 | 270.1 |
-| CLK → Q (rising edge) rise transition, ps | 48.2 | 43.8 | 76.3 | 67.7 |
-| CLK → Q (rising edge) fall transition, ps | 33.6 | 30.9 | 53.1 | 48.1 |
-| CLK → Q (rising edge) rise energy, fJ | 31.97 | 30.33 | 32.11 | 31.61 |
-| CLK → Q (rising edge) fall energy, fJ | 18.33 | 18.95 | 15.32 | 15.95 |
-| RESET_B → Q (clear) fall delay, ps | 127.8 | 116.2 | 179.8 | 161.2 |
-| RESET_B → Q (clear) fall transition, ps | 33.6 | 30.9 | 52.7 | 47.3 |
-| RESET_B → Q (clear) fall energy, fJ | 37.22 | 38.58 | 29.71 | 31.26 |
+| CLK → Q (rising edge) rise delay, ps | 344.1 | 306.1 | 557.1 | 476.3 |
+| CLK → Q (rising edge) fall delay, ps | 197.6 | 177.4 | 305.1 | 270.1 |
+| CLK → Q (rising edge) rise transition, ps | 47.8 | 43.0 | 76.0 | 67.5 |
+| CLK → Q (rising edge) fall transition, ps | 32.7 | 29.6 | 52.8 | 47.5 |
+| CLK → Q (rising edge) rise energy, fJ | 32.01 | 30.38 | 32.15 | 31.63 |
+| CLK → Q (rising edge) fall energy, fJ | 18.37 | 18.98 | 15.32 | 15.94 |
+| RESET_B → Q (clear) fall delay, ps | 127.7 | 116.1 | 179.7 | 161.1 |
+| RESET_B → Q (clear) fall transition, ps | 32.7 | 29.8 | 52.2 | 46.8 |
+| RESET_B → Q (clear) fall energy, fJ | 37.21 | 38.63 | 29.72 | 31.27 |
 
 ## Timing checks at 0.1 ns clock and data slews
 

@@ -17,10 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D (input) | 3.04 | 3.12 | 2.89 | 2.98 |
-| GATE (input) | 5.68 | 7.55 | 7.16 | 5.65 |
+| D (input) | 3.74 | 3.79 | 3.55 | 3.62 |
+| GATE (input) | 8.79 | 8.91 | 8.41 | 8.55 |
 | Q (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -29,22 +31,22 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_dlhq_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_dlhq_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D → Q rise delay, ps | 175.9 | 156.2 | 272.6 | 238.7 |
+| D → Q rise delay, ps | 175.9 | 156.2 | 272.7 | 238.7 |
 | D → Q fall delay, ps | 182.0 | 161.1 | 272.7 | 238.5 |
-| D → Q rise transition, ps | 47.4 | 42.7 | 75.7 | 67.1 |
-| D → Q fall transition, ps | 46.5 | 41.9 | 73.5 | 65.1 |
-| D → Q rise energy, fJ | 12.52 | 13.03 | 10.15 | 10.69 |
-| D → Q fall energy, fJ | 22.24 | 22.98 | 17.54 | 18.30 |
-| GATE → Q (rising edge) rise delay, ps | 154.5 | 138.3 | 236.0 | 207.0 |
-| GATE → Q (rising edge) fall delay, ps | 214.6 | 190.9 | 323.0 | 283.6 |
-| GATE → Q (rising edge) rise transition, ps | 47.1 | 42.4 | 75.5 | 66.8 |
-| GATE → Q (rising edge) fall transition, ps | 46.4 | 41.9 | 73.4 | 65.1 |
-| GATE → Q (rising edge) rise energy, fJ | 12.49 | 13.07 | 10.31 | 10.77 |
-| GATE → Q (rising edge) fall energy, fJ | 19.25 | 19.99 | 15.48 | 16.11 |
+| D → Q rise transition, ps | 46.9 | 42.0 | 75.3 | 66.7 |
+| D → Q fall transition, ps | 46.1 | 41.4 | 73.4 | 65.0 |
+| D → Q rise energy, fJ | 12.51 | 13.01 | 10.16 | 10.70 |
+| D → Q fall energy, fJ | 22.23 | 22.98 | 17.54 | 18.30 |
+| GATE → Q (rising edge) rise delay, ps | 154.5 | 138.2 | 236.1 | 207.0 |
+| GATE → Q (rising edge) fall delay, ps | 214.6 | 190.8 | 323.0 | 283.6 |
+| GATE → Q (rising edge) rise transition, ps | 46.6 | 41.8 | 75.2 | 66.3 |
+| GATE → Q (rising edge) fall transition, ps | 45.9 | 41.3 | 73.4 | 64.8 |
+| GATE → Q (rising edge) rise energy, fJ | 12.44 | 13.00 | 10.33 | 10.79 |
+| GATE → Q (rising edge) fall energy, fJ | 19.23 | 19.95 | 15.49 | 16.12 |
 
 ## Timing checks at 0.1 ns clock and data slews
 

@@ -17,9 +17,11 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 4.33 | 4.41 | 4.18 | 4.22 |
+| A (input) | 4.34 | 4.41 | 4.18 | 4.22 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_inv_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_inv_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 60.9 | 54.2 | 79.9 | 71.8 |
-| A → Y fall delay, ps | 58.7 | 52.7 | 78.1 | 71.1 |
-| A → Y rise transition, ps | 42.0 | 41.1 | 48.6 | 47.8 |
-| A → Y fall transition, ps | 35.9 | 35.1 | 41.7 | 41.2 |
-| A → Y rise energy, fJ | 5.15 | 5.40 | 4.04 | 4.19 |
-| A → Y fall energy, fJ | -1.22 | -1.12 | -0.83 | -0.81 |
+| A → Y rise delay, ps | 60.9 | 54.3 | 80.0 | 71.8 |
+| A → Y fall delay, ps | 58.9 | 52.7 | 78.2 | 71.2 |
+| A → Y rise transition, ps | 41.5 | 40.6 | 48.4 | 47.8 |
+| A → Y fall transition, ps | 34.9 | 34.5 | 41.6 | 41.0 |
+| A → Y rise energy, fJ | 5.12 | 5.35 | 4.07 | 4.21 |
+| A → Y fall energy, fJ | -1.23 | -1.14 | -0.82 | -0.80 |
 
 ## Leakage
 

@@ -17,9 +17,11 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 7.44 | 7.60 | 7.16 | 7.23 |
+| A (input) | 7.47 | 7.61 | 7.16 | 7.23 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 8 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_inv_2.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_inv_2.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 58.8 | 52.3 | 77.7 | 69.5 |
-| A → Y fall delay, ps | 61.5 | 55.6 | 80.4 | 73.7 |
-| A → Y rise transition, ps | 42.0 | 40.6 | 47.9 | 47.3 |
-| A → Y fall transition, ps | 36.5 | 35.9 | 43.6 | 42.6 |
-| A → Y rise energy, fJ | 8.92 | 9.43 | 6.92 | 7.27 |
-| A → Y fall energy, fJ | -2.40 | -2.28 | -1.62 | -1.64 |
+| A → Y rise delay, ps | 58.9 | 52.3 | 77.8 | 69.6 |
+| A → Y fall delay, ps | 61.5 | 55.7 | 80.5 | 73.7 |
+| A → Y rise transition, ps | 41.2 | 40.2 | 48.0 | 47.5 |
+| A → Y fall transition, ps | 35.8 | 35.4 | 43.1 | 42.4 |
+| A → Y rise energy, fJ | 8.85 | 9.34 | 6.97 | 7.29 |
+| A → Y fall energy, fJ | -2.41 | -2.30 | -1.61 | -1.63 |
 
 ## Leakage
 

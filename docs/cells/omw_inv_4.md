@@ -17,9 +17,11 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 14.87 | 15.20 | 14.10 | 14.25 |
+| A (input) | 14.89 | 15.19 | 14.10 | 14.31 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 16 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_inv_4.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_inv_4.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.1 | 50.5 | 75.5 | 67.2 |
-| A → Y fall delay, ps | 59.8 | 54.0 | 78.1 | 71.4 |
-| A → Y rise transition, ps | 41.1 | 39.8 | 45.9 | 45.7 |
-| A → Y fall transition, ps | 35.9 | 35.1 | 41.8 | 41.1 |
-| A → Y rise energy, fJ | 16.95 | 17.77 | 13.01 | 13.52 |
-| A → Y fall energy, fJ | -6.20 | -5.92 | -4.50 | -4.51 |
+| A → Y rise delay, ps | 57.3 | 50.6 | 75.6 | 67.2 |
+| A → Y fall delay, ps | 59.9 | 54.0 | 78.2 | 71.3 |
+| A → Y rise transition, ps | 40.1 | 39.3 | 45.7 | 45.7 |
+| A → Y fall transition, ps | 35.0 | 34.5 | 41.6 | 41.1 |
+| A → Y rise energy, fJ | 16.78 | 17.59 | 13.10 | 13.56 |
+| A → Y fall energy, fJ | -6.22 | -5.94 | -4.49 | -4.51 |
 
 ## Leakage
 

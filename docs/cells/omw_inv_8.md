@@ -17,9 +17,11 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 29.38 | 30.04 | 27.89 | 28.18 |
+| A (input) | 29.44 | 30.04 | 27.89 | 28.28 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -28,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 32 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_inv_8.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_inv_8.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.6 | 51.0 | 75.9 | 67.5 |
-| A → Y fall delay, ps | 60.1 | 54.3 | 78.4 | 71.7 |
-| A → Y rise transition, ps | 41.3 | 40.0 | 46.1 | 45.9 |
-| A → Y fall transition, ps | 36.0 | 35.2 | 41.9 | 41.2 |
-| A → Y rise energy, fJ | 33.51 | 35.15 | 25.71 | 26.72 |
-| A → Y fall energy, fJ | -12.17 | -11.59 | -8.81 | -8.83 |
+| A → Y rise delay, ps | 57.7 | 51.0 | 76.0 | 67.7 |
+| A → Y fall delay, ps | 60.2 | 54.4 | 78.5 | 71.7 |
+| A → Y rise transition, ps | 40.5 | 39.5 | 46.2 | 45.8 |
+| A → Y fall transition, ps | 35.1 | 34.7 | 41.6 | 40.9 |
+| A → Y rise energy, fJ | 33.20 | 34.80 | 25.91 | 26.81 |
+| A → Y fall energy, fJ | -12.20 | -11.63 | -8.79 | -8.81 |
 
 ## Leakage
 

@@ -17,11 +17,13 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 (input) | 5.70 | 5.78 | 5.48 | 5.55 |
-| A1 (input) | 3.21 | 3.26 | 3.11 | 3.18 |
-| S (input) | 8.63 | 8.76 | 8.25 | 8.39 |
+| A0 (input) | 5.71 | 5.77 | 5.49 | 5.56 |
+| A1 (input) | 5.28 | 5.34 | 5.05 | 5.12 |
+| S (input) | 9.42 | 9.55 | 9.01 | 9.14 |
 | X (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -30,28 +32,64 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_mux2_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_mux2_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 → X rise delay, ps | 118.0 | 106.8 | 168.8 | 150.7 |
-| A0 → X fall delay, ps | 150.0 | 134.6 | 220.3 | 193.5 |
-| A0 → X rise transition, ps | 33.1 | 30.6 | 50.6 | 45.4 |
-| A0 → X fall transition, ps | 41.5 | 38.2 | 66.1 | 59.4 |
-| A0 → X rise energy, fJ | 4.93 | 5.10 | 4.21 | 4.38 |
-| A0 → X fall energy, fJ | 14.35 | 14.80 | 11.42 | 11.81 |
-| A1 → X rise delay, ps | 117.7 | 106.6 | 168.3 | 150.3 |
-| A1 → X fall delay, ps | 149.9 | 134.5 | 220.0 | 193.2 |
-| A1 → X rise transition, ps | 33.1 | 30.6 | 50.5 | 45.2 |
-| A1 → X fall transition, ps | 41.4 | 38.1 | 66.0 | 59.2 |
-| A1 → X rise energy, fJ | 4.83 | 5.00 | 4.14 | 4.31 |
-| A1 → X fall energy, fJ | 14.42 | 14.87 | 11.46 | 11.85 |
-| S → X rise delay, ps | 121.2 | 108.2 | 176.6 | 156.4 |
-| S → X fall delay, ps | 159.9 | 141.8 | 237.4 | 208.2 |
-| S → X rise transition, ps | 32.6 | 30.5 | 50.5 | 45.3 |
-| S → X fall transition, ps | 37.1 | 33.9 | 58.8 | 52.9 |
-| S → X rise energy, fJ | 5.56 | 5.98 | 4.72 | 5.15 |
-| S → X fall energy, fJ | 25.17 | 25.72 | 19.82 | 20.33 |
+| A0 → X rise delay, ps | 117.8 | 106.7 | 168.8 | 150.6 |
+| A0 → X fall delay, ps | 156.2 | 140.6 | 228.5 | 201.6 |
+| A0 → X rise transition, ps | 35.4 | 32.4 | 54.8 | 49.0 |
+| A0 → X fall transition, ps | 41.2 | 37.3 | 66.0 | 59.0 |
+| A0 → X rise energy, fJ | 4.43 | 4.72 | 3.77 | 4.02 |
+| A0 → X fall energy, fJ | 14.89 | 15.24 | 11.86 | 12.15 |
+| A0 → X when `!A1 & !S` rise delay, ps | 117.8 | 106.7 | 168.8 | 150.6 |
+| A0 → X when `!A1 & !S` fall delay, ps | 150.0 | 134.7 | 220.3 | 193.5 |
+| A0 → X when `!A1 & !S` rise transition, ps | 32.3 | 29.4 | 50.2 | 44.8 |
+| A0 → X when `!A1 & !S` fall transition, ps | 41.2 | 37.3 | 66.0 | 59.0 |
+| A0 → X when `!A1 & !S` rise energy, fJ | 4.95 | 5.14 | 4.20 | 4.37 |
+| A0 → X when `!A1 & !S` fall energy, fJ | 14.36 | 14.82 | 11.42 | 11.81 |
+| A0 → X when `A1 & !S` rise delay, ps | 116.5 | 104.7 | 167.2 | 147.9 |
+| A0 → X when `A1 & !S` fall delay, ps | 156.2 | 140.6 | 228.5 | 201.6 |
+| A0 → X when `A1 & !S` rise transition, ps | 35.4 | 32.4 | 54.8 | 49.0 |
+| A0 → X when `A1 & !S` fall transition, ps | 36.9 | 33.3 | 58.9 | 52.7 |
+| A0 → X when `A1 & !S` rise energy, fJ | 3.90 | 4.30 | 3.33 | 3.67 |
+| A0 → X when `A1 & !S` fall energy, fJ | 15.43 | 15.66 | 12.30 | 12.49 |
+| A1 → X rise delay, ps | 117.6 | 106.5 | 168.3 | 150.2 |
+| A1 → X fall delay, ps | 156.5 | 140.9 | 229.1 | 202.1 |
+| A1 → X rise transition, ps | 35.4 | 32.5 | 54.9 | 49.1 |
+| A1 → X fall transition, ps | 41.1 | 37.2 | 65.7 | 58.8 |
+| A1 → X rise energy, fJ | 4.57 | 4.88 | 3.89 | 4.16 |
+| A1 → X fall energy, fJ | 14.74 | 15.08 | 11.73 | 12.02 |
+| A1 → X when `!A0 & S` rise delay, ps | 117.6 | 106.5 | 168.3 | 150.2 |
+| A1 → X when `!A0 & S` fall delay, ps | 149.9 | 134.5 | 220.0 | 193.3 |
+| A1 → X when `!A0 & S` rise transition, ps | 32.2 | 29.4 | 50.0 | 44.7 |
+| A1 → X when `!A0 & S` fall transition, ps | 41.1 | 37.2 | 65.7 | 58.8 |
+| A1 → X when `!A0 & S` rise energy, fJ | 4.85 | 5.04 | 4.13 | 4.30 |
+| A1 → X when `!A0 & S` fall energy, fJ | 14.43 | 14.88 | 11.47 | 11.86 |
+| A1 → X when `A0 & S` rise delay, ps | 116.7 | 104.8 | 167.5 | 148.1 |
+| A1 → X when `A0 & S` fall delay, ps | 156.5 | 140.9 | 229.1 | 202.1 |
+| A1 → X when `A0 & S` rise transition, ps | 35.4 | 32.5 | 54.9 | 49.1 |
+| A1 → X when `A0 & S` fall transition, ps | 36.8 | 33.4 | 59.1 | 52.8 |
+| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.65 | 4.02 |
+| A1 → X when `A0 & S` fall energy, fJ | 15.06 | 15.28 | 12.00 | 12.18 |
+| S → X rise delay, ps | 157.8 | 140.7 | 232.1 | 205.7 |
+| S → X fall delay, ps | 202.3 | 180.5 | 301.2 | 266.1 |
+| S → X rise transition, ps | 32.4 | 29.4 | 50.4 | 44.9 |
+| S → X fall transition, ps | 36.8 | 33.3 | 59.1 | 52.7 |
+| S → X rise energy, fJ | 12.47 | 12.97 | 10.10 | 10.61 |
+| S → X fall energy, fJ | 19.03 | 19.47 | 15.10 | 15.51 |
+| S → X when `!A0 & A1` rise delay, ps | 120.9 | 108.1 | 176.4 | 156.3 |
+| S → X when `!A0 & A1` fall delay, ps | 159.8 | 141.7 | 237.4 | 208.2 |
+| S → X when `!A0 & A1` rise transition, ps | 32.1 | 29.4 | 49.8 | 44.7 |
+| S → X when `!A0 & A1` fall transition, ps | 36.6 | 33.2 | 58.7 | 52.5 |
+| S → X when `!A0 & A1` rise energy, fJ | 5.52 | 5.93 | 4.75 | 5.17 |
+| S → X when `!A0 & A1` fall energy, fJ | 25.13 | 25.67 | 19.84 | 20.35 |
+| S → X when `A0 & !A1` rise delay, ps | 157.8 | 140.7 | 232.1 | 205.7 |
+| S → X when `A0 & !A1` fall delay, ps | 202.3 | 180.5 | 301.2 | 266.1 |
+| S → X when `A0 & !A1` rise transition, ps | 32.4 | 29.2 | 50.4 | 44.9 |
+| S → X when `A0 & !A1` fall transition, ps | 36.8 | 33.3 | 59.1 | 52.7 |
+| S → X when `A0 & !A1` rise energy, fJ | 19.43 | 20.02 | 15.46 | 16.04 |
+| S → X when `A0 & !A1` fall energy, fJ | 12.92 | 13.26 | 10.36 | 10.67 |
 
 ## Leakage
 

@@ -17,10 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 3.02 | 3.04 | 2.91 | 2.95 |
-| B (input) | 3.97 | 4.04 | 3.78 | 3.87 |
+| A (input) | 4.99 | 5.04 | 4.77 | 4.85 |
+| B (input) | 4.83 | 4.87 | 4.59 | 4.65 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -29,22 +31,22 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_nand2_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_nand2_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 65.7 | 59.1 | 85.6 | 77.6 |
-| A → Y fall delay, ps | 67.0 | 60.3 | 90.4 | 82.2 |
-| A → Y rise transition, ps | 43.4 | 43.3 | 51.9 | 50.1 |
-| A → Y fall transition, ps | 43.2 | 42.5 | 56.1 | 53.1 |
-| A → Y rise energy, fJ | 6.50 | 6.75 | 5.18 | 5.30 |
-| A → Y fall energy, fJ | -1.13 | -0.99 | -0.72 | -0.66 |
-| B → Y rise delay, ps | 72.7 | 66.0 | 92.9 | 85.1 |
-| B → Y fall delay, ps | 72.1 | 63.9 | 99.5 | 89.2 |
-| B → Y rise transition, ps | 45.7 | 44.9 | 56.8 | 54.4 |
-| B → Y fall transition, ps | 37.1 | 36.2 | 53.0 | 49.2 |
-| B → Y rise energy, fJ | 8.68 | 8.88 | 6.88 | 6.97 |
-| B → Y fall energy, fJ | -0.99 | -0.80 | -0.58 | -0.39 |
+| A → Y rise delay, ps | 65.8 | 59.1 | 85.7 | 77.7 |
+| A → Y fall delay, ps | 67.1 | 60.4 | 90.5 | 82.3 |
+| A → Y rise transition, ps | 43.1 | 42.8 | 51.7 | 49.9 |
+| A → Y fall transition, ps | 43.0 | 41.9 | 56.4 | 53.0 |
+| A → Y rise energy, fJ | 6.50 | 6.71 | 5.20 | 5.32 |
+| A → Y fall energy, fJ | -1.13 | -1.00 | -0.72 | -0.65 |
+| B → Y rise delay, ps | 72.7 | 66.2 | 92.9 | 85.1 |
+| B → Y fall delay, ps | 72.2 | 63.9 | 99.5 | 89.2 |
+| B → Y rise transition, ps | 45.1 | 44.6 | 56.3 | 53.9 |
+| B → Y fall transition, ps | 36.9 | 35.7 | 53.0 | 48.7 |
+| B → Y rise energy, fJ | 8.71 | 8.87 | 6.90 | 7.00 |
+| B → Y fall energy, fJ | -0.99 | -0.81 | -0.58 | -0.39 |
 
 ## Leakage
 

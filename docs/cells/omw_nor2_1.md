@@ -17,10 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A (input) | 5.08 | 5.16 | 4.80 | 4.91 |
-| B (input) | 5.42 | 5.47 | 5.19 | 5.28 |
+| A (input) | 5.18 | 5.25 | 4.92 | 4.99 |
+| B (input) | 5.43 | 5.49 | 5.19 | 5.28 |
 | Y (output) | — | — | — | — |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
@@ -29,22 +31,22 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_nor2_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_nor2_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 76.9 | 67.4 | 106.4 | 94.1 |
-| A → Y fall delay, ps | 71.8 | 65.7 | 93.5 | 86.7 |
-| A → Y rise transition, ps | 48.4 | 46.6 | 66.5 | 61.2 |
-| A → Y fall transition, ps | 39.1 | 39.0 | 51.0 | 48.7 |
-| A → Y rise energy, fJ | 9.95 | 10.43 | 7.79 | 8.27 |
-| A → Y fall energy, fJ | -1.00 | -1.04 | -0.46 | -0.56 |
-| B → Y rise delay, ps | 72.2 | 64.5 | 96.5 | 86.5 |
-| B → Y fall delay, ps | 64.2 | 58.1 | 85.0 | 78.0 |
-| B → Y rise transition, ps | 53.7 | 52.6 | 69.3 | 65.3 |
-| B → Y fall transition, ps | 36.5 | 36.3 | 44.1 | 42.7 |
-| B → Y rise energy, fJ | 7.23 | 7.52 | 5.74 | 5.93 |
-| B → Y fall energy, fJ | -1.61 | -1.51 | -1.04 | -1.03 |
+| A → Y rise delay, ps | 76.9 | 67.3 | 106.3 | 94.0 |
+| A → Y fall delay, ps | 71.8 | 65.9 | 93.6 | 86.8 |
+| A → Y rise transition, ps | 47.9 | 46.1 | 66.3 | 61.1 |
+| A → Y fall transition, ps | 38.6 | 38.6 | 50.8 | 48.4 |
+| A → Y rise energy, fJ | 9.97 | 10.43 | 7.80 | 8.28 |
+| A → Y fall energy, fJ | -0.99 | -1.05 | -0.45 | -0.55 |
+| B → Y rise delay, ps | 72.2 | 64.5 | 96.6 | 86.6 |
+| B → Y fall delay, ps | 64.4 | 58.3 | 85.1 | 78.2 |
+| B → Y rise transition, ps | 53.6 | 52.4 | 69.1 | 65.5 |
+| B → Y fall transition, ps | 35.8 | 35.2 | 43.7 | 42.3 |
+| B → Y rise energy, fJ | 7.26 | 7.53 | 5.75 | 5.94 |
+| B → Y fall energy, fJ | -1.61 | -1.52 | -1.03 | -1.02 |
 
 ## Leakage
 

@@ -30,11 +30,13 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+
 | pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK (input) | 9.22 | 9.36 | 8.79 | 8.95 |
-| INP (input) | 3.17 | 3.21 | 3.07 | 3.11 |
-| INN (input) | 3.61 | 3.66 | 3.48 | 3.54 |
+| CLK (input) | 10.65 | 10.77 | 10.18 | 10.32 |
+| INP (input) | 5.11 | 5.18 | 4.87 | 4.94 |
+| INN (input) | 5.23 | 5.30 | 5.00 | 5.07 |
 | IBIAS (input) | — | — | — | — |
 | Q (output) | — | — | — | — |
 | QN (output) | — | — | — | — |
@@ -45,22 +47,22 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Delays at 0.1 ns input slew and 4 fF load
 
-Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). Plots of delay against load: `make plots` writes build/plots/omw_senselatch_1.svg.
+Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transition (supply energy less the load's C·VDD² on a rise; negative where the input's gate charge flows back into the supply). An arc without a condition is the worst of its side states (its energy their mean); where the states differ by more than 5 %, each has its own arc (`when`). Plots of delay against load: `make plots` writes build/plots/omw_senselatch_1.svg.
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 389.3 | 309.3 | 688.0 | 506.4 |
-| CLK → Q (rising edge) fall transition, ps | 98.2 | 76.1 | 199.2 | 143.7 |
-| CLK → Q (rising edge) fall energy, fJ | 44.26 | 45.98 | 33.49 | 35.89 |
-| CLK → Q (falling edge) rise delay, ps | 185.5 | 167.1 | 284.9 | 255.8 |
-| CLK → Q (falling edge) rise transition, ps | 38.2 | 35.4 | 59.0 | 53.7 |
-| CLK → Q (falling edge) rise energy, fJ | 38.90 | 39.45 | 31.93 | 32.40 |
-| CLK → QN (rising edge) fall delay, ps | 290.6 | 256.2 | 457.7 | 394.5 |
-| CLK → QN (rising edge) fall transition, ps | 53.6 | 49.8 | 99.2 | 88.8 |
-| CLK → QN (rising edge) fall energy, fJ | 36.88 | 39.10 | 26.80 | 29.95 |
-| CLK → QN (falling edge) rise delay, ps | 182.1 | 164.0 | 280.3 | 251.9 |
-| CLK → QN (falling edge) rise transition, ps | 37.6 | 34.8 | 57.6 | 52.6 |
-| CLK → QN (falling edge) rise energy, fJ | 39.38 | 39.88 | 32.30 | 32.71 |
+| CLK → Q (rising edge) fall delay, ps | 389.9 | 309.8 | 687.4 | 506.1 |
+| CLK → Q (rising edge) fall transition, ps | 98.8 | 76.1 | 199.0 | 143.6 |
+| CLK → Q (rising edge) fall energy, fJ | 44.34 | 46.12 | 33.49 | 35.90 |
+| CLK → Q (falling edge) rise delay, ps | 185.3 | 166.9 | 284.9 | 255.8 |
+| CLK → Q (falling edge) rise transition, ps | 37.4 | 34.4 | 58.7 | 53.3 |
+| CLK → Q (falling edge) rise energy, fJ | 38.86 | 39.33 | 31.96 | 32.43 |
+| CLK → QN (rising edge) fall delay, ps | 290.8 | 256.3 | 457.9 | 394.7 |
+| CLK → QN (rising edge) fall transition, ps | 53.2 | 49.7 | 99.3 | 88.5 |
+| CLK → QN (rising edge) fall energy, fJ | 36.91 | 39.17 | 26.82 | 29.97 |
+| CLK → QN (falling edge) rise delay, ps | 181.9 | 163.7 | 280.3 | 251.8 |
+| CLK → QN (falling edge) rise transition, ps | 36.6 | 33.7 | 57.4 | 52.2 |
+| CLK → QN (falling edge) rise energy, fJ | 39.34 | 39.74 | 32.34 | 32.75 |
 
 ## Leakage
 

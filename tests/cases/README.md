@@ -5,3 +5,5 @@
   and `tests/unit/test_converter.py`.
 - `nand2_order.cdl`: a NAND2 netlist for the column-ordering test (its layout is
   not drawn yet).
+- `sta_small.v`: a small netlist of Omwell cells that OpenSTA times with every Liberty file.
+- `sta_mux.v`: one `omw_mux2_1`, whose S arcs OpenSTA must read per side state (`when`).
