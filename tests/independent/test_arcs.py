@@ -118,14 +118,12 @@ def test_mux_select_arc_as_first_written_is_caught():
 
 def test_non_unate_arc_without_a_falling_edge_is_caught():
     lib = _lib("omwell_tt_zero")
-    opin = _cells(lib)["omw_mux2_1"].get_groups("pin", "X")[0]
     default = libcheck.default_arc(_cells(lib)["omw_mux2_1"], "X", "S")
     assert _s(default["timing_sense"]) == "non_unate"
     for key in ("cell_fall", "fall_transition"):
         default.groups.remove(default.get_groups(key)[0])
     faults = libcheck.arc_faults(str(lib), "damaged")
     assert any("X <- S: non_unate arc without both output edges" in f for f in faults), faults
-    assert opin is not None
 
 
 def test_wrong_sdf_cond_is_caught():
@@ -278,8 +276,8 @@ def cap_faults(text: str, name: str, cell: str, sims) -> list[str]:
             faults.append(f"{where}: the bench reached stored values {stored} only")
         checks = [("capacitance", p["capacitance"], max(caps["rise"] + caps["fall"]))]
         for e in ("rise", "fall"):
-            rng = p.get_groups(f"{e}_capacitance_range") or p.get_attributes(f"{e}_capacitance_range")
-            lo_hi = [float(x) for x in (rng[0].args if hasattr(rng[0], "args") else rng[0])] if rng else [None, None]
+            rng = p[f"{e}_capacitance_range"]
+            lo_hi = [float(x) for x in rng] if rng is not None else [None, None]
             checks += [(f"{e}_capacitance", p[f"{e}_capacitance"], max(caps[e])),
                        (f"{e}_capacitance_range max", lo_hi[1], max(caps[e])),
                        (f"{e}_capacitance_range min", lo_hi[0], min(caps[e]))]

@@ -145,8 +145,9 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
   current (the mirrored tail then does not hold the losing side low).
 - `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
   a small netlist of Omwell cells (`tests/cases/sta_small.v`); for every cell one arc is
-  re-simulated at 0.15 ns and 6 fF x drive (between table points) and must agree with the
-  table's interpolation within 10 % (tt, zero bias); a halved Liberty delay is caught;
+  re-simulated at 0.15 ns and 6 fF x drive (between table points) in each of its side
+  states, and the worst must agree with the default table's interpolation within 10 % (tt,
+  zero bias); a halved Liberty delay is caught;
   OpenSTA must report the flip-flop's setup, hold, recovery, removal and pulse-width checks.
 - `tests/cells/test_liberty.py` also has OpenSTA read the `when` arcs of `omw_mux2_1`
   (`tests/cases/sta_mux.v`): both conditions listed, and with A0 = 1, A1 = 0 set by case
