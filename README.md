@@ -267,7 +267,13 @@ was added changed no byte of the other cells, and `make test`'s regeneration pas
 one-off cause is not proven. The netlist must be the same too: klayout-pex's LVS step
 (KLayout deep mode) numbers unnamed nets after memory addresses, so two extractions of one
 layout differed in net names and element order; `omwell/extract.py` runs kpex steady as well,
-with `PYTHONHASHSEED=0`, which makes the netlist repeat.
+with `PYTHONHASHSEED=0`, which makes the netlist repeat. The addresses also follow the
+lengths of the paths and variables kpex sees: a clean clone in another folder numbered
+`omw_dlhq_1`'s nets apart, and once the sweeps' step followed the edges, the regenerated
+latch tables moved in the fifth digit. kpex therefore runs in a scratch folder whose path has
+the same length everywhere (`/tmp/omwell-kpex-XXXXXXXX`, with its venv, layout and netlist
+reached from there) and with a fixed environment; two clones in folders of different depth
+then extract the same netlists.
 The sequential cells' leakage is given for input states that fix their content (the
 flip-flop in reset, the latch transparent), where an operating point is unique. Leakage is
 printed to 1 pW (the operating point's absolute current tolerance is 1 pA; the flip-flop's
