@@ -6,10 +6,13 @@ of a combinational cell in one run, and each constraint found by bisection insid
 (the bisection is ngspice control code). The runs of all cells, corners and biases are one
 pool of `jobs` workers, longest first.
 
-- Combinational arcs (input -> output, the other inputs set to sensitize it), clock (enable)
-  -> Q of the flip-flop (latch), the latch's D -> Q while transparent and the flip-flop's
-  RESET_B -> Q (clear): cell_rise/cell_fall and rise/fall transition over 5 input slews x 5
-  output loads; internal energy per transition over the same points, rise_power /
+- Combinational arcs (input -> output) in every side state that sensitizes them (from the
+  function: omwell/function.py, which also gives the timing sense), clock (enable) -> Q of
+  the flip-flop (latch), the latch's D -> Q while transparent and the flip-flop's RESET_B ->
+  Q (clear): cell_rise/cell_fall and rise/fall transition over 5 input slews x 5 output
+  loads. The default table is the worst state at every point; states that differ by more
+  than SPLIT get `when`/`sdf_cond` arcs of their own. Internal energy per transition over
+  the same points (the mean over the states by default), rise_power /
   fall_power = (charge drawn from VDD, VNW and VPW times their voltages) minus, for a
   rising output, the load's charge C x VDD times VDD.
 - Setup and hold of the flip-flop's D against the rising CLK and of the latch's D against
@@ -22,10 +25,11 @@ pool of `jobs` workers, longest first.
 - Minimum pulse widths (CLK high and low, GATE high, RESET_B low; 50 ps edges): the
   narrowest pulse (bisected) after which Q still makes its transition with at most 10 %
   push-out and ends at the right level.
-- Input pin capacitance from the charge an input draws while it rises; leakage per input
-  state (including the well-bias currents); for the flip-flop the states in reset, for the
-  latch the transparent ones (an operating point of a holding cell would pick its content
-  at random).
+- Input pin capacitance from the charge an input draws (returns) on its rising (falling)
+  edge, in every state of the other inputs and of the stored value (each run from a defined
+  state): the largest, and the ranges per edge. Leakage per input state (including the
+  well-bias currents); for the flip-flop the states in reset, for the latch the transparent
+  ones (an operating point of a holding cell would pick its content at random).
 
 Thresholds: delays at 50 % of VDD, slews 20-80 %. Values are printed rounded (delays to
 10 fs, constraints to 0.1 ps, leakage to 1 pW, about the operating point's absolute current
