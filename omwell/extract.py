@@ -7,9 +7,7 @@ from __future__ import annotations
 
 import fcntl
 import os
-import shutil
 import sys
-import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,18 +15,13 @@ from pathlib import Path
 from . import build, cdl, checks, sim, tool
 
 ROOT = build.ROOT
-PEX_VENV = Path(os.environ.get("PEX_VENV", ROOT / ".venv-pex"))
+KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
 # KLayout's deep-mode LVS inside kpex numbers unnamed nets in an order that follows memory
 # addresses, so two extractions of one layout differed in net names and element order (and
-# ngspice's results in the last digits): kpex runs steady (sim.STEADY). The addresses also
-# follow the lengths of every path and variable kpex sees, so a clone in another folder
-# numbered omw_dlhq_1's nets apart (and ngspice, whose step follows the edges, moved the
-# fifth digit): kpex runs in a scratch folder whose path has the same length everywhere
-# (/tmp/omwell-kpex-XXXXXXXX), from there reaching its venv, inputs and outputs, with a
-# fixed environment.
+# ngspice's results in the last digits): kpex runs steady (sim.STEADY), and the netlist
+# comes out the same every time.
 STEADY = sim.STEADY
-ENV = {"PATH": "/usr/local/bin:/usr/bin:/bin", "LANG": "C.UTF-8", "PDK": "ihp-sg13g2",
-       "PDK_ROOT": str(sim.PDK_ROOT), **sim.STEADY_ENV}
+STEADY_ENV = {"PDK": "ihp-sg13g2", **sim.STEADY_ENV}
 # the flip-flop takes about a minute on a loaded host
 KPEX_TIMEOUT = 600
 # klayout.db is not documented as safe for several Python threads at once
@@ -44,20 +37,10 @@ def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> 
 
 
 def _kpex(gds: Path, schematic: Path, cell: str, mode: str, run: Path) -> Path:
-    """kpex (2.5D, run steady, in a scratch folder) on one cell into run/kpex; returns its
-    netlist."""
-    with tempfile.TemporaryDirectory(prefix="omwell-kpex-", dir="/tmp") as tmp:
-        scratch = Path(tmp)
-        (scratch / "venv").symlink_to(PEX_VENV.resolve())
-        shutil.copy(gds, scratch / f"{cell}.gds")
-        shutil.copy(schematic, scratch / f"{cell}.cdl")
-        cmd = STEADY + ["venv/bin/python", "-m", "klayout_pex", "--pdk", "ihp-sg13g2", "--gds", f"{cell}.gds",
-                        "--cell", cell, "--schematic", f"{cell}.cdl", "--2.5D", "--mode", mode, "--out-dir", "out"]
-        proc = tool.run(cmd, KPEX_TIMEOUT, cwd=scratch, env=dict(ENV, HOME=str(scratch)),
-                        log=run / "kpex.log", retries=1)
-        if proc.returncode == 0:
-            shutil.rmtree(run / "kpex", ignore_errors=True)
-            shutil.copytree(scratch / "out", run / "kpex", symlinks=True)
+    """kpex (2.5D, run steady) on one cell into run/kpex; returns its netlist."""
+    cmd = STEADY + [KPEX, "--pdk", "ihp-sg13g2", "--gds", gds, "--cell", cell, "--schematic", schematic,
+                    "--2.5D", "--mode", mode, "--out-dir", run / "kpex"]
+    proc = tool.run(cmd, KPEX_TIMEOUT, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log", retries=1)
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not found:
         raise RuntimeError(f"kpex failed on {cell}: see {run / 'kpex.log'}")

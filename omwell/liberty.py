@@ -63,14 +63,15 @@ PULSE_SLEW = 0.05e-9  # edges of the minimum-pulse-width tests
 PUSH_OUT = 1.1  # a constraint fails once Q crosses later than 110 % of its delay
 STEPS = 9  # bisection steps: about 2 ps
 TSTEP = "10p"  # transient step: ngspice's largest step is min(TSTEP, stop/50)
-# The table sweeps let the step follow the edges: ngspice's default charge tolerance
-# (chgtol 1e-14 C) is above the charge of a few-fF node, so its truncation error control
-# never acted and the step stayed at 10 ps, too coarse for a 10 ps edge (omw_inv_1 at tt,
-# 20 ps, 1 fF: transition 12.1 ps against 10.4 ps with a 0.5 ps step). With these the
-# delays, transitions and energies are within 1 % of the 0.5 ps run, the largest step
-# 20 ps where nothing moves, at 1.1 (inverter) to 1.6 (flip-flop) times the run time.
-SWEEP_OPTIONS = ".option chgtol=1e-19 trtol=0.5"
-SWEEP_TMAX = "20p"
+# The table sweeps' step: ngspice's truncation error control does not act on these cells
+# (its charge tolerance, 1e-14 C, is above a few-fF node's charge), so the step is the
+# largest step. 10 ps made a 10 ps edge's transition 17 % long (omw_inv_1 at tt, 20 ps,
+# 1 fF: 12.1 ps against 10.4 ps with 0.5 ps); 5 ps gives 10.9 ps there and is within
+# 0.5 % from the middle of the tables on, at twice the run time. Letting the step follow
+# the edges (a smaller chgtol) was within 1 % everywhere, but its steps follow the
+# netlist's element order, which klayout-pex does not repeat from run to run: the tables
+# moved in the fifth digit between clean clones. A fixed step repeats.
+SWEEP_TSTEP = "5p"
 PROBE_TSTEP = "20p"  # bisection runs: the checks read levels, not slopes (same results as 5p)
 
 
@@ -112,13 +113,13 @@ def _sweep(netlist: Path, cell: str, out: str, stimulus: list[str], meas: list[s
            slews, loads, stop: float) -> list[list[float]]:
     """All slew x load points of one arc in one ngspice run: the measures per point."""
     ports = sim.subckt_ports(netlist, cell)
-    lines = _head(netlist, cell, corner, bias, name) + [SWEEP_OPTIONS]
+    lines = _head(netlist, cell, corner, bias, name)
     lines += [".param tslew=100p cload=4f"] + stimulus
     lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 'cload'", ".control",
               f"foreach s {' '.join(f'{x * 1e12:g}p' for x in slews)}",
               f"  foreach c {' '.join(f'{x * 1e15:g}f' for x in loads)}",
               "    alterparam tslew=$s", "    alterparam cload=$c", "    reset",
-              f"    tran {TSTEP} {_ns(stop)} 0 {SWEEP_TMAX}"]
+              f"    tran {SWEEP_TSTEP} {_ns(stop)}"]
     lines += [f"    meas tran m{k} {m}" for k, m in enumerate(meas)]
     lines += ['    echo "POINT ' + " ".join(f"$&m{k}" for k in range(len(meas))) + '"',
               "    destroy all", "  end", "end", ".endc", ".end"]

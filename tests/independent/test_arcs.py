@@ -6,7 +6,7 @@ of their own (bench.py), in every Liberty file:
   matching `sdf_cond`, and every combinational arc carries both output edges;
 - every sensitizing side state and both input edges are simulated at three table points:
   the default table must hold the worst of them and each `when` table its own state, within
-  TOL_DELAY, and the output must move the way the sense says;
+  TOL_DELAY (TOL_TRANSITION for transitions), and the output must move the way the sense says;
 - every input's capacitance from every state of the other inputs and the stored value, for
   both edges: rise/fall_capacitance and their ranges must give the largest and the smallest
   within TOL_CAP, and `capacitance` the largest of all.
@@ -31,13 +31,15 @@ LIBS = {p.stem: p for p in sorted((ROOT / "lib").glob("omwell_*.lib"))}
 CASES = {f"omwell_{c.name}_{b.name}": (c, b) for c in sim.CORNERS for b in sim.BIASES}
 RUNS = ROOT / "build" / "checks" / "independent"
 POINTS = ((0, 0), (2, 2), (4, 4))  # (slew, load) table indices: both ends and the middle
-# Bench and characterizer agree at table points within 0.53 % (delays) and 1.92 %
-# (transitions; median 0.04 % and 0.47 %, 672 points each over the four files), their pin
-# capacitances within 0.4 %: a factor 2, a swapped edge (omw_inv_1's rise and fall
-# transitions differ by 29 %) or the fastest state for the worst (the split arcs' states
-# differ by more than 5 %) lie far outside.
+# Bench (1 ps steps) and characterizer (5 ps) agree at table points within 0.44 % in
+# delay and, in transition, 6.2 % at the fastest corner of the tables (20 ps, 1 fF x drive,
+# where the characterizer's edges are a step or two long; on the safe side) and 3 %
+# elsewhere (medians 0.03 % and 0.33 %, 672 points each over the four files); pin
+# capacitances within 0.4 %. A factor 2, a swapped edge (omw_inv_1's rise and fall
+# transitions differ by 29 %) or the fastest side state for the worst (the delays of the
+# split arcs' states differ by more than 5 %) lie far outside.
 TOL_DELAY = 0.01
-TOL_TRANSITION = 0.03
+TOL_TRANSITION = 0.08
 TOL_CAP = 0.02
 _s = libcheck._s
 

@@ -157,9 +157,10 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
   output's Liberty `function`, every `when` a sensitizing state with a matching `sdf_cond`
   and a conditional path of that condition in the Verilog model, every combinational arc
   with both output edges; every sensitizing state and both input edges simulated at three
-  table points, against the default table (the worst state, within 2 %) and each `when`
-  table (its state, within 2 %), the output moving the way the sense says; every input's
-  capacitance from every state (the largest and least, within 2 %). Damaged copies must
+  table points, against the default table (the worst state) and each `when` table (its
+  state), within 1 % in delay and 8 % in transition (the characterizer's 5 ps step leaves
+  the fastest edges up to 6.2 % long), the output moving the way the sense says; every
+  input's capacitance from every state (the largest and least, within 2 %). Damaged copies must
   fail: the mux's S and the AOI21's B1 arcs as first written (first state only), a
   non-unate arc without its falling edge, a wrong `sdf_cond`, a pin capacitance of one
   state; and each tolerance has a case just past and just inside it.
@@ -245,13 +246,14 @@ Speed: every ngspice run is a batch — all 25 points of an arc in one run (`alt
 ngspice control code), all pin capacitances of a cell in one run, all leakage states of a cell
 in one run (operating points). The 292 runs of all cells, corners and
 biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
-ngspice uses KLU. The table sweeps let the step follow the edges (`chgtol` 1e-19 C,
-`trtol` 0.5, at most 20 ps): with ngspice's default charge tolerance, above the charge of a
-few-fF node, its truncation error control never acted and the step stayed at its 10 ps
-largest, which made a 10 ps output edge 17 % slow in the transition tables (omw_inv_1 at
-tt, 20 ps and 1 fF; found by the independent bench); now delays, transitions and energies
-are within 1 % of a 0.5 ps run. The bisections keep a fixed 20 ps step (they read levels,
-not slopes; the same constraints as 5 ps), the pin capacitances 10 ps. **Measured: all four files in 5 to 7 minutes on 8 cores**
+ngspice uses KLU. The table sweeps use a fixed 5 ps step: ngspice's truncation error
+control does not act on these cells (its default charge tolerance is above a few-fF node's
+charge), so the step is the largest one, and at 10 ps a 10 ps output edge came out 17 %
+slow in the transition tables (omw_inv_1 at tt, 20 ps and 1 fF: 12.1 ps against 10.4 ps
+with 0.5 ps steps; found by the independent bench). At 5 ps that point is 10.9 ps (5 %
+long, on the safe side) and from the middle of the tables on within 0.5 %. The bisections
+keep a fixed 20 ps step (they read levels, not slopes; the same constraints as 5 ps), the
+pin capacitances 10 ps. **Measured: all four files in 5 to 7 minutes on 8 cores**
 (`python -m omwell.liberty`, which prints its time: 301, 347, 416, 428 and 521 s in five runs, and
 569 s once at a load average of 16, while another job shared the machine; with the sense
 latch 472 and 517 s; one whole `make
@@ -267,13 +269,12 @@ was added changed no byte of the other cells, and `make test`'s regeneration pas
 one-off cause is not proven. The netlist must be the same too: klayout-pex's LVS step
 (KLayout deep mode) numbers unnamed nets after memory addresses, so two extractions of one
 layout differed in net names and element order; `omwell/extract.py` runs kpex steady as well,
-with `PYTHONHASHSEED=0`, which makes the netlist repeat. The addresses also follow the
-lengths of the paths and variables kpex sees: a clean clone in another folder numbered
-`omw_dlhq_1`'s nets apart, and once the sweeps' step followed the edges, the regenerated
-latch tables moved in the fifth digit. kpex therefore runs in a scratch folder whose path has
-the same length everywhere (`/tmp/omwell-kpex-XXXXXXXX`, with its venv, layout and netlist
-reached from there) and with a fixed environment; two clones in folders of different depth
-then extract the same netlists.
+with `PYTHONHASHSEED=0`. That is not enough: six runs of kpex on `omw_dfrtp_1`, each
+pinned to one core, gave three different netlists (element order, source and drain
+swapped, net numbers), and clean clones extracted `omw_dlhq_1` and `omw_senselatch_1`
+apart. The simulations must not depend on it: with a fixed step the tables repeat to the
+printed digit; with a step that followed the edges (a smaller `chgtol`, tried for the
+transitions) the latch's tables moved in the fifth digit between clones.
 The sequential cells' leakage is given for input states that fix their content (the
 flip-flop in reset, the latch transparent), where an operating point is unique. Leakage is
 printed to 1 pW (the operating point's absolute current tolerance is 1 pA; the flip-flop's

@@ -36,42 +36,42 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 → Y rise delay, ps | 87.4 | 77.7 | 121.9 | 108.6 |
+| A1 → Y rise delay, ps | 87.4 | 77.7 | 121.9 | 108.7 |
 | A1 → Y fall delay, ps | 85.7 | 78.9 | 117.7 | 107.5 |
-| A1 → Y rise transition, ps | 52.5 | 50.0 | 75.7 | 68.5 |
-| A1 → Y fall transition, ps | 52.2 | 50.3 | 77.9 | 72.0 |
-| A1 → Y rise energy, fJ | 11.95 | 12.51 | 9.47 | 10.06 |
-| A1 → Y fall energy, fJ | 0.12 | 0.11 | 0.53 | 0.51 |
+| A1 → Y rise transition, ps | 52.4 | 50.0 | 75.4 | 68.6 |
+| A1 → Y fall transition, ps | 52.2 | 50.1 | 77.6 | 71.7 |
+| A1 → Y rise energy, fJ | 11.95 | 12.50 | 9.47 | 10.06 |
+| A1 → Y fall energy, fJ | 0.12 | 0.10 | 0.53 | 0.51 |
 | A2 → Y rise delay, ps | 95.0 | 85.2 | 132.8 | 118.8 |
-| A2 → Y fall delay, ps | 89.7 | 81.1 | 127.0 | 114.7 |
-| A2 → Y rise transition, ps | 58.0 | 54.9 | 84.7 | 76.9 |
-| A2 → Y fall transition, ps | 49.6 | 47.1 | 77.3 | 70.8 |
-| A2 → Y rise energy, fJ | 14.07 | 14.62 | 11.06 | 11.67 |
-| A2 → Y fall energy, fJ | 0.35 | 0.39 | 0.72 | 0.83 |
+| A2 → Y fall delay, ps | 89.6 | 81.1 | 127.0 | 114.7 |
+| A2 → Y rise transition, ps | 58.0 | 55.0 | 84.6 | 76.8 |
+| A2 → Y fall transition, ps | 49.6 | 47.2 | 77.2 | 70.7 |
+| A2 → Y rise energy, fJ | 14.06 | 14.62 | 11.06 | 11.66 |
+| A2 → Y fall energy, fJ | 0.35 | 0.39 | 0.72 | 0.82 |
 | B1 → Y rise delay, ps | 85.3 | 77.7 | 114.3 | 102.8 |
-| B1 → Y fall delay, ps | 68.2 | 62.1 | 89.4 | 82.7 |
-| B1 → Y rise transition, ps | 61.7 | 59.2 | 85.3 | 79.0 |
-| B1 → Y fall transition, ps | 44.5 | 44.0 | 58.5 | 55.5 |
-| B1 → Y rise energy, fJ | 8.98 | 9.17 | 7.18 | 7.31 |
-| B1 → Y fall energy, fJ | -1.06 | -0.81 | -0.58 | -0.39 |
-| B1 → Y when `!A1 & !A2` rise delay, ps | 67.4 | 60.4 | 89.4 | 80.8 |
-| B1 → Y when `!A1 & !A2` fall delay, ps | 67.4 | 61.2 | 88.7 | 81.8 |
-| B1 → Y when `!A1 & !A2` rise transition, ps | 48.5 | 47.9 | 60.8 | 58.1 |
-| B1 → Y when `!A1 & !A2` fall transition, ps | 38.3 | 37.8 | 48.6 | 46.6 |
-| B1 → Y when `!A1 & !A2` rise energy, fJ | 8.22 | 8.44 | 6.59 | 6.72 |
-| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.13 | -0.93 | -0.64 | -0.50 |
+| B1 → Y fall delay, ps | 68.2 | 62.1 | 89.5 | 82.7 |
+| B1 → Y rise transition, ps | 61.5 | 59.3 | 85.2 | 78.7 |
+| B1 → Y fall transition, ps | 44.5 | 44.1 | 58.2 | 55.5 |
+| B1 → Y rise energy, fJ | 8.97 | 9.16 | 7.17 | 7.30 |
+| B1 → Y fall energy, fJ | -1.07 | -0.82 | -0.58 | -0.40 |
+| B1 → Y when `!A1 & !A2` rise delay, ps | 67.4 | 60.3 | 89.3 | 80.8 |
+| B1 → Y when `!A1 & !A2` fall delay, ps | 67.3 | 61.2 | 88.7 | 81.8 |
+| B1 → Y when `!A1 & !A2` rise transition, ps | 48.3 | 47.7 | 60.1 | 57.5 |
+| B1 → Y when `!A1 & !A2` fall transition, ps | 38.2 | 37.8 | 48.5 | 46.6 |
+| B1 → Y when `!A1 & !A2` rise energy, fJ | 8.21 | 8.43 | 6.58 | 6.72 |
+| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.13 | -0.93 | -0.64 | -0.51 |
 | B1 → Y when `!A1 & A2` rise delay, ps | 76.8 | 69.2 | 102.5 | 92.0 |
 | B1 → Y when `!A1 & A2` fall delay, ps | 67.7 | 61.6 | 89.1 | 82.4 |
-| B1 → Y when `!A1 & A2` rise transition, ps | 58.1 | 56.4 | 78.2 | 72.4 |
-| B1 → Y when `!A1 & A2` fall transition, ps | 37.8 | 37.4 | 48.2 | 46.2 |
-| B1 → Y when `!A1 & A2` rise energy, fJ | 8.21 | 8.41 | 6.58 | 6.72 |
-| B1 → Y when `!A1 & A2` fall energy, fJ | -1.03 | -0.83 | -0.56 | -0.41 |
+| B1 → Y when `!A1 & A2` rise transition, ps | 57.9 | 56.2 | 77.5 | 72.2 |
+| B1 → Y when `!A1 & A2` fall transition, ps | 37.9 | 37.5 | 48.2 | 46.2 |
+| B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.40 | 6.58 | 6.71 |
+| B1 → Y when `!A1 & A2` fall energy, fJ | -1.04 | -0.84 | -0.56 | -0.42 |
 | B1 → Y when `A1 & !A2` rise delay, ps | 85.3 | 77.7 | 114.3 | 102.8 |
-| B1 → Y when `A1 & !A2` fall delay, ps | 68.2 | 62.1 | 89.4 | 82.7 |
-| B1 → Y when `A1 & !A2` rise transition, ps | 61.7 | 59.2 | 85.3 | 79.0 |
-| B1 → Y when `A1 & !A2` fall transition, ps | 44.5 | 44.0 | 58.5 | 55.5 |
-| B1 → Y when `A1 & !A2` rise energy, fJ | 10.50 | 10.67 | 8.36 | 8.49 |
-| B1 → Y when `A1 & !A2` fall energy, fJ | -1.03 | -0.68 | -0.55 | -0.25 |
+| B1 → Y when `A1 & !A2` fall delay, ps | 68.2 | 62.1 | 89.5 | 82.7 |
+| B1 → Y when `A1 & !A2` rise transition, ps | 61.5 | 59.3 | 85.2 | 78.7 |
+| B1 → Y when `A1 & !A2` fall transition, ps | 44.5 | 44.1 | 58.2 | 55.5 |
+| B1 → Y when `A1 & !A2` rise energy, fJ | 10.49 | 10.66 | 8.36 | 8.48 |
+| B1 → Y when `A1 & !A2` fall energy, fJ | -1.03 | -0.68 | -0.55 | -0.26 |
 
 ## Leakage
 

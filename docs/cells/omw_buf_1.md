@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 97.8 | 88.4 | 135.7 | 122.1 |
-| A → X fall delay, ps | 94.5 | 84.6 | 130.7 | 117.1 |
-| A → X rise transition, ps | 29.2 | 27.1 | 44.9 | 39.9 |
-| A → X fall transition, ps | 25.8 | 24.0 | 40.8 | 36.4 |
-| A → X rise energy, fJ | 3.83 | 4.06 | 3.24 | 3.39 |
-| A → X fall energy, fJ | 10.14 | 10.37 | 8.11 | 8.26 |
+| A → X rise delay, ps | 97.9 | 88.5 | 135.7 | 122.1 |
+| A → X fall delay, ps | 94.5 | 84.7 | 130.7 | 117.1 |
+| A → X rise transition, ps | 29.2 | 27.2 | 44.6 | 39.8 |
+| A → X fall transition, ps | 25.9 | 24.2 | 40.6 | 36.3 |
+| A → X rise energy, fJ | 3.82 | 4.05 | 3.24 | 3.38 |
+| A → X fall energy, fJ | 10.14 | 10.37 | 8.11 | 8.25 |
 
 ## Leakage
 

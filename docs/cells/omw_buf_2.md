@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 108.8 | 98.8 | 152.2 | 136.5 |
-| A → X fall delay, ps | 110.6 | 100.0 | 152.3 | 136.6 |
-| A → X rise transition, ps | 31.3 | 28.6 | 48.7 | 43.2 |
-| A → X fall transition, ps | 30.5 | 28.0 | 48.5 | 43.2 |
-| A → X rise energy, fJ | 7.67 | 8.03 | 6.28 | 6.57 |
-| A → X fall energy, fJ | 13.53 | 13.73 | 10.88 | 11.01 |
+| A → X rise delay, ps | 108.8 | 98.9 | 152.2 | 136.5 |
+| A → X fall delay, ps | 110.5 | 100.1 | 152.2 | 136.5 |
+| A → X rise transition, ps | 31.2 | 28.8 | 48.4 | 43.1 |
+| A → X fall transition, ps | 30.4 | 28.1 | 48.2 | 43.2 |
+| A → X rise energy, fJ | 7.66 | 8.00 | 6.29 | 6.57 |
+| A → X fall energy, fJ | 13.52 | 13.72 | 10.88 | 11.00 |
 
 ## Leakage
 

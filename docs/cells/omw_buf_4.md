@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 124.4 | 113.1 | 176.2 | 157.3 |
+| A → X rise delay, ps | 124.4 | 113.1 | 176.1 | 157.3 |
 | A → X fall delay, ps | 126.4 | 114.5 | 175.3 | 156.5 |
-| A → X rise transition, ps | 35.1 | 31.6 | 55.1 | 48.5 |
-| A → X fall transition, ps | 34.6 | 31.4 | 54.6 | 48.5 |
-| A → X rise energy, fJ | 15.50 | 16.01 | 12.46 | 12.88 |
-| A → X fall energy, fJ | 21.71 | 22.09 | 17.37 | 17.65 |
+| A → X rise transition, ps | 35.0 | 31.8 | 54.5 | 48.4 |
+| A → X fall transition, ps | 34.7 | 31.5 | 54.4 | 48.3 |
+| A → X rise energy, fJ | 15.52 | 16.01 | 12.46 | 12.87 |
+| A → X fall energy, fJ | 21.71 | 22.07 | 17.37 | 17.63 |
 
 ## Leakage
 

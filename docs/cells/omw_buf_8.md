@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 130.2 | 118.7 | 183.4 | 164.3 |
-| A → X fall delay, ps | 138.0 | 125.0 | 192.8 | 171.8 |
-| A → X rise transition, ps | 37.2 | 33.6 | 57.7 | 51.3 |
-| A → X fall transition, ps | 38.8 | 35.0 | 60.5 | 53.8 |
-| A → X rise energy, fJ | 31.47 | 32.44 | 25.17 | 25.99 |
-| A → X fall energy, fJ | 40.35 | 41.18 | 32.18 | 32.84 |
+| A → X rise delay, ps | 130.2 | 118.7 | 183.3 | 164.3 |
+| A → X fall delay, ps | 138.1 | 125.0 | 192.8 | 171.8 |
+| A → X rise transition, ps | 37.1 | 33.6 | 57.4 | 51.1 |
+| A → X fall transition, ps | 38.8 | 35.1 | 60.4 | 53.7 |
+| A → X rise energy, fJ | 31.52 | 32.45 | 25.17 | 25.98 |
+| A → X fall energy, fJ | 40.35 | 41.16 | 32.17 | 32.82 |
 
 ## Leakage
 

@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 97.1 | 88.1 | 134.1 | 120.8 |
-| A → X fall delay, ps | 96.0 | 86.0 | 133.5 | 119.6 |
-| A → X rise transition, ps | 23.6 | 22.3 | 36.2 | 32.3 |
-| A → X fall transition, ps | 27.1 | 25.1 | 43.2 | 38.5 |
-| A → X rise energy, fJ | 5.22 | 5.54 | 4.33 | 4.57 |
-| A → X fall energy, fJ | 11.87 | 12.09 | 9.53 | 9.67 |
+| A → X rise delay, ps | 97.2 | 88.2 | 134.1 | 120.8 |
+| A → X fall delay, ps | 96.0 | 86.0 | 133.4 | 119.6 |
+| A → X rise transition, ps | 23.8 | 22.6 | 36.1 | 32.4 |
+| A → X fall transition, ps | 27.0 | 25.3 | 42.9 | 38.5 |
+| A → X rise energy, fJ | 5.20 | 5.51 | 4.34 | 4.57 |
+| A → X fall energy, fJ | 11.87 | 12.09 | 9.52 | 9.66 |
 
 ## Leakage
 

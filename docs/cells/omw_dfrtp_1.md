@@ -36,15 +36,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 344.1 | 306.1 | 557.1 | 476.3 |
-| CLK → Q (rising edge) fall delay, ps | 197.6 | 177.4 | 305.1 | 270.1 |
-| CLK → Q (rising edge) rise transition, ps | 47.8 | 43.0 | 76.0 | 67.5 |
-| CLK → Q (rising edge) fall transition, ps | 32.7 | 29.6 | 52.8 | 47.5 |
-| CLK → Q (rising edge) rise energy, fJ | 32.01 | 30.38 | 32.15 | 31.63 |
-| CLK → Q (rising edge) fall energy, fJ | 18.37 | 18.98 | 15.32 | 15.94 |
-| RESET_B → Q (clear) fall delay, ps | 127.7 | 116.1 | 179.7 | 161.1 |
-| RESET_B → Q (clear) fall transition, ps | 32.7 | 29.8 | 52.2 | 46.8 |
-| RESET_B → Q (clear) fall energy, fJ | 37.21 | 38.63 | 29.72 | 31.27 |
+| CLK → Q (rising edge) rise delay, ps | 344.1 | 306.1 | 556.9 | 476.2 |
+| CLK → Q (rising edge) fall delay, ps | 197.7 | 177.5 | 305.2 | 270.1 |
+| CLK → Q (rising edge) rise transition, ps | 47.9 | 43.1 | 75.9 | 67.4 |
+| CLK → Q (rising edge) fall transition, ps | 32.7 | 29.8 | 52.7 | 47.5 |
+| CLK → Q (rising edge) rise energy, fJ | 31.99 | 30.36 | 32.14 | 31.61 |
+| CLK → Q (rising edge) fall energy, fJ | 18.36 | 18.96 | 15.32 | 15.94 |
+| RESET_B → Q (clear) fall delay, ps | 127.8 | 116.1 | 179.8 | 161.1 |
+| RESET_B → Q (clear) fall transition, ps | 32.8 | 29.8 | 52.3 | 46.9 |
+| RESET_B → Q (clear) fall energy, fJ | 37.21 | 38.64 | 29.71 | 31.26 |
 
 ## Timing checks at 0.1 ns clock and data slews
 

@@ -35,18 +35,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D → Q rise delay, ps | 175.9 | 156.2 | 272.7 | 238.7 |
+| D → Q rise delay, ps | 175.9 | 156.1 | 272.6 | 238.7 |
 | D → Q fall delay, ps | 182.0 | 161.1 | 272.7 | 238.5 |
-| D → Q rise transition, ps | 46.9 | 42.0 | 75.3 | 66.7 |
-| D → Q fall transition, ps | 46.1 | 41.4 | 73.4 | 65.0 |
+| D → Q rise transition, ps | 46.9 | 42.1 | 75.3 | 66.6 |
+| D → Q fall transition, ps | 46.1 | 41.4 | 73.3 | 64.8 |
 | D → Q rise energy, fJ | 12.51 | 13.01 | 10.16 | 10.70 |
 | D → Q fall energy, fJ | 22.23 | 22.98 | 17.54 | 18.30 |
 | GATE → Q (rising edge) rise delay, ps | 154.5 | 138.2 | 236.1 | 207.0 |
 | GATE → Q (rising edge) fall delay, ps | 214.6 | 190.8 | 323.0 | 283.6 |
-| GATE → Q (rising edge) rise transition, ps | 46.6 | 41.8 | 75.2 | 66.3 |
-| GATE → Q (rising edge) fall transition, ps | 45.9 | 41.3 | 73.4 | 64.8 |
-| GATE → Q (rising edge) rise energy, fJ | 12.44 | 13.00 | 10.33 | 10.79 |
-| GATE → Q (rising edge) fall energy, fJ | 19.23 | 19.95 | 15.49 | 16.12 |
+| GATE → Q (rising edge) rise transition, ps | 46.7 | 42.0 | 75.2 | 66.4 |
+| GATE → Q (rising edge) fall transition, ps | 46.0 | 41.3 | 73.2 | 64.8 |
+| GATE → Q (rising edge) rise energy, fJ | 12.45 | 13.01 | 10.33 | 10.78 |
+| GATE → Q (rising edge) fall energy, fJ | 19.22 | 19.94 | 15.48 | 16.11 |
 
 ## Timing checks at 0.1 ns clock and data slews
 

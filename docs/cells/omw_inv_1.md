@@ -35,11 +35,11 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A → Y rise delay, ps | 60.9 | 54.3 | 80.0 | 71.8 |
-| A → Y fall delay, ps | 58.9 | 52.7 | 78.2 | 71.2 |
-| A → Y rise transition, ps | 41.5 | 40.6 | 48.4 | 47.8 |
-| A → Y fall transition, ps | 34.9 | 34.5 | 41.6 | 41.0 |
-| A → Y rise energy, fJ | 5.12 | 5.35 | 4.07 | 4.21 |
-| A → Y fall energy, fJ | -1.23 | -1.14 | -0.82 | -0.80 |
+| A → Y fall delay, ps | 58.9 | 52.8 | 78.3 | 71.2 |
+| A → Y rise transition, ps | 41.3 | 40.5 | 47.9 | 47.1 |
+| A → Y fall transition, ps | 34.8 | 34.3 | 41.3 | 40.8 |
+| A → Y rise energy, fJ | 5.12 | 5.36 | 4.06 | 4.20 |
+| A → Y fall energy, fJ | -1.23 | -1.14 | -0.82 | -0.81 |
 
 ## Leakage
 

@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 58.9 | 52.3 | 77.8 | 69.6 |
-| A → Y fall delay, ps | 61.5 | 55.7 | 80.5 | 73.7 |
-| A → Y rise transition, ps | 41.2 | 40.2 | 48.0 | 47.5 |
-| A → Y fall transition, ps | 35.8 | 35.4 | 43.1 | 42.4 |
-| A → Y rise energy, fJ | 8.85 | 9.34 | 6.97 | 7.29 |
-| A → Y fall energy, fJ | -2.41 | -2.30 | -1.61 | -1.63 |
+| A → Y rise delay, ps | 59.0 | 52.3 | 77.8 | 69.6 |
+| A → Y fall delay, ps | 61.5 | 55.7 | 80.5 | 73.8 |
+| A → Y rise transition, ps | 41.1 | 40.2 | 47.4 | 46.8 |
+| A → Y fall transition, ps | 35.9 | 35.3 | 43.0 | 42.2 |
+| A → Y rise energy, fJ | 8.85 | 9.34 | 6.96 | 7.28 |
+| A → Y fall energy, fJ | -2.42 | -2.30 | -1.62 | -1.64 |
 
 ## Leakage
 

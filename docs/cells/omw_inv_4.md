@@ -35,11 +35,11 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A → Y rise delay, ps | 57.3 | 50.6 | 75.6 | 67.2 |
-| A → Y fall delay, ps | 59.9 | 54.0 | 78.2 | 71.3 |
-| A → Y rise transition, ps | 40.1 | 39.3 | 45.7 | 45.7 |
-| A → Y fall transition, ps | 35.0 | 34.5 | 41.6 | 41.1 |
-| A → Y rise energy, fJ | 16.78 | 17.59 | 13.10 | 13.56 |
-| A → Y fall energy, fJ | -6.22 | -5.94 | -4.49 | -4.51 |
+| A → Y fall delay, ps | 59.9 | 54.1 | 78.3 | 71.4 |
+| A → Y rise transition, ps | 40.0 | 38.9 | 45.7 | 45.4 |
+| A → Y fall transition, ps | 35.0 | 34.2 | 41.3 | 40.7 |
+| A → Y rise energy, fJ | 16.79 | 17.61 | 13.07 | 13.53 |
+| A → Y fall energy, fJ | -6.23 | -5.95 | -4.50 | -4.52 |
 
 ## Leakage
 

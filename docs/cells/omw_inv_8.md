@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.7 | 51.0 | 76.0 | 67.7 |
-| A → Y fall delay, ps | 60.2 | 54.4 | 78.5 | 71.7 |
-| A → Y rise transition, ps | 40.5 | 39.5 | 46.2 | 45.8 |
-| A → Y fall transition, ps | 35.1 | 34.7 | 41.6 | 40.9 |
-| A → Y rise energy, fJ | 33.20 | 34.80 | 25.91 | 26.81 |
-| A → Y fall energy, fJ | -12.20 | -11.63 | -8.79 | -8.81 |
+| A → Y rise delay, ps | 57.7 | 51.1 | 76.0 | 67.7 |
+| A → Y fall delay, ps | 60.3 | 54.5 | 78.6 | 71.7 |
+| A → Y rise transition, ps | 40.3 | 39.1 | 46.0 | 45.6 |
+| A → Y fall transition, ps | 35.2 | 34.4 | 41.5 | 40.8 |
+| A → Y rise energy, fJ | 33.20 | 34.84 | 25.85 | 26.74 |
+| A → Y fall energy, fJ | -12.22 | -11.66 | -8.80 | -8.84 |
 
 ## Leakage
 

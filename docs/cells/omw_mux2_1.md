@@ -36,60 +36,60 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 → X rise delay, ps | 117.8 | 106.7 | 168.8 | 150.6 |
-| A0 → X fall delay, ps | 156.2 | 140.6 | 228.5 | 201.6 |
-| A0 → X rise transition, ps | 35.4 | 32.4 | 54.8 | 49.0 |
-| A0 → X fall transition, ps | 41.2 | 37.3 | 66.0 | 59.0 |
-| A0 → X rise energy, fJ | 4.43 | 4.72 | 3.77 | 4.02 |
-| A0 → X fall energy, fJ | 14.89 | 15.24 | 11.86 | 12.15 |
-| A0 → X when `!A1 & !S` rise delay, ps | 117.8 | 106.7 | 168.8 | 150.6 |
+| A0 → X rise delay, ps | 117.9 | 106.7 | 168.7 | 150.5 |
+| A0 → X fall delay, ps | 156.2 | 140.6 | 228.4 | 201.5 |
+| A0 → X rise transition, ps | 35.5 | 32.6 | 54.7 | 49.1 |
+| A0 → X fall transition, ps | 41.2 | 37.4 | 65.7 | 58.8 |
+| A0 → X rise energy, fJ | 4.43 | 4.72 | 3.76 | 4.02 |
+| A0 → X fall energy, fJ | 14.89 | 15.23 | 11.86 | 12.15 |
+| A0 → X when `!A1 & !S` rise delay, ps | 117.9 | 106.7 | 168.7 | 150.5 |
 | A0 → X when `!A1 & !S` fall delay, ps | 150.0 | 134.7 | 220.3 | 193.5 |
-| A0 → X when `!A1 & !S` rise transition, ps | 32.3 | 29.4 | 50.2 | 44.8 |
-| A0 → X when `!A1 & !S` fall transition, ps | 41.2 | 37.3 | 66.0 | 59.0 |
-| A0 → X when `!A1 & !S` rise energy, fJ | 4.95 | 5.14 | 4.20 | 4.37 |
-| A0 → X when `!A1 & !S` fall energy, fJ | 14.36 | 14.82 | 11.42 | 11.81 |
-| A0 → X when `A1 & !S` rise delay, ps | 116.5 | 104.7 | 167.2 | 147.9 |
-| A0 → X when `A1 & !S` fall delay, ps | 156.2 | 140.6 | 228.5 | 201.6 |
-| A0 → X when `A1 & !S` rise transition, ps | 35.4 | 32.4 | 54.8 | 49.0 |
-| A0 → X when `A1 & !S` fall transition, ps | 36.9 | 33.3 | 58.9 | 52.7 |
-| A0 → X when `A1 & !S` rise energy, fJ | 3.90 | 4.30 | 3.33 | 3.67 |
-| A0 → X when `A1 & !S` fall energy, fJ | 15.43 | 15.66 | 12.30 | 12.49 |
-| A1 → X rise delay, ps | 117.6 | 106.5 | 168.3 | 150.2 |
-| A1 → X fall delay, ps | 156.5 | 140.9 | 229.1 | 202.1 |
-| A1 → X rise transition, ps | 35.4 | 32.5 | 54.9 | 49.1 |
-| A1 → X fall transition, ps | 41.1 | 37.2 | 65.7 | 58.8 |
-| A1 → X rise energy, fJ | 4.57 | 4.88 | 3.89 | 4.16 |
+| A0 → X when `!A1 & !S` rise transition, ps | 32.3 | 29.7 | 50.0 | 44.9 |
+| A0 → X when `!A1 & !S` fall transition, ps | 41.2 | 37.4 | 65.7 | 58.8 |
+| A0 → X when `!A1 & !S` rise energy, fJ | 4.95 | 5.13 | 4.20 | 4.37 |
+| A0 → X when `!A1 & !S` fall energy, fJ | 14.36 | 14.81 | 11.42 | 11.81 |
+| A0 → X when `A1 & !S` rise delay, ps | 116.6 | 104.8 | 167.2 | 147.9 |
+| A0 → X when `A1 & !S` fall delay, ps | 156.2 | 140.6 | 228.4 | 201.5 |
+| A0 → X when `A1 & !S` rise transition, ps | 35.5 | 32.6 | 54.7 | 49.1 |
+| A0 → X when `A1 & !S` fall transition, ps | 36.8 | 33.4 | 58.6 | 52.4 |
+| A0 → X when `A1 & !S` rise energy, fJ | 3.91 | 4.30 | 3.32 | 3.67 |
+| A0 → X when `A1 & !S` fall energy, fJ | 15.42 | 15.66 | 12.30 | 12.49 |
+| A1 → X rise delay, ps | 117.6 | 106.5 | 168.2 | 150.2 |
+| A1 → X fall delay, ps | 156.5 | 140.8 | 229.1 | 202.0 |
+| A1 → X rise transition, ps | 35.6 | 32.7 | 54.8 | 49.2 |
+| A1 → X fall transition, ps | 41.1 | 37.2 | 65.5 | 58.7 |
+| A1 → X rise energy, fJ | 4.58 | 4.88 | 3.89 | 4.16 |
 | A1 → X fall energy, fJ | 14.74 | 15.08 | 11.73 | 12.02 |
-| A1 → X when `!A0 & S` rise delay, ps | 117.6 | 106.5 | 168.3 | 150.2 |
+| A1 → X when `!A0 & S` rise delay, ps | 117.6 | 106.5 | 168.2 | 150.2 |
 | A1 → X when `!A0 & S` fall delay, ps | 149.9 | 134.5 | 220.0 | 193.3 |
-| A1 → X when `!A0 & S` rise transition, ps | 32.2 | 29.4 | 50.0 | 44.7 |
-| A1 → X when `!A0 & S` fall transition, ps | 41.1 | 37.2 | 65.7 | 58.8 |
-| A1 → X when `!A0 & S` rise energy, fJ | 4.85 | 5.04 | 4.13 | 4.30 |
-| A1 → X when `!A0 & S` fall energy, fJ | 14.43 | 14.88 | 11.47 | 11.86 |
+| A1 → X when `!A0 & S` rise transition, ps | 32.2 | 29.6 | 49.9 | 44.8 |
+| A1 → X when `!A0 & S` fall transition, ps | 41.1 | 37.2 | 65.5 | 58.7 |
+| A1 → X when `!A0 & S` rise energy, fJ | 4.85 | 5.03 | 4.13 | 4.30 |
+| A1 → X when `!A0 & S` fall energy, fJ | 14.43 | 14.88 | 11.46 | 11.86 |
 | A1 → X when `A0 & S` rise delay, ps | 116.7 | 104.8 | 167.5 | 148.1 |
-| A1 → X when `A0 & S` fall delay, ps | 156.5 | 140.9 | 229.1 | 202.1 |
-| A1 → X when `A0 & S` rise transition, ps | 35.4 | 32.5 | 54.9 | 49.1 |
-| A1 → X when `A0 & S` fall transition, ps | 36.8 | 33.4 | 59.1 | 52.8 |
-| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.65 | 4.02 |
+| A1 → X when `A0 & S` fall delay, ps | 156.5 | 140.8 | 229.1 | 202.0 |
+| A1 → X when `A0 & S` rise transition, ps | 35.6 | 32.7 | 54.8 | 49.2 |
+| A1 → X when `A0 & S` fall transition, ps | 36.9 | 33.5 | 58.8 | 52.6 |
+| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.65 | 4.01 |
 | A1 → X when `A0 & S` fall energy, fJ | 15.06 | 15.28 | 12.00 | 12.18 |
-| S → X rise delay, ps | 157.8 | 140.7 | 232.1 | 205.7 |
-| S → X fall delay, ps | 202.3 | 180.5 | 301.2 | 266.1 |
-| S → X rise transition, ps | 32.4 | 29.4 | 50.4 | 44.9 |
-| S → X fall transition, ps | 36.8 | 33.3 | 59.1 | 52.7 |
-| S → X rise energy, fJ | 12.47 | 12.97 | 10.10 | 10.61 |
-| S → X fall energy, fJ | 19.03 | 19.47 | 15.10 | 15.51 |
-| S → X when `!A0 & A1` rise delay, ps | 120.9 | 108.1 | 176.4 | 156.3 |
+| S → X rise delay, ps | 157.9 | 140.8 | 232.0 | 205.7 |
+| S → X fall delay, ps | 202.3 | 180.5 | 301.1 | 266.1 |
+| S → X rise transition, ps | 32.3 | 29.6 | 50.1 | 44.9 |
+| S → X fall transition, ps | 36.8 | 33.4 | 58.7 | 52.5 |
+| S → X rise energy, fJ | 12.47 | 12.97 | 10.10 | 10.60 |
+| S → X fall energy, fJ | 19.02 | 19.46 | 15.10 | 15.50 |
+| S → X when `!A0 & A1` rise delay, ps | 121.0 | 108.1 | 176.4 | 156.3 |
 | S → X when `!A0 & A1` fall delay, ps | 159.8 | 141.7 | 237.4 | 208.2 |
-| S → X when `!A0 & A1` rise transition, ps | 32.1 | 29.4 | 49.8 | 44.7 |
-| S → X when `!A0 & A1` fall transition, ps | 36.6 | 33.2 | 58.7 | 52.5 |
+| S → X when `!A0 & A1` rise transition, ps | 32.2 | 29.6 | 49.9 | 44.7 |
+| S → X when `!A0 & A1` fall transition, ps | 36.7 | 33.4 | 58.5 | 52.4 |
 | S → X when `!A0 & A1` rise energy, fJ | 5.52 | 5.93 | 4.75 | 5.17 |
-| S → X when `!A0 & A1` fall energy, fJ | 25.13 | 25.67 | 19.84 | 20.35 |
-| S → X when `A0 & !A1` rise delay, ps | 157.8 | 140.7 | 232.1 | 205.7 |
-| S → X when `A0 & !A1` fall delay, ps | 202.3 | 180.5 | 301.2 | 266.1 |
-| S → X when `A0 & !A1` rise transition, ps | 32.4 | 29.2 | 50.4 | 44.9 |
-| S → X when `A0 & !A1` fall transition, ps | 36.8 | 33.3 | 59.1 | 52.7 |
-| S → X when `A0 & !A1` rise energy, fJ | 19.43 | 20.02 | 15.46 | 16.04 |
-| S → X when `A0 & !A1` fall energy, fJ | 12.92 | 13.26 | 10.36 | 10.67 |
+| S → X when `!A0 & A1` fall energy, fJ | 25.13 | 25.68 | 19.84 | 20.34 |
+| S → X when `A0 & !A1` rise delay, ps | 157.9 | 140.8 | 232.0 | 205.7 |
+| S → X when `A0 & !A1` fall delay, ps | 202.3 | 180.5 | 301.1 | 266.1 |
+| S → X when `A0 & !A1` rise transition, ps | 32.3 | 29.4 | 50.1 | 44.9 |
+| S → X when `A0 & !A1` fall transition, ps | 36.8 | 33.4 | 58.7 | 52.5 |
+| S → X when `A0 & !A1` rise energy, fJ | 19.42 | 20.02 | 15.45 | 16.04 |
+| S → X when `A0 & !A1` fall energy, fJ | 12.91 | 13.25 | 10.36 | 10.67 |
 
 ## Leakage
 

@@ -35,17 +35,17 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 65.8 | 59.1 | 85.7 | 77.7 |
+| A → Y rise delay, ps | 65.8 | 59.2 | 85.7 | 77.7 |
 | A → Y fall delay, ps | 67.1 | 60.4 | 90.5 | 82.3 |
-| A → Y rise transition, ps | 43.1 | 42.8 | 51.7 | 49.9 |
-| A → Y fall transition, ps | 43.0 | 41.9 | 56.4 | 53.0 |
-| A → Y rise energy, fJ | 6.50 | 6.71 | 5.20 | 5.32 |
+| A → Y rise transition, ps | 43.0 | 42.4 | 51.3 | 49.7 |
+| A → Y fall transition, ps | 42.7 | 41.7 | 56.0 | 52.8 |
+| A → Y rise energy, fJ | 6.49 | 6.71 | 5.19 | 5.32 |
 | A → Y fall energy, fJ | -1.13 | -1.00 | -0.72 | -0.65 |
-| B → Y rise delay, ps | 72.7 | 66.2 | 92.9 | 85.1 |
-| B → Y fall delay, ps | 72.2 | 63.9 | 99.5 | 89.2 |
-| B → Y rise transition, ps | 45.1 | 44.6 | 56.3 | 53.9 |
-| B → Y fall transition, ps | 36.9 | 35.7 | 53.0 | 48.7 |
-| B → Y rise energy, fJ | 8.71 | 8.87 | 6.90 | 7.00 |
+| B → Y rise delay, ps | 72.7 | 66.2 | 93.0 | 85.2 |
+| B → Y fall delay, ps | 72.1 | 63.9 | 99.5 | 89.2 |
+| B → Y rise transition, ps | 45.1 | 44.6 | 56.2 | 53.7 |
+| B → Y fall transition, ps | 36.8 | 35.8 | 52.8 | 48.7 |
+| B → Y rise energy, fJ | 8.70 | 8.86 | 6.89 | 6.99 |
 | B → Y fall energy, fJ | -0.99 | -0.81 | -0.58 | -0.39 |
 
 ## Leakage

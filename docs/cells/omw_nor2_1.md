@@ -37,16 +37,16 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 |---|---|---|---|---|
 | A → Y rise delay, ps | 76.9 | 67.3 | 106.3 | 94.0 |
 | A → Y fall delay, ps | 71.8 | 65.9 | 93.6 | 86.8 |
-| A → Y rise transition, ps | 47.9 | 46.1 | 66.3 | 61.1 |
-| A → Y fall transition, ps | 38.6 | 38.6 | 50.8 | 48.4 |
-| A → Y rise energy, fJ | 9.97 | 10.43 | 7.80 | 8.28 |
-| A → Y fall energy, fJ | -0.99 | -1.05 | -0.45 | -0.55 |
+| A → Y rise transition, ps | 47.8 | 46.1 | 66.2 | 60.9 |
+| A → Y fall transition, ps | 38.6 | 38.6 | 50.6 | 48.4 |
+| A → Y rise energy, fJ | 9.96 | 10.43 | 7.80 | 8.28 |
+| A → Y fall energy, fJ | -1.00 | -1.05 | -0.46 | -0.56 |
 | B → Y rise delay, ps | 72.2 | 64.5 | 96.6 | 86.6 |
-| B → Y fall delay, ps | 64.4 | 58.3 | 85.1 | 78.2 |
-| B → Y rise transition, ps | 53.6 | 52.4 | 69.1 | 65.5 |
-| B → Y fall transition, ps | 35.8 | 35.2 | 43.7 | 42.3 |
-| B → Y rise energy, fJ | 7.26 | 7.53 | 5.75 | 5.94 |
-| B → Y fall energy, fJ | -1.61 | -1.52 | -1.03 | -1.02 |
+| B → Y fall delay, ps | 64.4 | 58.3 | 85.0 | 78.2 |
+| B → Y rise transition, ps | 53.4 | 52.2 | 68.9 | 64.9 |
+| B → Y fall transition, ps | 35.8 | 35.2 | 43.7 | 42.4 |
+| B → Y rise energy, fJ | 7.25 | 7.52 | 5.74 | 5.94 |
+| B → Y fall energy, fJ | -1.62 | -1.53 | -1.04 | -1.02 |
 
 ## Leakage
 

@@ -51,18 +51,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 389.9 | 309.8 | 687.4 | 506.1 |
-| CLK → Q (rising edge) fall transition, ps | 98.8 | 76.1 | 199.0 | 143.6 |
-| CLK → Q (rising edge) fall energy, fJ | 44.34 | 46.12 | 33.49 | 35.90 |
+| CLK → Q (rising edge) fall delay, ps | 390.1 | 309.9 | 688.0 | 506.6 |
+| CLK → Q (rising edge) fall transition, ps | 98.4 | 76.0 | 199.0 | 143.5 |
+| CLK → Q (rising edge) fall energy, fJ | 44.33 | 46.09 | 33.49 | 35.91 |
 | CLK → Q (falling edge) rise delay, ps | 185.3 | 166.9 | 284.9 | 255.8 |
-| CLK → Q (falling edge) rise transition, ps | 37.4 | 34.4 | 58.7 | 53.3 |
-| CLK → Q (falling edge) rise energy, fJ | 38.86 | 39.33 | 31.96 | 32.43 |
+| CLK → Q (falling edge) rise transition, ps | 37.4 | 34.5 | 58.3 | 53.2 |
+| CLK → Q (falling edge) rise energy, fJ | 38.85 | 39.34 | 31.95 | 32.42 |
 | CLK → QN (rising edge) fall delay, ps | 290.8 | 256.3 | 457.9 | 394.7 |
-| CLK → QN (rising edge) fall transition, ps | 53.2 | 49.7 | 99.3 | 88.5 |
-| CLK → QN (rising edge) fall energy, fJ | 36.91 | 39.17 | 26.82 | 29.97 |
-| CLK → QN (falling edge) rise delay, ps | 181.9 | 163.7 | 280.3 | 251.8 |
-| CLK → QN (falling edge) rise transition, ps | 36.6 | 33.7 | 57.4 | 52.2 |
-| CLK → QN (falling edge) rise energy, fJ | 39.34 | 39.74 | 32.34 | 32.75 |
+| CLK → QN (rising edge) fall transition, ps | 53.1 | 49.7 | 98.9 | 88.4 |
+| CLK → QN (rising edge) fall energy, fJ | 36.89 | 39.14 | 26.81 | 29.97 |
+| CLK → QN (falling edge) rise delay, ps | 181.9 | 163.8 | 280.2 | 251.8 |
+| CLK → QN (falling edge) rise transition, ps | 36.6 | 33.7 | 57.2 | 52.1 |
+| CLK → QN (falling edge) rise energy, fJ | 39.33 | 39.75 | 32.33 | 32.74 |
 
 ## Leakage
 
