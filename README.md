@@ -257,7 +257,9 @@ pin capacitances 10 ps. **Measured: all four files in 5 to 7 minutes on 8 cores*
 (`python -m omwell.liberty`, which prints its time: 301, 347, 416, 428 and 521 s in five runs, and
 569 s once at a load average of 16, while another job shared the machine; with the sense
 latch 472 and 517 s; one whole `make
-lib`, with `make build` and the re-extraction, took 674 s wall and 2360 CPU-seconds).
+lib`, with `make build` and the re-extraction, took 674 s wall and 2360 CPU-seconds). With
+every side state, the pin capacitances of every state and the 5 ps sweeps (issue 15): 291 s
+on 8 jobs against 235 s before on the same idle host (38.6 CPU-minutes).
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
 byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
 sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
