@@ -9,7 +9,6 @@ latch and the flip-flop carry their timing checks with a notifier.
 from __future__ import annotations
 
 import json
-import re
 import sys
 from pathlib import Path
 

@@ -134,7 +134,6 @@ def arc_faults(text: str, label: str) -> list[str]:
     faults = []
     for cell in lib.get_groups("cell"):
         name = _s(cell.args[0])
-        inputs = [_s(p.args[0]) for p in cell.get_groups("pin") if _s(p["direction"]) == "input"]
         for pin in cell.get_groups("pin"):
             if _s(pin["direction"]) != "output":
                 continue
