@@ -3,7 +3,6 @@ netlist (tests/cases/sta_small.v), with the flip-flop's setup, hold, recovery, r
 pulse-width checks; one arc per cell re-simulated between table points
 agrees with the table's interpolation within 10 %; a halved delay is caught."""
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -16,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 LIBS = sorted((ROOT / "lib").glob("omwell_*.lib"))
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not installed")
 @pytest.mark.parametrize("lib", LIBS, ids=[p.stem for p in LIBS])
 def test_opensta_reads_the_liberty_and_times_a_path(lib, tmp_path):
     script = tmp_path / "sta.tcl"
@@ -65,14 +63,14 @@ exit
     assert "Error" not in text and "Warning" not in text, text
     free, cased = text.split("CASE")
     # one block per arc: its condition (if any), then its edges
-    blocks = lambda report: [b for b in report.split("S -> X combinational")[1:]]
+    blocks = lambda report: report.split("S -> X combinational")[1:]
     conditions = sorted(re.search(r"Condition: (\S+)", b).group(1) for b in blocks(free) if "Condition" in b)
     assert conditions == ["!A0*A1", "A0*!A1"], free
-    for block in blocks(cased):
-        if "Condition: A0*!A1" in block:
-            assert "Disabled" not in block and "^ -> v" in block and "v -> ^" in block, block
-        elif "Condition: !A0*A1" in block:
-            assert "Disabled by constant" in block, block
+    kept = [b for b in blocks(cased) if "Condition: A0*!A1" in b]
+    other = [b for b in blocks(cased) if "Condition: !A0*A1" in b]
+    assert len(kept) == 1 and len(other) == 1, cased
+    assert "Disabled" not in kept[0] and "^ -> v" in kept[0] and "v -> ^" in kept[0], kept[0]
+    assert "Disabled by constant" in other[0], other[0]
 
 
 SPECS = {p.parent.name: verilog.definition(p.parent) for p in sorted((ROOT / "cells").glob("*/*.cdl"))}

@@ -1,7 +1,6 @@
 """Each cell's hand-written CDL, evaluated at switch level, against its Verilog model in
 Icarus Verilog: every input combination of a combinational cell, and sequences through
 reset, capture, hold and transparency for the latch and the flip-flop."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -12,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = sorted(p.parent for p in (ROOT / "cells").glob("*/*.cdl"))
 LOGIC = [c for c in CELLS if set(verilog.definition(c)) & {"function", "sequential"}]
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 @pytest.mark.parametrize("cell_dir", LOGIC, ids=[c.name for c in LOGIC])
 def test_cdl_matches_verilog_model(cell_dir, tmp_path):
     name = cell_dir.name
