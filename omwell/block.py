@@ -164,7 +164,12 @@ def report(flow_seconds: float, times: dict, counts: Counter, area: tuple, timin
              "| corner | bias | worst setup slack (ns) | worst hold slack (ns) | TNS (ns) |", "|---|---|---|---|---|"]
     for (corner, bias), t in timing.items():
         lines.append(f"| {corner} | {bias} | {t['setup_slack']:.3f} | {t['hold_slack']:.3f} | {t['tns']:.3f} |")
-    lines += ["", "## Cells", "", "| cell | count |", "|---|---|"]
+    frame = ("omw_tap", "omw_end", "omw_fill_", "omw_decap_")
+    logic = sum(n for c, n in counts.items() if not c.startswith(frame))
+    buffers = sum(n for c, n in counts.items() if c.startswith(("omw_buf_", "omw_clkbuf_")))
+    lines += ["", "## Cells", "", f"{logic} cells besides taps, ends, fill and decaps, of which {buffers} are "
+              "buffers (`omw_buf_*`, `omw_clkbuf_*`: synthesis, the repair steps and the clock tree).",
+              "", "| cell | count |", "|---|---|"]
     lines += [f"| {c} | {n} |" for c, n in sorted(counts.items())]
     lines += ["", f"{sum(counts.values())} instances in all.", "",
               "## Flow steps (seconds, from the ORFS logs of this run)", "", "| step | s |", "|---|---|"]

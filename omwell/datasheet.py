@@ -1,9 +1,10 @@
 """A datasheet per cell, docs/cells/<cell>.md, from the Liberty files (lib/), the LEF
 (lef/omwell.lef), the cell's definition.json and CDL ports; and delay-versus-load plots.
 
-The key figures are read at the middle of the tables: input slew 0.1 ns and a load of
-4 fF x drive for delays and internal energy, 0.1 ns clock and data slews for setup, hold,
-recovery and removal. Every corner and bias sits side by side.
+The key figures are read off the tables (interpolated where needed) at an input slew of
+0.1 ns and a load of 4 fF x drive for delays and internal energy, 0.2 ns clock and data
+slews for setup, hold, recovery and removal; with each output's max_capacitance and the
+library's max_transition. Every corner and bias sits side by side.
 
     python -m omwell.datasheet [--out docs/cells]      # make lib, make datasheet
     python -m omwell.datasheet --plots build/plots     # make plots (matplotlib, SVG)
@@ -14,13 +15,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, report, sim, verilog
+from . import build, liberty, report, sim, verilog
 
 ROOT = build.ROOT
 CASES = [(c, b) for c in sim.CORNERS for b in sim.BIASES]
 LABELS = [f"{c.name} {b.name}" for c, b in CASES]
-MID = 2  # index of 0.1 ns in the slews and of 4 fF x drive in the loads (5-point tables)
-CMID = 1  # index of 0.1 ns in the constraint tables (3 points)
+SLEW = 0.1  # ns: the delays' input slew
+LOAD = 0.004  # pF x drive: the delays' load
+CMID = 1  # index of 0.2 ns in the constraint tables (3 points)
 POWER_PINS = {"VDD": "power", "VSS": "ground", "VPW": "p-well bias", "VNW": "n-well bias"}
 TIMING = {"setup_rising": "setup to CLK rising", "hold_rising": "hold after CLK rising",
           "setup_falling": "setup to GATE falling", "hold_falling": "hold after GATE falling",
@@ -45,6 +47,15 @@ def _s(value) -> str:
 def _table(group, key: str):
     t = _group(group, key)
     return None if t is None else [[float(v) for v in row] for row in t.get_array("values")]
+
+
+def _at(group, key: str, slew: float, load: float) -> float | None:
+    """A table's value at (slew, load), interpolated between its own axis points."""
+    t = _group(group, key)
+    if t is None:
+        return None
+    index = [[float(v) for v in t.get_array(k)[0]] for k in ("index_1", "index_2")]
+    return liberty._interpolate(*index, _table(group, key), slew, load)
 
 
 def _row(label: str, values: list, fmt: str = "{:.1f}") -> str:
@@ -127,8 +138,12 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
               "fwd: forward well bias, VPW +0.3 V, VNW = VDD − 0.3 V. From ngspice on the "
               "klayout-pex extracted netlist (`make lib`).", "",
               "## Pins", "", "Input capacitance: the most a driver sees, over both edges and every "
-              "state of the other inputs (and of the stored value).", "",
-              *_header("pin (direction): input capacitance, fF")]
+              "state of the other inputs (and of the stored value). Output max_capacitance: the "
+              "load at which the output's slowest edge (every arc, side state and input edge, "
+              f"with {float(libs[0]['default_max_transition']):g} ns input edges) reaches the "
+              f"library's max_transition, {float(libs[0]['default_max_transition']):g} ns "
+              "(20-80 %).", "",
+              *_header("pin (direction): input capacitance or output max_capacitance, fF")]
     for pin in sub.ports:
         if pin in POWER_PINS:
             lines.append(f"| {pin} ({POWER_PINS[pin]}) | " + " | ".join("—" for _ in LABELS) + " |")
@@ -137,7 +152,8 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
         caps = []
         for cell in cells:
             group = _group(cell, "pin", pin)
-            cap = group["capacitance"] if group is not None and direction == "input" else None
+            key = {"input": "capacitance", "output": "max_capacitance"}.get(direction)
+            cap = group[key] if group is not None and key else None
             caps.append(None if cap is None else float(cap) * 1e3)
         lines.append(_row(f"{pin} ({direction})", caps, "{:.2f}"))
     lines.append("")
@@ -158,16 +174,16 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
             for key, label in (("cell_rise", "rise delay, ps"), ("cell_fall", "fall delay, ps"),
                                ("rise_transition", "rise transition, ps"),
                                ("fall_transition", "fall transition, ps")):
-                tables = [_table(t, key) for t in timings]
-                if tables[0] is not None:
-                    lines.append(_row(f"{arrow} {label}", [t[MID][MID] * 1e3 for t in tables]))
+                values = [_at(t, key, SLEW, LOAD * drive) for t in timings]
+                if values[0] is not None:
+                    lines.append(_row(f"{arrow} {label}", [v * 1e3 for v in values]))
             powers = [_power(cell, out, related, when) for cell in cells]
             for key, label in (("rise_power", "rise energy, fJ"), ("fall_power", "fall energy, fJ")):
                 if _group(timings[0], "cell_" + key.split("_")[0]) is None:
                     continue  # the energy of a transition this arc does not make
-                tables = [None if p is None else _table(p, key) for p in powers]
-                if tables[0] is not None:
-                    lines.append(_row(f"{arrow} {label}", [t[MID][MID] * 1e3 for t in tables], "{:.2f}"))
+                values = [None if p is None else _at(p, key, SLEW, LOAD * drive) for p in powers]
+                if values[0] is not None:
+                    lines.append(_row(f"{arrow} {label}", [v * 1e3 for v in values], "{:.2f}"))
         lines.append("")
     checks = []
     if cells[0] is not None:
@@ -177,7 +193,7 @@ def datasheet(name: str, libs: list, sizes: dict[str, tuple[float, float]]) -> s
                 if kind in TIMING:
                     checks.append((_s(pin.args[0]), kind))
     if checks:
-        lines += ["## Timing checks at 0.1 ns clock and data slews", "",
+        lines += ["## Timing checks at 0.2 ns clock and data slews", "",
                   "Found by bisection: the data edge nearest the clock edge at which Q still "
                   "follows with at most 10 % clock-to-Q push-out (for the latch's setup, D-to-Q), "
                   "or, for the latch's hold and the removal, Q moves less than 10 % of VDD.", "",
@@ -246,7 +262,8 @@ def plots(out_dir: Path, lib_dir: Path = ROOT / "lib") -> list[Path]:
                     if table is None:
                         continue
                     loads = [float(v) * 1e3 for v in table.get_array("index_2")[0]]
-                    ax.plot(loads, [float(v) * 1e3 for v in table.get_array("values")[MID]], style,
+                    row = [float(v) for v in table.get_array("index_1")[0]].index(SLEW)
+                    ax.plot(loads, [float(v) * 1e3 for v in table.get_array("values")[row]], style,
                             color=f"C{k}", marker="o", markersize=3, label=f"{label} {key.split('_')[1]}")
             ax.set_title(f"{name}: {related} → {out}" + ("" if kind == "combinational" else f" ({kind})"),
                          fontsize=9)

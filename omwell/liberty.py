@@ -42,12 +42,14 @@ from __future__ import annotations
 
 import argparse
 import itertools
+import math
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import build, extract, report, sim, verilog
@@ -55,24 +57,49 @@ from .function import arcs, condition
 
 ROOT = build.ROOT
 RUNS = ROOT / "build" / "char"
-SLEWS = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9)  # input transition, 20-80 %
-LOADS = (1e-15, 2e-15, 4e-15, 8e-15, 16e-15)  # output load for a drive-1 cell; times the drive
-CSLEWS = (0.02e-9, 0.1e-9, 0.4e-9)  # constraint tables: clock (related) x data (constrained)
+# The slowest edge a pin may see or make (20-80 %), everywhere: input pins, outputs and the
+# library's default. Why 1 ns: see MAX_TRANSITION in the README (the cells' short-circuit
+# energy and the block's clock); every output's max_capacitance is measured against it.
+MAX_TRANSITION = 1.0e-9
+# Input slews (20-80 %) of every delay and energy table, up to MAX_TRANSITION: about twice
+# apart where delays bend (fast edges), wider where they are straight.
+SLEWS = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9, 0.7e-9, MAX_TRANSITION)
+# Loads of an output's tables as fractions of its max_capacitance in that file: dense at
+# small loads (where the input slew still sets the delay), up to the limit itself.
+LOAD_FRACTIONS = (0.005, 0.02, 0.05, 0.12, 0.25, 0.5, 1.0)
+CSLEWS = (0.02e-9, 0.2e-9, MAX_TRANSITION)  # constraint tables: clock (related) x data (constrained)
 CLOAD = 4e-15  # load on Q for the constraints and pulse widths, times the drive
 PULSE_SLEW = 0.05e-9  # edges of the minimum-pulse-width tests
 PUSH_OUT = 1.1  # a constraint fails once Q crosses later than 110 % of its delay
-STEPS = 9  # bisection steps: about 2 ps
-TSTEP = "10p"  # transient step: ngspice's largest step is min(TSTEP, stop/50)
-# The table sweeps' step: ngspice's truncation error control does not act on these cells
-# (its charge tolerance, 1e-14 C, is above a few-fF node's charge), so the step is the
-# largest step. 10 ps made a 10 ps edge's transition 17 % long (omw_inv_1 at tt, 20 ps,
-# 1 fF: 12.1 ps against 10.4 ps with 0.5 ps); 5 ps gives 10.9 ps there and is within
-# 0.5 % from the middle of the tables on, at twice the run time. Letting the step follow
-# the edges (a smaller chgtol) was within 1 % everywhere, but its steps follow the
-# netlist's element order, which klayout-pex does not repeat from run to run: the tables
-# moved in the fifth digit between clean clones. A fixed step repeats.
-SWEEP_TSTEP = "5p"
+STEPS = 9  # bisection steps: 2.4 ps at the fastest slews, 7 ps at the slowest
+TSTEP = "10p"  # transient step of the pin capacitances (a charge, not a crossing)
 PROBE_TSTEP = "20p"  # bisection runs: the checks read levels, not slopes (same results as 5p)
+# The table sweeps' time step is fixed per point (ngspice's truncation error control does
+# not act on these cells: its charge tolerance, 1e-14 C, is above a few-fF node's charge, so
+# the step is the largest step), an eighth of the shortest output edge the point can have
+# (at 10 ps steps a 10 ps edge came out 17 % long, at 5 ps 5 %). A fixed step also repeats:
+# a step that followed the edges (a smaller chgtol) followed the netlist's element order,
+# which klayout-pex does not repeat, and moved the tables in the fifth digit between clones.
+STEP_PER_EDGE = 8
+MIN_STEP, MAX_STEP = 1e-12, 25e-12
+# How long an output takes to settle after its input's 50 % point: the cell's own delay,
+# then half the input's slew and RESPONSE of its own edges (about MAX_TRANSITION x load /
+# max_capacitance; the driver's shape reaches 98 % 1.9 edges after its 50 % point), or
+# the input's own tail, whichever ends later.
+RESPONSE = 3.0
+LIMIT_STEP = "25p"  # the max_capacitance search: the tables' step at their last point
+LIMIT_ITERATIONS = 3  # secant steps on the load after two starting loads
+LIMIT_START = (40e-15, 100e-15)  # times the drive
+LIMIT_REACH = 1.3  # the search's edge times allow transitions up to this x MAX_TRANSITION
+LIMIT_CONVERGED = 0.002  # the found load's transition within 0.2 % of MAX_TRANSITION
+# The input edges are shaped as a real driver makes them (not an ideal ramp, whose delays
+# came out 2 to 10 % short of a driven bench): the output edge of the 4th omw_inv_1 in a
+# chain of five, each loaded with 10 fF, at the same corner and bias, normalized to its
+# 50 % time and its 20-80 % time, so the slew index is the edge's 20-80 % time.
+DRIVER, DRIVER_STAGES, DRIVER_LOAD = "omw_inv_1", 5, 10e-15
+# Its levels, each a PWL point: ngspice cuts its step at every point of a PWL source, and a
+# shape of 17 points made the flip-flop's runs 40 % longer than these 9.
+SHAPE_LEVELS = (0.02, 0.1, 0.2, 0.3, 0.5, 0.7, 0.8, 0.9, 0.98)
 
 
 def drive(cell: str) -> int:
@@ -84,12 +111,68 @@ def _ns(t: float) -> str:
     return f"{t * 1e9:.6g}n"
 
 
-def _pwl(pin: str, level: float, edges: list[tuple[str, float, str]]) -> str:
-    """A PWL source from its first level and edges (50 % time, new level, 20-80 % slew);
-    times and slews may be parameter expressions."""
+_SHAPES: dict = {}
+_SHAPES_LOCK = threading.Lock()
+
+
+def driver_shape(corner: sim.Corner, bias: sim.Bias) -> dict[str, tuple[tuple[float, float], ...]]:
+    """{'rise'|'fall': ((k, u), ...)}: the driver's edge as the fraction u of its swing at
+    the time t50 + k x (its 20-80 % time), from 0 to 1; k rounded to 1e-4 so the shape
+    repeats from run to run."""
+    with _SHAPES_LOCK:
+        key = (corner.name, bias.name)
+        if key not in _SHAPES:
+            _SHAPES[key] = _measure_shape(corner, bias)
+        return _SHAPES[key]
+
+
+def _measure_shape(corner: sim.Corner, bias: sim.Bias) -> dict:
+    netlist = extract.cached(DRIVER).resolve()
+    ports = sim.subckt_ports(netlist, DRIVER)
+    v = corner.vdd
+    name = f"driver_{corner.name}_{bias.name}"
+    lines = _head(netlist, DRIVER, corner, bias, name)
+    lines.append(f"Vin n0 0 PWL(0 0 0.5n 0 0.55n {v} 3n {v} 3.05n 0)")
+    for k in range(DRIVER_STAGES):
+        pins = {"A": f"n{k}", "Y": f"n{k + 1}"}
+        lines += [f"X{k} {' '.join(pins.get(p, p) for p in ports)} {DRIVER}", f"C{k} n{k + 1} 0 {DRIVER_LOAD:g}"]
+    lines.append(".tran 0.5p 5.5n")
+    node = f"v(n{DRIVER_STAGES - 1})"  # an even number of inversions: rises with the input
+    for edge in ("rise", "fall"):
+        for i, u in enumerate(SHAPE_LEVELS):
+            level = u * v if edge == "rise" else (1 - u) * v
+            lines.append(f".meas tran {edge}{i} when {node}={level:.6g} {edge}=1")
+    found = sim.run("\n".join(lines + [".end"]) + "\n", RUNS / DRIVER, name)
+    shapes = {}
+    for edge in ("rise", "fall"):
+        t = [found[f"{edge}{i}"] for i in range(len(SHAPE_LEVELS))]
+        t50, t2080 = t[SHAPE_LEVELS.index(0.5)], t[SHAPE_LEVELS.index(0.8)] - t[SHAPE_LEVELS.index(0.2)]
+        ks = [(x - t50) / t2080 for x in t]
+        # the ends: straight on to 0 and to 1 at the slope of the last measured step
+        first = ks[0] - (ks[1] - ks[0]) * SHAPE_LEVELS[0] / (SHAPE_LEVELS[1] - SHAPE_LEVELS[0])
+        last = ks[-1] + (ks[-1] - ks[-2]) * (1 - SHAPE_LEVELS[-1]) / (SHAPE_LEVELS[-1] - SHAPE_LEVELS[-2])
+        points = [(first, 0.0)] + list(zip(ks, SHAPE_LEVELS)) + [(last, 1.0)]
+        shapes[edge] = tuple((round(k, 4), u) for k, u in points)
+    return shapes
+
+
+def _lead(shape: dict) -> float:
+    """How long before its 50 % point an edge starts, per unit of slew."""
+    return max(-s[0][0] for s in shape.values())
+
+
+def _tail(shape: dict) -> float:
+    """How long after its 50 % point an edge ends, per unit of slew."""
+    return max(s[-1][0] for s in shape.values())
+
+
+def _pwl(pin: str, level: float, edges: list[tuple[str, float, str]], shape: dict) -> str:
+    """A PWL source from its first level and edges (50 % time, new level, 20-80 % slew),
+    each edge in the driver's shape; times and slews may be parameter expressions."""
     points = [f"0 {level:g}"]
     for t50, new, slew in edges:
-        points += [f"'{t50}-{slew}/1.2' {level:g}", f"'{t50}+{slew}/1.2' {new:g}"]
+        for k, u in shape["rise" if new > level else "fall"]:
+            points.append(f"'{t50}{k:+.4f}*{slew}' {level + (new - level) * u:.6g}")
         level = new
     return f"V{pin} {pin} 0 PWL({' '.join(points)})"
 
@@ -102,42 +185,14 @@ def _energy_meas(a: float, b: float) -> list[str]:
     return [f"integ i(V{s}) from={_ns(a)} to={_ns(b)}" for s in ("vdd", "vnw", "vpw")]
 
 
-def _energy(q: list[float], corner: sim.Corner, bias: sim.Bias, load: float, rises: bool) -> float:
-    """Internal energy (J) of one transition from the charges of VDD, VNW and VPW."""
+def _energy(q: list[float], corner: sim.Corner, bias: sim.Bias, load: float) -> float:
+    """Internal energy (J) of one transition from the charges of VDD, VNW and VPW over its
+    window, less what VDD put into the load then: C x VDD x the output's rise from its
+    level at the window's start (q[3]) to its highest in it (q[4]). For a rising output
+    that is its edge; for a falling one what is left of the edge before, so an edge not
+    quite settled at the window's end counts in neither window as internal energy."""
     drawn = -(q[0] * corner.vdd + q[1] * bias.vnw(corner) + q[2] * bias.vpw(corner))
-    return drawn - (load * corner.vdd * corner.vdd if rises else 0.0)
-
-
-def _sweep(netlist: Path, cell: str, out: str, stimulus: list[str], meas: list[str],
-           corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str,
-           slews, loads, stop: float) -> list[list[float]]:
-    """All slew x load points of one arc in one ngspice run: the measures per point."""
-    ports = sim.subckt_ports(netlist, cell)
-    lines = _head(netlist, cell, corner, bias, name)
-    lines += [".param tslew=100p cload=4f"] + stimulus
-    lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 'cload'", ".control",
-              f"foreach s {' '.join(f'{x * 1e12:g}p' for x in slews)}",
-              f"  foreach c {' '.join(f'{x * 1e15:g}f' for x in loads)}",
-              "    alterparam tslew=$s", "    alterparam cload=$c", "    reset",
-              f"    tran {SWEEP_TSTEP} {_ns(stop)}"]
-    lines += [f"    meas tran m{k} {m}" for k, m in enumerate(meas)]
-    lines += ['    echo "POINT ' + " ".join(f"$&m{k}" for k in range(len(meas))) + '"',
-              "    destroy all", "  end", "end", ".endc", ".end"]
-    stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
-    points = []
-    for line in stdout.splitlines():
-        if line.startswith("POINT"):
-            try:
-                points.append([float(x) for x in line.split()[1:]])
-            except ValueError:
-                break
-    if len(points) != len(slews) * len(loads) or any(len(p) != len(meas) for p in points):
-        raise RuntimeError(f"{name}: not every table point was measured; see {run_dir / name}.log")
-    return points
-
-
-def _grid(points, k, n_slews, n_loads, f=lambda x: x):
-    return [[f(points[i * n_loads + j], k) for j in range(n_loads)] for i in range(n_slews)]
+    return drawn - load * corner.vdd * max(q[4] - q[3], 0.0)
 
 
 def _edge_meas(trig: str, trig_edge: str, n_trig: int, out: str, out_edge: str, v: float) -> list[str]:
@@ -147,114 +202,264 @@ def _edge_meas(trig: str, trig_edge: str, n_trig: int, out: str, out_edge: str, 
             f"trig v({out}) val={a:g} {out_edge}=1 targ v({out}) val={b:g} {out_edge}=1"]
 
 
-def _two_edge_tables(netlist, cell, out, stimulus, meas, windows, first, corner, bias, run_dir,
-                     name, slews, loads, stop) -> dict:
-    """Tables of an arc whose output makes its `first` transition, then the other one:
-    meas holds (delay, transition) of each, windows the time spans of their energy."""
-    meas = meas + _energy_meas(*windows[0]) + _energy_meas(*windows[1])
-    points = _sweep(netlist, cell, out, stimulus, meas, corner, bias, run_dir, name, slews, loads, stop)
-    second = "fall" if first == "rise" else "rise"
-    n, m = len(slews), len(loads)
-    energy = lambda k, rises: [[_energy(points[i * m + j][k:k + 3], corner, bias, loads[j], rises)
-                                for j in range(m)] for i in range(n)]
-    plain = lambda k: _grid(points, k, n, m, lambda p, k: p[k])
-    return {f"cell_{first}": plain(0), f"{first}_transition": plain(1),
-            f"cell_{second}": plain(2), f"{second}_transition": plain(3),
-            f"{first}_power": energy(4, first == "rise"), f"{second}_power": energy(7, second == "rise"),
-            "loads": list(loads), "slews": list(slews)}
+@dataclass(frozen=True)
+class Bench:
+    """One arc's deck, for its tables and for its output's limit. The input edges lie at
+    t1, t1 + gap, t1 + 2 gap, ... (parameters t1, gap, with tslew and cload), each output
+    edge k (in `edges`, 'rise'/'fall') has a delay and a transition measure (meas[2k],
+    meas[2k+1]) and an energy window from its input edge's start to the next's (for the
+    last: to the end); `span` is how many gaps the last measured input edge lies after t1."""
+    cell: str
+    netlist: Path
+    out: str
+    name: str
+    stimulus: tuple[str, ...]
+    meas: tuple[str, ...]
+    edges: tuple[str, ...]
+    windows: tuple[tuple[int, int | None], ...]  # (from edge k, to edge k2 or None: the end)
+    span: int
+    t_start: float  # the stimulus's own preamble ends here
+    base: float  # the cell's own delay, before the load's share (a bound until measured)
+    preset: bool = False  # the preamble moves the output too: it settles before t1
+    # the shortest output edges at the fastest and the slowest input slew, near no load
+    # (measured with the limit): they set the step of the tables' points
+    shortest: tuple[float, float] = (MIN_STEP * STEP_PER_EDGE, MIN_STEP * STEP_PER_EDGE)
 
 
-def arc_tables(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str,
-               corner: sim.Corner, bias: sim.Bias, run_dir: Path, slews=SLEWS, loads=None) -> dict:
+def _timing(bench: Bench, shape: dict, slew: float, load: float, cmax: float) -> dict[str, float]:
+    """Edge times, stop and step of one table point."""
+    lead = _lead(shape) * slew + 0.05e-9
+    response = bench.base + max(_tail(shape) * slew, slew / 2 + RESPONSE * MAX_TRANSITION * load / cmax)
+    t1 = bench.t_start + lead + (RESPONSE * MAX_TRANSITION * load / cmax if bench.preset else 0.0)
+    gap = lead + response
+    # the shortest output edge this point can make: the edge near no load at this slew
+    # (between the two measured ones) or the load's share of the limit's edge (the
+    # fastest arc into an output may be 2.5 times as fast as the one that sets the limit)
+    fast, slow = bench.shortest
+    unloaded = fast + (slow - fast) * (slew - SLEWS[0]) / (MAX_TRANSITION - SLEWS[0])
+    shortest = max(unloaded, 0.4 * MAX_TRANSITION * load / cmax)
+    step = min(max(shortest / STEP_PER_EDGE, MIN_STEP), MAX_STEP)
+    return {"t1": t1, "gap": gap, "lead": lead, "stop": t1 + bench.span * gap + response,
+            "step": round(step * 1e12, 1) * 1e-12}
+
+
+def _deck(bench: Bench, corner: sim.Corner, bias: sim.Bias, name: str) -> list[str]:
+    ports = sim.subckt_ports(bench.netlist, bench.cell)
+    lines = _head(bench.netlist, bench.cell, corner, bias, name)
+    lines += [".param tslew=100p cload=4f t1=1n gap=2n"] + list(bench.stimulus)
+    return lines + [f"Xdut {' '.join(ports)} {bench.cell}", f"Cload {bench.out} 0 'cload'", ".control"]
+
+
+def _sweep(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, slews, loads,
+           cmax: float) -> list[list[float]]:
+    """All slew x load points of one arc in one ngspice run, each with its own edge times,
+    stop and step: the measures per point (those of `meas`, then per energy window three
+    charges and the output's voltage at its start and end)."""
+    shape = driver_shape(corner, bias)
+    name = f"{bench.name}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}"
+    lines = _deck(bench, corner, bias, name)
+    n_meas = len(bench.meas) + 5 * len(bench.windows)
+    for s in slews:
+        for c in loads:
+            t = _timing(bench, shape, s, c, cmax)
+            at = lambda k: t["stop"] if k is None else t["t1"] + k * t["gap"] - t["lead"]
+            meas = list(bench.meas) + [m for a, b in bench.windows for m in _energy_meas(at(a), at(b)) + [
+                f"find v({bench.out}) at={_ns(at(a))}", f"max v({bench.out}) from={_ns(at(a))} to={_ns(at(b))}"]]
+            lines += [f"alterparam tslew={s:g}", f"alterparam cload={c:g}", f"alterparam t1={t['t1']:g}",
+                      f"alterparam gap={t['gap']:g}", "reset", f"tran {t['step']:g} {t['stop']:g}"]
+            lines += [f"meas tran m{k} {m}" for k, m in enumerate(meas)]
+            lines += ['echo "POINT ' + " ".join(f"$&m{k}" for k in range(n_meas)) + '"', "destroy all"]
+    lines += [".endc", ".end"]
+    stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
+    points = []
+    for line in stdout.splitlines():
+        if line.startswith("POINT"):
+            try:
+                points.append([float(x) for x in line.split()[1:]])
+            except ValueError:
+                break
+    if len(points) != len(slews) * len(loads) or any(len(p) != n_meas for p in points):
+        raise RuntimeError(f"{name}: not every table point was measured; see {run_dir / name}.log")
+    return points
+
+
+def tables(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, cmax: float,
+           slews=SLEWS, loads=None) -> dict:
+    """cell_<edge>, <edge>_transition and <edge>_power of each output edge over slews x
+    loads (by default the output's loads: LOAD_FRACTIONS of cmax)."""
+    loads = list(loads or output_loads(cmax))
+    points = _sweep(bench, corner, bias, run_dir, slews, loads, cmax)
+    n, m, first = len(slews), len(loads), len(bench.meas)
+    grid = lambda f: [[f(points[i * m + j], j) for j in range(m)] for i in range(n)]
+    out = {"loads": loads, "slews": list(slews)}
+    for k, edge in enumerate(bench.edges):
+        out[f"cell_{edge}"] = grid(lambda p, j, k=k: p[2 * k])
+        out[f"{edge}_transition"] = grid(lambda p, j, k=k: p[2 * k + 1])
+        q = first + 5 * k
+        out[f"{edge}_power"] = grid(lambda p, j, q=q: _energy(p[q:q + 5], corner, bias, loads[j]))
+    return out
+
+
+def output_loads(cmax: float) -> list[float]:
+    """An output's table loads: LOAD_FRACTIONS of its max_capacitance, to 0.01 fF."""
+    return [round(cmax * f * 1e17) * 1e-17 for f in LOAD_FRACTIONS]
+
+
+PACE_LOAD = 0.5e-15  # times the drive: below every table's first load
+
+
+def limit(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> tuple[float, float, float, float]:
+    """(limit, shortest edges at the fastest and slowest slew, delay): the load (F) at
+    which the arc's slower output edge, with MAX_TRANSITION input edges, reaches
+    MAX_TRANSITION, by secant steps from two starting loads; and, near no load (PACE_LOAD),
+    its output's shorter edge at the fastest and at the slowest input slew and its longer
+    delay at the fastest, which pace the tables' runs. One ngspice run."""
+    shape = driver_shape(corner, bias)
+    name = f"{bench.name}_{corner.name}_{bias.name}_limit"
+    lines = _deck(bench, corner, bias, name)
+    n = len(bench.edges)
+    d = drive(bench.cell)
+
+    def at(slew: float, reach: float) -> tuple[list[str], dict]:
+        t = _timing(bench, shape, slew, reach, 1.0)
+        return [f"alterparam tslew={slew:g}", f"alterparam t1={t['t1']:g}", f"alterparam gap={t['gap']:g}"], t
+
+    def evaluate(load: str, t: dict, step: str) -> list[str]:
+        out = [f"alterparam cload={load}", "reset", f"tran {step} {t['stop']:g}"]
+        for k in range(n):
+            # an edge that does not end in time counts as far too slow
+            out += [f"let r{k} = {10 * MAX_TRANSITION:g}", f"meas tran r{k} {bench.meas[2 * k + 1]}",
+                    f"let d{k} = {10 * MAX_TRANSITION:g}", f"meas tran d{k} {bench.meas[2 * k]}"]
+        return out
+
+    def fold(result: str, prefix: str, larger: bool) -> list[str]:
+        out = [f"let {result} = {prefix}0"]
+        for k in range(1, n):
+            out += [f"if {prefix}{k} {'>' if larger else '<'} {result}", f"  let {result} = {prefix}{k}", "end"]
+        return out + ["destroy all"]
+
+    pace_load = PACE_LOAD * d
+    # steps: a quarter of the fastest edges seen (10 ps); the slowest slew's edges near no
+    # load are at least its driver's own edge (some 30 ps). Only the pace: within 80 %.
+    for slew, tag, step in ((SLEWS[0], "FAST", "2.5p"), (MAX_TRANSITION, "SLOW", "8p")):
+        params, t = at(slew, pace_load / (LIMIT_START[1] * d))
+        lines += params + evaluate(f"{pace_load:g}", t, step)
+        lines += [f"let e{k} = r{k}" for k in range(n)] + fold("emin", "e", False)[:-1]
+        lines += ["let delay = d0"] + [x for k in range(1, n) for x in (f"if d{k} > delay", f"  let delay = d{k}", "end")]
+        lines += [f'echo "{tag} $&emin $&delay"', "destroy all"]
+    # edge times for transitions up to LIMIT_REACH x the limit; an edge that does not end
+    # in time counts as far too slow, and the next step goes back
+    params, t = at(MAX_TRANSITION, LIMIT_REACH)
+    lines += params
+    lines += [f"let la = {LIMIT_START[0] * d:g}", f"let lb = {LIMIT_START[1] * d:g}", "let ta = 0", "let tb = 0",
+              "let lc = 0", "let tc = 0"]
+    lines += evaluate("$&la", t, LIMIT_STEP) + fold("ta", "r", True)
+    lines += evaluate("$&lb", t, LIMIT_STEP) + fold("tb", "r", True)
+    lines += [f"repeat {LIMIT_ITERATIONS}",
+              "  let lc = lb", "  if tb <> ta",  # converged: stay
+              f"    let lc = lb + ({MAX_TRANSITION:g} - tb) * (lb - la) / (tb - ta)", "  end",
+              "  if lc < lb / 2", "    let lc = lb / 2", "  end", "  if lc > lb * 2", "    let lc = lb * 2", "  end"]
+    lines += ["  " + x for x in evaluate("$&lc", t, LIMIT_STEP) + fold("tc", "r", True)]
+    lines += ["  let la = lb", "  let ta = tb", "  let lb = lc", "  let tb = tc", "end",
+              'echo "LIMIT $&lb $&tb"', ".endc", ".end"]
+    stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
+    found = {line.split()[0]: line.split()[1:] for line in stdout.splitlines()
+             if line.split()[:1] in (["LIMIT"], ["FAST"], ["SLOW"])}
+    log = run_dir / f"{name}.log"
+    try:
+        load, tr = (float(x) for x in found["LIMIT"])
+        fast, delay = (float(x) for x in found["FAST"])
+        slow = float(found["SLOW"][0])
+    except (KeyError, ValueError):
+        raise RuntimeError(f"{name}: no limit found; see {log}") from None
+    if abs(tr / MAX_TRANSITION - 1) > LIMIT_CONVERGED:
+        raise RuntimeError(f"{name}: the search ended at {load * 1e15:.2f} fF with a {tr * 1e12:.1f} ps "
+                           f"transition, not {MAX_TRANSITION * 1e12:g} ps; see {log}")
+    if max(fast, slow, delay) >= 10 * MAX_TRANSITION:
+        raise RuntimeError(f"{name}: an output edge near no load was not measured; see {log}")
+    return load, fast, slow, delay
+
+
+def paced(bench: Bench, pace: tuple[float, float, float]) -> Bench:
+    """The bench with its measured pace: 80 % of its shortest edges (rounded to 0.1 ps so the
+    steps repeat) and its delay x 1.5 + 50 ps as its own delay."""
+    fast, slow, delay = pace
+    r = lambda x: round(x * 1e13) * 1e-13
+    return replace(bench, shortest=(r(0.8 * fast), r(0.8 * slow)), base=r(1.5 * delay + 50e-12))
+
+
+def arc_bench(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str,
+              corner: sim.Corner, shape: dict) -> Bench:
     """A combinational arc (or the latch's D -> Q with GATE high in `side`): the input
-    rises (at 0.3 ns), then falls (at 3 ns)."""
+    rises at t1 and falls at t1 + gap."""
     v = corner.vdd
-    stimulus = [f"V{pin} {pin} 0 PWL(0 0 0.3n 0 '0.3n+tslew/0.6' {v} 3n {v} '3n+tslew/0.6' 0)"]
+    stimulus = [_pwl(pin, 0, [("t1", v, "tslew"), ("t1+gap", 0, "tslew")], shape)]
     stimulus += [f"V{p} {p} 0 {val * v}" for p, val in side.items()]
     out_r, out_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
     meas = _edge_meas(pin, "rise", 1, out, out_r, v) + _edge_meas(pin, "fall", 1, out, out_f, v)
-    loads = loads or [c * drive(cell) for c in LOADS]
     state = "".join(f"_{p}{val}" for p, val in sorted(side.items()))
-    return _two_edge_tables(netlist, cell, out, stimulus, meas, ((0.25e-9, 2.95e-9), (2.95e-9, 5.5e-9)),
-                            out_r, corner, bias, run_dir,
-                            f"{cell}_{pin}_{out}{state}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
-                            slews, loads, 5.5e-9)
+    return Bench(cell, netlist, out, f"{cell}_{pin}_{out}{state}", tuple(stimulus), tuple(meas),
+                 (out_r, out_f), ((0, 1), (1, None)), 1, 0.1e-9, 0.3e-9)
 
 
-def clock_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: sim.Bias,
-                 run_dir: Path, slews=SLEWS, loads=None) -> dict:
-    """Clock (or enable) -> Q: Q rises at the first rising edge (1 ns, D high), falls at the
-    second (4 ns, D low). The flip-flop is reset first; the latch starts transparent with D
-    low."""
+def clock_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: dict) -> Bench:
+    """Clock (or enable) -> Q: Q rises at the clock's rising edge at t1 (D high), falls at
+    the next at t1 + 2 gap (D low since just after the falling edge at t1 + gap, once that
+    edge has ended). The flip-flop is reset first; the latch starts transparent with D low
+    and closes at 0.5 ns."""
     v = corner.vdd
     clk = seq.get("clock") or seq["enable"]
     d, q = seq["data"], seq["output"]
-    ramp = "'{t}+tslew/0.6'"
-    start = v if "enable" in seq else 0
-    stimulus = [f"V{clk} {clk} 0 PWL(0 {start} 0.5n {start} "
-                f"0.52n 0 1n 0 {ramp.format(t='1n')} {v} 2.5n {v} {ramp.format(t='2.5n')} 0 "
-                f"4n 0 {ramp.format(t='4n')} {v})",
-                f"V{d} {d} 0 PWL(0 0 0.7n 0 0.72n {v} 3n {v} 3.02n 0)"]
+    fast = "20p"
+    latch = "enable" in seq
+    early = [("0.5n", 0, fast)] if latch else []
+    stimulus = [_pwl(clk, v if latch else 0, early + [("t1", v, "tslew"), ("t1+gap", 0, "tslew"),
+                                                      ("t1+2*gap", v, "tslew")], shape),
+                _pwl(d, 0, [("0.7n", v, fast), (f"t1+gap+{_tail(shape):.4f}*tslew+0.1n", 0, fast)], shape)]
     if "reset_b" in seq:
-        stimulus.append(f"V{seq['reset_b']} {seq['reset_b']} 0 PWL(0 0 0.4n 0 0.42n {v})")
+        stimulus.append(_pwl(seq["reset_b"], 0, [("0.4n", v, fast)], shape))
     meas = _edge_meas(clk, "rise", 1, q, "rise", v) + _edge_meas(clk, "rise", 2, q, "fall", v)
-    loads = loads or [c * drive(cell) for c in LOADS]
-    return _two_edge_tables(netlist, cell, q, stimulus, meas, ((0.95e-9, 2.45e-9), (3.95e-9, 6.5e-9)),
-                            "rise", corner, bias, run_dir,
-                            f"{cell}_{clk}_{q}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
-                            slews, loads, 6.5e-9)
+    return Bench(cell, netlist, q, f"{cell}_{clk}_{q}", tuple(stimulus), tuple(meas), ("rise", "fall"),
+                 ((0, 1), (2, None)), 2, 1.0e-9, 0.6e-9)
 
 
-def clear_tables(netlist: Path, cell: str, seq: dict, corner: sim.Corner, bias: sim.Bias,
-                 run_dir: Path, slews=SLEWS, loads=None) -> dict:
-    """RESET_B -> Q of the flip-flop: Q is clocked high (D high, CLK at 0.6 ns), then RESET_B
-    falls at 2 ns: cell_fall, fall_transition and fall_power."""
+def clear_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: dict) -> Bench:
+    """RESET_B -> Q of the flip-flop: Q is clocked high (D high, CLK at 0.4 ns), then RESET_B
+    falls at t1: cell_fall, fall_transition and fall_power."""
     v = corner.vdd
     clk, d, q, r = seq["clock"], seq["data"], seq["output"], seq["reset_b"]
-    stimulus = [_pwl(clk, 0, [("0.6n", v, "20p"), ("1.2n", 0, "20p")]), f"V{d} {d} 0 {v}",
-                f"V{r} {r} 0 PWL(0 0 0.2n 0 0.22n {v} 2n {v} '2n+tslew/0.6' 0)"]
-    loads = loads or [c * drive(cell) for c in LOADS]
-    meas = _edge_meas(r, "fall", 1, q, "fall", v) + _energy_meas(1.95e-9, 4e-9)
-    points = _sweep(netlist, cell, q, stimulus, meas, corner, bias, run_dir,
-                    f"{cell}_{r}_{q}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
-                    slews, loads, 4e-9)
-    n, m = len(slews), len(loads)
-    return {"cell_fall": _grid(points, 0, n, m, lambda p, k: p[k]),
-            "fall_transition": _grid(points, 1, n, m, lambda p, k: p[k]),
-            "fall_power": [[_energy(points[i * m + j][2:5], corner, bias, loads[j], False)
-                            for j in range(m)] for i in range(n)],
-            "loads": list(loads), "slews": list(slews)}
+    fast = "20p"
+    stimulus = [_pwl(clk, 0, [("0.4n", v, fast), ("0.8n", 0, fast)], shape), f"V{d} {d} 0 {v}",
+                _pwl(r, 0, [("0.2n", v, fast), ("t1", 0, "tslew")], shape)]
+    return Bench(cell, netlist, q, f"{cell}_{r}_{q}", tuple(stimulus), tuple(_edge_meas(r, "fall", 1, q, "fall", v)),
+                 ("fall",), ((0, None),), 0, 1.0e-9, 0.6e-9, preset=True)
 
 
-def comparator_tables(netlist: Path, cell: str, comp: dict, out: str, corner: sim.Corner,
-                      bias: sim.Bias, run_dir: Path, slews=SLEWS, loads=None) -> tuple[dict, dict]:
+def comparator_bench(netlist: Path, cell: str, comp: dict, out: str, corner: sim.Corner, shape: dict) -> Bench:
     """The sense latch's clock arcs of one output, at its stated bias current and smallest
     input difference around its common mode, signed so that this output resolves low: CLK
-    rises at 0.5 ns (the output falls: rising_edge) and falls at 4.5 ns (precharge, the
-    output rises again: falling_edge). Returns the two arcs' tables."""
+    rises at t1 (the output falls: rising_edge) and falls at t1 + gap (precharge, the
+    output rises again: falling_edge)."""
     v, spec = corner.vdd, comp["spec"]
     cm, dv = spec["input_common_mode_v"], spec["min_input_difference_mv"] * 1e-3
     low_wins = out == comp["output"]  # Q falls when INP < INN, QN when INP > INN
     plus, minus = (cm - dv / 2, cm + dv / 2) if low_wins else (cm + dv / 2, cm - dv / 2)
     clk = comp["clock"]
-    ramp = "'{t}+tslew/0.6'"
-    stimulus = [f"V{clk} {clk} 0 PWL(0 0 0.5n 0 {ramp.format(t='0.5n')} {v} 4.5n {v} {ramp.format(t='4.5n')} 0)",
+    stimulus = [_pwl(clk, 0, [("t1", v, "tslew"), ("t1+gap", 0, "tslew")], shape),
                 f"V{comp['plus']} {comp['plus']} 0 {plus:g}", f"V{comp['minus']} {comp['minus']} 0 {minus:g}",
                 # the bias current comes from its own source, not from VDD
                 f"I{comp['bias']} 0 {comp['bias']} {spec['ibias_ua']:g}u"]
     meas = _edge_meas(clk, "rise", 1, out, "fall", v) + _edge_meas(clk, "fall", 1, out, "rise", v)
-    meas += _energy_meas(0.45e-9, 4.45e-9) + _energy_meas(4.45e-9, 7e-9)
-    loads = loads or [c * drive(cell) for c in LOADS]
-    points = _sweep(netlist, cell, out, stimulus, meas, corner, bias, run_dir,
-                    f"{cell}_{clk}_{out}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}",
-                    slews, loads, 7e-9)
-    n, m = len(slews), len(loads)
-    plain = lambda k: _grid(points, k, n, m, lambda p, k: p[k])
-    energy = lambda k, rises: [[_energy(points[i * m + j][k:k + 3], corner, bias, loads[j], rises)
-                                for j in range(m)] for i in range(n)]
-    common = {"loads": list(loads), "slews": list(slews)}
-    return ({"cell_fall": plain(0), "fall_transition": plain(1), "fall_power": energy(4, False), **common},
-            {"cell_rise": plain(2), "rise_transition": plain(3), "rise_power": energy(7, True), **common})
+    return Bench(cell, netlist, out, f"{cell}_{clk}_{out}", tuple(stimulus), tuple(meas), ("fall", "rise"),
+                 ((0, 1), (1, None)), 1, 0.3e-9, 1.0e-9)
+
+
+def comparator_arcs(t: dict) -> tuple[dict, dict]:
+    """The sense latch's tables as its two arcs: (rising_edge: the output falls,
+    falling_edge: it rises again)."""
+    common = {"loads": t["loads"], "slews": t["slews"]}
+    return ({k: t[k] for k in ("cell_fall", "fall_transition", "fall_power")} | common,
+            {k: t[k] for k in ("cell_rise", "rise_transition", "rise_power")} | common)
 
 
 CAP_EDGE = 2.5e-9  # the measured edge of an input (50 %); the preamble ends before 1.9 ns
@@ -315,7 +520,7 @@ def cap_states(spec: dict, inputs: list[str], pin: str) -> list[tuple[dict, list
 
 
 def pin_capacitances(netlist: Path, cell: str, spec: dict, inputs: list[str], corner: sim.Corner,
-                     bias: sim.Bias, run_dir: Path) -> dict[str, dict[str, list[float]]]:
+                     bias: sim.Bias, run_dir: Path, shape: dict) -> dict[str, dict[str, list[float]]]:
     """Each input's capacitance in every state of the other inputs and of the stored value,
     for a rising and a falling edge: the charge the input draws (returns) during its edge
     (100 ps, 20-80 %) over VDD, in farads. One run: one copy of the cell per state."""
@@ -331,7 +536,7 @@ def pin_capacitances(netlist: Path, cell: str, spec: dict, inputs: list[str], co
                 edges = [(_ns(t), lv * v, "20p") for t, q, lv in events if q == p]
                 if p == pin:
                     edges.append((_ns(CAP_EDGE), (1 - levels[p]) * v, _ns(CAP_SLEW)))
-                lines.append(_pwl(f"{p}_{k}", first[p] * v, edges))
+                lines.append(_pwl(f"{p}_{k}", first[p] * v, edges, shape))
             lines.append(f"X{k} {' '.join(p if p in verilog.POWER else f'{p}_{k}' for p in ports)} {cell}")
             meas.append(f".meas tran q{k} integ i(V{pin}_{k}) from={_ns(CAP_EDGE - 0.2e-9)} "
                         f"to={_ns(CAP_EDGE + 1.3e-9)}")
@@ -369,52 +574,76 @@ def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, b
     return [abs(a) * v + abs(b * bias.vpw(corner)) + abs(c * bias.vnw(corner)) for a, b, c in found]
 
 
+# Every bisection's preamble (reset, a first clock edge) ends by PREAMBLE; its test clock
+# edge (50 %) follows it by the range searched and the slower edge's lead, and Q has
+# settled SETTLE after the test clock edge's 50 % point and half its slew (a data edge
+# that comes later than that can no longer change what is stored: it passes). A
+# constraint's range widens on both sides by WIDEN x the slower of the two slews (at
+# 1 ns slews the flip-flop's hold passed 0.8 ns early).
+PREAMBLE = 1.3e-9
+SETTLE = 1.2e-9
+WIDEN = 1.2
+
+
 @dataclass(frozen=True)
 class Probe:
     """One bisection: sources with the parameters tt (the bisected time), cs and ds (clock
-    and data slews). check 'rise'/'fall': Q must cross 50 % by event + PUSH_OUT x its
-    delay (measured at tt = hi, the passing end) and end beyond 80 % / below 20 %; event =
-    base + k x tt is what Q's delay counts from. check 'low'/'high': Q stays within 10 % of
-    VDD of its level from `after` on. Passing lies at large tt."""
+    and data slews) and tc (the test clock edge). check 'rise'/'fall': Q must cross 50 % by
+    event + PUSH_OUT x its delay (measured at tt = hi, the passing end) and end beyond 80 % /
+    below 20 %; event = tc + k x tt is what Q's delay counts from. check 'low'/'high': Q
+    stays within 10 % of VDD of its level from `after` on. Passing lies at large tt."""
     sources: tuple[str, ...]
     check: str
     lo: float
     hi: float
-    base: float = 2.4e-9
     k: float = 0.0
     after: float = 0.3e-9
-    stop: float = 4e-9
+    widen: bool = True  # a constraint; a pulse width's range stays
+
+
+def probe_timing(probe: Probe, shape: dict, cs: float, ds: float) -> tuple[float, float, float, float]:
+    """(lo, hi, tc, stop) of one (clock slew, data slew) point."""
+    w = WIDEN * max(cs, ds) if probe.widen else 0.0
+    lo, hi = probe.lo - w, probe.hi + w
+    lead = _lead(shape) * max(cs, ds) + 0.05e-9
+    # how far before the clock edge the other edge may lie: tc + tt, or tc - tt
+    early = max(-lo, 0.0) if any("+tt" in source for source in probe.sources) else hi
+    tc = PREAMBLE + lead + early
+    return lo, hi, tc, tc + max(cs, ds) / 2 + SETTLE
 
 
 def bisect(netlist: Path, cell: str, out: str, probe: Probe, points: list[tuple[float, float]],
-           corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str) -> list[float]:
+           corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str, shape: dict) -> list[float]:
     """The smallest passing tt at each (clock slew, data slew) point: seconds."""
     v = corner.vdd
     h = v / 2
     ports = sim.subckt_ports(netlist, cell)
     lines = _head(netlist, cell, corner, bias, name)
-    lines += [f".param tt={probe.hi:g} cs=100p ds=100p"] + list(probe.sources)
+    lines += [f".param tt={probe.hi:g} cs=100p ds=100p tc=2.4n"] + list(probe.sources)
     lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 {CLOAD * drive(cell):g}", ".control"]
     lines += [f"let {x} = 0" for x in ("lo", "hi", "mid", "dref", "tlim")]
-    tran = f"tran {PROBE_TSTEP} {_ns(probe.stop)}"
+    ranges = []
     for cs, ds in points:
-        lines += [f"alterparam cs={cs:g}", f"alterparam ds={ds:g}"]
+        lo, hi, tc, stop = probe_timing(probe, shape, cs, ds)
+        ranges.append((lo, hi))
+        tran = f"tran {PROBE_TSTEP} {_ns(stop)}"
+        lines += [f"alterparam cs={cs:g}", f"alterparam ds={ds:g}", f"alterparam tc={tc:g}"]
         if probe.check in ("rise", "fall"):
-            lines += [f"alterparam tt={probe.hi:g}", "reset", tran,
-                      f"meas tran tq when v({out})={h:g} {probe.check}=1 td=1.3n",
-                      f"let dref = tq - {probe.base + probe.k * probe.hi:g}", 'echo "REF $&dref"',
+            lines += [f"alterparam tt={hi:g}", "reset", tran,
+                      f"meas tran tq when v({out})={h:g} {probe.check}=1 td={_ns(PREAMBLE)}",
+                      f"let dref = tq - {tc + probe.k * hi:g}", 'echo "REF $&dref"',
                       "destroy all"]
-        lines += [f"let lo = {probe.lo:g}", f"let hi = {probe.hi:g}", f"repeat {STEPS}",
+        lines += [f"let lo = {lo:g}", f"let hi = {hi:g}", f"repeat {STEPS}",
                   "  let mid = (lo + hi) / 2", "  alterparam tt=$&mid", "  reset", "  " + tran]
         if probe.check in ("rise", "fall"):
-            lines += [f"  let tlim = {probe.base:g} + {probe.k:g} * mid + {PUSH_OUT} * dref",
+            lines += [f"  let tlim = {tc:g} + {probe.k:g} * mid + {PUSH_OUT} * dref",
                       f"  meas tran qa find v({out}) at=$&tlim",
-                      f"  meas tran qe find v({out}) at={_ns(probe.stop - 20e-12)}"]
+                      f"  meas tran qe find v({out}) at={_ns(stop - 20e-12)}"]
             cond = (f"(qa > {h:g}) & (qe > {0.8 * v:g})" if probe.check == "rise"
                     else f"(qa < {h:g}) & (qe < {0.2 * v:g})")
         else:
             lines.append(f"  meas tran qm {'max' if probe.check == 'low' else 'min'} v({out}) "
-                         f"from={_ns(probe.after)} to={_ns(probe.stop)}")
+                         f"from={_ns(probe.after)} to={_ns(stop)}")
             cond = f"qm < {0.1 * v:g}" if probe.check == "low" else f"qm > {0.9 * v:g}"
         lines += [f"  if {cond}", "    let hi = mid", "  else", "    let lo = mid", "  end",
                   "  destroy all", "end", 'echo "POINT $&lo $&hi"']
@@ -431,11 +660,11 @@ def bisect(netlist: Path, cell: str, out: str, probe: Probe, points: list[tuple[
     log = run_dir / f"{name}.log"
     if len(found) != len(points) or (probe.check in ("rise", "fall") and len(refs) != len(points)):
         raise RuntimeError(f"{name}: not every point was measured; see {log}")
-    step = (probe.hi - probe.lo) / 2 ** STEPS
-    for t in found:
-        if t >= probe.hi - step / 2 or t <= probe.lo + 1.5 * step:
+    for t, (lo, hi) in zip(found, ranges):
+        step = (hi - lo) / 2 ** STEPS
+        if t >= hi - step / 2 or t <= lo + 1.5 * step:
             raise RuntimeError(f"{name}: {t:g} s is at the end of the range searched "
-                               f"({probe.lo:g} .. {probe.hi:g}); see {log}")
+                               f"({lo:g} .. {hi:g}); see {log}")
     return found
 
 
@@ -443,169 +672,228 @@ def _constraint_points() -> list[tuple[float, float]]:
     return [(c, d) for c in CSLEWS for d in CSLEWS]
 
 
-def flop_probes(seq: dict, v: float) -> dict[tuple[str, str, str], Probe]:
+def flop_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], Probe]:
     """(constrained pin, timing type, rise/fall constraint) -> probe of the flip-flop, and
-    (pin, 'min_pulse_width', high/low) -> probe. CLK rises at 2.4 ns for the test; before
-    it, RESET_B is released at 0.2 ns, a first CLK edge at 0.6 ns stores D's first level and
-    CLK falls again at 1.2 ns; Q's delay counts from 2.4 ns."""
+    (pin, 'min_pulse_width', high/low) -> probe. CLK rises at tc for the test; before it,
+    RESET_B is released at 0.2 ns, a first CLK edge at 0.6 ns stores D's first level and
+    CLK falls again at 1.2 ns; Q's delay counts from tc."""
     clk, d, r = seq["clock"], seq["data"], seq["reset_b"]
     fast = "20p"
-    clk_test = _pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("2.4n", v, "cs")])
-    release = _pwl(r, 0, [("0.2n", v, fast)])
-    dd = lambda first, edges: _pwl(d, first, edges)
+    pwl = lambda pin, first, edges: _pwl(pin, first, edges, shape)
+    clk_test = pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("tc", v, "cs")])
+    release = pwl(r, 0, [("0.2n", v, fast)])
+    dd = lambda first, edges: pwl(d, first, edges)
     su, ho = dict(lo=-0.3e-9, hi=0.9e-9), dict(lo=-0.8e-9, hi=0.4e-9)
-    pw = dict(lo=0.09e-9, hi=0.85e-9)
+    pw = dict(lo=0.09e-9, hi=0.85e-9, widen=False)
     return {
-        (d, "setup_rising", "rise"): (Probe((clk_test, release, dd(0, [("2.4n-tt", v, "ds")])), "rise", **su)),
-        (d, "setup_rising", "fall"): (Probe((clk_test, release, dd(v, [("2.4n-tt", 0, "ds")])), "fall", **su)),
-        (d, "hold_rising", "rise"): (Probe((clk_test, release, dd(v, [("0.9n", 0, fast), ("2.4n+tt", v, "ds")])),
+        (d, "setup_rising", "rise"): (Probe((clk_test, release, dd(0, [("tc-tt", v, "ds")])), "rise", **su)),
+        (d, "setup_rising", "fall"): (Probe((clk_test, release, dd(v, [("tc-tt", 0, "ds")])), "fall", **su)),
+        (d, "hold_rising", "rise"): (Probe((clk_test, release, dd(v, [("0.9n", 0, fast), ("tc+tt", v, "ds")])),
                                            "fall", **ho)),
-        (d, "hold_rising", "fall"): (Probe((clk_test, release, dd(0, [("0.9n", v, fast), ("2.4n+tt", 0, "ds")])),
+        (d, "hold_rising", "fall"): (Probe((clk_test, release, dd(0, [("0.9n", v, fast), ("tc+tt", 0, "ds")])),
                                            "rise", **ho)),
-        (r, "recovery_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", _pwl(r, 0, [("2.4n-tt", v, "ds")])),
+        (r, "recovery_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", pwl(r, 0, [("tc-tt", v, "ds")])),
                                                "rise", **su)),
-        (r, "removal_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", _pwl(r, 0, [("2.4n+tt", v, "ds")])),
+        (r, "removal_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", pwl(r, 0, [("tc+tt", v, "ds")])),
                                               "low", **ho)),
         (clk, "min_pulse_width", "high"): (Probe((
-            _pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("2.4n", v, "cs"), ("2.4n+tt", 0, "cs")]),
+            pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("tc", v, "cs"), ("tc+tt", 0, "cs")]),
             release, dd(0, [("0.9n", v, fast)])), "rise", **pw)),
         (clk, "min_pulse_width", "low"): (Probe((
-            _pwl(clk, 0, [("0.6n", v, fast), ("2.4n-tt", 0, "cs"), ("2.4n", v, "cs")]),
+            pwl(clk, 0, [("0.6n", v, fast), ("tc-tt", 0, "cs"), ("tc", v, "cs")]),
             release, dd(0, [("0.9n", v, fast)])), "rise", **pw)),
         (r, "min_pulse_width", "low"): (Probe((
-            _pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast)]),
-            _pwl(r, 0, [("0.2n", v, fast), ("2.4n", 0, "cs"), ("2.4n+tt", v, "cs")]),
+            pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast)]),
+            pwl(r, 0, [("0.2n", v, fast), ("tc", 0, "cs"), ("tc+tt", v, "cs")]),
             f"V{d} {d} 0 {v:g}"), "fall", **pw)),
     }
 
 
-def latch_probes(seq: dict, v: float) -> dict[tuple[str, str, str], Probe]:
-    """The latch's: GATE falls at 2.4 ns (transparent before, D's first level on Q); setup
+def latch_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], Probe]:
+    """The latch's: GATE falls at tc (transparent before, D's first level on Q); setup
     counts Q's delay from D's edge (D -> Q push-out), hold watches Q stay put."""
     g, d = seq["enable"], seq["data"]
     fast = "20p"
-    close = _pwl(g, v, [("2.4n", 0, "cs")])
+    pwl = lambda pin, first, edges: _pwl(pin, first, edges, shape)
+    close = pwl(g, v, [("tc", 0, "cs")])
     su, ho = dict(lo=-0.3e-9, hi=0.9e-9, k=-1.0), dict(lo=-0.8e-9, hi=0.4e-9)
     return {
-        (d, "setup_falling", "rise"): (Probe((close, _pwl(d, 0, [("2.4n-tt", v, "ds")])), "rise", **su)),
-        (d, "setup_falling", "fall"): (Probe((close, _pwl(d, v, [("2.4n-tt", 0, "ds")])), "fall", **su)),
-        (d, "hold_falling", "rise"): (Probe((close, _pwl(d, 0, [("2.4n+tt", v, "ds")])), "low", **ho)),
-        (d, "hold_falling", "fall"): (Probe((close, _pwl(d, v, [("2.4n+tt", 0, "ds")])), "high", **ho)),
+        (d, "setup_falling", "rise"): (Probe((close, pwl(d, 0, [("tc-tt", v, "ds")])), "rise", **su)),
+        (d, "setup_falling", "fall"): (Probe((close, pwl(d, v, [("tc-tt", 0, "ds")])), "fall", **su)),
+        (d, "hold_falling", "rise"): (Probe((close, pwl(d, 0, [("tc+tt", v, "ds")])), "low", **ho)),
+        (d, "hold_falling", "fall"): (Probe((close, pwl(d, v, [("tc+tt", 0, "ds")])), "high", **ho)),
         (g, "min_pulse_width", "high"): (Probe((
-            _pwl(g, v, [("0.5n", 0, fast), ("2.4n", v, "cs"), ("2.4n+tt", 0, "cs")]),
-            _pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=0.09e-9, hi=0.85e-9)),
+            pwl(g, v, [("0.5n", 0, fast), ("tc", v, "cs"), ("tc+tt", 0, "cs")]),
+            pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=0.09e-9, hi=0.85e-9, widen=False)),
     }
 
 
-def sequential_probes(seq: dict, v: float) -> dict:
-    return flop_probes(seq, v) if seq["kind"] == "flipflop" else latch_probes(seq, v)
+def sequential_probes(seq: dict, v: float, shape: dict) -> dict:
+    return flop_probes(seq, v, shape) if seq["kind"] == "flipflop" else latch_probes(seq, v, shape)
 
 
 def _netlist_size(netlist: Path) -> int:
     return sum(1 for line in netlist.read_text().splitlines() if line[:1] in "RCXMrcxm")
 
 
-def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias) -> list[tuple[float, tuple, object]]:
-    """The runs of one cell at one corner and bias: (estimated cost, key, call)."""
-    spec = verilog.definition(ROOT / "cells" / cell)
-    run = (RUNS / cell).resolve()
+def _inputs(cell: str, spec: dict) -> list[str]:
     sub = build.cdl.read(ROOT / "cells" / cell / f"{cell}.cdl")[cell]
     analog = {spec["comparator"]["bias"]} if "comparator" in spec else set()
-    inputs = [p for p in sub.ports if sub.pin_dirs.get(p) == "input" and p not in analog]
+    return [p for p in sub.ports if sub.pin_dirs.get(p) == "input" and p not in analog]
+
+
+def benches(cell: str, netlist: Path, corner: sim.Corner, shape: dict) -> list[tuple[tuple, Bench]]:
+    """Every arc of the cell as (key, bench): key ('arc', pin, output, timing sense, timing
+    type, side state, the state's sense) or ('comparator', output) for the sense latch's
+    two clock arcs of one output."""
+    spec = verilog.definition(ROOT / "cells" / cell)
+    seq = spec.get("sequential")
+    out = []
+    if seq:
+        clk = seq.get("clock") or seq["enable"]
+        out.append((("arc", clk, seq["output"], "non_unate", "rising_edge", (), "non_unate"),
+                    clock_bench(netlist, cell, seq, corner, shape)))
+        if seq["kind"] == "latch":
+            side = {seq["enable"]: 1}
+            out.append((("arc", seq["data"], seq["output"], "positive_unate", "combinational",
+                         tuple(side.items()), "positive_unate"),
+                        arc_bench(netlist, cell, seq["data"], seq["output"], side, "positive_unate", corner, shape)))
+        else:
+            out.append((("arc", seq["reset_b"], seq["output"], "positive_unate", "clear", (), "positive_unate"),
+                        clear_bench(netlist, cell, seq, corner, shape)))
+    elif "comparator" in spec:
+        comp = {**spec["comparator"], "spec": spec["spec"]}
+        for o in (comp["output"], comp["output_b"]):
+            out.append((("comparator", o), comparator_bench(netlist, cell, comp, o, corner, shape)))
+    else:
+        for arc in arcs(spec):
+            for state, sense in zip(arc.states, arc.senses):
+                out.append((("arc", arc.pin, arc.out, arc.sense, "combinational", state, sense),
+                            arc_bench(netlist, cell, arc.pin, arc.out, dict(state), sense, corner, shape)))
+    return out
+
+
+def _sweep_cost(size: int, bench: Bench, shape: dict, cmax: float) -> float:
+    return size * sum(t["stop"] / t["step"] for s in SLEWS for c in output_loads(cmax)
+                      for t in [_timing(bench, shape, s, c, cmax)]) * 1e-3
+
+
+def limit_tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias,
+                shape: dict) -> list[tuple[float, tuple, object]]:
+    """The max_capacitance searches of one cell at one corner and bias: (cost, key, call)."""
+    run = (RUNS / cell).resolve()
     size = _netlist_size(netlist)
-    table = len(SLEWS) * len(LOADS)
+    key = (cell, corner.name, bias.name)
+    out = []
+    for bkey, bench in benches(cell, netlist, corner, shape):
+        t = _timing(bench, shape, MAX_TRANSITION, LIMIT_REACH, 1.0)
+        out.append((size * (2 + LIMIT_ITERATIONS) * t["stop"] / 25e-12 * 1e-3, key + ("limit", bench.out) + bkey,
+                    lambda bench=bench: limit(bench, corner, bias, run)))
+    return out
+
+
+def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias, shape: dict,
+          limits: dict) -> list[tuple[float, tuple, object]]:
+    """The runs of one cell at one corner and bias, once its outputs' max_capacitance and
+    its arcs' pace are known (limits, from max_capacitances): (estimated cost, key, call)."""
+    spec = verilog.definition(ROOT / "cells" / cell)
+    run = (RUNS / cell).resolve()
+    inputs = _inputs(cell, spec)
+    size = _netlist_size(netlist)
     key = (cell, corner.name, bias.name)
     out = []
     if inputs:
         copies = sum(len(cap_states(spec, inputs, p)) for p in inputs)
-        out.append((size * copies * (CAP_EDGE + 1.5e-9) * 1e9, key + ("caps",),
-                    lambda: pin_capacitances(netlist, cell, spec, inputs, corner, bias, run)))
+        out.append((size * copies * (CAP_EDGE + 1.5e-9) / 10e-12 * 1e-3, key + ("caps",),
+                    lambda: pin_capacitances(netlist, cell, spec, inputs, corner, bias, run, shape)))
     seq = spec.get("sequential")
     if seq:
         # states that fix what is stored: the flip-flop in reset, the latch transparent
         fixed = {seq["reset_b"]: 0} if "reset_b" in seq else {seq["enable"]: 1}
         free = [p for p in inputs if p not in fixed]
         states = [{**dict(zip(free, bits)), **fixed} for bits in itertools.product((0, 1), repeat=len(free))]
-        out.append((size * 0.2 * len(states), key + ("leakages",), lambda states=states: {
-            tuple(sorted(st.items())): w for st, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
-        clk = seq.get("clock") or seq["enable"]
-        out.append((size * table * 6.5, key + ("arc", clk, seq["output"], "non_unate", "rising_edge", (), "non_unate"),
-                    lambda: clock_tables(netlist, cell, seq, corner, bias, run)))
-        if seq["kind"] == "latch":
-            side = {seq["enable"]: 1}
-            out.append((size * table * 5.5, key + ("arc", seq["data"], seq["output"], "positive_unate",
-                                                   "combinational", tuple(side.items()), "positive_unate"),
-                        lambda: arc_tables(netlist, cell, seq["data"], seq["output"], side, "positive_unate",
-                                           corner, bias, run)))
-        else:
-            out.append((size * table * 4, key + ("arc", seq["reset_b"], seq["output"], "positive_unate", "clear", (),
-                                                "positive_unate"),
-                        lambda: clear_tables(netlist, cell, seq, corner, bias, run)))
-        for (pin, kind, edge), probe in sequential_probes(seq, corner.vdd).items():
-            points = [(PULSE_SLEW, PULSE_SLEW)] if kind == "min_pulse_width" else _constraint_points()
-            name = f"{cell}_{pin}_{kind}_{edge}_{corner.name}_{bias.name}"
-            out.append((size * len(points) * (STEPS + 1) * probe.stop * 1e9, key + ("probe", pin, kind, edge),
-                        lambda probe=probe, points=points, name=name: bisect(
-                            netlist, cell, seq["output"], probe, points, corner, bias, run, name)))
     elif "comparator" in spec:
-        comp = {**spec["comparator"], "spec": spec["spec"]}
         # precharged (CLK low, its idle state), without bias current: every node is driven.
         # With CLK held high and no decision (equal inputs) dn/dp float and the second
         # stage may stand half-way: an operating point there is no leakage figure.
-        data_pins = [p for p in inputs if p != comp["clock"]]
-        states = [{**dict(zip(data_pins, bits)), comp["clock"]: 0}
-                  for bits in itertools.product((0, 1), repeat=len(data_pins))]
-        out.append((size * 0.2 * len(states), key + ("leakages",), lambda states=states: {
-            tuple(sorted(st.items())): w for st, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
-        for o in (comp["output"], comp["output_b"]):
-            out.append((size * table * 7, key + ("comparator", o), lambda o=o: comparator_tables(
-                netlist, cell, comp, o, corner, bias, run)))
-    elif "function" in spec:
+        clock = spec["comparator"]["clock"]
+        data_pins = [p for p in inputs if p != clock]
+        states = [{**dict(zip(data_pins, bits)), clock: 0} for bits in itertools.product((0, 1), repeat=len(data_pins))]
+    else:
         states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-        out.append((size * 0.2 * len(states), key + ("leakages",), lambda: {
-            tuple(sorted(s.items())): w for s, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
-        for arc in arcs(spec):
-            for state, sense in zip(arc.states, arc.senses):
-                out.append((size * table * 5.5, key + ("arc", arc.pin, arc.out, arc.sense, "combinational",
-                                                       state, sense),
-                            lambda arc=arc, state=state, sense=sense: arc_tables(
-                                netlist, cell, arc.pin, arc.out, dict(state), sense, corner, bias, run)))
+    out.append((size * 0.2 * len(states), key + ("leakages",), lambda: {
+        tuple(sorted(st.items())): w for st, w in zip(states, leakages(netlist, cell, states, corner, bias, run))}))
+    for bkey, bench in benches(cell, netlist, corner, shape):
+        bench, c = paced(bench, limits["pace"][bkey]), limits["cmax"][bench.out]
+        out.append((_sweep_cost(size, bench, shape, c), key + bkey,
+                    lambda bench=bench, c=c: tables(bench, corner, bias, run, c)))
+    if seq:
+        for (pin, kind, edge), probe in sequential_probes(seq, corner.vdd, shape).items():
+            points = [(PULSE_SLEW, PULSE_SLEW)] if kind == "min_pulse_width" else _constraint_points()
+            name = f"{cell}_{pin}_{kind}_{edge}_{corner.name}_{bias.name}"
+            cost = size * (STEPS + 1) * sum(probe_timing(probe, shape, cs, ds)[3] for cs, ds in points) / 20e-12
+            out.append((cost * 1e-3, key + ("probe", pin, kind, edge),
+                        lambda probe=probe, points=points, name=name: bisect(
+                            netlist, cell, seq["output"], probe, points, corner, bias, run, name, shape)))
     return out
 
 
-def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> dict:
-    """{(cell, corner name, bias name): data} for every cell at every corner and bias; all
-    runs in one pool of `jobs` workers, the costliest first."""
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
-        netlists = dict(zip(cells, pool.map(lambda c: extract.cached(c).resolve(), cells)))
-    work = [t for c in cells for corner in sim.CORNERS for bias in sim.BIASES
-            for t in tasks(c, netlists[c], corner, bias)]
-    work.sort(key=lambda t: -t[0])
-    start = time.time()
-
+def _pool(work: list, jobs: int | None, log, start: float) -> list:
+    """Run (cost, key, call) tasks, the costliest first: [(key, value)]."""
     def run(task):
         value = task[2]()
         log(f"  {time.time() - start:6.0f} s  {' '.join(str(k) for k in task[1])}")
         return task[1], value
 
     with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
-        done = list(pool.map(run, work))
+        return list(pool.map(run, sorted(work, key=lambda t: -t[0])))
+
+
+def max_capacitances(found: list) -> dict[tuple, dict]:
+    """{(cell, corner, bias): {'cmax': {output: max_capacitance}, 'pace': {arc key: (shortest
+    edges, delay)}}} from the limit searches: max_capacitance is the least load over the
+    output's arcs and side states, rounded down to 0.1 fF."""
+    out: dict = {}
+    for key, (load, *pace) in found:
+        data = out.setdefault(key[:3], {"cmax": {}, "pace": {}})
+        data["cmax"][key[4]] = min(data["cmax"].get(key[4], load), load)
+        data["pace"][key[5:]] = tuple(pace)
+    for data in out.values():
+        data["cmax"] = {o: math.floor(c * 1e16) * 1e-16 for o, c in data["cmax"].items()}
+    return out
+
+
+def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> dict:
+    """{(cell, corner name, bias name): data} for every cell at every corner and bias: the
+    driver's edge shapes, then every output's max_capacitance, then the tables, pin
+    capacitances, leakages and constraints; each stage one pool of `jobs` workers, the
+    costliest runs first."""
+    cases = [(corner, bias) for corner in sim.CORNERS for bias in sim.BIASES]
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+        netlists = dict(zip(cells, pool.map(lambda c: extract.cached(c).resolve(), cells)))
+        shapes = dict(zip(cases, pool.map(lambda cb: driver_shape(*cb), cases)))
+    start = time.time()
+    limits = max_capacitances(_pool([t for c in cells for corner, bias in cases
+                                     for t in limit_tasks(c, netlists[c], corner, bias, shapes[corner, bias])],
+                                    jobs, log, start))
+    work = [t for c in cells for corner, bias in cases
+            for t in tasks(c, netlists[c], corner, bias, shapes[corner, bias], limits.get((c, corner.name, bias.name), {"cmax": {}, "pace": {}}))]
     results: dict = {}
-    for key, value in done:
+    for key, value in _pool(work, jobs, log, start):
         data = results.setdefault(key[:3], {"arcs": {}, "caps": {}, "leakage": {}, "constraints": {},
-                                            "pulse": {}})
+                                            "pulse": {}, "max_capacitance": limits.get(key[:3], {"cmax": {}})["cmax"]})
         part = key[3]
         if part == "caps":
             data["caps"].update(value)
-        elif part in ("leakage", "leakages"):
+        elif part == "leakages":
             data["leakage"].update(value)
         elif part == "arc":
             # (pin, output, timing sense, timing type) -> [(side state, its sense, tables)]
             data["arcs"].setdefault(key[4:8], []).append((key[8], key[9], value))
         elif part == "comparator":
             clk = verilog.definition(ROOT / "cells" / key[0])["comparator"]["clock"]
-            for kind, tables in (("rising_edge", value[0]), ("falling_edge", value[1])):
-                data["arcs"][(clk, key[4], "non_unate", kind)] = [((), "non_unate", tables)]
+            for kind, t in zip(("rising_edge", "falling_edge"), comparator_arcs(value)):
+                data["arcs"][(clk, key[4], "non_unate", kind)] = [((), "non_unate", t)]
         elif part == "probe":
             pin, kind, edge = key[4:]
             if kind == "min_pulse_width":
@@ -696,7 +984,8 @@ def _timing_group(pin: str, sense: str, kind: str, tables: dict, state: tuple = 
     out += [f"        timing_sense : {sense};", f"        timing_type : {kind};"]
     for key in TIMING_KEYS:
         if key in tables:
-            out += [f"        {key} (delay_5x5) {{", f"          index_2 ({_index(tables['loads'], 1e12)});",
+            out += [f"        {key} (delay_7x7) {{", f"          index_1 ({_index(tables['slews'], 1e9)});",
+                    f"          index_2 ({_index(tables['loads'], 1e12)});",
                     f"          values ({_vals(tables[key], 1e9)});", "        }"]
     return out + ["      }"]
 
@@ -707,7 +996,8 @@ def _power_group(pin: str, groups: dict, state: tuple = ()) -> list[str]:
     for key in POWER_KEYS:
         if key in groups:
             values, loads = groups[key]
-            out += [f"        {key} (energy_5x5) {{", f"          index_2 ({_index(loads, 1e12)});",
+            out += [f"        {key} (energy_7x7) {{", f"          index_1 ({_index(SLEWS, 1e9)});",
+                    f"          index_2 ({_index(loads, 1e12)});",
                     f"          values ({_vals(values, 1e12, 6)});", "        }"]
     return out + ["      }"]
 
@@ -729,7 +1019,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
            "  capacitive_load_unit (1, pf);", '  leakage_power_unit : "1nW";',
            '  pulling_resistance_unit : "1kohm";',
-           f"  default_max_transition : {SLEWS[-1] * 1e9:g};",
+           f"  default_max_transition : {MAX_TRANSITION * 1e9:g};",
            "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
            "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
            "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_rise : 80;",
@@ -740,12 +1030,12 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
            f"  default_operating_conditions : {corner.name}_{bias.name};",
            f"  voltage_map (VDD, {corner.vdd});", "  voltage_map (VSS, 0);",
            f"  voltage_map (VPW, {vpw:g});", f"  voltage_map (VNW, {vnw:g});",
-           "  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+           "  lu_table_template (delay_7x7) {", "    variable_1 : input_net_transition;",
            "    variable_2 : total_output_net_capacitance;",
-           f"    index_1 ({_index(SLEWS, 1e9)});", f"    index_2 ({_index(LOADS, 1e12)});", "  }",
-           "  power_lut_template (energy_5x5) {", "    variable_1 : input_transition_time;",
+           f"    index_1 ({_index(SLEWS, 1e9)});", "  }",
+           "  power_lut_template (energy_7x7) {", "    variable_1 : input_transition_time;",
            "    variable_2 : total_output_net_capacitance;",
-           f"    index_1 ({_index(SLEWS, 1e9)});", f"    index_2 ({_index(LOADS, 1e12)});", "  }",
+           f"    index_1 ({_index(SLEWS, 1e9)});", "  }",
            "  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
            "    variable_2 : constrained_pin_transition;",
            f"    index_1 ({_index(CSLEWS, 1e9)});", f"    index_2 ({_index(CSLEWS, 1e9)});", "  }"]
@@ -787,6 +1077,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
                     f"      rise_capacitance_range ({pf(min(rise))}, {pf(max(rise))});",
                     f"      fall_capacitance : {pf(max(fall))};",
                     f"      fall_capacitance_range ({pf(min(fall))}, {pf(max(fall))});",
+                    f"      max_transition : {MAX_TRANSITION * 1e9:g};",
                     '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
                     '      related_bias_pin : "VPW VNW";'] + extra
             for (cpin, kind), tables in sorted(data["constraints"].items()):
@@ -810,11 +1101,13 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
         outputs += [comp[k] for k in ("output", "output_b") if comp]
         for o in outputs:
             func = (liberty_function(spec["function"][o]) if "function" in spec else "IQ" if seq else None)
-            # the tables' largest load is the largest one the cell is characterized for
+            # measured: the load at which the output's slowest edge reaches max_transition
             out += [f"    pin ({o}) {{", "      direction : output;"]
             out += [f'      function : "{func}";'] if func else []
+            if o in data["max_capacitance"]:  # a tie cell's output never switches
+                out += [f"      max_capacitance : {_index([data['max_capacitance'][o]], 1e12)[1:-1]};",
+                        f"      max_transition : {MAX_TRANSITION * 1e9:g};"]
             out += [
-                    f"      max_capacitance : {LOADS[-1] * drive(cell) * 1e12:g};",
                     '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
                     '      related_bias_pin : "VPW VNW";']
             # the default arc holds the worst side state; split arcs add one per state
@@ -853,43 +1146,37 @@ def _interpolate(xs, ys, table, x, y) -> float:
 
 
 SPOT_SLEW = 0.15e-9  # between the table's 0.1 and 0.2 ns
-SPOT_LOAD = 6e-15  # times the drive: between 4 and 8 fF
+SPOT_LOAD = 0.08  # of the output's max_capacitance: between the table's 0.05 and 0.12
 
 
 def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias: sim.Bias,
                run_dir: Path) -> dict[str, tuple[float, float]]:
-    """One arc of the cell re-simulated between table points, in every side state: {table:
-    (the worst state simulated, from the interpolation of the default table)} for cell_rise
-    and cell_fall, in seconds."""
+    """The cell's first arc re-simulated between table points, in every side state:
+    {table: (the worst state simulated, from the interpolation of the default table)} for
+    cell_rise and cell_fall, in seconds."""
     from liberty.parser import parse_liberty
 
-    lib = parse_liberty(lib_text)
-    template = lib.get_groups("lu_table_template", "delay_5x5")[0]
-    index_1 = [float(v) * 1e-9 for v in template.get_array("index_1")[0]]
-    group = lib.get_groups("cell", cell)[0]
-    spec = verilog.definition(ROOT / "cells" / cell)
-    load = SPOT_LOAD * drive(cell)
-    if "function" in spec:
-        arc = arcs(spec)[0]
-        pin, out = arc.pin, arc.out
-        sim_tables = worst([(state, sense, arc_tables(netlist, cell, pin, out, dict(state), sense, corner, bias,
-                                                      run_dir, (SPOT_SLEW,), [load]))
-                            for state, sense in zip(arc.states, arc.senses)])
-    elif "comparator" in spec:
-        comp = {**spec["comparator"], "spec": spec["spec"]}
-        pin, out = comp["clock"], comp["output"]
-        sim_tables = comparator_tables(netlist, cell, comp, out, corner, bias, run_dir, (SPOT_SLEW,), [load])[0]
+    group = parse_liberty(lib_text).get_groups("cell", cell)[0]
+    bkey, bench = benches(cell, netlist, corner, driver_shape(corner, bias))[0]
+    pin, out = (bkey[1], bkey[2]) if bkey[0] == "arc" else (verilog.definition(
+        ROOT / "cells" / cell)["comparator"]["clock"], bkey[1])
+    opin = group.get_groups("pin", out)[0]
+    cmax = float(opin["max_capacitance"]) * 1e-12
+    load = SPOT_LOAD * cmax
+    if bkey[0] == "arc":
+        sim_tables = worst([(k[5], k[6], tables(b, corner, bias, run_dir, cmax, (SPOT_SLEW,), [load]))
+                            for k, b in benches(cell, netlist, corner, driver_shape(corner, bias))
+                            if k[:3] == bkey[:3]])
     else:
-        seq = spec["sequential"]
-        pin, out = seq.get("clock") or seq["enable"], seq["output"]
-        sim_tables = clock_tables(netlist, cell, seq, corner, bias, run_dir, (SPOT_SLEW,), [load])
-    timing = next(t for t in group.get_groups("pin", out)[0].get_groups("timing")
+        sim_tables = comparator_arcs(tables(bench, corner, bias, run_dir, cmax, (SPOT_SLEW,), [load]))[0]
+    timing = next(t for t in opin.get_groups("timing")
                   if str(t["related_pin"]).strip('"') == pin and t["when"] is None)
     result = {}
     for key in ("cell_rise", "cell_fall"):
         if key not in sim_tables:
             continue
         table = timing.get_groups(key)[0]
+        index_1 = [float(v) * 1e-9 for v in table.get_array("index_1")[0]]
         index_2 = [float(v) * 1e-12 for v in table.get_array("index_2")[0]]
         values = [[float(v) * 1e-9 for v in row] for row in table.get_array("values")]
         result[key] = (sim_tables[key][0][0], _interpolate(index_1, index_2, values, SPOT_SLEW, load))

@@ -1,6 +1,7 @@
 """The committed Liberty files: OpenSTA reads each and times a path through a small
 netlist (tests/cases/sta_small.v), with the flip-flop's setup, hold, recovery, removal and
-pulse-width checks; one arc per cell re-simulated between table points
+pulse-width checks, and finds no limit (max_transition, max_capacitance) broken; one arc per
+cell re-simulated between table points
 agrees with the table's interpolation within 10 %; a halved delay is caught."""
 import re
 from pathlib import Path
@@ -40,6 +41,42 @@ exit
     for check in ("library setup time", "library hold time", "library recovery time",
                   "library removal time", "sequential_clock_pulse_width"):
         assert check in text, check
+
+
+def _limit_violations(lib: Path, load: float, slew: float, tmp_path: Path) -> str:
+    """OpenSTA's max_capacitance and max_slew violators of sta_small with `load` (pF) on y,
+    which omw_buf_4 drives, and `slew` (ns) on input a, which omw_inv_1's A takes."""
+    script = tmp_path / "limits.tcl"
+    script.write_text(f"""read_liberty {lib}
+read_verilog {ROOT / 'tests' / 'cases' / 'sta_small.v'}
+link_design sta_small
+create_clock -name clk -period 20 [get_ports clk]
+set_input_transition {slew:.6f} [get_ports a]
+set_load {load:.6f} [get_ports y]
+puts "CHECKS"
+report_check_types -max_capacitance -max_slew -violators
+exit
+""")
+    proc = tool.run(["sta", "-no_init", "-exit", script], 300,
+                    log=ROOT / "build" / "checks" / f"sta_limits_{lib.stem}.log")
+    text = proc.stdout + proc.stderr
+    assert "Error" not in text and "CHECKS" in text, text
+    return text.split("CHECKS")[1]
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=[p.stem for p in LIBS])
+def test_opensta_applies_the_limits_just_past_and_just_inside(lib, tmp_path):
+    """A load 1 % past omw_buf_4's max_capacitance and an input edge 1 % past max_transition
+    are violations; 1 % inside, neither is."""
+    text = lib.read_text()
+    cell = text[text.index("cell (omw_buf_4)"):]
+    cap = float(re.search(r"max_capacitance : ([0-9.]+);", cell).group(1))
+    slew = float(re.search(r"default_max_transition : ([0-9.]+);", text).group(1))
+    past = _limit_violations(lib, cap * 1.01, slew * 1.01, tmp_path)
+    assert re.search(r"max capacitance", past, re.I) and "u4/X" in past, past
+    assert re.search(r"max slew", past, re.I) and "u1/A" in past, past
+    inside = _limit_violations(lib, cap * 0.99, slew * 0.99, tmp_path)
+    assert "u4/X" not in inside and "u1/A" not in inside, inside
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=[p.stem for p in LIBS])
@@ -86,7 +123,8 @@ def errors(cell: str, lib_text: str, run: Path) -> dict[str, float]:
 
 @pytest.mark.parametrize("cell", LOGIC)
 def test_arc_between_table_points_agrees_within_10_percent(cell):
-    """One arc per cell re-simulated at 0.15 ns and 6 fF x drive (between table points)."""
+    """One arc per cell re-simulated at 0.15 ns and 0.08 x its output's max_capacitance
+    (between table points)."""
     err = errors(cell, TT_ZERO.read_text(), ROOT / "build" / "checks" / "spot" / cell)
     assert max(err.values()) <= 0.10, err
 
@@ -95,7 +133,7 @@ def test_halved_liberty_delay_is_caught():
     """Damage: omw_inv_1's cell_rise table halved in a copy of the Liberty."""
     text = TT_ZERO.read_text()
     start = text.index("cell (omw_inv_1)")
-    block = text.index("cell_rise (delay_5x5)", start)
+    block = text.index("cell_rise (delay_7x7)", start)
     values = text.index("values (", block)
     end = text.index(");", values)
     halved = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group()) / 2:.5f}", text[values:end])

@@ -1,0 +1,80 @@
+"""The characterizer's own arithmetic for issue 16 (omwell/liberty.py), without a
+simulation: how the slew index maps to the driver-shaped input edge, the table loads up to
+max_capacitance, the limit's rounding, and each table point's edge times and step."""
+import pytest
+
+from omwell import liberty
+
+# a driver's edge as the characterizer stores it: (k, fraction of the swing) with the 50 %
+# point at k = 0 and the 20-80 % span one unit long
+SHAPE = {"rise": ((-0.95, 0.0), (-0.6, 0.1), (-0.45, 0.2), (0.0, 0.5), (0.55, 0.8), (0.9, 0.9), (2.5, 1.0)),
+         "fall": ((-1.0, 0.0), (-0.7, 0.1), (-0.49, 0.2), (0.0, 0.5), (0.51, 0.8), (0.78, 0.9), (2.4, 1.0))}
+
+
+def _points(source: str, **params) -> list[tuple[float, float]]:
+    """The (time, volts) points of a PWL source line, its times evaluated with params."""
+    body = source[source.index("PWL(") + 4:source.rindex(")")].split()
+    out = []
+    for t, v in zip(body[::2], body[1::2]):
+        expr = t.strip("'")
+        for name, value in params.items():
+            expr = expr.replace(name, repr(value))
+        out.append((eval(expr.replace("n", "e-9").replace("p", "e-12")), float(v)))
+    return out
+
+
+def _crossing(points, level):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level}")
+
+
+@pytest.mark.parametrize("slew", [20e-12, 0.3e-9, 1e-9])
+def test_the_slew_index_is_the_shaped_edges_20_80_time(slew):
+    """An edge at 2 ns of slew s: 50 % at 2 ns, 20 % to 80 % in s, on the rising and the
+    falling edge; a source from 1.2 V starts there."""
+    pwl = liberty._pwl("A", 0, [("tq", 1.2, "ts"), ("tq+4n", 0, "ts")], SHAPE)
+    points = _points(pwl, tq=2e-9, ts=slew)
+    assert points[0] == (0.0, 0.0)
+    assert all(b[0] > a[0] for a, b in zip(points[1:], points[2:]))  # PWL times increase
+    rise, fall = points[:len(points) // 2 + 1], points[len(points) // 2:]
+    assert _crossing(rise, 0.6) == pytest.approx(2e-9, abs=1e-15)
+    assert _crossing(rise, 0.96) - _crossing(rise, 0.24) == pytest.approx(slew, rel=1e-9)
+    assert _crossing(fall, 0.6) == pytest.approx(6e-9, abs=1e-15)
+    assert _crossing(fall, 0.24) - _crossing(fall, 0.96) == pytest.approx(slew, rel=1e-9)
+
+
+def test_table_loads_end_at_max_capacitance():
+    loads = liberty.output_loads(123.4e-15)
+    assert loads[-1] == pytest.approx(123.4e-15, abs=1e-21)
+    assert loads == sorted(loads) and loads[0] == pytest.approx(0.005 * 123.4e-15, abs=1e-17)
+    assert liberty.SLEWS[-1] == liberty.MAX_TRANSITION == liberty.CSLEWS[-1]
+
+
+def test_max_capacitance_is_the_least_over_the_arcs_rounded_down():
+    key = ("omw_x", "tt", "zero", "limit")
+    found = [(key + ("Y", "arc", "A"), (150.06e-15, 1e-11, 2e-11, 3e-11)),
+             (key + ("Y", "arc", "B"), (140.09e-15, 1e-11, 2e-11, 3e-11)),
+             (key + ("Z", "arc", "A"), (99.99e-15, 1e-11, 2e-11, 3e-11))]
+    cmax = liberty.max_capacitances(found)[("omw_x", "tt", "zero")]["cmax"]
+    assert cmax["Y"] == pytest.approx(140.0e-15, abs=1e-21)  # not 140.1: rounded down
+    assert cmax["Z"] == pytest.approx(99.9e-15, abs=1e-21)
+
+
+@pytest.mark.parametrize("slew", liberty.SLEWS)
+@pytest.mark.parametrize("fraction", liberty.LOAD_FRACTIONS)
+def test_every_table_point_leaves_room_for_its_edges(slew, fraction):
+    """The next input edge starts after the last has ended, and the step is at most an
+    eighth of the shortest output edge (here 12 ps near no load)."""
+    bench = liberty.Bench("c", None, "Y", "c", (), (), ("rise", "fall"), ((0, 1), (1, None)), 1, 0.1e-9,
+                          0.2e-9, shortest=(12e-12, 60e-12))
+    t = liberty._timing(bench, SHAPE, slew, fraction * 100e-15, 100e-15)
+    lead, tail = liberty._lead(SHAPE) * slew, liberty._tail(SHAPE) * slew
+    assert t["t1"] - lead >= bench.t_start
+    assert t["gap"] >= lead + tail
+    assert t["stop"] >= t["t1"] + t["gap"] + tail
+    mt = liberty.MAX_TRANSITION
+    shortest = max(12e-12 + 48e-12 * (slew - liberty.SLEWS[0]) / (mt - liberty.SLEWS[0]), 0.4 * mt * fraction)
+    assert t["step"] <= max(shortest / liberty.STEP_PER_EDGE, liberty.MIN_STEP) + 0.05e-12
+    assert liberty.MIN_STEP <= t["step"] <= liberty.MAX_STEP
