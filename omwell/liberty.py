@@ -69,7 +69,9 @@ SLEWS = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9, 0.7e-9, MAX_TRANSITION)
 LOAD_FRACTIONS = (0.005, 0.02, 0.05, 0.12, 0.25, 0.5, 1.0)
 CSLEWS = (0.02e-9, 0.2e-9, MAX_TRANSITION)  # constraint tables: clock (related) x data (constrained)
 CLOAD = 4e-15  # load on Q for the constraints and pulse widths, times the drive
-PULSE_SLEW = 0.05e-9  # edges of the minimum-pulse-width tests
+# Edges of the minimum-pulse-width tests: a pulse is no narrower than its two edges' lead
+# and tail (about 3 slews with the driver's shape), so its edges are the fastest slew.
+PULSE_SLEW = 0.02e-9
 PUSH_OUT = 1.1  # a constraint fails once Q crosses later than 110 % of its delay
 STEPS = 9  # bisection steps: 2.4 ps at the fastest slews, 7 ps at the slowest
 TSTEP = "10p"  # transient step of the pin capacitances (a charge, not a crossing)
@@ -581,6 +583,7 @@ def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, b
 # constraint's range widens on both sides by WIDEN x the slower of the two slews (at
 # 1 ns slews the flip-flop's hold passed 0.8 ns early).
 PREAMBLE = 1.3e-9
+TEST_CLOCK_MIN = 2.4e-9  # after the preamble, the flip-flop's master is ready (its setup)
 SETTLE = 1.2e-9
 WIDEN = 1.2
 
@@ -608,7 +611,7 @@ def probe_timing(probe: Probe, shape: dict, cs: float, ds: float) -> tuple[float
     lead = _lead(shape) * max(cs, ds) + 0.05e-9
     # how far before the clock edge the other edge may lie: tc + tt, or tc - tt
     early = max(-lo, 0.0) if any("+tt" in source for source in probe.sources) else hi
-    tc = PREAMBLE + lead + early
+    tc = max(PREAMBLE + lead + early, TEST_CLOCK_MIN)
     return lo, hi, tc, tc + max(cs, ds) / 2 + SETTLE
 
 
@@ -672,6 +675,11 @@ def _constraint_points() -> list[tuple[float, float]]:
     return [(c, d) for c in CSLEWS for d in CSLEWS]
 
 
+def _narrowest(shape: dict) -> float:
+    """The narrowest pulse of PULSE_SLEW edges whose PWL points still follow in time."""
+    return (_lead(shape) + _tail(shape)) * PULSE_SLEW + 5e-12
+
+
 def flop_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], Probe]:
     """(constrained pin, timing type, rise/fall constraint) -> probe of the flip-flop, and
     (pin, 'min_pulse_width', high/low) -> probe. CLK rises at tc for the test; before it,
@@ -684,7 +692,7 @@ def flop_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], 
     release = pwl(r, 0, [("0.2n", v, fast)])
     dd = lambda first, edges: pwl(d, first, edges)
     su, ho = dict(lo=-0.3e-9, hi=0.9e-9), dict(lo=-0.8e-9, hi=0.4e-9)
-    pw = dict(lo=0.09e-9, hi=0.85e-9, widen=False)
+    pw = dict(lo=_narrowest(shape), hi=0.85e-9, widen=False)
     return {
         (d, "setup_rising", "rise"): (Probe((clk_test, release, dd(0, [("tc-tt", v, "ds")])), "rise", **su)),
         (d, "setup_rising", "fall"): (Probe((clk_test, release, dd(v, [("tc-tt", 0, "ds")])), "fall", **su)),
@@ -724,7 +732,7 @@ def latch_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str],
         (d, "hold_falling", "fall"): (Probe((close, pwl(d, v, [("tc+tt", 0, "ds")])), "high", **ho)),
         (g, "min_pulse_width", "high"): (Probe((
             pwl(g, v, [("0.5n", 0, fast), ("tc", v, "cs"), ("tc+tt", 0, "cs")]),
-            pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=0.09e-9, hi=0.85e-9, widen=False)),
+            pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=_narrowest(shape), hi=0.85e-9, widen=False)),
     }
 
 
