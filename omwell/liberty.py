@@ -168,12 +168,22 @@ def _tail(shape: dict) -> float:
     return max(s[-1][0] for s in shape.values())
 
 
+class Preset(str):
+    """The slew of an edge that only sets a state up (a preamble): a plain ramp, two PWL
+    points instead of the shape's eleven (ngspice cuts its step at each)."""
+
+
+PRESET = Preset("20p")
+RAMP = {e: ((-1 / 1.2, 0.0), (1 / 1.2, 1.0)) for e in ("rise", "fall")}  # 20-80 % in one slew
+
+
 def _pwl(pin: str, level: float, edges: list[tuple[str, float, str]], shape: dict) -> str:
     """A PWL source from its first level and edges (50 % time, new level, 20-80 % slew),
-    each edge in the driver's shape; times and slews may be parameter expressions."""
+    each edge in the driver's shape (a PRESET edge a plain ramp); times and slews may be
+    parameter expressions."""
     points = [f"0 {level:g}"]
     for t50, new, slew in edges:
-        for k, u in shape["rise" if new > level else "fall"]:
+        for k, u in (RAMP if isinstance(slew, Preset) else shape)["rise" if new > level else "fall"]:
             points.append(f"'{t50}{k:+.4f}*{slew}' {level + (new - level) * u:.6g}")
         level = new
     return f"V{pin} {pin} 0 PWL({' '.join(points)})"
@@ -412,7 +422,7 @@ def clock_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: 
     v = corner.vdd
     clk = seq.get("clock") or seq["enable"]
     d, q = seq["data"], seq["output"]
-    fast = "20p"
+    fast = PRESET
     latch = "enable" in seq
     early = [("0.5n", 0, fast)] if latch else []
     stimulus = [_pwl(clk, v if latch else 0, early + [("t1", v, "tslew"), ("t1+gap", 0, "tslew"),
@@ -430,7 +440,7 @@ def clear_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: 
     falls at t1: cell_fall, fall_transition and fall_power."""
     v = corner.vdd
     clk, d, q, r = seq["clock"], seq["data"], seq["output"], seq["reset_b"]
-    fast = "20p"
+    fast = PRESET
     stimulus = [_pwl(clk, 0, [("0.4n", v, fast), ("0.8n", 0, fast)], shape), f"V{d} {d} 0 {v}",
                 _pwl(r, 0, [("0.2n", v, fast), ("t1", 0, "tslew")], shape)]
     return Bench(cell, netlist, q, f"{cell}_{r}_{q}", tuple(stimulus), tuple(_edge_meas(r, "fall", 1, q, "fall", v)),
@@ -522,7 +532,7 @@ def cap_states(spec: dict, inputs: list[str], pin: str) -> list[tuple[dict, list
 
 
 def pin_capacitances(netlist: Path, cell: str, spec: dict, inputs: list[str], corner: sim.Corner,
-                     bias: sim.Bias, run_dir: Path, shape: dict) -> dict[str, dict[str, list[float]]]:
+                     bias: sim.Bias, run_dir: Path) -> dict[str, dict[str, list[float]]]:
     """Each input's capacitance in every state of the other inputs and of the stored value,
     for a rising and a falling edge: the charge the input draws (returns) during its edge
     (100 ps, 20-80 %) over VDD, in farads. One run: one copy of the cell per state."""
@@ -535,10 +545,11 @@ def pin_capacitances(netlist: Path, cell: str, spec: dict, inputs: list[str], co
         for first, events, levels, _ in cap_states(spec, inputs, pin):
             k = len(copies)
             for p in inputs:
-                edges = [(_ns(t), lv * v, "20p") for t, q, lv in events if q == p]
+                edges = [(_ns(t), lv * v, PRESET) for t, q, lv in events if q == p]
                 if p == pin:
                     edges.append((_ns(CAP_EDGE), (1 - levels[p]) * v, _ns(CAP_SLEW)))
-                lines.append(_pwl(f"{p}_{k}", first[p] * v, edges, shape))
+                # plain ramps: the charge of an edge does not depend on its shape
+                lines.append(_pwl(f"{p}_{k}", first[p] * v, edges, RAMP))
             lines.append(f"X{k} {' '.join(p if p in verilog.POWER else f'{p}_{k}' for p in ports)} {cell}")
             meas.append(f".meas tran q{k} integ i(V{pin}_{k}) from={_ns(CAP_EDGE - 0.2e-9)} "
                         f"to={_ns(CAP_EDGE + 1.3e-9)}")
@@ -624,22 +635,29 @@ def bisect(netlist: Path, cell: str, out: str, probe: Probe, points: list[tuple[
     lines = _head(netlist, cell, corner, bias, name)
     lines += [f".param tt={probe.hi:g} cs=100p ds=100p tc=2.4n"] + list(probe.sources)
     lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 {CLOAD * drive(cell):g}", ".control"]
-    lines += [f"let {x} = 0" for x in ("lo", "hi", "mid", "dref", "tlim")]
-    ranges = []
+    # Q's reference delay with the data edge far away: from the clock edge it depends on
+    # the clock's slew alone; from the data edge (the latch's setup) on both. Declared
+    # before the first run, so `destroy all` leaves them.
+    ref_of = lambda cs, ds: cs if probe.k == 0 else (cs, ds)
+    refs = {r: f"dref{j}" for j, r in enumerate(dict.fromkeys(ref_of(*p) for p in points))}
+    lines += [f"let {x} = 0" for x in ("lo", "hi", "mid", "tlim", *refs.values())]
+    ranges, refs_run = [], {}
     for cs, ds in points:
         lo, hi, tc, stop = probe_timing(probe, shape, cs, ds)
         ranges.append((lo, hi))
         tran = f"tran {PROBE_TSTEP} {_ns(stop)}"
         lines += [f"alterparam cs={cs:g}", f"alterparam ds={ds:g}", f"alterparam tc={tc:g}"]
-        if probe.check in ("rise", "fall"):
+        ref = ref_of(cs, ds)
+        if probe.check in ("rise", "fall") and ref not in refs_run:
+            refs_run[ref] = refs[ref]
             lines += [f"alterparam tt={hi:g}", "reset", tran,
                       f"meas tran tq when v({out})={h:g} {probe.check}=1 td={_ns(PREAMBLE)}",
-                      f"let dref = tq - {tc + probe.k * hi:g}", 'echo "REF $&dref"',
+                      f"let {refs_run[ref]} = tq - {tc + probe.k * hi:g}", f'echo "REF $&{refs_run[ref]}"',
                       "destroy all"]
         lines += [f"let lo = {lo:g}", f"let hi = {hi:g}", f"repeat {STEPS}",
                   "  let mid = (lo + hi) / 2", "  alterparam tt=$&mid", "  reset", "  " + tran]
         if probe.check in ("rise", "fall"):
-            lines += [f"  let tlim = {tc:g} + {probe.k:g} * mid + {PUSH_OUT} * dref",
+            lines += [f"  let tlim = {tc:g} + {probe.k:g} * mid + {PUSH_OUT} * {refs_run[ref]}",
                       f"  meas tran qa find v({out}) at=$&tlim",
                       f"  meas tran qe find v({out}) at={_ns(stop - 20e-12)}"]
             cond = (f"(qa > {h:g}) & (qe > {0.8 * v:g})" if probe.check == "rise"
@@ -661,7 +679,7 @@ def bisect(netlist: Path, cell: str, out: str, probe: Probe, points: list[tuple[
                 except ValueError:
                     pass
     log = run_dir / f"{name}.log"
-    if len(found) != len(points) or (probe.check in ("rise", "fall") and len(refs) != len(points)):
+    if len(found) != len(points) or len(refs) != len(refs_run):
         raise RuntimeError(f"{name}: not every point was measured; see {log}")
     for t, (lo, hi) in zip(found, ranges):
         step = (hi - lo) / 2 ** STEPS
@@ -686,7 +704,7 @@ def flop_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], 
     RESET_B is released at 0.2 ns, a first CLK edge at 0.6 ns stores D's first level and
     CLK falls again at 1.2 ns; Q's delay counts from tc."""
     clk, d, r = seq["clock"], seq["data"], seq["reset_b"]
-    fast = "20p"
+    fast = PRESET
     pwl = lambda pin, first, edges: _pwl(pin, first, edges, shape)
     clk_test = pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("tc", v, "cs")])
     release = pwl(r, 0, [("0.2n", v, fast)])
@@ -721,7 +739,7 @@ def latch_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str],
     """The latch's: GATE falls at tc (transparent before, D's first level on Q); setup
     counts Q's delay from D's edge (D -> Q push-out), hold watches Q stay put."""
     g, d = seq["enable"], seq["data"]
-    fast = "20p"
+    fast = PRESET
     pwl = lambda pin, first, edges: _pwl(pin, first, edges, shape)
     close = pwl(g, v, [("tc", 0, "cs")])
     su, ho = dict(lo=-0.3e-9, hi=0.9e-9, k=-1.0), dict(lo=-0.8e-9, hi=0.4e-9)
@@ -813,7 +831,7 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias, shape: d
     if inputs:
         copies = sum(len(cap_states(spec, inputs, p)) for p in inputs)
         out.append((size * copies * (CAP_EDGE + 1.5e-9) / 10e-12 * 1e-3, key + ("caps",),
-                    lambda: pin_capacitances(netlist, cell, spec, inputs, corner, bias, run, shape)))
+                    lambda: pin_capacitances(netlist, cell, spec, inputs, corner, bias, run)))
     seq = spec.get("sequential")
     if seq:
         # states that fix what is stored: the flip-flop in reset, the latch transparent
