@@ -17,14 +17,14 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A1 (input) | 5.83 | 5.90 | 5.54 | 5.62 |
 | A2 (input) | 5.69 | 5.76 | 5.38 | 5.48 |
 | B1 (input) | 5.37 | 5.43 | 5.12 | 5.19 |
-| Y (output) | — | — | — | — |
+| Y (output) | 153.30 | 172.40 | 97.70 | 112.50 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -36,42 +36,42 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 → Y rise delay, ps | 87.4 | 77.7 | 121.9 | 108.7 |
-| A1 → Y fall delay, ps | 85.7 | 78.9 | 117.7 | 107.5 |
-| A1 → Y rise transition, ps | 52.4 | 50.0 | 75.4 | 68.6 |
-| A1 → Y fall transition, ps | 52.2 | 50.1 | 77.6 | 71.7 |
-| A1 → Y rise energy, fJ | 11.95 | 12.50 | 9.47 | 10.06 |
-| A1 → Y fall energy, fJ | 0.12 | 0.10 | 0.53 | 0.51 |
-| A2 → Y rise delay, ps | 95.0 | 85.2 | 132.8 | 118.8 |
-| A2 → Y fall delay, ps | 89.6 | 81.1 | 127.0 | 114.7 |
-| A2 → Y rise transition, ps | 58.0 | 55.0 | 84.6 | 76.8 |
-| A2 → Y fall transition, ps | 49.6 | 47.2 | 77.2 | 70.7 |
-| A2 → Y rise energy, fJ | 14.06 | 14.62 | 11.06 | 11.66 |
-| A2 → Y fall energy, fJ | 0.35 | 0.39 | 0.72 | 0.82 |
-| B1 → Y rise delay, ps | 85.3 | 77.7 | 114.3 | 102.8 |
-| B1 → Y fall delay, ps | 68.2 | 62.1 | 89.5 | 82.7 |
-| B1 → Y rise transition, ps | 61.5 | 59.3 | 85.2 | 78.7 |
-| B1 → Y fall transition, ps | 44.5 | 44.1 | 58.2 | 55.5 |
-| B1 → Y rise energy, fJ | 8.97 | 9.16 | 7.17 | 7.30 |
-| B1 → Y fall energy, fJ | -1.07 | -0.82 | -0.58 | -0.40 |
-| B1 → Y when `!A1 & !A2` rise delay, ps | 67.4 | 60.3 | 89.3 | 80.8 |
-| B1 → Y when `!A1 & !A2` fall delay, ps | 67.3 | 61.2 | 88.7 | 81.8 |
-| B1 → Y when `!A1 & !A2` rise transition, ps | 48.3 | 47.7 | 60.1 | 57.5 |
-| B1 → Y when `!A1 & !A2` fall transition, ps | 38.2 | 37.8 | 48.5 | 46.6 |
-| B1 → Y when `!A1 & !A2` rise energy, fJ | 8.21 | 8.43 | 6.58 | 6.72 |
-| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.13 | -0.93 | -0.64 | -0.51 |
-| B1 → Y when `!A1 & A2` rise delay, ps | 76.8 | 69.2 | 102.5 | 92.0 |
-| B1 → Y when `!A1 & A2` fall delay, ps | 67.7 | 61.6 | 89.1 | 82.4 |
-| B1 → Y when `!A1 & A2` rise transition, ps | 57.9 | 56.2 | 77.5 | 72.2 |
-| B1 → Y when `!A1 & A2` fall transition, ps | 37.9 | 37.5 | 48.2 | 46.2 |
-| B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.40 | 6.58 | 6.71 |
-| B1 → Y when `!A1 & A2` fall energy, fJ | -1.04 | -0.84 | -0.56 | -0.42 |
-| B1 → Y when `A1 & !A2` rise delay, ps | 85.3 | 77.7 | 114.3 | 102.8 |
-| B1 → Y when `A1 & !A2` fall delay, ps | 68.2 | 62.1 | 89.5 | 82.7 |
-| B1 → Y when `A1 & !A2` rise transition, ps | 61.5 | 59.3 | 85.2 | 78.7 |
-| B1 → Y when `A1 & !A2` fall transition, ps | 44.5 | 44.1 | 58.2 | 55.5 |
-| B1 → Y when `A1 & !A2` rise energy, fJ | 10.49 | 10.66 | 8.36 | 8.48 |
-| B1 → Y when `A1 & !A2` fall energy, fJ | -1.03 | -0.68 | -0.55 | -0.26 |
+| A1 → Y rise delay, ps | 86.5 | 76.1 | 123.4 | 108.4 |
+| A1 → Y fall delay, ps | 92.6 | 83.9 | 131.2 | 118.5 |
+| A1 → Y rise transition, ps | 56.6 | 52.8 | 81.5 | 74.2 |
+| A1 → Y fall transition, ps | 62.2 | 58.4 | 91.1 | 84.3 |
+| A1 → Y rise energy, fJ | 11.76 | 12.30 | 9.27 | 9.82 |
+| A1 → Y fall energy, fJ | -0.13 | -0.11 | 0.24 | 0.26 |
+| A2 → Y rise delay, ps | 95.0 | 84.3 | 135.2 | 119.4 |
+| A2 → Y fall delay, ps | 95.1 | 84.8 | 137.6 | 122.9 |
+| A2 → Y rise transition, ps | 62.6 | 58.3 | 90.1 | 82.4 |
+| A2 → Y fall transition, ps | 56.4 | 52.6 | 85.8 | 78.8 |
+| A2 → Y rise energy, fJ | 13.72 | 14.26 | 10.70 | 11.27 |
+| A2 → Y fall energy, fJ | 0.08 | 0.18 | 0.40 | 0.57 |
+| B1 → Y rise delay, ps | 87.5 | 78.8 | 121.8 | 108.0 |
+| B1 → Y fall delay, ps | 71.3 | 64.1 | 98.9 | 88.9 |
+| B1 → Y rise transition, ps | 67.6 | 63.4 | 94.4 | 87.0 |
+| B1 → Y fall transition, ps | 54.7 | 51.5 | 76.2 | 70.3 |
+| B1 → Y rise energy, fJ | 8.92 | 9.11 | 7.11 | 7.24 |
+| B1 → Y fall energy, fJ | -1.26 | -0.99 | -0.81 | -0.59 |
+| B1 → Y when `!A1 & !A2` rise delay, ps | 67.5 | 60.0 | 93.0 | 82.1 |
+| B1 → Y when `!A1 & !A2` fall delay, ps | 70.3 | 63.1 | 97.7 | 87.7 |
+| B1 → Y when `!A1 & !A2` rise transition, ps | 51.3 | 48.7 | 68.8 | 63.6 |
+| B1 → Y when `!A1 & !A2` fall transition, ps | 45.4 | 42.7 | 63.0 | 58.3 |
+| B1 → Y when `!A1 & !A2` rise energy, fJ | 8.22 | 8.42 | 6.58 | 6.71 |
+| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.30 | -1.08 | -0.84 | -0.67 |
+| B1 → Y when `!A1 & A2` rise delay, ps | 77.6 | 69.2 | 108.0 | 95.2 |
+| B1 → Y when `!A1 & A2` fall delay, ps | 70.8 | 63.5 | 98.4 | 88.4 |
+| B1 → Y when `!A1 & A2` rise transition, ps | 62.5 | 58.7 | 86.9 | 79.6 |
+| B1 → Y when `!A1 & A2` fall transition, ps | 45.1 | 42.4 | 62.6 | 57.9 |
+| B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.39 | 6.57 | 6.69 |
+| B1 → Y when `!A1 & A2` fall energy, fJ | -1.25 | -1.03 | -0.79 | -0.62 |
+| B1 → Y when `A1 & !A2` rise delay, ps | 87.5 | 78.8 | 121.8 | 108.0 |
+| B1 → Y when `A1 & !A2` fall delay, ps | 71.3 | 64.1 | 98.9 | 88.9 |
+| B1 → Y when `A1 & !A2` rise transition, ps | 67.6 | 63.4 | 94.4 | 87.0 |
+| B1 → Y when `A1 & !A2` fall transition, ps | 54.7 | 51.5 | 76.2 | 70.3 |
+| B1 → Y when `A1 & !A2` rise energy, fJ | 10.34 | 10.51 | 8.17 | 8.31 |
+| B1 → Y when `A1 & !A2` fall energy, fJ | -1.24 | -0.87 | -0.79 | -0.46 |
 
 ## Leakage
 

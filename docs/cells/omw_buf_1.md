@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.07 | 4.11 | 3.88 | 3.94 |
-| X (output) | — | — | — | — |
+| X (output) | 244.30 | 271.80 | 157.50 | 179.40 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 97.9 | 88.5 | 135.7 | 122.1 |
-| A → X fall delay, ps | 94.5 | 84.7 | 130.7 | 117.1 |
-| A → X rise transition, ps | 29.2 | 27.2 | 44.6 | 39.8 |
-| A → X fall transition, ps | 25.9 | 24.2 | 40.6 | 36.3 |
-| A → X rise energy, fJ | 3.82 | 4.05 | 3.24 | 3.38 |
-| A → X fall energy, fJ | 10.14 | 10.37 | 8.11 | 8.25 |
+| A → X rise delay, ps | 102.5 | 91.1 | 147.6 | 130.5 |
+| A → X fall delay, ps | 95.4 | 84.5 | 136.0 | 119.9 |
+| A → X rise transition, ps | 30.9 | 28.4 | 46.8 | 41.8 |
+| A → X fall transition, ps | 26.6 | 24.4 | 42.2 | 37.8 |
+| A → X rise energy, fJ | 3.82 | 4.04 | 3.21 | 3.36 |
+| A → X fall energy, fJ | 9.85 | 10.13 | 7.81 | 8.01 |
 
 ## Leakage
 

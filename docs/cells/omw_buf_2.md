@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.06 | 4.10 | 3.86 | 3.92 |
-| X (output) | — | — | — | — |
+| X (output) | 475.00 | 527.90 | 305.10 | 347.10 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 108.8 | 98.9 | 152.2 | 136.5 |
-| A → X fall delay, ps | 110.5 | 100.1 | 152.2 | 136.5 |
-| A → X rise transition, ps | 31.2 | 28.8 | 48.4 | 43.1 |
-| A → X fall transition, ps | 30.4 | 28.1 | 48.2 | 43.2 |
-| A → X rise energy, fJ | 7.66 | 8.00 | 6.29 | 6.57 |
-| A → X fall energy, fJ | 13.52 | 13.72 | 10.88 | 11.00 |
+| A → X rise delay, ps | 116.8 | 104.0 | 168.3 | 148.7 |
+| A → X fall delay, ps | 113.6 | 101.3 | 160.8 | 142.2 |
+| A → X rise transition, ps | 33.9 | 31.2 | 51.5 | 46.2 |
+| A → X fall transition, ps | 32.1 | 29.2 | 49.9 | 44.9 |
+| A → X rise energy, fJ | 7.65 | 8.02 | 6.22 | 6.52 |
+| A → X fall energy, fJ | 13.05 | 13.34 | 10.38 | 10.61 |
 
 ## Leakage
 

@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.87 | 4.96 | 4.67 | 4.73 |
-| X (output) | — | — | — | — |
+| X (output) | 946.00 | 1051.50 | 607.90 | 691.90 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 124.4 | 113.1 | 176.1 | 157.3 |
-| A → X fall delay, ps | 126.4 | 114.5 | 175.3 | 156.5 |
-| A → X rise transition, ps | 35.0 | 31.8 | 54.5 | 48.4 |
-| A → X fall transition, ps | 34.7 | 31.5 | 54.4 | 48.3 |
-| A → X rise energy, fJ | 15.52 | 16.01 | 12.46 | 12.87 |
-| A → X fall energy, fJ | 21.71 | 22.07 | 17.37 | 17.63 |
+| A → X rise delay, ps | 136.5 | 121.9 | 196.4 | 173.8 |
+| A → X fall delay, ps | 132.3 | 117.9 | 186.3 | 164.9 |
+| A → X rise transition, ps | 38.5 | 35.0 | 57.8 | 52.1 |
+| A → X fall transition, ps | 36.7 | 33.3 | 55.5 | 50.0 |
+| A → X rise energy, fJ | 15.45 | 16.07 | 12.34 | 12.81 |
+| A → X fall energy, fJ | 20.90 | 21.48 | 16.51 | 16.95 |
 
 ## Leakage
 

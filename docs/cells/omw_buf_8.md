@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 7.60 | 7.67 | 7.23 | 7.35 |
-| X (output) | — | — | — | — |
+| X (output) | 1867.40 | 2074.00 | 1204.00 | 1369.70 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 130.2 | 118.7 | 183.3 | 164.3 |
-| A → X fall delay, ps | 138.1 | 125.0 | 192.8 | 171.8 |
-| A → X rise transition, ps | 37.1 | 33.6 | 57.4 | 51.1 |
-| A → X fall transition, ps | 38.8 | 35.1 | 60.4 | 53.7 |
-| A → X rise energy, fJ | 31.52 | 32.45 | 25.17 | 25.98 |
-| A → X fall energy, fJ | 40.35 | 41.16 | 32.17 | 32.82 |
+| A → X rise delay, ps | 143.6 | 128.8 | 204.0 | 181.6 |
+| A → X fall delay, ps | 145.5 | 129.9 | 204.4 | 181.4 |
+| A → X rise transition, ps | 40.8 | 37.2 | 60.6 | 54.8 |
+| A → X fall transition, ps | 40.8 | 37.0 | 61.0 | 54.9 |
+| A → X rise energy, fJ | 31.40 | 32.62 | 24.93 | 25.88 |
+| A → X fall energy, fJ | 38.88 | 40.19 | 30.64 | 31.62 |
 
 ## Leakage
 

@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.57 | 4.61 | 4.35 | 4.42 |
-| X (output) | — | — | — | — |
+| X (output) | 316.40 | 354.10 | 186.50 | 212.30 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 97.2 | 88.2 | 134.1 | 120.8 |
-| A → X fall delay, ps | 96.0 | 86.0 | 133.4 | 119.6 |
-| A → X rise transition, ps | 23.8 | 22.6 | 36.1 | 32.4 |
-| A → X fall transition, ps | 27.0 | 25.3 | 42.9 | 38.5 |
-| A → X rise energy, fJ | 5.20 | 5.51 | 4.34 | 4.57 |
-| A → X fall energy, fJ | 11.87 | 12.09 | 9.52 | 9.66 |
+| A → X rise delay, ps | 102.8 | 91.5 | 148.0 | 130.8 |
+| A → X fall delay, ps | 96.7 | 85.7 | 138.7 | 122.3 |
+| A → X rise transition, ps | 26.2 | 24.4 | 39.1 | 35.3 |
+| A → X fall transition, ps | 27.8 | 25.5 | 44.4 | 39.8 |
+| A → X rise energy, fJ | 5.20 | 5.52 | 4.30 | 4.54 |
+| A → X fall energy, fJ | 11.55 | 11.84 | 9.18 | 9.40 |
 
 ## Leakage
 

@@ -17,14 +17,14 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | CLK (input) | 11.80 | 11.94 | 11.35 | 11.51 |
 | D (input) | 4.08 | 4.13 | 3.89 | 3.96 |
 | RESET_B (input) | 7.56 | 7.67 | 7.01 | 7.14 |
-| Q (output) | — | — | — | — |
+| Q (output) | 243.20 | 270.60 | 156.40 | 178.40 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -36,31 +36,31 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 344.1 | 306.1 | 556.9 | 476.2 |
-| CLK → Q (rising edge) fall delay, ps | 197.7 | 177.5 | 305.2 | 270.1 |
-| CLK → Q (rising edge) rise transition, ps | 47.9 | 43.1 | 75.9 | 67.4 |
-| CLK → Q (rising edge) fall transition, ps | 32.7 | 29.8 | 52.7 | 47.5 |
-| CLK → Q (rising edge) rise energy, fJ | 31.99 | 30.36 | 32.14 | 31.61 |
-| CLK → Q (rising edge) fall energy, fJ | 18.36 | 18.96 | 15.32 | 15.94 |
-| RESET_B → Q (clear) fall delay, ps | 127.8 | 116.1 | 179.8 | 161.1 |
-| RESET_B → Q (clear) fall transition, ps | 32.8 | 29.8 | 52.3 | 46.9 |
-| RESET_B → Q (clear) fall energy, fJ | 37.21 | 38.64 | 29.71 | 31.26 |
+| CLK → Q (rising edge) rise delay, ps | 353.9 | 312.7 | 558.7 | 485.5 |
+| CLK → Q (rising edge) fall delay, ps | 208.1 | 185.4 | 322.5 | 285.1 |
+| CLK → Q (rising edge) rise transition, ps | 47.6 | 42.8 | 75.7 | 67.3 |
+| CLK → Q (rising edge) fall transition, ps | 32.6 | 29.7 | 52.7 | 47.5 |
+| CLK → Q (rising edge) rise energy, fJ | 27.33 | 26.52 | 29.21 | 28.52 |
+| CLK → Q (rising edge) fall energy, fJ | 17.96 | 18.64 | 14.94 | 15.60 |
+| RESET_B → Q (clear) fall delay, ps | 134.0 | 119.9 | 191.0 | 170.2 |
+| RESET_B → Q (clear) fall transition, ps | 34.5 | 31.5 | 53.1 | 48.1 |
+| RESET_B → Q (clear) fall energy, fJ | 36.51 | 38.01 | 29.00 | 30.51 |
 
-## Timing checks at 0.1 ns clock and data slews
+## Timing checks at 0.2 ns clock and data slews
 
 Found by bisection: the data edge nearest the clock edge at which Q still follows with at most 10 % clock-to-Q push-out (for the latch's setup, D-to-Q), or, for the latch's hold and the removal, Q moves less than 10 % of VDD.
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after CLK rising | -218.8 | -202.3 | -307.8 | -279.7 |
-| D falling: hold after CLK rising | -125.0 | -110.9 | -195.3 | -174.2 |
-| D rising: setup to CLK rising | 255.5 | 229.7 | 389.1 | 342.2 |
-| D falling: setup to CLK rising | 243.8 | 218.0 | 396.1 | 346.9 |
-| RESET_B rising: recovery to CLK rising | 77.3 | 65.6 | 121.9 | 103.1 |
-| RESET_B rising: removal after CLK rising | -45.3 | -43.0 | -61.7 | -57.0 |
-| CLK minimum pulse width high | 198.4 | 171.6 | 329.0 | 281.5 |
-| CLK minimum pulse width low | 170.2 | 149.4 | 274.1 | 238.4 |
-| RESET_B minimum pulse width low | 107.8 | 98.9 | 155.3 | 139.0 |
+| D rising: hold after CLK rising | -288.6 | -262.3 | -400.2 | -357.5 |
+| D falling: hold after CLK rising | -127.8 | -114.7 | -203.3 | -177.0 |
+| D rising: setup to CLK rising | 313.1 | 280.3 | 450.9 | 398.4 |
+| D falling: setup to CLK rising | 257.3 | 231.1 | 408.3 | 359.1 |
+| RESET_B rising: recovery to CLK rising | 93.3 | 80.2 | 142.5 | 119.5 |
+| RESET_B rising: removal after CLK rising | -62.2 | -55.6 | -88.4 | -78.6 |
+| CLK minimum pulse width high | 203.7 | 177.6 | 335.0 | 287.7 |
+| CLK minimum pulse width low | 165.5 | 145.5 | 269.2 | 234.2 |
+| RESET_B minimum pulse width low | 93.6 | 84.4 | 140.9 | 125.7 |
 
 ## Leakage
 

@@ -17,13 +17,13 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | D (input) | 3.74 | 3.79 | 3.55 | 3.62 |
 | GATE (input) | 8.79 | 8.91 | 8.41 | 8.55 |
-| Q (output) | — | — | — | — |
+| Q (output) | 243.70 | 271.30 | 156.70 | 178.70 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,30 +35,30 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D → Q rise delay, ps | 175.9 | 156.1 | 272.6 | 238.7 |
-| D → Q fall delay, ps | 182.0 | 161.1 | 272.7 | 238.5 |
-| D → Q rise transition, ps | 46.9 | 42.1 | 75.3 | 66.6 |
-| D → Q fall transition, ps | 46.1 | 41.4 | 73.3 | 64.8 |
-| D → Q rise energy, fJ | 12.51 | 13.01 | 10.16 | 10.70 |
-| D → Q fall energy, fJ | 22.23 | 22.98 | 17.54 | 18.30 |
-| GATE → Q (rising edge) rise delay, ps | 154.5 | 138.2 | 236.1 | 207.0 |
-| GATE → Q (rising edge) fall delay, ps | 214.6 | 190.8 | 323.0 | 283.6 |
-| GATE → Q (rising edge) rise transition, ps | 46.7 | 42.0 | 75.2 | 66.4 |
-| GATE → Q (rising edge) fall transition, ps | 46.0 | 41.3 | 73.2 | 64.8 |
-| GATE → Q (rising edge) rise energy, fJ | 12.45 | 13.01 | 10.33 | 10.78 |
-| GATE → Q (rising edge) fall energy, fJ | 19.22 | 19.94 | 15.48 | 16.11 |
+| D → Q rise delay, ps | 186.7 | 164.5 | 287.1 | 251.4 |
+| D → Q fall delay, ps | 185.4 | 163.1 | 276.5 | 241.7 |
+| D → Q rise transition, ps | 48.1 | 43.3 | 75.2 | 66.9 |
+| D → Q fall transition, ps | 46.4 | 41.8 | 72.9 | 64.7 |
+| D → Q rise energy, fJ | 12.42 | 12.97 | 10.05 | 10.61 |
+| D → Q fall energy, fJ | 21.86 | 22.63 | 17.17 | 17.90 |
+| GATE → Q (rising edge) rise delay, ps | 167.4 | 148.2 | 254.0 | 223.1 |
+| GATE → Q (rising edge) fall delay, ps | 219.7 | 193.9 | 335.0 | 292.5 |
+| GATE → Q (rising edge) rise transition, ps | 49.6 | 44.6 | 75.9 | 68.3 |
+| GATE → Q (rising edge) fall transition, ps | 45.5 | 40.6 | 72.8 | 64.5 |
+| GATE → Q (rising edge) rise energy, fJ | 12.40 | 13.03 | 10.25 | 10.74 |
+| GATE → Q (rising edge) fall energy, fJ | 18.92 | 19.64 | 15.17 | 15.81 |
 
-## Timing checks at 0.1 ns clock and data slews
+## Timing checks at 0.2 ns clock and data slews
 
 Found by bisection: the data edge nearest the clock edge at which Q still follows with at most 10 % clock-to-Q push-out (for the latch's setup, D-to-Q), or, for the latch's hold and the removal, Q moves less than 10 % of VDD.
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after GATE falling | -155.5 | -141.4 | -216.4 | -193.0 |
-| D falling: hold after GATE falling | -89.8 | -80.5 | -129.7 | -115.6 |
-| D rising: setup to GATE falling | 189.8 | 173.4 | 264.8 | 236.7 |
-| D falling: setup to GATE falling | 121.9 | 107.8 | 182.8 | 159.4 |
-| GATE minimum pulse width high | 124.1 | 112.3 | 185.0 | 164.2 |
+| D rising: hold after GATE falling | -229.5 | -206.6 | -311.6 | -278.7 |
+| D falling: hold after GATE falling | -111.4 | -95.0 | -157.3 | -134.4 |
+| D rising: setup to GATE falling | 290.2 | 263.9 | 382.0 | 342.7 |
+| D falling: setup to GATE falling | 145.8 | 126.1 | 208.1 | 181.9 |
+| GATE minimum pulse width high | 107.4 | 95.1 | 171.4 | 150.1 |
 
 ## Leakage
 

@@ -13,9 +13,9 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |

@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.34 | 4.41 | 4.18 | 4.22 |
-| Y (output) | — | — | — | — |
+| Y (output) | 208.50 | 232.70 | 135.10 | 153.90 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 60.9 | 54.3 | 80.0 | 71.8 |
-| A → Y fall delay, ps | 58.9 | 52.8 | 78.3 | 71.2 |
-| A → Y rise transition, ps | 41.3 | 40.5 | 47.9 | 47.1 |
-| A → Y fall transition, ps | 34.8 | 34.3 | 41.3 | 40.8 |
-| A → Y rise energy, fJ | 5.12 | 5.36 | 4.06 | 4.20 |
-| A → Y fall energy, fJ | -1.23 | -1.14 | -0.82 | -0.81 |
+| A → Y rise delay, ps | 60.9 | 53.6 | 82.0 | 72.3 |
+| A → Y fall delay, ps | 60.5 | 53.5 | 83.3 | 74.2 |
+| A → Y rise transition, ps | 43.3 | 41.1 | 55.7 | 52.0 |
+| A → Y fall transition, ps | 39.2 | 36.8 | 52.3 | 49.0 |
+| A → Y rise energy, fJ | 5.12 | 5.34 | 4.06 | 4.20 |
+| A → Y fall energy, fJ | -1.37 | -1.25 | -0.99 | -0.93 |
 
 ## Leakage
 

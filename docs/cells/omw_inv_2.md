@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 7.47 | 7.61 | 7.16 | 7.23 |
-| Y (output) | — | — | — | — |
+| Y (output) | 406.00 | 452.60 | 257.20 | 292.20 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 59.0 | 52.3 | 77.8 | 69.6 |
-| A → Y fall delay, ps | 61.5 | 55.7 | 80.5 | 73.8 |
-| A → Y rise transition, ps | 41.1 | 40.2 | 47.4 | 46.8 |
-| A → Y fall transition, ps | 35.9 | 35.3 | 43.0 | 42.2 |
-| A → Y rise energy, fJ | 8.85 | 9.34 | 6.96 | 7.28 |
-| A → Y fall energy, fJ | -2.42 | -2.30 | -1.62 | -1.64 |
+| A → Y rise delay, ps | 58.8 | 51.6 | 79.2 | 69.7 |
+| A → Y fall delay, ps | 63.6 | 56.7 | 85.9 | 77.2 |
+| A → Y rise transition, ps | 42.7 | 40.5 | 54.5 | 51.2 |
+| A → Y fall transition, ps | 40.9 | 38.4 | 54.5 | 51.1 |
+| A → Y rise energy, fJ | 8.84 | 9.31 | 6.96 | 7.28 |
+| A → Y fall energy, fJ | -2.68 | -2.53 | -1.93 | -1.88 |
 
 ## Leakage
 

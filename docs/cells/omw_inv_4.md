@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 14.89 | 15.19 | 14.10 | 14.31 |
-| Y (output) | — | — | — | — |
+| Y (output) | 811.40 | 904.10 | 515.50 | 585.40 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.3 | 50.6 | 75.6 | 67.2 |
-| A → Y fall delay, ps | 59.9 | 54.1 | 78.3 | 71.4 |
-| A → Y rise transition, ps | 40.0 | 38.9 | 45.7 | 45.4 |
-| A → Y fall transition, ps | 35.0 | 34.2 | 41.3 | 40.7 |
-| A → Y rise energy, fJ | 16.79 | 17.61 | 13.07 | 13.53 |
-| A → Y fall energy, fJ | -6.23 | -5.95 | -4.50 | -4.52 |
+| A → Y rise delay, ps | 57.0 | 49.8 | 76.4 | 66.9 |
+| A → Y fall delay, ps | 61.7 | 54.9 | 82.9 | 74.2 |
+| A → Y rise transition, ps | 41.3 | 39.1 | 52.1 | 48.9 |
+| A → Y fall transition, ps | 39.5 | 37.0 | 52.1 | 48.8 |
+| A → Y rise energy, fJ | 16.76 | 17.55 | 13.08 | 13.53 |
+| A → Y fall energy, fJ | -6.76 | -6.40 | -5.12 | -5.01 |
 
 ## Leakage
 

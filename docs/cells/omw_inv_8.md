@@ -17,12 +17,12 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 29.44 | 30.04 | 27.89 | 28.28 |
-| Y (output) | — | — | — | — |
+| Y (output) | 1604.00 | 1785.50 | 1027.60 | 1166.70 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.7 | 51.1 | 76.0 | 67.7 |
-| A → Y fall delay, ps | 60.3 | 54.5 | 78.6 | 71.7 |
-| A → Y rise transition, ps | 40.3 | 39.1 | 46.0 | 45.6 |
-| A → Y fall transition, ps | 35.2 | 34.4 | 41.5 | 40.8 |
-| A → Y rise energy, fJ | 33.20 | 34.84 | 25.85 | 26.74 |
-| A → Y fall energy, fJ | -12.22 | -11.66 | -8.80 | -8.84 |
+| A → Y rise delay, ps | 57.6 | 50.3 | 76.9 | 67.4 |
+| A → Y fall delay, ps | 62.1 | 55.3 | 83.2 | 74.4 |
+| A → Y rise transition, ps | 41.6 | 39.4 | 52.3 | 49.2 |
+| A → Y fall transition, ps | 39.7 | 37.1 | 52.2 | 48.9 |
+| A → Y rise energy, fJ | 33.15 | 34.71 | 25.86 | 26.75 |
+| A → Y fall energy, fJ | -13.30 | -12.56 | -10.06 | -9.82 |
 
 ## Leakage
 

@@ -17,14 +17,14 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 (input) | 5.71 | 5.77 | 5.49 | 5.56 |
+| A0 (input) | 5.71 | 5.78 | 5.49 | 5.56 |
 | A1 (input) | 5.28 | 5.34 | 5.05 | 5.12 |
-| S (input) | 9.42 | 9.55 | 9.01 | 9.14 |
-| X (output) | — | — | — | — |
+| S (input) | 9.42 | 9.55 | 9.02 | 9.14 |
+| X (output) | 244.00 | 271.50 | 157.10 | 179.10 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -36,60 +36,60 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 → X rise delay, ps | 117.9 | 106.7 | 168.7 | 150.5 |
-| A0 → X fall delay, ps | 156.2 | 140.6 | 228.4 | 201.5 |
-| A0 → X rise transition, ps | 35.5 | 32.6 | 54.7 | 49.1 |
-| A0 → X fall transition, ps | 41.2 | 37.4 | 65.7 | 58.8 |
-| A0 → X rise energy, fJ | 4.43 | 4.72 | 3.76 | 4.02 |
-| A0 → X fall energy, fJ | 14.89 | 15.23 | 11.86 | 12.15 |
-| A0 → X when `!A1 & !S` rise delay, ps | 117.9 | 106.7 | 168.7 | 150.5 |
-| A0 → X when `!A1 & !S` fall delay, ps | 150.0 | 134.7 | 220.3 | 193.5 |
-| A0 → X when `!A1 & !S` rise transition, ps | 32.3 | 29.7 | 50.0 | 44.9 |
-| A0 → X when `!A1 & !S` fall transition, ps | 41.2 | 37.4 | 65.7 | 58.8 |
-| A0 → X when `!A1 & !S` rise energy, fJ | 4.95 | 5.13 | 4.20 | 4.37 |
-| A0 → X when `!A1 & !S` fall energy, fJ | 14.36 | 14.81 | 11.42 | 11.81 |
-| A0 → X when `A1 & !S` rise delay, ps | 116.6 | 104.8 | 167.2 | 147.9 |
-| A0 → X when `A1 & !S` fall delay, ps | 156.2 | 140.6 | 228.4 | 201.5 |
-| A0 → X when `A1 & !S` rise transition, ps | 35.5 | 32.6 | 54.7 | 49.1 |
-| A0 → X when `A1 & !S` fall transition, ps | 36.8 | 33.4 | 58.6 | 52.4 |
-| A0 → X when `A1 & !S` rise energy, fJ | 3.91 | 4.30 | 3.32 | 3.67 |
-| A0 → X when `A1 & !S` fall energy, fJ | 15.42 | 15.66 | 12.30 | 12.49 |
-| A1 → X rise delay, ps | 117.6 | 106.5 | 168.2 | 150.2 |
-| A1 → X fall delay, ps | 156.5 | 140.8 | 229.1 | 202.0 |
-| A1 → X rise transition, ps | 35.6 | 32.7 | 54.8 | 49.2 |
-| A1 → X fall transition, ps | 41.1 | 37.2 | 65.5 | 58.7 |
-| A1 → X rise energy, fJ | 4.58 | 4.88 | 3.89 | 4.16 |
-| A1 → X fall energy, fJ | 14.74 | 15.08 | 11.73 | 12.02 |
-| A1 → X when `!A0 & S` rise delay, ps | 117.6 | 106.5 | 168.2 | 150.2 |
-| A1 → X when `!A0 & S` fall delay, ps | 149.9 | 134.5 | 220.0 | 193.3 |
-| A1 → X when `!A0 & S` rise transition, ps | 32.2 | 29.6 | 49.9 | 44.8 |
-| A1 → X when `!A0 & S` fall transition, ps | 41.1 | 37.2 | 65.5 | 58.7 |
-| A1 → X when `!A0 & S` rise energy, fJ | 4.85 | 5.03 | 4.13 | 4.30 |
-| A1 → X when `!A0 & S` fall energy, fJ | 14.43 | 14.88 | 11.46 | 11.86 |
-| A1 → X when `A0 & S` rise delay, ps | 116.7 | 104.8 | 167.5 | 148.1 |
-| A1 → X when `A0 & S` fall delay, ps | 156.5 | 140.8 | 229.1 | 202.0 |
-| A1 → X when `A0 & S` rise transition, ps | 35.6 | 32.7 | 54.8 | 49.2 |
-| A1 → X when `A0 & S` fall transition, ps | 36.9 | 33.5 | 58.8 | 52.6 |
-| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.65 | 4.01 |
-| A1 → X when `A0 & S` fall energy, fJ | 15.06 | 15.28 | 12.00 | 12.18 |
-| S → X rise delay, ps | 157.9 | 140.8 | 232.0 | 205.7 |
-| S → X fall delay, ps | 202.3 | 180.5 | 301.1 | 266.1 |
-| S → X rise transition, ps | 32.3 | 29.6 | 50.1 | 44.9 |
-| S → X fall transition, ps | 36.8 | 33.4 | 58.7 | 52.5 |
-| S → X rise energy, fJ | 12.47 | 12.97 | 10.10 | 10.60 |
-| S → X fall energy, fJ | 19.02 | 19.46 | 15.10 | 15.50 |
-| S → X when `!A0 & A1` rise delay, ps | 121.0 | 108.1 | 176.4 | 156.3 |
-| S → X when `!A0 & A1` fall delay, ps | 159.8 | 141.7 | 237.4 | 208.2 |
-| S → X when `!A0 & A1` rise transition, ps | 32.2 | 29.6 | 49.9 | 44.7 |
-| S → X when `!A0 & A1` fall transition, ps | 36.7 | 33.4 | 58.5 | 52.4 |
-| S → X when `!A0 & A1` rise energy, fJ | 5.52 | 5.93 | 4.75 | 5.17 |
-| S → X when `!A0 & A1` fall energy, fJ | 25.13 | 25.68 | 19.84 | 20.34 |
-| S → X when `A0 & !A1` rise delay, ps | 157.9 | 140.8 | 232.0 | 205.7 |
-| S → X when `A0 & !A1` fall delay, ps | 202.3 | 180.5 | 301.1 | 266.1 |
-| S → X when `A0 & !A1` rise transition, ps | 32.3 | 29.4 | 50.1 | 44.9 |
-| S → X when `A0 & !A1` fall transition, ps | 36.8 | 33.4 | 58.7 | 52.5 |
-| S → X when `A0 & !A1` rise energy, fJ | 19.42 | 20.02 | 15.45 | 16.04 |
-| S → X when `A0 & !A1` fall energy, fJ | 12.91 | 13.25 | 10.36 | 10.67 |
+| A0 → X rise delay, ps | 125.1 | 111.7 | 182.4 | 161.4 |
+| A0 → X fall delay, ps | 163.5 | 145.6 | 238.3 | 210.5 |
+| A0 → X rise transition, ps | 37.6 | 34.6 | 57.5 | 51.7 |
+| A0 → X fall transition, ps | 42.4 | 38.4 | 65.3 | 59.0 |
+| A0 → X rise energy, fJ | 4.38 | 4.68 | 3.70 | 3.96 |
+| A0 → X fall energy, fJ | 14.62 | 15.01 | 11.58 | 11.90 |
+| A0 → X when `!A1 & !S` rise delay, ps | 125.1 | 111.7 | 182.4 | 161.4 |
+| A0 → X when `!A1 & !S` fall delay, ps | 155.3 | 137.7 | 228.3 | 200.5 |
+| A0 → X when `!A1 & !S` rise transition, ps | 33.6 | 30.9 | 51.6 | 46.4 |
+| A0 → X when `!A1 & !S` fall transition, ps | 42.4 | 38.4 | 65.3 | 59.0 |
+| A0 → X when `!A1 & !S` rise energy, fJ | 4.86 | 5.07 | 4.10 | 4.27 |
+| A0 → X when `!A1 & !S` fall energy, fJ | 14.13 | 14.63 | 11.18 | 11.59 |
+| A0 → X when `A1 & !S` rise delay, ps | 123.0 | 108.9 | 179.9 | 157.7 |
+| A0 → X when `A1 & !S` fall delay, ps | 163.5 | 145.6 | 238.3 | 210.5 |
+| A0 → X when `A1 & !S` rise transition, ps | 37.6 | 34.6 | 57.5 | 51.7 |
+| A0 → X when `A1 & !S` fall transition, ps | 37.8 | 34.4 | 58.6 | 52.7 |
+| A0 → X when `A1 & !S` rise energy, fJ | 3.90 | 4.30 | 3.30 | 3.65 |
+| A0 → X when `A1 & !S` fall energy, fJ | 15.11 | 15.40 | 11.99 | 12.21 |
+| A1 → X rise delay, ps | 124.8 | 111.4 | 181.9 | 161.0 |
+| A1 → X fall delay, ps | 163.9 | 146.0 | 238.9 | 211.0 |
+| A1 → X rise transition, ps | 37.7 | 34.7 | 57.6 | 51.8 |
+| A1 → X fall transition, ps | 42.3 | 38.3 | 65.1 | 58.9 |
+| A1 → X rise energy, fJ | 4.55 | 4.86 | 3.85 | 4.12 |
+| A1 → X fall energy, fJ | 14.44 | 14.83 | 11.43 | 11.74 |
+| A1 → X when `!A0 & S` rise delay, ps | 124.8 | 111.4 | 181.9 | 161.0 |
+| A1 → X when `!A0 & S` fall delay, ps | 155.1 | 137.6 | 228.0 | 200.3 |
+| A1 → X when `!A0 & S` rise transition, ps | 33.6 | 30.8 | 51.5 | 46.3 |
+| A1 → X when `!A0 & S` fall transition, ps | 42.3 | 38.3 | 65.1 | 58.9 |
+| A1 → X when `!A0 & S` rise energy, fJ | 4.80 | 5.01 | 4.07 | 4.24 |
+| A1 → X when `!A0 & S` fall energy, fJ | 14.15 | 14.65 | 11.18 | 11.59 |
+| A1 → X when `A0 & S` rise delay, ps | 123.1 | 108.9 | 180.1 | 157.8 |
+| A1 → X when `A0 & S` fall delay, ps | 163.9 | 146.0 | 238.9 | 211.0 |
+| A1 → X when `A0 & S` rise transition, ps | 37.7 | 34.7 | 57.6 | 51.8 |
+| A1 → X when `A0 & S` fall transition, ps | 37.9 | 34.5 | 58.7 | 52.8 |
+| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.62 | 3.99 |
+| A1 → X when `A0 & S` fall energy, fJ | 14.74 | 15.01 | 11.68 | 11.89 |
+| S → X rise delay, ps | 158.7 | 140.5 | 237.2 | 208.3 |
+| S → X fall delay, ps | 207.4 | 183.4 | 313.4 | 274.8 |
+| S → X rise transition, ps | 33.2 | 30.4 | 51.0 | 45.9 |
+| S → X fall transition, ps | 37.4 | 34.0 | 58.5 | 52.6 |
+| S → X rise energy, fJ | 12.40 | 12.90 | 10.01 | 10.51 |
+| S → X fall energy, fJ | 18.67 | 19.15 | 14.76 | 15.20 |
+| S → X when `!A0 & A1` rise delay, ps | 126.6 | 111.8 | 187.0 | 164.4 |
+| S → X when `!A0 & A1` fall delay, ps | 162.8 | 143.2 | 242.1 | 211.8 |
+| S → X when `!A0 & A1` rise transition, ps | 33.2 | 30.4 | 51.0 | 45.9 |
+| S → X when `!A0 & A1` fall transition, ps | 37.4 | 34.0 | 58.5 | 52.6 |
+| S → X when `!A0 & A1` rise energy, fJ | 5.48 | 5.91 | 4.69 | 5.12 |
+| S → X when `!A0 & A1` fall energy, fJ | 24.74 | 25.33 | 19.47 | 19.99 |
+| S → X when `A0 & !A1` rise delay, ps | 158.7 | 140.5 | 237.2 | 208.3 |
+| S → X when `A0 & !A1` fall delay, ps | 207.4 | 183.4 | 313.4 | 274.8 |
+| S → X when `A0 & !A1` rise transition, ps | 32.1 | 29.2 | 50.1 | 44.8 |
+| S → X when `A0 & !A1` fall transition, ps | 36.5 | 33.0 | 58.5 | 52.4 |
+| S → X when `A0 & !A1` rise energy, fJ | 19.32 | 19.89 | 15.34 | 15.89 |
+| S → X when `A0 & !A1` fall energy, fJ | 12.59 | 12.97 | 10.06 | 10.41 |
 
 ## Leakage
 

@@ -17,13 +17,13 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.99 | 5.04 | 4.77 | 4.85 |
 | B (input) | 4.83 | 4.87 | 4.59 | 4.65 |
-| Y (output) | — | — | — | — |
+| Y (output) | 193.00 | 219.40 | 114.70 | 132.60 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,18 +35,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 65.8 | 59.2 | 85.7 | 77.7 |
-| A → Y fall delay, ps | 67.1 | 60.4 | 90.5 | 82.3 |
-| A → Y rise transition, ps | 43.0 | 42.4 | 51.3 | 49.7 |
-| A → Y fall transition, ps | 42.7 | 41.7 | 56.0 | 52.8 |
-| A → Y rise energy, fJ | 6.49 | 6.71 | 5.19 | 5.32 |
-| A → Y fall energy, fJ | -1.13 | -1.00 | -0.72 | -0.65 |
-| B → Y rise delay, ps | 72.7 | 66.2 | 93.0 | 85.2 |
-| B → Y fall delay, ps | 72.1 | 63.9 | 99.5 | 89.2 |
-| B → Y rise transition, ps | 45.1 | 44.6 | 56.2 | 53.7 |
-| B → Y fall transition, ps | 36.8 | 35.8 | 52.8 | 48.7 |
-| B → Y rise energy, fJ | 8.70 | 8.86 | 6.89 | 6.99 |
-| B → Y fall energy, fJ | -0.99 | -0.81 | -0.58 | -0.39 |
+| A → Y rise delay, ps | 66.2 | 58.8 | 89.2 | 79.0 |
+| A → Y fall delay, ps | 69.5 | 61.7 | 97.2 | 86.3 |
+| A → Y rise transition, ps | 46.2 | 43.8 | 60.6 | 56.2 |
+| A → Y fall transition, ps | 48.3 | 45.0 | 67.4 | 61.9 |
+| A → Y rise energy, fJ | 6.50 | 6.70 | 5.19 | 5.31 |
+| A → Y fall energy, fJ | -1.27 | -1.13 | -0.89 | -0.79 |
+| B → Y rise delay, ps | 74.2 | 66.6 | 99.0 | 88.5 |
+| B → Y fall delay, ps | 74.5 | 65.3 | 106.1 | 93.3 |
+| B → Y rise transition, ps | 50.1 | 47.5 | 66.5 | 61.8 |
+| B → Y fall transition, ps | 41.4 | 38.6 | 60.8 | 55.3 |
+| B → Y rise energy, fJ | 8.54 | 8.70 | 6.73 | 6.83 |
+| B → Y fall energy, fJ | -1.16 | -0.93 | -0.77 | -0.54 |
 
 ## Leakage
 

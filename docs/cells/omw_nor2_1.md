@@ -17,13 +17,13 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 5.18 | 5.25 | 4.92 | 4.99 |
 | B (input) | 5.43 | 5.49 | 5.19 | 5.28 |
-| Y (output) | — | — | — | — |
+| Y (output) | 156.20 | 175.60 | 100.00 | 115.00 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,18 +35,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 76.9 | 67.3 | 106.3 | 94.0 |
-| A → Y fall delay, ps | 71.8 | 65.9 | 93.6 | 86.8 |
-| A → Y rise transition, ps | 47.8 | 46.1 | 66.2 | 60.9 |
-| A → Y fall transition, ps | 38.6 | 38.6 | 50.6 | 48.4 |
-| A → Y rise energy, fJ | 9.96 | 10.43 | 7.80 | 8.28 |
-| A → Y fall energy, fJ | -1.00 | -1.05 | -0.46 | -0.56 |
-| B → Y rise delay, ps | 72.2 | 64.5 | 96.6 | 86.6 |
-| B → Y fall delay, ps | 64.4 | 58.3 | 85.0 | 78.2 |
-| B → Y rise transition, ps | 53.4 | 52.2 | 68.9 | 64.9 |
-| B → Y fall transition, ps | 35.8 | 35.2 | 43.7 | 42.4 |
-| B → Y rise energy, fJ | 7.25 | 7.52 | 5.74 | 5.94 |
-| B → Y fall energy, fJ | -1.62 | -1.53 | -1.04 | -1.02 |
+| A → Y rise delay, ps | 75.9 | 66.1 | 107.5 | 93.5 |
+| A → Y fall delay, ps | 76.4 | 68.9 | 105.1 | 95.2 |
+| A → Y rise transition, ps | 50.8 | 47.7 | 72.0 | 65.6 |
+| A → Y fall transition, ps | 47.2 | 44.8 | 65.4 | 61.1 |
+| A → Y rise energy, fJ | 9.83 | 10.29 | 7.66 | 8.11 |
+| A → Y fall energy, fJ | -1.17 | -1.20 | -0.66 | -0.72 |
+| B → Y rise delay, ps | 72.2 | 64.1 | 100.6 | 88.2 |
+| B → Y fall delay, ps | 66.6 | 59.8 | 92.5 | 82.9 |
+| B → Y rise transition, ps | 56.7 | 53.4 | 77.4 | 71.2 |
+| B → Y fall transition, ps | 41.6 | 39.0 | 56.7 | 52.5 |
+| B → Y rise energy, fJ | 7.25 | 7.52 | 5.74 | 5.93 |
+| B → Y fall energy, fJ | -1.84 | -1.73 | -1.29 | -1.24 |
 
 ## Leakage
 

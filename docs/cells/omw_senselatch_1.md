@@ -30,16 +30,16 @@ tt: typical, 1.2 V, 25 °C; ss: slow, 1.08 V, 125 °C. zero: VPW 0 V, VNW = VDD;
 
 ## Pins
 
-Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value).
+Input capacitance: the most a driver sees, over both edges and every state of the other inputs (and of the stored value). Output max_capacitance: the load at which the output's slowest edge (every arc, side state and input edge, with 1 ns input edges) reaches the library's max_transition, 1 ns (20-80 %).
 
-| pin (direction): input capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
+| pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | CLK (input) | 10.65 | 10.77 | 10.18 | 10.32 |
 | INP (input) | 5.11 | 5.18 | 4.87 | 4.94 |
 | INN (input) | 5.23 | 5.30 | 5.00 | 5.07 |
 | IBIAS (input) | — | — | — | — |
-| Q (output) | — | — | — | — |
-| QN (output) | — | — | — | — |
+| Q (output) | 244.30 | 271.80 | 151.00 | 172.70 |
+| QN (output) | 244.60 | 272.10 | 151.80 | 173.40 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -51,18 +51,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 390.1 | 309.9 | 688.0 | 506.6 |
-| CLK → Q (rising edge) fall transition, ps | 98.4 | 76.0 | 199.0 | 143.5 |
-| CLK → Q (rising edge) fall energy, fJ | 44.33 | 46.09 | 33.49 | 35.91 |
-| CLK → Q (falling edge) rise delay, ps | 185.3 | 166.9 | 284.9 | 255.8 |
-| CLK → Q (falling edge) rise transition, ps | 37.4 | 34.5 | 58.3 | 53.2 |
-| CLK → Q (falling edge) rise energy, fJ | 38.85 | 39.34 | 31.95 | 32.42 |
-| CLK → QN (rising edge) fall delay, ps | 290.8 | 256.3 | 457.9 | 394.7 |
-| CLK → QN (rising edge) fall transition, ps | 53.1 | 49.7 | 98.9 | 88.4 |
-| CLK → QN (rising edge) fall energy, fJ | 36.89 | 39.14 | 26.81 | 29.97 |
-| CLK → QN (falling edge) rise delay, ps | 181.9 | 163.8 | 280.2 | 251.8 |
-| CLK → QN (falling edge) rise transition, ps | 36.6 | 33.7 | 57.2 | 52.1 |
-| CLK → QN (falling edge) rise energy, fJ | 39.33 | 39.75 | 32.33 | 32.74 |
+| CLK → Q (rising edge) fall delay, ps | 394.1 | 314.0 | 689.5 | 514.2 |
+| CLK → Q (rising edge) fall transition, ps | 94.8 | 73.6 | 191.6 | 139.8 |
+| CLK → Q (rising edge) fall energy, fJ | 40.84 | 42.36 | 31.31 | 33.33 |
+| CLK → Q (falling edge) rise delay, ps | 183.4 | 163.7 | 288.5 | 256.6 |
+| CLK → Q (falling edge) rise transition, ps | 37.2 | 34.3 | 58.3 | 53.1 |
+| CLK → Q (falling edge) rise energy, fJ | 41.15 | 41.96 | 33.18 | 34.05 |
+| CLK → QN (rising edge) fall delay, ps | 296.9 | 260.1 | 469.9 | 403.2 |
+| CLK → QN (rising edge) fall transition, ps | 51.6 | 47.9 | 97.6 | 86.4 |
+| CLK → QN (rising edge) fall energy, fJ | 35.05 | 36.76 | 25.48 | 28.19 |
+| CLK → QN (falling edge) rise delay, ps | 181.8 | 162.1 | 284.3 | 253.5 |
+| CLK → QN (falling edge) rise transition, ps | 36.5 | 33.6 | 57.2 | 52.1 |
+| CLK → QN (falling edge) rise energy, fJ | 40.48 | 41.39 | 32.94 | 33.71 |
 
 ## Leakage
 
