@@ -1028,6 +1028,9 @@ def _power_group(pin: str, groups: dict, state: tuple = ()) -> list[str]:
     return out + ["      }"]
 
 
+TEMPLATE_LOADS = [f * 0.2e-12 for f in LOAD_FRACTIONS]
+
+
 def _index(values, scale: float) -> str:
     return '"' + ", ".join(f"{x * scale:g}" for x in values) + '"'
 
@@ -1056,12 +1059,14 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
            f"  default_operating_conditions : {corner.name}_{bias.name};",
            f"  voltage_map (VDD, {corner.vdd});", "  voltage_map (VSS, 0);",
            f"  voltage_map (VPW, {vpw:g});", f"  voltage_map (VNW, {vnw:g});",
+           "  /* The templates' loads are nominal: every table gives its own, up to its pin's",
+           "     max_capacitance (ABC needs both indexes in a template). */",
            "  lu_table_template (delay_7x7) {", "    variable_1 : input_net_transition;",
            "    variable_2 : total_output_net_capacitance;",
-           f"    index_1 ({_index(SLEWS, 1e9)});", "  }",
+           f"    index_1 ({_index(SLEWS, 1e9)});", f"    index_2 ({_index(TEMPLATE_LOADS, 1e12)});", "  }",
            "  power_lut_template (energy_7x7) {", "    variable_1 : input_transition_time;",
            "    variable_2 : total_output_net_capacitance;",
-           f"    index_1 ({_index(SLEWS, 1e9)});", "  }",
+           f"    index_1 ({_index(SLEWS, 1e9)});", f"    index_2 ({_index(TEMPLATE_LOADS, 1e12)});", "  }",
            "  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
            "    variable_2 : constrained_pin_transition;",
            f"    index_1 ({_index(CSLEWS, 1e9)});", f"    index_2 ({_index(CSLEWS, 1e9)});", "  }"]

@@ -198,10 +198,38 @@ still carry only nA, which the leakage figures include). Files: `lib/omwell_tt_z
 `omwell_tt_fwd.lib`, `omwell_ss_zero.lib`, `omwell_ss_fwd.lib`.
 
 What is in them (thresholds: delays 50 %, slews 20–80 %):
-- NLDM `cell_rise/cell_fall/rise_transition/fall_transition` over 5 input slews (20–400 ps)
-  x 5 loads (1–16 fF times the drive) for every combinational arc, clock (GATE) → Q of the
-  flip-flop (latch), the latch's D → Q while transparent, and RESET_B → Q of the flip-flop
-  (`timing_type : clear`, fall only).
+- **`max_transition` 1 ns** on every input and output pin and as the library's default.
+  Why 1 ns (issue 16): a slow edge costs the gate it drives short-circuit energy while both
+  of its devices conduct. omw_inv_1 driving 4.2 fF (a fan-out of one or two; tt, zero
+  bias, from `lib/omwell_tt_zero.lib`) spends per cycle, rise and fall, 3.95 fJ of its
+  own at 20 ps input edges, 4.90 at 0.4 ns, 6.59 at 0.7 ns and 8.48 fJ at 1 ns: there its
+  own energy has passed the 6.0 fJ (C·VDD²) of the load it switches, and it grows by
+  about 6 fJ per further ns (the kit allows 2.5 ns). And the demo block's 5 ns clock (its
+  SDC) leaves a fifth of the cycle to one edge's 20–80 %. Every table, the constraint
+  tables included, reaches it.
+- **`max_capacitance` measured** for every output in every file: the load at which the
+  output's slowest edge — every arc into it, every sensitizing side state, both input
+  edges, with 1 ns input edges — reaches 1 ns. The search is ngspice control code (two
+  starting loads, 40 and 100 fF x drive, then 3 secant steps, in one run per arc and side
+  state; converged within 0.2 % or the run fails), and the value is rounded down to
+  0.1 fF. Tie cells' outputs, which never switch, have none.
+- NLDM `cell_rise/cell_fall/rise_transition/fall_transition` and `rise_power/fall_power` on
+  7 x 7 points for every combinational arc, clock (GATE) → Q of the flip-flop (latch), the
+  latch's D → Q while transparent, and RESET_B → Q of the flip-flop (`timing_type :
+  clear`, fall only). Input slews 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1 ns: about twice apart
+  where the delays bend (fast edges), wider where they are straight. Loads per output and
+  file: 0.005, 0.02, 0.05, 0.12, 0.25, 0.5 and 1 times its max_capacitance, so the last
+  point is the limit itself and the points are dense where the input slew still sets the
+  delay. Why that is enough: @INTERP@
+- **Input edges shaped as a real driver makes them.** Every input edge (tables, limits,
+  constraints, pulse widths, pin capacitances) is the output edge of the 4th `omw_inv_1` in
+  a chain of five, each loaded with 10 fF, simulated at the same corner and bias and
+  normalized: voltage against (time − its 50 % time) / its 20–80 % time, 9 levels from
+  2 % to 98 % plus straight ends (ngspice cuts its step at every PWL point; 17 points made
+  the flip-flop's runs 40 % longer). **The slew index is that edge's 20–80 % time**: the
+  shape's time axis is scaled by it, its 50 % point at the edge time. An ideal ramp made
+  delays 2 to 10 % short of a driven bench (issue 16); against a real driver chain the
+  tables now agree within @DRIVEN@ (`tests/independent/`).
 - **Every sensitizing side state of every combinational arc is simulated.**
   `omwell/function.py` derives them from `definition.json`: for each input, each level of
   the other inputs in which the output follows it, and the sense in each. The arc's
@@ -224,8 +252,9 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   mean over the arc's side states (each as likely); arcs split per state have their
   energies per state too.
 - Setup/hold of D against CLK rising (flip-flop) and GATE falling (latch), recovery/removal
-  of RESET_B against CLK: 3 clock slews x 3 data slews (20, 100, 400 ps), 4 fF on Q. The
-  data edge is moved by bisection (9 steps, about 2 ps) to where Q still crosses 50 % no
+  of RESET_B against CLK: 3 clock slews x 3 data slews (0.02, 0.2 and 1 ns), 4 fF on Q. The
+  data edge is moved by bisection (9 steps over a range that widens with the slews: 2.4 ps
+  at 20 ps, 7 ps at 1 ns, where the flip-flop's hold passed 0.8 ns early) to where Q still crosses 50 % no
   later than 10 % after its reference delay (clock-to-Q; for the latch's setup, D-to-Q) and
   ends at the right level; the latch's hold and the removal pass while Q moves less than
   10 % of VDD.
@@ -241,25 +270,30 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   least for its early paths.
 - Leakage per input state (incl. the well-bias currents).
 
-Speed: every ngspice run is a batch — all 25 points of an arc in one run (`alterparam`,
-`reset`, `tran` in a `.control` loop), each bisection in one run (the bisection itself is
-ngspice control code), all pin capacitances of a cell in one run, all leakage states of a cell
-in one run (operating points). The 292 runs of all cells, corners and
-biases form one pool of `nproc` workers, the costliest (the flip-flop's bisections) first;
-ngspice uses KLU. The table sweeps use a fixed 5 ps step: ngspice's truncation error
-control does not act on these cells (its default charge tolerance is above a few-fF node's
-charge), so the step is the largest one, and at 10 ps a 10 ps output edge came out 17 %
-slow in the transition tables (omw_inv_1 at tt, 20 ps and 1 fF: 12.1 ps against 10.4 ps
-with 0.5 ps steps; found by the independent bench). At 5 ps that point is 10.9 ps (5 %
-long, on the safe side) and from the middle of the tables on within 0.5 %. The bisections
-keep a fixed 20 ps step (they read levels, not slopes; the same constraints as 5 ps), the
-pin capacitances 10 ps. **Measured: all four files in 5 to 7 minutes on 8 cores**
-(`python -m omwell.liberty`, which prints its time: 301, 347, 416, 428 and 521 s in five runs, and
-569 s once at a load average of 16, while another job shared the machine; with the sense
-latch 472 and 517 s; one whole `make
-lib`, with `make build` and the re-extraction, took 674 s wall and 2360 CPU-seconds). With
-every side state, the pin capacitances of every state and the 5 ps sweeps (issue 15): 291 s
-on 8 jobs against 235 s before on the same idle host (38.6 CPU-minutes).
+Speed: every ngspice run is a batch — all 49 points of an arc in one run (`alterparam`,
+`reset`, `tran` in a `.control` block, each point with its own edge times, stop and step),
+each bisection in one run (the bisection itself is ngspice control code), each output
+limit search in one run, all pin capacitances of a cell in one run, all leakage states of a
+cell in one run (operating points). The runs go in stages, each one pool of `nproc`
+workers, the costliest first: the driver's edge shapes, then the limit searches (which also
+measure each arc's shortest output edges and its own delay near no load), then everything
+else; ngspice uses KLU. Each table point's step is fixed — an eighth of the shortest output
+edge the point can make (the arc's own edge near no load at that slew, or the load's
+share of the limit's edge), between 1 and 25 ps — and its edge times follow its slew and
+load: ngspice's truncation error control does not act on these cells (its default charge
+tolerance is above a few-fF node's charge), so the step is the largest step, and a step
+that followed the edges (a smaller `chgtol`) followed the netlist's element order, which
+klayout-pex does not repeat, and moved the tables in the fifth digit between clones. Against
+the same points at a third of the step: within 0.14 % in delay and 0.31 % in transition
+(omw_inv_1, omw_buf_1, omw_nand2_1). The bisections keep a fixed 20 ps step (they read
+levels, not slopes), the pin capacitances 10 ps. **Measured: 560 s on 8 jobs** (`python -m
+omwell.liberty`, which prints its time; 4381 s summed over the ngspice runs, of which the
+flip-flop's 36 bisections 1459 s and the limit searches 312 s), against 291 s for the 5 x 5 tables before (issue 15):
+the tables have twice the points and reach 1 ns edges and loads up to 1 ns transitions, and
+the limit searches are new. The driver's shape first cost more: with 17
+PWL points per edge the flip-flop's bisections took twice as long (ngspice cuts its step
+at each point); edges that only set a state up are plain ramps now, and the clock-to-Q
+reference of a bisection is simulated once per clock slew.
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
 byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
 sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
@@ -276,7 +310,10 @@ pinned to one core, gave three different netlists (element order, source and dra
 swapped, net numbers), and clean clones extracted `omw_dlhq_1` and `omw_senselatch_1`
 apart. The simulations must not depend on it: with a fixed step the tables repeat to the
 printed digit; with a step that followed the edges (a smaller `chgtol`, tried for the
-transitions) the latch's tables moved in the fifth digit between clones.
+transitions) the latch's tables moved in the fifth digit between clones. What the
+simulations measure for the runs that follow is rounded before it is used — the driver's
+shape to 1e-4 of its slew, max_capacitance to 0.1 fF, each arc's pace to 0.1 ps — so the
+netlists' last-digit differences cannot move a table's axis or a point's step.
 The sequential cells' leakage is given for input states that fix their content (the
 flip-flop in reset, the latch transparent), where an operating point is unique. Leakage is
 printed to 1 pW (the operating point's absolute current tolerance is 1 pA; the flip-flop's
@@ -284,10 +321,10 @@ operating points under KLU moved in the sixth digit between runs, so they use ng
 Sparse solver).
 
 Datasheets: `omwell/datasheet.py` writes `docs/cells/<cell>.md` from the Liberty files, the
-LEF and `definition.json`: function, pins with direction and capacitance, size and area,
-delays, transitions and energies at 0.1 ns and 4 fF x drive, setup/hold/recovery/removal at
-0.1 ns slews, pulse widths, and leakage per state, with the four corners and biases side by
-side; `make plots` draws delay against load for each arc into `build/plots/<cell>.svg`.
+LEF and `definition.json`: function, pins with direction, input capacitance and output
+max_capacitance, size and area, delays, transitions and energies at 0.1 ns and 4 fF x drive
+(interpolated in the tables), setup/hold/recovery/removal at 0.2 ns slews, pulse widths, and
+leakage per state, with the four corners and biases side by side; `make plots` draws delay against load for each arc into `build/plots/<cell>.svg`.
 
 ## The sense latch (`omw_senselatch_1`)
 
