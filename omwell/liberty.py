@@ -99,9 +99,11 @@ LIMIT_CONVERGED = 0.002  # the found load's transition within 0.2 % of MAX_TRANS
 # chain of five, each loaded with 10 fF, at the same corner and bias, normalized to its
 # 50 % time and its 20-80 % time, so the slew index is the edge's 20-80 % time.
 DRIVER, DRIVER_STAGES, DRIVER_LOAD = "omw_inv_1", 5, 10e-15
-# Its levels, each a PWL point: ngspice cuts its step at every point of a PWL source, and a
-# shape of 17 points made the flip-flop's runs 40 % longer than these 9.
-SHAPE_LEVELS = (0.02, 0.1, 0.2, 0.3, 0.5, 0.7, 0.8, 0.9, 0.98)
+# Its levels, each a PWL point: ngspice cuts its step at every point of a PWL source (a
+# shape of 17 points made the flip-flop's runs 40 % longer than 9); the tail keeps its
+# points, since a heavily loaded output's 80 % comes while its input is in the tail (with
+# the tail cut at 98 % the inverters' limit edges came out 2 to 3 % short of a bench's).
+SHAPE_LEVELS = (0.02, 0.1, 0.2, 0.3, 0.5, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99)
 
 
 def drive(cell: str) -> int:
@@ -394,10 +396,12 @@ def limit(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> tu
 
 def paced(bench: Bench, pace: tuple[float, float, float]) -> Bench:
     """The bench with its measured pace: 80 % of its shortest edges (rounded to 0.1 ps so the
-    steps repeat) and its delay x 1.5 + 50 ps as its own delay."""
+    steps repeat), and its delay x 1.5 + 50 ps as its own delay where that is longer than
+    the bench's bound: the internal nodes must settle too (omw_aoi21_1's stack node, with
+    the output's delay alone, left its next edge 6 % fast)."""
     fast, slow, delay = pace
     r = lambda x: round(x * 1e13) * 1e-13
-    return replace(bench, shortest=(r(0.8 * fast), r(0.8 * slow)), base=r(1.5 * delay + 50e-12))
+    return replace(bench, shortest=(r(0.8 * fast), r(0.8 * slow)), base=max(bench.base, r(1.5 * delay + 50e-12)))
 
 
 def arc_bench(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str,
@@ -956,7 +960,8 @@ POWER_KEYS = ("rise_power", "fall_power")
 # The side states of an arc get `when` arcs of their own once one of them differs from the
 # worst by more than this at some table point (delay or transition). Below it a state's
 # own table would tell an STA tool less than the tables' own error: interpolation between
-# the points is off by up to 3 % (the spot checks), an ideal input ramp by 2 to 10 %.
+# the points is off by up to 4 %, a real driver's edge moves delays by up to 5 % from the
+# shaped one's (tests/independent: test_interp.py, test_driven.py).
 SPLIT = 0.05
 
 

@@ -210,3 +210,119 @@ def outside(value: float, reference: float, tolerance: float) -> bool:
     """True when value is off the reference by more than the tolerance (relative), either side."""
     return abs(value - reference) > tolerance * abs(reference)
 
+
+
+# --- tables: axes, values, interpolation --------------------------------------------------------
+
+def _template(lib, name: str):
+    for kind in ("lu_table_template", "power_lut_template"):
+        found = lib.get_groups(kind, name)
+        if found:
+            return found[0]
+    return None
+
+
+def axes(lib, table) -> tuple[list[float], list[float]]:
+    """(index_1, index_2) of a table: its own, else its template's (an axis it has neither
+    is an empty list)."""
+    template = _template(lib, _s(table.args[0])) if table.args else None
+    out = []
+    for key in ("index_1", "index_2"):
+        own = table.get_array(key) if table.get_attributes(key) else None
+        if own is None and template is not None and template.get_attributes(key):
+            own = template.get_array(key)
+        out.append([float(x) for x in own[0]] if own is not None else [])
+    return out[0], out[1]
+
+
+def values(table) -> list[list[float]]:
+    return [[float(x) for x in row] for row in table.get_array("values")]
+
+
+def _bracket(axis: list[float], x: float) -> tuple[int, float]:
+    """(k, f): x lies between axis[k] and axis[k + 1], a fraction f of the way."""
+    if len(axis) < 2:
+        raise ValueError("an axis of fewer than two points")
+    if not axis[0] * (1 - 5e-3) <= x <= axis[-1] * (1 + 5e-3):  # a driven slew is within 0.5 %
+        raise ValueError(f"{x} outside the axis {axis[0]}..{axis[-1]}")
+    x = min(max(x, axis[0]), axis[-1])  # a point within 0.5 % of an end is the end
+    k = max(0, min(len(axis) - 2, next((n for n in range(len(axis) - 1) if x <= axis[n + 1]), len(axis) - 2)))
+    return k, (x - axis[k]) / (axis[k + 1] - axis[k])
+
+
+def interpolate(index_1: list[float], index_2: list[float], table: list[list[float]], x: float, y: float) -> float:
+    """Bilinear interpolation of a table (rows along index_1) at (x, y), inside its axes."""
+    i, f = _bracket(index_1, x)
+    j, g = _bracket(index_2, y)
+    return ((1 - f) * (1 - g) * table[i][j] + f * (1 - g) * table[i + 1][j]
+            + (1 - f) * g * table[i][j + 1] + f * g * table[i + 1][j + 1])
+
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def _number(value) -> float | None:
+    return None if value is None else float(_s(value))
+
+
+def limit_faults(text: str, label: str) -> list[str]:
+    """The transition and load limits against the file: every input and output pin has
+    max_transition equal to the library's default_max_transition; every output has
+    max_capacitance; every timing and power table reaches them (last index_1 >=
+    max_transition, last index_2 >= its pin's max_capacitance) and every constraint table's
+    axes reach max_transition. An analog pin, and a tie's constant output without either
+    limit (it has no edge to limit), are exempt."""
+    lib = parse_liberty(text)
+    faults = []
+    default = _number(lib["default_max_transition"])
+    if default is None:
+        return [f"{label}: no default_max_transition"]
+    for cell in lib.get_groups("cell"):
+        name = _s(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pname, direction = _s(pin.args[0]), _s(pin["direction"])
+            where = f"{label}: {name} {pname}"
+            if pin["is_analog"] is not None and _s(pin["is_analog"]) == "true":
+                continue
+            func = _s(pin["function"]) if pin["function"] is not None else None
+            if direction == "output" and func in ("0", "1") and not pin.get_groups("timing") \
+                    and pin["max_transition"] is None and pin["max_capacitance"] is None:
+                continue  # a tie: no edges, no arcs to set a limit by (the default applies)
+            mt = _number(pin["max_transition"])
+            if mt is None:
+                faults.append(f"{where}: no max_transition")
+            elif mt != default:
+                faults.append(f"{where}: max_transition {mt}, the library's default {default}")
+            slew_limit = mt if mt is not None else default
+            cap = _number(pin["max_capacitance"])
+            if direction == "output" and cap is None:
+                faults.append(f"{where}: no max_capacitance")
+            groups = [(t, TIMING_TABLES) for t in pin.get_groups("timing")]
+            groups += [(p, POWER_TABLES) for p in pin.get_groups("internal_power")]
+            for group, keys in groups:
+                related = _s(group["related_pin"]) if group["related_pin"] is not None else "?"
+                kind = _s(group["timing_type"]) if group["timing_type"] is not None else "combinational"
+                constraint = kind.startswith(("setup", "hold", "recovery", "removal"))
+                for key in (CONSTRAINT_TABLES if constraint else keys):
+                    for table in group.get_groups(key):
+                        i1, i2 = axes(lib, table)
+                        tag = f"{where} <- {related} {key}"
+                        if not i1:
+                            faults.append(f"{tag}: no index_1")
+                            continue
+                        if constraint:
+                            # both axes are transitions (of the related and the constrained pin)
+                            limit = default
+                            for n, axis in ((1, i1), (2, i2)):
+                                if axis and axis[-1] < limit:
+                                    faults.append(f"{tag}: index_{n} ends at {axis[-1]}, "
+                                                  f"below the max_transition {limit}")
+                            continue
+                        if i1[-1] < slew_limit:
+                            faults.append(f"{tag}: index_1 ends at {i1[-1]}, below max_transition {slew_limit}")
+                        if direction == "output" and cap is not None and (not i2 or i2[-1] < cap):
+                            faults.append(f"{tag}: index_2 ends at {i2[-1] if i2 else None}, "
+                                          f"below max_capacitance {cap}")
+    return faults

@@ -22,24 +22,28 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+import arcset
 import bench
 import libcheck
 from omwell import sim
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-LIBS = {p.stem: p for p in sorted((ROOT / "lib").glob("omwell_*.lib"))}
+LIBS = arcset.LIBS
 CASES = {f"omwell_{c.name}_{b.name}": (c, b) for c in sim.CORNERS for b in sim.BIASES}
 RUNS = ROOT / "build" / "checks" / "independent"
-POINTS = ((0, 0), (2, 2), (4, 4))  # (slew, load) table indices: both ends and the middle
-# Bench (1 ps steps) and characterizer (5 ps) agree at table points within 0.44 % in
-# delay and, in transition, 6.2 % at the fastest corner of the tables (20 ps, 1 fF x drive,
-# where the characterizer's edges are a step or two long; on the safe side) and 3 %
-# elsewhere (medians 0.03 % and 0.33 %, 672 points each over the four files); pin
-# capacitances within 0.4 %. A factor 2, a swapped edge (omw_inv_1's rise and fall
-# transitions differ by 29 %) or the fastest side state for the worst (the delays of the
-# split arcs' states differ by more than 5 %) lie far outside.
+# Measured against the 7 x 7 files of a trial run (issue 16), with the bench's input edge
+# made the characterizer's own (its 9-level sampling of the driver's edge), at the first,
+# middle and last points of every arc in the four files (670 delays, 668 transitions): the
+# tables agree within 0.45 % in delay and 0.81 % in transition (the fastest point, 12 ps)
+# wherever the state before the edge does not matter; pin capacitances within 2 %. Where it
+# does (a node between series devices that floats before the edge: omw_nor2_1 A,
+# omw_aoi21_1 A1/A2 rising, omw_mux2_1 A0/A1 falling and S), the bench starts every edge
+# from the operating point, the state after a long wait, which is the slowest: 1 to 7 %
+# slower than those tables (see README.md). A factor 2, a swapped edge (omw_inv_1's rise
+# and fall transitions differ by 29 %) or the fastest side state for the worst (the split
+# arcs' states differ by more than 5 %) lie far outside.
 TOL_DELAY = 0.01
-TOL_TRANSITION = 0.08
+TOL_TRANSITION = 0.02
 TOL_CAP = 0.02
 _s = libcheck._s
 
@@ -139,42 +143,85 @@ def test_wrong_sdf_cond_is_caught():
 
 # --- every side state simulated ---------------------------------------------------------------
 
-def _cases(cell) -> list[tuple[str, str, dict, float, float, tuple, int, int]]:
+def _points(n1: int, n2: int) -> list[tuple[int, int]]:
+    """(slew, load) table indices: both ends and the middle of each axis."""
+    return [(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)]
+
+
+def _cases(lib, cell) -> list[tuple[str, str, dict, float, float, tuple, int, int]]:
     """(input, output, side levels, slew, load, state, slew index, load index) of every
-    sensitizing state of every arc at each of POINTS."""
+    sensitizing state of every arc at both ends and the middle of its axes (the default cell_rise
+    table's own axes)."""
     out = []
     for o, func in _combinational(cell):
         ins = libcheck.names(func)
         for pin in ins:
             default = libcheck.default_arc(cell, o, pin)
-            table = default.get_groups("cell_rise")[0]
-            loads = [float(x) * 1e-12 for x in table.get_array("index_2")[0]]
+            slews, loads = libcheck.axes(lib, default.get_groups("cell_rise")[0])
             for state in libcheck.states_of(func, pin, ins):
-                for i, j in POINTS:
-                    out.append((pin, o, dict(state), SLEWS[i], loads[j], state, i, j))
+                for i, j in _points(len(slews), len(loads)):
+                    out.append((pin, o, dict(state), slews[i] * 1e-9, loads[j] * 1e-12, state, i, j))
     return out
 
 
-SLEWS = [float(x) * 1e-9 for x in
-         _lib(next(iter(LIBS))).get_groups("lu_table_template", "delay_5x5")[0].get_array("index_1")[0]]
+def _expect(lib, cell, case) -> tuple[float, float, float]:
+    """The default table's largest delay and transition and its fastest transition at the
+    case's point (s): to size the bench's window and choose its step only."""
+    pin, out, _, slew, load = case[:5]
+    arc = libcheck.default_arc(cell, out, pin)
+    found = {}
+    for key in libcheck.TIMING_TABLES:
+        for table in arc.get_groups(key):
+            i1, i2 = libcheck.axes(lib, table)
+            found[key] = libcheck.interpolate(i1, i2, libcheck.values(table), slew * 1e9, load * 1e12) * 1e-9
+    trans = [found[k] for k in ("rise_transition", "fall_transition") if k in found]
+    return (max(found.get("cell_rise", 0), found.get("cell_fall", 0)), max(trans, default=0),
+            min(trans, default=bench.STEP * bench.STEPS_PER_EDGE))
+
+
+def _at(lib, table, slew: float, load: float) -> float:
+    """A table's value (s) at a simulated point, from its own axes (an axis point itself
+    when the tables of an arc share their axes, as they do)."""
+    i1, i2 = libcheck.axes(lib, table)
+    return libcheck.interpolate(i1, i2, libcheck.values(table), slew * 1e9, load * 1e12) * 1e-9
 
 
 @functools.lru_cache(maxsize=None)
 def _arc_sims(name: str, cell: str) -> tuple:
+    """One transient per table point (each with a window to fit its slew and load)."""
     corner, bias = CASES[name]
-    cases = _cases(_cells(_lib(name))[cell])
-    found = bench.arc_runs(cell, [c[:5] for c in cases], corner, bias, (RUNS / cell).resolve(),
-                           f"arcs_{cell}_{name}")
+    lib = _lib(name)
+    group = _cells(lib)[cell]
+    cases = _cases(lib, group)
+    found = [None] * len(cases)
+    for point in sorted({(c[6], c[7]) for c in cases}):
+        ks = [k for k, c in enumerate(cases) if (c[6], c[7]) == point]
+        expect = [_expect(lib, group, cases[k]) for k in ks]
+        # the step follows the fastest edge the table expects; again finer if one came faster
+        step = bench.step_for(min(e[2] for e in expect))
+        while True:
+            res = bench.arc_runs(cell, [cases[k][:5] for k in ks], corner, bias, (RUNS / cell).resolve(),
+                                 f"arcs_{cell}_{name}_{point[0]}_{point[1]}",
+                                 expect=[e[:2] for e in expect], step=step)
+            quickest = min(r[e][2] for r in res for e in r)
+            if step <= bench.step_for(quickest):
+                break
+            step = bench.step_for(quickest)
+        for k, r in zip(ks, res):
+            found[k] = r
     return tuple(zip(cases, found))
 
 
 def arc_value_faults(text: str, name: str, cell: str, sims) -> list[str]:
     """The default and `when` tables at the simulated points against the simulations."""
-    group = _cells(parse_liberty(text))[cell]
+    lib = parse_liberty(text)
+    group = _cells(lib)[cell]
     funcs = dict(_combinational(group))
     faults = []
     seen: dict[tuple, list] = {}
-    for (pin, out, _, _, _, state, i, j), result in sims:
+    points = {}
+    for (pin, out, _, slew, load, state, i, j), result in sims:
+        points[(pin, out, i, j)] = (slew, load)
         for in_edge, (out_edge, delay, trans) in result.items():
             seen.setdefault((pin, out, i, j, out_edge), []).append((state, in_edge, delay, trans))
     moved: dict[tuple, set] = {}
@@ -188,6 +235,7 @@ def arc_value_faults(text: str, name: str, cell: str, sims) -> list[str]:
             faults.append(f"{name} {cell} {pin} -> {out}: timing_sense {got}, simulated {simulated}")
     for (pin, out, i, j, edge), rows in sorted(seen.items()):
         where = f"{name} {cell} {pin} -> {out} {edge} at slew {i}, load {j}"
+        slew, load = points[(pin, out, i, j)]
         default = libcheck.default_arc(group, out, pin)
         senses = {st: ("positive_unate" if in_edge == edge else "negative_unate") for st, in_edge, _, _ in rows}
         for key, k, tol in ((f"cell_{edge}", 2, TOL_DELAY), (f"{edge}_transition", 3, TOL_TRANSITION)):
@@ -196,7 +244,7 @@ def arc_value_faults(text: str, name: str, cell: str, sims) -> list[str]:
             if not tables:
                 faults.append(f"{where}: no default {key}")
                 continue
-            value = libcheck.value_at(tables[0], i, j) * 1e-9
+            value = _at(lib, tables[0], slew, load)
             if libcheck.outside(value, worst, tol):
                 faults.append(f"{where}: default {key} {value * 1e12:.1f} ps, worst simulated state "
                               f"{worst * 1e12:.1f} ps")
@@ -204,7 +252,7 @@ def arc_value_faults(text: str, name: str, cell: str, sims) -> list[str]:
                 arc = libcheck.when_arc(group, out, pin, state, libcheck.names(funcs[out]))
                 if arc is None:
                     continue
-                mine = libcheck.value_at(arc.get_groups(key)[0], i, j) * 1e-9
+                mine = _at(lib, arc.get_groups(key)[0], slew, load)
                 if libcheck.outside(mine, measured[k - 2], tol):
                     faults.append(f"{where} when {state}: {key} {mine * 1e12:.1f} ps, simulated "
                                   f"{measured[k - 2] * 1e12:.1f} ps")

@@ -145,10 +145,12 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
   current (the mirrored tail then does not hold the losing side low).
 - `tests/cells/test_liberty.py`: OpenSTA reads every Liberty file and times a path through
   a small netlist of Omwell cells (`tests/cases/sta_small.v`); for every cell one arc is
-  re-simulated at 0.15 ns and 6 fF x drive (between table points) in each of its side
+  re-simulated at 0.15 ns and 0.08 x its max_capacitance (between table points) in each of its side
   states, and the worst must agree with the default table's interpolation within 10 % (tt,
   zero bias); a halved Liberty delay is caught;
-  OpenSTA must report the flip-flop's setup, hold, recovery, removal and pulse-width checks.
+  OpenSTA must report the flip-flop's setup, hold, recovery, removal and pulse-width checks,
+  and apply the limits: a load 1 % past `omw_buf_4`'s max_capacitance and an input edge 1 %
+  past max_transition are violations, 1 % inside neither is.
 - `tests/cells/test_liberty.py` also has OpenSTA read the `when` arcs of `omw_mux2_1`
   (`tests/cases/sta_mux.v`): both conditions listed, and with A0 = 1, A1 = 0 set by case
   analysis the other state's arc disabled.
@@ -158,12 +160,27 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
   and a conditional path of that condition in the Verilog model, every combinational arc
   with both output edges; every sensitizing state and both input edges simulated at three
   table points, against the default table (the worst state) and each `when` table (its
-  state), within 1 % in delay and 8 % in transition (the characterizer's 5 ps step leaves
-  the fastest edges up to 6.2 % long), the output moving the way the sense says; every
+  state), within 1 % in delay and 2 % in transition, the output moving the way the sense says; every
   input's capacitance from every state (the largest and least, within 2 %). Damaged copies must
   fail: the mux's S and the AOI21's B1 arcs as first written (first state only), a
   non-unate arc without its falling edge, a wrong `sdf_cond`, a pin capacitance of one
   state; and each tolerance has a case just past and just inside it.
+- `tests/independent/test_limits.py` (issue 16): every pin's `max_transition` is the
+  library's, every switching output has a `max_capacitance`, and every timing, power and
+  constraint table reaches both (damaged axes 1 % short fail, axes ending at the limits
+  pass); every arc into each output (every side state, both input edges; the flip-flop's,
+  latch's and sense latch's own sequences) simulated at 1 ns input edges and the output's
+  max_capacitance must give a worst transition within 1 % of 1 ns, on both sides
+  (x 1.1 and x 0.9 damaged copies fail).
+- `tests/independent/test_interp.py` (issue 16): every combinational cell's default arcs
+  simulated between table points (the centres of the table cells where a scan of all 36
+  found the largest errors: small loads, the slews up to 0.7 ns) against the table's
+  bilinear interpolation, tt and ss at zero bias, within 5 % in delay and 4 % in transition; one moved table value
+  and a grid with every other point dropped fail.
+- `tests/independent/test_driven.py` (issue 16): per cell one arc (every side state) at the
+  first, middle and last slew and the middle load, its input driven by a real chain of
+  `omw_inv` tuned to the slew within 0.5 %, against the table: within 5 % (the
+  differences per point go to `build/checks/independent/driven_<file>.md`).
 - `tests/cells/test_regenerate.py`: the four Liberty files are characterized again (the
   whole of `make lib`, on its own pool of `nproc` ngspice runs) into `build/lib_regen/` and
   must equal `lib/` byte for byte; this test is put first (`tests/conftest.py`) so its
@@ -200,10 +217,10 @@ still carry only nA, which the leakage figures include). Files: `lib/omwell_tt_z
 What is in them (thresholds: delays 50 %, slews 20–80 %):
 - **`max_transition` 1 ns** on every input and output pin and as the library's default.
   Why 1 ns (issue 16): a slow edge costs the gate it drives short-circuit energy while both
-  of its devices conduct. omw_inv_1 driving 4.2 fF (a fan-out of one or two; tt, zero
+  of its devices conduct. omw_inv_1 driving 4.3 fF (a fan-out of one or two; tt, zero
   bias, from `lib/omwell_tt_zero.lib`) spends per cycle, rise and fall, 3.95 fJ of its
-  own at 20 ps input edges, 4.90 at 0.4 ns, 6.59 at 0.7 ns and 8.48 fJ at 1 ns: there its
-  own energy has passed the 6.0 fJ (C·VDD²) of the load it switches, and it grows by
+  own at 20 ps input edges, 4.90 at 0.4 ns, 6.58 at 0.7 ns and 8.46 fJ at 1 ns: there its
+  own energy has passed the 6.1 fJ (C·VDD²) of the load it switches, and it grows by
   about 6 fJ per further ns (the kit allows 2.5 ns). And the demo block's 5 ns clock (its
   SDC) leaves a fifth of the cycle to one edge's 20–80 %. Every table, the constraint
   tables included, reaches it.
@@ -220,7 +237,11 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   where the delays bend (fast edges), wider where they are straight. Loads per output and
   file: 0.005, 0.02, 0.05, 0.12, 0.25, 0.5 and 1 times its max_capacitance, so the last
   point is the limit itself and the points are dense where the input slew still sets the
-  delay. Why that is enough: @INTERP@
+  delay. Why that is enough: between the points the tables' bilinear interpolation stayed
+  within 4.1 % of a simulation in delay and 2.9 % in transition on the lib before the last
+  pacing change (`tests/independent/test_interp.py`, which holds them to 5 % and 4 %;
+  the spot check's tolerance is 10 %); a grid with every other point dropped is off by
+  10 % and more.
 - **Input edges shaped as a real driver makes them.** Every input edge (tables, limits,
   constraints, pulse widths, pin capacitances) is the output edge of the 4th `omw_inv_1` in
   a chain of five, each loaded with 10 fF, simulated at the same corner and bias and
@@ -229,7 +250,9 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   the flip-flop's runs 40 % longer). **The slew index is that edge's 20–80 % time**: the
   shape's time axis is scaled by it, its 50 % point at the edge time. An ideal ramp made
   delays 2 to 10 % short of a driven bench (issue 16); against a real driver chain the
-  tables now agree within @DRIVEN@ (`tests/independent/`).
+  tables agreed within 4.6 % (omw_inv_8's rise transition at 1 ns behind a heavily loaded
+  omw_inv_1; most points within 2.5 %; tt zero bias, the lib before the last pacing change;
+  `tests/independent/test_driven.py`).
 - **Every sensitizing side state of every combinational arc is simulated.**
   `omwell/function.py` derives them from `definition.json`: for each input, each level of
   the other inputs in which the output follows it, and the sense in each. The arc's
@@ -286,14 +309,20 @@ that followed the edges (a smaller `chgtol`) followed the netlist's element orde
 klayout-pex does not repeat, and moved the tables in the fifth digit between clones. Against
 the same points at a third of the step: within 0.14 % in delay and 0.31 % in transition
 (omw_inv_1, omw_buf_1, omw_nand2_1). The bisections keep a fixed 20 ps step (they read
-levels, not slopes), the pin capacitances 10 ps. **Measured: 560 s on 8 jobs** (`python -m
+levels, not slopes), the pin capacitances 10 ps. **Measured: 560 s on 8 jobs** before the pacing's floor below (`python -m
 omwell.liberty`, which prints its time; 4381 s summed over the ngspice runs, of which the
 flip-flop's 36 bisections 1459 s and the limit searches 312 s), against 291 s for the 5 x 5 tables before (issue 15):
 the tables have twice the points and reach 1 ns edges and loads up to 1 ns transitions, and
 the limit searches are new. The driver's shape first cost more: with 17
 PWL points per edge the flip-flop's bisections took twice as long (ngspice cuts its step
 at each point); edges that only set a state up are plain ramps now, and the clock-to-Q
-reference of a bisection is simulated once per clock slew.
+reference of a bisection is simulated once per clock slew. **Open (issue 16 not closed):**
+the independent bench found omw_aoi21_1's A1 arc 6 % fast at the fastest point when each
+arc's window was paced by its output's delay alone (its stack node had not settled), so
+each bench's own bound (0.3 ns combinational, 0.6 ns sequential, 1 ns sense latch) is now a
+floor; that run took 2545 s on 8 jobs beside another job's simulations (19958 s summed),
+which the regeneration test cannot afford: the windows must follow the internal nodes'
+settling instead (next session, with issue 17).
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
 byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
 sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist

@@ -24,7 +24,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | A1 (input) | 5.83 | 5.90 | 5.54 | 5.62 |
 | A2 (input) | 5.69 | 5.76 | 5.38 | 5.48 |
 | B1 (input) | 5.37 | 5.43 | 5.12 | 5.19 |
-| Y (output) | 153.30 | 172.40 | 97.70 | 112.50 |
+| Y (output) | 156.10 | 175.10 | 99.60 | 114.40 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -36,41 +36,41 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 → Y rise delay, ps | 86.5 | 76.1 | 123.4 | 108.4 |
-| A1 → Y fall delay, ps | 92.6 | 83.9 | 131.2 | 118.5 |
-| A1 → Y rise transition, ps | 56.6 | 52.8 | 81.5 | 74.2 |
-| A1 → Y fall transition, ps | 62.2 | 58.4 | 91.1 | 84.3 |
-| A1 → Y rise energy, fJ | 11.76 | 12.30 | 9.27 | 9.82 |
-| A1 → Y fall energy, fJ | -0.13 | -0.11 | 0.24 | 0.26 |
-| A2 → Y rise delay, ps | 95.0 | 84.3 | 135.2 | 119.4 |
-| A2 → Y fall delay, ps | 95.1 | 84.8 | 137.6 | 122.9 |
-| A2 → Y rise transition, ps | 62.6 | 58.3 | 90.1 | 82.4 |
-| A2 → Y fall transition, ps | 56.4 | 52.6 | 85.8 | 78.8 |
-| A2 → Y rise energy, fJ | 13.72 | 14.26 | 10.70 | 11.27 |
-| A2 → Y fall energy, fJ | 0.08 | 0.18 | 0.40 | 0.57 |
-| B1 → Y rise delay, ps | 87.5 | 78.8 | 121.8 | 108.0 |
-| B1 → Y fall delay, ps | 71.3 | 64.1 | 98.9 | 88.9 |
-| B1 → Y rise transition, ps | 67.6 | 63.4 | 94.4 | 87.0 |
-| B1 → Y fall transition, ps | 54.7 | 51.5 | 76.2 | 70.3 |
-| B1 → Y rise energy, fJ | 8.92 | 9.11 | 7.11 | 7.24 |
-| B1 → Y fall energy, fJ | -1.26 | -0.99 | -0.81 | -0.59 |
-| B1 → Y when `!A1 & !A2` rise delay, ps | 67.5 | 60.0 | 93.0 | 82.1 |
+| A1 → Y rise delay, ps | 86.9 | 76.6 | 123.7 | 109.0 |
+| A1 → Y fall delay, ps | 92.6 | 83.9 | 130.4 | 118.2 |
+| A1 → Y rise transition, ps | 56.3 | 52.6 | 80.3 | 73.3 |
+| A1 → Y fall transition, ps | 62.0 | 58.4 | 89.3 | 83.1 |
+| A1 → Y rise energy, fJ | 11.80 | 12.35 | 9.31 | 9.87 |
+| A1 → Y fall energy, fJ | -0.08 | -0.08 | 0.29 | 0.31 |
+| A2 → Y rise delay, ps | 95.4 | 84.7 | 135.1 | 119.8 |
+| A2 → Y fall delay, ps | 95.1 | 84.8 | 137.0 | 122.7 |
+| A2 → Y rise transition, ps | 62.0 | 58.1 | 89.1 | 81.4 |
+| A2 → Y fall transition, ps | 56.3 | 52.6 | 84.5 | 78.1 |
+| A2 → Y rise energy, fJ | 13.81 | 14.36 | 10.79 | 11.37 |
+| A2 → Y fall energy, fJ | 0.12 | 0.21 | 0.45 | 0.61 |
+| B1 → Y rise delay, ps | 87.5 | 78.8 | 120.7 | 107.5 |
+| B1 → Y fall delay, ps | 71.3 | 64.1 | 98.8 | 88.9 |
+| B1 → Y rise transition, ps | 67.0 | 63.3 | 92.8 | 85.6 |
+| B1 → Y fall transition, ps | 54.6 | 51.5 | 74.5 | 69.6 |
+| B1 → Y rise energy, fJ | 8.94 | 9.12 | 7.13 | 7.26 |
+| B1 → Y fall energy, fJ | -1.26 | -0.99 | -0.81 | -0.58 |
+| B1 → Y when `!A1 & !A2` rise delay, ps | 67.5 | 60.0 | 92.9 | 82.1 |
 | B1 → Y when `!A1 & !A2` fall delay, ps | 70.3 | 63.1 | 97.7 | 87.7 |
-| B1 → Y when `!A1 & !A2` rise transition, ps | 51.3 | 48.7 | 68.8 | 63.6 |
-| B1 → Y when `!A1 & !A2` fall transition, ps | 45.4 | 42.7 | 63.0 | 58.3 |
+| B1 → Y when `!A1 & !A2` rise transition, ps | 51.3 | 48.7 | 67.6 | 63.1 |
+| B1 → Y when `!A1 & !A2` fall transition, ps | 45.4 | 42.7 | 62.0 | 58.0 |
 | B1 → Y when `!A1 & !A2` rise energy, fJ | 8.22 | 8.42 | 6.58 | 6.71 |
 | B1 → Y when `!A1 & !A2` fall energy, fJ | -1.30 | -1.08 | -0.84 | -0.67 |
-| B1 → Y when `!A1 & A2` rise delay, ps | 77.6 | 69.2 | 108.0 | 95.2 |
-| B1 → Y when `!A1 & A2` fall delay, ps | 70.8 | 63.5 | 98.4 | 88.4 |
-| B1 → Y when `!A1 & A2` rise transition, ps | 62.5 | 58.7 | 86.9 | 79.6 |
-| B1 → Y when `!A1 & A2` fall transition, ps | 45.1 | 42.4 | 62.6 | 57.9 |
-| B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.39 | 6.57 | 6.69 |
+| B1 → Y when `!A1 & A2` rise delay, ps | 77.6 | 69.2 | 107.5 | 95.0 |
+| B1 → Y when `!A1 & A2` fall delay, ps | 70.8 | 63.6 | 98.3 | 88.4 |
+| B1 → Y when `!A1 & A2` rise transition, ps | 62.4 | 58.8 | 85.2 | 78.6 |
+| B1 → Y when `!A1 & A2` fall transition, ps | 45.1 | 42.4 | 61.7 | 57.6 |
+| B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.39 | 6.58 | 6.70 |
 | B1 → Y when `!A1 & A2` fall energy, fJ | -1.25 | -1.03 | -0.79 | -0.62 |
-| B1 → Y when `A1 & !A2` rise delay, ps | 87.5 | 78.8 | 121.8 | 108.0 |
-| B1 → Y when `A1 & !A2` fall delay, ps | 71.3 | 64.1 | 98.9 | 88.9 |
-| B1 → Y when `A1 & !A2` rise transition, ps | 67.6 | 63.4 | 94.4 | 87.0 |
-| B1 → Y when `A1 & !A2` fall transition, ps | 54.7 | 51.5 | 76.2 | 70.3 |
-| B1 → Y when `A1 & !A2` rise energy, fJ | 10.34 | 10.51 | 8.17 | 8.31 |
+| B1 → Y when `A1 & !A2` rise delay, ps | 87.5 | 78.8 | 120.7 | 107.5 |
+| B1 → Y when `A1 & !A2` fall delay, ps | 71.3 | 64.1 | 98.8 | 88.9 |
+| B1 → Y when `A1 & !A2` rise transition, ps | 67.0 | 63.3 | 92.8 | 85.6 |
+| B1 → Y when `A1 & !A2` fall transition, ps | 54.6 | 51.5 | 74.5 | 69.6 |
+| B1 → Y when `A1 & !A2` rise energy, fJ | 10.39 | 10.56 | 8.23 | 8.36 |
 | B1 → Y when `A1 & !A2` fall energy, fJ | -1.24 | -0.87 | -0.79 | -0.46 |
 
 ## Leakage

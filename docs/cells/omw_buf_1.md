@@ -34,10 +34,10 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 102.5 | 91.1 | 147.6 | 130.5 |
-| A → X fall delay, ps | 95.4 | 84.5 | 136.0 | 119.9 |
-| A → X rise transition, ps | 30.9 | 28.4 | 46.8 | 41.8 |
-| A → X fall transition, ps | 26.6 | 24.4 | 42.2 | 37.8 |
+| A → X rise delay, ps | 102.5 | 91.1 | 147.3 | 130.5 |
+| A → X fall delay, ps | 95.4 | 84.5 | 135.6 | 119.8 |
+| A → X rise transition, ps | 30.9 | 28.4 | 46.4 | 41.7 |
+| A → X fall transition, ps | 26.6 | 24.4 | 41.8 | 37.5 |
 | A → X rise energy, fJ | 3.82 | 4.04 | 3.21 | 3.36 |
 | A → X fall energy, fJ | 9.85 | 10.13 | 7.81 | 8.01 |
 

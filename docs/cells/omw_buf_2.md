@@ -34,10 +34,10 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 116.8 | 104.0 | 168.3 | 148.7 |
-| A → X fall delay, ps | 113.6 | 101.3 | 160.8 | 142.2 |
-| A → X rise transition, ps | 33.9 | 31.2 | 51.5 | 46.2 |
-| A → X fall transition, ps | 32.1 | 29.2 | 49.9 | 44.9 |
+| A → X rise delay, ps | 116.7 | 104.0 | 167.2 | 148.3 |
+| A → X fall delay, ps | 113.5 | 101.3 | 159.6 | 141.6 |
+| A → X rise transition, ps | 33.8 | 31.2 | 50.9 | 45.8 |
+| A → X fall transition, ps | 31.8 | 29.1 | 49.4 | 44.4 |
 | A → X rise energy, fJ | 7.65 | 8.02 | 6.22 | 6.52 |
 | A → X fall energy, fJ | 13.05 | 13.34 | 10.38 | 10.61 |
 

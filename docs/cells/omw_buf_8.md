@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 7.60 | 7.67 | 7.23 | 7.35 |
-| X (output) | 1867.40 | 2074.00 | 1204.00 | 1369.70 |
+| X (output) | 1867.40 | 2074.00 | 1204.30 | 1370.00 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 143.6 | 128.8 | 204.0 | 181.6 |
-| A → X fall delay, ps | 145.5 | 129.9 | 204.4 | 181.4 |
-| A → X rise transition, ps | 40.8 | 37.2 | 60.6 | 54.8 |
-| A → X fall transition, ps | 40.8 | 37.0 | 61.0 | 54.9 |
-| A → X rise energy, fJ | 31.40 | 32.62 | 24.93 | 25.88 |
-| A → X fall energy, fJ | 38.88 | 40.19 | 30.64 | 31.62 |
+| A → X rise delay, ps | 143.3 | 128.7 | 201.9 | 180.3 |
+| A → X fall delay, ps | 144.5 | 129.3 | 202.9 | 179.9 |
+| A → X rise transition, ps | 40.4 | 37.0 | 60.0 | 54.1 |
+| A → X fall transition, ps | 40.2 | 36.5 | 61.5 | 54.9 |
+| A → X rise energy, fJ | 31.39 | 32.61 | 24.95 | 25.88 |
+| A → X fall energy, fJ | 38.87 | 40.17 | 30.63 | 31.61 |
 
 ## Leakage
 

@@ -36,15 +36,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 353.9 | 312.7 | 558.7 | 485.5 |
-| CLK → Q (rising edge) fall delay, ps | 208.1 | 185.4 | 322.5 | 285.1 |
+| CLK → Q (rising edge) rise delay, ps | 353.6 | 312.6 | 557.2 | 484.6 |
+| CLK → Q (rising edge) fall delay, ps | 207.9 | 185.4 | 320.9 | 284.0 |
 | CLK → Q (rising edge) rise transition, ps | 47.6 | 42.8 | 75.7 | 67.3 |
 | CLK → Q (rising edge) fall transition, ps | 32.6 | 29.7 | 52.7 | 47.5 |
-| CLK → Q (rising edge) rise energy, fJ | 27.33 | 26.52 | 29.21 | 28.52 |
-| CLK → Q (rising edge) fall energy, fJ | 17.96 | 18.64 | 14.94 | 15.60 |
-| RESET_B → Q (clear) fall delay, ps | 134.0 | 119.9 | 191.0 | 170.2 |
-| RESET_B → Q (clear) fall transition, ps | 34.5 | 31.5 | 53.1 | 48.1 |
-| RESET_B → Q (clear) fall energy, fJ | 36.51 | 38.01 | 29.00 | 30.51 |
+| CLK → Q (rising edge) rise energy, fJ | 27.38 | 26.60 | 29.23 | 28.53 |
+| CLK → Q (rising edge) fall energy, fJ | 17.97 | 18.64 | 14.95 | 15.61 |
+| RESET_B → Q (clear) fall delay, ps | 133.3 | 119.6 | 189.3 | 168.8 |
+| RESET_B → Q (clear) fall transition, ps | 34.0 | 31.1 | 53.2 | 47.9 |
+| RESET_B → Q (clear) fall energy, fJ | 36.65 | 38.14 | 29.28 | 30.73 |
 
 ## Timing checks at 0.2 ns clock and data slews
 
@@ -52,15 +52,15 @@ Found by bisection: the data edge nearest the clock edge at which Q still follow
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after CLK rising | -288.6 | -262.3 | -400.2 | -357.5 |
+| D rising: hold after CLK rising | -288.6 | -262.3 | -400.2 | -360.8 |
 | D falling: hold after CLK rising | -127.8 | -114.7 | -203.3 | -177.0 |
 | D rising: setup to CLK rising | 313.1 | 280.3 | 450.9 | 398.4 |
 | D falling: setup to CLK rising | 257.3 | 231.1 | 408.3 | 359.1 |
 | RESET_B rising: recovery to CLK rising | 93.3 | 80.2 | 142.5 | 119.5 |
 | RESET_B rising: removal after CLK rising | -62.2 | -55.6 | -88.4 | -78.6 |
-| CLK minimum pulse width high | 203.7 | 177.6 | 335.0 | 287.7 |
-| CLK minimum pulse width low | 165.5 | 145.5 | 269.2 | 234.2 |
-| RESET_B minimum pulse width low | 93.6 | 84.4 | 140.9 | 125.7 |
+| CLK minimum pulse width high | 203.6 | 177.9 | 335.4 | 287.1 |
+| CLK minimum pulse width low | 164.3 | 144.6 | 270.4 | 234.1 |
+| RESET_B minimum pulse width low | 93.1 | 84.1 | 141.7 | 125.2 |
 
 ## Leakage
 

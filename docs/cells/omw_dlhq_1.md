@@ -23,7 +23,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 |---|---|---|---|---|
 | D (input) | 3.74 | 3.79 | 3.55 | 3.62 |
 | GATE (input) | 8.79 | 8.91 | 8.41 | 8.55 |
-| Q (output) | 243.70 | 271.30 | 156.70 | 178.70 |
+| Q (output) | 243.70 | 271.20 | 156.70 | 178.70 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,18 +35,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D → Q rise delay, ps | 186.7 | 164.5 | 287.1 | 251.4 |
-| D → Q fall delay, ps | 185.4 | 163.1 | 276.5 | 241.7 |
-| D → Q rise transition, ps | 48.1 | 43.3 | 75.2 | 66.9 |
-| D → Q fall transition, ps | 46.4 | 41.8 | 72.9 | 64.7 |
-| D → Q rise energy, fJ | 12.42 | 12.97 | 10.05 | 10.61 |
-| D → Q fall energy, fJ | 21.86 | 22.63 | 17.17 | 17.90 |
-| GATE → Q (rising edge) rise delay, ps | 167.4 | 148.2 | 254.0 | 223.1 |
-| GATE → Q (rising edge) fall delay, ps | 219.7 | 193.9 | 335.0 | 292.5 |
-| GATE → Q (rising edge) rise transition, ps | 49.6 | 44.6 | 75.9 | 68.3 |
-| GATE → Q (rising edge) fall transition, ps | 45.5 | 40.6 | 72.8 | 64.5 |
-| GATE → Q (rising edge) rise energy, fJ | 12.40 | 13.03 | 10.25 | 10.74 |
-| GATE → Q (rising edge) fall energy, fJ | 18.92 | 19.64 | 15.17 | 15.81 |
+| D → Q rise delay, ps | 186.2 | 164.3 | 285.9 | 250.5 |
+| D → Q fall delay, ps | 184.8 | 162.8 | 276.2 | 241.3 |
+| D → Q rise transition, ps | 47.8 | 43.1 | 75.3 | 67.1 |
+| D → Q fall transition, ps | 46.4 | 41.7 | 73.1 | 64.9 |
+| D → Q rise energy, fJ | 12.43 | 12.98 | 10.06 | 10.61 |
+| D → Q fall energy, fJ | 21.88 | 22.66 | 17.19 | 17.92 |
+| GATE → Q (rising edge) rise delay, ps | 166.9 | 148.1 | 252.2 | 221.6 |
+| GATE → Q (rising edge) fall delay, ps | 219.7 | 193.9 | 334.5 | 292.3 |
+| GATE → Q (rising edge) rise transition, ps | 49.0 | 44.3 | 76.2 | 68.0 |
+| GATE → Q (rising edge) fall transition, ps | 45.6 | 40.7 | 72.8 | 64.5 |
+| GATE → Q (rising edge) rise energy, fJ | 12.42 | 13.06 | 10.27 | 10.76 |
+| GATE → Q (rising edge) fall energy, fJ | 18.98 | 19.72 | 15.22 | 15.87 |
 
 ## Timing checks at 0.2 ns clock and data slews
 
@@ -56,9 +56,9 @@ Found by bisection: the data edge nearest the clock edge at which Q still follow
 |---|---|---|---|---|
 | D rising: hold after GATE falling | -229.5 | -206.6 | -311.6 | -278.7 |
 | D falling: hold after GATE falling | -111.4 | -95.0 | -157.3 | -134.4 |
-| D rising: setup to GATE falling | 290.2 | 263.9 | 382.0 | 342.7 |
+| D rising: setup to GATE falling | 290.2 | 263.9 | 378.8 | 342.7 |
 | D falling: setup to GATE falling | 145.8 | 126.1 | 208.1 | 181.9 |
-| GATE minimum pulse width high | 107.4 | 95.1 | 171.4 | 150.1 |
+| GATE minimum pulse width high | 106.7 | 96.2 | 170.5 | 150.9 |
 
 ## Leakage
 

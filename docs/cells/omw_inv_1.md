@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.34 | 4.41 | 4.18 | 4.22 |
-| Y (output) | 208.50 | 232.70 | 135.10 | 153.90 |
+| Y (output) | 213.30 | 237.50 | 138.00 | 157.10 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,10 +34,10 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 60.9 | 53.6 | 82.0 | 72.3 |
-| A → Y fall delay, ps | 60.5 | 53.5 | 83.3 | 74.2 |
-| A → Y rise transition, ps | 43.3 | 41.1 | 55.7 | 52.0 |
-| A → Y fall transition, ps | 39.2 | 36.8 | 52.3 | 49.0 |
+| A → Y rise delay, ps | 60.8 | 53.5 | 81.9 | 72.3 |
+| A → Y fall delay, ps | 60.4 | 53.4 | 83.3 | 74.2 |
+| A → Y rise transition, ps | 43.3 | 41.1 | 55.0 | 51.8 |
+| A → Y fall transition, ps | 39.2 | 36.8 | 52.0 | 48.9 |
 | A → Y rise energy, fJ | 5.12 | 5.34 | 4.06 | 4.20 |
 | A → Y fall energy, fJ | -1.37 | -1.25 | -0.99 | -0.93 |
 

@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 29.44 | 30.04 | 27.89 | 28.28 |
-| Y (output) | 1604.00 | 1785.50 | 1027.60 | 1166.70 |
+| Y (output) | 1640.20 | 1821.70 | 1062.80 | 1198.20 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.6 | 50.3 | 76.9 | 67.4 |
-| A → Y fall delay, ps | 62.1 | 55.3 | 83.2 | 74.4 |
-| A → Y rise transition, ps | 41.6 | 39.4 | 52.3 | 49.2 |
-| A → Y fall transition, ps | 39.7 | 37.1 | 52.2 | 48.9 |
-| A → Y rise energy, fJ | 33.15 | 34.71 | 25.86 | 26.75 |
-| A → Y fall energy, fJ | -13.30 | -12.56 | -10.06 | -9.82 |
+| A → Y rise delay, ps | 57.5 | 50.2 | 76.8 | 67.4 |
+| A → Y fall delay, ps | 62.0 | 55.2 | 83.2 | 74.5 |
+| A → Y rise transition, ps | 41.6 | 39.3 | 51.8 | 48.9 |
+| A → Y fall transition, ps | 39.6 | 37.1 | 51.8 | 48.8 |
+| A → Y rise energy, fJ | 33.15 | 34.72 | 25.86 | 26.75 |
+| A → Y fall energy, fJ | -13.29 | -12.56 | -10.06 | -9.82 |
 
 ## Leakage
 

@@ -23,7 +23,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 |---|---|---|---|---|
 | A (input) | 4.99 | 5.04 | 4.77 | 4.85 |
 | B (input) | 4.83 | 4.87 | 4.59 | 4.65 |
-| Y (output) | 193.00 | 219.40 | 114.70 | 132.60 |
+| Y (output) | 195.90 | 221.90 | 117.50 | 135.10 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,17 +35,17 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 66.2 | 58.8 | 89.2 | 79.0 |
+| A → Y rise delay, ps | 66.2 | 58.8 | 89.0 | 78.9 |
 | A → Y fall delay, ps | 69.5 | 61.7 | 97.2 | 86.3 |
-| A → Y rise transition, ps | 46.2 | 43.8 | 60.6 | 56.2 |
-| A → Y fall transition, ps | 48.3 | 45.0 | 67.4 | 61.9 |
+| A → Y rise transition, ps | 46.3 | 43.9 | 59.6 | 55.7 |
+| A → Y fall transition, ps | 48.3 | 45.0 | 66.7 | 61.6 |
 | A → Y rise energy, fJ | 6.50 | 6.70 | 5.19 | 5.31 |
 | A → Y fall energy, fJ | -1.27 | -1.13 | -0.89 | -0.79 |
-| B → Y rise delay, ps | 74.2 | 66.6 | 99.0 | 88.5 |
-| B → Y fall delay, ps | 74.5 | 65.3 | 106.1 | 93.3 |
-| B → Y rise transition, ps | 50.1 | 47.5 | 66.5 | 61.8 |
-| B → Y fall transition, ps | 41.4 | 38.6 | 60.8 | 55.3 |
-| B → Y rise energy, fJ | 8.54 | 8.70 | 6.73 | 6.83 |
+| B → Y rise delay, ps | 74.2 | 66.6 | 98.5 | 88.3 |
+| B → Y fall delay, ps | 74.6 | 65.3 | 106.0 | 93.3 |
+| B → Y rise transition, ps | 49.9 | 47.5 | 65.0 | 60.9 |
+| B → Y fall transition, ps | 41.4 | 38.6 | 60.3 | 55.2 |
+| B → Y rise energy, fJ | 8.60 | 8.76 | 6.78 | 6.88 |
 | B → Y fall energy, fJ | -1.16 | -0.93 | -0.77 | -0.54 |
 
 ## Leakage

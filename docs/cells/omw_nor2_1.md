@@ -23,7 +23,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 |---|---|---|---|---|
 | A (input) | 5.18 | 5.25 | 4.92 | 4.99 |
 | B (input) | 5.43 | 5.49 | 5.19 | 5.28 |
-| Y (output) | 156.20 | 175.60 | 100.00 | 115.00 |
+| Y (output) | 159.00 | 178.40 | 101.90 | 116.90 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,16 +35,16 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 75.9 | 66.1 | 107.5 | 93.5 |
-| A → Y fall delay, ps | 76.4 | 68.9 | 105.1 | 95.2 |
-| A → Y rise transition, ps | 50.8 | 47.7 | 72.0 | 65.6 |
-| A → Y fall transition, ps | 47.2 | 44.8 | 65.4 | 61.1 |
-| A → Y rise energy, fJ | 9.83 | 10.29 | 7.66 | 8.11 |
-| A → Y fall energy, fJ | -1.17 | -1.20 | -0.66 | -0.72 |
-| B → Y rise delay, ps | 72.2 | 64.1 | 100.6 | 88.2 |
+| A → Y rise delay, ps | 76.2 | 66.3 | 107.8 | 94.0 |
+| A → Y fall delay, ps | 76.4 | 69.0 | 105.0 | 95.2 |
+| A → Y rise transition, ps | 50.6 | 47.6 | 71.0 | 65.0 |
+| A → Y fall transition, ps | 47.1 | 44.8 | 64.2 | 60.5 |
+| A → Y rise energy, fJ | 9.87 | 10.33 | 7.69 | 8.16 |
+| A → Y fall energy, fJ | -1.15 | -1.18 | -0.63 | -0.70 |
+| B → Y rise delay, ps | 72.2 | 64.1 | 100.3 | 88.1 |
 | B → Y fall delay, ps | 66.6 | 59.8 | 92.5 | 82.9 |
-| B → Y rise transition, ps | 56.7 | 53.4 | 77.4 | 71.2 |
-| B → Y fall transition, ps | 41.6 | 39.0 | 56.7 | 52.5 |
+| B → Y rise transition, ps | 56.7 | 53.5 | 76.1 | 70.6 |
+| B → Y fall transition, ps | 41.6 | 39.0 | 56.1 | 52.3 |
 | B → Y rise energy, fJ | 7.25 | 7.52 | 5.74 | 5.93 |
 | B → Y fall energy, fJ | -1.84 | -1.73 | -1.29 | -1.24 |
 

@@ -51,18 +51,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 394.1 | 314.0 | 689.5 | 514.2 |
-| CLK → Q (rising edge) fall transition, ps | 94.8 | 73.6 | 191.6 | 139.8 |
-| CLK → Q (rising edge) fall energy, fJ | 40.84 | 42.36 | 31.31 | 33.33 |
-| CLK → Q (falling edge) rise delay, ps | 183.4 | 163.7 | 288.5 | 256.6 |
-| CLK → Q (falling edge) rise transition, ps | 37.2 | 34.3 | 58.3 | 53.1 |
-| CLK → Q (falling edge) rise energy, fJ | 41.15 | 41.96 | 33.18 | 34.05 |
-| CLK → QN (rising edge) fall delay, ps | 296.9 | 260.1 | 469.9 | 403.2 |
-| CLK → QN (rising edge) fall transition, ps | 51.6 | 47.9 | 97.6 | 86.4 |
-| CLK → QN (rising edge) fall energy, fJ | 35.05 | 36.76 | 25.48 | 28.19 |
-| CLK → QN (falling edge) rise delay, ps | 181.8 | 162.1 | 284.3 | 253.5 |
-| CLK → QN (falling edge) rise transition, ps | 36.5 | 33.6 | 57.2 | 52.1 |
-| CLK → QN (falling edge) rise energy, fJ | 40.48 | 41.39 | 32.94 | 33.71 |
+| CLK → Q (rising edge) fall delay, ps | 393.9 | 313.8 | 689.6 | 513.5 |
+| CLK → Q (rising edge) fall transition, ps | 95.0 | 73.7 | 192.3 | 140.0 |
+| CLK → Q (rising edge) fall energy, fJ | 44.04 | 46.12 | 32.22 | 35.34 |
+| CLK → Q (falling edge) rise delay, ps | 186.9 | 167.3 | 289.5 | 259.4 |
+| CLK → Q (falling edge) rise transition, ps | 37.2 | 34.3 | 58.4 | 53.1 |
+| CLK → Q (falling edge) rise energy, fJ | 38.77 | 39.18 | 32.48 | 32.44 |
+| CLK → QN (rising edge) fall delay, ps | 297.0 | 260.1 | 469.2 | 403.3 |
+| CLK → QN (rising edge) fall transition, ps | 51.8 | 48.0 | 97.7 | 86.8 |
+| CLK → QN (rising edge) fall energy, fJ | 36.89 | 39.24 | 26.62 | 29.77 |
+| CLK → QN (falling edge) rise delay, ps | 183.0 | 163.8 | 285.2 | 255.0 |
+| CLK → QN (falling edge) rise transition, ps | 36.4 | 33.5 | 57.2 | 52.1 |
+| CLK → QN (falling edge) rise energy, fJ | 39.12 | 39.53 | 32.09 | 32.51 |
 
 ## Leakage
 

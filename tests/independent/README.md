@@ -2,25 +2,104 @@
 
 The characterizer (`omwell/liberty.py`) writes the Liberty files; the checks here judge them
 with code of their own, so that a fault in the characterizer's measurement is not repeated
-by the check that should find it.
+by the check that should find it. From the project they take only the extracted netlists
+(`omwell.extract`), the kit models, corners and biases and the ngspice runner (`omwell.sim`).
+`OMWELL_LIB_DIR=<dir>` points them at another set of files (a trial run), else `lib/`.
 
 - `libcheck.py` reads a Liberty file with liberty-parser and evaluates its `function`
-  attributes with its own Boolean evaluator (Liberty syntax), not omwell's: from them it
-  derives every arc's sensitizing side states and timing sense, and judges the file's
-  `timing_sense`, `when`, `sdf_cond` and the output edges each arc carries.
-- `bench.py` builds its own ngspice decks: the input ramps, the loads, one copy of the cell
-  per case in one transient, 2 ps steps (the characterizer: 10 ps), and its measurements by
-  level crossings (`when`), so an output's edge direction is found, not assumed; the pin
-  capacitance from the charge of each input's edge, with the stored value of a flip-flop or
-  latch written first and read off its output before the edge. It takes from the project
-  only the extracted netlists (`omwell.extract`), the kit models, corners and biases
-  (`omwell.sim.header`) and the ngspice runner (`omwell.sim.run`); the flip-flop's and
-  latch's pins are read from the Liberty's own `ff` and `latch` groups.
-- `test_arcs.py` runs them on every Liberty file: the senses and conditions of every arc;
-  every sensitizing state of every combinational arc, both input edges, at three table
-  points (both ends and the middle), against the default table (the worst state) and the
-  state's own `when` table; every input's capacitance from every state. Tolerances and why
-  are at its top; damaged copies (the arcs as first written, a non-unate arc without a
-  falling edge, a wrong `sdf_cond`, a pin capacitance of one state) must fail.
+  attributes with its own Boolean evaluator (Liberty syntax): from them it derives every
+  arc's sensitizing side states and timing sense, and judges the file's `timing_sense`,
+  `when`, `sdf_cond` and the output edges each arc carries. It reads each table's axes (its
+  own `index_1`/`index_2`, else its template's), interpolates bilinearly (its own code) and
+  judges the limits (`limit_faults`).
+- `bench.py` builds its own ngspice decks: one copy of the cell per case in one transient,
+  every measurement a level crossing after its edge begins (`when ... td=`), so an output's
+  direction is found, not assumed, and a delay runs from the input's simulated 50 %.
+  **Input edges are a real driver's**: the output edge of the 4th omw_inv_1 in a chain of
+  five, each stage loaded with 10 fF, the first driven by a linear 50 ps ramp (20-80 %),
+  simulated at the same corner and bias (0.25 ps step; 1 ps or a 30 ps first ramp move it
+  by less than 4e-5 of VDD) and normalized (v/VDD against (t - t50)/t2080), one shape
+  rising and one falling, from where it leaves its rail by 0.1 % of VDD (the bump its input
+  couples in comes first: 1.8 % of VDD against the edge) to where it stays within 0.1 % of
+  the other (2.0 to 2.4 slews before its 50 % point, 2.9 to 3.1 after), kept to 2e-4 of
+  VDD (about 60 points; at 1e-3 a transition moved by 0.4 %). Cached per corner and bias.
+  Inputs are B sources (`pwl(time, ...)`): a PWL source makes every point a breakpoint
+  (2.2 times the steps in a deck of flip-flops). The pin capacitance keeps its linear ramps.
+  **Every measured edge of a combinational arc starts from the operating point**: a node
+  between series devices that floats before the edge (the PMOS stack of omw_nor2_1, of
+  omw_aoi21_1's A inputs, omw_mux2_1's) drifts for a long time after the previous edge, and
+  the delay with it (omw_nor2_1 A -> Y rising at 20 ps, tt: 39.4 ps 0.1 ns after the
+  previous edge, 40.3 after 2 ns, 41.0 after 100 ns, 41.6 from the operating point;
+  omw_aoi21_1 A1 -> Y rising 49.0 / 49.9 / 52.0 ps after 0.3 ns / 2 ns / at rest; omw_mux2_1
+  A0 -> X falling 109.6 / 110.2 / 111.4 ps, its transition 30.1 / 30.6 / 32.2 ps).
+  Sequences: the flip-flop from reset (D set 1 ns before each clock edge: beyond its setup
+  at ss), CLK -> Q rise and fall, RESET_B -> Q with the clock high and low; the latch's
+  D -> Q with GATE high, GATE -> Q rise and fall; the sense latch with 20 uA into IBIAS,
+  the inputs at the stated common mode +- half the smallest difference, both signs, the
+  clock's rise (the losing output falls) and, 2 ns later, its fall (the precharge: 134.8 ps
+  after 0.6 ns high, 142.8 after 1 ns, 144.0 from 2 ns on; tt, 20 ps, 1.2 fF). The pins of
+  the flip-flop and latch come from the Liberty's `ff`/`latch` groups, the sense latch's from
+  its definition.json. Driven bench: the pin driven by a chain of three omw_inv (two halving
+  stages before omw_inv_<drive>; three omw_inv_8 for the fastest slews), the last stage's
+  extra load tuned in the ngspice `.control` loop (a proportional step, then secant steps,
+  3 in all; the slew came within 0.01 % after the third) to the slew wanted.
+- `arcset.py`: which arcs lead into each output and the sweeps that run them.
 
-Runs go to `build/checks/independent/<cell>/`, one deck per cell, corner and bias.
+Steps are fixed (ngspice's error control does not act on these cells) and follow the
+fastest output edge a deck expects (from the Liberty, only to choose the step): at least 16
+steps per 20-80 % edge, 1 to 5 ps; a run whose fastest measured edge was shorter runs again
+finer. Against 0.25 ps (omw_inv_4, omw_buf_8, omw_nand2_1; 20 ps to 1 ns slews; edges from
+12 ps): within 0.23 % in transition, less in delay (8 steps per edge: 0.93 %). The limit
+runs (1 ns edges) use 10 ps: within 0.004 % of 1 ps. An output that has not settled within
+2 % of its rail before its copy's next event fails the run. Runs go to
+`build/checks/independent/<cell>/`; under pytest-xdist a deck runs once per session and
+the workers share its result (`bench._memo_run`).
+
+## The tests and their tolerances
+
+Every tolerance has a case just past it and one just inside it, on each side. "Measured"
+below is against the 7 x 7 files of issue 16 (the trial run that became `lib/`).
+
+- `test_arcs.py`: senses, conditions and edges from the function; every sensitizing state of
+  every combinational arc, both input edges, at the first, middle and last point of each
+  table's own axes, against the default table (the worst) and each `when` table; every
+  input's capacitance from every state. Damaged copies (the arcs as first written, a
+  non-unate arc without a falling edge, a wrong `sdf_cond`, a pin capacitance of one state)
+  must fail. **TOL_DELAY 1 %, TOL_TRANSITION 2 % (was 8 %), TOL_CAP 2 %.** With the bench's
+  edge made the characterizer's own (its 9-level sampling, below), the tables agree within
+  0.45 % in delay and 0.81 % in transition at every point of every arc whose state before
+  the edge does not matter (the characterizer's fastest edges are no longer a step long).
+- `test_limits.py` (issue 16): every pin's `max_transition` equals `default_max_transition`,
+  every output has `max_capacitance` (a tie's constant output, without either, is exempt);
+  every timing and power table's last slew is at least max_transition and its last load at
+  least its pin's max_capacitance, every constraint table's axes at least max_transition
+  (damaged: a load, slew, power and constraint axis stopping 1 % short must fail; axes
+  ending exactly at the limits pass). **max_capacitance simulated**: every arc into the
+  output at slew = max_transition and load = max_capacitance; the worst output transition
+  must lie within **TOL_LIMIT 1 %** of max_transition on both sides (above: overstated;
+  below: understated, and a router buffers what it need not). Measured: with the
+  characterizer's edge, all 68 outputs of the four files within 0.065 %; damaged
+  (max_capacitance x 1.1 and x 0.9, simulated again) they move by 8 to 10 %.
+- `test_interp.py`: every default arc of every cell (the worst of its side states: every
+  state, or where the arc is split by `when`, the states whose tables are the largest) at
+  the centres of table cells (geometric midpoints) of the slew intervals but the first and
+  last and the two smallest load intervals, against the table's bilinear interpolation, at
+  tt, zero bias. The block was chosen from a scan of all 36 centres of 7 x 7 tables of the
+  bench's own (omw_inv_1, omw_inv_8, omw_nand2_1, omw_buf_1, omw_dfrtp_1 CLK -> Q): pure
+  interpolation error up to 3.7 % in delay (slews between 0.2 and 0.4 ns, small loads, the
+  table below the cell) and 2.7 % in transition, both inside it; outside at most 3.5 % and
+  2.1 %. Other 7-point slew axes did no better (0.02 ... 0.18, 0.3, 0.55, 1: 3.7 %;
+  0.02, 0.04, 0.08, 0.15, 0.28, 0.52, 1: 3.9 %). **TOL_INTERP_DELAY 5 %,
+  TOL_INTERP_TRANSITION 4 %**; measured on the files (characterizer's edge): up to 4.1 % and
+  2.9 % (omw_inv_4). Damaged: one table value moved (so that a neighbouring point moves past
+  the tolerance: at a centre a value weighs about a quarter) and every other axis point
+  dropped (then 10 % and more off) must fail.
+- `test_driven.py` (issue 16, item 3): per cell one arc (the most side states; the
+  flip-flop's CLK -> Q, the latch's GATE -> Q, the sense latch's CLK -> Q), all its side
+  states, at the first, middle and last slew of the table and its middle load, the pin
+  driven by the chain above (the weakest drive whose table is at most 0.6 of the slew) tuned
+  to within 0.5 %; delay and transition against the table interpolated at the slew reached,
+  **TOL_DRIVEN 5 %**, tt, zero bias. Where no chain is fast enough (the table's first slew at
+  ss) the pin is driven at the fastest edge of three omw_inv_8 and the table read there.
+  Per point the table, the driven and the shaped bench's values go to
+  `build/checks/independent/driven_<file>.md`.
