@@ -317,12 +317,15 @@ the limit searches are new. The driver's shape first cost more: with 17
 PWL points per edge the flip-flop's bisections took twice as long (ngspice cuts its step
 at each point); edges that only set a state up are plain ramps now, and the clock-to-Q
 reference of a bisection is simulated once per clock slew. **Open (issue 16 not closed):**
-the independent bench found omw_aoi21_1's A1 arc 6 % fast at the fastest point when each
-arc's window was paced by its output's delay alone (its stack node had not settled), so
-each bench's own bound (0.3 ns combinational, 0.6 ns sequential, 1 ns sense latch) is now a
-floor; that run took 2545 s on 8 jobs beside another job's simulations (19958 s summed),
-which the regeneration test cannot afford: the windows must follow the internal nodes'
-settling instead (next session, with issue 17).
+the independent bench finds omw_aoi21_1's A1 -> Y rise 5 % faster in the table than in its
+own run at the fastest point (48.4 against 51.1 ps, tt zero bias). Making each bench's own
+bound (0.3 ns combinational, 0.6 ns sequential, 1 ns sense latch) a floor of its window did
+not change that, so the cause is not settling but the history of the stack node (the order
+of the events before the measured edge differs between the two benches); the table must
+hold the worst history. The floor tripled the cost (2545 s on 8 jobs beside another job's
+simulations, 19958 s summed) and goes again. Two renderings of the same driver shape (the
+characterizer's 11 levels, the bench's fit) differ by up to 1.7 % in delay at some points,
+past the 1 % of `tests/independent/test_arcs.py`.
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
 byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
 sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
