@@ -397,8 +397,9 @@ def limit(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> tu
 def paced(bench: Bench, pace: tuple[float, float, float]) -> Bench:
     """The bench with its measured pace: 80 % of its shortest edges (rounded to 0.1 ps so the
     steps repeat), and its delay x 1.5 + 50 ps as its own delay where that is longer than
-    the bench's bound: the internal nodes must settle too (omw_aoi21_1's stack node, with
-    the output's delay alone, left its next edge 6 % fast)."""
+    the bench's bound. (The bound as a floor was tried against omw_aoi21_1's A1 arc, 5 %
+    fast at the fastest point against the independent bench; it did not change it and
+    tripled the cost: to be taken out again, issue 16's open items in the README.)"""
     fast, slow, delay = pace
     r = lambda x: round(x * 1e13) * 1e-13
     return replace(bench, shortest=(r(0.8 * fast), r(0.8 * slow)), base=max(bench.base, r(1.5 * delay + 50e-12)))
