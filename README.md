@@ -424,7 +424,7 @@ the kit's rules) meets the 5 ns clock at every corner and bias (at 4 ns the slow
 With the measured limits (issue 16) the repair steps stopped buffering what they need not:
 at tt zero bias the routed block went from 607 cells besides taps, ends, fill and decaps
 (237 of them buffers and clock buffers) and 15164.8 um² of cell area to 396 cells (25
-buffers) and 12011.3 um², and its worst setup slack at ss zero bias from 0.391 to 1.008 ns
+buffers) and 12011.3 um², and its worst setup slack at ss zero bias from 0.391 to 1.043 ns
 (`docs/block.md` before and after, both from `python -m omwell.block`). The old
 max_capacitance was each table's last load, 16 fF times the drive; the measured one is 98
 to 2074 fF.
