@@ -186,3 +186,36 @@ def sweep(name: str, cell: str, arcs: list[Arc], points: list[tuple[float, float
         if not auto or step <= bench.step_for(quickest):
             return found
         step = bench.step_for(quickest)
+
+
+def worst_states(lib, group, arcs, points) -> list:
+    """The side states worth simulating for the default tables at these points: where an
+    arc has a `when` table per state, the states whose tables are the largest (any table,
+    any point; test_arcs holds each `when` table to its state and the default to the
+    worst); every state where it has none (its states lie within 5 % of each other)."""
+    keep = []
+    by_pin: dict[tuple, list] = {}
+    for arc in arcs:
+        by_pin.setdefault((arc.pin, arc.out, arc.kind), []).append(arc)
+    for (pin, out, kind), states in by_pin.items():
+        if kind != "comb" or len(states) == 1:
+            keep += states
+            continue
+        inputs = sorted({p for a in states for p, _ in a.side} | {pin})
+        whens = {a: libcheck.when_arc(group, out, pin, a.side, inputs) for a in states}
+        if any(w is None for w in whens.values()):
+            keep += states
+            continue
+        chosen = set()
+        for key in libcheck.TIMING_TABLES:
+            for slew, load in points:
+                value = {}
+                for a, w in whens.items():
+                    if w.get_groups(key):
+                        t = w.get_groups(key)[0]
+                        i1, i2 = libcheck.axes(lib, t)
+                        value[a] = libcheck.interpolate(i1, i2, libcheck.values(t), slew * 1e9, load * 1e12)
+                if value:
+                    chosen.add(max(value, key=value.get))
+        keep += [a for a in states if a in chosen]
+    return keep

@@ -156,14 +156,21 @@ def _driver_shape(corner: sim.Corner, bias: sim.Bias) -> dict[str, tuple]:
               f"wrdata shape_{corner.name}_{bias.name}.txt v(n{CHAIN_TAP})", "quit", ".endc", ".end"]
     run_dir = (RUNS / "driver").resolve()
     name = f"shape_{corner.name}_{bias.name}"
-    _memo_run(lambda: sim.run_deck("\n".join(lines) + "\n", run_dir, name), "\n".join(lines), run_dir, name)
-    rows = [tuple(float(x) for x in line.split()) for line in
-            (run_dir / f"shape_{corner.name}_{bias.name}.txt").read_text().splitlines() if line.strip()]
-    wave = [(t, y / v) for t, y in rows]
-    # an even number of inversions: the tap rises with the ramp
-    rise = _normalize([p for p in wave if p[0] < t_down - half], CHAIN_TAP % 2 == 0)
-    fall = _normalize([p for p in wave if p[0] >= t_down - half], CHAIN_TAP % 2 == 1)
-    return {"rise": tuple(rise), "fall": tuple(fall)} if CHAIN_TAP % 2 == 0 else {"rise": tuple(fall), "fall": tuple(rise)}
+    deck = "\n".join(lines) + "\n"
+
+    def run():
+        # under the deck's lock (_memo_run): no other run writes the file meanwhile
+        sim.run_deck(deck, run_dir, name)
+        rows = [tuple(float(x) for x in line.split()) for line in
+                (run_dir / f"shape_{corner.name}_{bias.name}.txt").read_text().splitlines() if line.strip()]
+        wave = [(t, y / v) for t, y in rows]
+        # an even number of inversions: the tap rises with the ramp
+        first = _normalize([p for p in wave if p[0] < t_down - half], CHAIN_TAP % 2 == 0)
+        second = _normalize([p for p in wave if p[0] >= t_down - half], CHAIN_TAP % 2 == 1)
+        return {"rise": first, "fall": second} if CHAIN_TAP % 2 == 0 else {"rise": second, "fall": first}
+
+    shape = _memo_run(run, deck, run_dir, name)
+    return {k: tuple(tuple(p) for p in v) for k, v in shape.items()}
 
 
 def shape_span(shape: dict) -> tuple[float, float]:
@@ -243,28 +250,27 @@ def _source(name: str, node: str, points) -> str:
 
 
 def _memo_run(call, deck: str, run_dir: Path, name: str):
-    """`call()` once per deck text and pytest-xdist session: another worker that needs the
-    same deck waits for it and reads the result from disk (the simulations repeat to the
-    last digit, so this saves only time). Without xdist, once per process."""
+    """`call()` (which writes and runs the deck `name` in run_dir) under a lock of that name,
+    so that no other process (another worker, another session sharing build/) writes the
+    same files at once; once per deck text in this process and, under pytest-xdist, once per
+    session: another worker that needs the same deck waits for it and reads its result from
+    disk (the simulations repeat to the last digit, so this saves only time)."""
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     if key in _MEMO:
         return _MEMO[key]
     uid = os.environ.get("PYTEST_XDIST_TESTRUNUID")
-    if uid is None:
-        _MEMO[key] = call()
-        return _MEMO[key]
     run_dir.mkdir(parents=True, exist_ok=True)
     store = run_dir / f".{name}.{key}.json"
-    # one lock per deck name: two decks of one name never write their files at once
     with open(run_dir / f".{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if store.exists():
+        if uid is not None and store.exists():
             saved = json.loads(store.read_text())
             if saved["uid"] == uid:
                 _MEMO[key] = saved["result"]
                 return _MEMO[key]
         _MEMO[key] = call()
-        store.write_text(json.dumps({"uid": uid, "result": _MEMO[key]}))
+        if uid is not None:
+            store.write_text(json.dumps({"uid": uid, "result": _MEMO[key]}))
     return _MEMO[key]
 
 
@@ -363,11 +369,8 @@ DRIVEN_TOL = 0.005  # the pin's slew must come within this of the target
 
 def chain_stages(drive: int) -> tuple[int, int, int]:
     """The drives of a chain of three inverters (odd: its input moves against the pin)
-    whose last is omw_inv_<drive>: tapered by two per stage as a driver is built, but the
-    strongest (used for the fastest slews) as three omw_inv_8, whose last stage then sees
-    an edge as fast as its own."""
-    if drive == max(DRIVES):
-        return (drive, drive, drive)
+    whose last is omw_inv_<drive>, tapered by two per stage as a driver is built (at tt
+    omw_inv_2, 4, 8 make 20 ps at a pin; at ss they do not, nor do three omw_inv_8: 26 ps)."""
     return (max(1, drive // 4), max(1, drive // 2), drive)
 
 

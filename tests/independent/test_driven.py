@@ -7,12 +7,13 @@ stage's extra load tuned in ngspice (secant steps, a fixed count) until the 20-8
 the pin is the table's slew within 0.5 %. The delay (the pin's 50 % to the output's 50 %)
 and the output transition must agree with the table, interpolated at the slew reached,
 within TOL_DRIVEN; at tt, zero bias (one file: the cost). Where the table's first slew is
-faster than a chain of three omw_inv_8 can make with no extra load, the pin is driven at
+faster than the chain ending in omw_inv_8 can make with no extra load, the pin is driven at
 that fastest edge (and the table read there).
 
 The arc: a combinational cell's arc with the most sensitizing states (aoi21's B1, the mux's
-S), the flip-flop's CLK -> Q, the latch's GATE -> Q, the sense latch's CLK -> Q (its rise and
-fall). The drive: the weakest omw_inv whose own table (at the pin's capacitance) is at most
+S; where the arc is split by `when`, the states whose tables are the largest at these
+points), the flip-flop's CLK -> Q, the latch's GATE -> Q, the sense latch's CLK -> Q (its
+rise and fall). The drive: the weakest omw_inv whose own table (at the pin's capacitance) is at most
 0.6 of the slew wanted.
 
 The differences per cell are written to build/checks/independent/driven_<file>.md (the
@@ -101,6 +102,10 @@ def _drive(lib, pin_cap: float, slew: float) -> tuple[int, float]:
     return choice
 
 
+def _slews(i1: list[float]) -> tuple[int, int, int]:
+    return (0, len(i1) // 2, len(i1) - 1)
+
+
 @functools.lru_cache(maxsize=None)
 def _driven(name: str, cell: str) -> tuple:
     """Rows of (arc, label, slew index, target slew, load, drive, extra load, slew reached,
@@ -111,11 +116,12 @@ def _driven(name: str, cell: str) -> tuple:
     arcs = _arcs(cell, group)
     i1, i2 = _axes(lib, group, arcs[0])
     load = i2[len(i2) // 2] * 1e-12
+    arcs = arcset.worst_states(lib, group, arcs, [(i1[n] * 1e-9, load) for n in _slews(i1)])
     kind = dict(arcset.kind(cell, group), shape=bench.driver_shape(corner, bias))
     pin = group.get_groups("pin", arcs[0].pin)[0]
     pin_cap = float(_s(pin["capacitance"])) * 1e-12 if pin["capacitance"] is not None else 10e-15
     rows = []
-    for n in (0, len(i1) // 2, len(i1) - 1):
+    for n in _slews(i1):
         slew = i1[n] * 1e-9
         drive, guess = _drive(lib, pin_cap, slew)
         est = [arcset.estimate(lib, group, a, slew, load) for a in arcs]
@@ -149,16 +155,16 @@ def _shaped(name: str, cell: str) -> dict:
     slew): measured}."""
     lib = arcset.parse(name)
     group = arcset.cells(lib)[cell]
-    arcs = _arcs(cell, group)
+    arcs = sorted({r[0] for r in _driven(name, cell)}, key=str)
     points = sorted({(r[3], r[4]) for r in _driven(name, cell)})
     found = arcset.sweep(name, cell, arcs, points, "shaped")
     return {(arc, label, slew): m for (arc, slew, _), res in found.items() for label, m in res.items()}
 
 
 def fastest_chain(row) -> bool:
-    """The slew wanted lies below the fastest edge a chain of omw_inv_8 makes (no extra
-    load, and still slower): the bench drives the pin at that edge, and the table is read
-    at the slew reached."""
+    """The slew wanted lies below the fastest edge the chain ending in omw_inv_8 makes (no
+    extra load, and still slower): the bench drives the pin at that edge, and the table is
+    read at the slew reached."""
     arc, _, _, target, _, drive, cx, reached, _ = row
     return drive == max(DRIVES) and cx <= 0 and reached > target
 

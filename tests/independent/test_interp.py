@@ -72,43 +72,10 @@ def _mid(axis: list[float], k: int) -> float:
     return math.sqrt(axis[k] * axis[k + 1])
 
 
-def _worst_states(lib, group, arcs, points) -> list:
-    """The side states worth simulating for the default tables at these points: where an
-    arc has a `when` table per state, the states whose tables are the largest (any table,
-    any point; test_arcs holds each `when` table to its state and the default to the
-    worst); every state where it has none (its states lie within 5 % of each other)."""
-    keep = []
-    by_pin: dict[tuple, list] = {}
-    for arc in arcs:
-        by_pin.setdefault((arc.pin, arc.out, arc.kind), []).append(arc)
-    for (pin, out, kind), states in by_pin.items():
-        if kind != "comb" or len(states) == 1:
-            keep += states
-            continue
-        inputs = sorted({p for a in states for p, _ in a.side} | {pin})
-        whens = {a: libcheck.when_arc(group, out, pin, a.side, inputs) for a in states}
-        if any(w is None for w in whens.values()):
-            keep += states
-            continue
-        chosen = set()
-        for key in libcheck.TIMING_TABLES:
-            for slew, load in points:
-                value = {}
-                for a, w in whens.items():
-                    if w.get_groups(key):
-                        t = w.get_groups(key)[0]
-                        i1, i2 = libcheck.axes(lib, t)
-                        value[a] = libcheck.interpolate(i1, i2, libcheck.values(t), slew * 1e9, load * 1e12)
-                if value:
-                    chosen.add(max(value, key=value.get))
-        keep += [a for a in states if a in chosen]
-    return keep
-
-
 @functools.lru_cache(maxsize=None)
 def _interp_sims(name: str, cell: str) -> tuple:
     """(arc, label, slew s, load F, measured) at every centre of every arc into every
-    output (the worst side states, `_worst_states`); one run per output and slew interval
+    output (the worst side states, `arcset.worst_states`); one run per output and slew interval
     (its points share a window)."""
     lib = arcset.parse(name)
     group = arcset.cells(lib)[cell]
@@ -117,7 +84,7 @@ def _interp_sims(name: str, cell: str) -> tuple:
         i1, i2 = _axes_of(lib, group, arcs)
         centres = _centres(len(i1), len(i2))
         every = [(_mid(i1, i) * 1e-9, _mid(i2, j) * 1e-12) for i, j in centres]
-        arcs = _worst_states(lib, group, arcs, every)
+        arcs = arcset.worst_states(lib, group, arcs, every)
         for i in sorted({c[0] for c in centres}):
             points = [(_mid(i1, i) * 1e-9, _mid(i2, j) * 1e-12) for ii, j in centres if ii == i]
             found = arcset.sweep(name, cell, arcs, points, f"interp_{out}_{i}")
