@@ -325,7 +325,9 @@ of the events before the measured edge differs between the two benches); the tab
 hold the worst history. The floor tripled the cost (2545 s on 8 jobs beside another job's
 simulations, 19958 s summed) and goes again. Two renderings of the same driver shape (the
 characterizer's 11 levels, the bench's fit) differ by up to 1.7 % in delay at some points,
-past the 1 % of `tests/independent/test_arcs.py`.
+past the 1 % of `tests/independent/test_arcs.py`. On the committed lib `test_limits.py` and
+`test_driven.py` pass; `test_interp.py` finds omw_nor2_1, omw_aoi21_1 and omw_mux2_1 (the
+stacked cells) 5 to 6.4 % optimistic at 141 ps and small loads, the same history question.
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
 byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
 sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
