@@ -647,6 +647,9 @@ def driven_copies(arc: Arc, cell_kind: dict, slew: float, load: float, corner: s
         for level in sorted({m[5] for m in c.marks if m[1] == arc.pin}):
             d = build()[n]
             d.marks = [m for m in d.marks if m[1] == arc.pin and m[5] == level]
+            # the copy ends with its last measured edge's window
+            d.t = d.marks[-1][3]
+            d.waves = {p: [pt for pt in w if pt[0] <= d.t] for p, w in d.waves.items()}
             out.append((d, level))
     return out
 
