@@ -69,13 +69,17 @@ SLEWS = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9, 0.7e-9, MAX_TRANSITION)
 LOAD_FRACTIONS = (0.005, 0.02, 0.05, 0.12, 0.25, 0.5, 1.0)
 CSLEWS = (0.02e-9, 0.2e-9, MAX_TRANSITION)  # constraint tables: clock (related) x data (constrained)
 CLOAD = 4e-15  # load on Q for the constraints and pulse widths, times the drive
-# Edges of the minimum-pulse-width tests: a pulse is no narrower than its two edges' lead
-# and tail (about 3 slews with the driver's shape), so its edges are the fastest slew.
+# Edges of the minimum-pulse-width tests: the fastest slew, so that the narrowest pulse is
+# limited by the cell, not by its edges. The searches start from a pulse one edge wide: its
+# edges overlap (they add up) and it stays a runt, which no cell takes.
 PULSE_SLEW = 0.02e-9
+PULSE_NARROWEST = PULSE_SLEW
 PUSH_OUT = 1.1  # a constraint fails once Q crosses later than 110 % of its delay
 STEPS = 9  # bisection steps: 2.4 ps at the fastest slews, 7 ps at the slowest
 TSTEP = "10p"  # transient step of the pin capacitances (a charge, not a crossing)
-PROBE_TSTEP = "20p"  # bisection runs: the checks read levels, not slopes (same results as 5p)
+# bisection runs: the checks read levels, not slopes (the flip-flop's setup and hold the
+# same as at 2 ps), where the slews allow (`_step`)
+PROBE_TSTEP = 20e-12
 # The table sweeps' time step is fixed per point (ngspice's truncation error control does
 # not act on these cells: its charge tolerance, 1e-14 C, is above a few-fF node's charge, so
 # the step is the largest step), an eighth of the shortest output edge the point can have
@@ -99,11 +103,19 @@ LIMIT_CONVERGED = 0.002  # the found load's transition within 0.2 % of MAX_TRANS
 # chain of five, each loaded with 10 fF, at the same corner and bias, normalized to its
 # 50 % time and its 20-80 % time, so the slew index is the edge's 20-80 % time.
 DRIVER, DRIVER_STAGES, DRIVER_LOAD = "omw_inv_1", 5, 10e-15
-# Its levels, each a PWL point: ngspice cuts its step at every point of a PWL source (a
-# shape of 17 points made the flip-flop's runs 40 % longer than 9); the tail keeps its
-# points, since a heavily loaded output's 80 % comes while its input is in the tail (with
-# the tail cut at 98 % the inverters' limit edges came out 2 to 3 % short of a bench's).
-SHAPE_LEVELS = (0.02, 0.1, 0.2, 0.3, 0.5, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99)
+# Its samples: every SHAPE_STEP of its 20-80 % time over SHAPE_SPAN around its 50 % point,
+# the bump its input couples in first included. Outside the span it is within SHAPE_REST of
+# its rails at every corner and bias (checked), and linear between the samples it is within
+# 4e-4 of VDD of the driver's own edge (the 11 levels 2 % ... 99 % of the first trial were
+# up to 1 % of VDD off: delays up to 1.7 % apart from a bench's finer rendering).
+SHAPE_SPAN = (-2.3, 2.6)
+SHAPE_STEP = 0.05
+SHAPE_REST = 5e-3
+# The sources are B sources (`pwl(time, ...)`), which set no breakpoints (a PWL source cuts
+# ngspice's step at each of its points: the flip-flop's bisections took 1.3 times as long
+# with 30 points an edge as with 11), so a run's step must sample every shaped edge itself:
+# at least EDGE_SAMPLES steps in its 20-80 % time.
+EDGE_SAMPLES = 2
 
 
 def drive(cell: str) -> int:
@@ -140,24 +152,36 @@ def _measure_shape(corner: sim.Corner, bias: sim.Bias) -> dict:
     for k in range(DRIVER_STAGES):
         pins = {"A": f"n{k}", "Y": f"n{k + 1}"}
         lines += [f"X{k} {' '.join(pins.get(p, p) for p in ports)} {DRIVER}", f"C{k} n{k + 1} 0 {DRIVER_LOAD:g}"]
-    lines.append(".tran 0.5p 5.5n")
-    node = f"v(n{DRIVER_STAGES - 1})"  # an even number of inversions: rises with the input
-    for edge in ("rise", "fall"):
-        for i, u in enumerate(SHAPE_LEVELS):
-            level = u * v if edge == "rise" else (1 - u) * v
-            lines.append(f".meas tran {edge}{i} when {node}={level:.6g} {edge}=1")
-    found = sim.run("\n".join(lines + [".end"]) + "\n", RUNS / DRIVER, name)
+    # an even number of inversions: the tap rises with the input, then falls at 3 ns
+    wave = RUNS / DRIVER / f"{name}.txt"
+    lines += [".control", "tran 0.5p 5.5n", f"wrdata {wave} v(n{DRIVER_STAGES - 1})", ".endc", ".end"]
+    sim.run_deck("\n".join(lines) + "\n", RUNS / DRIVER, name)
+    rows = [[float(x) for x in line.split()] for line in wave.read_text().splitlines() if line.strip()]
     shapes = {}
-    for edge in ("rise", "fall"):
-        t = [found[f"{edge}{i}"] for i in range(len(SHAPE_LEVELS))]
-        t50, t2080 = t[SHAPE_LEVELS.index(0.5)], t[SHAPE_LEVELS.index(0.8)] - t[SHAPE_LEVELS.index(0.2)]
-        ks = [(x - t50) / t2080 for x in t]
-        # the ends: straight on to 0 and to 1 at the slope of the last measured step
-        first = ks[0] - (ks[1] - ks[0]) * SHAPE_LEVELS[0] / (SHAPE_LEVELS[1] - SHAPE_LEVELS[0])
-        last = ks[-1] + (ks[-1] - ks[-2]) * (1 - SHAPE_LEVELS[-1]) / (SHAPE_LEVELS[-1] - SHAPE_LEVELS[-2])
-        points = [(first, 0.0)] + list(zip(ks, SHAPE_LEVELS)) + [(last, 1.0)]
-        shapes[edge] = tuple((round(k, 4), u) for k, u in points)
+    for edge, part in (("rise", [r for r in rows if r[0] < 2.75e-9]), ("fall", [r for r in rows if r[0] >= 2.75e-9])):
+        times = [r[0] for r in part]
+        done = [r[1] / v if edge == "rise" else 1 - r[1] / v for r in part]  # fraction of the swing
+        crossing = lambda u: next(t0 + (u - d0) * (t1 - t0) / (d1 - d0) for t0, t1, d0, d1
+                                  in zip(times, times[1:], done, done[1:]) if d0 < u <= d1)
+        t50, t2080 = crossing(0.5), crossing(0.8) - crossing(0.2)
+        at = lambda k: _linear(times, done, t50 + k * t2080)
+        outside = [abs(d - (k > 0)) for t, d in zip(times, done) for k in [(t - t50) / t2080]
+                   if not SHAPE_SPAN[0] <= k <= SHAPE_SPAN[1]]
+        if max(outside) > SHAPE_REST:
+            raise RuntimeError(f"{name}: the driver's {edge} edge moves by {max(outside):.4f} of VDD outside "
+                               f"{SHAPE_SPAN} slews around its 50 % point; see {RUNS / DRIVER / name}.log")
+        n = round((SHAPE_SPAN[1] - SHAPE_SPAN[0]) / SHAPE_STEP)
+        ks = [round(SHAPE_SPAN[0] + i * SHAPE_STEP, 4) for i in range(n + 1)]
+        # on its rails at the span's ends; rounded so that the shape repeats from run to run
+        shapes[edge] = ((ks[0], 0.0),) + tuple((k, round(at(k), 4)) for k in ks[1:-1]) + ((ks[-1], 1.0),)
     return shapes
+
+
+def _linear(xs: list[float], ys: list[float], x: float) -> float:
+    """ys at x, linear between the points (xs increasing)."""
+    import bisect as bs
+    i = min(max(bs.bisect(xs, x) - 1, 0), len(xs) - 2)
+    return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
 
 
 def _lead(shape: dict) -> float:
@@ -171,8 +195,7 @@ def _tail(shape: dict) -> float:
 
 
 class Preset(str):
-    """The slew of an edge that only sets a state up (a preamble): a plain ramp, two PWL
-    points instead of the shape's eleven (ngspice cuts its step at each)."""
+    """The slew of an edge that only sets a state up (a preamble): a plain ramp."""
 
 
 PRESET = Preset("20p")
@@ -180,15 +203,25 @@ RAMP = {e: ((-1 / 1.2, 0.0), (1 / 1.2, 1.0)) for e in ("rise", "fall")}  # 20-80
 
 
 def _pwl(pin: str, level: float, edges: list[tuple[str, float, str]], shape: dict) -> str:
-    """A PWL source from its first level and edges (50 % time, new level, 20-80 % slew),
-    each edge in the driver's shape (a PRESET edge a plain ramp); times and slews may be
-    parameter expressions."""
-    points = [f"0 {level:g}"]
+    """A source from its first level and edges (50 % time, new level, 20-80 % slew), each
+    edge in the driver's shape (a PRESET edge a plain ramp); times and slews may be
+    parameter expressions. The edges add up (a B source with one pwl() of each edge's own,
+    from 0 to 1 and flat on both sides), so two edges may overlap, as in a narrow pulse.
+    (ngspice reads parameter expressions in the points only where the expression begins
+    with a pwl(): the first level comes last.)"""
+    terms, first = [], level
     for t50, new, slew in edges:
-        for k, u in (RAMP if isinstance(slew, Preset) else shape)["rise" if new > level else "fall"]:
-            points.append(f"'{t50}{k:+.4f}*{slew}' {level + (new - level) * u:.6g}")
+        points = ", ".join(f"{{{t50}{k:+.4f}*{slew}}}, {u:.6g}" for k, u in
+                           (RAMP if isinstance(slew, Preset) else shape)["rise" if new > level else "fall"])
+        terms.append(f"pwl(time, 0, 0, {points}, 1, 1)*({new - level:g})")
         level = new
-    return f"V{pin} {pin} 0 PWL({' '.join(points)})"
+    return f"B{pin} {pin} 0 V = {' + '.join(terms + [f'{first:g}'])}"
+
+
+def _step(step: float, slews: list[float]) -> float:
+    """A run's step: at most `step`, and short enough to sample each of its shaped input
+    edges EDGE_SAMPLES times (rounded to 0.1 ps so that the steps repeat)."""
+    return round(min([step] + [s / EDGE_SAMPLES for s in slews]) * 1e13) * 1e-13
 
 
 def _head(netlist: Path, cell: str, corner: sim.Corner, bias: sim.Bias, name: str) -> list[str]:
@@ -254,7 +287,7 @@ def _timing(bench: Bench, shape: dict, slew: float, load: float, cmax: float) ->
     shortest = max(unloaded, 0.4 * MAX_TRANSITION * load / cmax)
     step = min(max(shortest / STEP_PER_EDGE, MIN_STEP), MAX_STEP)
     return {"t1": t1, "gap": gap, "lead": lead, "stop": t1 + bench.span * gap + response,
-            "step": round(step * 1e12, 1) * 1e-12}
+            "step": _step(step, [slew])}
 
 
 def _deck(bench: Bench, corner: sim.Corner, bias: sim.Bias, name: str) -> list[str]:
@@ -395,28 +428,29 @@ def limit(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> tu
 
 
 def paced(bench: Bench, pace: tuple[float, float, float]) -> Bench:
-    """The bench with its measured pace: 80 % of its shortest edges (rounded to 0.1 ps so the
-    steps repeat), and its delay x 1.5 + 50 ps as its own delay where that is longer than
-    the bench's bound. (The bound as a floor was tried against omw_aoi21_1's A1 arc, 5 %
-    fast at the fastest point against the independent bench; it did not change it and
-    tripled the cost: to be taken out again, issue 16's open items in the README.)"""
+    """The bench with its measured pace: 80 % of its shortest edges and its delay x 1.5 +
+    50 ps as its own delay (rounded to 0.1 ps so that the steps repeat)."""
     fast, slow, delay = pace
     r = lambda x: round(x * 1e13) * 1e-13
-    return replace(bench, shortest=(r(0.8 * fast), r(0.8 * slow)), base=max(bench.base, r(1.5 * delay + 50e-12)))
+    return replace(bench, shortest=(r(0.8 * fast), r(0.8 * slow)), base=r(1.5 * delay + 50e-12))
 
 
-def arc_bench(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str,
+def arc_bench(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str, edge: str,
               corner: sim.Corner, shape: dict) -> Bench:
-    """A combinational arc (or the latch's D -> Q with GATE high in `side`): the input
-    rises at t1 and falls at t1 + gap."""
+    """A combinational arc (or the latch's D -> Q with GATE high in `side`) for one input
+    edge ('rise'/'fall') at t1, from the operating point before it: a node between series
+    devices that floats before the edge (omw_aoi21_1's, omw_nor2_1's PMOS stack) drifts for
+    a long time after a previous edge, and the delay with it (omw_aoi21_1 A1 -> Y rising at
+    20 ps, tt: 48.4 ps 0.4 ns after the input's rise, 51.1 ps from the operating point, the
+    worst history)."""
     v = corner.vdd
-    stimulus = [_pwl(pin, 0, [("t1", v, "tslew"), ("t1+gap", 0, "tslew")], shape)]
+    start, end = (0, v) if edge == "rise" else (v, 0)
+    stimulus = [_pwl(pin, start, [("t1", end, "tslew")], shape)]
     stimulus += [f"V{p} {p} 0 {val * v}" for p, val in side.items()]
-    out_r, out_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    meas = _edge_meas(pin, "rise", 1, out, out_r, v) + _edge_meas(pin, "fall", 1, out, out_f, v)
+    out_edge = edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
     state = "".join(f"_{p}{val}" for p, val in sorted(side.items()))
-    return Bench(cell, netlist, out, f"{cell}_{pin}_{out}{state}", tuple(stimulus), tuple(meas),
-                 (out_r, out_f), ((0, 1), (1, None)), 1, 0.1e-9, 0.3e-9)
+    return Bench(cell, netlist, out, f"{cell}_{pin}_{edge}_{out}{state}", tuple(stimulus),
+                 tuple(_edge_meas(pin, edge, 1, out, out_edge, v)), (out_edge,), ((0, None),), 0, 0.1e-9, 0.3e-9)
 
 
 def clock_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: dict) -> Bench:
@@ -650,7 +684,7 @@ def bisect(netlist: Path, cell: str, out: str, probe: Probe, points: list[tuple[
     for cs, ds in points:
         lo, hi, tc, stop = probe_timing(probe, shape, cs, ds)
         ranges.append((lo, hi))
-        tran = f"tran {PROBE_TSTEP} {_ns(stop)}"
+        tran = f"tran {_step(PROBE_TSTEP, [cs, ds]):g} {_ns(stop)}"
         lines += [f"alterparam cs={cs:g}", f"alterparam ds={ds:g}", f"alterparam tc={tc:g}"]
         ref = ref_of(cs, ds)
         if probe.check in ("rise", "fall") and ref not in refs_run:
@@ -698,11 +732,6 @@ def _constraint_points() -> list[tuple[float, float]]:
     return [(c, d) for c in CSLEWS for d in CSLEWS]
 
 
-def _narrowest(shape: dict) -> float:
-    """The narrowest pulse of PULSE_SLEW edges whose PWL points still follow in time."""
-    return (_lead(shape) + _tail(shape)) * PULSE_SLEW + 5e-12
-
-
 def flop_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], Probe]:
     """(constrained pin, timing type, rise/fall constraint) -> probe of the flip-flop, and
     (pin, 'min_pulse_width', high/low) -> probe. CLK rises at tc for the test; before it,
@@ -715,7 +744,7 @@ def flop_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], 
     release = pwl(r, 0, [("0.2n", v, fast)])
     dd = lambda first, edges: pwl(d, first, edges)
     su, ho = dict(lo=-0.3e-9, hi=0.9e-9), dict(lo=-0.8e-9, hi=0.4e-9)
-    pw = dict(lo=_narrowest(shape), hi=0.85e-9, widen=False)
+    pw = dict(lo=PULSE_NARROWEST, hi=0.85e-9, widen=False)
     return {
         (d, "setup_rising", "rise"): (Probe((clk_test, release, dd(0, [("tc-tt", v, "ds")])), "rise", **su)),
         (d, "setup_rising", "fall"): (Probe((clk_test, release, dd(v, [("tc-tt", 0, "ds")])), "fall", **su)),
@@ -755,7 +784,7 @@ def latch_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str],
         (d, "hold_falling", "fall"): (Probe((close, pwl(d, v, [("tc+tt", 0, "ds")])), "high", **ho)),
         (g, "min_pulse_width", "high"): (Probe((
             pwl(g, v, [("0.5n", 0, fast), ("tc", v, "cs"), ("tc+tt", 0, "cs")]),
-            pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=_narrowest(shape), hi=0.85e-9, widen=False)),
+            pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=PULSE_NARROWEST, hi=0.85e-9, widen=False)),
     }
 
 
@@ -775,23 +804,27 @@ def _inputs(cell: str, spec: dict) -> list[str]:
 
 def benches(cell: str, netlist: Path, corner: sim.Corner, shape: dict) -> list[tuple[tuple, Bench]]:
     """Every arc of the cell as (key, bench): key ('arc', pin, output, timing sense, timing
-    type, side state, the state's sense) or ('comparator', output) for the sense latch's
-    two clock arcs of one output."""
+    type, side state, the state's sense, the input edge or 'both') or ('comparator', output)
+    for the sense latch's two clock arcs of one output."""
     spec = verilog.definition(ROOT / "cells" / cell)
     seq = spec.get("sequential")
     out = []
+
+    def each_edge(pin: str, o: str, sense: str, kind: str, side: dict, state_sense: str) -> None:
+        for edge in ("rise", "fall"):
+            out.append((("arc", pin, o, sense, kind, tuple(side.items()), state_sense, edge),
+                        arc_bench(netlist, cell, pin, o, side, state_sense, edge, corner, shape)))
+
     if seq:
         clk = seq.get("clock") or seq["enable"]
-        out.append((("arc", clk, seq["output"], "non_unate", "rising_edge", (), "non_unate"),
+        out.append((("arc", clk, seq["output"], "non_unate", "rising_edge", (), "non_unate", "both"),
                     clock_bench(netlist, cell, seq, corner, shape)))
         if seq["kind"] == "latch":
-            side = {seq["enable"]: 1}
-            out.append((("arc", seq["data"], seq["output"], "positive_unate", "combinational",
-                         tuple(side.items()), "positive_unate"),
-                        arc_bench(netlist, cell, seq["data"], seq["output"], side, "positive_unate", corner, shape)))
+            each_edge(seq["data"], seq["output"], "positive_unate", "combinational", {seq["enable"]: 1},
+                      "positive_unate")
         else:
-            out.append((("arc", seq["reset_b"], seq["output"], "positive_unate", "clear", (), "positive_unate"),
-                        clear_bench(netlist, cell, seq, corner, shape)))
+            out.append((("arc", seq["reset_b"], seq["output"], "positive_unate", "clear", (), "positive_unate",
+                         "fall"), clear_bench(netlist, cell, seq, corner, shape)))
     elif "comparator" in spec:
         comp = {**spec["comparator"], "spec": spec["spec"]}
         for o in (comp["output"], comp["output_b"]):
@@ -799,8 +832,7 @@ def benches(cell: str, netlist: Path, corner: sim.Corner, shape: dict) -> list[t
     else:
         for arc in arcs(spec):
             for state, sense in zip(arc.states, arc.senses):
-                out.append((("arc", arc.pin, arc.out, arc.sense, "combinational", state, sense),
-                            arc_bench(netlist, cell, arc.pin, arc.out, dict(state), sense, corner, shape)))
+                each_edge(arc.pin, arc.out, arc.sense, "combinational", dict(state), sense)
     return out
 
 
@@ -919,12 +951,13 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
         elif part == "leakages":
             data["leakage"].update(value)
         elif part == "arc":
-            # (pin, output, timing sense, timing type) -> [(side state, its sense, tables)]
-            data["arcs"].setdefault(key[4:8], []).append((key[8], key[9], value))
+            # (pin, output, timing sense, timing type) -> {(side state, its sense): tables},
+            # each input edge's tables from a run of its own
+            data["arcs"].setdefault(key[4:8], {}).setdefault((key[8], key[9]), {}).update(value)
         elif part == "comparator":
             clk = verilog.definition(ROOT / "cells" / key[0])["comparator"]["clock"]
             for kind, t in zip(("rising_edge", "falling_edge"), comparator_arcs(value)):
-                data["arcs"][(clk, key[4], "non_unate", kind)] = [((), "non_unate", t)]
+                data["arcs"][(clk, key[4], "non_unate", kind)] = {((), "non_unate"): t}
         elif part == "probe":
             pin, kind, edge = key[4:]
             if kind == "min_pulse_width":
@@ -932,7 +965,7 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
             else:
                 data["constraints"].setdefault((pin, kind), {})[edge] = value
     for data in results.values():
-        data["arcs"] = {k: sorted(v, key=lambda s: s[0]) for k, v in sorted(
+        data["arcs"] = {k: sorted((*state, t) for state, t in v.items()) for k, v in sorted(
             data["arcs"].items(), key=lambda kv: (kv[0][1], kv[0][0], kv[0][3] != "rising_edge", kv[0][3]))}
     return results
 

@@ -12,8 +12,8 @@ that fastest edge (and the table read there).
 
 The arc: a combinational cell's arc with the most sensitizing states (aoi21's B1, the mux's
 S; where the arc is split by `when`, the states whose tables are the largest at these
-points), the flip-flop's CLK -> Q, the latch's GATE -> Q, the sense latch's CLK -> Q (its
-rise and fall). The drive: the weakest omw_inv whose own table (at the pin's capacitance) is at most
+points), the flip-flop's CLK -> Q, the latch's GATE -> Q, the sense latch's CLK -> Q as it
+decides (rising_edge; the precharge would double its cost, already the largest). The drive: the weakest omw_inv whose own table (at the pin's capacitance) is at most
 0.6 of the slew wanted.
 
 The differences per cell are written to build/checks/independent/driven_<file>.md (the
@@ -130,6 +130,8 @@ def _driven(name: str, cell: str) -> tuple:
         for arc in arcs:
             for c, level in bench.driven_copies(arc, kind, slew, load, corner, settle, drive,
                                                 arcset.sense_spec(cell)):
+                if arc.kind == "sense" and level == 0:
+                    continue  # the sense latch's arc here is the decision (rising_edge)
                 copies.append(c)
                 targets.append((arc.pin, level, slew, guess))
                 keys.append(arc)

@@ -11,20 +11,40 @@ SHAPE = {"rise": ((-0.95, 0.0), (-0.6, 0.1), (-0.45, 0.2), (0.0, 0.5), (0.55, 0.
          "fall": ((-1.0, 0.0), (-0.7, 0.1), (-0.49, 0.2), (0.0, 0.5), (0.51, 0.8), (0.78, 0.9), (2.4, 1.0))}
 
 
-def _points(source: str, **params) -> list[tuple[float, float]]:
-    """The (time, volts) points of a PWL source line, its times evaluated with params."""
-    body = source[source.index("PWL(") + 4:source.rindex(")")].split()
-    out = []
-    for t, v in zip(body[::2], body[1::2]):
-        expr = t.strip("'")
+def _wave(source: str, **params):
+    """The voltage of a source line (`B... V = pwl(time, ...)*(step) + ... + level`) as a
+    function of time, its points' times evaluated with params, and the times of its
+    points (it is linear between them)."""
+    import re
+
+    def number(text: str) -> float:
+        expr = text.strip().strip("{}")
         for name, value in params.items():
             expr = expr.replace(name, repr(value))
-        out.append((eval(expr.replace("n", "e-9").replace("p", "e-12")), float(v)))
-    return out
+        return eval(expr.replace("n", "e-9").replace("p", "e-12"))
+
+    body = source[source.index("V = ") + 4:]
+    edges = []
+    for points, step in re.findall(r"pwl\(time, (.*?), 1, 1\)\*\((.*?)\)", body):
+        values = [number(x) for x in points.split(",")]
+        edges.append((list(zip(values[::2], values[1::2])) + [(1.0, 1.0)], float(step)))
+    first = float(body.rsplit("+", 1)[1])
+
+    def at(t: float) -> float:
+        v = first
+        for points, step in edges:
+            assert all(b[0] > a[0] for a, b in zip(points, points[1:]))  # pwl() times increase
+            v += step * next(ua + (ub - ua) * (t - ta) / (tb - ta) for (ta, ua), (tb, ub)
+                             in zip(points, points[1:]) if ta <= t <= tb)
+        return v
+    return at, sorted({t for points, _ in edges for t, _ in points})
 
 
-def _crossing(points, level):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+def _crossing(wave, level: float, begin: float, end: float) -> float:
+    at, times = wave
+    ts = [begin] + [t for t in times if begin < t < end] + [end]
+    for t0, t1 in zip(ts, ts[1:]):
+        v0, v1 = at(t0), at(t1)
         if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
             return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     raise AssertionError(f"no crossing of {level}")
@@ -33,16 +53,25 @@ def _crossing(points, level):
 @pytest.mark.parametrize("slew", [20e-12, 0.3e-9, 1e-9])
 def test_the_slew_index_is_the_shaped_edges_20_80_time(slew):
     """An edge at 2 ns of slew s: 50 % at 2 ns, 20 % to 80 % in s, on the rising and the
-    falling edge; a source from 1.2 V starts there."""
-    pwl = liberty._pwl("A", 0, [("tq", 1.2, "ts"), ("tq+4n", 0, "ts")], SHAPE)
-    points = _points(pwl, tq=2e-9, ts=slew)
-    assert points[0] == (0.0, 0.0)
-    assert all(b[0] > a[0] for a, b in zip(points[1:], points[2:]))  # PWL times increase
-    rise, fall = points[:len(points) // 2 + 1], points[len(points) // 2:]
-    assert _crossing(rise, 0.6) == pytest.approx(2e-9, abs=1e-15)
-    assert _crossing(rise, 0.96) - _crossing(rise, 0.24) == pytest.approx(slew, rel=1e-9)
-    assert _crossing(fall, 0.6) == pytest.approx(6e-9, abs=1e-15)
-    assert _crossing(fall, 0.24) - _crossing(fall, 0.96) == pytest.approx(slew, rel=1e-9)
+    falling edge; a source from 0 V starts there and ends at its last level."""
+    wave = _wave(liberty._pwl("A", 0, [("tq", 1.2, "ts"), ("tq+4n", 0, "ts")], SHAPE), tq=2e-9, ts=slew)
+    assert wave[0](0.0) == 0.0 and wave[0](6e-9 + 3 * slew) == pytest.approx(0.0, abs=1e-12)
+    rise = lambda u: _crossing(wave, u, 2e-9 - 1.5 * slew, 2e-9 + 3 * slew)
+    fall = lambda u: _crossing(wave, u, 6e-9 - 1.5 * slew, 6e-9 + 3 * slew)
+    assert rise(0.6) == pytest.approx(2e-9, abs=1e-15)
+    assert rise(0.96) - rise(0.24) == pytest.approx(slew, rel=1e-9)
+    assert fall(0.6) == pytest.approx(6e-9, abs=1e-15)
+    assert fall(0.24) - fall(0.96) == pytest.approx(slew, rel=1e-9)
+
+
+def test_overlapping_edges_add_up():
+    """A pulse one slew wide: its two edges overlap and it stays a runt (the narrowest
+    pulse a pulse-width search starts from), back on its first level after it."""
+    slew = liberty.PULSE_NARROWEST
+    at, _ = _wave(liberty._pwl("A", 0, [("tq", 1.2, "ts"), ("tq+ts", 0, "ts")], SHAPE), tq=2e-9, ts=slew)
+    peak = max(at(2e-9 + slew * k / 100) for k in range(-100, 200))
+    assert 0.6 < peak < 1.2 * 0.95
+    assert at(2e-9 + 4 * slew) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_table_loads_end_at_max_capacitance():
@@ -66,7 +95,8 @@ def test_max_capacitance_is_the_least_over_the_arcs_rounded_down():
 @pytest.mark.parametrize("fraction", liberty.LOAD_FRACTIONS)
 def test_every_table_point_leaves_room_for_its_edges(slew, fraction):
     """The next input edge starts after the last has ended, and the step is at most an
-    eighth of the shortest output edge (here 12 ps near no load)."""
+    eighth of the shortest output edge (here 12 ps near no load) and samples the input
+    edge EDGE_SAMPLES times."""
     bench = liberty.Bench("c", None, "Y", "c", (), (), ("rise", "fall"), ((0, 1), (1, None)), 1, 0.1e-9,
                           0.2e-9, shortest=(12e-12, 60e-12))
     t = liberty._timing(bench, SHAPE, slew, fraction * 100e-15, 100e-15)
@@ -77,4 +107,5 @@ def test_every_table_point_leaves_room_for_its_edges(slew, fraction):
     mt = liberty.MAX_TRANSITION
     shortest = max(12e-12 + 48e-12 * (slew - liberty.SLEWS[0]) / (mt - liberty.SLEWS[0]), 0.4 * mt * fraction)
     assert t["step"] <= max(shortest / liberty.STEP_PER_EDGE, liberty.MIN_STEP) + 0.05e-12
+    assert t["step"] <= slew / liberty.EDGE_SAMPLES + 0.05e-12
     assert liberty.MIN_STEP <= t["step"] <= liberty.MAX_STEP

@@ -40,7 +40,7 @@ by the check that should find it. From the project they take only the extracted 
   after 0.6 ns high, 142.8 after 1 ns, 144.0 from 2 ns on; tt, 20 ps, 1.2 fF). The pins of
   the flip-flop and latch come from the Liberty's `ff`/`latch` groups, the sense latch's from
   its definition.json. Driven bench: the pin driven by a chain of three omw_inv (two halving
-  stages before omw_inv_<drive>; three omw_inv_8 for the fastest slews), the last stage's
+  stages before omw_inv_<drive>), the last stage's
   extra load tuned in the ngspice `.control` loop (a proportional step, then secant steps,
   3 in all; the slew came within 0.01 % after the third) to the slew wanted.
 - `arcset.py`: which arcs lead into each output and the sweeps that run them.
@@ -80,8 +80,10 @@ below is against the 7 x 7 files of issue 16 (the trial run that became `lib/`).
   below: understated, and a router buffers what it need not). Measured: with the
   characterizer's edge, all 68 outputs of the four files within 0.065 %; damaged
   (max_capacitance x 1.1 and x 0.9, simulated again) they move by 8 to 10 %.
-- `test_interp.py`: every default arc of every cell (the worst of its side states: every
-  state, or where the arc is split by `when`, the states whose tables are the largest) at
+- `test_interp.py`: every default arc of every combinational cell (the flip-flop, latch and
+  sense latch cost 376, 116 and 156 CPU-seconds more; run once they were within the
+  tolerances, largest 1.2 %, 2.0 % and 1.6 %), the worst of its side states (every state,
+  or where the arc is split by `when`, the states whose tables are the largest), at
   the centres of table cells (geometric midpoints) of the slew intervals but the first and
   last and the two smallest load intervals, against the table's bilinear interpolation, at
   tt, zero bias. The block was chosen from a scan of all 36 centres of 7 x 7 tables of the
@@ -94,12 +96,13 @@ below is against the 7 x 7 files of issue 16 (the trial run that became `lib/`).
   2.9 % (omw_inv_4). Damaged: one table value moved (so that a neighbouring point moves past
   the tolerance: at a centre a value weighs about a quarter) and every other axis point
   dropped (then 10 % and more off) must fail.
-- `test_driven.py` (issue 16, item 3): per cell one arc (the most side states; the
-  flip-flop's CLK -> Q, the latch's GATE -> Q, the sense latch's CLK -> Q), all its side
-  states, at the first, middle and last slew of the table and its middle load, the pin
-  driven by the chain above (the weakest drive whose table is at most 0.6 of the slew) tuned
-  to within 0.5 %; delay and transition against the table interpolated at the slew reached,
-  **TOL_DRIVEN 5 %**, tt, zero bias. Where no chain is fast enough (the table's first slew at
-  ss) the pin is driven at the fastest edge of three omw_inv_8 and the table read there.
+- `test_driven.py` (issue 16, item 3): per cell one arc (the most side states, the worst of
+  them as for `test_interp`; the flip-flop's CLK -> Q, the latch's GATE -> Q, the sense
+  latch's CLK -> Q as it decides), at the first, middle and last slew of the table and its
+  middle load, the pin driven by the chain above (the weakest drive whose table is at most
+  0.6 of the slew) tuned to within 0.5 %; delay and transition against the table
+  interpolated at the slew reached, **TOL_DRIVEN 5 %**, tt, zero bias. Where no chain is
+  fast enough (20 ps at ss) the pin is driven at the chain's fastest edge and the table read
+  there.
   Per point the table, the driven and the shaped bench's values go to
   `build/checks/independent/driven_<file>.md`.
