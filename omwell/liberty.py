@@ -218,6 +218,17 @@ def _pwl(pin: str, level: float, edges: list[tuple[str, float, str]], shape: dic
     return f"B{pin} {pin} 0 V = {' + '.join(terms + [f'{first:g}'])}"
 
 
+def _ramps(pin: str, level: float, edges: list[tuple[str, float, str]]) -> str:
+    """A PWL source of plain ramps (50 % time, new level, 20-80 % slew), for the pin
+    capacitances: ngspice's step breaks at its corners, so an edge's charge comes out within
+    0.2 % of a 1 ps step at 10 ps (with a B source, which sets no breakpoints, 3 % apart)."""
+    points = [f"0 {level:g}"]
+    for t50, new, slew in edges:
+        points += [f"'{t50}{k:+.4f}*{slew}' {level + (new - level) * u:g}" for k, u in RAMP["rise"]]
+        level = new
+    return f"V{pin} {pin} 0 PWL({' '.join(points)})"
+
+
 def _step(step: float, slews: list[float]) -> float:
     """A run's step: at most `step`, and short enough to sample each of its shaped input
     edges EDGE_SAMPLES times (rounded to 0.1 ps so that the steps repeat)."""
@@ -271,6 +282,7 @@ class Bench:
     # the shortest output edges at the fastest and the slowest input slew, near no load
     # (measured with the limit): they set the step of the tables' points
     shortest: tuple[float, float] = (MIN_STEP * STEP_PER_EDGE, MIN_STEP * STEP_PER_EDGE)
+    hold: float = 0.0  # the least time between two input edges (50 % to 50 %)
 
 
 def _timing(bench: Bench, shape: dict, slew: float, load: float, cmax: float) -> dict[str, float]:
@@ -278,7 +290,7 @@ def _timing(bench: Bench, shape: dict, slew: float, load: float, cmax: float) ->
     lead = _lead(shape) * slew + 0.05e-9
     response = bench.base + max(_tail(shape) * slew, slew / 2 + RESPONSE * MAX_TRANSITION * load / cmax)
     t1 = bench.t_start + lead + (RESPONSE * MAX_TRANSITION * load / cmax if bench.preset else 0.0)
-    gap = lead + response
+    gap = max(lead + response, bench.hold)
     # the shortest output edge this point can make: the edge near no load at this slew
     # (between the two measured ones) or the load's share of the limit's edge (the
     # fastest arc into an output may be 2.5 times as fast as the one that sets the limit)
@@ -486,11 +498,18 @@ def clear_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: 
                  ("fall",), ((0, None),), 0, 1.0e-9, 0.6e-9, preset=True)
 
 
+# The sense latch's clock stays high at least this long before the precharge: the decided
+# latch's inner nodes move until then, and the precharge is slowest after it (tt, zero
+# bias, 20 ps, 1.2 fF: 135.6 ps 0.68 ns after the clock's rise, 142.2 ps after 1 ns,
+# 143.9 ps from 2 ns on).
+SENSE_HOLD = 2e-9
+
+
 def comparator_bench(netlist: Path, cell: str, comp: dict, out: str, corner: sim.Corner, shape: dict) -> Bench:
     """The sense latch's clock arcs of one output, at its stated bias current and smallest
     input difference around its common mode, signed so that this output resolves low: CLK
-    rises at t1 (the output falls: rising_edge) and falls at t1 + gap (precharge, the
-    output rises again: falling_edge)."""
+    rises at t1 (the output falls: rising_edge) and falls at t1 + gap, no sooner than
+    SENSE_HOLD (precharge, the output rises again: falling_edge)."""
     v, spec = corner.vdd, comp["spec"]
     cm, dv = spec["input_common_mode_v"], spec["min_input_difference_mv"] * 1e-3
     low_wins = out == comp["output"]  # Q falls when INP < INN, QN when INP > INN
@@ -502,7 +521,7 @@ def comparator_bench(netlist: Path, cell: str, comp: dict, out: str, corner: sim
                 f"I{comp['bias']} 0 {comp['bias']} {spec['ibias_ua']:g}u"]
     meas = _edge_meas(clk, "rise", 1, out, "fall", v) + _edge_meas(clk, "fall", 1, out, "rise", v)
     return Bench(cell, netlist, out, f"{cell}_{clk}_{out}", tuple(stimulus), tuple(meas), ("fall", "rise"),
-                 ((0, 1), (1, None)), 1, 0.3e-9, 1.0e-9)
+                 ((0, 1), (1, None)), 1, 0.3e-9, 1.0e-9, hold=SENSE_HOLD)
 
 
 def comparator_arcs(t: dict) -> tuple[dict, dict]:
@@ -588,7 +607,7 @@ def pin_capacitances(netlist: Path, cell: str, spec: dict, inputs: list[str], co
                 if p == pin:
                     edges.append((_ns(CAP_EDGE), (1 - levels[p]) * v, _ns(CAP_SLEW)))
                 # plain ramps: the charge of an edge does not depend on its shape
-                lines.append(_pwl(f"{p}_{k}", first[p] * v, edges, RAMP))
+                lines.append(_ramps(f"{p}_{k}", first[p] * v, edges))
             lines.append(f"X{k} {' '.join(p if p in verilog.POWER else f'{p}_{k}' for p in ports)} {cell}")
             meas.append(f".meas tran q{k} integ i(V{pin}_{k}) from={_ns(CAP_EDGE - 0.2e-9)} "
                         f"to={_ns(CAP_EDGE + 1.3e-9)}")

@@ -199,7 +199,7 @@ def _sparse(text: str) -> str:
     return str(lib)
 
 
-@pytest.mark.parametrize("cell", ["omw_inv_1", "omw_mux2_1"])
+@pytest.mark.parametrize("cell", ["omw_inv_1", "omw_nand2_1"])
 def test_sparse_grid_is_caught(cell):
     name = FILES[0]
     faults = interp_faults(_sparse(LIBS[name].read_text()), name, cell, _interp_sims(name, cell))

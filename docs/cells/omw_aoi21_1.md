@@ -24,7 +24,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | A1 (input) | 5.83 | 5.90 | 5.54 | 5.62 |
 | A2 (input) | 5.69 | 5.76 | 5.38 | 5.48 |
 | B1 (input) | 5.37 | 5.43 | 5.12 | 5.19 |
-| Y (output) | 156.10 | 175.10 | 99.60 | 114.40 |
+| Y (output) | 157.20 | 176.30 | 100.20 | 115.20 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -36,41 +36,41 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A1 → Y rise delay, ps | 86.9 | 76.6 | 123.7 | 109.0 |
-| A1 → Y fall delay, ps | 92.6 | 83.9 | 130.4 | 118.2 |
-| A1 → Y rise transition, ps | 56.3 | 52.6 | 80.3 | 73.3 |
-| A1 → Y fall transition, ps | 62.0 | 58.4 | 89.3 | 83.1 |
-| A1 → Y rise energy, fJ | 11.80 | 12.35 | 9.31 | 9.87 |
-| A1 → Y fall energy, fJ | -0.08 | -0.08 | 0.29 | 0.31 |
-| A2 → Y rise delay, ps | 95.4 | 84.7 | 135.1 | 119.8 |
-| A2 → Y fall delay, ps | 95.1 | 84.8 | 137.0 | 122.7 |
-| A2 → Y rise transition, ps | 62.0 | 58.1 | 89.1 | 81.4 |
-| A2 → Y fall transition, ps | 56.3 | 52.6 | 84.5 | 78.1 |
-| A2 → Y rise energy, fJ | 13.81 | 14.36 | 10.79 | 11.37 |
-| A2 → Y fall energy, fJ | 0.12 | 0.21 | 0.45 | 0.61 |
-| B1 → Y rise delay, ps | 87.5 | 78.8 | 120.7 | 107.5 |
-| B1 → Y fall delay, ps | 71.3 | 64.1 | 98.8 | 88.9 |
-| B1 → Y rise transition, ps | 67.0 | 63.3 | 92.8 | 85.6 |
-| B1 → Y fall transition, ps | 54.6 | 51.5 | 74.5 | 69.6 |
-| B1 → Y rise energy, fJ | 8.94 | 9.12 | 7.13 | 7.26 |
-| B1 → Y fall energy, fJ | -1.26 | -0.99 | -0.81 | -0.58 |
-| B1 → Y when `!A1 & !A2` rise delay, ps | 67.5 | 60.0 | 92.9 | 82.1 |
-| B1 → Y when `!A1 & !A2` fall delay, ps | 70.3 | 63.1 | 97.7 | 87.7 |
-| B1 → Y when `!A1 & !A2` rise transition, ps | 51.3 | 48.7 | 67.6 | 63.1 |
-| B1 → Y when `!A1 & !A2` fall transition, ps | 45.4 | 42.7 | 62.0 | 58.0 |
+| A1 → Y rise delay, ps | 90.7 | 79.5 | 128.9 | 112.9 |
+| A1 → Y fall delay, ps | 91.6 | 83.0 | 129.3 | 117.2 |
+| A1 → Y rise transition, ps | 54.8 | 51.5 | 79.2 | 72.2 |
+| A1 → Y fall transition, ps | 61.5 | 58.0 | 89.0 | 82.6 |
+| A1 → Y rise energy, fJ | 12.46 | 12.91 | 9.81 | 10.33 |
+| A1 → Y fall energy, fJ | -0.11 | -0.10 | 0.26 | 0.28 |
+| A2 → Y rise delay, ps | 99.0 | 87.4 | 140.2 | 123.7 |
+| A2 → Y fall delay, ps | 94.1 | 84.0 | 136.0 | 121.8 |
+| A2 → Y rise transition, ps | 60.8 | 57.0 | 88.2 | 80.6 |
+| A2 → Y fall transition, ps | 55.9 | 52.3 | 84.2 | 77.8 |
+| A2 → Y rise energy, fJ | 14.43 | 14.90 | 11.25 | 11.79 |
+| A2 → Y fall energy, fJ | 0.10 | 0.19 | 0.42 | 0.58 |
+| B1 → Y rise delay, ps | 87.0 | 78.3 | 120.1 | 107.0 |
+| B1 → Y fall delay, ps | 70.6 | 63.5 | 97.8 | 88.0 |
+| B1 → Y rise transition, ps | 66.8 | 63.0 | 92.5 | 85.3 |
+| B1 → Y fall transition, ps | 54.0 | 50.8 | 73.7 | 68.8 |
+| B1 → Y rise energy, fJ | 8.93 | 9.11 | 7.12 | 7.25 |
+| B1 → Y fall energy, fJ | -1.26 | -1.00 | -0.80 | -0.58 |
+| B1 → Y when `!A1 & !A2` rise delay, ps | 67.2 | 59.8 | 92.3 | 81.7 |
+| B1 → Y when `!A1 & !A2` fall delay, ps | 69.6 | 62.5 | 96.6 | 86.8 |
+| B1 → Y when `!A1 & !A2` rise transition, ps | 51.0 | 48.5 | 67.2 | 62.7 |
+| B1 → Y when `!A1 & !A2` fall transition, ps | 44.8 | 42.3 | 61.3 | 57.3 |
 | B1 → Y when `!A1 & !A2` rise energy, fJ | 8.22 | 8.42 | 6.58 | 6.71 |
-| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.30 | -1.08 | -0.84 | -0.67 |
-| B1 → Y when `!A1 & A2` rise delay, ps | 77.6 | 69.2 | 107.5 | 95.0 |
-| B1 → Y when `!A1 & A2` fall delay, ps | 70.8 | 63.6 | 98.3 | 88.4 |
-| B1 → Y when `!A1 & A2` rise transition, ps | 62.4 | 58.8 | 85.2 | 78.6 |
-| B1 → Y when `!A1 & A2` fall transition, ps | 45.1 | 42.4 | 61.7 | 57.6 |
-| B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.39 | 6.58 | 6.70 |
+| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.30 | -1.09 | -0.84 | -0.67 |
+| B1 → Y when `!A1 & A2` rise delay, ps | 77.2 | 69.0 | 107.0 | 94.6 |
+| B1 → Y when `!A1 & A2` fall delay, ps | 70.1 | 63.0 | 97.3 | 87.5 |
+| B1 → Y when `!A1 & A2` rise transition, ps | 62.1 | 58.5 | 84.7 | 78.3 |
+| B1 → Y when `!A1 & A2` fall transition, ps | 44.5 | 42.0 | 60.9 | 56.9 |
+| B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.39 | 6.57 | 6.70 |
 | B1 → Y when `!A1 & A2` fall energy, fJ | -1.25 | -1.03 | -0.79 | -0.62 |
-| B1 → Y when `A1 & !A2` rise delay, ps | 87.5 | 78.8 | 120.7 | 107.5 |
-| B1 → Y when `A1 & !A2` fall delay, ps | 71.3 | 64.1 | 98.8 | 88.9 |
-| B1 → Y when `A1 & !A2` rise transition, ps | 67.0 | 63.3 | 92.8 | 85.6 |
-| B1 → Y when `A1 & !A2` fall transition, ps | 54.6 | 51.5 | 74.5 | 69.6 |
-| B1 → Y when `A1 & !A2` rise energy, fJ | 10.39 | 10.56 | 8.23 | 8.36 |
+| B1 → Y when `A1 & !A2` rise delay, ps | 87.0 | 78.3 | 120.1 | 107.0 |
+| B1 → Y when `A1 & !A2` fall delay, ps | 70.6 | 63.5 | 97.8 | 88.0 |
+| B1 → Y when `A1 & !A2` rise transition, ps | 66.8 | 63.0 | 92.5 | 85.3 |
+| B1 → Y when `A1 & !A2` fall transition, ps | 54.0 | 50.8 | 73.7 | 68.8 |
+| B1 → Y when `A1 & !A2` rise energy, fJ | 10.35 | 10.52 | 8.20 | 8.33 |
 | B1 → Y when `A1 & !A2` fall energy, fJ | -1.24 | -0.87 | -0.79 | -0.46 |
 
 ## Leakage

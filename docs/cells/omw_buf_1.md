@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 102.5 | 91.1 | 147.3 | 130.5 |
-| A → X fall delay, ps | 95.4 | 84.5 | 135.6 | 119.8 |
-| A → X rise transition, ps | 30.9 | 28.4 | 46.4 | 41.7 |
-| A → X fall transition, ps | 26.6 | 24.4 | 41.8 | 37.5 |
-| A → X rise energy, fJ | 3.82 | 4.04 | 3.21 | 3.36 |
-| A → X fall energy, fJ | 9.85 | 10.13 | 7.81 | 8.01 |
+| A → X rise delay, ps | 101.6 | 90.4 | 146.1 | 129.5 |
+| A → X fall delay, ps | 95.0 | 84.2 | 135.0 | 119.3 |
+| A → X rise transition, ps | 30.7 | 28.3 | 46.3 | 41.6 |
+| A → X fall transition, ps | 26.6 | 24.4 | 41.7 | 37.5 |
+| A → X rise energy, fJ | 3.82 | 4.03 | 3.21 | 3.36 |
+| A → X fall energy, fJ | 9.86 | 10.12 | 7.81 | 8.01 |
 
 ## Leakage
 

@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.06 | 4.10 | 3.86 | 3.92 |
-| X (output) | 475.00 | 527.90 | 305.10 | 347.10 |
+| X (output) | 475.00 | 528.00 | 305.10 | 347.10 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,11 +34,11 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 116.7 | 104.0 | 167.2 | 148.3 |
-| A → X fall delay, ps | 113.5 | 101.3 | 159.6 | 141.6 |
-| A → X rise transition, ps | 33.8 | 31.2 | 50.9 | 45.8 |
-| A → X fall transition, ps | 31.8 | 29.1 | 49.4 | 44.4 |
-| A → X rise energy, fJ | 7.65 | 8.02 | 6.22 | 6.52 |
+| A → X rise delay, ps | 115.7 | 103.1 | 166.0 | 147.2 |
+| A → X fall delay, ps | 113.0 | 100.9 | 158.8 | 141.0 |
+| A → X rise transition, ps | 33.7 | 31.0 | 50.8 | 45.6 |
+| A → X fall transition, ps | 31.8 | 29.1 | 49.3 | 44.3 |
+| A → X rise energy, fJ | 7.65 | 8.02 | 6.22 | 6.53 |
 | A → X fall energy, fJ | 13.05 | 13.34 | 10.38 | 10.61 |
 
 ## Leakage

@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.87 | 4.96 | 4.67 | 4.73 |
-| X (output) | 946.00 | 1051.50 | 608.00 | 691.90 |
+| X (output) | 946.10 | 1051.70 | 608.10 | 692.00 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 136.4 | 121.9 | 194.4 | 172.7 |
-| A → X fall delay, ps | 131.7 | 117.7 | 184.6 | 163.7 |
-| A → X rise transition, ps | 38.2 | 34.9 | 57.2 | 51.3 |
-| A → X fall transition, ps | 36.1 | 32.9 | 55.5 | 49.7 |
-| A → X rise energy, fJ | 15.45 | 16.07 | 12.34 | 12.81 |
-| A → X fall energy, fJ | 20.90 | 21.48 | 16.50 | 16.95 |
+| A → X rise delay, ps | 135.1 | 120.8 | 193.0 | 171.4 |
+| A → X fall delay, ps | 131.1 | 117.2 | 183.7 | 162.9 |
+| A → X rise transition, ps | 38.0 | 34.8 | 57.1 | 51.3 |
+| A → X fall transition, ps | 36.0 | 32.8 | 55.5 | 49.6 |
+| A → X rise energy, fJ | 15.46 | 16.06 | 12.35 | 12.82 |
+| A → X fall energy, fJ | 20.90 | 21.48 | 16.50 | 16.96 |
 
 ## Leakage
 

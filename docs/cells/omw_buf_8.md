@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 7.60 | 7.67 | 7.23 | 7.35 |
-| X (output) | 1867.40 | 2074.00 | 1204.30 | 1370.00 |
+| X (output) | 1867.50 | 2074.00 | 1204.40 | 1370.10 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 143.3 | 128.7 | 201.9 | 180.3 |
-| A → X fall delay, ps | 144.5 | 129.3 | 202.9 | 179.9 |
-| A → X rise transition, ps | 40.4 | 37.0 | 60.0 | 54.1 |
-| A → X fall transition, ps | 40.2 | 36.5 | 61.5 | 54.9 |
-| A → X rise energy, fJ | 31.39 | 32.61 | 24.95 | 25.88 |
-| A → X fall energy, fJ | 38.87 | 40.17 | 30.63 | 31.61 |
+| A → X rise delay, ps | 142.0 | 127.5 | 200.6 | 179.0 |
+| A → X fall delay, ps | 143.8 | 128.8 | 201.9 | 179.1 |
+| A → X rise transition, ps | 40.2 | 36.8 | 60.0 | 54.0 |
+| A → X fall transition, ps | 40.1 | 36.4 | 61.4 | 54.8 |
+| A → X rise energy, fJ | 31.41 | 32.60 | 24.97 | 25.89 |
+| A → X fall energy, fJ | 38.87 | 40.16 | 30.64 | 31.61 |
 
 ## Leakage
 

@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.57 | 4.61 | 4.35 | 4.42 |
-| X (output) | 316.50 | 354.10 | 186.50 | 212.30 |
+| X (output) | 316.40 | 354.10 | 186.50 | 212.30 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 102.8 | 91.5 | 147.4 | 130.7 |
-| A → X fall delay, ps | 96.7 | 85.7 | 138.3 | 122.2 |
-| A → X rise transition, ps | 26.2 | 24.4 | 38.6 | 35.1 |
-| A → X fall transition, ps | 27.8 | 25.5 | 44.0 | 39.5 |
-| A → X rise energy, fJ | 5.20 | 5.52 | 4.30 | 4.54 |
-| A → X fall energy, fJ | 11.56 | 11.84 | 9.18 | 9.40 |
+| A → X rise delay, ps | 101.8 | 90.7 | 146.2 | 129.6 |
+| A → X fall delay, ps | 96.3 | 85.4 | 137.7 | 121.8 |
+| A → X rise transition, ps | 26.1 | 24.2 | 38.5 | 34.9 |
+| A → X fall transition, ps | 27.8 | 25.4 | 43.9 | 39.5 |
+| A → X rise energy, fJ | 5.20 | 5.52 | 4.31 | 4.54 |
+| A → X fall energy, fJ | 11.55 | 11.83 | 9.18 | 9.40 |
 
 ## Leakage
 

@@ -24,7 +24,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | CLK (input) | 11.80 | 11.94 | 11.35 | 11.51 |
 | D (input) | 4.08 | 4.13 | 3.89 | 3.96 |
 | RESET_B (input) | 7.56 | 7.67 | 7.01 | 7.14 |
-| Q (output) | 243.20 | 270.60 | 156.40 | 178.40 |
+| Q (output) | 243.20 | 270.70 | 156.50 | 178.40 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -36,15 +36,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 353.6 | 312.6 | 557.2 | 484.6 |
-| CLK → Q (rising edge) fall delay, ps | 207.9 | 185.4 | 320.9 | 284.0 |
+| CLK → Q (rising edge) rise delay, ps | 352.4 | 311.6 | 552.8 | 482.8 |
+| CLK → Q (rising edge) fall delay, ps | 206.8 | 184.4 | 319.7 | 282.8 |
 | CLK → Q (rising edge) rise transition, ps | 47.6 | 42.8 | 75.7 | 67.3 |
 | CLK → Q (rising edge) fall transition, ps | 32.6 | 29.7 | 52.7 | 47.5 |
-| CLK → Q (rising edge) rise energy, fJ | 27.38 | 26.60 | 29.23 | 28.53 |
-| CLK → Q (rising edge) fall energy, fJ | 17.97 | 18.64 | 14.95 | 15.61 |
-| RESET_B → Q (clear) fall delay, ps | 133.3 | 119.6 | 189.3 | 168.8 |
-| RESET_B → Q (clear) fall transition, ps | 34.0 | 31.1 | 53.2 | 47.9 |
-| RESET_B → Q (clear) fall energy, fJ | 36.65 | 38.14 | 29.28 | 30.73 |
+| CLK → Q (rising edge) rise energy, fJ | 27.36 | 26.56 | 29.01 | 28.51 |
+| CLK → Q (rising edge) fall energy, fJ | 18.01 | 18.68 | 14.98 | 15.65 |
+| RESET_B → Q (clear) fall delay, ps | 132.7 | 119.1 | 188.6 | 168.1 |
+| RESET_B → Q (clear) fall transition, ps | 33.9 | 31.0 | 53.2 | 47.8 |
+| RESET_B → Q (clear) fall energy, fJ | 36.56 | 38.08 | 29.25 | 30.65 |
 
 ## Timing checks at 0.2 ns clock and data slews
 
@@ -52,15 +52,15 @@ Found by bisection: the data edge nearest the clock edge at which Q still follow
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after CLK rising | -288.6 | -262.3 | -400.2 | -360.8 |
-| D falling: hold after CLK rising | -127.8 | -114.7 | -203.3 | -177.0 |
-| D rising: setup to CLK rising | 313.1 | 280.3 | 450.9 | 398.4 |
-| D falling: setup to CLK rising | 257.3 | 231.1 | 408.3 | 359.1 |
+| D rising: hold after CLK rising | -288.6 | -259.1 | -396.9 | -357.5 |
+| D falling: hold after CLK rising | -131.1 | -114.7 | -206.6 | -180.3 |
+| D rising: setup to CLK rising | 313.1 | 280.3 | 447.7 | 395.2 |
+| D falling: setup to CLK rising | 260.6 | 231.1 | 408.3 | 359.1 |
 | RESET_B rising: recovery to CLK rising | 93.3 | 80.2 | 142.5 | 119.5 |
-| RESET_B rising: removal after CLK rising | -62.2 | -55.6 | -88.4 | -78.6 |
-| CLK minimum pulse width high | 203.6 | 177.9 | 335.4 | 287.1 |
-| CLK minimum pulse width low | 164.3 | 144.6 | 270.4 | 234.1 |
-| RESET_B minimum pulse width low | 93.1 | 84.1 | 141.7 | 125.2 |
+| RESET_B rising: removal after CLK rising | -62.2 | -55.6 | -85.2 | -78.6 |
+| CLK minimum pulse width high | 204.8 | 178.9 | 336.1 | 287.5 |
+| CLK minimum pulse width low | 165.9 | 146.4 | 269.6 | 235.6 |
+| RESET_B minimum pulse width low | 92.9 | 83.2 | 141.6 | 125.4 |
 
 ## Leakage
 

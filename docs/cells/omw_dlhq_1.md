@@ -23,7 +23,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 |---|---|---|---|---|
 | D (input) | 3.74 | 3.79 | 3.55 | 3.62 |
 | GATE (input) | 8.79 | 8.91 | 8.41 | 8.55 |
-| Q (output) | 243.70 | 271.20 | 156.70 | 178.70 |
+| Q (output) | 243.70 | 271.30 | 156.70 | 178.70 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,18 +35,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D → Q rise delay, ps | 186.2 | 164.3 | 285.9 | 250.5 |
-| D → Q fall delay, ps | 184.8 | 162.8 | 276.2 | 241.3 |
-| D → Q rise transition, ps | 47.8 | 43.1 | 75.3 | 67.1 |
-| D → Q fall transition, ps | 46.4 | 41.7 | 73.1 | 64.9 |
-| D → Q rise energy, fJ | 12.43 | 12.98 | 10.06 | 10.61 |
-| D → Q fall energy, fJ | 21.88 | 22.66 | 17.19 | 17.92 |
-| GATE → Q (rising edge) rise delay, ps | 166.9 | 148.1 | 252.2 | 221.6 |
-| GATE → Q (rising edge) fall delay, ps | 219.7 | 193.9 | 334.5 | 292.3 |
-| GATE → Q (rising edge) rise transition, ps | 49.0 | 44.3 | 76.2 | 68.0 |
+| D → Q rise delay, ps | 185.0 | 163.2 | 284.8 | 249.4 |
+| D → Q fall delay, ps | 187.1 | 164.6 | 279.9 | 244.2 |
+| D → Q rise transition, ps | 47.8 | 43.0 | 75.4 | 67.1 |
+| D → Q fall transition, ps | 46.2 | 41.5 | 73.1 | 64.9 |
+| D → Q rise energy, fJ | 12.43 | 12.98 | 10.06 | 10.62 |
+| D → Q fall energy, fJ | 22.52 | 23.25 | 17.68 | 18.46 |
+| GATE → Q (rising edge) rise delay, ps | 165.6 | 146.8 | 250.9 | 220.2 |
+| GATE → Q (rising edge) fall delay, ps | 218.8 | 193.1 | 333.3 | 291.3 |
+| GATE → Q (rising edge) rise transition, ps | 49.0 | 44.2 | 76.3 | 68.0 |
 | GATE → Q (rising edge) fall transition, ps | 45.6 | 40.7 | 72.8 | 64.5 |
-| GATE → Q (rising edge) rise energy, fJ | 12.42 | 13.06 | 10.27 | 10.76 |
-| GATE → Q (rising edge) fall energy, fJ | 18.98 | 19.72 | 15.22 | 15.87 |
+| GATE → Q (rising edge) rise energy, fJ | 12.22 | 12.99 | 10.24 | 10.74 |
+| GATE → Q (rising edge) fall energy, fJ | 18.99 | 19.66 | 15.19 | 15.86 |
 
 ## Timing checks at 0.2 ns clock and data slews
 
@@ -54,11 +54,11 @@ Found by bisection: the data edge nearest the clock edge at which Q still follow
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after GATE falling | -229.5 | -206.6 | -311.6 | -278.7 |
+| D rising: hold after GATE falling | -229.5 | -203.3 | -308.3 | -275.5 |
 | D falling: hold after GATE falling | -111.4 | -95.0 | -157.3 | -134.4 |
-| D rising: setup to GATE falling | 290.2 | 263.9 | 378.8 | 342.7 |
+| D rising: setup to GATE falling | 286.9 | 260.6 | 375.5 | 339.4 |
 | D falling: setup to GATE falling | 145.8 | 126.1 | 208.1 | 181.9 |
-| GATE minimum pulse width high | 106.7 | 96.2 | 170.5 | 150.9 |
+| GATE minimum pulse width high | 105.9 | 94.6 | 170.8 | 149.7 |
 
 ## Leakage
 

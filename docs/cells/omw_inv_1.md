@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 4.34 | 4.41 | 4.18 | 4.22 |
-| Y (output) | 213.30 | 237.50 | 138.00 | 157.10 |
+| Y (output) | 214.90 | 239.40 | 139.00 | 158.30 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 60.8 | 53.5 | 81.9 | 72.3 |
-| A → Y fall delay, ps | 60.4 | 53.4 | 83.3 | 74.2 |
-| A → Y rise transition, ps | 43.3 | 41.1 | 55.0 | 51.8 |
-| A → Y fall transition, ps | 39.2 | 36.8 | 52.0 | 48.9 |
+| A → Y rise delay, ps | 60.6 | 53.3 | 81.4 | 71.9 |
+| A → Y fall delay, ps | 59.9 | 52.8 | 82.5 | 73.5 |
+| A → Y rise transition, ps | 43.0 | 40.9 | 54.5 | 51.4 |
+| A → Y fall transition, ps | 38.8 | 36.6 | 51.4 | 48.3 |
 | A → Y rise energy, fJ | 5.12 | 5.34 | 4.06 | 4.20 |
-| A → Y fall energy, fJ | -1.37 | -1.25 | -0.99 | -0.93 |
+| A → Y fall energy, fJ | -1.37 | -1.26 | -0.98 | -0.93 |
 
 ## Leakage
 

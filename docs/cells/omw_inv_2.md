@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 7.47 | 7.61 | 7.16 | 7.23 |
-| Y (output) | 415.30 | 461.90 | 266.10 | 300.10 |
+| Y (output) | 418.50 | 465.40 | 268.30 | 302.80 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 58.7 | 51.5 | 79.1 | 69.7 |
-| A → Y fall delay, ps | 63.5 | 56.7 | 85.9 | 77.2 |
-| A → Y rise transition, ps | 42.7 | 40.5 | 53.9 | 50.9 |
-| A → Y fall transition, ps | 40.9 | 38.4 | 54.0 | 50.9 |
+| A → Y rise delay, ps | 58.5 | 51.3 | 78.7 | 69.4 |
+| A → Y fall delay, ps | 62.9 | 56.1 | 85.0 | 76.5 |
+| A → Y rise transition, ps | 42.4 | 40.3 | 53.5 | 50.6 |
+| A → Y fall transition, ps | 40.4 | 38.1 | 53.5 | 50.3 |
 | A → Y rise energy, fJ | 8.84 | 9.31 | 6.96 | 7.28 |
-| A → Y fall energy, fJ | -2.68 | -2.53 | -1.92 | -1.88 |
+| A → Y fall energy, fJ | -2.68 | -2.54 | -1.92 | -1.88 |
 
 ## Leakage
 

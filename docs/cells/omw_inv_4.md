@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 14.89 | 15.19 | 14.10 | 14.31 |
-| Y (output) | 829.80 | 922.50 | 533.20 | 601.20 |
+| Y (output) | 836.20 | 929.60 | 537.80 | 606.60 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.0 | 49.7 | 76.4 | 67.0 |
-| A → Y fall delay, ps | 61.7 | 54.8 | 82.9 | 74.2 |
-| A → Y rise transition, ps | 41.3 | 39.1 | 51.6 | 48.7 |
-| A → Y fall transition, ps | 39.4 | 36.9 | 51.7 | 48.6 |
-| A → Y rise energy, fJ | 16.76 | 17.55 | 13.08 | 13.53 |
-| A → Y fall energy, fJ | -6.76 | -6.40 | -5.12 | -5.01 |
+| A → Y rise delay, ps | 56.7 | 49.5 | 76.0 | 66.7 |
+| A → Y fall delay, ps | 61.1 | 54.2 | 82.1 | 73.5 |
+| A → Y rise transition, ps | 41.0 | 38.8 | 51.2 | 48.3 |
+| A → Y fall transition, ps | 39.0 | 36.7 | 51.1 | 48.0 |
+| A → Y rise energy, fJ | 16.76 | 17.54 | 13.09 | 13.53 |
+| A → Y fall energy, fJ | -6.77 | -6.43 | -5.12 | -5.01 |
 
 ## Leakage
 

@@ -22,7 +22,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A (input) | 29.44 | 30.04 | 27.89 | 28.28 |
-| Y (output) | 1640.20 | 1821.70 | 1062.80 | 1198.20 |
+| Y (output) | 1652.90 | 1835.60 | 1071.90 | 1208.90 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.5 | 50.2 | 76.8 | 67.4 |
-| A → Y fall delay, ps | 62.0 | 55.2 | 83.2 | 74.5 |
-| A → Y rise transition, ps | 41.6 | 39.3 | 51.8 | 48.9 |
-| A → Y fall transition, ps | 39.6 | 37.1 | 51.8 | 48.8 |
-| A → Y rise energy, fJ | 33.15 | 34.72 | 25.86 | 26.75 |
-| A → Y fall energy, fJ | -13.29 | -12.56 | -10.06 | -9.82 |
+| A → Y rise delay, ps | 57.2 | 50.0 | 76.4 | 67.1 |
+| A → Y fall delay, ps | 61.5 | 54.6 | 82.4 | 73.8 |
+| A → Y rise transition, ps | 41.2 | 39.1 | 51.4 | 48.6 |
+| A → Y fall transition, ps | 39.2 | 36.9 | 51.2 | 48.1 |
+| A → Y rise energy, fJ | 33.15 | 34.70 | 25.87 | 26.75 |
+| A → Y fall energy, fJ | -13.30 | -12.62 | -10.05 | -9.82 |
 
 ## Leakage
 

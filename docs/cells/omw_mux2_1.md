@@ -36,60 +36,60 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 → X rise delay, ps | 125.1 | 111.7 | 181.4 | 161.1 |
-| A0 → X fall delay, ps | 162.3 | 145.0 | 237.2 | 209.1 |
-| A0 → X rise transition, ps | 37.6 | 34.6 | 56.9 | 51.3 |
-| A0 → X fall transition, ps | 41.8 | 38.0 | 65.8 | 59.1 |
-| A0 → X rise energy, fJ | 4.39 | 4.69 | 3.70 | 3.96 |
-| A0 → X fall energy, fJ | 14.63 | 15.03 | 11.59 | 11.91 |
-| A0 → X when `!A1 & !S` rise delay, ps | 125.1 | 111.7 | 181.4 | 161.1 |
-| A0 → X when `!A1 & !S` fall delay, ps | 154.5 | 137.5 | 227.1 | 199.3 |
-| A0 → X when `!A1 & !S` rise transition, ps | 33.6 | 30.9 | 51.2 | 46.1 |
-| A0 → X when `!A1 & !S` fall transition, ps | 41.8 | 38.0 | 65.8 | 59.1 |
-| A0 → X when `!A1 & !S` rise energy, fJ | 4.87 | 5.08 | 4.10 | 4.28 |
-| A0 → X when `!A1 & !S` fall energy, fJ | 14.13 | 14.63 | 11.18 | 11.60 |
-| A0 → X when `A1 & !S` rise delay, ps | 123.0 | 108.9 | 179.0 | 157.4 |
-| A0 → X when `A1 & !S` fall delay, ps | 162.3 | 145.0 | 237.2 | 209.1 |
-| A0 → X when `A1 & !S` rise transition, ps | 37.6 | 34.6 | 56.9 | 51.3 |
-| A0 → X when `A1 & !S` fall transition, ps | 37.4 | 34.0 | 59.0 | 52.9 |
+| A0 → X rise delay, ps | 124.1 | 110.8 | 180.3 | 160.1 |
+| A0 → X fall delay, ps | 161.6 | 144.5 | 236.4 | 208.4 |
+| A0 → X rise transition, ps | 37.5 | 34.5 | 56.8 | 51.3 |
+| A0 → X fall transition, ps | 43.5 | 39.2 | 68.4 | 60.9 |
+| A0 → X rise energy, fJ | 4.39 | 4.68 | 3.70 | 3.96 |
+| A0 → X fall energy, fJ | 14.71 | 15.09 | 11.66 | 11.97 |
+| A0 → X when `!A1 & !S` rise delay, ps | 124.1 | 110.8 | 180.3 | 160.1 |
+| A0 → X when `!A1 & !S` fall delay, ps | 156.4 | 138.7 | 230.1 | 201.2 |
+| A0 → X when `!A1 & !S` rise transition, ps | 33.6 | 30.8 | 51.2 | 46.0 |
+| A0 → X when `!A1 & !S` fall transition, ps | 43.5 | 39.2 | 68.4 | 60.9 |
+| A0 → X when `!A1 & !S` rise energy, fJ | 4.87 | 5.07 | 4.10 | 4.27 |
+| A0 → X when `!A1 & !S` fall energy, fJ | 14.30 | 14.78 | 11.31 | 11.72 |
+| A0 → X when `A1 & !S` rise delay, ps | 122.1 | 108.0 | 178.0 | 156.4 |
+| A0 → X when `A1 & !S` fall delay, ps | 161.6 | 144.5 | 236.4 | 208.4 |
+| A0 → X when `A1 & !S` rise transition, ps | 37.5 | 34.5 | 56.8 | 51.3 |
+| A0 → X when `A1 & !S` fall transition, ps | 37.3 | 33.9 | 59.0 | 52.9 |
 | A0 → X when `A1 & !S` rise energy, fJ | 3.90 | 4.30 | 3.30 | 3.65 |
-| A0 → X when `A1 & !S` fall energy, fJ | 15.14 | 15.42 | 12.00 | 12.22 |
-| A1 → X rise delay, ps | 124.8 | 111.5 | 180.9 | 160.7 |
-| A1 → X fall delay, ps | 162.6 | 145.3 | 237.8 | 209.6 |
-| A1 → X rise transition, ps | 37.7 | 34.7 | 57.0 | 51.4 |
-| A1 → X fall transition, ps | 41.7 | 37.9 | 65.7 | 59.0 |
-| A1 → X rise energy, fJ | 4.55 | 4.87 | 3.85 | 4.12 |
-| A1 → X fall energy, fJ | 14.46 | 14.85 | 11.44 | 11.75 |
-| A1 → X when `!A0 & S` rise delay, ps | 124.8 | 111.5 | 180.9 | 160.7 |
-| A1 → X when `!A0 & S` fall delay, ps | 154.4 | 137.3 | 226.9 | 199.1 |
-| A1 → X when `!A0 & S` rise transition, ps | 33.6 | 30.8 | 51.1 | 46.0 |
-| A1 → X when `!A0 & S` fall transition, ps | 41.7 | 37.9 | 65.7 | 59.0 |
-| A1 → X when `!A0 & S` rise energy, fJ | 4.81 | 5.01 | 4.07 | 4.24 |
-| A1 → X when `!A0 & S` fall energy, fJ | 14.16 | 14.67 | 11.19 | 11.61 |
-| A1 → X when `A0 & S` rise delay, ps | 123.1 | 108.9 | 179.3 | 157.5 |
-| A1 → X when `A0 & S` fall delay, ps | 162.6 | 145.3 | 237.8 | 209.6 |
-| A1 → X when `A0 & S` rise transition, ps | 37.7 | 34.7 | 57.0 | 51.4 |
-| A1 → X when `A0 & S` fall transition, ps | 37.5 | 34.0 | 59.2 | 53.0 |
-| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.62 | 3.99 |
-| A1 → X when `A0 & S` fall energy, fJ | 14.76 | 15.03 | 11.69 | 11.90 |
-| S → X rise delay, ps | 158.7 | 140.5 | 236.6 | 208.1 |
-| S → X fall delay, ps | 207.4 | 183.4 | 313.0 | 274.7 |
-| S → X rise transition, ps | 33.2 | 30.4 | 50.8 | 45.7 |
-| S → X fall transition, ps | 37.1 | 33.7 | 58.8 | 52.7 |
-| S → X rise energy, fJ | 12.40 | 12.90 | 10.02 | 10.51 |
-| S → X fall energy, fJ | 18.69 | 19.18 | 14.77 | 15.21 |
-| S → X when `!A0 & A1` rise delay, ps | 126.6 | 111.8 | 186.3 | 164.1 |
-| S → X when `!A0 & A1` fall delay, ps | 162.4 | 143.0 | 241.5 | 211.2 |
-| S → X when `!A0 & A1` rise transition, ps | 33.2 | 30.4 | 50.8 | 45.7 |
-| S → X when `!A0 & A1` fall transition, ps | 37.1 | 33.7 | 58.8 | 52.7 |
-| S → X when `!A0 & A1` rise energy, fJ | 5.48 | 5.91 | 4.69 | 5.13 |
-| S → X when `!A0 & A1` fall energy, fJ | 24.77 | 25.36 | 19.48 | 20.00 |
-| S → X when `A0 & !A1` rise delay, ps | 158.7 | 140.5 | 236.6 | 208.1 |
-| S → X when `A0 & !A1` fall delay, ps | 207.4 | 183.4 | 313.0 | 274.7 |
+| A0 → X when `A1 & !S` fall energy, fJ | 15.12 | 15.40 | 12.00 | 12.23 |
+| A1 → X rise delay, ps | 123.8 | 110.6 | 179.8 | 159.7 |
+| A1 → X fall delay, ps | 162.0 | 144.7 | 237.0 | 208.9 |
+| A1 → X rise transition, ps | 37.6 | 34.6 | 57.0 | 51.4 |
+| A1 → X fall transition, ps | 43.3 | 39.1 | 68.1 | 60.8 |
+| A1 → X rise energy, fJ | 4.56 | 4.86 | 3.85 | 4.12 |
+| A1 → X fall energy, fJ | 14.60 | 14.97 | 11.55 | 11.85 |
+| A1 → X when `!A0 & S` rise delay, ps | 123.8 | 110.6 | 179.8 | 159.7 |
+| A1 → X when `!A0 & S` fall delay, ps | 156.2 | 138.5 | 229.8 | 201.0 |
+| A1 → X when `!A0 & S` rise transition, ps | 33.5 | 30.8 | 51.1 | 45.9 |
+| A1 → X when `!A0 & S` fall transition, ps | 43.3 | 39.1 | 68.1 | 60.8 |
+| A1 → X when `!A0 & S` rise energy, fJ | 4.81 | 5.01 | 4.07 | 4.25 |
+| A1 → X when `!A0 & S` fall energy, fJ | 14.46 | 14.92 | 11.42 | 11.81 |
+| A1 → X when `A0 & S` rise delay, ps | 122.2 | 108.1 | 178.2 | 156.5 |
+| A1 → X when `A0 & S` fall delay, ps | 162.0 | 144.7 | 237.0 | 208.9 |
+| A1 → X when `A0 & S` rise transition, ps | 37.6 | 34.6 | 57.0 | 51.4 |
+| A1 → X when `A0 & S` fall transition, ps | 37.3 | 34.0 | 59.1 | 53.0 |
+| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.63 | 3.99 |
+| A1 → X when `A0 & S` fall energy, fJ | 14.75 | 15.01 | 11.69 | 11.90 |
+| S → X rise delay, ps | 160.3 | 141.8 | 239.1 | 209.9 |
+| S → X fall delay, ps | 206.5 | 182.6 | 311.8 | 273.7 |
+| S → X rise transition, ps | 33.2 | 30.4 | 50.7 | 45.7 |
+| S → X fall transition, ps | 37.0 | 33.6 | 58.7 | 52.7 |
+| S → X rise energy, fJ | 12.61 | 13.09 | 10.17 | 10.67 |
+| S → X fall energy, fJ | 18.92 | 19.38 | 14.96 | 15.40 |
+| S → X when `!A0 & A1` rise delay, ps | 125.7 | 111.0 | 185.3 | 163.2 |
+| S → X when `!A0 & A1` fall delay, ps | 164.1 | 144.3 | 244.0 | 213.1 |
+| S → X when `!A0 & A1` rise transition, ps | 33.2 | 30.4 | 50.7 | 45.7 |
+| S → X when `!A0 & A1` fall transition, ps | 37.0 | 33.6 | 58.7 | 52.7 |
+| S → X when `!A0 & A1` rise energy, fJ | 5.48 | 5.90 | 4.69 | 5.13 |
+| S → X when `!A0 & A1` fall energy, fJ | 25.24 | 25.78 | 19.84 | 20.36 |
+| S → X when `A0 & !A1` rise delay, ps | 160.3 | 141.8 | 239.1 | 209.9 |
+| S → X when `A0 & !A1` fall delay, ps | 206.5 | 182.6 | 311.8 | 273.7 |
 | S → X when `A0 & !A1` rise transition, ps | 32.1 | 29.2 | 50.1 | 44.8 |
-| S → X when `A0 & !A1` fall transition, ps | 36.5 | 33.0 | 58.5 | 52.3 |
-| S → X when `A0 & !A1` rise energy, fJ | 19.32 | 19.90 | 15.34 | 15.89 |
-| S → X when `A0 & !A1` fall energy, fJ | 12.60 | 12.99 | 10.07 | 10.42 |
+| S → X when `A0 & !A1` fall transition, ps | 36.5 | 33.0 | 58.5 | 52.4 |
+| S → X when `A0 & !A1` rise energy, fJ | 19.73 | 20.27 | 15.65 | 16.22 |
+| S → X when `A0 & !A1` fall energy, fJ | 12.60 | 12.98 | 10.07 | 10.43 |
 
 ## Leakage
 

@@ -23,7 +23,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 |---|---|---|---|---|
 | A (input) | 4.99 | 5.04 | 4.77 | 4.85 |
 | B (input) | 4.83 | 4.87 | 4.59 | 4.65 |
-| Y (output) | 195.90 | 221.90 | 117.50 | 135.10 |
+| Y (output) | 197.70 | 223.90 | 118.50 | 136.30 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,17 +35,17 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 66.2 | 58.8 | 89.0 | 78.9 |
-| A → Y fall delay, ps | 69.5 | 61.7 | 97.2 | 86.3 |
-| A → Y rise transition, ps | 46.3 | 43.9 | 59.6 | 55.7 |
-| A → Y fall transition, ps | 48.3 | 45.0 | 66.7 | 61.6 |
-| A → Y rise energy, fJ | 6.50 | 6.70 | 5.19 | 5.31 |
+| A → Y rise delay, ps | 65.9 | 58.6 | 88.4 | 78.5 |
+| A → Y fall delay, ps | 68.9 | 61.1 | 96.3 | 85.5 |
+| A → Y rise transition, ps | 45.9 | 43.6 | 59.0 | 55.3 |
+| A → Y fall transition, ps | 47.8 | 44.7 | 66.2 | 61.2 |
+| A → Y rise energy, fJ | 6.50 | 6.70 | 5.19 | 5.32 |
 | A → Y fall energy, fJ | -1.27 | -1.13 | -0.89 | -0.79 |
-| B → Y rise delay, ps | 74.2 | 66.6 | 98.5 | 88.3 |
-| B → Y fall delay, ps | 74.6 | 65.3 | 106.0 | 93.3 |
-| B → Y rise transition, ps | 49.9 | 47.5 | 65.0 | 60.9 |
-| B → Y fall transition, ps | 41.4 | 38.6 | 60.3 | 55.2 |
-| B → Y rise energy, fJ | 8.60 | 8.76 | 6.78 | 6.88 |
+| B → Y rise delay, ps | 73.7 | 66.2 | 97.9 | 87.8 |
+| B → Y fall delay, ps | 73.9 | 64.7 | 105.1 | 92.5 |
+| B → Y rise transition, ps | 49.6 | 47.2 | 64.5 | 60.5 |
+| B → Y fall transition, ps | 41.1 | 38.3 | 59.9 | 54.8 |
+| B → Y rise energy, fJ | 8.56 | 8.71 | 6.74 | 6.84 |
 | B → Y fall energy, fJ | -1.16 | -0.93 | -0.77 | -0.54 |
 
 ## Leakage

@@ -23,7 +23,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 |---|---|---|---|---|
 | A (input) | 5.18 | 5.25 | 4.92 | 4.99 |
 | B (input) | 5.43 | 5.49 | 5.19 | 5.28 |
-| Y (output) | 159.00 | 178.40 | 101.90 | 116.90 |
+| Y (output) | 160.10 | 179.60 | 102.60 | 117.70 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -35,18 +35,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 76.2 | 66.3 | 107.8 | 94.0 |
-| A → Y fall delay, ps | 76.4 | 69.0 | 105.0 | 95.2 |
-| A → Y rise transition, ps | 50.6 | 47.6 | 71.0 | 65.0 |
-| A → Y fall transition, ps | 47.1 | 44.8 | 64.2 | 60.5 |
-| A → Y rise energy, fJ | 9.87 | 10.33 | 7.69 | 8.16 |
-| A → Y fall energy, fJ | -1.15 | -1.18 | -0.63 | -0.70 |
-| B → Y rise delay, ps | 72.2 | 64.1 | 100.3 | 88.1 |
-| B → Y fall delay, ps | 66.6 | 59.8 | 92.5 | 82.9 |
-| B → Y rise transition, ps | 56.7 | 53.5 | 76.1 | 70.6 |
-| B → Y fall transition, ps | 41.6 | 39.0 | 56.1 | 52.3 |
+| A → Y rise delay, ps | 78.5 | 68.2 | 110.8 | 96.3 |
+| A → Y fall delay, ps | 75.5 | 68.3 | 103.8 | 94.2 |
+| A → Y rise transition, ps | 49.6 | 46.6 | 70.1 | 64.0 |
+| A → Y fall transition, ps | 46.5 | 44.3 | 63.5 | 59.8 |
+| A → Y rise energy, fJ | 10.32 | 10.70 | 8.03 | 8.46 |
+| A → Y fall energy, fJ | -1.16 | -1.20 | -0.65 | -0.71 |
+| B → Y rise delay, ps | 72.0 | 64.0 | 99.8 | 87.7 |
+| B → Y fall delay, ps | 66.0 | 59.2 | 91.5 | 82.0 |
+| B → Y rise transition, ps | 56.5 | 53.3 | 75.7 | 70.2 |
+| B → Y fall transition, ps | 41.1 | 38.8 | 55.4 | 51.7 |
 | B → Y rise energy, fJ | 7.25 | 7.52 | 5.74 | 5.93 |
-| B → Y fall energy, fJ | -1.84 | -1.73 | -1.29 | -1.24 |
+| B → Y fall energy, fJ | -1.85 | -1.73 | -1.29 | -1.24 |
 
 ## Leakage
 

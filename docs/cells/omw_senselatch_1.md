@@ -51,18 +51,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 393.9 | 313.8 | 689.6 | 513.5 |
-| CLK → Q (rising edge) fall transition, ps | 95.0 | 73.7 | 192.3 | 140.0 |
-| CLK → Q (rising edge) fall energy, fJ | 44.04 | 46.12 | 32.22 | 35.34 |
-| CLK → Q (falling edge) rise delay, ps | 186.9 | 167.3 | 289.5 | 259.4 |
-| CLK → Q (falling edge) rise transition, ps | 37.2 | 34.3 | 58.4 | 53.1 |
-| CLK → Q (falling edge) rise energy, fJ | 38.77 | 39.18 | 32.48 | 32.44 |
-| CLK → QN (rising edge) fall delay, ps | 297.0 | 260.1 | 469.2 | 403.3 |
+| CLK → Q (rising edge) fall delay, ps | 393.1 | 313.1 | 688.8 | 512.7 |
+| CLK → Q (rising edge) fall transition, ps | 95.1 | 73.9 | 192.5 | 140.1 |
+| CLK → Q (rising edge) fall energy, fJ | 44.25 | 46.23 | 33.14 | 35.68 |
+| CLK → Q (falling edge) rise delay, ps | 186.5 | 167.0 | 290.0 | 259.1 |
+| CLK → Q (falling edge) rise transition, ps | 37.2 | 34.3 | 58.3 | 53.2 |
+| CLK → Q (falling edge) rise energy, fJ | 38.47 | 38.93 | 31.66 | 32.06 |
+| CLK → QN (rising edge) fall delay, ps | 296.0 | 259.2 | 468.0 | 402.2 |
 | CLK → QN (rising edge) fall transition, ps | 51.8 | 48.0 | 97.7 | 86.8 |
-| CLK → QN (rising edge) fall energy, fJ | 36.89 | 39.24 | 26.62 | 29.77 |
-| CLK → QN (falling edge) rise delay, ps | 183.0 | 163.8 | 285.2 | 255.0 |
-| CLK → QN (falling edge) rise transition, ps | 36.4 | 33.5 | 57.2 | 52.1 |
-| CLK → QN (falling edge) rise energy, fJ | 39.12 | 39.53 | 32.09 | 32.51 |
+| CLK → QN (rising edge) fall energy, fJ | 36.93 | 39.25 | 26.70 | 29.84 |
+| CLK → QN (falling edge) rise delay, ps | 182.6 | 163.5 | 284.7 | 254.6 |
+| CLK → QN (falling edge) rise transition, ps | 36.4 | 33.6 | 57.2 | 52.1 |
+| CLK → QN (falling edge) rise energy, fJ | 38.89 | 39.31 | 31.89 | 32.31 |
 
 ## Leakage
 
