@@ -15,10 +15,10 @@ Core 24240.4 um², standard cells (without fill and decap) 12011.3 um², utilisa
 
 | corner | bias | worst setup slack (ns) | worst hold slack (ns) | TNS (ns) |
 |---|---|---|---|---|
-| tt | zero | 2.037 | 0.237 | 0.000 |
-| tt | fwd | 2.147 | 0.207 | 0.000 |
-| ss | zero | 1.043 | 0.415 | 0.000 |
-| ss | fwd | 1.611 | 0.363 | 0.000 |
+| tt | zero | 2.059 | 0.251 | 0.000 |
+| tt | fwd | 2.169 | 0.221 | 0.000 |
+| ss | zero | 1.014 | 0.442 | 0.000 |
+| ss | fwd | 1.591 | 0.387 | 0.000 |
 
 ## Cells
 
@@ -32,13 +32,13 @@ Core 24240.4 um², standard cells (without fill and decap) 12011.3 um², utilisa
 | omw_buf_4 | 2 |
 | omw_buf_8 | 1 |
 | omw_clkbuf_1 | 7 |
-| omw_decap_4 | 504 |
+| omw_decap_4 | 497 |
 | omw_dfrtp_1 | 40 |
 | omw_dlhq_1 | 1 |
 | omw_end | 40 |
-| omw_fill_1 | 124 |
-| omw_fill_2 | 93 |
-| omw_fill_4 | 135 |
+| omw_fill_1 | 117 |
+| omw_fill_2 | 102 |
+| omw_fill_4 | 141 |
 | omw_inv_1 | 52 |
 | omw_inv_2 | 6 |
 | omw_inv_4 | 2 |
@@ -51,30 +51,30 @@ Core 24240.4 um², standard cells (without fill and decap) 12011.3 um², utilisa
 | omw_tiehi | 1 |
 | omw_tielo | 1 |
 
-1432 instances in all.
+1433 instances in all.
 
 ## Flow steps (seconds, from the ORFS logs of this run)
 
 | step | s |
 |---|---|
-| 1_1_yosys_canonicalize | 0.8 |
-| 1_2_yosys | 2.7 |
-| 1_synth | 1.1 |
-| 2_1_floorplan | 1.8 |
-| 2_2_floorplan_macro | 1.3 |
-| 2_3_floorplan_tapcell | 1.1 |
-| 2_4_floorplan_pdn | 1.1 |
-| 3_1_place_gp_skip_io | 1.7 |
-| 3_2_place_iop | 1.0 |
-| 3_3_place_gp | 2.9 |
-| 3_4_place_resized | 1.8 |
-| 3_5_place_dp | 2.0 |
-| 4_1_cts | 5.8 |
-| 5_1_grt | 65.2 |
-| 5_2_route | 106.5 |
-| 5_3_fillcell | 1.1 |
-| 6_1_fill | 1.0 |
-| 6_1_merge | 6.9 |
-| 6_report | 8.4 |
+| 1_1_yosys_canonicalize | 0.6 |
+| 1_2_yosys | 0.8 |
+| 1_synth | 0.2 |
+| 2_1_floorplan | 0.5 |
+| 2_2_floorplan_macro | 0.2 |
+| 2_3_floorplan_tapcell | 0.3 |
+| 2_4_floorplan_pdn | 0.2 |
+| 3_1_place_gp_skip_io | 0.3 |
+| 3_2_place_iop | 0.2 |
+| 3_3_place_gp | 0.7 |
+| 3_4_place_resized | 0.5 |
+| 3_5_place_dp | 0.5 |
+| 4_1_cts | 1.2 |
+| 5_1_grt | 10.1 |
+| 5_2_route | 17.5 |
+| 5_3_fillcell | 0.3 |
+| 6_1_fill | 0.2 |
+| 6_1_merge | 1.9 |
+| 6_report | 1.8 |
 
-Whole flow (`make -C flow`): 326 s.
+Whole flow (`make -C flow`): 70 s.
