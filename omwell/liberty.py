@@ -7,10 +7,12 @@ of a combinational cell in one run, and each constraint found by bisection insid
 pool of `jobs` workers, longest first.
 
 - Combinational arcs (input -> output) in every side state that sensitizes them (from the
-  function: omwell/function.py, which also gives the timing sense), clock (enable) -> Q of
-  the flip-flop (latch), the latch's D -> Q while transparent and the flip-flop's RESET_B ->
-  Q (clear): cell_rise/cell_fall and rise/fall transition over 5 input slews x 5 output
-  loads. The default table is the worst state at every point; states that differ by more
+  function: omwell/function.py, which also gives the timing sense), each input edge in a
+  run of its own from the operating point, clock (enable) -> Q of the flip-flop (latch),
+  the latch's D -> Q while transparent and the flip-flop's RESET_B -> Q (clear):
+  cell_rise/cell_fall and rise/fall transition over 7 input slews (to MAX_TRANSITION) x 7
+  output loads (to the output's measured max_capacitance), the input edges shaped as a
+  real driver's. The default table is the worst state at every point; states that differ by more
   than SPLIT get `when`/`sdf_cond` arcs of their own. Internal energy per transition over
   the same points (the mean over the states by default), rise_power /
   fall_power = (charge drawn from VDD, VNW and VPW times their voltages) minus, for a

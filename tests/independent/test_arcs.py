@@ -31,17 +31,15 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 LIBS = arcset.LIBS
 CASES = {f"omwell_{c.name}_{b.name}": (c, b) for c in sim.CORNERS for b in sim.BIASES}
 RUNS = ROOT / "build" / "checks" / "independent"
-# Measured against the 7 x 7 files of a trial run (issue 16), with the bench's input edge
-# made the characterizer's own (its 9-level sampling of the driver's edge), at the first,
-# middle and last points of every arc in the four files (670 delays, 668 transitions): the
-# tables agree within 0.45 % in delay and 0.81 % in transition (the fastest point, 12 ps)
-# wherever the state before the edge does not matter; pin capacitances within 2 %. Where it
-# does (a node between series devices that floats before the edge: omw_nor2_1 A,
-# omw_aoi21_1 A1/A2 rising, omw_mux2_1 A0/A1 falling and S), the bench starts every edge
-# from the operating point, the state after a long wait, which is the slowest: 1 to 7 %
-# slower than those tables (see README.md). A factor 2, a swapped edge (omw_inv_1's rise
-# and fall transitions differ by 29 %) or the fastest side state for the worst (the split
-# arcs' states differ by more than 5 %) lie far outside.
+# Measured against the committed files (issue 16, every combinational edge from its
+# operating point, the driver's edge sampled every 0.05 slew), at the first, middle and
+# last points of every arc's every side state and input edge in the four files: the
+# default tables agree within 0.12 % in delay and 0.34 % in transition. Before the
+# characterizer started every edge from the operating point, the stacked cells' tables
+# were up to 5 % fast (omw_aoi21_1 A1 -> Y rising at 20 ps: 48.4 against 51.1 ps). A
+# factor 2, a swapped edge (omw_inv_1's rise and fall transitions differ by 29 %) or the
+# fastest side state for the worst (the split arcs' states differ by more than 5 %) lie
+# far outside.
 TOL_DELAY = 0.01
 TOL_TRANSITION = 0.02
 TOL_CAP = 0.02

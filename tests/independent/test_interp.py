@@ -30,7 +30,9 @@ _s = libcheck._s
 # Measured (see README.md): bilinear interpolation of the 7 x 7 tables is below the cell
 # by up to 4.1 % in delay (omw_inv_4, tt, the 0.2-0.4 ns slews) and 2.9 % in transition
 # (omw_inv_4), the bench's own scan of 7 x 7 tables found 3.7 % and 2.7 %; a table with
-# every other point dropped is off by 10 % and more.
+# every other point dropped is off by 6.9 to 10.7 % in the single-stage cells, 4.0 to
+# 4.9 % in the two-stage ones (buffers, omw_mux2_1: the damaged grid is tried on
+# omw_inv_1 and omw_nand2_1).
 TOL_INTERP_DELAY = 0.05
 TOL_INTERP_TRANSITION = 0.04
 

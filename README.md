@@ -175,8 +175,8 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
 - `tests/independent/test_interp.py` (issue 16): every combinational cell's default arcs
   simulated between table points (the centres of the table cells where a scan of all 36
   found the largest errors: small loads, the slews up to 0.7 ns) against the table's
-  bilinear interpolation, tt and ss at zero bias, within 5 % in delay and 4 % in transition; one moved table value
-  and a grid with every other point dropped fail.
+  bilinear interpolation, tt, zero bias, within 5 % in delay and 4 % in transition; one
+  moved table value and a grid with every other point dropped (omw_inv_1, omw_nand2_1) fail.
 - `tests/independent/test_driven.py` (issue 16): per cell one arc (every side state) at the
   first, middle and last slew and the middle load, its input driven by a real chain of
   `omw_inv` tuned to the slew within 0.5 %, against the table: within 5 % (the
@@ -237,22 +237,44 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   where the delays bend (fast edges), wider where they are straight. Loads per output and
   file: 0.005, 0.02, 0.05, 0.12, 0.25, 0.5 and 1 times its max_capacitance, so the last
   point is the limit itself and the points are dense where the input slew still sets the
-  delay. Why that is enough: between the points the tables' bilinear interpolation stayed
-  within 4.1 % of a simulation in delay and 2.9 % in transition on the lib before the last
-  pacing change (`tests/independent/test_interp.py`, which holds them to 5 % and 4 %;
-  the spot check's tolerance is 10 %); a grid with every other point dropped is off by
-  10 % and more.
+  delay. Why that is enough: between the points the tables' bilinear interpolation stays
+  within 4.1 % of a simulation in delay (omw_inv_4, between the 0.2 and 0.4 ns slews at
+  small loads) and 2.9 % in transition (`tests/independent/test_interp.py`, which holds
+  them to 5 % and 4 %; the spot check's tolerance is 10 %). With every other point dropped
+  the single-stage cells are off by 6.9 % (omw_nor2_1) to 10.7 % (omw_inv_4); the two-stage
+  cells (buffers, omw_mux2_1), whose delays bend less, by 4.0 to 4.9 %: the grid is set by
+  the single-stage cells.
 - **Input edges shaped as a real driver makes them.** Every input edge (tables, limits,
-  constraints, pulse widths, pin capacitances) is the output edge of the 4th `omw_inv_1` in
-  a chain of five, each loaded with 10 fF, simulated at the same corner and bias and
-  normalized: voltage against (time − its 50 % time) / its 20–80 % time, 9 levels from
-  2 % to 98 % plus straight ends (ngspice cuts its step at every PWL point; 17 points made
-  the flip-flop's runs 40 % longer). **The slew index is that edge's 20–80 % time**: the
-  shape's time axis is scaled by it, its 50 % point at the edge time. An ideal ramp made
-  delays 2 to 10 % short of a driven bench (issue 16); against a real driver chain the
-  tables agreed within 4.6 % (omw_inv_8's rise transition at 1 ns behind a heavily loaded
-  omw_inv_1; most points within 2.5 %; tt zero bias, the lib before the last pacing change;
-  `tests/independent/test_driven.py`).
+  constraints, pulse widths) is the output edge of the 4th `omw_inv_1` in a chain of five,
+  each loaded with 10 fF, simulated at the same corner and bias and normalized: voltage
+  against (time − its 50 % time) / its 20–80 % time, sampled every 0.05 of that time from
+  2.3 before its 50 % point to 2.6 after it (outside, it is within 0.5 % of VDD of its
+  rails, which each run checks), the bump its input couples in first (2 % of VDD the other
+  way) included; linear between the samples it is within 0.04 % of VDD of the simulated
+  edge. **The slew index is that edge's 20–80 % time**: the shape's time axis is scaled by
+  it, its 50 % point at the edge time. The sources are B sources, `pwl(time, ...)` per
+  edge, the edges adding up (so a narrow pulse's overlapping edges make a runt, as a driver
+  would): a PWL source cuts ngspice's step at every point (30 points an edge made the
+  flip-flop's bisections 1.3 times as long as 11), a B source sets no breakpoints, so every
+  run's step is at most half its fastest slew. The pin capacitances keep PWL ramps, whose
+  corners the step must hit: with B sources their charges moved by up to 3 % at a 10 ps
+  step. An ideal ramp made delays 2 to 10 % short of a driven bench (issue 16), and the
+  first rendering of this shape (11 levels, 2 % to 99 %, up to 1 % of VDD off) up to 1.7 %
+  apart from the independent bench's finer one. Against a real driver chain (the pin driven
+  by `omw_inv` stages tuned to the slew) the tables agree within 4.6 % (omw_inv_8's rise
+  transition at 0.2 ns and half its max_capacitance; median 1.0 %; tt zero bias,
+  `tests/independent/test_driven.py`): the chain's own edge is not quite the shape (the
+  shaped bench is as far from the driven one).
+- **Every measured edge of a combinational arc starts from the operating point** (one run
+  per input edge, its input at the level before the edge from time 0): a node between
+  series devices that floats before the edge (the PMOS stacks of omw_nor2_1,
+  omw_aoi21_1 and omw_mux2_1) drifts for a long time after a previous edge, and the delay
+  with it; the operating point is where it drifts to, the slowest history. omw_aoi21_1's
+  A1 -> Y rise at 20 ps (tt, zero bias) was 48.4 ps with the input's fall 0.4 ns after its
+  rise in one run, and is 51.1 ps from the operating point, as the independent bench finds.
+  Likewise the sense latch's clock stays high 2 ns before its precharge edge (the decided
+  latch's inner nodes move until then: its precharge delay is 135.6 ps 0.68 ns after the
+  clock's rise, 143.9 ps from 2 ns on).
 - **Every sensitizing side state of every combinational arc is simulated.**
   `omwell/function.py` derives them from `definition.json`: for each input, each level of
   the other inputs in which the output follows it, and the sense in each. The arc's
@@ -293,41 +315,33 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   least for its early paths.
 - Leakage per input state (incl. the well-bias currents).
 
-Speed: every ngspice run is a batch — all 49 points of an arc in one run (`alterparam`,
-`reset`, `tran` in a `.control` block, each point with its own edge times, stop and step),
-each bisection in one run (the bisection itself is ngspice control code), each output
-limit search in one run, all pin capacitances of a cell in one run, all leakage states of a
-cell in one run (operating points). The runs go in stages, each one pool of `nproc`
-workers, the costliest first: the driver's edge shapes, then the limit searches (which also
-measure each arc's shortest output edges and its own delay near no load), then everything
-else; ngspice uses KLU. Each table point's step is fixed — an eighth of the shortest output
-edge the point can make (the arc's own edge near no load at that slew, or the load's
-share of the limit's edge), between 1 and 25 ps — and its edge times follow its slew and
-load: ngspice's truncation error control does not act on these cells (its default charge
-tolerance is above a few-fF node's charge), so the step is the largest step, and a step
-that followed the edges (a smaller `chgtol`) followed the netlist's element order, which
-klayout-pex does not repeat, and moved the tables in the fifth digit between clones. Against
-the same points at a third of the step: within 0.14 % in delay and 0.31 % in transition
-(omw_inv_1, omw_buf_1, omw_nand2_1). The bisections keep a fixed 20 ps step (they read
-levels, not slopes), the pin capacitances 10 ps. **Measured: 560 s on 8 jobs** before the pacing's floor below (`python -m
-omwell.liberty`, which prints its time; 4381 s summed over the ngspice runs, of which the
-flip-flop's 36 bisections 1459 s and the limit searches 312 s), against 291 s for the 5 x 5 tables before (issue 15):
-the tables have twice the points and reach 1 ns edges and loads up to 1 ns transitions, and
-the limit searches are new. The driver's shape first cost more: with 17
-PWL points per edge the flip-flop's bisections took twice as long (ngspice cuts its step
-at each point); edges that only set a state up are plain ramps now, and the clock-to-Q
-reference of a bisection is simulated once per clock slew. **Open (issue 16 not closed):**
-the independent bench finds omw_aoi21_1's A1 -> Y rise 5 % faster in the table than in its
-own run at the fastest point (48.4 against 51.1 ps, tt zero bias). Making each bench's own
-bound (0.3 ns combinational, 0.6 ns sequential, 1 ns sense latch) a floor of its window did
-not change that, so the cause is not settling but the history of the stack node (the order
-of the events before the measured edge differs between the two benches); the table must
-hold the worst history. The floor tripled the cost (2545 s on 8 jobs beside another job's
-simulations, 19958 s summed) and goes again. Two renderings of the same driver shape (the
-characterizer's 11 levels, the bench's fit) differ by up to 1.7 % in delay at some points,
-past the 1 % of `tests/independent/test_arcs.py`. On the committed lib `test_limits.py` and
-`test_driven.py` pass; `test_interp.py` finds omw_nor2_1, omw_aoi21_1 and omw_mux2_1 (the
-stacked cells) 5 to 6.4 % optimistic at 141 ps and small loads, the same history question.
+Speed: every ngspice run is a batch — all 49 points of an arc's input edge in one run
+(`alterparam`, `reset`, `tran` in a `.control` block, each point with its own edge times,
+stop and step), each bisection in one run (the bisection itself is ngspice control code),
+each output limit search in one run, all pin capacitances of a cell in one run, all
+leakage states of a cell in one run (operating points). The runs go in stages, each one
+pool of `nproc` workers, the costliest first: the driver's edge shapes, then the limit
+searches (which also measure each arc's shortest output edges and its own delay near no
+load), then everything else; ngspice uses KLU. Each table point's step is fixed — an
+eighth of the shortest output edge the point can make (the arc's own edge near no load at
+that slew, or the load's share of the limit's edge), between 1 and 25 ps, and at most half
+the input's slew — and its edge times follow its slew and load: ngspice's truncation error
+control does not act on these cells (its default charge tolerance is above a few-fF node's
+charge), so the step is the largest step, and a step that followed the edges (a smaller
+`chgtol`) followed the netlist's element order, which klayout-pex does not repeat, and
+moved the tables in the fifth digit between clones. Against the same points at a third of
+the step: within 0.14 % in delay and 0.31 % in transition (omw_inv_1, omw_buf_1,
+omw_nand2_1). The bisections step 20 ps where the slews allow (10 ps at 20 ps slews; they
+read levels, not slopes: the flip-flop's setup and hold the same as at 2 ps), the pin
+capacitances 10 ps. **Measured: 432 s on 8 jobs** (`python -m omwell.liberty`, which prints
+its time; 3280 CPU-seconds), against 2545 s for the files before (issue 16's first
+regeneration, with a window floor that did not fix the stack node and tripled the cost;
+560 s without it) and 291 s for the 5 x 5 tables of issue 15. The independent checks
+(`tests/independent`) agree with the files within 0.12 % in delay and 0.34 % in
+transition at the first, middle and last point of every combinational arc's every side
+state and input edge (they had found omw_aoi21_1's A1 -> Y rise 5 % fast and the stacked
+cells 5 to 6.4 % optimistic between the points before every edge started from its
+operating point).
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
 byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
 sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
@@ -426,7 +440,8 @@ the kit's rules) meets the 5 ns clock at every corner and bias (at 4 ns the slow
 With the measured limits (issue 16) the repair steps stopped buffering what they need not:
 at tt zero bias the routed block went from 607 cells besides taps, ends, fill and decaps
 (237 of them buffers and clock buffers) and 15164.8 um² of cell area to 396 cells (25
-buffers) and 12011.3 um², and its worst setup slack at ss zero bias from 0.391 to 1.043 ns
-(`docs/block.md` before and after, both from `python -m omwell.block`). The old
+buffers) and 12011.3 um², and its worst setup slack at ss zero bias from 0.391 to 1.014 ns
+(`docs/block.md` before and after, both from `python -m omwell.block`; 1.043 ns with the
+first measured limits, before every edge started from its operating point). The old
 max_capacitance was each table's last load, 16 fF times the drive; the measured one is 98
 to 2074 fF.

@@ -65,10 +65,13 @@ below is against the 7 x 7 files of issue 16 (the trial run that became `lib/`).
   table's own axes, against the default table (the worst) and each `when` table; every
   input's capacitance from every state. Damaged copies (the arcs as first written, a
   non-unate arc without a falling edge, a wrong `sdf_cond`, a pin capacitance of one state)
-  must fail. **TOL_DELAY 1 %, TOL_TRANSITION 2 % (was 8 %), TOL_CAP 2 %.** With the bench's
-  edge made the characterizer's own (its 9-level sampling, below), the tables agree within
-  0.45 % in delay and 0.81 % in transition at every point of every arc whose state before
-  the edge does not matter (the characterizer's fastest edges are no longer a step long).
+  must fail. **TOL_DELAY 1 %, TOL_TRANSITION 2 % (was 8 %), TOL_CAP 2 %.** Measured on the
+  committed files: the default tables within 0.12 % in delay and 0.34 % in transition of
+  the worst state at every point. (The first 7 x 7 files were up to 5 % fast where a
+  node between series devices floats before the edge, because the characterizer's second
+  edge followed its first by less than a nanosecond, and up to 1.7 % apart where its
+  11-level rendering of the driver's edge differed from this bench's; the characterizer
+  now starts every edge from the operating point and samples the edge every 0.05 slew.)
 - `test_limits.py` (issue 16): every pin's `max_transition` equals `default_max_transition`,
   every output has `max_capacitance` (a tie's constant output, without either, is exempt);
   every timing and power table's last slew is at least max_transition and its last load at
@@ -95,7 +98,8 @@ below is against the 7 x 7 files of issue 16 (the trial run that became `lib/`).
   TOL_INTERP_TRANSITION 4 %**; measured on the files (characterizer's edge): up to 4.1 % and
   2.9 % (omw_inv_4). Damaged: one table value moved (so that a neighbouring point moves past
   the tolerance: at a centre a value weighs about a quarter) and every other axis point
-  dropped (then 10 % and more off) must fail.
+  dropped must fail, on omw_inv_1 and omw_nand2_1 (then 9.1 and 7.6 % off; the two-stage
+  cells, buffers and omw_mux2_1, stay within 4.0 to 4.9 % on such a grid).
 - `test_driven.py` (issue 16, item 3): per cell one arc (the most side states, the worst of
   them as for `test_interp`; the flip-flop's CLK -> Q, the latch's GATE -> Q, the sense
   latch's CLK -> Q as it decides), at the first, middle and last slew of the table and its
