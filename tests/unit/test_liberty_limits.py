@@ -1,6 +1,8 @@
 """The characterizer's own arithmetic for issue 16 (omwell/liberty.py), without a
 simulation: how the slew index maps to the driver-shaped input edge, the table loads up to
 max_capacitance, the limit's rounding, and each table point's edge times and step."""
+import dataclasses
+
 import pytest
 
 from omwell import liberty
@@ -109,3 +111,15 @@ def test_every_table_point_leaves_room_for_its_edges(slew, fraction):
     assert t["step"] <= max(shortest / liberty.STEP_PER_EDGE, liberty.MIN_STEP) + 0.05e-12
     assert t["step"] <= slew / liberty.EDGE_SAMPLES + 0.05e-12
     assert liberty.MIN_STEP <= t["step"] <= liberty.MAX_STEP
+
+
+@pytest.mark.parametrize("slew", [liberty.SLEWS[0], liberty.MAX_TRANSITION])
+def test_a_bench_with_a_hold_keeps_its_edges_that_far_apart(slew):
+    """The sense latch's clock stays high SENSE_HOLD before its precharge edge: the gap
+    between the edges is at least the hold, and the run ends a response after it."""
+    bench = liberty.Bench("c", None, "Q", "c", (), (), ("fall", "rise"), ((0, 1), (1, None)), 1, 0.3e-9,
+                          0.5e-9, hold=liberty.SENSE_HOLD)
+    t = liberty._timing(bench, SHAPE, slew, 10e-15, 100e-15)
+    free = liberty._timing(dataclasses.replace(bench, hold=0.0), SHAPE, slew, 10e-15, 100e-15)
+    assert t["gap"] == max(free["gap"], liberty.SENSE_HOLD)
+    assert t["stop"] - t["gap"] == pytest.approx(free["stop"] - free["gap"], abs=1e-18)
