@@ -361,7 +361,13 @@ printed digit; with a step that followed the edges (a smaller `chgtol`, tried fo
 transitions) the latch's tables moved in the fifth digit between clones. What the
 simulations measure for the runs that follow is rounded before it is used — the driver's
 shape to 1e-4 of its slew, max_capacitance to 0.1 fF, each arc's pace to 0.1 ps — so the
-netlists' last-digit differences cannot move a table's axis or a point's step.
+netlists' last-digit differences cannot move a table's axis or a point's step. **Not met
+for the sense latch:** its forms from kpex are not renumberings of one circuit but differ in
+which of two nodes a coupling capacitor of a few aF lands on, and its decision at the
+stated 10 mV moves by about 10 fs, the last printed digit (one to two values per file). Of
+16 extractions here 14 gave one form, from which `lib/` is made; a clean clone whose kpex
+gives another fails the byte-for-byte regeneration. The latch (`omw_dlhq_1`), whose kpex
+forms differ as often (7 and 5 of 12), repeats to the digit.
 The sequential cells' leakage is given for input states that fix their content (the
 flip-flop in reset, the latch transparent), where an operating point is unique. Leakage is
 printed to 1 pW (the operating point's absolute current tolerance is 1 pA; the flip-flop's
