@@ -43,6 +43,7 @@ byte for byte.
 from __future__ import annotations
 
 import argparse
+import fcntl
 import itertools
 import math
 import os
@@ -135,12 +136,17 @@ _SHAPES_LOCK = threading.Lock()
 
 def driver_shape(corner: sim.Corner, bias: sim.Bias) -> dict[str, tuple[tuple[float, float], ...]]:
     """{'rise'|'fall': ((k, u), ...)}: the driver's edge as the fraction u of its swing at
-    the time t50 + k x (its 20-80 % time), from 0 to 1; k rounded to 1e-4 so the shape
-    repeats from run to run."""
+    the time t50 + k x (its 20-80 % time), k every SHAPE_STEP over SHAPE_SPAN, u from 0 to 1
+    and rounded to 1e-4 so that the shape repeats from run to run."""
     with _SHAPES_LOCK:
         key = (corner.name, bias.name)
         if key not in _SHAPES:
-            _SHAPES[key] = _measure_shape(corner, bias)
+            (RUNS / DRIVER).mkdir(parents=True, exist_ok=True)
+            # other processes (pytest-xdist workers) measure it in the same folder: one at a
+            # time, so that none reads another's half-written waveform
+            with open(RUNS / DRIVER / f".driver_{corner.name}_{bias.name}.lock", "w") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                _SHAPES[key] = _measure_shape(corner, bias)
         return _SHAPES[key]
 
 
