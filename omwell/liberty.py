@@ -51,6 +51,7 @@ import re
 import sys
 import threading
 import time
+from bisect import bisect_right
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -185,10 +186,14 @@ def _measure_shape(corner: sim.Corner, bias: sim.Bias) -> dict:
     return shapes
 
 
+def _bracket(xs: list[float], x: float) -> int:
+    """The interval of increasing xs that holds x (the first or last beyond the ends)."""
+    return min(max(bisect_right(xs, x) - 1, 0), len(xs) - 2)
+
+
 def _linear(xs: list[float], ys: list[float], x: float) -> float:
     """ys at x, linear between the points (xs increasing)."""
-    import bisect as bs
-    i = min(max(bs.bisect(xs, x) - 1, 0), len(xs) - 2)
+    i = _bracket(xs, x)
     return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
 
 
@@ -1233,9 +1238,7 @@ def write_lib(corner: sim.Corner, bias: sim.Bias, results: dict[str, dict], area
 
 def _interpolate(xs, ys, table, x, y) -> float:
     """Bilinear interpolation in a 2-D table (x along rows, y along columns)."""
-    import bisect as bs
-    i = min(max(bs.bisect(xs, x) - 1, 0), len(xs) - 2)
-    j = min(max(bs.bisect(ys, y) - 1, 0), len(ys) - 2)
+    i, j = _bracket(xs, x), _bracket(ys, y)
     fx = (x - xs[i]) / (xs[i + 1] - xs[i])
     fy = (y - ys[j]) / (ys[j + 1] - ys[j])
     return ((1 - fx) * (1 - fy) * table[i][j] + fx * (1 - fy) * table[i + 1][j]
