@@ -9,7 +9,16 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all build venv pex-venv extract lib datasheet plots proof block test unit clean
+# `make` after `make` builds nothing: build/.built is newer than every cell source and every
+# module the build imports (tests/unit/test_make.py keeps this list whole), and the build
+# rewrites only files whose bytes change, so the extraction cache keyed on a GDS's age holds
+BUILT     := build/.built
+GENERATOR := $(addprefix omwell/,__init__.py build.py canvas.py cdl.py checks.py converter.py \
+               function.py layout.py lef.py report.py route.py tool.py verilog.py)
+# `make benchmark CORES=2`: each stage of the suite timed on that many cores (STAGES=build,unit picks some)
+CORES   ?= 2
+
+.PHONY: all build venv pex-venv extract lib datasheet plots proof block test unit benchmark clean
 
 all: build
 
@@ -26,10 +35,12 @@ $(PEX_VENV)/.installed: requirements-pex.txt
 	$(PEX_VENV)/bin/python -m pip install --quiet -r requirements-pex.txt
 	touch $@
 
-build: venv
+build: $(BUILT)
+$(BUILT): $(VENV)/.installed $(wildcard cells cells/* cells/*/*) $(GENERATOR)
 	$(PY) -m omwell.build --jobs $(JOBS)
 	$(PY) -m omwell.report
 	$(PY) -m omwell.verilog
+	touch $@
 
 extract: build pex-venv
 	$(PY) -m omwell.extract
@@ -58,6 +69,9 @@ unit: venv
 
 test: build pex-venv
 	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup tests
+
+benchmark: build pex-venv
+	$(PY) -m omwell.benchmark --cores $(CORES) $(if $(STAGES),--stages "$(STAGES)")
 
 clean:
 	rm -rf build

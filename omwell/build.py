@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import shutil
 import sys
 import tempfile
 import time
@@ -16,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cdl, layout, lef
+from . import cdl, layout, lef, tool
 from .canvas import canvas
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,7 +48,7 @@ def write_gds(drawing: layout.Drawing, path: Path) -> None:
     lay.dbu = 0.001
     drawing.to_cell(lay)
     options = kdb.SaveLayoutOptions()
-    options.write_timestamp = False  # the same source gives the same bytes
+    options.gds2_write_timestamps = False  # the same source gives the same bytes
     lay.write(str(path), options)
 
 
@@ -77,18 +76,26 @@ def build(out: Path, lef_dir: Path = ROOT / "lef", root: Path = ROOT, jobs: int 
             (out / sub).mkdir(exist_ok=True)
         (lef_dir / "cells").mkdir(parents=True, exist_ok=True)
         for name, _, macro, netlist in made:
-            shutil.move(str(staging / f"{name}.gds"), out / "gds" / f"{name}.gds")
-            (out / "cdl" / f"{name}.cdl").write_text(netlist)
-            (lef_dir / "cells" / f"{name}.lef").write_text(lef.cell_file(macro))
-        (lef_dir / "omwell.lef").write_text(lef.library([m for _, _, m, _ in made]))
+            write_if_changed(out / "gds" / f"{name}.gds", (staging / f"{name}.gds").read_bytes())
+            write_if_changed(out / "cdl" / f"{name}.cdl", netlist.encode())
+            write_if_changed(lef_dir / "cells" / f"{name}.lef", lef.cell_file(macro).encode())
+        write_if_changed(lef_dir / "omwell.lef", lef.library([m for _, _, m, _ in made]).encode())
     return {name: width for name, width, _, _ in made}
+
+
+def write_if_changed(path: Path, data: bytes) -> None:
+    """A file whose bytes stay keeps its mtime, so that the caches keyed on it hold
+    (omwell/extract.py's extractions are redone for a GDS newer than them)."""
+    if path.exists() and path.read_bytes() == data:
+        return
+    path.write_bytes(data)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", type=Path, default=ROOT / "build")
     ap.add_argument("--lef-dir", type=Path, default=ROOT / "lef")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=tool.cores())
     args = ap.parse_args(argv)
     start = time.monotonic()
     try:

@@ -1,10 +1,14 @@
 """Test layouts and the kit's decks: rows, arrays, wrappers, DRC and LVS runs."""
 from __future__ import annotations
 
+import fcntl
+import json
 import os
 import re
+import shutil
 import xml.etree.ElementTree as ET
 from pathlib import Path
+from typing import Callable
 
 import klayout.db as kdb
 
@@ -50,14 +54,19 @@ def place_row(layout: kdb.Layout, top: kdb.Cell, gds_dir: Path, names: list[str]
     return x
 
 
+def place_rows(layout: kdb.Layout, top: kdb.Cell, gds_dir: Path, rows: list[list[str]]) -> None:
+    """Rows stacked bottom to top; every second row is flipped (MX), as a placer does."""
+    for r, names in enumerate(rows):
+        place_row(layout, top, gds_dir, names, r * canvas.height, flipped=bool(r % 2))
+
+
 def make_layout(gds_dir: Path, top_name: str, rows: list[list[str]], out: Path,
                 flatten: bool = False) -> Path:
     """Rows stacked bottom to top; every second row is flipped (MX), as a placer does."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(top_name)
-    for r, names in enumerate(rows):
-        place_row(layout, top, gds_dir, names, r * canvas.height, flipped=bool(r % 2))
+    place_rows(layout, top, gds_dir, rows)
     if flatten:
         top.flatten(-1, True)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -83,11 +92,11 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
     return counts
 
 
-def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path) -> tuple[bool, str]:
-    """Kit LVS (flat). Returns (match, log text)."""
+def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, run_mode: str = "flat") -> tuple[bool, str]:
+    """Kit LVS (flat, or deep: a circuit per cell). Returns (match, log text)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [KIT_PYTHON, str(LVS), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--run_mode=flat", "--combine_devices"]
+           f"--run_dir={run_dir}", f"--run_mode={run_mode}", "--combine_devices"]
     proc = tool.run(cmd, DECK_TIMEOUT, log=run_dir / "lvs.log", retries=1)
     log = proc.stdout + proc.stderr
     match = bool(re.search(r"Congratulations! Netlists match", log))
@@ -117,6 +126,14 @@ def lvs_wrapper(gds_dir: Path, cell: str, out: Path, names: list[str] | None = N
     A lone cell's p-wells are open at its left and right edges; the end cells close
     them and the taps tie them, so the kit's LVS sees each NMOS body on VPW.
     """
+    layout = wrapper_layout(gds_dir, cell, names)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
+
+
+def wrapper_layout(gds_dir: Path, cell: str, names: list[str] | None = None) -> kdb.Layout:
+    """The layout lvs_wrapper writes: one flat cell named after the cell."""
     names = names or ["omw_end", "omw_tap", cell, "omw_tap", "omw_end"]
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -128,9 +145,7 @@ def lvs_wrapper(gds_dir: Path, cell: str, out: Path, names: list[str] | None = N
         if c.cell_index() != top.cell_index():
             layout.delete_cell(c.cell_index())
     top.name = cell
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return layout
 
 
 POWER_NETS = ("VDD", "VSS", "VPW", "VNW")
@@ -389,3 +404,439 @@ def pin_access_faults(lef_text: str) -> list[str]:
             faults.append(f"{macro} pin {pin}: no Via1 landing on its Metal1 free of other "
                           "nets' Metal2")
     return faults
+
+
+# ----------------------------------------------------------------------------- batches
+# Most of a kit deck's 11-19 s per run is its start: the tests put every item (a cell's test
+# row, an array, a damaged copy) into one layout, each item a cell of its own, out of the
+# deck's reach from the others, run the deck once and map its results back to the items.
+
+DRC_BATCH = "omw_drc_batch"
+LVS_BATCH = "omw_lvs_batch"
+# ihp-sg13g2.drc tiles some tables (en_tiles) above 1 mm2; a batch stays below, so the deck
+# runs on it as it runs on one item
+DRC_UNTILED_AREA = 1_000_000 * 1000 * 1000  # nm2
+
+
+def item_gap() -> int:
+    """nm between two items' boxes: out of reach of every rule between layers the items draw.
+
+    The farthest of those is latch-up's: LU.b grows every pSD-PWell tie by LU_b (20 um) and takes
+    any N+Activ it reaches as tied, LU.a (sg13g2_maximal) grows the n-ties inside their NWell by
+    20 um; a neighbour's tap nearer than that would pass an item that has none (at 2 um, an
+    END|INV|END beside a tapped row lost its LU.b and both gained NBL.c). Rules reaching farther
+    (LBE.c/LBE.d 100/150 um, pads and pillars to Activ 25-50 um, the seal ring) need LBE,
+    Passiv, pad or EdgeSeal shapes, which no item has. 5 um more cover LU.b's growth in 40
+    octagonal steps, each rounded to the grid."""
+    rules = json.loads((DRC.parent / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    # ihp-sg13g2.drc merges the tech JSON under this one: its values win
+    reach = max(float(rules["LU_a"]), float(rules["LU_b"]))
+    return int(round(reach * 1000)) + 5000
+
+
+def pack(top: kdb.Cell, items: dict[str, kdb.Cell], gap: int) -> dict[str, kdb.Box]:
+    """Places the item cells in shelves about as wide as the whole is high, every two items'
+    boxes at least `gap` apart. Returns each item's box in the top cell."""
+    boxes = {name: cell.bbox() for name, cell in items.items()}
+    area = sum((b.width() + gap) * (b.height() + gap) for b in boxes.values())
+    shelf_width = max(int(area ** 0.5), *(b.width() for b in boxes.values()))
+    placed, x, y, shelf_height = {}, 0, 0, 0
+    for name, box in boxes.items():
+        if x and x + box.width() > shelf_width:
+            x, y, shelf_height = 0, y + shelf_height + gap, 0
+        move = kdb.Vector(x - box.left, y - box.bottom)
+        top.insert(kdb.CellInstArray(items[name].cell_index(), kdb.Trans(move)))
+        placed[name] = box.moved(move)
+        x += box.width() + gap
+        shelf_height = max(shelf_height, box.height())
+    return placed
+
+
+def once_per_session(run_dir: Path, session: str, run: Callable[[], dict]) -> dict:
+    """run() once per test session (pytest-xdist's testrun_uid), its result kept in
+    run_dir/results.json: the first worker to ask runs it under a lock, the others wait and read.
+    A run that raised is kept as its error, so that every item's test fails with it (not
+    each starting the deck again)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    with open(run_dir / "batch.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = run_dir / "results.json"
+        if kept.exists():
+            data = json.loads(kept.read_text())
+            if data.get("session") == session:
+                if "error" in data:
+                    raise RuntimeError(data["error"])
+                return data
+        try:
+            data = run()
+        except Exception as failure:  # noqa: BLE001 - kept for the other items, then raised
+            kept.write_text(json.dumps({"session": session, "error": f"{type(failure).__name__}: {failure}"}))
+            raise
+        data["session"] = session
+        kept.write_text(json.dumps(data, indent=1))
+        return data
+
+
+def row_widths(gds_dir: Path, cells: list[str]) -> dict[str, int]:
+    """Each cell's width (its prBoundary), for array_rows."""
+    widths = {}
+    for c in cells:
+        lay = kdb.Layout()
+        lay.read(str(gds_dir / f"{c}.gds"))
+        widths[c] = lay.top_cell().bbox_per_layer(lay.layer(189, 4)).width()
+    return widths
+
+
+# --- damages: each must be caught by the check meant for it (tests/cells/test_damage.py)
+
+def metal1_squeeze(layout: kdb.Layout, top: kdb.Cell) -> None:
+    """A Metal1 bar 0.10 um below the VPW track of the first row (M1.b asks 0.18)."""
+    t0 = 1110
+    top.shapes(layout.layer(8, 0)).insert(kdb.Box(2600, t0 - 100 - 160, 3200, t0 - 100))
+
+
+def drop_poly_contacts(layout: kdb.Layout, top: kdb.Cell) -> None:
+    """Every Cont on GatPoly removed: the gates float."""
+    poly = kdb.Region(top.shapes(layout.layer(5, 0)))
+    cont = top.shapes(layout.layer(6, 0))
+    keep = kdb.Region(cont) - kdb.Region(cont).interacting(poly)
+    cont.clear()
+    cont.insert(keep)
+
+
+def swap_a1_b1(layout: kdb.Layout, top: kdb.Cell) -> None:
+    """The labels A1 and B1 exchanged (the AOI21 is not symmetric in them)."""
+    texts = top.shapes(layout.layer(8, 25))
+    for shape in list(texts.each(kdb.Shapes.STexts)):
+        name = {"A1": "B1", "B1": "A1"}.get(shape.text_string)
+        if name:
+            shape.text_string = name
+
+
+def cut_inner_node(layout: kdb.Layout, top: kdb.Cell) -> None:
+    """The Metal1 of every unlabelled signal net removed (buf_1: net1, the first inverter's output)."""
+    metal1 = kdb.Region(top.shapes(layout.layer(8, 0))).merged()
+    labels = [s.text_pos for s in top.shapes(layout.layer(8, 25)).each(kdb.Shapes.STexts)]
+    unlabelled = [p for p in metal1.each()
+                  if not any(p.inside(kdb.Point(t.x, t.y)) for t in labels)
+                  and p.bbox().height() > 1000]  # signal wiring, not a source stub
+    if not unlabelled:
+        raise ValueError("no inner-node Metal1 to cut")
+    shapes = top.shapes(layout.layer(8, 0))
+    rest = metal1 - kdb.Region(unlabelled)
+    shapes.clear()
+    shapes.insert(rest)
+
+
+def nwell_ring_gap(layout: kdb.Layout, top: kdb.Cell) -> None:
+    """A gap in the left end cell's NWell column: the p-well meets the substrate."""
+    nwell = top.shapes(layout.layer(31, 0))
+    region = kdb.Region(nwell) - kdb.Region(kdb.Box(-10000, 500, 1300, 2100))
+    nwell.clear()
+    nwell.insert(region)
+
+
+def nwell_gap_at_edge(layout: kdb.Layout, top: kdb.Cell) -> None:
+    """A gap in the right end cell's NWell column, where the column is the item's edge: the
+    p-well opens past the item, onto the substrate that surrounds it in a batch (and in a
+    chip) but not in a flat run of the item alone."""
+    right = top.bbox().right
+    nwell = top.shapes(layout.layer(31, 0))
+    region = kdb.Region(nwell) - kdb.Region(kdb.Box(right - 1300, 500, right + 10000, 2100))
+    nwell.clear()
+    nwell.insert(region)
+
+
+# --- DRC
+
+def drc_items(cells: list[str], widths: dict[str, int]) -> dict[str, tuple[list[list[str]], Callable | None]]:
+    """name: (rows, damage) of every DRC item of tests/cells."""
+    row_cells = [c for c in cells if c not in FRAME]
+    inv = ["omw_end", "omw_tap", "omw_inv_1", "omw_tap", "omw_end"]
+    items: dict[str, tuple[list[list[str]], Callable | None]] = {}
+    for cell in row_cells:  # END | TAP | cell | TAP | END, the same row flipped above it
+        row = ["omw_end", "omw_tap", cell, "omw_tap", "omw_end"]
+        items[f"row_{cell}"] = ([row, row], None)
+    items["test_array"] = ([inv] * 3, None)  # the foundation array
+    items["omw_array"] = (array_rows(row_cells, widths), None)  # every two row cells side by side
+    items["damaged_row"] = ([inv], metal1_squeeze)
+    return items
+
+
+def drc_batch_layout(gds_dir: Path, items: dict, out: Path) -> tuple[kdb.Layout, dict[str, kdb.Box]]:
+    """The DRC items in one layout, each a cell of rows of placed (not flattened) cells, as
+    make_layout makes them. Returns the layout and each item's box."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(DRC_BATCH)
+    cells = {}
+    for name, (rows, damage) in items.items():
+        cells[name] = layout.create_cell(name)
+        place_rows(layout, cells[name], gds_dir, rows)
+        if damage:
+            damage(layout, cells[name])
+    boxes = pack(top, cells, item_gap())
+    if top.bbox().area() >= DRC_UNTILED_AREA:
+        raise ValueError(f"the DRC batch is {top.bbox()}: 1 mm2 or more, where the deck tiles")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return layout, boxes
+
+
+_POINT = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?),(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
+
+
+def placements(layout: kdb.Layout, cell: kdb.Cell, top: kdb.Cell) -> list[kdb.ICplxTrans]:
+    """Every placement of cell in top (through every instance and array element)."""
+    if cell.cell_index() == top.cell_index():
+        return [kdb.ICplxTrans()]
+    found = []
+    for parent in cell.each_parent_inst():
+        above = placements(layout, layout.cell(parent.parent_cell_index()), top)
+        for trans in parent.child_inst().cell_inst.each_cplx_trans():
+            found += [a * trans for a in above]
+    return found
+
+
+def drc_markers(reports: list[Path], layout: kdb.Layout, top: kdb.Cell) -> list[tuple[str, kdb.Box | None]]:
+    """(rule, box in top) of every marker in the kit's reports, once for every placement of the
+    cell it is in: a deep run reports a marker inside a cell once for all its instances (and
+    names one of them as an example), so the placements come from the layout. A variant
+    ("omw_inv_2:m0") holds the placements of its orientation. A marker without geometry, or
+    in a cell not placed in top, comes with None."""
+    found = []
+    for rep in reports:
+        for item in ET.parse(rep).getroot().iter("item"):
+            rule = item.findtext("category", "").strip("'")
+            name, _, variant = item.findtext("cell", "").partition(":")
+            points = [kdb.Point(round(float(x) / layout.dbu), round(float(y) / layout.dbu))
+                      for value in item.iter("value") for x, y in _POINT.findall(value.text or "")]
+            cell = layout.cell(name)
+            paths = placements(layout, cell, top) if cell and points else []
+            if variant and variant != "org":  # run_drc.py's merge names a cell that has variants "<cell>:org"
+                paths = [p for p in paths if p.to_s().split()[:len(variant.split())] == variant.split()]
+            if not paths:
+                found.append((rule, None))
+            for path in paths:
+                box = kdb.Box()
+                for point in points:
+                    box += path * point
+                found.append((rule, box))
+    return found
+
+
+def run_drc_batch(gds_dir: Path, cells: list[str], run_dir: Path) -> dict:
+    """The kit DRC once on every DRC item. Returns {"items": {item: {rule: count}},
+    "outside": [[rule, where], ...]} (markers in no item's box)."""
+    items = drc_items(cells, row_widths(gds_dir, [c for c in cells if c not in FRAME]))
+    gds = run_dir / f"{DRC_BATCH}.gds"
+    layout, boxes = drc_batch_layout(gds_dir, items, gds)
+    shutil.rmtree(run_dir / "drc", ignore_errors=True)  # no report of an earlier run counts
+    run_drc(gds, DRC_BATCH, run_dir / "drc")
+    faults: dict[str, dict[str, int]] = {name: {} for name in items}
+    outside = []
+    reports = sorted((run_dir / "drc").glob("*.lyrdb"))
+    for rule, box in drc_markers(reports, layout, layout.cell(DRC_BATCH)):
+        owners = [name for name, b in boxes.items() if box is not None and b.touches(box)]
+        for name in owners:
+            faults[name][rule] = faults[name].get(rule, 0) + 1
+        if not owners:
+            outside.append([rule, str(box)])
+    return {"items": faults, "outside": outside,
+            "boxes": {name: str(b) for name, b in boxes.items()}}
+
+
+def drc_batch(gds_dir: Path, cells: list[str], run_dir: Path, session: str) -> dict:
+    """run_drc_batch once per test session."""
+    return once_per_session(run_dir, session, lambda: run_drc_batch(gds_dir, cells, run_dir))
+
+
+# --- LVS
+
+INV_ROW = ["omw_end", "omw_tap", "omw_inv_1", "omw_tap", "omw_end"]
+
+
+def lvs_items(cells: list[str]) -> dict[str, tuple[str, list[str] | None, Callable | None]]:
+    """name: (cell judged against its CDL, the row around it or None for END|TAP|cell|TAP|END,
+    damage) of every per-cell LVS item of tests/cells; each name is a circuit of its own."""
+    deviceless = [c for c in cells if c in FRAME or c.startswith("omw_fill_")]
+    items: dict[str, tuple[str, list[str] | None, Callable | None]] = {
+        c: (c, None, None) for c in cells if c not in deviceless}
+    for c in deviceless:  # beside an inverter, which must still match
+        items[f"omw_inv_1__beside_{c}"] = ("omw_inv_1", ["omw_end", "omw_tap", c, "omw_inv_1", "omw_tap", "omw_end"], None)
+    items["omw_inv_1__one_tap"] = ("omw_inv_1", ["omw_end", "omw_tap", "omw_inv_1", "omw_end"], None)
+    # must fail
+    items["omw_inv_1__no_tap"] = ("omw_inv_1", ["omw_end", "omw_inv_1", "omw_end"], None)
+    items["omw_inv_1__broken_ring"] = ("omw_inv_1", None, nwell_ring_gap)
+    items["omw_inv_1__no_gate_contact"] = ("omw_inv_1", None, drop_poly_contacts)
+    items["omw_aoi21_1__swapped_inputs"] = ("omw_aoi21_1", None, swap_a1_b1)
+    items["omw_buf_1__cut_inner_node"] = ("omw_buf_1", None, cut_inner_node)
+    items["omw_inv_1__ring_open_at_edge"] = ("omw_inv_1", None, nwell_gap_at_edge)
+    return items
+
+
+def _subckt_ports(cdl_text: str) -> tuple[str, list[str]]:
+    head = next(line for line in cdl_text.splitlines() if line.upper().startswith(".SUBCKT"))
+    return head.split()[1], head.split()[2:]
+
+
+def lvs_batch_inputs(gds_dir: Path, netlist_dir: Path, items: dict, gds: Path, netlist: Path) -> dict[str, kdb.Box]:
+    """The LVS items in one layout, each the flat wrapper of lvs_wrapper (damaged where asked)
+    as a cell named after the item, and the schematic: each item's CDL under the item's name,
+    and a top circuit placing them all, their VSS on one net (every item's substrate tie puts
+    its VSS on the one substrate)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(LVS_BATCH)
+    cells, parts = {}, []
+    lines = [f".SUBCKT {LVS_BATCH}"]
+    for k, (name, (cell, names, damage)) in enumerate(items.items()):
+        wrapper = wrapper_layout(gds_dir, cell, names)
+        if damage:
+            damage(wrapper, wrapper.top_cell())
+        cells[name] = layout.create_cell(name)
+        cells[name].copy_tree(wrapper.top_cell())
+        text = (netlist_dir / f"{cell}.cdl").read_text()
+        subckt, ports = _subckt_ports(text)
+        parts.append(re.sub(rf"(?im)^(\.SUBCKT\s+){re.escape(subckt)}(?=\s)", rf"\g<1>{name}", text, count=1))
+        nets = [p if p == "VSS" else f"{name}.{p}" for p in ports]
+        lines.append(f"X{k} {' '.join(nets)} {name}")
+    lines.append(".ENDS")
+    boxes = pack(top, cells, item_gap())
+    for name, cell in cells.items():
+        _ports_at_top(layout, top, cell, boxes[name].p1 - cell.bbox().p1, name)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    netlist.write_text("\n".join(parts + lines) + "\n")
+    return boxes
+
+
+def _ports_at_top(layout: kdb.Layout, top: kdb.Cell, item: kdb.Cell, move: kdb.Vector, name: str) -> None:
+    """Every label of the item (the kit's x/25 label layers) once more in the top cell, on the
+    item's shape, as "<item>.<label>" ("VSS": the one substrate).
+
+    In a deep run a cell's net is a pin of its circuit only if something above connects to
+    it; these labels make every labelled net a pin, as the item's ports are when it is the top
+    cell of a flat run. A label only names the shape under it: nothing is joined."""
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != 25:
+            continue
+        for shape in item.shapes(index).each(kdb.Shapes.STexts):
+            text = shape.text.moved(move)
+            text.string = "VSS" if shape.text_string == "VSS" else f"{name}.{shape.text_string}"
+            top.shapes(index).insert(text)
+
+
+def _status_name(status) -> str:
+    return next((n for n in ("Match", "MatchWithWarning", "Mismatch", "NoMatch", "Skipped", "None_")
+                 if status == getattr(kdb.NetlistCrossReference, n)), str(status))
+
+
+def _name(obj) -> str:
+    if obj is None:
+        return "-"
+    return obj.expanded_name() if hasattr(obj, "expanded_name") else (obj.name() or "-")
+
+
+def lvs_verdicts(lvsdb: Path, items: list[str]) -> dict:
+    """Each item's verdict out of the LVS database of a deep run: {"items": {item: {"status",
+    "faults", "nmos_bulks"}}, "outside": [...]} (circuits of no item that do not match).
+
+    An item matches as a flat run of its wrapper does: its circuit pair matches (Match or
+    MatchWithWarning, as the kit's compare passes), and the kit's strict port rule
+    (flag_missing_ports, which the deck applies to its top circuit) holds for it; and none of its
+    nets is joined to another of its nets or to another item's outside it, but every item's VSS
+    to the one substrate."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref, layout = lvs.xref(), lvs.netlist()
+    pairs = {}
+    for pair in xref.each_circuit_pair():
+        name = pair.first().name if pair.first() else pair.second().name
+        pairs[name.casefold()] = pair
+    verdicts, wanted = {}, {i.casefold() for i in items}
+    for item in items:
+        pair = pairs.get(item.casefold())
+        if pair is None or pair.first() is None or pair.second() is None:
+            verdicts[item] = {"status": "absent", "faults": [f"no circuit {item} on both sides"], "nmos_bulks": []}
+            continue
+        status = _status_name(pair.status())
+        faults = [] if status in ("Match", "MatchWithWarning") else [f"circuit {status}"]
+        for kind, each in (("pin", xref.each_pin_pair), ("net", xref.each_net_pair),
+                           ("device", xref.each_device_pair)):
+            for p in each(pair):
+                if _status_name(p.status()) not in ("Match", "MatchWithWarning"):
+                    faults.append(f"{kind} {_name(p.first())} (layout) / {_name(p.second())} (schematic): "
+                                  f"{_status_name(p.status())}")
+        if not lvs.flag_missing_ports(pair.first()):
+            named = [f"port {_name(p.second())} is net {_name(p.first())} in the layout"
+                     for p in xref.each_net_pair(pair)
+                     if p.first() and p.second() and p.second().pin_count()
+                     and p.first().name.casefold() != p.second().name.casefold()]
+            faults += named or ["a port mismatch (flag_missing_ports)"]
+        circuit = layout.circuit_by_name(pair.first().name)  # the xref's is const: no terminal nets
+        bulks = [_name(d.net_for_terminal(d.device_class().terminal_id("B")))
+                 for d in circuit.each_device() if "nmos" in d.device_class().name]
+        verdicts[item] = {"status": status, "faults": faults, "nmos_bulks": bulks}
+    outside = [f"{_name(p.first())} / {_name(p.second())}: {_status_name(p.status())}"
+               for name, p in pairs.items()
+               if name not in wanted and name != LVS_BATCH.casefold()
+               and _status_name(p.status()) not in ("Match", "MatchWithWarning", "Skipped")]
+    top = layout.circuit_by_name(LVS_BATCH)
+    outside += [f"circuit {c.name} (layout) is no item" for c in layout.each_circuit()
+                if c.name.casefold() not in wanted and c.name != LVS_BATCH]
+    loose = sum(1 for _ in top.each_device())
+    if loose:
+        outside.append(f"{loose} devices in the top cell, in no item")
+    for circuit, fault in _joined_outside(top):
+        if circuit in verdicts:
+            verdicts[circuit]["faults"].append(fault)
+        else:
+            outside.append(f"{circuit}: {fault}")
+    return {"items": verdicts, "outside": outside}
+
+
+def _joined_outside(top: kdb.Circuit) -> list[tuple[str, str]]:
+    """(item, fault) for every item net that the batch's top level joins to another net: a top
+    net may reach one net of one item, or the VSS of many (the substrate they all stand on)."""
+    faults = []
+    for net in top.each_net():
+        pins = []
+        for ref in net.each_subcircuit_pin():
+            circuit = ref.subcircuit().circuit_ref()
+            inner = circuit.net_for_pin(ref.pin().id())
+            pins.append((circuit.name, _name(inner) if inner else ref.pin().name()))
+        items = [c for c, _ in pins]
+        if len(pins) < 2 or all(n == "VSS" for _, n in pins) and len(set(items)) == len(items):
+            continue
+        for k, (circuit, inner) in enumerate(pins):
+            if inner == "VSS" and items.count(circuit) == 1:
+                continue
+            others = pins[:k] + pins[k + 1:]
+            own = [n for c, n in others if c == circuit]
+            substrate = [c for c, n in others if c != circuit and n == "VSS"]
+            odd = [f"{n} of {c}" for c, n in others if c != circuit and n != "VSS"]
+            what = ([f"its own {', '.join(own)}"] if own else []) + \
+                ([f"the substrate (the VSS of {len(substrate)} other items)"] if substrate else []) + odd[:6]
+            faults.append((circuit, f"net {inner} joined outside the item to {' and '.join(what)}"))
+    return faults
+
+
+def run_lvs_batch(gds_dir: Path, netlist_dir: Path, cells: list[str], run_dir: Path) -> dict:
+    """The kit LVS once (deep: a circuit per item, --combine_devices) on every per-cell LVS
+    item. Returns lvs_verdicts' result."""
+    items = lvs_items(cells)
+    gds, netlist = run_dir / f"{LVS_BATCH}.gds", run_dir / f"{LVS_BATCH}.cdl"
+    lvs_batch_inputs(gds_dir, netlist_dir, items, gds, netlist)
+    deck = run_dir / "lvs"
+    shutil.rmtree(deck, ignore_errors=True)  # no database of an earlier run counts
+    run_lvs(gds, netlist, LVS_BATCH, deck, run_mode="deep")
+    lvsdb = deck / f"{LVS_BATCH}.lvsdb"
+    if not lvsdb.exists():
+        raise RuntimeError(f"kit LVS did not run on {gds}: see {deck / 'lvs.log'}")
+    return lvs_verdicts(lvsdb, list(items))
+
+
+def lvs_batch(gds_dir: Path, netlist_dir: Path, cells: list[str], run_dir: Path, session: str) -> dict:
+    """run_lvs_batch once per test session."""
+    return once_per_session(run_dir, session, lambda: run_lvs_batch(gds_dir, netlist_dir, cells, run_dir))

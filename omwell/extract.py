@@ -60,7 +60,7 @@ def cached(cell: str, out: Path = ROOT / "build" / "pex") -> Path:
         return extract(cell, out)
 
 
-def extract_all(cells: list[str], jobs: int = os.cpu_count() or 1) -> dict[str, Path]:
+def extract_all(cells: list[str], jobs: int = tool.cores()) -> dict[str, Path]:
     with ThreadPoolExecutor(jobs) as pool:
         return dict(zip(cells, pool.map(extract, cells)))
 

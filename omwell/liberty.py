@@ -56,7 +56,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, extract, report, sim, verilog
+from . import build, extract, report, sim, tool, verilog
 from .function import arcs, condition
 
 ROOT = build.ROOT
@@ -933,14 +933,21 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias, shape: d
     return out
 
 
+# Seconds each task took, by its key: (cell, corner, bias, part, ...). A task is ngspice runs
+# of one thread, so with no more jobs than free cores its time is its CPU time.
+TASK_SECONDS: dict[tuple, float] = {}
+
+
 def _pool(work: list, jobs: int | None, log, start: float) -> list:
     """Run (cost, key, call) tasks, the costliest first: [(key, value)]."""
     def run(task):
+        begin = time.monotonic()
         value = task[2]()
+        TASK_SECONDS[task[1]] = time.monotonic() - begin
         log(f"  {time.time() - start:6.0f} s  {' '.join(str(k) for k in task[1])}")
         return task[1], value
 
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(jobs or tool.cores()) as pool:
         return list(pool.map(run, sorted(work, key=lambda t: -t[0])))
 
 
@@ -964,7 +971,7 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
     capacitances, leakages and constraints; each stage one pool of `jobs` workers, the
     costliest runs first."""
     cases = [(corner, bias) for corner in sim.CORNERS for bias in sim.BIASES]
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(jobs or tool.cores()) as pool:
         netlists = dict(zip(cells, pool.map(lambda c: extract.cached(c).resolve(), cells)))
         shapes = dict(zip(cases, pool.map(lambda cb: driver_shape(*cb), cases)))
     start = time.time()
@@ -1306,13 +1313,41 @@ def generate(out_dir: Path, jobs: int | None = None, log=print) -> list[Path]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=ROOT / "lib")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=tool.cores())
+    parser.add_argument("--profile", type=Path, help="write the seconds per cell, corner and bias "
+                        "and per kind of run (limits, tables, probes, caps, leakages) to this Markdown file")
     args = parser.parse_args(argv)
     start = time.time()
     for path in generate(args.out, args.jobs):
         print(f"wrote {path}")
     print(f"characterization: {time.time() - start:.0f} s with {args.jobs} jobs")
+    if args.profile:
+        args.profile.write_text(profile(TASK_SECONDS, args.jobs))
+        print(f"wrote {args.profile}")
     return 0
+
+
+def profile(seconds: dict[tuple, float], jobs: int) -> str:
+    """A Markdown table of the task seconds per cell (rows) and corner x bias (columns),
+    and per kind of run."""
+    kind = lambda key: {"limit": "limits", "arc": "tables", "comparator": "tables", "probe": "probes",
+                        "caps": "caps", "leakages": "leakages"}[key[3]]
+    cases = [f"{c.name} {b.name}" for c in sim.CORNERS for b in sim.BIASES]
+    kinds = ["limits", "tables", "probes", "caps", "leakages"]
+    cells: dict[str, dict[str, float]] = {}
+    for key, s in seconds.items():
+        row = cells.setdefault(key[0], {})
+        for column in (f"{key[1]} {key[2]}", kind(key)):
+            row[column] = row.get(column, 0.0) + s
+    lines = [f"Seconds of ngspice runs (one thread each; {jobs} jobs) per cell, `python -m omwell.liberty "
+             f"--profile`.", "", "| cell | " + " | ".join(cases + kinds) + " | all |",
+             "|---|" + "---:|" * (len(cases) + len(kinds) + 1)]
+    order = sorted(cells, key=lambda c: -sum(cells[c].get(x, 0.0) for x in cases))
+    total = {x: sum(cells[c].get(x, 0.0) for c in cells) for x in cases + kinds}
+    for name, row in [(c, cells[c]) for c in order] + [("all", total)]:
+        values = [row.get(x, 0.0) for x in cases + kinds]
+        lines.append(f"| {name} | " + " | ".join(f"{v:.0f}" for v in values) + f" | {sum(values[:len(cases)]):.0f} |")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

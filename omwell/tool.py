@@ -21,6 +21,12 @@ class ToolTimeout(RuntimeError):
     pass
 
 
+def cores() -> int:
+    """The cores this process may run on (what nproc prints): under `taskset -c 0,1` two,
+    where os.cpu_count() would still say every core of the machine."""
+    return len(os.sched_getaffinity(0))
+
+
 def run(cmd: list[str], timeout: float, *, cwd: Path | None = None, env: dict | None = None,
         check: bool = False, log: Path | None = None, retries: int = 0) -> subprocess.CompletedProcess:
     """Run cmd to completion within `timeout` seconds, capturing its text output (written

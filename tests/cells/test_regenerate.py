@@ -6,7 +6,7 @@ import filecmp
 import os
 from pathlib import Path
 
-from omwell import datasheet, liberty
+from omwell import datasheet, liberty, tool
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -23,7 +23,7 @@ def _differences(new: list[Path], committed: Path, pattern: str) -> list[str]:
 
 def test_liberty_regenerates_byte_for_byte():
     out = ROOT / "build" / "lib_regen"
-    new = liberty.generate(out, jobs=os.cpu_count(), log=lambda *a: None)
+    new = liberty.generate(out, jobs=tool.cores(), log=lambda *a: None)
     assert _differences(new, ROOT / "lib", "omwell_*.lib") == []
 
 

@@ -20,6 +20,10 @@ delay-versus-load plots into `build/plots/`);
 `make proof` runs the proof benches and writes `docs/proof.md`. The kit's DRC and LVS decks run under `/opt/eda/bin/python` (override with
 `KIT_PYTHON=`), from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` calls `make test`.
 Both commands use `nproc` jobs (`make JOBS=2 test` to change).
+`make test` after `make` builds nothing again: the build runs only when a cell source
+(`cells/`) or a module it imports is newer than `build/.built`, and it rewrites only files
+whose bytes change, so the extractions in `build/pex/` (redone for a newer GDS) stay.
+`make benchmark CORES=2` times every stage on 2 cores (see [Time per stage](#time-per-stage-make-benchmark)).
 
 ## Cells
 
@@ -115,14 +119,27 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
 - `tests/unit`: CDL reader and converter (parsing, suffixes, scaling, mapping, twins,
   ordering, errors naming file and line, and a run with the unit scaling dropped, which must
   fail).
+- `tests/unit/test_make.py`: on a copy of the Makefile and the sources (recipes as `PY=true`),
+  `make build` after a build has nothing to do (the old always-run target fails it) and a
+  changed cell source or module builds again; the stamp's modules are the build's imports;
+  a second build keeps an unchanged output's mtime and rewrites a damaged one; every test
+  file is in a stage of `omwell/benchmark.py`.
 - `tests/cells/test_drc_lvs.py`: the kit DRC (`run_drc.py --no_density`) on every cell in
   END|TAP|cell|TAP|END with the same row flipped above it, and on the foundation array; the
-  kit LVS (flat, `--combine_devices`) of every cell inside END|TAP|cell|TAP|END against its
+  kit LVS (`--combine_devices`) of every cell inside END|TAP|cell|TAP|END against its
   hand-written CDL with every NMOS body on `VPW`; cells without transistors beside an
   inverter; the abutment array of every row cell (three rows, the middle one flipped and
   reversed, taps every 15 um): DRC and flat LVS against all the CDLs; negative cases that
   must fail LVS: no tap, and a broken NWell ring (the test layouts have a substrate tie on
   VSS, as a chip does, so a leaking p-well shows up as `VPW|VSS`).
+  Each deck starts once for all these items and the damaged ones (`checks.drc_batch`,
+  `checks.lvs_batch`: once per session, shared by the xdist workers): every item is a cell of
+  one layout, 25 um from the next (beyond LU.a/LU.b's 20 um, the deck's farthest reach between
+  layers the items draw), and the results go back to each item's test: DRC markers by
+  position (one in no item fails a test of its own); LVS runs deep, a circuit per item, with
+  the kit's strict port rule applied to each and a net joined to another outside its item
+  failing it (so a p-well opened past the item's edge, unseen by a flat run of the item
+  alone, fails). The array's flat LVS is a run of its own.
 - `tests/unit/test_functions.py`: each logic cell's CDL evaluated at switch level
   (`omwell/switchsim.py`) against its Verilog model in Icarus Verilog: every input
   combination, and reset/capture/hold/transparency sequences for the latch and flip-flop
@@ -189,15 +206,52 @@ never repeated (560–840 s in three runs); these limits turn such a stall into 
 - `tests/cells/test_proof.py`: a reduced proof bench — the extracted 11-stage ring of
   omw_inv_1 is faster and leakier at forward than at zero bias, and the flip-flop's
   toggle-rate bisection is consistent (half the passing rate passes, the failing rate fails).
-- `tests/cells/test_damage.py`: damaged copies must be caught — a Metal1 spacing cut (kit
-  DRC reports `M1.b`), removed gate contacts, swapped AOI21 inputs, a cut inner node (LVS
-  fails).
+- `tests/cells/test_damage.py`: damaged copies (items of the batches) must be caught, each
+  for its own reason — a Metal1 spacing cut (kit DRC reports `M1.b` on that item), removed
+  gate contacts (the schematic's A is not the gates' net), swapped AOI21 inputs (ports A1 and
+  B1 carry each other's net), a cut inner node (`net1` unmatched).
 - `tests/cells/test_views.py`: every LEF pin lies on a layout shape of its own net and layer
   (and a moved pin is caught); every Metal1 pin has room on a Metal2 track for a block
   router's Via1, clear of other nets' Metal2 (and a covered pin is caught; the cell router
   keeps other nets' Metal2 off each pin bar); no Omwell cell equals a kit cell in Activ, GatPoly and Metal1
   (and a copied kit cell is caught); after `make build` the regenerated LEF, Verilog and
   area report equal the committed ones.
+
+## Time per stage (`make benchmark`)
+
+    make benchmark CORES=2                     # every stage, one after the other, on 2 cores
+    make benchmark CORES=2 STAGES=build,unit   # some of them (python -m omwell.benchmark --help)
+
+`python -m omwell.benchmark --cores N` pins itself to N cores (the first N it may use; `nproc`
+reports N in every stage) and runs the build (into `build/benchmark_<N>cores/`), the
+extraction of every cell with devices (into a folder of its own, so it really runs), then
+each test stage of `make test` as `pytest -n N --dist loadgroup <its files>`. The stages and
+their files are one map (`STAGES` in `omwell/benchmark.py`), which the time summary at the
+end of `make test` uses too. Per stage: wall time, CPU seconds (user + sys of every process
+it ran) and the CPU per unit of what the stage grows with; then the total, and the Liberty
+characterization projected to 3 corners x 3 biases (its CPU per cell x corner x bias x the
+cells x 9 / N). The table is written to `build/benchmark_<N>cores.md`. Run it after `make
+test`, so that the test stages find the extractions in `build/pex/` as `make test` does.
+
+| stage | wall (s) | CPU (s) | CPU / wall | unit | units | CPU per unit (s) |
+|---|---:|---:|---:|---|---:|---:|
+| build | | | | cell | | |
+| extraction | | | | cell with devices | | |
+| unit | | | | test | | |
+| DRC and LVS | | | | cell | | |
+| views | | | | cell | | |
+| extracted function and DC | | | | logic cell x corner x bias | | |
+| sense latch | | | | corner x bias | | |
+| Liberty in OpenSTA and spot checks | | | | logic cell | | |
+| Liberty arcs (independent) | | | | logic cell x corner x bias | | |
+| Liberty limits (independent) | | | | logic cell x corner x bias | | |
+| Liberty between points (independent) | | | | logic cell | | |
+| proof | | | | run | | |
+| block | | | | run | | |
+| Liberty regeneration | | | | logic cell x corner x bias | | |
+| total | | | | | | |
+
+(to be filled in from a run on 2 cores)
 
 ## Liberty and datasheets (`make lib`)
 
