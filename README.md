@@ -233,25 +233,114 @@ characterization projected to 3 corners x 3 biases (its CPU per cell x corner x 
 cells x 9 / N). The table is written to `build/benchmark_<N>cores.md`. Run it after `make
 test`, so that the test stages find the extractions in `build/pex/` as `make test` does.
 
-| stage | wall (s) | CPU (s) | CPU / wall | unit | units | CPU per unit (s) |
-|---|---:|---:|---:|---|---:|---:|
-| build | | | | cell | | |
-| extraction | | | | cell with devices | | |
-| unit | | | | test | | |
-| DRC and LVS | | | | cell | | |
-| views | | | | cell | | |
-| extracted function and DC | | | | logic cell x corner x bias | | |
-| sense latch | | | | corner x bias | | |
-| Liberty in OpenSTA and spot checks | | | | logic cell | | |
-| Liberty arcs (independent) | | | | logic cell x corner x bias | | |
-| Liberty limits (independent) | | | | logic cell x corner x bias | | |
-| Liberty between points (independent) | | | | logic cell | | |
-| proof | | | | run | | |
-| block | | | | run | | |
-| Liberty regeneration | | | | logic cell x corner x bias | | |
-| total | | | | | | |
+Measured on this project's machine (AMD EPYC, 8 cores), before this change (d4d5258, with
+the benchmark command copied into it) and after, wall / CPU seconds. The 2-core runs were
+pinned with `taskset` while other work ran on the other cores, the 8-core runs alone; before
+this change only the stages it changed were run again on 8 cores. A CPU second here is not a
+fixed amount of work: the same characterization took 4733 CPU seconds on 2 cores beside
+other work, 5640 on 8 cores alone, and 3280 on 8 cores in issue 16's run.
 
-(to be filled in from a run on 2 cores)
+| stage | 2 cores before: wall / CPU (s) | 2 cores after: wall / CPU (s) | 8 cores before: wall / CPU (s) | 8 cores after: wall / CPU (s) |
+|---|---:|---:|---:|---:|
+| build | 389 / 732 | 346 / 655 | 280 / 548 | 246 / 487 |
+| extraction | 152 / 273 | 120 / 235 | 39 / 201 | 36 / 176 |
+| unit | 10 / 13 | 14 / 18 | 9 / 39 | 9 / 44 |
+| DRC and LVS | 489 / 889 | 88 / 114 | 146 / 762 | 70 / 130 |
+| views | 7 / 12 | 7 / 12 | (unchanged, not run again) | 7 / 41 |
+| extracted function and DC | 41 / 80 | 41 / 79 | (unchanged, not run again) | 16 / 108 |
+| sense latch | 15 / 27 | 14 / 25 | (unchanged, not run again) | 10 / 64 |
+| Liberty in OpenSTA and spot checks | 26 / 42 | 24 / 40 | (unchanged, not run again) | 49 / 106 |
+| Liberty arcs (independent) | 400 / 790 | 447 / 881 | (unchanged, not run again) | 207 / 874 |
+| Liberty limits (independent) | 110 / 216 | 118 / 228 | (unchanged, not run again) | 40 / 250 |
+| Liberty between points (independent) | 244 / 465 | 231 / 440 | (unchanged, not run again) | 104 / 508 |
+| proof | 118 / 125 | 86 / 91 | (unchanged, not run again) | 83 / 117 |
+| block | 229 / 233 | 204 / 215 | (unchanged, not run again) | 198 / 245 |
+| Liberty regeneration | 984 / 1936 (failed) | 2380 / 4733 | (unchanged, not run again) | 727 / 5640 |
+| total | 3214 / 5832 | 4119 / 7767 | 474 / 1551 | 1802 / 8790 |
+
+- **DRC and LVS**: the kit's DRC deck starts once instead of 25 times and the LVS deck twice
+  instead of 31 times (the batches, and the array's flat LVS).
+- **The second build**: `make test` after `make` builds nothing (before, every cell again:
+  the build stage's time).
+- **Liberty regeneration** pinned to 2 cores failed before: its pool took `os.cpu_count()`
+  (8) threads on 2 cores, and a flip-flop table run passed ngspice's 600 s limit. The
+  pools now take the cores the process may use (`tool.cores()`, what `nproc` prints).
+- **Extraction** stays one kpex run per cell: kpex 0.6.12 extracts one cell (`--cell`)
+  into one flat netlist per run (its 2.5D extractor flattens the layout), so a batch
+  would come back as one netlist on one substrate.
+
+With 9 Liberty files instead of 4 (3 corners x 3 biases) and today's cells, the stages that
+grow with the files (the regeneration, the independent arcs and limits, the extracted
+function and DC, the sense latch) take 9/4 of their CPU: from the 8-core table, 17 460 CPU
+seconds in all, about 146 minutes on 2 cores and 36 on 8 (from the 2-core table, 127 minutes
+on 2 cores). **Not met: room for the next release on 2 cores** — that needs the
+characterization (two thirds of it) several times faster; see below.
+
+The whole `.ci/run` on a clean clone with an empty HOME, measured: see issue 17's closing
+note.
+
+### Cost of the characterization (not met: several times faster)
+
+`python -m omwell.liberty --profile FILE` writes the seconds of every cell's runs per corner
+and bias and per kind of run (one ngspice thread per run, so with no more jobs than free
+cores they are CPU seconds); the regeneration test writes the same table to
+`build/lib_regen/profile.md`. Measured with 4 jobs while the 2-core benchmarks ran on other
+cores (so slower than a quiet machine; the files equal `lib/` byte for byte):
+
+| cell | tt zero | tt fwd | ss zero | ss fwd | limits | tables | probes | caps | leakages | all |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| omw_dfrtp_1 | 740 | 737 | 720 | 692 | 86 | 639 | 1865 | 296 | 3 | 2889 |
+| omw_senselatch_1 | 199 | 197 | 180 | 181 | 73 | 568 | 0 | 114 | 2 | 757 |
+| omw_dlhq_1 | 195 | 194 | 181 | 185 | 40 | 253 | 428 | 32 | 1 | 755 |
+| omw_mux2_1 | 173 | 192 | 159 | 163 | 92 | 554 | 0 | 38 | 3 | 687 |
+| omw_aoi21_1 | 58 | 57 | 53 | 50 | 42 | 160 | 0 | 14 | 1 | 217 |
+| omw_buf_8 | 21 | 23 | 19 | 21 | 11 | 70 | 0 | 2 | 1 | 84 |
+| omw_nor2_1 | 17 | 17 | 16 | 17 | 13 | 50 | 0 | 3 | 1 | 66 |
+| omw_nand2_1 | 14 | 17 | 16 | 16 | 12 | 47 | 0 | 3 | 1 | 63 |
+| omw_inv_8 | 16 | 13 | 13 | 16 | 10 | 46 | 0 | 2 | 1 | 58 |
+| omw_buf_4 | 13 | 14 | 12 | 13 | 7 | 41 | 0 | 1 | 1 | 51 |
+| omw_buf_1 | 12 | 10 | 10 | 10 | 6 | 34 | 0 | 1 | 1 | 42 |
+| omw_buf_2 | 10 | 12 | 10 | 8 | 7 | 32 | 0 | 1 | 1 | 41 |
+| omw_clkbuf_1 | 11 | 12 | 9 | 9 | 6 | 32 | 0 | 1 | 1 | 40 |
+| omw_inv_4 | 9 | 10 | 8 | 9 | 6 | 27 | 0 | 1 | 1 | 36 |
+| omw_inv_1 | 6 | 6 | 5 | 5 | 4 | 17 | 0 | 1 | 1 | 22 |
+| omw_inv_2 | 6 | 5 | 5 | 5 | 4 | 15 | 0 | 1 | 1 | 21 |
+| omw_tiehi | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
+| omw_tielo | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
+| all | 1500 | 1516 | 1415 | 1400 | 420 | 2584 | 2293 | 511 | 22 | 5831 |
+
+Half of it is the flip-flop, a third of all of it the flip-flop's bisections (setup, hold,
+recovery, removal at 3 x 3 slews, 10 runs a point). `python -m omwell.stepstudy DECK --points
+A:B` runs one of the characterizer's table decks (from `build/char/`) again with other steps
+and with every resistor shorted, each against the deck at half its step, and gives
+ngspice's own counts of the deck as the characterizer runs it. On the flip-flop's CLK -> Q
+table (tt, zero bias, its 21 points at 0.4 to 1 ns): 58 140 time points, all of the fixed
+step (ngspice's truncation error control does not act, see above), 2.25 Newton iterations
+each; of the 64.4 s of analysis 38.4 s evaluate the PSP devices and 16.8 s factor the
+matrix; ngspice's start and the `reset` between points are the other 3.4 s of 67.3. So it
+is the number of time points times the devices, not the starts, that costs (CPU seconds;
+largest difference from the half step in delay / transition / VDD charge):
+
+| deck, points | fixed step (the characterizer's) | fixed x 2 | fixed x 4 | ngspice's step control: chgtol 1e-18, reltol 1e-4, longest step x 4 | resistors shorted |
+|---|---|---|---|---|---|
+| omw_dfrtp_1 CLK -> Q, slews 0.4-1 ns | 67.3 s; 0.10 / 0.21 / 0.66 % | 41.1 s; 0.46 / 1.27 / 1.38 % | 23.2 s; 2.30 / 5.46 / 2.36 % | 50.7 s; 0.06 / 0.89 / 0.07 % | 39.7 s; 0.89 / 1.26 / 1.85 % |
+| omw_mux2_1 S -> X (A0 0, A1 1), slews 0.4-1 ns | 6.1 s; 0.05 / 0.34 / 0.02 % | 4.2 s; 0.24 / 1.41 / 0.25 % | 3.3 s; 0.57 / 6.06 / 1.23 % | 5.0 s; 0.09 / 1.01 / 0.08 % | 4.9 s; 0.92 / 1.10 / 0.20 % |
+| omw_mux2_1 S -> X, slews 20-100 ps | 3.1 s; 0.08 / 0.29 / 0.17 % | 2.5 s; 0.35 / 1.17 / 0.85 % | 1.5 s; 1.85 / 4.71 / 1.10 % | 2.5 s; 0.13 / 0.98 / 0.10 % | 2.5 s; 1.07 / 1.20 / 0.18 % |
+
+Twice the step moves transitions by more than 1 %; ngspice's own step control, at settings
+that keep transitions within about 1 %, gains 1.2 to 1.3 x (looser settings in
+`omwell/stepstudy.py` gain up to 2.3 x and move transitions by 1.7 to 2.8 %); a netlist
+without its resistors gains 1.2 to 1.7 x and moves delays by 0.9 to 1.1 %. None is several
+times faster at the same accuracy, so the characterizer is unchanged (its files the same
+bytes as before).
+
+What would make it several times faster is a step that is fine only while an output moves
+(the slow rows spend most of their time points on an input edge of up to 5 ns around an
+output edge of 40 ps) and bisections that do not simulate their preamble again at every
+step; ngspice's breakpoints cut the step to a tenth after each one, and it has no longest
+step that varies in time. Until then the
+characterization's cost grows with the cells x 9 corner-bias cases of the next release as
+projected above.
 
 ## Liberty and datasheets (`make lib`)
 
