@@ -276,8 +276,14 @@ seconds in all, about 146 minutes on 2 cores and 36 on 8 (from the 2-core table,
 on 2 cores). **Not met: room for the next release on 2 cores** — that needs the
 characterization (two thirds of it) several times faster; see below.
 
-The whole `.ci/run` on a clean clone with an empty HOME, measured: see issue 17's closing
-note.
+The whole `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run`), measured on this machine at 790ac61 (this code): **not met on 2 cores** — the
+venvs and the build took 8 minutes, and at 60 minutes the suite had run 63 % of its tests,
+the regeneration (one xdist worker with its own pool of 2 ngspice runs, beside the other
+worker's independent checks) still in its second stage (its end: issue 17's closing note). The machine was slower
+than in the issue's trial (41 minutes before this change, with the kit's DRC at 962 test
+seconds, now about 90): the same characterization took 3280 CPU seconds in issue 16's run
+and 5640 today. The last landing's CI (stop 26, before this change) took 1540 s.
 
 ### Cost of the characterization (not met: several times faster)
 
