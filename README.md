@@ -277,10 +277,11 @@ on 2 cores). **Not met: room for the next release on 2 cores** — that needs th
 characterization (two thirds of it) several times faster; see below.
 
 The whole `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d) taskset -c 0,1
-bash .ci/run`), measured on this machine at 790ac61 (this code): **not met on 2 cores** — the
-venvs and the build took 8 minutes, and at 60 minutes the suite had run 63 % of its tests,
-the regeneration (one xdist worker with its own pool of 2 ngspice runs, beside the other
-worker's independent checks) still in its second stage (its end: issue 17's closing note). The machine was slower
+bash .ci/run`), measured on this machine at 790ac61 (this code): green, 570 passed, but in
+**4450 s (74 minutes) on 2 cores: not met** — the venvs and the build about 7 minutes, the
+suite 4049 s, bound by the Liberty regeneration (3952 s in one xdist worker with its own
+pool of 2 ngspice runs, beside the other worker's independent checks: arcs 1409 s, between
+points 870 s, limits 339 s; block 323 s, DRC and LVS 101 s). The machine was slower
 than in the issue's trial (41 minutes before this change, with the kit's DRC at 962 test
 seconds, now about 90): the same characterization took 3280 CPU seconds in issue 16's run
 and 5640 today. The last landing's CI (stop 26, before this change) took 1540 s.
