@@ -16,10 +16,8 @@ characterizer keeps its fixed step and netlist: README, "Cost of the characteriz
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -93,16 +91,14 @@ def points(deck: str, keep: slice) -> str:
 
 
 def run(deck: str, folder: Path, name: str) -> tuple[list[list[float]], float, str]:
-    """The POINT lines, the CPU seconds and the output of one ngspice run."""
-    (folder / f"{name}.sp").write_text(deck)
-    sim.spiceinit(folder)
+    """The POINT lines, the CPU seconds and the output of one ngspice run (the
+    characterizer's own way of running a deck; runs one at a time, so the children's
+    usage is this run's)."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(sim.STEADY + ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL,
-                          env=dict(os.environ, PDK_ROOT=str(sim.PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    stdout = sim.run_deck(deck, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = [[float(x) for x in line.split()[1:]] for line in proc.stdout.splitlines() if line.startswith("POINT")]
-    return found, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, proc.stdout
+    found = [[float(x) for x in line.split()[1:]] for line in stdout.splitlines() if line.startswith("POINT")]
+    return found, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, stdout
 
 
 def main(argv=None) -> int:
@@ -122,7 +118,7 @@ def main(argv=None) -> int:
         text = variant(deck, factor, longest, options)
         if short:
             text = text.replace(include.group(0), f".include {(folder / 'shorted.spice').resolve()}")
-        if name.startswith("fixed x 1 (") :  # ngspice's counts of every point
+        if name.startswith("fixed x 1 ("):  # ngspice's counts of every point
             text = text.replace("destroy all\n", "rusage all\ndestroy all\n")
         results[name] = run(text, folder, re.sub(r"\W+", "_", name).strip("_"))
     reference = results["fixed x 0.5 (reference)"][0]
