@@ -44,7 +44,7 @@ STAGES = {
     "extracted function and DC": Stage(("tests/cells/test_extracted_function.py",
                                         "tests/cells/test_extracted_dc.py"), "logic cell x corner x bias"),
     "sense latch": Stage(("tests/cells/test_senselatch.py",), "corner x bias"),
-    "Liberty in OpenSTA and spot checks": Stage(("tests/cells/test_liberty.py",), "logic cell"),
+    "Liberty in OpenSTA and spot checks": Stage(("tests/cells/test_liberty.py", "tests/cells/test_held.py"), "logic cell"),
     "Liberty arcs (independent)": Stage(("tests/independent/test_arcs.py",), "logic cell x corner x bias"),
     "Liberty limits (independent)": Stage(("tests/independent/test_limits.py",), "logic cell x corner x bias"),
     "Liberty between points (independent)": Stage(("tests/independent/test_interp.py",

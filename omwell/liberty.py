@@ -1,15 +1,23 @@
 """Characterization from extracted netlists and the Liberty writer.
 
-Every ngspice run is a batch: all table points of an arc in one run (`alterparam`, `reset`,
-`tran` in a `.control` loop), every pin capacitance of a cell in one run, every leakage state
-of a combinational cell in one run, and each constraint found by bisection inside one run
-(the bisection is ngspice control code). The runs of all cells, corners and biases are one
-pool of `jobs` workers, longest first.
+Every ngspice run is a batch: all table points of an arc's output edge in one run
+(`alterparam`, `reset`, `tran` in a `.control` loop), every pin capacitance of a cell (of a
+storing cell's state) in one run, every leakage state of a cell in one run, and each
+constraint's search in one run (the search is ngspice control code). The runs of all cells,
+corners and biases go in stages, each one pool of `jobs` workers, the costliest first.
+
+Storing cells (the flip-flop, the latch, the sense latch) start every run from a held state
+(omwell/held.py): the cell after a preamble that writes a value into it and moves its inputs
+to their levels, simulated once per corner and bias, whose node voltages become the `.ic` of
+the runs that follow. A run then simulates only the edges it measures; each checks that its
+output starts at the level its edge leaves, so a run from the opposite stored value fails.
 
 - Combinational arcs (input -> output) in every side state that sensitizes them (from the
   function: omwell/function.py, which also gives the timing sense), each input edge in a
-  run of its own from the operating point, clock (enable) -> Q of the flip-flop (latch),
-  the latch's D -> Q while transparent and the flip-flop's RESET_B -> Q (clear):
+  run of its own from the operating point; clock (enable) -> Q of the flip-flop (latch), one
+  run per Q edge from the state before the clock edge that makes it; the latch's D -> Q while
+  transparent and the flip-flop's RESET_B -> Q (clear); the sense latch's decision from the
+  precharged operating point and its precharge from the decided state held SENSE_HOLD:
   cell_rise/cell_fall and rise/fall transition over 7 input slews (to MAX_TRANSITION) x 7
   output loads (to the output's measured max_capacitance), the input edges shaped as a
   real driver's. The default table is the worst state at every point; states that differ by more
@@ -22,23 +30,26 @@ pool of `jobs` workers, longest first.
   slews, 4 fF x drive on Q. A check passes when Q still crosses 50 % no later than 10 %
   after its crossing with the data far from the edge (clock-to-Q push-out of 10 %; for the
   latch's setup, the D -> Q delay) and ends at the right level; hold of the latch and
-  removal pass when Q never moves more than 10 % of VDD off its held level. Each value is the
-  bisected edge of passing (9 steps, about 2 ps).
-- Minimum pulse widths (CLK high and low, GATE high, RESET_B low; 50 ps edges): the
-  narrowest pulse (bisected) after which Q still makes its transition with at most 10 %
-  push-out and ends at the right level.
+  removal pass when Q never moves more than 10 % of VDD off its held level. A failing run
+  stops once its verdict is known. Each value is the passing end of a bracket no wider than
+  the search's resolution (its range / 2^9: 2.4 ps at the fastest slews, 7 ps at the
+  slowest), found from its neighbouring points' values by secant and regula falsi steps on
+  the logarithm of Q's push-out, at most MAX_RUNS runs a point (`search`).
+- Minimum pulse widths (CLK high and low, GATE high, RESET_B low; 20 ps edges): the
+  narrowest pulse after which Q still makes its transition with at most 10 % push-out and
+  ends at the right level, found the same way.
 - Input pin capacitance from the charge an input draws (returns) on its rising (falling)
-  edge, in every state of the other inputs and of the stored value (each run from a defined
-  state): the largest, and the ranges per edge. Leakage per input state (including the
-  well-bias currents); for the flip-flop the states in reset, for the latch the transparent
-  ones (an operating point of a holding cell would pick its content at random).
+  edge, in every state of the other inputs and of the stored value (a storing cell's from
+  its held state): the largest, and the ranges per edge. Leakage per input state (including
+  the well-bias currents); for the flip-flop the states in reset, for the latch the
+  transparent ones (an operating point of a holding cell would pick its content at random).
 
 Thresholds: delays at 50 % of VDD, slews 20-80 %. Values are printed rounded (delays to
 10 fs, constraints to 0.1 ps, leakage to 1 pW, about the operating point's absolute current
 tolerance of 1 pA), and the runs repeat bit for bit, so the files regenerate
 byte for byte.
 
-    python -m omwell.liberty [--out DIR] [--jobs N]   # lib/omwell_<corner>_<bias>.lib (make lib)
+    python -m omwell.liberty [--out DIR] [--jobs N] [--profile FILE]   # lib/ (make lib)
 """
 from __future__ import annotations
 
@@ -56,7 +67,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, extract, report, sim, tool, verilog
+from . import build, extract, held, report, sim, tool, verilog
 from .function import arcs, condition
 
 ROOT = build.ROOT
@@ -74,15 +85,14 @@ LOAD_FRACTIONS = (0.005, 0.02, 0.05, 0.12, 0.25, 0.5, 1.0)
 CSLEWS = (0.02e-9, 0.2e-9, MAX_TRANSITION)  # constraint tables: clock (related) x data (constrained)
 CLOAD = 4e-15  # load on Q for the constraints and pulse widths, times the drive
 # Edges of the minimum-pulse-width tests: the fastest slew, so that the narrowest pulse is
-# limited by the cell, not by its edges. The searches start from a pulse one edge wide: its
-# edges overlap (they add up) and it stays a runt, which no cell takes.
+# limited by the cell, not by its edges. The range searched starts at a pulse one edge wide:
+# its edges overlap (they add up) and it stays a runt, which no cell takes.
 PULSE_SLEW = 0.02e-9
 PULSE_NARROWEST = PULSE_SLEW
 PUSH_OUT = 1.1  # a constraint fails once Q crosses later than 110 % of its delay
-STEPS = 9  # bisection steps: 2.4 ps at the fastest slews, 7 ps at the slowest
 TSTEP = "10p"  # transient step of the pin capacitances (a charge, not a crossing)
-# bisection runs: the checks read levels, not slopes (the flip-flop's setup and hold the
-# same as at 2 ps), where the slews allow (`_step`)
+# the constraint and pulse-width searches' runs: the checks read levels, not slopes (the
+# flip-flop's setup and hold the same as at 2 ps), where the slews allow (`_step`)
 PROBE_TSTEP = 20e-12
 # The table sweeps' time step is fixed per point (ngspice's truncation error control does
 # not act on these cells: its charge tolerance, 1e-14 C, is above a few-fF node's charge, so
@@ -102,6 +112,7 @@ LIMIT_ITERATIONS = 3  # secant steps on the load after two starting loads
 LIMIT_START = (40e-15, 100e-15)  # times the drive
 LIMIT_REACH = 1.3  # the search's edge times allow transitions up to this x MAX_TRANSITION
 LIMIT_CONVERGED = 0.002  # the found load's transition within 0.2 % of MAX_TRANSITION
+LIMIT_DELAY = 2e-9  # a bound on any cell's delay near no load (the sense latch's: 0.5 ns at ss)
 # The input edges are shaped as a real driver makes them (not an ideal ramp, whose delays
 # came out 2 to 10 % short of a driven bench): the output edge of the 4th omw_inv_1 in a
 # chain of five, each loaded with 10 fF, at the same corner and bias, normalized to its
@@ -116,7 +127,7 @@ SHAPE_SPAN = (-2.3, 2.6)
 SHAPE_STEP = 0.05
 SHAPE_REST = 5e-3
 # The sources are B sources (`pwl(time, ...)`), which set no breakpoints (a PWL source cuts
-# ngspice's step at each of its points: the flip-flop's bisections took 1.3 times as long
+# ngspice's step at each of its points: the flip-flop's constraint runs took 1.3 times as long
 # with 30 points an edge as with 11), so a run's step must sample every shaped edge itself:
 # at least EDGE_SAMPLES steps in its 20-80 % time.
 EDGE_SAMPLES = 2
@@ -275,35 +286,30 @@ def _edge_meas(trig: str, trig_edge: str, n_trig: int, out: str, out_edge: str, 
 
 @dataclass(frozen=True)
 class Bench:
-    """One arc's deck, for its tables and for its output's limit. The input edges lie at
-    t1, t1 + gap, t1 + 2 gap, ... (parameters t1, gap, with tslew and cload), each output
-    edge k (in `edges`, 'rise'/'fall') has a delay and a transition measure (meas[2k],
-    meas[2k+1]) and an energy window from its input edge's start to the next's (for the
-    last: to the end); `span` is how many gaps the last measured input edge lies after t1."""
+    """One arc's deck for one output edge, for its tables and for its output's limit: the
+    input edge at t1 (parameters t1, tslew, cload), the output's delay and transition
+    (meas[0], meas[1]) and its energy from the input edge's start to the end. A bench with
+    a held state starts from it (`.ic`), else from the operating point."""
     cell: str
     netlist: Path
     out: str
     name: str
     stimulus: tuple[str, ...]
     meas: tuple[str, ...]
-    edges: tuple[str, ...]
-    windows: tuple[tuple[int, int | None], ...]  # (from edge k, to edge k2 or None: the end)
-    span: int
-    t_start: float  # the stimulus's own preamble ends here
+    edge: str  # the output's: 'rise' or 'fall'
+    t_start: float  # the input edge starts no earlier
     base: float  # the cell's own delay, before the load's share (a bound until measured)
-    preset: bool = False  # the preamble moves the output too: it settles before t1
     # the shortest output edges at the fastest and the slowest input slew, near no load
     # (measured with the limit): they set the step of the tables' points
     shortest: tuple[float, float] = (MIN_STEP * STEP_PER_EDGE, MIN_STEP * STEP_PER_EDGE)
-    hold: float = 0.0  # the least time between two input edges (50 % to 50 %)
+    start: held.Held | None = None  # the held state it starts from; None: the operating point
 
 
 def _timing(bench: Bench, shape: dict, slew: float, load: float, cmax: float) -> dict[str, float]:
-    """Edge times, stop and step of one table point."""
+    """Edge time, stop and step of one table point."""
     lead = _lead(shape) * slew + 0.05e-9
     response = bench.base + max(_tail(shape) * slew, slew / 2 + RESPONSE * MAX_TRANSITION * load / cmax)
-    t1 = bench.t_start + lead + (RESPONSE * MAX_TRANSITION * load / cmax if bench.preset else 0.0)
-    gap = max(lead + response, bench.hold)
+    t1 = bench.t_start + lead
     # the shortest output edge this point can make: the edge near no load at this slew
     # (between the two measured ones) or the load's share of the limit's edge (the
     # fastest arc into an output may be 2.5 times as fast as the one that sets the limit)
@@ -311,38 +317,53 @@ def _timing(bench: Bench, shape: dict, slew: float, load: float, cmax: float) ->
     unloaded = fast + (slow - fast) * (slew - SLEWS[0]) / (MAX_TRANSITION - SLEWS[0])
     shortest = max(unloaded, 0.4 * MAX_TRANSITION * load / cmax)
     step = min(max(shortest / STEP_PER_EDGE, MIN_STEP), MAX_STEP)
-    return {"t1": t1, "gap": gap, "lead": lead, "stop": t1 + bench.span * gap + response,
-            "step": _step(step, [slew])}
+    return {"t1": t1, "lead": lead, "stop": t1 + response, "step": _step(step, [slew])}
 
 
-def _deck(bench: Bench, corner: sim.Corner, bias: sim.Bias, name: str) -> list[str]:
+def _deck(bench: Bench, corner: sim.Corner, bias: sim.Bias, name: str, run_dir: Path) -> list[str]:
+    """The deck up to its `.control` line; a held bench's with the `.ic` of its state."""
     ports = sim.subckt_ports(bench.netlist, bench.cell)
     lines = _head(bench.netlist, bench.cell, corner, bias, name)
-    lines += [".param tslew=100p cload=4f t1=1n gap=2n"] + list(bench.stimulus)
+    lines += [".param tslew=100p cload=4f t1=1n"] + list(bench.stimulus)
+    if bench.start is not None:
+        lines += held.initial(held.snapshot(bench.netlist, bench.cell, bench.start, corner, bias, run_dir))
     return lines + [f"Xdut {' '.join(ports)} {bench.cell}", f"Cload {bench.out} 0 'cload'", ".control"]
+
+
+def _start_lines(bench: Bench) -> list[str]:
+    """A held bench's run that reports its output's level at the start (`_checked` reads
+    it), after the vectors the deck keeps are declared; nothing from the operating point."""
+    return [] if bench.start is None else held.start_lines(bench.out)
+
+
+def _checked(bench: Bench, corner: sim.Corner, stdout: str, name: str, run_dir: Path) -> None:
+    if bench.start is not None:
+        held.check_start(stdout, bench.out, 0 if bench.edge == "rise" else 1, corner.vdd, bench.start.name,
+                         run_dir / f"{name}.log")
 
 
 def _sweep(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, slews, loads,
            cmax: float) -> list[list[float]]:
-    """All slew x load points of one arc in one ngspice run, each with its own edge times,
-    stop and step: the measures per point (those of `meas`, then per energy window three
-    charges and the output's voltage at its start and end)."""
+    """All slew x load points of one arc in one ngspice run, each with its own edge time,
+    stop and step: the delay and transition, then the three charges over the energy window
+    and the output's voltage at its start and its highest."""
     shape = driver_shape(corner, bias)
     name = f"{bench.name}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}"
-    lines = _deck(bench, corner, bias, name)
-    n_meas = len(bench.meas) + 5 * len(bench.windows)
+    lines = _deck(bench, corner, bias, name, run_dir) + _start_lines(bench)
+    n_meas = len(bench.meas) + 5
     for s in slews:
         for c in loads:
             t = _timing(bench, shape, s, c, cmax)
-            at = lambda k: t["stop"] if k is None else t["t1"] + k * t["gap"] - t["lead"]
-            meas = list(bench.meas) + [m for a, b in bench.windows for m in _energy_meas(at(a), at(b)) + [
-                f"find v({bench.out}) at={_ns(at(a))}", f"max v({bench.out}) from={_ns(at(a))} to={_ns(at(b))}"]]
+            begin, end = t["t1"] - t["lead"], t["stop"]
+            meas = list(bench.meas) + _energy_meas(begin, end) + [
+                f"find v({bench.out}) at={_ns(begin)}", f"max v({bench.out}) from={_ns(begin)} to={_ns(end)}"]
             lines += [f"alterparam tslew={s:g}", f"alterparam cload={c:g}", f"alterparam t1={t['t1']:g}",
-                      f"alterparam gap={t['gap']:g}", "reset", f"tran {t['step']:g} {t['stop']:g}"]
+                      "reset", f"tran {t['step']:g} {t['stop']:g}"]
             lines += [f"meas tran m{k} {m}" for k, m in enumerate(meas)]
             lines += ['echo "POINT ' + " ".join(f"$&m{k}" for k in range(n_meas)) + '"', "destroy all"]
     lines += [".endc", ".end"]
     stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
+    _checked(bench, corner, stdout, name, run_dir)
     points = []
     for line in stdout.splitlines():
         if line.startswith("POINT"):
@@ -357,19 +378,15 @@ def _sweep(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, slew
 
 def tables(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, cmax: float,
            slews=SLEWS, loads=None) -> dict:
-    """cell_<edge>, <edge>_transition and <edge>_power of each output edge over slews x
+    """cell_<edge>, <edge>_transition and <edge>_power of the output edge over slews x
     loads (by default the output's loads: LOAD_FRACTIONS of cmax)."""
     loads = list(loads or output_loads(cmax))
     points = _sweep(bench, corner, bias, run_dir, slews, loads, cmax)
-    n, m, first = len(slews), len(loads), len(bench.meas)
+    n, m, edge = len(slews), len(loads), bench.edge
     grid = lambda f: [[f(points[i * m + j], j) for j in range(m)] for i in range(n)]
-    out = {"loads": loads, "slews": list(slews)}
-    for k, edge in enumerate(bench.edges):
-        out[f"cell_{edge}"] = grid(lambda p, j, k=k: p[2 * k])
-        out[f"{edge}_transition"] = grid(lambda p, j, k=k: p[2 * k + 1])
-        q = first + 5 * k
-        out[f"{edge}_power"] = grid(lambda p, j, q=q: _energy(p[q:q + 5], corner, bias, loads[j]))
-    return out
+    return {"loads": loads, "slews": list(slews), f"cell_{edge}": grid(lambda p, j: p[0]),
+            f"{edge}_transition": grid(lambda p, j: p[1]),
+            f"{edge}_power": grid(lambda p, j: _energy(p[2:7], corner, bias, loads[j]))}
 
 
 def output_loads(cmax: float) -> list[float]:
@@ -382,59 +399,55 @@ PACE_LOAD = 0.5e-15  # times the drive: below every table's first load
 
 def limit(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> tuple[float, float, float, float]:
     """(limit, shortest edges at the fastest and slowest slew, delay): the load (F) at
-    which the arc's slower output edge, with MAX_TRANSITION input edges, reaches
-    MAX_TRANSITION, by secant steps from two starting loads; and, near no load (PACE_LOAD),
-    its output's shorter edge at the fastest and at the slowest input slew and its longer
-    delay at the fastest, which pace the tables' runs. One ngspice run."""
+    which the arc's output edge, with MAX_TRANSITION input edges, reaches MAX_TRANSITION,
+    by secant steps from two starting loads; and, near no load (PACE_LOAD), its output's
+    edge at the fastest and at the slowest input slew and its delay at the fastest, which
+    pace the tables' runs. One ngspice run; each evaluation stops once its output has
+    passed 80 % of its swing (its delay and transition are known then)."""
     shape = driver_shape(corner, bias)
     name = f"{bench.name}_{corner.name}_{bias.name}_limit"
-    lines = _deck(bench, corner, bias, name)
-    n = len(bench.edges)
+    lines = _deck(bench, corner, bias, name, run_dir)
+    # the runs stop at the output's 80 %, so their end may lie well past it: the cell's own
+    # delay, not yet measured, is taken as at least LIMIT_DELAY
+    bench = replace(bench, base=max(bench.base, LIMIT_DELAY))
     d = drive(bench.cell)
+    v = corner.vdd
+    passed = f"v({bench.out}) > {0.8 * v:g}" if bench.edge == "rise" else f"v({bench.out}) < {0.2 * v:g}"
 
     def at(slew: float, reach: float) -> tuple[list[str], dict]:
         t = _timing(bench, shape, slew, reach, 1.0)
-        return [f"alterparam tslew={slew:g}", f"alterparam t1={t['t1']:g}", f"alterparam gap={t['gap']:g}"], t
+        return [f"alterparam tslew={slew:g}", f"alterparam t1={t['t1']:g}"], t
 
-    def evaluate(load: str, t: dict, step: str) -> list[str]:
-        out = [f"alterparam cload={load}", "reset", f"tran {step} {t['stop']:g}"]
-        for k in range(n):
-            # an edge that does not end in time counts as far too slow
-            out += [f"let r{k} = {10 * MAX_TRANSITION:g}", f"meas tran r{k} {bench.meas[2 * k + 1]}",
-                    f"let d{k} = {10 * MAX_TRANSITION:g}", f"meas tran d{k} {bench.meas[2 * k]}"]
-        return out
-
-    def fold(result: str, prefix: str, larger: bool) -> list[str]:
-        out = [f"let {result} = {prefix}0"]
-        for k in range(1, n):
-            out += [f"if {prefix}{k} {'>' if larger else '<'} {result}", f"  let {result} = {prefix}{k}", "end"]
-        return out + ["destroy all"]
+    def evaluate(load: str, t: dict, step: str, result: str) -> list[str]:
+        # an edge that does not end in time counts as far too slow; the results are copied
+        # into vectors declared before the first run, which `destroy all` leaves
+        return [f"alterparam cload={load}", "reset", f"stop when {passed}", f"tran {step} {t['stop']:g}",
+                "delete all", f"let r0 = {10 * MAX_TRANSITION:g}", f"meas tran r0 {bench.meas[1]}",
+                f"let d0 = {10 * MAX_TRANSITION:g}", f"meas tran d0 {bench.meas[0]}", f"let {result} = r0",
+                "let delay = d0", "destroy all"]
 
     pace_load = PACE_LOAD * d
+    lines += [f"let {x} = 0" for x in ("edge", "delay", "la", "lb", "ta", "tb", "lc", "tc")] + _start_lines(bench)
     # steps: a quarter of the fastest edges seen (10 ps); the slowest slew's edges near no
     # load are at least its driver's own edge (some 30 ps). Only the pace: within 80 %.
     for slew, tag, step in ((SLEWS[0], "FAST", "2.5p"), (MAX_TRANSITION, "SLOW", "8p")):
         params, t = at(slew, pace_load / (LIMIT_START[1] * d))
-        lines += params + evaluate(f"{pace_load:g}", t, step)
-        lines += [f"let e{k} = r{k}" for k in range(n)] + fold("emin", "e", False)[:-1]
-        lines += ["let delay = d0"] + [x for k in range(1, n) for x in (f"if d{k} > delay", f"  let delay = d{k}", "end")]
-        lines += [f'echo "{tag} $&emin $&delay"', "destroy all"]
+        lines += params + evaluate(f"{pace_load:g}", t, step, "edge") + [f'echo "{tag} $&edge $&delay"']
     # edge times for transitions up to LIMIT_REACH x the limit; an edge that does not end
     # in time counts as far too slow, and the next step goes back
     params, t = at(MAX_TRANSITION, LIMIT_REACH)
     lines += params
-    lines += [f"let la = {LIMIT_START[0] * d:g}", f"let lb = {LIMIT_START[1] * d:g}", "let ta = 0", "let tb = 0",
-              "let lc = 0", "let tc = 0"]
-    lines += evaluate("$&la", t, LIMIT_STEP) + fold("ta", "r", True)
-    lines += evaluate("$&lb", t, LIMIT_STEP) + fold("tb", "r", True)
+    lines += [f"let la = {LIMIT_START[0] * d:g}", f"let lb = {LIMIT_START[1] * d:g}"]
+    lines += evaluate("$&la", t, LIMIT_STEP, "ta") + evaluate("$&lb", t, LIMIT_STEP, "tb")
     lines += [f"repeat {LIMIT_ITERATIONS}",
               "  let lc = lb", "  if tb <> ta",  # converged: stay
               f"    let lc = lb + ({MAX_TRANSITION:g} - tb) * (lb - la) / (tb - ta)", "  end",
               "  if lc < lb / 2", "    let lc = lb / 2", "  end", "  if lc > lb * 2", "    let lc = lb * 2", "  end"]
-    lines += ["  " + x for x in evaluate("$&lc", t, LIMIT_STEP) + fold("tc", "r", True)]
+    lines += ["  " + x for x in evaluate("$&lc", t, LIMIT_STEP, "tc")]
     lines += ["  let la = lb", "  let ta = tb", "  let lb = lc", "  let tb = tc", "end",
               'echo "LIMIT $&lb $&tb"', ".endc", ".end"]
     stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
+    _checked(bench, corner, stdout, name, run_dir)
     found = {line.split()[0]: line.split()[1:] for line in stdout.splitlines()
              if line.split()[:1] in (["LIMIT"], ["FAST"], ["SLOW"])}
     log = run_dir / f"{name}.log"
@@ -461,176 +474,146 @@ def paced(bench: Bench, pace: tuple[float, float, float]) -> Bench:
 
 
 def arc_bench(netlist: Path, cell: str, pin: str, out: str, side: dict, sense: str, edge: str,
-              corner: sim.Corner, shape: dict) -> Bench:
-    """A combinational arc (or the latch's D -> Q with GATE high in `side`) for one input
-    edge ('rise'/'fall') at t1, from the operating point before it: a node between series
-    devices that floats before the edge (omw_aoi21_1's, omw_nor2_1's PMOS stack) drifts for
-    a long time after a previous edge, and the delay with it (omw_aoi21_1 A1 -> Y rising at
-    20 ps, tt: 48.4 ps 0.4 ns after the input's rise, 51.1 ps from the operating point, the
-    worst history)."""
+              corner: sim.Corner, shape: dict, start: held.Held | None = None) -> Bench:
+    """An arc for one input edge ('rise'/'fall') at t1, the other inputs at their levels in
+    `side`: a combinational arc (or the latch's D -> Q with GATE high) from the operating
+    point before it, a storing cell's clock or clear arc from its held state `start`. From
+    the operating point, because a node between series devices that floats before the edge
+    (omw_aoi21_1's, omw_nor2_1's PMOS stack) drifts for a long time after a previous edge,
+    and the delay with it (omw_aoi21_1 A1 -> Y rising at 20 ps, tt: 48.4 ps 0.4 ns after
+    the input's rise, 51.1 ps from the operating point, the worst history)."""
     v = corner.vdd
-    start, end = (0, v) if edge == "rise" else (v, 0)
-    stimulus = [_pwl(pin, start, [("t1", end, "tslew")], shape)]
+    begin, end = (0, v) if edge == "rise" else (v, 0)
+    stimulus = [_pwl(pin, begin, [("t1", end, "tslew")], shape)]
     stimulus += [f"V{p} {p} 0 {val * v}" for p, val in side.items()]
     out_edge = edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
     state = "".join(f"_{p}{val}" for p, val in sorted(side.items()))
     return Bench(cell, netlist, out, f"{cell}_{pin}_{edge}_{out}{state}", tuple(stimulus),
-                 tuple(_edge_meas(pin, edge, 1, out, out_edge, v)), (out_edge,), ((0, None),), 0, 0.1e-9, 0.3e-9)
+                 tuple(_edge_meas(pin, edge, 1, out, out_edge, v)), out_edge, 0.1e-9, 0.3e-9, start=start)
 
 
-def clock_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: dict) -> Bench:
-    """Clock (or enable) -> Q: Q rises at the clock's rising edge at t1 (D high), falls at
-    the next at t1 + 2 gap (D low since just after the falling edge at t1 + gap, once that
-    edge has ended). The flip-flop is reset first; the latch starts transparent with D low
-    and closes at 0.5 ns."""
-    v = corner.vdd
+def holding(spec: dict, inputs: list[str], st: held.State, vdd: float) -> held.Held:
+    """The held state `st` of a storing cell as a preamble of plain ramps (held.preamble),
+    with the levels its outputs must hold at the snapshot."""
+    first, events, stored = held.preamble(spec, st)
+    stimulus = [_ramps(p, first[p] * vdd, [(_ns(t), lv * vdd, _ns(held.PRESET_SLEW)) for t, q, lv in events
+                                           if q == p]) for p in inputs]
+    seq, comp = spec.get("sequential"), spec.get("comparator")
+    if seq:
+        outputs = ((seq["output"], stored),)
+    elif st.level(comp["clock"]) == 0:  # precharged
+        outputs = ((comp["output"], 1), (comp["output_b"], 1))
+    elif st.level(comp["plus"]) != st.level(comp["minus"]):  # decided
+        outputs = ((comp["output"], st.level(comp["plus"])), (comp["output_b"], st.level(comp["minus"])))
+    else:  # equal inputs: the layout's offset decides
+        outputs = ()
+    return held.Held(st.name, tuple(stimulus), tuple(inputs), outputs,
+                     max([t for t, _, _ in events], default=0.0) + held.SETTLED)
+
+
+def storing_benches(netlist: Path, cell: str, spec: dict, inputs: list[str], corner: sim.Corner,
+                    shape: dict) -> list[tuple[str, Bench]]:
+    """The clock (enable) -> Q arc of the flip-flop (latch), one bench per Q edge (its key),
+    each from the state just before the clock's rising edge that makes it (D at the level
+    to store, the other value held); the flip-flop's RESET_B -> Q from Q = 1."""
+    seq, v = spec["sequential"], corner.vdd
     clk = seq.get("clock") or seq["enable"]
     d, q = seq["data"], seq["output"]
-    fast = PRESET
-    latch = "enable" in seq
-    early = [("0.5n", 0, fast)] if latch else []
-    stimulus = [_pwl(clk, v if latch else 0, early + [("t1", v, "tslew"), ("t1+gap", 0, "tslew"),
-                                                      ("t1+2*gap", v, "tslew")], shape),
-                _pwl(d, 0, [("0.7n", v, fast), (f"t1+gap+{_tail(shape):.4f}*tslew+0.1n", 0, fast)], shape)]
+    rest = {seq["reset_b"]: 1} if "reset_b" in seq else {}
+    start = lambda levels, w: holding(spec, inputs, held.state(levels, w), v)
+    out = [(e, arc_bench(netlist, cell, clk, q, {d: level, **rest}, sense, "rise", corner, shape,
+                         start({clk: 0, d: level, **rest}, 1 - level)))
+           for e, level, sense in (("rise", 1, "positive_unate"), ("fall", 0, "negative_unate"))]
     if "reset_b" in seq:
-        stimulus.append(_pwl(seq["reset_b"], 0, [("0.4n", v, fast)], shape))
-    meas = _edge_meas(clk, "rise", 1, q, "rise", v) + _edge_meas(clk, "rise", 2, q, "fall", v)
-    return Bench(cell, netlist, q, f"{cell}_{clk}_{q}", tuple(stimulus), tuple(meas), ("rise", "fall"),
-                 ((0, 1), (2, None)), 2, 1.0e-9, 0.6e-9)
+        r = seq["reset_b"]
+        out.append(("clear", arc_bench(netlist, cell, r, q, {clk: 0, d: 1}, "positive_unate", "fall", corner,
+                                       shape, start({clk: 0, d: 1, r: 1}, 1))))
+    return out
 
 
-def clear_bench(netlist: Path, cell: str, seq: dict, corner: sim.Corner, shape: dict) -> Bench:
-    """RESET_B -> Q of the flip-flop: Q is clocked high (D high, CLK at 0.4 ns), then RESET_B
-    falls at t1: cell_fall, fall_transition and fall_power."""
-    v = corner.vdd
-    clk, d, q, r = seq["clock"], seq["data"], seq["output"], seq["reset_b"]
-    fast = PRESET
-    stimulus = [_pwl(clk, 0, [("0.4n", v, fast), ("0.8n", 0, fast)], shape), f"V{d} {d} 0 {v}",
-                _pwl(r, 0, [("0.2n", v, fast), ("t1", 0, "tslew")], shape)]
-    return Bench(cell, netlist, q, f"{cell}_{r}_{q}", tuple(stimulus), tuple(_edge_meas(r, "fall", 1, q, "fall", v)),
-                 ("fall",), ((0, None),), 0, 1.0e-9, 0.6e-9, preset=True)
-
-
-# The sense latch's clock stays high at least this long before the precharge: the decided
-# latch's inner nodes move until then, and the precharge is slowest after it (tt, zero
-# bias, 20 ps, 1.2 fF: 135.6 ps 0.68 ns after the clock's rise, 142.2 ps after 1 ns,
-# 143.9 ps from 2 ns on).
+# The sense latch's clock stays high this long before its precharge: the decided latch's
+# inner nodes move until then, and the precharge is slowest after it (tt, zero bias, 20 ps,
+# 1.2 fF: 135.6 ps 0.68 ns after the clock's rise, 142.2 ps after 1 ns, 143.9 ps from 2 ns on).
 SENSE_HOLD = 2e-9
+SENSE_RISE = 0.2e-9  # the clock's rise (50 %) in the preamble of the decided state
 
 
-def comparator_bench(netlist: Path, cell: str, comp: dict, out: str, corner: sim.Corner, shape: dict) -> Bench:
+def comparator_benches(netlist: Path, cell: str, comp: dict, out: str, corner: sim.Corner,
+                       shape: dict) -> list[tuple[str, Bench]]:
     """The sense latch's clock arcs of one output, at its stated bias current and smallest
     input difference around its common mode, signed so that this output resolves low: CLK
-    rises at t1 (the output falls: rising_edge) and falls at t1 + gap, no sooner than
-    SENSE_HOLD (precharge, the output rises again: falling_edge)."""
+    rises at t1 from the precharged operating point (the output falls: rising_edge), and
+    CLK falls at t1 from the decided state held SENSE_HOLD (the precharge, the output rises
+    again: falling_edge)."""
     v, spec = corner.vdd, comp["spec"]
     cm, dv = spec["input_common_mode_v"], spec["min_input_difference_mv"] * 1e-3
     low_wins = out == comp["output"]  # Q falls when INP < INN, QN when INP > INN
     plus, minus = (cm - dv / 2, cm + dv / 2) if low_wins else (cm + dv / 2, cm - dv / 2)
     clk = comp["clock"]
-    stimulus = [_pwl(clk, 0, [("t1", v, "tslew"), ("t1+gap", 0, "tslew")], shape),
-                f"V{comp['plus']} {comp['plus']} 0 {plus:g}", f"V{comp['minus']} {comp['minus']} 0 {minus:g}",
-                # the bias current comes from its own source, not from VDD
-                f"I{comp['bias']} 0 {comp['bias']} {spec['ibias_ua']:g}u"]
-    meas = _edge_meas(clk, "rise", 1, out, "fall", v) + _edge_meas(clk, "fall", 1, out, "rise", v)
-    return Bench(cell, netlist, out, f"{cell}_{clk}_{out}", tuple(stimulus), tuple(meas), ("fall", "rise"),
-                 ((0, 1), (1, None)), 1, 0.3e-9, 1.0e-9, hold=SENSE_HOLD)
+    other = comp["output_b"] if low_wins else comp["output"]
+    inputs = [f"V{comp['plus']} {comp['plus']} 0 {plus:g}", f"V{comp['minus']} {comp['minus']} 0 {minus:g}",
+              # the bias current comes from its own source, not from VDD
+              f"I{comp['bias']} 0 {comp['bias']} {spec['ibias_ua']:g}u"]
+    decided = held.Held(f"{clk}1_{out}0", tuple([_ramps(clk, 0, [(_ns(SENSE_RISE), v, _ns(held.PRESET_SLEW))])]
+                                                + inputs), (clk, comp["plus"], comp["minus"]),
+                        ((out, 0), (other, 1)), SENSE_RISE + SENSE_HOLD)
+    return [("rising_edge", Bench(cell, netlist, out, f"{cell}_{clk}_rise_{out}",
+                                  tuple([_pwl(clk, 0, [("t1", v, "tslew")], shape)] + inputs),
+                                  # until measured, its delay is bounded by the stated resolving time
+                                  tuple(_edge_meas(clk, "rise", 1, out, "fall", v)), "fall", 0.1e-9,
+                                  spec["resolve_ns"] * 1e-9)),
+            ("falling_edge", Bench(cell, netlist, out, f"{cell}_{clk}_fall_{out}",
+                                   tuple([_pwl(clk, v, [("t1", 0, "tslew")], shape)] + inputs),
+                                   tuple(_edge_meas(clk, "fall", 1, out, "rise", v)), "rise", 0.1e-9, 0.3e-9,
+                                   start=decided))]
 
 
-def comparator_arcs(t: dict) -> tuple[dict, dict]:
-    """The sense latch's tables as its two arcs: (rising_edge: the output falls,
-    falling_edge: it rises again)."""
-    common = {"loads": t["loads"], "slews": t["slews"]}
-    return ({k: t[k] for k in ("cell_fall", "fall_transition", "fall_power")} | common,
-            {k: t[k] for k in ("cell_rise", "rise_transition", "rise_power")} | common)
-
-
-CAP_EDGE = 2.5e-9  # the measured edge of an input (50 %); the preamble ends before 1.9 ns
+CAP_EDGE = 0.3e-9  # the measured edge of an input (50 %), from the held state or operating point
 CAP_SLEW = 0.1e-9  # its 20-80 % slew
-
-
-def _store(seq: dict, levels: dict, stored: int, pin: str, new: int) -> int:
-    """The flip-flop's or latch's content after `pin` moves to `new`."""
-    if seq["kind"] == "flipflop":
-        if (levels | {pin: new})[seq["reset_b"]] == 0:
-            return 0
-        return levels[seq["data"]] if pin == seq["clock"] and new and not levels[pin] else stored
-    after = levels | {pin: new}
-    return after[seq["data"]] if after[seq["enable"]] else stored
-
-
-def cap_states(spec: dict, inputs: list[str], pin: str) -> list[tuple[dict, list, dict, int | None]]:
-    """Every state from which `pin` makes its measured edge: (first levels of the inputs;
-    events (time, input, level) that lead from them to the state; the levels of every
-    input at the edge, the pin's own start level included; the stored value or None).
-    Inputs that store nothing start at their levels (the operating point: internal nodes
-    settled). A flip-flop starts in reset, a latch transparent: a clock edge writes the
-    stored value, then the inputs move to their levels, clock first (its edge keeps the
-    content), so no state is left undefined; the comparator's clock rises last."""
-    seq = spec.get("sequential")
-    clock = (spec.get("comparator") or {}).get("clock")
-    out = []
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
-        target = dict(zip(inputs, bits))
-        for q in ((0, 1) if seq else (None,)):
-            if seq and seq["kind"] == "flipflop":
-                c, d, r = seq["clock"], seq["data"], seq["reset_b"]
-                first, stored = {c: 0, d: 0, r: 0}, 0
-                steps = [(0.2e-9, r, 1), (0.4e-9, d, q), (0.6e-9, c, 1), (0.9e-9, c, 0)]
-                order = [c, d, r]
-            elif seq:
-                g, d = seq["enable"], seq["data"]
-                first, stored = {g: 1, d: 0}, 0
-                steps = [(0.4e-9, d, q), (0.7e-9, g, 0)]
-                order = [g, d]
-            elif clock:
-                # the comparator decides at its clock's rise, after its inputs are settled
-                first, stored, steps, order = {**target, clock: 0}, None, [], [clock]
-            else:
-                first, stored, steps, order = dict(target), None, [], []
-            steps += [(1.2e-9 + 0.25e-9 * k, p, target[p]) for k, p in enumerate(order)]
-            levels, events = dict(first), []
-            for t, p, new in steps:
-                if levels[p] != new:
-                    if seq:
-                        stored = _store(seq, levels, stored, p, new)
-                    levels[p] = new
-                    events.append((t, p, new))
-            # the value written counts even where a clear overwrote it: the flip-flop's
-            # master may still hold it (RESET_B's capacitance differs by 2.5 % then)
-            out.append((first, events, levels, stored))
-    return out
 
 
 def pin_capacitances(netlist: Path, cell: str, spec: dict, inputs: list[str], corner: sim.Corner,
                      bias: sim.Bias, run_dir: Path) -> dict[str, dict[str, list[float]]]:
-    """Each input's capacitance in every state of the other inputs and of the stored value,
-    for a rising and a falling edge: the charge the input draws (returns) during its edge
-    (100 ps, 20-80 %) over VDD, in farads. One run: one copy of the cell per state."""
+    """Each input's capacitance in every state of the other inputs and of the stored value
+    (held.states: a storing cell's from its held state, other cells' from the operating
+    point), for a rising and a falling edge: the charge the input draws (returns) during its
+    edge (100 ps, 20-80 %) over VDD, in farads. One copy of the cell per input and state in
+    one run; a storing cell's states each in a run of their own (ngspice's operating point
+    under an .ic takes time that grows with the square of the nodes)."""
+    storing = bool({"sequential", "comparator"} & set(spec))
+    states = held.states(spec, inputs)
+    caps: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in inputs}
+    for group in ([[st] for st in states] if storing else [states]):
+        name = f"{cell}_cap_{group[0].name if storing else 'all'}_{corner.name}_{bias.name}"
+        found = _cap_run(netlist, cell, spec, inputs, group, storing, corner, bias, run_dir, name)
+        for pin, st, q in found:
+            caps[pin]["fall" if st.level(pin) else "rise"].append(abs(q) / corner.vdd)
+    return caps
+
+
+def _cap_run(netlist: Path, cell: str, spec: dict, inputs: list[str], states: list[held.State], storing: bool,
+             corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str) -> list[tuple[str, held.State, float]]:
+    """(input, state, charge) of each input's edge from each of the states, one run."""
     v = corner.vdd
     ports = sim.subckt_ports(netlist, cell)
-    name = f"{cell}_cap_{corner.name}_{bias.name}"
     lines = _head(netlist, cell, corner, bias, name)
     meas, copies = [], []
-    for pin in inputs:
-        for first, events, levels, _ in cap_states(spec, inputs, pin):
+    for st in states:
+        nodes = held.snapshot(netlist, cell, holding(spec, inputs, st, v), corner, bias, run_dir) if storing else {}
+        for pin in inputs:
             k = len(copies)
             for p in inputs:
-                edges = [(_ns(t), lv * v, PRESET) for t, q, lv in events if q == p]
-                if p == pin:
-                    edges.append((_ns(CAP_EDGE), (1 - levels[p]) * v, _ns(CAP_SLEW)))
+                edges = [(_ns(CAP_EDGE), (1 - st.level(p)) * v, _ns(CAP_SLEW))] if p == pin else []
                 # plain ramps: the charge of an edge does not depend on its shape
-                lines.append(_ramps(f"{p}_{k}", first[p] * v, edges))
+                lines.append(_ramps(f"{p}_{k}", st.level(p) * v, edges))
             lines.append(f"X{k} {' '.join(p if p in verilog.POWER else f'{p}_{k}' for p in ports)} {cell}")
+            lines += held.initial(nodes, f"x{k}", {p: f"{p}_{k}" for p in ports if p not in verilog.POWER})
             meas.append(f".meas tran q{k} integ i(V{pin}_{k}) from={_ns(CAP_EDGE - 0.2e-9)} "
                         f"to={_ns(CAP_EDGE + 1.3e-9)}")
-            copies.append((pin, "fall" if levels[pin] else "rise"))
+            copies.append((pin, st))
     lines += [f".tran {TSTEP} {_ns(CAP_EDGE + 1.5e-9)}"]
     found = sim.run("\n".join(lines + meas + [".end"]) + "\n", run_dir, name)
-    caps: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in inputs}
-    for k, (pin, edge) in enumerate(copies):
-        caps[pin][edge].append(abs(found[f"q{k}"]) / v)
-    return caps
+    return [(pin, st, found[f"q{k}"]) for k, (pin, st) in enumerate(copies)]
 
 
 def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, bias: sim.Bias,
@@ -658,170 +641,321 @@ def leakages(netlist: Path, cell: str, states: list[dict], corner: sim.Corner, b
     return [abs(a) * v + abs(b * bias.vpw(corner)) + abs(c * bias.vnw(corner)) for a, b, c in found]
 
 
-# Every bisection's preamble (reset, a first clock edge) ends by PREAMBLE; its test clock
-# edge (50 %) follows it by the range searched and the slower edge's lead, and Q has
-# settled SETTLE after the test clock edge's 50 % point and half its slew (a data edge
-# that comes later than that can no longer change what is stored: it passes). A
-# constraint's range widens on both sides by WIDEN x the slower of the two slews (at
-# 1 ns slews the flip-flop's hold passed 0.8 ns early).
-PREAMBLE = 1.3e-9
-TEST_CLOCK_MIN = 2.4e-9  # after the preamble, the flip-flop's master is ready (its setup)
+# A constraint's or pulse width's search runs from its held state: the test clock edge (50 %)
+# at tc, the constrained edge at tc - tt or tc + tt, each no earlier than its lead after the
+# start; Q has settled SETTLE after the later of the two and half its slew (a data edge that
+# comes later than that can no longer change what is stored: it passes). The range a
+# constraint may lie in widens on both sides by WIDEN x the slower of the two slews (at 1 ns
+# slews the flip-flop's hold passed 0.8 ns early); its resolution is the range / 2^STEPS, as
+# the bisection of nine halvings had (2.4 ps at the fastest slews, 7 ps at the slowest).
 SETTLE = 1.2e-9
 WIDEN = 1.2
+STEPS = 9
+# Each point's search starts from the value its neighbouring points predict (the range's
+# middle for the first) and steps along the slope of the logarithmic measure below toward
+# the boundary: SLOPE (per second) at the first point, after it the last that the runs gave;
+# a step outward is at most JUMP (the first point's a quarter of its range), doubling with
+# each. At most MAX_RUNS runs a point.
+SLOPE = 4e10  # the setup of D rising at 20 ps slews, tt, zero bias: about 0.04 a picosecond
+JUMP = 60e-12
+MAX_RUNS = 20
+# A failing run of a crossing check stops once Q has not crossed by this x its reference
+# delay after its deadline; its measure is then this x the reference delay.
+MARGIN = 0.5
+# The search steps on the logarithm of Q's push-out (or move) over the push-out (move) that
+# fails: nearly straight in tt across the boundary, where the push-out itself bends sharply
+# (tt, zero bias, setup of D rising at 20 ps: from 0.09 to 0.98 of the limit between 74 ps and
+# 1 ps before the boundary). Push-outs below FLOOR x the limit count as FLOOR. A run tells
+# how far the boundary is only from TELLS x the limit on, up to a failing crossing: a
+# smaller push-out or move (the latch's hold, the removal: Q barely stirs until it flips)
+# and a run stopped at its deadline do not, and a step from them is a halving or the jump.
+FLOOR = 0.01
+TELLS = 0.1
 
 
 @dataclass(frozen=True)
 class Probe:
-    """One bisection: sources with the parameters tt (the bisected time), cs and ds (clock
-    and data slews) and tc (the test clock edge). check 'rise'/'fall': Q must cross 50 % by
-    event + PUSH_OUT x its delay (measured at tt = hi, the passing end) and end beyond 80 % /
-    below 20 %; event = tc + k x tt is what Q's delay counts from. check 'low'/'high': Q
-    stays within 10 % of VDD of its level from `after` on. Passing lies at large tt."""
-    sources: tuple[str, ...]
+    """One constraint or pulse-width search: every run starts from `start`; its edges are
+    (input, 'tc' | 'tc-tt' | 'tc+tt', new level, 'cs' | 'ds': the clock's or the data's
+    slew), tt the time searched. check 'rise'/'fall': Q must cross 50 % by event + PUSH_OUT x
+    its delay (measured with tt at the range's passing end) and end beyond 80 % / below 20 %;
+    event = tc + k x tt is what Q's delay counts from. check 'low'/'high': Q stays within 10 %
+    of VDD of its level. Passing lies at large tt."""
+    start: held.State
+    edges: tuple[tuple[str, str, int, str], ...]
     check: str
     lo: float
     hi: float
     k: float = 0.0
-    after: float = 0.3e-9
     widen: bool = True  # a constraint; a pulse width's range stays
 
 
-def probe_timing(probe: Probe, shape: dict, cs: float, ds: float) -> tuple[float, float, float, float]:
-    """(lo, hi, tc, stop) of one (clock slew, data slew) point."""
+def search_range(probe: Probe, cs: float, ds: float) -> tuple[float, float, float]:
+    """(lo, hi, resolution) of one (clock slew, data slew) point."""
     w = WIDEN * max(cs, ds) if probe.widen else 0.0
     lo, hi = probe.lo - w, probe.hi + w
-    lead = _lead(shape) * max(cs, ds) + 0.05e-9
-    # how far before the clock edge the other edge may lie: tc + tt, or tc - tt
-    early = max(-lo, 0.0) if any("+tt" in source for source in probe.sources) else hi
-    tc = max(PREAMBLE + lead + early, TEST_CLOCK_MIN)
-    return lo, hi, tc, tc + max(cs, ds) / 2 + SETTLE
+    return lo, hi, (hi - lo) / 2 ** STEPS
 
 
-def bisect(netlist: Path, cell: str, out: str, probe: Probe, points: list[tuple[float, float]],
-           corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str, shape: dict) -> list[float]:
-    """The smallest passing tt at each (clock slew, data slew) point: seconds."""
+def _predictions(points: list[tuple[float, float]]) -> list[str | None]:
+    """Per point, the nutmeg expression of its predicted value from the results r<j> of the
+    points before it (the grid's left, upper and upper-left neighbours), or None."""
+    index = {p: j for j, p in enumerate(points)}
+    cs_axis = sorted({c for c, _ in points})
+    ds_axis = sorted({d for _, d in points})
+    out = []
+    for cs, ds in points:
+        i, j = cs_axis.index(cs), ds_axis.index(ds)
+        near = lambda a, b: index.get((cs_axis[a], ds_axis[b])) if a >= 0 and b >= 0 else None
+        left, up, diag = near(i, j - 1), near(i - 1, j), near(i - 1, j - 1)
+        known = lambda *js: all(x is not None and x < index[(cs, ds)] for x in js)
+        if known(left, up, diag):
+            out.append(f"r{left} + r{up} - r{diag}")
+        elif known(up):
+            out.append(f"r{up}")
+        elif known(left):
+            out.append(f"r{left}")
+        else:
+            out.append(None)
+    return out
+
+
+def _probe_sources(probe: Probe, v: float, shape: dict) -> list[str]:
+    """The probe's sources: each input at its held level from time 0, with its edges."""
+    out = []
+    for pin, level in probe.start.levels:
+        edges = [(when, new * v, slew) for p, when, new, slew in probe.edges if p == pin]
+        out.append(_pwl(pin, level * v, edges, shape) if edges else f"V{pin} {pin} 0 {level * v:g}")
+    return out
+
+
+def search(netlist: Path, cell: str, spec: dict, inputs: list[str], probe: Probe,
+           points: list[tuple[float, float]], corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str,
+           shape: dict) -> tuple[list[float], list[int]]:
+    """The smallest passing tt at each (clock slew, data slew) point, seconds, within its
+    resolution (the passing end of a bracket no wider), and the runs each point took. One
+    ngspice run: every search is ngspice control code.
+
+    Each run's measure g is the logarithm of Q's push-out (move) over the one that fails
+    (FLOOR): g <= 0 passes. A point starts at the value its neighbours predict (the range's
+    middle for the first), steps by secant on g toward g = 0 (from the slope the point before
+    ended with) until one run passes and one fails, then by regula falsi (Illinois) within
+    that bracket, each step at least half a resolution inside it, until the bracket is no
+    wider than the resolution. A step outward is at most JUMP (doubling with each), within
+    the range; at most MAX_RUNS runs a point."""
     v = corner.vdd
     h = v / 2
+    out = spec["sequential"]["output"]
+    start = holding(spec, inputs, probe.start, v)
     ports = sim.subckt_ports(netlist, cell)
     lines = _head(netlist, cell, corner, bias, name)
-    lines += [f".param tt={probe.hi:g} cs=100p ds=100p tc=2.4n"] + list(probe.sources)
+    lines += [f".param tt={probe.hi:g} cs=100p ds=100p tc=5n"] + _probe_sources(probe, v, shape)
+    lines += held.initial(held.snapshot(netlist, cell, start, corner, bias, run_dir))
     lines += [f"Xdut {' '.join(ports)} {cell}", f"Cload {out} 0 {CLOAD * drive(cell):g}", ".control"]
-    # Q's reference delay with the data edge far away: from the clock edge it depends on
-    # the clock's slew alone; from the data edge (the latch's setup) on both. Declared
-    # before the first run, so `destroy all` leaves them.
+    level = 0 if probe.check in ("rise", "low") else 1
+    # the tested edge's side of tc: tc leaves room for it before, as for the clock's edge
+    sign = next((-1 if when == "tc-tt" else 1) for _, when, _, _ in probe.edges if when != "tc")
+    crossing = probe.check in ("rise", "fall")
+    # Q's reference delay with the tested edge far away (at the range's passing end): from
+    # the clock edge it depends on the clock's slew alone; from the data edge (the latch's
+    # setup) on both. Declared before the first run, so `destroy all` leaves them.
     ref_of = lambda cs, ds: cs if probe.k == 0 else (cs, ds)
     refs = {r: f"dref{j}" for j, r in enumerate(dict.fromkeys(ref_of(*p) for p in points))}
-    lines += [f"let {x} = 0" for x in ("lo", "hi", "mid", "tlim", *refs.values())]
-    ranges, refs_run = [], {}
-    for cs, ds in points:
-        lo, hi, tc, stop = probe_timing(probe, shape, cs, ds)
-        ranges.append((lo, hi))
-        tran = f"tran {_step(PROBE_TSTEP, [cs, ds]):g} {_ns(stop)}"
-        lines += [f"alterparam cs={cs:g}", f"alterparam ds={ds:g}", f"alterparam tc={tc:g}"]
+    names = ["a", "b", "x", "ga", "gb", "fx", "ha", "hb", "pass", "side", "done", "runs", "tc", "tstop", "tlim",
+             "tcut", "tend", "tq", "tqe", "qa", "qe", "qm", "n", "xp", "gp", "xq", "gq", "s", "dx", "jump", "dref",
+             "tell", "ia", "ib", "ip", "iq"]
+    lines += [f"let {x} = 0" for x in names + list(refs.values()) + [f"r{j}" for j in range(len(points))]]
+    lines += [f"let slope = {-SLOPE:g}"] + held.start_lines(out)
+
+    def run(lead: float, tail: float, step: float, stop: str) -> list[str]:
+        """One run at tt = x, stopped early by `stop` (a `stop when` condition), to tend."""
+        return [f"let tc = {lead:g} - ({sign}) * x", f"if tc < {lead:g}", f"  let tc = {lead:g}", "end",
+                f"let tstop = tc + {tail:g}", "alterparam tt=$&x", "alterparam tc=$&tc", "reset",
+                f"let tlim = tc + ({probe.k:g}) * x + {PUSH_OUT} * dref", f"let tcut = tlim + {MARGIN} * dref",
+                f"stop when {stop}", f"tran {step:g} $&tstop", "delete all",
+                "let n = length(time)", "let tend = time[n - 1]"]
+
+    ranges, predicted, measured = [], _predictions(points), set()
+    for j, (cs, ds) in enumerate(points):
+        lo, hi, res = search_range(probe, cs, ds)
+        ranges.append((lo, hi, res))
+        lead = _lead(shape) * max(cs, ds) + 0.05e-9
+        tail = max(cs, ds) / 2 + SETTLE
+        step = _step(PROBE_TSTEP, [cs, ds])
+        lines += [f"alterparam cs={cs:g}", f"alterparam ds={ds:g}"]
         ref = ref_of(cs, ds)
-        if probe.check in ("rise", "fall") and ref not in refs_run:
-            refs_run[ref] = refs[ref]
-            lines += [f"alterparam tt={hi:g}", "reset", tran,
-                      f"meas tran tq when v({out})={h:g} {probe.check}=1 td={_ns(PREAMBLE)}",
-                      f"let {refs_run[ref]} = tq - {tc + probe.k * hi:g}", f'echo "REF $&{refs_run[ref]}"',
-                      "destroy all"]
-        lines += [f"let lo = {lo:g}", f"let hi = {hi:g}", f"repeat {STEPS}",
-                  "  let mid = (lo + hi) / 2", "  alterparam tt=$&mid", "  reset", "  " + tran]
-        if probe.check in ("rise", "fall"):
-            lines += [f"  let tlim = {tc:g} + {probe.k:g} * mid + {PUSH_OUT} * {refs_run[ref]}",
-                      f"  meas tran qa find v({out}) at=$&tlim",
-                      f"  meas tran qe find v({out}) at={_ns(stop - 20e-12)}"]
-            cond = (f"(qa > {h:g}) & (qe > {0.8 * v:g})" if probe.check == "rise"
-                    else f"(qa < {h:g}) & (qe < {0.2 * v:g})")
+        if crossing:
+            if ref not in measured:
+                measured.add(ref)
+                over = f"v({out}) > {h:g}" if probe.check == "rise" else f"v({out}) < {h:g}"
+                lines += [f"let x = {hi:g}"] + run(lead, tail, step, over)
+                lines += ["let tq = -1", f"meas tran tq when v({out})={h:g} {probe.check}=1",
+                          f"let {refs[ref]} = tq - tc - ({probe.k:g}) * x", f'echo "REF $&{refs[ref]}"',
+                          "destroy all"]
+            lines.append(f"let dref = {refs[ref]}")
+        guess = predicted[j]
+        lines += [f"let x = {guess}" if guess else f"let x = {(lo + hi) / 2:g}",
+                  f"let jump = {JUMP if guess else (hi - lo) / 4:g}",
+                  f"if x < {lo:g}", f"  let x = {lo:g}", "end", f"if x > {hi:g}", f"  let x = {hi:g}", "end",
+                  "let ha = 0", "let hb = 0", "let done = 0", "let runs = 0", "let side = 0", "let xq = x",
+                  "let gq = 0", "let iq = 0", f"repeat {MAX_RUNS}", " if done = 0"]
+        if crossing:
+            late = f"v({out}) < {h:g}" if probe.check == "rise" else f"v({out}) > {h:g}"
+            body = run(lead, tail, step, f"time > $&tcut when {late}")
+            above = probe.check == "rise"
+            cap = math.log((PUSH_OUT - 1 + MARGIN) / (PUSH_OUT - 1))  # not crossed by tcut
+            body += [f"let fx = {cap:.6g}", "let pass = 0",
+                     "let tq = -1", f"meas tran tq when v({out})={h:g} {probe.check}=1",
+                     # Q's push-out past its reference delay, against the push-out that fails
+                     "if tq > 0", f"  let qm = tq - tlim + {PUSH_OUT - 1:g} * dref",
+                     f"  if qm < {FLOOR * (PUSH_OUT - 1):g} * dref", f"    let qm = {FLOOR * (PUSH_OUT - 1):g} * dref",
+                     "  end", f"  let fx = ln(qm / ({PUSH_OUT - 1:g} * dref))", "end",
+                     "if tend > tstop - 1p",
+                     "  meas tran qa find v(" + out + ") at=$&tlim",
+                     "  let tqe = tstop - 20p", "  meas tran qe find v(" + out + ") at=$&tqe",
+                     (f"  if (qa > {h:g}) & (qe > {0.8 * v:g})" if above else f"  if (qa < {h:g}) & (qe < {0.2 * v:g})"),
+                     "    let pass = 1", "  end", "end"]
         else:
-            lines.append(f"  meas tran qm {'max' if probe.check == 'low' else 'min'} v({out}) "
-                         f"from={_ns(probe.after)} to={_ns(stop)}")
-            cond = f"qm < {0.1 * v:g}" if probe.check == "low" else f"qm > {0.9 * v:g}"
-        lines += [f"  if {cond}", "    let hi = mid", "  else", "    let lo = mid", "  end",
-                  "  destroy all", "end", 'echo "POINT $&lo $&hi"']
+            away = f"v({out}) > {h:g}" if probe.check == "low" else f"v({out}) < {h:g}"
+            body = run(lead, tail, step, away)
+            cap = math.log(5)  # stopped once Q is half-way
+            # Q's largest move off its level, against the move that fails
+            body += [f"meas tran qm {'max' if probe.check == 'low' else 'min'} v({out}) from=0 to=$&tend",
+                     *([] if probe.check == "low" else [f"let qm = {v:g} - qm"]),
+                     f"if qm < {FLOOR * 0.1 * v:g}", f"  let qm = {FLOOR * 0.1 * v:g}", "end",
+                     f"let fx = ln(qm / {0.1 * v:g})",
+                     "let pass = 0", "if tend > tstop - 1p", "  if fx < 0", "    let pass = 1", "  end", "end"]
+        # the measure's sign is the verdict's
+        body += ["if pass = 1", "  if fx > 0", "    let fx = 0", "  end", "else", "  if fx <= 0",
+                 f"    let fx = {cap:.6g}", "  end", "end", "destroy all", "let runs = runs + 1"]
+        # a run that passed by far or failed outright tells no distance
+        body += ["let tell = 0", f"if (fx > {math.log(TELLS):.6g}) & (fx < {cap - 1e-6:.6g})", "  let tell = 1", "end"]
+        # the bracket's ends (Illinois: the other end's measure halves when one end moves twice)
+        body += ["if pass = 1", "  if (ha = 1) & (hb = 1) & (side = 1)", "    let ga = ga / 2", "  end",
+                 "  let b = x", "  let gb = fx", "  let ib = tell", "  let hb = 1", "  let side = 1",
+                 "else", "  if (ha = 1) & (hb = 1) & (side = -1)", "    let gb = gb / 2", "  end",
+                 "  let a = x", "  let ga = fx", "  let ia = tell", "  let ha = 1", "  let side = -1", "end",
+                 "let xp = xq", "let gp = gq", "let ip = iq", "let xq = x", "let gq = fx", "let iq = tell"]
+        # the slope of g: the last two runs' where both tell a distance and it falls, else
+        # the one before
+        body += ["let s = slope", "if (ip = 1) & (iq = 1) & (runs > 1)", "  let s = (gq - gp) / (xq - xp)",
+                 f"  if s > {-SLOPE / 100:g}", "    let s = slope", "  end", "end"]
+        # the next tt: within a bracket, regula falsi where both ends tell a distance, a
+        # step along the slope from the end that does, else a halving; outside, a step
+        # toward g = 0 along the slope, or the jump where the run tells no distance; each
+        # at least half a resolution from the ends, a step outward at most the jump, which
+        # doubles
+        body += ["if (ha = 1) & (hb = 1)",
+                 f"  if b - a <= {res:g}", "    let done = 1", "  end",
+                 "  let x = (a + b) / 2",
+                 "  if ib = 1", "    let dx = b - abs(gb / s)", "    if dx > a", "      let x = dx", "    end", "  end",
+                 "  if ia = 1", "    let dx = a + abs(ga / s)", "    if dx < b", "      let x = dx", "    end", "  end",
+                 "  if (ia = 1) & (ib = 1)", "    let x = b - gb * (b - a) / (gb - ga)", "  end",
+                 f"  if x < a + {res / 2:g}", f"    let x = a + {res / 2:g}", "  end",
+                 f"  if x > b - {res / 2:g}", f"    let x = b - {res / 2:g}", "  end",
+                 "else",
+                 "  let dx = jump",
+                 "  if iq = 1", "    let dx = abs(gq / s)", "  end",
+                 f"  if dx < {res / 2:g}", f"    let dx = {res / 2:g}", "  end",
+                 "  if dx > jump", "    let dx = jump", "  end", "  let jump = 2 * jump",
+                 "  if hb = 1",
+                 "    let x = xq - dx",
+                 f"    if x < {lo:g}", f"      let x = {lo:g}", "    end",
+                 f"    if xq <= {lo:g}", "      let done = -1", "    end",
+                 "  else",
+                 "    let x = xq + dx",
+                 f"    if x > {hi:g}", f"      let x = {hi:g}", "    end",
+                 f"    if xq >= {hi:g}", "      let done = -1", "    end",
+                 "  end",
+                 "end"]
+        # the slope the next point starts from: this one's last, where it tells one
+        lines += ["  " + x for x in body] + [" end", "end", f"let r{j} = b",
+                                             "if (ip = 1) & (iq = 1) & (xq <> xp)", "  let s = (gq - gp) / (xq - xp)",
+                                             "  if s < 0", "    let slope = s", "  end", "end",
+                                             'echo "POINT $&b $&a $&done $&runs"']
     lines += [".endc", ".end"]
     stdout = sim.run_deck("\n".join(lines) + "\n", run_dir, name)
-    found, refs = [], []
-    for line in stdout.splitlines():
-        for tag, into in (("POINT ", found), ("REF ", refs)):
-            if line.startswith(tag):
-                try:
-                    into.append(float(line.split()[-1]))
-                except ValueError:
-                    pass
     log = run_dir / f"{name}.log"
-    if len(found) != len(points) or len(refs) != len(refs_run):
+    held.check_start(stdout, out, level, v, start.name, log)
+    found, refs_found = [], []
+    for line in stdout.splitlines():
+        words = line.split()
+        try:
+            if words[:1] == ["POINT"]:
+                found.append(tuple(float(x) for x in words[1:5]))
+            elif words[:1] == ["REF"]:
+                refs_found.append(float(words[1]))
+        except ValueError:
+            pass
+    if len(found) != len(points) or len(refs_found) != (len(refs) if crossing else 0):
         raise RuntimeError(f"{name}: not every point was measured; see {log}")
-    for t, (lo, hi) in zip(found, ranges):
-        step = (hi - lo) / 2 ** STEPS
-        if t >= hi - step / 2 or t <= lo + 1.5 * step:
-            raise RuntimeError(f"{name}: {t:g} s is at the end of the range searched "
+    if any(r <= 0 for r in refs_found):
+        raise RuntimeError(f"{name}: Q did not switch in a reference run; see {log}")
+    for (b, a, done, runs), (lo, hi, res), p in zip(found, ranges, points):
+        where = f"{name} at slews {p[0] * 1e9:g}/{p[1] * 1e9:g} ns"
+        if done == -1:
+            raise RuntimeError(f"{where}: the boundary is not within the range searched "
                                f"({lo:g} .. {hi:g}); see {log}")
-    return found
+        if done != 1:
+            raise RuntimeError(f"{where}: not within {res:g} s after {MAX_RUNS} runs "
+                               f"(bracket {a:g} .. {b:g}); see {log}")
+        if b >= hi or b <= lo + res:
+            raise RuntimeError(f"{where}: {b:g} s is at the end of the range searched "
+                               f"({lo:g} .. {hi:g}); see {log}")
+    return [b for b, *_ in found], [int(runs) for *_, runs in found]
 
 
 def _constraint_points() -> list[tuple[float, float]]:
     return [(c, d) for c in CSLEWS for d in CSLEWS]
 
 
-def flop_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], Probe]:
+def flop_probes(seq: dict) -> dict[tuple[str, str, str], Probe]:
     """(constrained pin, timing type, rise/fall constraint) -> probe of the flip-flop, and
-    (pin, 'min_pulse_width', high/low) -> probe. CLK rises at tc for the test; before it,
-    RESET_B is released at 0.2 ns, a first CLK edge at 0.6 ns stores D's first level and
-    CLK falls again at 1.2 ns; Q's delay counts from tc."""
+    (pin, 'min_pulse_width', high/low) -> probe. CLK rises at tc for the test, from a held
+    state with CLK low (the value written into it stored), RESET_B high but for recovery and
+    removal; Q's delay counts from tc."""
     clk, d, r = seq["clock"], seq["data"], seq["reset_b"]
-    fast = PRESET
-    pwl = lambda pin, first, edges: _pwl(pin, first, edges, shape)
-    clk_test = pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("tc", v, "cs")])
-    release = pwl(r, 0, [("0.2n", v, fast)])
-    dd = lambda first, edges: pwl(d, first, edges)
+    at = lambda c, dd, rr, w: held.state({clk: c, d: dd, r: rr}, w)
+    clock = (clk, "tc", 1, "cs")
     su, ho = dict(lo=-0.3e-9, hi=0.9e-9), dict(lo=-0.8e-9, hi=0.4e-9)
     pw = dict(lo=PULSE_NARROWEST, hi=0.85e-9, widen=False)
     return {
-        (d, "setup_rising", "rise"): (Probe((clk_test, release, dd(0, [("tc-tt", v, "ds")])), "rise", **su)),
-        (d, "setup_rising", "fall"): (Probe((clk_test, release, dd(v, [("tc-tt", 0, "ds")])), "fall", **su)),
-        (d, "hold_rising", "rise"): (Probe((clk_test, release, dd(v, [("0.9n", 0, fast), ("tc+tt", v, "ds")])),
-                                           "fall", **ho)),
-        (d, "hold_rising", "fall"): (Probe((clk_test, release, dd(0, [("0.9n", v, fast), ("tc+tt", 0, "ds")])),
-                                           "rise", **ho)),
-        (r, "recovery_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", pwl(r, 0, [("tc-tt", v, "ds")])),
-                                               "rise", **su)),
-        (r, "removal_rising", "rise"): (Probe((clk_test, f"V{d} {d} 0 {v:g}", pwl(r, 0, [("tc+tt", v, "ds")])),
-                                              "low", **ho)),
-        (clk, "min_pulse_width", "high"): (Probe((
-            pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast), ("tc", v, "cs"), ("tc+tt", 0, "cs")]),
-            release, dd(0, [("0.9n", v, fast)])), "rise", **pw)),
-        (clk, "min_pulse_width", "low"): (Probe((
-            pwl(clk, 0, [("0.6n", v, fast), ("tc-tt", 0, "cs"), ("tc", v, "cs")]),
-            release, dd(0, [("0.9n", v, fast)])), "rise", **pw)),
-        (r, "min_pulse_width", "low"): (Probe((
-            pwl(clk, 0, [("0.6n", v, fast), ("1.2n", 0, fast)]),
-            pwl(r, 0, [("0.2n", v, fast), ("tc", 0, "cs"), ("tc+tt", v, "cs")]),
-            f"V{d} {d} 0 {v:g}"), "fall", **pw)),
+        (d, "setup_rising", "rise"): Probe(at(0, 0, 1, 0), (clock, (d, "tc-tt", 1, "ds")), "rise", **su),
+        (d, "setup_rising", "fall"): Probe(at(0, 1, 1, 1), (clock, (d, "tc-tt", 0, "ds")), "fall", **su),
+        (d, "hold_rising", "rise"): Probe(at(0, 0, 1, 1), (clock, (d, "tc+tt", 1, "ds")), "fall", **ho),
+        (d, "hold_rising", "fall"): Probe(at(0, 1, 1, 0), (clock, (d, "tc+tt", 0, "ds")), "rise", **ho),
+        # held in reset since the start, as a block's reset is: its floating stack nodes
+        # charged as a long reset leaves them (1.3 ns after a clear the recovery came out
+        # 10 to 25 ps shorter)
+        (r, "recovery_rising", "rise"): Probe(at(0, 1, 0, None), (clock, (r, "tc-tt", 1, "ds")), "rise", **su),
+        (r, "removal_rising", "rise"): Probe(at(0, 1, 0, None), (clock, (r, "tc+tt", 1, "ds")), "low", **ho),
+        (clk, "min_pulse_width", "high"): Probe(at(0, 1, 1, 0), (clock, (clk, "tc+tt", 0, "cs")), "rise", **pw),
+        (clk, "min_pulse_width", "low"): Probe(at(1, 1, 1, 0), ((clk, "tc-tt", 0, "cs"), clock), "rise", **pw),
+        (r, "min_pulse_width", "low"): Probe(at(0, 1, 1, 1), ((r, "tc", 0, "cs"), (r, "tc+tt", 1, "cs")),
+                                             "fall", **pw),
     }
 
 
-def latch_probes(seq: dict, v: float, shape: dict) -> dict[tuple[str, str, str], Probe]:
-    """The latch's: GATE falls at tc (transparent before, D's first level on Q); setup
-    counts Q's delay from D's edge (D -> Q push-out), hold watches Q stay put."""
+def latch_probes(seq: dict) -> dict[tuple[str, str, str], Probe]:
+    """The latch's: GATE falls at tc from transparent (D's level on Q); setup counts Q's
+    delay from D's edge (D -> Q push-out), hold watches Q stay put."""
     g, d = seq["enable"], seq["data"]
-    fast = PRESET
-    pwl = lambda pin, first, edges: _pwl(pin, first, edges, shape)
-    close = pwl(g, v, [("tc", 0, "cs")])
+    at = lambda gg, dd, w: held.state({g: gg, d: dd}, w)
+    close = (g, "tc", 0, "cs")
     su, ho = dict(lo=-0.3e-9, hi=0.9e-9, k=-1.0), dict(lo=-0.8e-9, hi=0.4e-9)
     return {
-        (d, "setup_falling", "rise"): (Probe((close, pwl(d, 0, [("tc-tt", v, "ds")])), "rise", **su)),
-        (d, "setup_falling", "fall"): (Probe((close, pwl(d, v, [("tc-tt", 0, "ds")])), "fall", **su)),
-        (d, "hold_falling", "rise"): (Probe((close, pwl(d, 0, [("tc+tt", v, "ds")])), "low", **ho)),
-        (d, "hold_falling", "fall"): (Probe((close, pwl(d, v, [("tc+tt", 0, "ds")])), "high", **ho)),
-        (g, "min_pulse_width", "high"): (Probe((
-            pwl(g, v, [("0.5n", 0, fast), ("tc", v, "cs"), ("tc+tt", 0, "cs")]),
-            pwl(d, 0, [("0.8n", v, fast)])), "rise", lo=PULSE_NARROWEST, hi=0.85e-9, widen=False)),
+        # transparent since the start: the operating point
+        (d, "setup_falling", "rise"): Probe(at(1, 0, None), (close, (d, "tc-tt", 1, "ds")), "rise", **su),
+        (d, "setup_falling", "fall"): Probe(at(1, 1, None), (close, (d, "tc-tt", 0, "ds")), "fall", **su),
+        (d, "hold_falling", "rise"): Probe(at(1, 0, None), (close, (d, "tc+tt", 1, "ds")), "low", **ho),
+        (d, "hold_falling", "fall"): Probe(at(1, 1, None), (close, (d, "tc+tt", 0, "ds")), "high", **ho),
+        (g, "min_pulse_width", "high"): Probe(at(0, 1, 0), ((g, "tc", 1, "cs"), (g, "tc+tt", 0, "cs")), "rise",
+                                              lo=PULSE_NARROWEST, hi=0.85e-9, widen=False),
     }
 
 
-def sequential_probes(seq: dict, v: float, shape: dict) -> dict:
-    return flop_probes(seq, v, shape) if seq["kind"] == "flipflop" else latch_probes(seq, v, shape)
+def sequential_probes(seq: dict) -> dict:
+    return flop_probes(seq) if seq["kind"] == "flipflop" else latch_probes(seq)
 
 
 def _netlist_size(netlist: Path) -> int:
@@ -836,8 +970,8 @@ def _inputs(cell: str, spec: dict) -> list[str]:
 
 def benches(cell: str, netlist: Path, corner: sim.Corner, shape: dict) -> list[tuple[tuple, Bench]]:
     """Every arc of the cell as (key, bench): key ('arc', pin, output, timing sense, timing
-    type, side state, the state's sense, the input edge or 'both') or ('comparator', output)
-    for the sense latch's two clock arcs of one output."""
+    type, side state, the state's sense, the input edge; for a clock arc Q's edge) or
+    ('comparator', output, timing type) for the sense latch's clock arcs."""
     spec = verilog.definition(ROOT / "cells" / cell)
     seq = spec.get("sequential")
     out = []
@@ -848,19 +982,19 @@ def benches(cell: str, netlist: Path, corner: sim.Corner, shape: dict) -> list[t
                         arc_bench(netlist, cell, pin, o, side, state_sense, edge, corner, shape)))
 
     if seq:
-        clk = seq.get("clock") or seq["enable"]
-        out.append((("arc", clk, seq["output"], "non_unate", "rising_edge", (), "non_unate", "both"),
-                    clock_bench(netlist, cell, seq, corner, shape)))
+        clk, q = seq.get("clock") or seq["enable"], seq["output"]
+        for edge, bench in storing_benches(netlist, cell, spec, _inputs(cell, spec), corner, shape):
+            if edge == "clear":
+                out.append((("arc", seq["reset_b"], q, "positive_unate", "clear", (), "positive_unate", "fall"), bench))
+            else:
+                out.append((("arc", clk, q, "non_unate", "rising_edge", (), "non_unate", edge), bench))
         if seq["kind"] == "latch":
-            each_edge(seq["data"], seq["output"], "positive_unate", "combinational", {seq["enable"]: 1},
-                      "positive_unate")
-        else:
-            out.append((("arc", seq["reset_b"], seq["output"], "positive_unate", "clear", (), "positive_unate",
-                         "fall"), clear_bench(netlist, cell, seq, corner, shape)))
+            each_edge(seq["data"], q, "positive_unate", "combinational", {seq["enable"]: 1}, "positive_unate")
     elif "comparator" in spec:
         comp = {**spec["comparator"], "spec": spec["spec"]}
         for o in (comp["output"], comp["output_b"]):
-            out.append((("comparator", o), comparator_bench(netlist, cell, comp, o, corner, shape)))
+            out += [(("comparator", o, kind), bench) for kind, bench in
+                    comparator_benches(netlist, cell, comp, o, corner, shape)]
     else:
         for arc in arcs(spec):
             for state, sense in zip(arc.states, arc.senses):
@@ -868,9 +1002,36 @@ def benches(cell: str, netlist: Path, corner: sim.Corner, shape: dict) -> list[t
     return out
 
 
+def held_states(cell: str, corner: sim.Corner, shape: dict) -> list[held.Held]:
+    """Every held state the cell's runs start from: each state of its inputs and stored
+    value (the pin capacitances'), its searches' and its benches' own (the sense latch's
+    decided state)."""
+    spec = verilog.definition(ROOT / "cells" / cell)
+    if not {"sequential", "comparator"} & set(spec):
+        return []
+    inputs = _inputs(cell, spec)
+    states = held.states(spec, inputs)
+    if "sequential" in spec:
+        states += [probe.start for probe in sequential_probes(spec["sequential"]).values()]
+    out = {h.name: h for h in (holding(spec, inputs, st, corner.vdd) for st in states)}
+    for _, bench in benches(cell, extract.cached(cell), corner, shape):
+        if bench.start is not None:
+            out.setdefault(bench.start.name, bench.start)
+    return list(out.values())
+
+
 def _sweep_cost(size: int, bench: Bench, shape: dict, cmax: float) -> float:
     return size * sum(t["stop"] / t["step"] for s in SLEWS for c in output_loads(cmax)
                       for t in [_timing(bench, shape, s, c, cmax)]) * 1e-3
+
+
+def held_tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias,
+               shape: dict) -> list[tuple[float, tuple, object]]:
+    """The preambles of one cell's held states at one corner and bias: (cost, key, call)."""
+    run = (RUNS / cell).resolve()
+    size = _netlist_size(netlist)
+    return [(size * h.at / held.SNAPSHOT_STEP * 1e-3, (cell, corner.name, bias.name, "held", h.name),
+             lambda h=h: held.snapshot(netlist, cell, h, corner, bias, run)) for h in held_states(cell, corner, shape)]
 
 
 def limit_tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias,
@@ -898,7 +1059,7 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias, shape: d
     key = (cell, corner.name, bias.name)
     out = []
     if inputs:
-        copies = sum(len(cap_states(spec, inputs, p)) for p in inputs)
+        copies = len(inputs) * len(held.states(spec, inputs))
         out.append((size * copies * (CAP_EDGE + 1.5e-9) / 10e-12 * 1e-3, key + ("caps",),
                     lambda: pin_capacitances(netlist, cell, spec, inputs, corner, bias, run)))
     seq = spec.get("sequential")
@@ -923,19 +1084,21 @@ def tasks(cell: str, netlist: Path, corner: sim.Corner, bias: sim.Bias, shape: d
         out.append((_sweep_cost(size, bench, shape, c), key + bkey,
                     lambda bench=bench, c=c: tables(bench, corner, bias, run, c)))
     if seq:
-        for (pin, kind, edge), probe in sequential_probes(seq, corner.vdd, shape).items():
+        for (pin, kind, edge), probe in sequential_probes(seq).items():
             points = [(PULSE_SLEW, PULSE_SLEW)] if kind == "min_pulse_width" else _constraint_points()
             name = f"{cell}_{pin}_{kind}_{edge}_{corner.name}_{bias.name}"
-            cost = size * (STEPS + 1) * sum(probe_timing(probe, shape, cs, ds)[3] for cs, ds in points) / 20e-12
+            cost = size * 6 * sum(_lead(shape) * max(p) + max(p) + SETTLE for p in points) / PROBE_TSTEP
             out.append((cost * 1e-3, key + ("probe", pin, kind, edge),
-                        lambda probe=probe, points=points, name=name: bisect(
-                            netlist, cell, seq["output"], probe, points, corner, bias, run, name, shape)))
+                        lambda probe=probe, points=points, name=name: search(
+                            netlist, cell, spec, inputs, probe, points, corner, bias, run, name, shape)))
     return out
 
 
 # Seconds each task took, by its key: (cell, corner, bias, part, ...). A task is ngspice runs
 # of one thread, so with no more jobs than free cores its time is its CPU time.
 TASK_SECONDS: dict[tuple, float] = {}
+# The runs each constraint and pulse-width point's search took, by its task's key.
+SEARCH_RUNS: dict[tuple, list[int]] = {}
 
 
 def _pool(work: list, jobs: int | None, log, start: float) -> list:
@@ -967,14 +1130,16 @@ def max_capacitances(found: list) -> dict[tuple, dict]:
 
 def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> dict:
     """{(cell, corner name, bias name): data} for every cell at every corner and bias: the
-    driver's edge shapes, then every output's max_capacitance, then the tables, pin
-    capacitances, leakages and constraints; each stage one pool of `jobs` workers, the
-    costliest runs first."""
+    driver's edge shapes and the storing cells' held states, then every output's
+    max_capacitance, then the tables, pin capacitances, leakages and constraints; each stage
+    one pool of `jobs` workers, the costliest runs first."""
     cases = [(corner, bias) for corner in sim.CORNERS for bias in sim.BIASES]
     with ThreadPoolExecutor(jobs or tool.cores()) as pool:
         netlists = dict(zip(cells, pool.map(lambda c: extract.cached(c).resolve(), cells)))
         shapes = dict(zip(cases, pool.map(lambda cb: driver_shape(*cb), cases)))
     start = time.time()
+    _pool([t for c in cells for corner, bias in cases for t in held_tasks(c, netlists[c], corner, bias,
+                                                                            shapes[corner, bias])], jobs, log, start)
     limits = max_capacitances(_pool([t for c in cells for corner, bias in cases
                                      for t in limit_tasks(c, netlists[c], corner, bias, shapes[corner, bias])],
                                     jobs, log, start))
@@ -995,14 +1160,14 @@ def characterize_all(cells: list[str], jobs: int | None = None, log=print) -> di
             data["arcs"].setdefault(key[4:8], {}).setdefault((key[8], key[9]), {}).update(value)
         elif part == "comparator":
             clk = verilog.definition(ROOT / "cells" / key[0])["comparator"]["clock"]
-            for kind, t in zip(("rising_edge", "falling_edge"), comparator_arcs(value)):
-                data["arcs"][(clk, key[4], "non_unate", kind)] = {((), "non_unate"): t}
+            data["arcs"][(clk, key[4], "non_unate", key[5])] = {((), "non_unate"): value}
         elif part == "probe":
             pin, kind, edge = key[4:]
+            values, SEARCH_RUNS[key] = value
             if kind == "min_pulse_width":
-                data["pulse"][(pin, edge)] = value[0]
+                data["pulse"][(pin, edge)] = values[0]
             else:
-                data["constraints"].setdefault((pin, kind), {})[edge] = value
+                data["constraints"].setdefault((pin, kind), {})[edge] = values
     for data in results.values():
         data["arcs"] = {k: sorted((*state, t) for state, t in v.items()) for k, v in sorted(
             data["arcs"].items(), key=lambda kv: (kv[0][1], kv[0][0], kv[0][3] != "rising_edge", kv[0][3]))}
@@ -1275,7 +1440,7 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
                             for k, b in benches(cell, netlist, corner, driver_shape(corner, bias))
                             if k[:3] == bkey[:3]])
     else:
-        sim_tables = comparator_arcs(tables(bench, corner, bias, run_dir, cmax, (SPOT_SLEW,), [load]))[0]
+        sim_tables = tables(bench, corner, bias, run_dir, cmax, (SPOT_SLEW,), [load])
     timing = next(t for t in opin.get_groups("timing")
                   if str(t["related_pin"]).strip('"') == pin and t["when"] is None)
     result = {}
@@ -1315,25 +1480,26 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, default=ROOT / "lib")
     parser.add_argument("--jobs", type=int, default=tool.cores())
     parser.add_argument("--profile", type=Path, help="write the seconds per cell, corner and bias "
-                        "and per kind of run (limits, tables, probes, caps, leakages) to this Markdown file")
+                        "and per kind of run (held states, limits, tables, probes, caps, leakages) and the "
+                        "searches' runs per point to this Markdown file")
     args = parser.parse_args(argv)
     start = time.time()
     for path in generate(args.out, args.jobs):
         print(f"wrote {path}")
     print(f"characterization: {time.time() - start:.0f} s with {args.jobs} jobs")
     if args.profile:
-        args.profile.write_text(profile(TASK_SECONDS, args.jobs))
+        args.profile.write_text(profile(TASK_SECONDS, args.jobs, SEARCH_RUNS))
         print(f"wrote {args.profile}")
     return 0
 
 
-def profile(seconds: dict[tuple, float], jobs: int) -> str:
+def profile(seconds: dict[tuple, float], jobs: int, runs: dict[tuple, list[int]] | None = None) -> str:
     """A Markdown table of the task seconds per cell (rows) and corner x bias (columns),
-    and per kind of run."""
+    and per kind of run; then the runs per point of the constraint and pulse-width searches."""
     kind = lambda key: {"limit": "limits", "arc": "tables", "comparator": "tables", "probe": "probes",
-                        "caps": "caps", "leakages": "leakages"}[key[3]]
+                        "caps": "caps", "leakages": "leakages", "held": "held"}[key[3]]
     cases = [f"{c.name} {b.name}" for c in sim.CORNERS for b in sim.BIASES]
-    kinds = ["limits", "tables", "probes", "caps", "leakages"]
+    kinds = ["held", "limits", "tables", "probes", "caps", "leakages"]
     cells: dict[str, dict[str, float]] = {}
     for key, s in seconds.items():
         row = cells.setdefault(key[0], {})
@@ -1347,6 +1513,15 @@ def profile(seconds: dict[tuple, float], jobs: int) -> str:
     for name, row in [(c, cells[c]) for c in order] + [("all", total)]:
         values = [row.get(x, 0.0) for x in cases + kinds]
         lines.append(f"| {name} | " + " | ".join(f"{v:.0f}" for v in values) + f" | {sum(values[:len(cases)]):.0f} |")
+    if runs:
+        lines += ["", "Runs per point of the constraint and pulse-width searches (all corners and biases):", "",
+                  "| cell | search | points | runs | per point | most |", "|---|---|---:|---:|---:|---:|"]
+        searches: dict[tuple, list[int]] = {}
+        for key, counts in runs.items():
+            searches.setdefault((key[0], " ".join(key[4:])), []).extend(counts)
+        for (cell, what), counts in sorted(searches.items()):
+            lines.append(f"| {cell} | {what} | {len(counts)} | {sum(counts)} | {sum(counts) / len(counts):.1f} "
+                         f"| {max(counts)} |")
     return "\n".join(lines) + "\n"
 
 

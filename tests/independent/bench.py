@@ -667,11 +667,12 @@ def cap_runs(cell: str, inputs: list[str], kind: dict, corner: sim.Corner, bias:
     """Every input's edge from every state of the other inputs and the stored value: one
     copy each. kind: {'clock', 'data', 'clear', 'clear_level', 'output'} of a flip-flop,
     {'enable', 'data', 'output'} of a latch, {'last': pins set last} otherwise. The stored
-    value is written first (a cleared flip-flop clocked with D at the value; a transparent
-    latch closed on it), then the other inputs move to their levels, clock or enable first,
-    and the stored value is read off the output just before the edge; a cell that stores
+    value is written first (a cleared flip-flop clocked with D at the value since the start;
+    a transparent latch closed on it), then the other inputs move to their levels, clock or
+    enable first, and the stored value is read off the output just before the edge; a cell that stores
     nothing starts settled at its levels (its clock, if any, rising last). Returns dicts of pin,
-    edge ('rise'/'fall'), levels, stored (the output's level or None) and capacitance (F).
+    edge ('rise'/'fall'), levels, written (the value written or None), stored (the output's
+    level or None) and capacitance (F).
     The edges are linear ramps: a charge does not depend on the edge's shape."""
     path = netlist(cell)
     ports = _ports(path, cell)
@@ -698,18 +699,19 @@ def cap_runs(cell: str, inputs: list[str], kind: dict, corner: sim.Corner, bias:
                         meas.append(f".meas tran q{k} find v({kind['output']}_{k}) at={(T_EDGE - 0.3e-9) * 1e9:g}n")
                     meas.append(f".meas tran c{k} integ i(V{k}_{pin}) from={(T_EDGE - 0.25e-9) * 1e9:g}n "
                                 f"to={(T_EDGE + 1.3e-9) * 1e9:g}n")
-                    cases.append((pin, "fall" if start else "rise", levels, value is not None))
+                    cases.append((pin, "fall" if start else "rise", levels, value))
     lines += [".option klu", f".tran {CAP_STEP} {(T_EDGE + 1.5e-9) * 1e9:g}n"] + meas + [".end"]
     deck = "\n".join(lines) + "\n"
     found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
-    return [{"pin": pin, "edge": edge, "levels": levels,
-             "stored": (int(found[f"q{k}"] > v / 2) if held else None), "cap": abs(found[f"c{k}"]) / v}
-            for k, (pin, edge, levels, held) in enumerate(cases)]
+    return [{"pin": pin, "edge": edge, "levels": levels, "written": value,
+             "stored": (int(found[f"q{k}"] > v / 2) if value is not None else None), "cap": abs(found[f"c{k}"]) / v}
+            for k, (pin, edge, levels, value) in enumerate(cases)]
 
 
 def _preamble(inputs: list[str], kind: dict, levels: dict, value: int | None, v: float) -> dict[str, list[str]]:
     """PWL points of each input up to its level before the measured edge: the stored value
-    written first, then the inputs in turn (clock or enable first, pins in `last` last)."""
+    written first (on the data input from the start), then the inputs in turn (clock or
+    enable first, pins in `last` last)."""
     now = {p: 0 for p in inputs}
     waves = {p: ["0 0"] for p in inputs}
     t = 0.3e-9
@@ -721,19 +723,21 @@ def _preamble(inputs: list[str], kind: dict, levels: dict, value: int | None, v:
             now[p] = level
         t += 0.3e-9
 
+    if "clock" in kind or "enable" in kind:
+        # the data input holds the value from the start: settled, far beyond the setup (at
+        # ss, moved 0.3 ns before the clock edge, a 1 was not written)
+        now[kind["data"]], waves[kind["data"]] = value, [f"0 {value * v:g}"]
     if "clock" in kind:
         clear, active = kind["clear"], kind["clear_level"]
         now[clear] = active
         waves[clear] = [f"0 {active * v:g}"]
         move(clear, 1 - active)
-        move(kind["data"], value)
         move(kind["clock"], 1)
         move(kind["clock"], 0)
         order = [kind["clock"], kind["data"], clear]
     elif "enable" in kind:
         now[kind["enable"]] = 1
         waves[kind["enable"]] = [f"0 {v:g}"]
-        move(kind["data"], value)
         move(kind["enable"], 0)
         order = [kind["enable"], kind["data"]]
     else:

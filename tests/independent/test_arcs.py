@@ -312,6 +312,15 @@ def _cap_sims(name: str, cell: str) -> tuple:
                                 f"caps_{cell}_{name}"))
 
 
+def _holds(group, sim: dict) -> int:
+    """What a flip-flop or latch holds after its preamble wrote `written` and its inputs
+    moved to `levels` (clock first: a rising clock stores D, which still holds the value)."""
+    kind, levels = _kind(group), sim["levels"]
+    if "clock" in kind:
+        return 0 if levels[kind["clear"]] == kind["clear_level"] else sim["written"]
+    return levels[kind["data"]] if levels[kind["enable"]] else sim["written"]
+
+
 def cap_faults(text: str, name: str, cell: str, sims) -> list[str]:
     group = _cells(parse_liberty(text))[cell]
     faults = []
@@ -322,6 +331,12 @@ def cap_faults(text: str, name: str, cell: str, sims) -> list[str]:
         stored = {s["stored"] for s in sims if s["pin"] == pin}
         if stored != {None} and stored != {0, 1}:
             faults.append(f"{where}: the bench reached stored values {stored} only")
+        # each case must hold what its preamble wrote (0 where its levels clear it, D's level
+        # where they open a latch)
+        for s in sims:
+            if s["pin"] == pin and s["stored"] is not None and s["stored"] != _holds(group, s):
+                faults.append(f"{where}: the bench stored {s['stored']}, not {_holds(group, s)}, "
+                              f"in {s['levels']} after writing {s['written']}")
         checks = [("capacitance", p["capacitance"], max(caps["rise"] + caps["fall"]))]
         for e in ("rise", "fall"):
             rng = p[f"{e}_capacitance_range"]
@@ -341,6 +356,18 @@ def cap_faults(text: str, name: str, cell: str, sims) -> list[str]:
 @pytest.mark.parametrize("cell", WITH_INPUTS)
 def test_pin_capacitance_is_the_most_over_every_state(cell, name):
     assert cap_faults(LIBS[name].read_text(), name, cell, _cap_sims(name, cell)) == []
+
+
+def test_a_state_that_did_not_store_its_value_is_caught():
+    """The flip-flop's caps at ss, zero bias, with one case's stored value the other one (as
+    when its preamble moved D 0.3 ns before the clock edge, inside the setup there)."""
+    name = "omwell_ss_zero"
+    sims = [dict(s) for s in _cap_sims(name, "omw_dfrtp_1")]
+    assert cap_faults(LIBS[name].read_text(), name, "omw_dfrtp_1", sims) == []
+    wrong = next(s for s in sims if s["written"] == 1 and s["stored"] == 1)
+    wrong["stored"] = 0
+    faults = cap_faults(LIBS[name].read_text(), name, "omw_dfrtp_1", sims)
+    assert any("the bench stored 0, not 1" in f for f in faults), faults
 
 
 def test_pin_capacitance_of_one_state_is_caught():

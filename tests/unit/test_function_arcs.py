@@ -1,10 +1,10 @@
 """Arcs and timing senses from a cell's function (omwell/function.py): every sensitizing
 side state, the sense in each, non-unate where they disagree; the Verilog model's
 conditional paths from the same states; the characterizer's worst-of-states default and
-its split threshold; the defined states of the pin capacitance runs."""
+its split threshold; the held states (omwell/held.py) the storing cells' runs start from."""
 from pathlib import Path
 
-from omwell import cdl, function, liberty, verilog
+from omwell import cdl, function, held, liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -64,21 +64,27 @@ def test_split_threshold_just_past_and_just_inside():
     assert liberty.spread(transition_past) > limit
 
 
-def test_capacitance_states_are_defined_and_cover_both_stored_values():
+def test_held_states_are_defined_and_cover_both_stored_values():
     spec = verilog.definition(ROOT / "cells" / "omw_dfrtp_1")
     pins = ["CLK", "D", "RESET_B"]
-    for pin in pins:
-        states = liberty.cap_states(spec, pins, pin)
-        # every level combination after each value written; RESET_B = 0 clears it
-        assert sorted((lv["CLK"], lv["D"], lv["RESET_B"], q) for _, _, lv, q in states) == sorted(
-            (c, d, r, q if r else 0) for c in (0, 1) for d in (0, 1) for r in (0, 1) for q in (0, 1))
-        for first, events, levels, _ in states:
-            assert first["RESET_B"] == 0  # every run starts in reset
-            assert max(t for t, _, _ in events) < liberty.CAP_EDGE - 0.5e-9
+    states = held.states(spec, pins)
+    # every level combination after each value written; RESET_B = 0 clears it
+    found = [(st.level("CLK"), st.level("D"), st.level("RESET_B"), held.content(spec, st)) for st in states]
+    assert sorted(found) == sorted((c, d, r, q if r else 0) for c in (0, 1) for d in (0, 1) for r in (0, 1)
+                                   for q in (0, 1))
+    for st in states:
+        first, events, _ = held.preamble(spec, st)
+        assert first["RESET_B"] == 0  # every preamble starts in reset
+        assert max(t for t, _, _ in events) > 1.0e-9  # written: the clock edge at 1 ns
+        levels = dict(first)
+        for _, pin, level in events:
+            levels[pin] = level
+        assert levels == dict(st.levels)
     latch = verilog.definition(ROOT / "cells" / "omw_dlhq_1")
-    states = liberty.cap_states(latch, ["D", "GATE"], "GATE")
     # transparent: the stored value is D's level; closed: the value written
-    assert sorted((lv["GATE"], lv["D"], q) for _, _, lv, q in states) == [
-        (0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 0), (1, 1, 1), (1, 1, 1)]
-    nand = liberty.cap_states({"function": {"Y": "!(A & B)"}}, ["A", "B"], "A")
-    assert all(not events and first == levels for first, events, levels, _ in nand)  # settled
+    assert sorted((st.level("GATE"), st.level("D"), held.content(latch, st)) for st in held.states(
+        latch, ["D", "GATE"])) == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 0), (1, 1, 1), (1, 1, 1)]
+    nand = {"function": {"Y": "!(A & B)"}}
+    for st in held.states(nand, ["A", "B"]):  # settled: the operating point
+        first, events, stored = held.preamble(nand, st)
+        assert not events and first == dict(st.levels) and stored is None

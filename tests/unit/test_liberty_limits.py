@@ -1,8 +1,6 @@
 """The characterizer's own arithmetic for issue 16 (omwell/liberty.py), without a
 simulation: how the slew index maps to the driver-shaped input edge, the table loads up to
 max_capacitance, the limit's rounding, and each table point's edge times and step."""
-import dataclasses
-
 import pytest
 
 from omwell import liberty
@@ -96,16 +94,14 @@ def test_max_capacitance_is_the_least_over_the_arcs_rounded_down():
 @pytest.mark.parametrize("slew", liberty.SLEWS)
 @pytest.mark.parametrize("fraction", liberty.LOAD_FRACTIONS)
 def test_every_table_point_leaves_room_for_its_edges(slew, fraction):
-    """The next input edge starts after the last has ended, and the step is at most an
-    eighth of the shortest output edge (here 12 ps near no load) and samples the input
-    edge EDGE_SAMPLES times."""
-    bench = liberty.Bench("c", None, "Y", "c", (), (), ("rise", "fall"), ((0, 1), (1, None)), 1, 0.1e-9,
-                          0.2e-9, shortest=(12e-12, 60e-12))
+    """The input edge starts after the bench's start and has ended before the run stops,
+    and the step is at most an eighth of the shortest output edge (here 12 ps near no load)
+    and samples the input edge EDGE_SAMPLES times."""
+    bench = liberty.Bench("c", None, "Y", "c", (), (), "rise", 0.1e-9, 0.2e-9, shortest=(12e-12, 60e-12))
     t = liberty._timing(bench, SHAPE, slew, fraction * 100e-15, 100e-15)
     lead, tail = liberty._lead(SHAPE) * slew, liberty._tail(SHAPE) * slew
     assert t["t1"] - lead >= bench.t_start
-    assert t["gap"] >= lead + tail
-    assert t["stop"] >= t["t1"] + t["gap"] + tail
+    assert t["stop"] >= t["t1"] + tail
     mt = liberty.MAX_TRANSITION
     shortest = max(12e-12 + 48e-12 * (slew - liberty.SLEWS[0]) / (mt - liberty.SLEWS[0]), 0.4 * mt * fraction)
     assert t["step"] <= max(shortest / liberty.STEP_PER_EDGE, liberty.MIN_STEP) + 0.05e-12
@@ -113,13 +109,24 @@ def test_every_table_point_leaves_room_for_its_edges(slew, fraction):
     assert liberty.MIN_STEP <= t["step"] <= liberty.MAX_STEP
 
 
-@pytest.mark.parametrize("slew", [liberty.SLEWS[0], liberty.MAX_TRANSITION])
-def test_a_bench_with_a_hold_keeps_its_edges_that_far_apart(slew):
-    """The sense latch's clock stays high SENSE_HOLD before its precharge edge: the gap
-    between the edges is at least the hold, and the run ends a response after it."""
-    bench = liberty.Bench("c", None, "Q", "c", (), (), ("fall", "rise"), ((0, 1), (1, None)), 1, 0.3e-9,
-                          0.5e-9, hold=liberty.SENSE_HOLD)
-    t = liberty._timing(bench, SHAPE, slew, 10e-15, 100e-15)
-    free = liberty._timing(dataclasses.replace(bench, hold=0.0), SHAPE, slew, 10e-15, 100e-15)
-    assert t["gap"] == max(free["gap"], liberty.SENSE_HOLD)
-    assert t["stop"] - t["gap"] == pytest.approx(free["stop"] - free["gap"], abs=1e-18)
+def test_each_constraint_point_is_predicted_from_its_neighbours():
+    """3 x 3 grid (clock slew rows, data slew columns) in row order: the first point has no
+    prediction, the rest of the first row and column their one neighbour, the others the
+    left plus the upper minus the upper-left."""
+    points = liberty._constraint_points()
+    assert liberty._predictions(points) == [None, "r0", "r1", "r0", "r3 + r1 - r0", "r4 + r2 - r1",
+                                            "r3", "r6 + r4 - r3", "r7 + r5 - r4"]
+    assert liberty._predictions([(liberty.PULSE_SLEW, liberty.PULSE_SLEW)]) == [None]
+
+
+@pytest.mark.parametrize("cs, ds", [(0.02e-9, 0.02e-9), (0.02e-9, 1e-9), (1e-9, 0.2e-9)])
+def test_the_search_resolution_is_the_nine_halvings_of_its_range(cs, ds):
+    """A constraint's range widens by 1.2 x the slower slew on both sides; its resolution is
+    the range / 2^9, as the bisection it replaced: 2.44 ps at 20 ps slews, 7.03 ps at 1 ns."""
+    probe = liberty.Probe(None, (), "rise", lo=-0.3e-9, hi=0.9e-9)
+    lo, hi, res = liberty.search_range(probe, cs, ds)
+    w = 1.2 * max(cs, ds)
+    assert (lo, hi) == pytest.approx((-0.3e-9 - w, 0.9e-9 + w), abs=1e-21)
+    assert res == pytest.approx((1.2e-9 + 2 * w) / 512, rel=1e-12)
+    pulse = liberty.Probe(None, (), "rise", lo=liberty.PULSE_NARROWEST, hi=0.85e-9, widen=False)
+    assert liberty.search_range(pulse, cs, ds)[:2] == (liberty.PULSE_NARROWEST, 0.85e-9)

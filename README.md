@@ -405,7 +405,7 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   it, its 50 % point at the edge time. The sources are B sources, `pwl(time, ...)` per
   edge, the edges adding up (so a narrow pulse's overlapping edges make a runt, as a driver
   would): a PWL source cuts ngspice's step at every point (30 points an edge made the
-  flip-flop's bisections 1.3 times as long as 11), a B source sets no breakpoints, so every
+  flip-flop's constraint runs 1.3 times as long as 11), a B source sets no breakpoints, so every
   run's step is at most half its fastest slew. The pin capacitances keep PWL ramps, whose
   corners the step must hit: with B sources their charges moved by up to 3 % at a 10 ps
   step. An ideal ramp made delays 2 to 10 % short of a driven bench (issue 16), and the
@@ -422,9 +422,19 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   with it; the operating point is where it drifts to, the slowest history. omw_aoi21_1's
   A1 -> Y rise at 20 ps (tt, zero bias) was 48.4 ps with the input's fall 0.4 ns after its
   rise in one run, and is 51.1 ps from the operating point, as the independent bench finds.
-  Likewise the sense latch's clock stays high 2 ns before its precharge edge (the decided
-  latch's inner nodes move until then: its precharge delay is 135.6 ps 0.68 ns after the
-  clock's rise, 143.9 ps from 2 ns on).
+  Likewise the sense latch's precharge starts from its decided state held 2 ns with the
+  clock high (the decided latch's inner nodes move until then: its precharge delay is
+  135.6 ps 0.68 ns after the clock's rise, 143.9 ps from 2 ns on).
+- **The storing cells start every run from a held state** (`omwell/held.py`): the
+  flip-flop, the latch and the sense latch after a preamble that writes a value and moves
+  the inputs to their levels, simulated once per corner and bias; its node voltages 1.2 ns
+  after the preamble's last event become the `.ic` of every run from it, which then
+  simulates only the edges it measures (the clock arcs one run per Q edge, the pin
+  capacitances, the constraints, the pulse widths). From its held state CLK -> Q agrees
+  with the same edge simulated after the whole preamble within 0.1 ps
+  (`tests/cells/test_held.py`). Every snapshot checks that Q holds the value written, and
+  every run that Q starts at the level its measured edge leaves, so a run from the opposite
+  stored value fails naming the state.
 - **Every sensitizing side state of every combinational arc is simulated.**
   `omwell/function.py` derives them from `definition.json`: for each input, each level of
   the other inputs in which the output follows it, and the sense in each. The arc's
@@ -447,32 +457,44 @@ What is in them (thresholds: delays 50 %, slews 20–80 %):
   mean over the arc's side states (each as likely); arcs split per state have their
   energies per state too.
 - Setup/hold of D against CLK rising (flip-flop) and GATE falling (latch), recovery/removal
-  of RESET_B against CLK: 3 clock slews x 3 data slews (0.02, 0.2 and 1 ns), 4 fF on Q. The
-  data edge is moved by bisection (9 steps over a range that widens with the slews: 2.4 ps
-  at 20 ps, 7 ps at 1 ns, where the flip-flop's hold passed 0.8 ns early) to where Q still crosses 50 % no
-  later than 10 % after its reference delay (clock-to-Q; for the latch's setup, D-to-Q) and
-  ends at the right level; the latch's hold and the removal pass while Q moves less than
-  10 % of VDD.
-- `min_pulse_width_high/low` of CLK (high and low), GATE (high) and RESET_B (low), 50 ps
-  edges: the narrowest pulse after which Q still switches within the same 10 %.
+  of RESET_B against CLK: 3 clock slews x 3 data slews (0.02, 0.2 and 1 ns), 4 fF on Q. A
+  run passes when Q still crosses 50 % no later than 10 % after its reference delay
+  (clock-to-Q with the data edge far away; for the latch's setup, D-to-Q) and ends at the
+  right level; the latch's hold and the removal pass while Q moves less than 10 % of VDD;
+  a failing run stops once its verdict is known. The value is the passing end of a bracket
+  no wider than the search's resolution: its range (which widens with the slews; at 1 ns
+  slews the flip-flop's hold passed 0.8 ns early) / 2^9, 2.4 ps at 20 ps slews, 7 ps at
+  1 ns. Each point's search starts at the value its neighbouring points predict and steps
+  by secant and regula falsi on the logarithm of Q's push-out over the failing one (nearly
+  straight across the boundary), at most 20 runs a point: 4 to 7 on average, against 10
+  for the nine-step bisection before (`python -m omwell.liberty --profile` lists them).
+  The flip-flop's recovery and removal start from a reset held since the start, the
+  latch's setup and hold from its transparent operating point.
+- `min_pulse_width_high/low` of CLK (high and low), GATE (high) and RESET_B (low), 20 ps
+  edges: the narrowest pulse after which Q still switches within the same 10 %, found the
+  same way.
 - **Input pin capacitance: the most a driver sees.** Each input's rising and falling edge
   (100 ps) from every level of the other inputs and, for the flip-flop and the latch, both
-  stored values: every run starts from a defined state (the flip-flop in reset, the latch
-  transparent; a clock edge writes the value, then the inputs move to their levels, clock
-  first), one copy of the cell per state in one transient. `capacitance` is the largest of
+  stored values: a storing cell's from each held state (the flip-flop in reset, the latch
+  transparent, D at the value to write; a clock edge writes it 0.8 ns after the reset's
+  release, then the inputs move to their levels, clock first), one run per state with a copy
+  of the cell per input (ngspice's operating point under an `.ic` takes time that grows
+  with the square of the nodes: 53 s for the flip-flop's 48 copies in one run), the other
+  cells from the operating point, one copy per state in one run. `capacitance` is the largest of
   all, `rise_capacitance`/`fall_capacitance` the largest per edge, and
   `rise_capacitance_range`/`fall_capacitance_range` (least, largest) give an STA tool the
   least for its early paths.
 - Leakage per input state (incl. the well-bias currents).
 
-Speed: every ngspice run is a batch — all 49 points of an arc's input edge in one run
+Speed: every ngspice run is a batch — all 49 points of an arc's output edge in one run
 (`alterparam`, `reset`, `tran` in a `.control` block, each point with its own edge times,
-stop and step), each bisection in one run (the bisection itself is ngspice control code),
-each output limit search in one run, all pin capacitances of a cell in one run, all
-leakage states of a cell in one run (operating points). The runs go in stages, each one
-pool of `nproc` workers, the costliest first: the driver's edge shapes, then the limit
-searches (which also measure each arc's shortest output edges and its own delay near no
-load), then everything else; ngspice uses KLU. Each table point's step is fixed — an
+stop and step), each constraint's search in one run (the search itself is ngspice control
+code), each output limit search in one run (each evaluation stops once the output has
+passed 80 %), a cell's pin capacitances in one run (a storing cell's one run per state),
+all leakage states of a cell in one run (operating points). The runs go in stages, each one
+pool of `nproc` workers, the costliest first: the driver's edge shapes and the held states,
+then the limit searches (which also measure each arc's shortest output edges and its own
+delay near no load), then everything else; ngspice uses KLU. Each table point's step is fixed — an
 eighth of the shortest output edge the point can make (the arc's own edge near no load at
 that slew, or the load's share of the limit's edge), between 1 and 25 ps, and at most half
 the input's slew — and its edge times follow its slew and load: ngspice's truncation error
@@ -481,9 +503,9 @@ charge), so the step is the largest step, and a step that followed the edges (a 
 `chgtol`) followed the netlist's element order, which klayout-pex does not repeat, and
 moved the tables in the fifth digit between clones. Against the same points at a third of
 the step: within 0.14 % in delay and 0.31 % in transition (omw_inv_1, omw_buf_1,
-omw_nand2_1). The bisections step 20 ps where the slews allow (10 ps at 20 ps slews; they
-read levels, not slopes: the flip-flop's setup and hold the same as at 2 ps), the pin
-capacitances 10 ps. **Measured: 432 s on 8 jobs** (`python -m omwell.liberty`, which prints
+omw_nand2_1). The constraint searches step 20 ps where the slews allow (10 ps at 20 ps
+slews; they read levels, not slopes: the flip-flop's setup and hold the same as at 2 ps),
+the pin capacitances 10 ps. **Measured: 432 s on 8 jobs** (`python -m omwell.liberty`, which prints
 its time; 3280 CPU-seconds), against 2545 s for the files before (issue 16's first
 regeneration, with a window floor that did not fix the stack node and tripled the cost;
 560 s without it) and 291 s for the 5 x 5 tables of issue 15. The independent checks

@@ -21,10 +21,10 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK (input) | 11.80 | 11.94 | 11.35 | 11.51 |
+| CLK (input) | 11.79 | 11.93 | 11.36 | 11.52 |
 | D (input) | 4.08 | 4.13 | 3.89 | 3.96 |
-| RESET_B (input) | 7.56 | 7.67 | 7.01 | 7.14 |
-| Q (output) | 243.20 | 270.70 | 156.50 | 178.40 |
+| RESET_B (input) | 7.56 | 7.67 | 7.21 | 7.34 |
+| Q (output) | 243.20 | 270.60 | 156.40 | 178.40 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -36,15 +36,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 352.4 | 311.6 | 552.8 | 482.8 |
-| CLK → Q (rising edge) fall delay, ps | 206.8 | 184.4 | 319.7 | 282.8 |
-| CLK → Q (rising edge) rise transition, ps | 47.6 | 42.8 | 75.7 | 67.3 |
-| CLK → Q (rising edge) fall transition, ps | 32.6 | 29.7 | 52.7 | 47.5 |
-| CLK → Q (rising edge) rise energy, fJ | 27.36 | 26.56 | 29.01 | 28.51 |
-| CLK → Q (rising edge) fall energy, fJ | 18.01 | 18.68 | 14.98 | 15.65 |
-| RESET_B → Q (clear) fall delay, ps | 132.7 | 119.1 | 188.6 | 168.1 |
-| RESET_B → Q (clear) fall transition, ps | 33.9 | 31.0 | 53.2 | 47.8 |
-| RESET_B → Q (clear) fall energy, fJ | 36.56 | 38.08 | 29.25 | 30.65 |
+| CLK → Q (rising edge) rise delay, ps | 352.4 | 311.5 | 552.6 | 482.6 |
+| CLK → Q (rising edge) fall delay, ps | 206.8 | 184.2 | 319.7 | 282.6 |
+| CLK → Q (rising edge) rise transition, ps | 47.7 | 42.8 | 75.8 | 67.4 |
+| CLK → Q (rising edge) fall transition, ps | 32.7 | 29.7 | 52.8 | 47.6 |
+| CLK → Q (rising edge) rise energy, fJ | 24.56 | 25.26 | 19.92 | 20.65 |
+| CLK → Q (rising edge) fall energy, fJ | 17.88 | 18.53 | 14.86 | 15.49 |
+| RESET_B → Q (clear) fall delay, ps | 132.8 | 119.2 | 188.8 | 168.2 |
+| RESET_B → Q (clear) fall transition, ps | 33.9 | 31.1 | 53.2 | 47.8 |
+| RESET_B → Q (clear) fall energy, fJ | 36.64 | 38.14 | 29.08 | 30.72 |
 
 ## Timing checks at 0.2 ns clock and data slews
 
@@ -52,15 +52,15 @@ Found by bisection: the data edge nearest the clock edge at which Q still follow
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after CLK rising | -288.6 | -259.1 | -396.9 | -357.5 |
-| D falling: hold after CLK rising | -131.1 | -114.7 | -206.6 | -180.3 |
-| D rising: setup to CLK rising | 313.1 | 280.3 | 447.7 | 395.2 |
-| D falling: setup to CLK rising | 260.6 | 231.1 | 408.3 | 359.1 |
-| RESET_B rising: recovery to CLK rising | 93.3 | 80.2 | 142.5 | 119.5 |
-| RESET_B rising: removal after CLK rising | -62.2 | -55.6 | -85.2 | -78.6 |
-| CLK minimum pulse width high | 204.8 | 178.9 | 336.1 | 287.5 |
-| CLK minimum pulse width low | 165.9 | 146.4 | 269.6 | 235.6 |
-| RESET_B minimum pulse width low | 92.9 | 83.2 | 141.6 | 125.4 |
+| D rising: hold after CLK rising | -289.9 | -262.2 | -398.5 | -358.7 |
+| D falling: hold after CLK rising | -130.1 | -116.5 | -206.2 | -180.0 |
+| D rising: setup to CLK rising | 312.7 | 280.1 | 444.5 | 395.5 |
+| D falling: setup to CLK rising | 258.8 | 230.4 | 406.9 | 358.5 |
+| RESET_B rising: recovery to CLK rising | 94.0 | 78.1 | 141.7 | 120.0 |
+| RESET_B rising: removal after CLK rising | -63.0 | -55.3 | -86.4 | -78.1 |
+| CLK minimum pulse width high | 204.5 | 177.7 | 335.7 | 287.3 |
+| CLK minimum pulse width low | 165.4 | 145.1 | 270.0 | 235.7 |
+| RESET_B minimum pulse width low | 92.1 | 83.2 | 140.8 | 125.4 |
 
 ## Leakage
 

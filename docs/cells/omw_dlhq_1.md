@@ -21,9 +21,9 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D (input) | 3.74 | 3.79 | 3.55 | 3.62 |
+| D (input) | 3.76 | 3.81 | 3.56 | 3.63 |
 | GATE (input) | 8.79 | 8.91 | 8.41 | 8.55 |
-| Q (output) | 243.70 | 271.30 | 156.70 | 178.70 |
+| Q (output) | 243.70 | 271.20 | 156.70 | 178.70 |
 | VDD (power) | — | — | — | — |
 | VSS (ground) | — | — | — | — |
 | VPW (p-well bias) | — | — | — | — |
@@ -41,12 +41,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | D → Q fall transition, ps | 46.2 | 41.5 | 73.1 | 64.9 |
 | D → Q rise energy, fJ | 12.43 | 12.98 | 10.06 | 10.62 |
 | D → Q fall energy, fJ | 22.52 | 23.25 | 17.68 | 18.46 |
-| GATE → Q (rising edge) rise delay, ps | 165.6 | 146.8 | 250.9 | 220.2 |
-| GATE → Q (rising edge) fall delay, ps | 218.8 | 193.1 | 333.3 | 291.3 |
-| GATE → Q (rising edge) rise transition, ps | 49.0 | 44.2 | 76.3 | 68.0 |
+| GATE → Q (rising edge) rise delay, ps | 165.2 | 146.4 | 250.1 | 219.1 |
+| GATE → Q (rising edge) fall delay, ps | 218.8 | 193.1 | 333.3 | 291.1 |
+| GATE → Q (rising edge) rise transition, ps | 49.0 | 44.2 | 76.3 | 68.1 |
 | GATE → Q (rising edge) fall transition, ps | 45.6 | 40.7 | 72.8 | 64.5 |
-| GATE → Q (rising edge) rise energy, fJ | 12.22 | 12.99 | 10.24 | 10.74 |
-| GATE → Q (rising edge) fall energy, fJ | 18.99 | 19.66 | 15.19 | 15.86 |
+| GATE → Q (rising edge) rise energy, fJ | 12.38 | 13.02 | 10.23 | 10.72 |
+| GATE → Q (rising edge) fall energy, fJ | 19.00 | 19.74 | 15.25 | 15.90 |
 
 ## Timing checks at 0.2 ns clock and data slews
 
@@ -54,11 +54,11 @@ Found by bisection: the data edge nearest the clock edge at which Q still follow
 
 | check, ps | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D rising: hold after GATE falling | -229.5 | -203.3 | -308.3 | -275.5 |
-| D falling: hold after GATE falling | -111.4 | -95.0 | -157.3 | -134.4 |
-| D rising: setup to GATE falling | 286.9 | 260.6 | 375.5 | 339.4 |
-| D falling: setup to GATE falling | 145.8 | 126.1 | 208.1 | 181.9 |
-| GATE minimum pulse width high | 105.9 | 94.6 | 170.8 | 149.7 |
+| D rising: hold after GATE falling | -229.6 | -205.6 | -310.0 | -277.8 |
+| D falling: hold after GATE falling | -112.4 | -95.6 | -158.3 | -136.3 |
+| D rising: setup to GATE falling | 286.7 | 261.2 | 374.6 | 339.2 |
+| D falling: setup to GATE falling | 147.7 | 126.8 | 208.5 | 180.6 |
+| GATE minimum pulse width high | 106.7 | 95.4 | 170.8 | 150.5 |
 
 ## Leakage
 

@@ -21,7 +21,7 @@ Input capacitance: the most a driver sees, over both edges and every state of th
 
 | pin (direction): input capacitance or output max_capacitance, fF | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 (input) | 5.71 | 5.78 | 5.49 | 5.56 |
+| A0 (input) | 5.71 | 5.77 | 5.49 | 5.56 |
 | A1 (input) | 5.28 | 5.34 | 5.05 | 5.12 |
 | S (input) | 9.42 | 9.55 | 9.02 | 9.14 |
 | X (output) | 244.00 | 271.50 | 157.10 | 179.10 |

@@ -51,18 +51,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 393.1 | 313.1 | 688.8 | 512.7 |
-| CLK → Q (rising edge) fall transition, ps | 95.1 | 73.9 | 192.5 | 140.1 |
-| CLK → Q (rising edge) fall energy, fJ | 44.25 | 46.23 | 33.14 | 35.68 |
+| CLK → Q (rising edge) fall delay, ps | 392.9 | 313.0 | 687.5 | 512.1 |
+| CLK → Q (rising edge) fall transition, ps | 95.2 | 73.9 | 192.3 | 140.1 |
+| CLK → Q (rising edge) fall energy, fJ | 41.30 | 42.90 | 31.63 | 33.68 |
 | CLK → Q (falling edge) rise delay, ps | 186.5 | 167.0 | 290.0 | 259.1 |
 | CLK → Q (falling edge) rise transition, ps | 37.2 | 34.3 | 58.3 | 53.2 |
-| CLK → Q (falling edge) rise energy, fJ | 38.47 | 38.93 | 31.66 | 32.06 |
-| CLK → QN (rising edge) fall delay, ps | 296.0 | 259.2 | 468.0 | 402.2 |
-| CLK → QN (rising edge) fall transition, ps | 51.8 | 48.0 | 97.7 | 86.8 |
-| CLK → QN (rising edge) fall energy, fJ | 36.93 | 39.25 | 26.70 | 29.84 |
+| CLK → Q (falling edge) rise energy, fJ | 38.32 | 38.82 | 31.38 | 31.88 |
+| CLK → QN (rising edge) fall delay, ps | 296.0 | 259.1 | 467.9 | 402.2 |
+| CLK → QN (rising edge) fall transition, ps | 51.8 | 48.0 | 97.9 | 86.9 |
+| CLK → QN (rising edge) fall energy, fJ | 35.42 | 37.22 | 25.75 | 28.52 |
 | CLK → QN (falling edge) rise delay, ps | 182.6 | 163.5 | 284.7 | 254.6 |
-| CLK → QN (falling edge) rise transition, ps | 36.4 | 33.6 | 57.2 | 52.1 |
-| CLK → QN (falling edge) rise energy, fJ | 38.89 | 39.31 | 31.89 | 32.31 |
+| CLK → QN (falling edge) rise transition, ps | 36.4 | 33.5 | 57.2 | 52.1 |
+| CLK → QN (falling edge) rise energy, fJ | 38.80 | 39.23 | 31.77 | 32.20 |
 
 ## Leakage
 
