@@ -352,13 +352,16 @@ def _sweep(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, slew
     lines = _deck(bench, corner, bias, name, run_dir) + _start_lines(bench)
     n_meas = len(bench.meas) + 5
     for s in slews:
-        for c in loads:
+        for j, c in enumerate(loads):
             t = _timing(bench, shape, s, c, cmax)
             begin, end = t["t1"] - t["lead"], t["stop"]
             meas = list(bench.meas) + _energy_meas(begin, end) + [
                 f"find v({bench.out}) at={_ns(begin)}", f"max v({bench.out}) from={_ns(begin)} to={_ns(end)}"]
-            lines += [f"alterparam tslew={s:g}", f"alterparam cload={c:g}", f"alterparam t1={t['t1']:g}",
-                      "reset", f"tran {t['step']:g} {t['stop']:g}"]
+            # a parameter takes effect after a `reset` (which reads the netlist again); the
+            # load is a device value, which `alter` sets without one: one reset per slew
+            if j == 0:
+                lines += [f"alterparam tslew={s:g}", f"alterparam t1={t['t1']:g}", "reset"]
+            lines += [f"alter cload = {c:g}", f"tran {t['step']:g} {t['stop']:g}"]
             lines += [f"meas tran m{k} {m}" for k, m in enumerate(meas)]
             lines += ['echo "POINT ' + " ".join(f"$&m{k}" for k in range(n_meas)) + '"', "destroy all"]
     lines += [".endc", ".end"]
@@ -416,12 +419,12 @@ def limit(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> tu
 
     def at(slew: float, reach: float) -> tuple[list[str], dict]:
         t = _timing(bench, shape, slew, reach, 1.0)
-        return [f"alterparam tslew={slew:g}", f"alterparam t1={t['t1']:g}"], t
+        return [f"alterparam tslew={slew:g}", f"alterparam t1={t['t1']:g}", "reset"], t
 
     def evaluate(load: str, t: dict, step: str, result: str) -> list[str]:
         # an edge that does not end in time counts as far too slow; the results are copied
         # into vectors declared before the first run, which `destroy all` leaves
-        return [f"alterparam cload={load}", "reset", f"stop when {passed}", f"tran {step} {t['stop']:g}",
+        return [f"alter cload = {load}", f"stop when {passed}", f"tran {step} {t['stop']:g}",
                 "delete all", f"let r0 = {10 * MAX_TRANSITION:g}", f"meas tran r0 {bench.meas[1]}",
                 f"let d0 = {10 * MAX_TRANSITION:g}", f"meas tran d0 {bench.meas[0]}", f"let {result} = r0",
                 "let delay = d0", "destroy all"]
