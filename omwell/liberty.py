@@ -218,33 +218,26 @@ def _tail(shape: dict) -> float:
     return max(s[-1][0] for s in shape.values())
 
 
-class Preset(str):
-    """The slew of an edge that only sets a state up (a preamble): a plain ramp."""
-
-
-PRESET = Preset("20p")
 RAMP = {e: ((-1 / 1.2, 0.0), (1 / 1.2, 1.0)) for e in ("rise", "fall")}  # 20-80 % in one slew
 
 
 def _pwl(pin: str, level: float, edges: list[tuple[str, float, str]], shape: dict) -> str:
     """A source from its first level and edges (50 % time, new level, 20-80 % slew), each
-    edge in the driver's shape (a PRESET edge a plain ramp); times and slews may be
-    parameter expressions. The edges add up (a B source with one pwl() of each edge's own,
+    edge in the driver's shape; times and slews may be parameter expressions. The edges add up (a B source with one pwl() of each edge's own,
     from 0 to 1 and flat on both sides), so two edges may overlap, as in a narrow pulse.
     (ngspice reads parameter expressions in the points only where the expression begins
     with a pwl(): the first level comes last.)"""
     terms, first = [], level
     for t50, new, slew in edges:
-        points = ", ".join(f"{{{t50}{k:+.4f}*{slew}}}, {u:.6g}" for k, u in
-                           (RAMP if isinstance(slew, Preset) else shape)["rise" if new > level else "fall"])
+        points = ", ".join(f"{{{t50}{k:+.4f}*{slew}}}, {u:.6g}" for k, u in shape["rise" if new > level else "fall"])
         terms.append(f"pwl(time, 0, 0, {points}, 1, 1)*({new - level:g})")
         level = new
     return f"B{pin} {pin} 0 V = {' + '.join(terms + [f'{first:g}'])}"
 
 
 def _ramps(pin: str, level: float, edges: list[tuple[str, float, str]]) -> str:
-    """A PWL source of plain ramps (50 % time, new level, 20-80 % slew), for the pin
-    capacitances: ngspice's step breaks at its corners, so an edge's charge comes out within
+    """A PWL source of plain ramps (50 % time, new level, 20-80 % slew), for the held
+    states' preambles and the pin capacitances: ngspice's step breaks at its corners, so an edge's charge comes out within
     0.2 % of a 1 ps step at 10 ps (with a B source, which sets no breakpoints, 3 % apart)."""
     points = [f"0 {level:g}"]
     for t50, new, slew in edges:

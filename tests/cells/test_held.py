@@ -89,18 +89,20 @@ def test_a_search_past_its_count_of_runs_fails_naming_it(monkeypatch):
 
 def test_a_held_run_agrees_with_the_preamble_simulated_before_it():
     """CLK -> Q rising from its held state against the same edge simulated after the whole
-    preamble in one run (the preamble's events as plain ramps, the edge as much later as
-    the snapshot):
-    delay and transition within 0.1 ps."""
+    preamble in one run (the preamble's events as plain ramps, the clock's edge as much
+    later as the snapshot): delay and transition within 0.1 ps."""
     bench = _clock_bench("rise")
     v = CORNER.vdd
-    first, events, _ = held.preamble(SPEC, held.state({"CLK": 0, "D": 1, "RESET_B": 1}, 0))
     shape = liberty.driver_shape(CORNER, BIAS)
+    first, events, _ = held.preamble(SPEC, held.state({"CLK": 0, "D": 1, "RESET_B": 1}, 0))
     stimulus = []
     for pin in INPUTS:
-        edges = [(liberty._ns(t), lv * v, liberty.PRESET) for t, p, lv in events if p == pin]
-        edges += [("t1", v, "tslew")] if pin == "CLK" else []
-        stimulus.append(liberty._pwl(pin, first[pin] * v, edges, shape))
+        ramps = [(liberty._ns(t), lv * v, liberty._ns(held.PRESET_SLEW)) for t, p, lv in events if p == pin]
+        source = liberty._pwl(pin, first[pin] * v, ramps, liberty.RAMP)
+        if pin == "CLK":  # the measured edge, in the driver's shape, added to the preamble's
+            edge = liberty._pwl(pin, 0, [("t1", v, "tslew")], shape)
+            source = source.replace(" = ", " = " + edge.split(" = ", 1)[1].rsplit(" + ", 1)[0] + " + ", 1)
+        stimulus.append(source)
     clicks = sum(1 for _, p, lv in events if p == "CLK" and lv)  # the preamble's rising CLK edges
     whole = dataclasses.replace(bench, name=bench.name + "_whole", stimulus=tuple(stimulus), start=None,
                                 t_start=bench.start.at,

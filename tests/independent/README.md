@@ -72,6 +72,16 @@ below is against the 7 x 7 files of issue 16 (the trial run that became `lib/`).
   edge followed its first by less than a nanosecond, and up to 1.7 % apart where its
   11-level rendering of the driver's edge differed from this bench's; the characterizer
   now starts every edge from the operating point and samples the edge every 0.05 slew.)
+  The pin capacitances of the flip-flop and the latch come from every level of the other
+  inputs after each value written: the data input holds the value from the start, the
+  clock (enable) edge writes it, then the inputs move; each state must hold what was
+  written (read off Q just before the edge), or the check fails naming the state (a case
+  with one stored value flipped must fail). Until issue 29 the data input moved 0.3 ns
+  before the clock edge: inside the flip-flop's setup at ss (0.37 to 0.39 ns), so no 1 was
+  written there and RESET_B's largest capacitance came out 2.8 % low, in the characterizer
+  as here (whose one check then asked only that both values were reached somewhere). With
+  D settled from the start the latch's D capacitance falling is 2.1 % higher than with D
+  moved 2.1 ns before the edge (a node under D's input device charges while D holds).
 - `test_limits.py` (issue 16): every pin's `max_transition` equals `default_max_transition`,
   every output has `max_capacitance` (a tie's constant output, without either, is exempt);
   every timing and power table's last slew is at least max_transition and its last load at
