@@ -11,8 +11,8 @@ floating (between the series devices of a clocked inverter) keep the voltage the
 gave them, where an operating point would settle them elsewhere.
 
 Every snapshot checks that its outputs hold the levels the preamble was to leave, and every
-run that starts from one checks its output's level at time 0 (`check_start`), so a run
-from the opposite stored value fails, naming the state.
+run that starts from one checks its output's level just after its start (`check_start`), so
+a run from the opposite stored value fails, naming the state.
 """
 from __future__ import annotations
 
@@ -33,7 +33,7 @@ SETTLED = 1.2e-9
 # The value to write is on D from the start (settled: the flip-flop's setup of D falling at
 # ss came out 4 to 6 ps short where D had moved 2.5 ns before the snapshot), and the clock
 # (enable) edge that stores it comes this long after the flip-flop's reset is released: more
-# than the slowest recovery at 20 ps edges (ss, zero bias: 0.37 ns). The preambles of the
+# than the slowest recovery at 20 ps edges (ss, zero bias: 0.11 ns). The preambles of the
 # pin capacitances before held states moved D 0.2 ns before the clock, and at ss the
 # flip-flop kept 0 where a 1 was to be written (its setup there is 0.39 ns).
 WRITE = 0.8e-9

@@ -732,13 +732,14 @@ def search(netlist: Path, cell: str, spec: dict, inputs: list[str], probe: Probe
     resolution (the passing end of a bracket no wider), and the runs each point took. One
     ngspice run: every search is ngspice control code.
 
-    Each run's measure g is the logarithm of Q's push-out (move) over the one that fails
-    (FLOOR): g <= 0 passes. A point starts at the value its neighbours predict (the range's
-    middle for the first), steps by secant on g toward g = 0 (from the slope the point before
-    ended with) until one run passes and one fails, then by regula falsi (Illinois) within
-    that bracket, each step at least half a resolution inside it, until the bracket is no
-    wider than the resolution. A step outward is at most JUMP (doubling with each), within
-    the range; at most MAX_RUNS runs a point."""
+    Each run's measure g is the logarithm of Q's push-out (move) over the one that fails, no
+    less than ln(FLOOR): g <= 0 passes. A point starts at the value its neighbours predict
+    (the range's middle for the first) and steps along g's slope (its last two runs', else the
+    point before's) toward g = 0 until one run passes and one fails; within that bracket by
+    regula falsi (Illinois) where both ends tell a distance (TELLS), along the slope from the
+    end that does, else by halving; each step at least half a resolution from the ends, until
+    the bracket is no wider than the resolution. A step outward is at most JUMP (doubling
+    with each), within the range; at most MAX_RUNS runs a point."""
     v = corner.vdd
     h = v / 2
     out = spec["sequential"]["output"]

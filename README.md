@@ -286,68 +286,40 @@ than in the issue's trial (41 minutes before this change, with the kit's DRC at 
 seconds, now about 90): the same characterization took 3280 CPU seconds in issue 16's run
 and 5640 today. The last landing's CI (stop 26, before this change) took 1540 s.
 
-### Cost of the characterization (not met: several times faster)
+### Cost of the characterization
 
 `python -m omwell.liberty --profile FILE` writes the seconds of every cell's runs per corner
-and bias and per kind of run (one ngspice thread per run, so with no more jobs than free
-cores they are CPU seconds); the regeneration test writes the same table to
-`build/lib_regen/profile.md`. Measured with 4 jobs while the 2-core benchmarks ran on other
-cores (so slower than a quiet machine; the files equal `lib/` byte for byte):
+and bias and per kind of run (held states, limits, tables, searches, pin capacitances,
+leakages; one ngspice thread per run, so with no more jobs than free cores they are CPU
+seconds) and the runs per point of each constraint's search; the regeneration test writes
+the same to `build/lib_regen/profile.md`. `python -m omwell.libdiff OLD NEW` compares two
+sets of Liberty files value by value, per kind of entry. The storing cells start every run
+from a held state and their searches take 4 to 7 runs a point (10 before); the table
+sweeps take one `reset` per slew. How, and what it changed: `docs/characterization.md`.
 
-| cell | tt zero | tt fwd | ss zero | ss fwd | limits | tables | probes | caps | leakages | all |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| omw_dfrtp_1 | 740 | 737 | 720 | 692 | 86 | 639 | 1865 | 296 | 3 | 2889 |
-| omw_senselatch_1 | 199 | 197 | 180 | 181 | 73 | 568 | 0 | 114 | 2 | 757 |
-| omw_dlhq_1 | 195 | 194 | 181 | 185 | 40 | 253 | 428 | 32 | 1 | 755 |
-| omw_mux2_1 | 173 | 192 | 159 | 163 | 92 | 554 | 0 | 38 | 3 | 687 |
-| omw_aoi21_1 | 58 | 57 | 53 | 50 | 42 | 160 | 0 | 14 | 1 | 217 |
-| omw_buf_8 | 21 | 23 | 19 | 21 | 11 | 70 | 0 | 2 | 1 | 84 |
-| omw_nor2_1 | 17 | 17 | 16 | 17 | 13 | 50 | 0 | 3 | 1 | 66 |
-| omw_nand2_1 | 14 | 17 | 16 | 16 | 12 | 47 | 0 | 3 | 1 | 63 |
-| omw_inv_8 | 16 | 13 | 13 | 16 | 10 | 46 | 0 | 2 | 1 | 58 |
-| omw_buf_4 | 13 | 14 | 12 | 13 | 7 | 41 | 0 | 1 | 1 | 51 |
-| omw_buf_1 | 12 | 10 | 10 | 10 | 6 | 34 | 0 | 1 | 1 | 42 |
-| omw_buf_2 | 10 | 12 | 10 | 8 | 7 | 32 | 0 | 1 | 1 | 41 |
-| omw_clkbuf_1 | 11 | 12 | 9 | 9 | 6 | 32 | 0 | 1 | 1 | 40 |
-| omw_inv_4 | 9 | 10 | 8 | 9 | 6 | 27 | 0 | 1 | 1 | 36 |
-| omw_inv_1 | 6 | 6 | 5 | 5 | 4 | 17 | 0 | 1 | 1 | 22 |
-| omw_inv_2 | 6 | 5 | 5 | 5 | 4 | 15 | 0 | 1 | 1 | 21 |
-| omw_tiehi | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| omw_tielo | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| all | 1500 | 1516 | 1415 | 1400 | 420 | 2584 | 2293 | 511 | 22 | 5831 |
+Measured side by side (before: the parent commit 23d772e on cores 0-3; after: 09107b4 on
+cores 4-7; `--jobs 4`, started together), task seconds, which are CPU seconds:
 
-Half of it is the flip-flop, a third of all of it the flip-flop's bisections (setup, hold,
-recovery, removal at 3 x 3 slews, 10 runs a point). `python -m omwell.stepstudy DECK --points
-A:B` runs one of the characterizer's table decks (from `build/char/`) again with other steps
-and with every resistor shorted, each against the deck at half its step, and gives
-ngspice's own counts of the deck as the characterizer runs it. On the flip-flop's CLK -> Q
-table (tt, zero bias, its 21 points at 0.4 to 1 ns): 58 140 time points, all of the fixed
-step (ngspice's truncation error control does not act, see above), 2.25 Newton iterations
-each; of the 64.4 s of analysis 38.4 s evaluate the PSP devices and 16.8 s factor the
-matrix; ngspice's start and the `reset` between points are the other 3.4 s of 67.3. So it
-is the number of time points times the devices, not the starts, that costs (CPU seconds;
-largest difference from the half step in delay / transition / VDD charge):
+| | before | after | after / before |
+|---|---:|---:|---:|
+| omw_dfrtp_1 (searches 2523 -> 777, tables 1077 -> 585, caps 333 -> 156) | 4075 | 1679 | 0.41 |
+| omw_dlhq_1 | 992 | 556 | 0.56 |
+| omw_senselatch_1 | 962 | 749 | 0.78 |
+| the three storing cells | 6029 | 2984 | 0.49 |
+| every cell | 7902 | 4508 | 0.57 |
 
-| deck, points | fixed step (the characterizer's) | fixed x 2 | fixed x 4 | ngspice's step control: chgtol 1e-18, reltol 1e-4, longest step x 4 | resistors shorted |
-|---|---|---|---|---|---|
-| omw_dfrtp_1 CLK -> Q, slews 0.4-1 ns | 67.3 s; 0.10 / 0.21 / 0.66 % | 41.1 s; 0.46 / 1.27 / 1.38 % | 23.2 s; 2.30 / 5.46 / 2.36 % | 50.7 s; 0.06 / 0.89 / 0.07 % | 39.7 s; 0.89 / 1.26 / 1.85 % |
-| omw_mux2_1 S -> X (A0 0, A1 1), slews 0.4-1 ns | 6.1 s; 0.05 / 0.34 / 0.02 % | 4.2 s; 0.24 / 1.41 / 0.25 % | 3.3 s; 0.57 / 6.06 / 1.23 % | 5.0 s; 0.09 / 1.01 / 0.08 % | 4.9 s; 0.92 / 1.10 / 0.20 % |
-| omw_mux2_1 S -> X, slews 20-100 ps | 3.1 s; 0.08 / 0.29 / 0.17 % | 2.5 s; 0.35 / 1.17 / 0.85 % | 1.5 s; 1.85 / 4.71 / 1.10 % | 2.5 s; 0.13 / 0.98 / 0.10 % | 2.5 s; 1.07 / 1.20 / 0.18 % |
+**Not met: the storing cells at one third of their cost before (0.49) and the whole
+characterization at one half (0.57).** What is left is the table sweeps (60 % of it), whose
+step is fixed at an eighth of each point's shortest output edge: a step that follows the
+edges is issue 31's.
 
-Twice the step moves transitions by more than 1 %; ngspice's own step control, at settings
-that keep transitions within about 1 %, gains 1.2 to 1.3 x (looser settings in
-`omwell/stepstudy.py` gain up to 2.3 x and move transitions by 1.7 to 2.8 %); a netlist
-without its resistors gains 1.2 to 1.7 x and moves delays by 0.9 to 1.1 %. None is several
-times faster at the same accuracy, so the characterizer is unchanged (its files the same
-bytes as before).
-
-What would make it several times faster is a step that is fine only while an output moves
-(the slow rows spend most of their time points on an input edge of up to 5 ns around an
-output edge of 40 ps) and bisections that do not simulate their preamble again at every
-step; ngspice's breakpoints cut the step to a tenth after each one, and it has no longest
-step that varies in time. Until then the
-characterization's cost grows with the cells x 9 corner-bias cases of the next release as
-projected above.
+**Not met: every value within 1 % of the files before.** The combinational cells' values are
+the same bytes but their pin capacitances (within 0.17 %), the constraints and pulse widths
+within their search's resolution but for two points (1.03 and 1.04 of it); the storing
+cells' energies (up to 34 %), the flip-flop's CLK -> Q at ss (3.1 %) and RESET_B capacitance
+at ss (2.9 %) and the latch's D capacitance (2.2 %) moved because the benches before were
+wrong there (a data edge inside the setup time, a value never written at ss) or took another
+history; each is listed with its cause in `docs/characterization.md`.
 
 ## Liberty and datasheets (`make lib`)
 
@@ -505,15 +477,11 @@ moved the tables in the fifth digit between clones. Against the same points at a
 the step: within 0.14 % in delay and 0.31 % in transition (omw_inv_1, omw_buf_1,
 omw_nand2_1). The constraint searches step 20 ps where the slews allow (10 ps at 20 ps
 slews; they read levels, not slopes: the flip-flop's setup and hold the same as at 2 ps),
-the pin capacitances 10 ps. **Measured: 432 s on 8 jobs** (`python -m omwell.liberty`, which prints
-its time; 3280 CPU-seconds), against 2545 s for the files before (issue 16's first
-regeneration, with a window floor that did not fix the stack node and tripled the cost;
-560 s without it) and 291 s for the 5 x 5 tables of issue 15. The independent checks
-(`tests/independent`) agree with the files within 0.12 % in delay and 0.34 % in
-transition at the first, middle and last point of every combinational arc's every side
-state and input edge (they had found omw_aoi21_1's A1 -> Y rise 5 % fast and the stacked
-cells 5 to 6.4 % optimistic between the points before every edge started from its
-operating point).
+the pin capacitances 10 ps. Its time and cost per cell, corner and kind of run: see
+[Cost of the characterization](#cost-of-the-characterization). The independent checks
+(`tests/independent`) agree with the files within 0.12 % in delay and 0.34 % in transition
+at the first, middle and last point of every combinational arc's every side state and
+input edge.
 Values are printed rounded, and `make test` regenerates the files and compares them byte for
 byte. Once (before this was done) 6 table rows of `omw_dfrtp_1`'s CLK -> Q and RESET_B -> Q
 sweeps came out one unit off in the last printed digit (about 1e-5 relative) on a netlist
