@@ -25,7 +25,7 @@ def test_liberty_regenerates_byte_for_byte():
     out = ROOT / "build" / "lib_regen"
     new = liberty.generate(out, jobs=tool.cores(), log=lambda *a: None)
     # the seconds per cell, corner and bias (CPU seconds when nothing else runs: make benchmark)
-    (out / "profile.md").write_text(liberty.profile(liberty.TASK_SECONDS, tool.cores()))
+    (out / "profile.md").write_text(liberty.profile(liberty.TASK_SECONDS, tool.cores(), liberty.SEARCH_RUNS))
     assert _differences(new, ROOT / "lib", "omwell_*.lib") == []
 
 
