@@ -269,22 +269,24 @@ other work, 5640 on 8 cores alone, and 3280 on 8 cores in issue 16's run.
   into one flat netlist per run (its 2.5D extractor flattens the layout), so a batch
   would come back as one netlist on one substrate.
 
+The whole `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run`), measured on this machine at 95d9520 (held states; the commits after it
+change documents and add a unit test): green, 588 passed, in **3683 s (61 minutes) on 2
+cores: not met (60 minutes)**, against 4450 s at 790ac61 before held states. The venvs, the
+build and the extraction took 556 s, the suite 3127 s: the Liberty regeneration 2986 s in
+one xdist worker with its own pool of 2 ngspice runs, beside the other worker's tests
+(independent arcs 1297 s, between points 758 s, limits 268 s; block 321 s, proof 226 s,
+extracted function and DC 156 s, DRC and LVS 116 s), so the two workers are even and only
+less work on both shortens it. Two more clean clones, each built, extracted and
+characterized on 2 cores of its own (1880 and 1937 s for the characterization alone),
+regenerated `lib/` byte for byte, as the CI run's regeneration test did.
+
 With 9 Liberty files instead of 4 (3 corners x 3 biases) and today's cells, the stages that
 grow with the files (the regeneration, the independent arcs and limits, the extracted
-function and DC, the sense latch) take 9/4 of their CPU: from the 8-core table, 17 460 CPU
-seconds in all, about 146 minutes on 2 cores and 36 on 8 (from the 2-core table, 127 minutes
-on 2 cores). **Not met: room for the next release on 2 cores** — that needs the
-characterization (two thirds of it) several times faster; see below.
-
-The whole `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d) taskset -c 0,1
-bash .ci/run`), measured on this machine at 790ac61 (this code): green, 570 passed, but in
-**4450 s (74 minutes) on 2 cores: not met** — the venvs and the build about 7 minutes, the
-suite 4049 s, bound by the Liberty regeneration (3952 s in one xdist worker with its own
-pool of 2 ngspice runs, beside the other worker's independent checks: arcs 1409 s, between
-points 870 s, limits 339 s; block 323 s, DRC and LVS 101 s). The machine was slower
-than in the issue's trial (41 minutes before this change, with the kit's DRC at 962 test
-seconds, now about 90): the same characterization took 3280 CPU seconds in issue 16's run
-and 5640 today. The last landing's CI (stop 26, before this change) took 1540 s.
+function and DC, the sense latch: 4741 test seconds in that run) take 9/4 as long, about
+10 700 test seconds, and the suite about 12 200 on 2 workers: some 110 minutes on 2 cores
+with the build. **Not met: room for the next release on 2 cores** — the table sweeps, 60 %
+of the characterization now, need a step that follows the output edges (issue 31).
 
 ### Cost of the characterization
 

@@ -254,6 +254,16 @@ tolerances (TOL_DELAY 1 %, TOL_TRANSITION 2 %, TOL_CAP 2 %, TOL_LIMIT 1 %, TOL_I
 4 %, TOL_DRIVEN 5 %); the corrected pin-capacitance bench rejects the files before (the
 flip-flop's RESET_B at ss, the latch's D).
 
+## Regeneration on clean clones
+
+Three clean clones of 95d9520 (`git clone`, an empty HOME, 2 cores each) regenerated the
+four files byte for byte: the `.ci/run` (its regeneration test; the whole run 3683 s, 588
+passed) and two clones built, extracted and characterized on their own 2 cores with
+`python -m omwell.liberty --jobs 2` (build and extraction 712 and 721 s, characterization
+1880 and 1937 s), compared with `cmp`. The searches' values depend on every run's measure
+continuously, but a klayout-pex netlist form that moves a measure in its last digits moves
+a step by as little, and the value is a run's own tt, printed to 0.1 ps.
+
 ## The step study (issue 17)
 
 Run before held states (issue 17), on the characterizer of then (`python -m omwell.stepstudy`,
