@@ -4,6 +4,9 @@ How `python -m omwell.liberty` spends its time, what was changed to spend less, 
 each change did to the values it writes. The README states what the characterizer
 measures; this page keeps the measurements behind its choices.
 
+What the characterizer measures and why, and the Liberty section this page cites, are in the
+design notes ([design.md](design.md), section "The Liberty files: how they are made and why").
+
 ## Held states (issue 29)
 
 Before, every bisection step and table point of a storing cell simulated its whole preamble
