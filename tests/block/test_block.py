@@ -1,11 +1,19 @@
 """The OpenROAD block (flow/): every row cell placed and routed in one design whose
 merged GDS is clean in the kit's DRC, matches its final netlist in the kit's LVS, and
 meets its clock at every corner and bias. The flow runs once, in one worker."""
+import functools
+
 import pytest
 
 from omwell import block, build, sim
 
 pytestmark = pytest.mark.xdist_group("block")
+
+
+@functools.cache
+def sta(corner: str, bias: str) -> dict:
+    """One OpenSTA run per corner and bias, for the setup and the hold test."""
+    return block.sta(corner, bias)
 
 
 @pytest.fixture(scope="module")
@@ -32,6 +40,16 @@ def test_block_merged_gds_matches_its_netlist(flow):
 
 
 @pytest.mark.parametrize("corner,bias", [(c.name, b.name) for c in sim.CORNERS for b in sim.BIASES])
-def test_block_meets_its_clock(flow, corner, bias):
-    timing = block.sta(corner, bias)
-    assert timing["setup_slack"] >= 0 and timing["hold_slack"] >= 0, f"{corner}/{bias}: {timing}"
+def test_block_meets_its_clock_setup(flow, corner, bias, measured):
+    """The demo block's claimed clock (4 ns, flow/designs/omw_demo/constraint.sdc): a corner
+    that misses it is a row of docs/unmet.md, never a looser constraint."""
+    timing = sta(corner, bias)
+    measured(f"block-setup-{corner}-{bias}", f"{timing['setup_slack']:.3f} ns")
+    assert timing["setup_slack"] >= 0, f"{corner}/{bias} at {block.clock_period():g} ns: {timing}"
+
+
+@pytest.mark.parametrize("corner,bias", [(c.name, b.name) for c in sim.CORNERS for b in sim.BIASES])
+def test_block_meets_its_clock_hold(flow, corner, bias, measured):
+    timing = sta(corner, bias)
+    measured(f"block-hold-{corner}-{bias}", f"{timing['hold_slack']:.3f} ns")
+    assert timing["hold_slack"] >= 0, f"{corner}/{bias} at {block.clock_period():g} ns: {timing}"
