@@ -1,6 +1,10 @@
+import json
+import os
 import sys
 import time
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -22,9 +26,46 @@ def pytest_collection_modifyitems(items):
     items.sort(key=rank)
 
 
+# each test's outcome and the values it measured for rows of docs/unmet.md, for
+# `python -m omwell.unmet check` (.ci/run): the controller gathers every worker's reports
+_outcomes: dict[str, dict] = {}
+UNMET_RUN = Path(os.environ.get("OMWELL_UNMET_RUN", ROOT / "build" / "unmet" / "run.json"))
+
+
+@pytest.fixture
+def measured(record_property):
+    """measured(row, value): the value this test measured for a row of docs/unmet.md,
+    recorded before the test judges it."""
+    def record(row: str, value: str) -> None:
+        record_property("unmet", json.dumps([row, value]))
+    return record
+
+
 def pytest_runtest_logreport(report):
     stage = stage_of(report.nodeid)
     _durations[stage] = _durations.get(stage, 0.0) + report.duration
+    test = _outcomes.setdefault(report.nodeid, {"outcome": "passed", "measured": {}})
+    if report.failed or (report.skipped and test["outcome"] == "passed"):
+        test["outcome"] = "failed" if report.failed else "skipped"
+    for key, value in report.user_properties:
+        if key == "unmet":
+            row, val = json.loads(value)
+            test["measured"][row] = val
+
+
+def pytest_collectreport(report):
+    if report.failed:  # a module that cannot be collected runs none of its tests
+        _outcomes[report.nodeid] = {"outcome": "failed", "measured": {}}
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if hasattr(session.config, "workerinput"):
+        return  # an xdist worker: the controller writes the run
+    UNMET_RUN.parent.mkdir(parents=True, exist_ok=True)
+    tmp = UNMET_RUN.with_suffix(".tmp")
+    run = {"exitstatus": int(exitstatus), "tests": _outcomes}
+    tmp.write_text(json.dumps(run, indent=1, sort_keys=True) + "\n")
+    tmp.replace(UNMET_RUN)
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -203,13 +203,13 @@ every corner (tt, ss) and every bias (zero, forward) unless the row says otherwi
 | Liberty limits in OpenSTA (`tests/cells/test_liberty.py`) | a load 1 % past `omw_buf_4`'s max_capacitance and an edge 1 % past max_transition are violations, 1 % inside neither is | the files' own limits; the 1 % margin: source not written down |
 | Liberty spot check (`tests/cells/test_liberty.py`) | one arc per cell at 0.15 ns and 0.08 x max_capacitance, every side state, within 10 % of the table (tt, zero bias); a halved delay caught | source not written down |
 | Liberty arcs, independent (`tests/independent/test_arcs.py`) | `timing_sense`, `when`, `sdf_cond` from the function; every state and edge at three table points within 1 % in delay and 2 % in transition; every input capacitance within 2 % | Independent checks of the Liberty files, "The tests and their tolerances"; the reason for the figures is not written down |
-| Liberty limits, independent (`tests/independent/test_limits.py`) | every table reaches max_transition and max_capacitance; at 1 ns edges and max_capacitance the worst transition within 1 % of 1 ns | max_transition 1 ns: project decision (issue 16), short-circuit energy of slow edges and a fifth of the demo's 5 ns clock; 1 %: same document as above |
+| Liberty limits, independent (`tests/independent/test_limits.py`) | every table reaches max_transition and max_capacitance; at 1 ns edges and max_capacitance the worst transition within 1 % of 1 ns | max_transition 1 ns: project decision (issue 16), short-circuit energy of slow edges and a fifth of the demo's clock (5 ns when it was set; 4 ns now); 1 %: same document as above |
 | Liberty between points, independent (`tests/independent/test_interp.py`) | simulation against the tables' bilinear interpolation within 5 % in delay and 4 % in transition (tt, zero bias) | same document as above |
 | Liberty with a real driver, independent (`tests/independent/test_driven.py`) | one arc per cell driven by a chain of `omw_inv` tuned to the slew within 0.5 %: within 5 % of the table (tt, zero bias) | same document as above |
 | Regeneration (`tests/cells/test_regenerate.py`) | `make lib` again equals `lib/` byte for byte; the datasheets again equal `docs/cells/` | project decision: the committed files are what `make lib` writes |
 | Proof, reduced (`tests/cells/test_proof.py`) | the extracted 11-stage ring of `omw_inv_1` is faster and leakier at forward than at zero bias; the toggle-rate bisection is consistent | project decision: the library's purpose, leakage for speed |
 | Views (`tests/cells/test_views.py`) | every LEF pin on a layout shape of its own net and layer; room for a Via1 on a Metal2 track at every Metal1 pin; no cell equals a kit cell in Activ, GatPoly and Metal1; LEF, Verilog and `docs/area.md` regenerate equal | project decision: a block router can reach every pin; the rest: source not written down |
-| Block (`tests/block/test_block.py`) | every row cell in the final DEF; kit DRC 0 markers; kit LVS (flat) match; OpenSTA with routed parasitics meets the demo's clock (5 ns) at every corner and bias | SG13G2 layout rules; the kit's LVS deck; the clock of the demo's SDC (`flow/designs/omw_demo/constraint.sdc`) |
+| Block (`tests/block/test_block.py`) | every row cell in the final DEF; kit DRC 0 markers; kit LVS (flat) match; OpenSTA with routed parasitics meets the demo's claimed clock (4 ns) at every corner and bias (ss at zero bias misses: a row of docs/unmet.md) | SG13G2 layout rules; the kit's LVS deck; the clock of the demo's SDC (`flow/designs/omw_demo/constraint.sdc`) |
 
 Documents cited: "SG13G2 layout rules" (IHP SG13G2 open-source layout rules, in the kit's
 documentation); "Omwell style notes" ("Style: what the field's best libraries do, and what

@@ -2,7 +2,7 @@
 # Omwell cell areas beside the kit's sg13g2_stdcell
 
 Omwell cells are 7.56 um high (two 3.78 um rows); the kit's are 3.78 um.
-Ratio = Omwell area / kit area (the aim is at most 1.4).
+Ratio = Omwell area / kit area (the aim is at most 1.4; the cells above it are rows of docs/unmet.md).
 
 | cell | size (um) | area (um²) | kit cell | kit size (um) | kit area (um²) | ratio |
 |---|---|---|---|---|---|---|

@@ -380,7 +380,7 @@ devices conduct. omw_inv_1 driving 4.3 fF (a fan-out of one or two; tt, zero bia
 `lib/omwell_tt_zero.lib`) spends per cycle, rise and fall, 3.95 fJ of its own at 20 ps
 input edges, 4.90 at 0.4 ns, 6.58 at 0.7 ns and 8.46 fJ at 1 ns: there its own energy has
 passed the 6.1 fJ (C·VDD²) of the load it switches, and it grows by about 6 fJ per further
-ns (the kit allows 2.5 ns). And the demo block's 5 ns clock (its SDC) leaves a fifth of the
+ns (the kit allows 2.5 ns). And the demo block's 5 ns clock then (its SDC; 4 ns now) left a fifth of the
 cycle to one edge's 20–80 %. Every table, the constraint tables included, reaches it.
 (Read from the Liberty of `make lib`; README at 28cb85d and 23265c8; run not recorded
 beyond those commits.)
@@ -701,13 +701,18 @@ checks: every row cell is in the final DEF, the kit DRC (`--no_density`) finds n
 the merged GDS, the kit LVS (flat) matches it to the final netlist expanded with the cells'
 hand-written CDL (on a copy with a substrate tie on VSS and without the cells' own pin
 labels, which flat would all become ports), and OpenSTA with the routed parasitics
-(OpenRCX, the kit's rules) meets the 5 ns clock at every corner and bias.
+(OpenRCX, the kit's rules) meets the demo's claimed 4 ns clock at every corner and bias; a
+corner that misses it is a row of docs/unmet.md.
 
 ### History
 
 - **The clock.** At 4 ns the slow corner at zero bias missed setup by 0.31 ns once the
-  flip-flop's setup time was in the Liberty, so the demo's clock is 5 ns (`python -m
-  omwell.block` at eac36e7; README at eac36e7).
+  flip-flop's setup time was in the Liberty, so the demo's clock was moved to 5 ns
+  (`python -m omwell.block` at eac36e7; README at eac36e7). It is back at the claimed 4 ns
+  (141d153): a corner that misses is a row of docs/unmet.md, not a looser constraint. At
+  141d153, `python -m omwell.block`: ss at zero bias misses setup by 0.072 ns (slack −0.072
+  ns); tt zero 1.301, tt fwd 1.431, ss fwd 0.508 ns; hold met everywhere; 12004.1 um² of
+  standard cells (docs/block.md).
 - **The measured limits (issue 16).** With them the repair steps stopped buffering what
   they need not: at tt zero bias the routed block went from 607 cells besides taps, ends,
   fill and decaps (237 of them buffers and clock buffers) and 15164.8 um² of cell area to
