@@ -18,7 +18,7 @@ GENERATOR := $(addprefix omwell/,__init__.py build.py canvas.py cdl.py checks.py
 # `make benchmark CORES=2`: each stage of the suite timed on that many cores (STAGES=build,unit picks some)
 CORES   ?= 2
 
-.PHONY: all build venv pex-venv extract lib datasheet plots proof block test unit benchmark clean
+.PHONY: all build venv pex-venv extract lib datasheet plots proof block test unit benchmark release clean
 
 all: build
 
@@ -72,6 +72,12 @@ test: build pex-venv
 
 benchmark: build pex-venv
 	$(PY) -m omwell.benchmark --cores $(CORES) $(if $(STAGES),--stages "$(STAGES)")
+
+# a release only with an empty docs/unmet.md (python -m omwell.unmet release lists what holds it)
+release:
+	$(PYTHON) -m omwell.unmet release
+	@test -n "$(VERSION)" || { echo "make release VERSION=x.y: no version given"; exit 1; }
+	git tag -a v$(VERSION) -m "Omwell $(VERSION)"
 
 clean:
 	rm -rf build
