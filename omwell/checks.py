@@ -75,20 +75,31 @@ def make_layout(gds_dir: Path, top_name: str, rows: list[list[str]], out: Path,
 
 
 def run_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
-    """Kit DRC (run_drc.py --no_density). Returns {rule: count}; empty means clean."""
+    """Kit DRC (run_drc.py --no_density). Returns {rule: count}; empty means clean: a report
+    of this run that lists the deck's rules and no marker. No report, a report without rules,
+    or a failed run whose report has no marker (run_drc.py exits 1 on markers) is an error."""
     run_dir.mkdir(parents=True, exist_ok=True)
+    for stale in run_dir.glob("*.lyrdb"):  # only this run's reports count
+        stale.unlink()
     cmd = [KIT_PYTHON, str(DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--no_density"]
     proc = tool.run(cmd, DECK_TIMEOUT, log=run_dir / "drc.log", retries=1)
+    log = run_dir / "drc.log"
     reports = sorted(run_dir.glob("*.lyrdb"))
-    if proc.returncode != 0 and not reports:
-        raise RuntimeError(f"kit DRC did not run on {gds}: see {run_dir / 'drc.log'}")
+    if not reports:
+        raise RuntimeError(f"kit DRC on {gds} wrote no report (.lyrdb) in {run_dir} "
+                           f"(exit {proc.returncode}): see {log}")
     counts: dict[str, int] = {}
     for rep in reports:
         root = ET.parse(rep).getroot()
+        if root.find("categories/category") is None:
+            raise RuntimeError(f"kit DRC report {rep} lists no rule (the deck checked nothing): see {log}")
         for item in root.iter("item"):
             rule = item.findtext("category", "").strip("'")
             counts[rule] = counts.get(rule, 0) + 1
+    if proc.returncode != 0 and not counts:
+        raise RuntimeError(f"kit DRC on {gds} failed (exit {proc.returncode}) with no marker in its "
+                           f"report: see {log}")
     return counts
 
 
@@ -279,10 +290,15 @@ def array_netlist(netlist_dir: Path, rows: list[list[str]], out: Path, top_name:
 
 
 def kit_twins(gds_dir: Path, cells: list[str], kit_gds: Path) -> list[tuple[str, str]]:
-    """(Omwell cell, kit cell) pairs whose Activ, GatPoly and Metal1 are equal (XOR empty)."""
+    """(Omwell cell, kit cell) pairs whose Activ, GatPoly and Metal1 are equal (XOR empty).
+    No cell to compare, no kit cell, or a cell with none of the three layers is an error."""
     layers = [(1, 0), (5, 0), (8, 0)]
+    if not cells:
+        raise ValueError("kit_twins: no Omwell cell to compare")
     kit = kdb.Layout()
     kit.read(str(kit_gds))
+    if not kit.cells():
+        raise ValueError(f"kit_twins: no cell in {kit_gds}")
 
     def regions(layout: kdb.Layout, cell: kdb.Cell) -> list[kdb.Region]:
         out = []
@@ -298,6 +314,8 @@ def kit_twins(gds_dir: Path, cells: list[str], kit_gds: Path) -> list[tuple[str,
         lay = kdb.Layout()
         lay.read(str(gds_dir / f"{name}.gds"))
         ours = regions(lay, lay.cell(name))
+        if all(r.is_empty() for r in ours):
+            raise ValueError(f"kit_twins: {name} has no Activ, GatPoly or Metal1 in {gds_dir / f'{name}.gds'}")
         for kit_name, theirs in kit_regions.items():
             if all((a ^ b).is_empty() for a, b in zip(ours, theirs)):
                 twins.append((name, kit_name))
@@ -341,9 +359,14 @@ def lef_pin_faults(lef_text: str, gds_dir: Path) -> list[str]:
     """Every LEF pin rectangle must lie inside one layout shape of its layer that carries
     the pin's label: the pin is where the cell's own net is."""
     layer_numbers = {"Metal1": ((8, 0), (8, 25)), "Metal2": ((10, 0), (10, 25))}
-    faults = []
+    pins = lef_pins(lef_text)
+    if not pins:
+        raise ValueError("lef_pin_faults: no pin shape (PIN ... PORT ... RECT) in the LEF text")
+    # a macro whose pins are not read has nothing checked: a fault, not a pass
+    faults = [f"{m}: no pin shape in the LEF" for m in re.findall(r"^\s*MACRO\s+(\S+)", lef_text, re.M)
+              if not any(p[0] == m for p in pins)]
     cache: dict = {}
-    for macro, pin, layer, rect in lef_pins(lef_text):
+    for macro, pin, layer, rect in pins:
         if macro not in cache:
             lay = kdb.Layout()
             lay.read(str(gds_dir / f"{macro}.gds"))
@@ -386,6 +409,8 @@ def pin_access_faults(lef_text: str) -> list[str]:
     the pin must hold a Via1's Metal2 pad on a Metal2 track, clear of every other net's
     Metal2 (the OBS and the other pins)."""
     pins = lef_pins(lef_text)
+    if not pins:
+        raise ValueError("pin_access_faults: no pin shape (PIN ... PORT ... RECT) in the LEF text")
     metal2: dict = {}
     for macro, pin, layer, rect in pins:
         if layer == "Metal2":

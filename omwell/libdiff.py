@@ -46,7 +46,8 @@ def _entries(path: Path) -> dict[tuple, list[float]]:
     out: dict[tuple, list[float]] = {}
     for cell in lib.get_groups("cell"):
         name = _s(cell.args[0])
-        out[("cell_leakage_power", name)] = [float(cell["cell_leakage_power"] or 0.0)]
+        if cell["cell_leakage_power"] is not None:  # absent is missing, not 0
+            out[("cell_leakage_power", name)] = [float(cell["cell_leakage_power"])]
         for leak in cell.get_groups("leakage_power"):
             out[("leakage_power", name, _s(leak["when"]))] = [float(leak["value"])]
         for pin in cell.get_groups("pin"):
@@ -92,6 +93,9 @@ def _pulse_resolution(cell: str, pin: str, key: str) -> float | None:
 def compare(old_dir: Path, new_dir: Path) -> dict[str, Kind]:
     kinds: dict[str, Kind] = {}
     names = sorted({p.name for p in old_dir.glob("*.lib")} | {p.name for p in new_dir.glob("*.lib")})
+    for folder in (old_dir, new_dir):  # two empty (or mistyped) folders differ nowhere, yet compare nothing
+        if not list(folder.glob("*.lib")):
+            kinds.setdefault("file", Kind()).missing.append(f"no .lib file in {folder}")
     for name in names:
         old_path, new_path = old_dir / name, new_dir / name
         if not old_path.exists() or not new_path.exists():

@@ -9,7 +9,6 @@ from __future__ import annotations
 import os
 import platform
 import re
-import shutil
 import threading
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,8 +19,9 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 # Without address randomization (setarch -R) and with a fixed hash seed a program that
 # orders anything by memory address (KLayout's deep-mode nets in kpex; ngspice's tables
-# and solver bindings) does the same thing in every run.
-STEADY = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
+# and solver bindings) does the same thing in every run. Without setarch a run fails (it is
+# not left out: the runs would no longer repeat).
+STEADY = ["setarch", platform.machine(), "-R"]
 STEADY_ENV = {"PYTHONHASHSEED": "0"}
 
 
@@ -83,11 +83,28 @@ def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> str:
     return proc.stdout
 
 
-def run(deck: str, run_dir: Path, name: str, timeout: int = 600) -> dict[str, float]:
-    """Run a deck in batch mode; returns its .meas results."""
+_MEAS = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.I | re.M)
+
+
+def run(deck: str, run_dir: Path, name: str, timeout: int = 600,
+        optional: tuple[str, ...] = ()) -> dict[str, float]:
+    """Run a deck in batch mode; returns its .meas results. ngspice drops a measure that
+    fails (an error on stderr, exit code 0): every .meas of the deck must come back with a
+    value, but those named in `optional` (a crossing that may not happen)."""
     out = run_deck(deck, run_dir, name, timeout)
-    return dict((m.group(1).lower(), float(m.group(2))) for m in
-                re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M))
+    found = dict((m.group(1).lower(), float(m.group(2))) for m in
+                 re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M))
+    wanted = [m.lower() for m in _MEAS.findall(deck)]
+    missing = [m for m in wanted if m not in found and m not in {o.lower() for o in optional}]
+    if missing:
+        log = run_dir / f"{name}.log"
+        text = log.read_text() if log.exists() else ""
+        why = [line.strip() for line in text.splitlines()
+               if line.startswith("Error: measure") and line.split()[2:3] and line.split()[2].lower() in missing]
+        raise RuntimeError(f"{name}: ngspice gave no value for .meas {', '.join(missing[:8])}"
+                           f"{f' (and {len(missing) - 8} more)' if len(missing) > 8 else ''}"
+                           f"{': ' + '; '.join(why[:4]) if why else ''}; see {log}")
+    return found
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:
@@ -129,8 +146,8 @@ def logic_run(netlist: Path, cell: str, vectors: list[dict], outputs: list[str],
     for k in range(n):
         row = {}
         for o in outputs:
-            v = found.get(f"{o.lower()}_{k}")
-            row[o] = "X" if v is None else 1 if v > 0.8 * corner.vdd else 0 if v < 0.2 * corner.vdd else "X"
+            v = found[f"{o.lower()}_{k}"]  # sim.run has every measure (a missing one raises)
+            row[o] = 1 if v > 0.8 * corner.vdd else 0 if v < 0.2 * corner.vdd else "X"
         seen.append(row)
     return seen
 
@@ -170,7 +187,8 @@ def sense_run(netlist: Path, cell: str, comp: dict, spec: dict, corner: Corner, 
     difference around the stated common mode, the stated bias current into IBIAS (or
     `ibias` amperes), CLK rising at 1 ns after a precharge. Returns the outputs just before
     the edge (pre_q, pre_qn), at the stated resolving time after CLK's 50 % (q, qn), and
-    the delay of the output that falls (t_resolve, seconds)."""
+    the delay of the output that falls (t_resolve, seconds; absent when that output never
+    crosses VDD / 2: the latch did not resolve)."""
     ports = subckt_ports(netlist, cell)
     v = corner.vdd
     dv = sign * spec["min_input_difference_mv"] * 1e-3
@@ -195,4 +213,4 @@ def sense_run(netlist: Path, cell: str, comp: dict, spec: dict, corner: Corner, 
               f".meas tran t_resolve trig v({clk}) val={v / 2:g} rise=1 targ v({falls}) val={v / 2:g} fall=1",
               ".end"]
     name = f"{cell}_{corner.name}_{bias.name}_{'p' if sign > 0 else 'n'}{abs(dv) * 1e3:g}mV_{cm:g}V_{current * 1e6:g}uA"
-    return run("\n".join(lines) + "\n", run_dir, name)
+    return run("\n".join(lines) + "\n", run_dir, name, optional=("t_resolve",))

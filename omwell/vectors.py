@@ -43,4 +43,11 @@ def icarus(library: Path, name: str, vectors: list[dict], outputs: list[str], tm
     tool.run(["iverilog", "-g2012", "-o", tmp / "sim", tmp / "tb.v", library], 120, check=True)
     out = tool.run(["vvp", "-n", tmp / "sim"], 120, check=True)
     rows = [line.split() for line in out.stdout.splitlines() if line.strip()]
-    return [{o: (int(v) if v in "01" else "X") for o, v in zip(outputs, row)} for row in rows]
+    # every vector drives the model to a known level: a missing row or value, or an x or z
+    # (an undriven output, a missing assign) is no reference to compare against
+    bad = [k for k, row in enumerate(rows) if len(row) != len(outputs) or any(v not in ("0", "1") for v in row)]
+    if len(rows) != len(vectors) or bad:
+        raise RuntimeError(f"{name}: the model printed {len(rows)} rows for {len(vectors)} vectors "
+                           f"({', '.join(outputs)}); rows without a 0 or 1 for each output: "
+                           f"{[(k, rows[k]) for k in bad][:4]}")
+    return [{o: int(v) for o, v in zip(outputs, row)} for row in rows]

@@ -28,7 +28,9 @@ def lvs(testrun_uid):
 
 
 def failed(lvs, item: str) -> str:
-    """The item's LVS faults as one text; the item must have some."""
+    """The item's LVS faults as one text; the item must have some, from a comparison (an
+    item absent from the database is no catch)."""
+    assert lvs["items"][item]["status"] != "absent", lvs["items"][item]
     faults = lvs["items"][item]["faults"]
     assert faults, f"LVS of {item} matches"
     return "\n".join(faults)

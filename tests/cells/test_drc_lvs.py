@@ -107,8 +107,10 @@ def test_lvs_tap_ties_the_wells(lvs):
 def test_lvs_fails_without_tap(lvs):
     """END | INV | END: the p-well floats, no NMOS body is on VPW."""
     verdict = lvs["items"]["omw_inv_1__no_tap"]
+    # compared, not absent from the database (an absent item has faults and no bodies)
+    assert verdict["status"] != "absent", verdict
     assert verdict["faults"], "LVS of END | INV | END matches"
-    assert frozenset({"VPW"}) not in body_nets(verdict), verdict
+    assert verdict["nmos_bulks"] and frozenset({"VPW"}) not in body_nets(verdict), verdict
 
 
 @pytest.mark.xdist_group("kit_lvs")

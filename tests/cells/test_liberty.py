@@ -13,7 +13,8 @@ from omwell import liberty, sim, tool, verilog
 from test_extracted_function import extracted
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-LIBS = sorted((ROOT / "lib").glob("omwell_*.lib"))
+# every corner and bias (a missing file fails its tests; a glob would leave it out)
+LIBS = sorted(ROOT / "lib" / f"omwell_{c.name}_{b.name}.lib" for c in sim.CORNERS for b in sim.BIASES)
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=[p.stem for p in LIBS])

@@ -48,7 +48,9 @@ def test_extracted_sense_latch_reaches_its_stated_swing(cell, corner, bias, sign
     spec, found = _run(cell, corner, bias, sign)
     faults = _faults(found, spec, sign, corner.vdd)
     assert not faults, f"{cell} {corner.name} {bias.name} sign {sign:+d}: {faults}; {found}"
-    assert found.get("t_resolve", float("inf")) <= spec["resolve_ns"] * 1e-9, found
+    assert "t_resolve" in found, f"{cell} {corner.name} {bias.name} sign {sign:+d}: the losing output " \
+                                 f"never crossed VDD / 2 (no t_resolve); {found}"
+    assert found["t_resolve"] <= spec["resolve_ns"] * 1e-9, found
 
 
 @pytest.mark.parametrize("cell", SENSE)

@@ -20,8 +20,9 @@ from omwell import sim
 ROOT = Path(__file__).resolve().parent.parent.parent
 # the committed files; OMWELL_LIB_DIR judges another set (a trial run of the characterizer)
 LIB_DIR = Path(os.environ.get("OMWELL_LIB_DIR", ROOT / "lib"))
-LIBS = {p.stem: p for p in sorted(LIB_DIR.glob("omwell_*.lib"))}
 CASES = {f"omwell_{c.name}_{b.name}": (c, b) for c in sim.CORNERS for b in sim.BIASES}
+# every corner and bias: a missing file fails its tests (a glob would leave it out)
+LIBS = {name: LIB_DIR / f"{name}.lib" for name in sorted(CASES)}
 RUNS = (ROOT / "build" / "checks" / "independent").resolve()
 _s = libcheck._s
 
@@ -35,8 +36,7 @@ def cells(lib) -> dict[str, object]:
 
 
 def definition(cell: str) -> dict:
-    path = ROOT / "cells" / cell / "definition.json"
-    return json.loads(path.read_text()) if path.exists() else {}
+    return json.loads((ROOT / "cells" / cell / "definition.json").read_text())
 
 
 def inputs(group) -> list[str]:

@@ -131,7 +131,7 @@ def arc_faults(text: str, label: str) -> list[str]:
     """Every arc of every combinational output against its function; every combinational
     non-unate arc's two output edges."""
     lib = parse_liberty(text)
-    faults = []
+    faults = [] if lib.get_groups("cell") else [f"{label}: no cell"]
     for cell in lib.get_groups("cell"):
         name = _s(cell.args[0])
         for pin in cell.get_groups("pin"):
@@ -279,6 +279,8 @@ def limit_faults(text: str, label: str) -> list[str]:
     default = _number(lib["default_max_transition"])
     if default is None:
         return [f"{label}: no default_max_transition"]
+    if not lib.get_groups("cell"):
+        return [f"{label}: no cell"]
     for cell in lib.get_groups("cell"):
         name = _s(cell.args[0])
         for pin in cell.get_groups("pin"):

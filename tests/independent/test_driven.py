@@ -31,7 +31,7 @@ import libcheck
 from bench import Arc
 
 LIBS = arcset.LIBS
-FILES = [n for n in ("omwell_tt_zero",) if n in LIBS]
+FILES = ["omwell_tt_zero"]  # a missing file fails (never an empty, skipped set)
 _s = libcheck._s
 # Measured (see README.md): driven bench against the tables.
 TOL_DRIVEN = 0.05
@@ -43,7 +43,7 @@ def _cells(name: str) -> list[str]:
     return sorted(c for c, g in arcset.cells(lib).items() if arcset.arcs_into(c, g))
 
 
-CELLS = _cells(FILES[0]) if FILES else []
+CELLS = _cells(FILES[0])
 
 
 def _arcs(cell: str, group) -> list[Arc]:

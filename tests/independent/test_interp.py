@@ -25,7 +25,7 @@ import arcset
 import libcheck
 
 LIBS = arcset.LIBS
-FILES = [n for n in ("omwell_tt_zero",) if n in LIBS]
+FILES = ["omwell_tt_zero"]  # a missing file fails (never an empty, skipped set)
 _s = libcheck._s
 # Measured (see README.md): bilinear interpolation of the 7 x 7 tables is below the cell
 # by up to 4.1 % in delay (omw_inv_4, tt, the 0.2-0.4 ns slews) and 2.9 % in transition
@@ -59,7 +59,7 @@ def _cells(name: str) -> list[str]:
                   and all(a.kind == "comb" for arcs in arcset.arcs_into(c, g).values() for a in arcs))
 
 
-CELLS = _cells(FILES[0]) if FILES else []
+CELLS = _cells(FILES[0])
 
 
 def _axes_of(lib, group, arcs) -> tuple[list[float], list[float]]:

@@ -4,7 +4,8 @@ The characterizer (`omwell/liberty.py`) writes the Liberty files; the checks her
 with code of their own, so that a fault in the characterizer's measurement is not repeated
 by the check that should find it. From the project they take only the extracted netlists
 (`omwell.extract`), the kit models, corners and biases and the ngspice runner (`omwell.sim`).
-`OMWELL_LIB_DIR=<dir>` points them at another set of files (a trial run), else `lib/`.
+`OMWELL_LIB_DIR=<dir>` points them at another set of files (a trial run), else `lib/`; the
+set is every corner and bias by name (`arcset.LIBS`), so a file missing from it fails.
 
 - `libcheck.py` reads a Liberty file with liberty-parser and evaluates its `function`
   attributes with its own Boolean evaluator (Liberty syntax): from them it derives every
