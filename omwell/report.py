@@ -17,7 +17,7 @@ KIT_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # Omwell cell -> the kit cell of the same function and drive (None: no equivalent)
 KIT_EQUIVALENT = {
     "omw_aoi21_1": "sg13g2_a21oi_1", "omw_clkbuf_1": "sg13g2_buf_1",
-    "omw_dfrtp_1": "sg13g2_dfrbp_1", "omw_tap": None, "omw_end": None,
+    "omw_dfrtp_1": "sg13g2_dfrbp_1", "omw_tap": None, "omw_end": None, "omw_senselatch_1": None,
 }
 
 
@@ -47,13 +47,17 @@ def equivalent(name: str) -> str | None:
 
 
 def ratios(lef_path: Path = ROOT / "lef" / "omwell.lef") -> dict[str, tuple[str, float]]:
-    """Each cell with a kit equivalent -> (the kit cell, Omwell area / kit area)."""
+    """Each cell with a kit equivalent -> (the kit cell, Omwell area / kit area). An
+    equivalent the kit's LEF does not hold is an error: the cell would go unjudged."""
     kit = lef_sizes(KIT_LEF)
     h = canvas.height / 1000
     found = {}
     for name, (width, _) in sorted(lef_sizes(lef_path).items()):
         eq = equivalent(name)
-        if eq and eq in kit:
+        if eq and eq not in kit:
+            raise ValueError(f"{name}: its kit equivalent {eq} is not in {KIT_LEF} "
+                             "(KIT_EQUIVALENT names another, or None)")
+        if eq:
             kw, kh = kit[eq]
             found[name] = (eq, width * h / (kw * kh))
     return found

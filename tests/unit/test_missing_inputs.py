@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from omwell import checks, libdiff, proof, sim, vectors
+from omwell import checks, libdiff, proof, report, sim, vectors
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 INDEPENDENT = ROOT / "tests" / "independent"
@@ -260,6 +260,15 @@ def test_kit_twins_with_nothing_to_compare_fails(tmp_path):
     blank.write(str(tmp_path / "omw_blank.gds"))
     with pytest.raises(ValueError, match="omw_blank has no Activ, GatPoly or Metal1"):
         checks.kit_twins(tmp_path, ["omw_blank"], KIT_GDS)
+
+
+def test_a_cell_whose_kit_equivalent_is_not_in_the_kit_is_not_left_unjudged(monkeypatch):
+    """The area aim (tests/cells/test_aims.py) judges each cell beside its kit equivalent; one
+    named but not in the kit's LEF was left out of the aim."""
+    assert "omw_inv_1" in report.ratios()
+    monkeypatch.setitem(report.KIT_EQUIVALENT, "omw_inv_1", "sg13g2_no_such_cell")
+    with pytest.raises(ValueError, match="omw_inv_1: its kit equivalent sg13g2_no_such_cell is not in"):
+        report.ratios()
 
 
 # --- Liberty comparisons and checks ----------------------------------------------------------
