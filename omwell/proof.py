@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, extract, sim
+from . import bounds, build, extract, sim
 
 ROOT = build.ROOT
 RUNS = ROOT / "build" / "proof"
@@ -88,8 +88,9 @@ def toggles(ff: Path, ff_cell: str, inv: Path | None, inv_cell: str | None, freq
 
 
 def highest_toggle(ff, ff_cell, inv, inv_cell, corner, bias, run_dir, lo=0.5e9, hi=12e9,
-                   steps: int = 7) -> tuple[float, float]:
-    """Bisection between a passing and a failing clock; (highest pass, lowest fail)."""
+                   steps: int = bounds.TOGGLE_BISECTIONS) -> tuple[float, float]:
+    """Bisection between a passing and a failing clock, `steps` halvings (a count, from
+    omwell/bounds.py); (highest pass, lowest fail)."""
     if not toggles(ff, ff_cell, inv, inv_cell, lo, corner, bias, run_dir):
         raise RuntimeError(f"{ff_cell} fails to toggle even at {lo / 1e9} GHz")
     if toggles(ff, ff_cell, inv, inv_cell, hi, corner, bias, run_dir):

@@ -7,13 +7,13 @@ Extracted netlists (klayout-pex 2.5D, coupling capacitances: its RC mode gave a 
 
 | corner | cell | bias | frequency (GHz) | stage delay (ps) | supply current (µA) | static leakage (pA) | well current (pA) | frequency ratio | leakage ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | omw_inv_1 | zero | 1.403 | 32.4 | 134.8 | 417.5 | 0.9 | 0.91 | 0.96 |
-| tt | omw_inv_1 | fwd | 1.588 | 28.6 | 154.7 | 1791.9 | 6.7 | 1.03 | 4.13 |
-| tt | omw_inv_1 | rev | 1.256 | 36.2 | 119.6 | 187.2 | 1.3 | 0.82 | 0.43 |
+| tt | omw_inv_1 | zero | 1.397 | 32.5 | 134.8 | 417.5 | 0.9 | 0.91 | 0.96 |
+| tt | omw_inv_1 | fwd | 1.581 | 28.8 | 154.7 | 1791.9 | 6.7 | 1.03 | 4.13 |
+| tt | omw_inv_1 | rev | 1.250 | 36.4 | 119.6 | 187.2 | 1.3 | 0.81 | 0.43 |
 | tt | sg13g2_inv_1 | zero | 1.537 | 29.6 | 137.4 | 434.3 | 0.0 | — | — |
-| ss | omw_inv_1 | zero | 0.871 | 52.2 | 73.8 | 2308.9 | 623.0 | 0.90 | 0.75 |
-| ss | omw_inv_1 | fwd | 1.000 | 45.5 | 86.5 | 24457.5 | 19667.6 | 1.03 | 7.95 |
-| ss | omw_inv_1 | rev | 0.768 | 59.2 | 64.3 | 182.7 | 1348.4 | 0.79 | 0.06 |
+| ss | omw_inv_1 | zero | 0.867 | 52.4 | 73.8 | 2308.9 | 623.0 | 0.90 | 0.75 |
+| ss | omw_inv_1 | fwd | 0.995 | 45.7 | 86.5 | 24457.5 | 19667.6 | 1.03 | 7.95 |
+| ss | omw_inv_1 | rev | 0.764 | 59.5 | 64.3 | 182.7 | 1348.4 | 0.79 | 0.06 |
 | ss | sg13g2_inv_1 | zero | 0.968 | 47.0 | 76.1 | 3074.5 | 0.0 | — | — |
 
 ## Highest toggle rate
@@ -22,14 +22,14 @@ omw_dfrtp_1 with an extracted omw_inv_1 from Q back to D (it has no Q_N); sg13g2
 
 | corner | cell | bias | highest passing (GHz) | lowest failing (GHz) | ratio to kit |
 |---|---|---|---|---|---|
-| tt | omw_dfrtp_1 | zero | 1.848 | 1.938 | 0.63 |
-| tt | omw_dfrtp_1 | fwd | 2.117 | 2.207 | 0.72 |
-| tt | omw_dfrtp_1 | rev | 1.668 | 1.758 | 0.57 |
-| tt | sg13g2_dfrbp_1 | zero | 2.926 | 3.016 | — |
-| ss | omw_dfrtp_1 | zero | 1.129 | 1.219 | 0.64 |
-| ss | omw_dfrtp_1 | fwd | 1.309 | 1.398 | 0.74 |
-| ss | omw_dfrtp_1 | rev | 0.949 | 1.039 | 0.54 |
-| ss | sg13g2_dfrbp_1 | zero | 1.758 | 1.848 | — |
+| tt | omw_dfrtp_1 | zero | 1.847 | 1.938 | 0.63 |
+| tt | omw_dfrtp_1 | fwd | 2.027 | 2.118 | 0.69 |
+| tt | omw_dfrtp_1 | rev | 1.578 | 1.668 | 0.54 |
+| tt | sg13g2_dfrbp_1 | zero | 2.925 | 3.016 | — |
+| ss | omw_dfrtp_1 | zero | 1.039 | 1.129 | 0.59 |
+| ss | omw_dfrtp_1 | fwd | 1.218 | 1.309 | 0.69 |
+| ss | omw_dfrtp_1 | rev | 0.949 | 1.040 | 0.54 |
+| ss | sg13g2_dfrbp_1 | zero | 1.757 | 1.848 | — |
 
 ## Leakage against speed per bias (Omwell, ring)
 
