@@ -190,8 +190,8 @@ their pin capacitances 0.47, their limits 0.45. Their table sweeps take 0.73 (th
 0.54, the latch 0.70, the sense latch 0.81): a table point's cost is its time points at
 the fixed step an eighth of its shortest output edge, which held states do not change;
 splitting the sense latch's bench into decision and precharge removed its 2 ns hold but
-doubled its runs. **Not met: the storing cells at one third of before (0.49) and the whole
-characterization at one half (0.57).** What is left is the table sweeps (0.60 of all after),
+doubled its runs. **Not reached (this issue's aims, measured once side by side): the storing cells at one
+third of before (0.49) and the whole characterization at one half (0.57).** What is left is the table sweeps (0.60 of all after),
 the work of a step that follows the output edges (issue 31).
 
 ## The values against the files before
@@ -229,7 +229,7 @@ files, the constraints and pulse widths in units of their search's resolution:
 | setup_rising fall_constraint | 36 | -7.3 ps (1.04 of its resolution) | omwell_ss_zero omw_dfrtp_1 D CLK setup_rising [6]: 0.2438 -> 0.2365 |
 | setup_rising rise_constraint | 36 | -3.2 ps (0.98 of its resolution) | omwell_ss_zero omw_dfrtp_1 D CLK setup_rising [4]: 0.4477 -> 0.4445 |
 
-Within 1 % (**not met** for the values below): every combinational cell's values are the
+Within 1 % (this issue's aim, **not reached** for the values below): every combinational cell's values are the
 same bytes but its pin capacitances, now measured from an edge at 0.3 ns rather than 2.5 ns
 after the same operating point, within 0.17 % (one unit of the last printed digit). The
 storing cells' values past 1 %, each a fault or an arbitrary history of the benches before:

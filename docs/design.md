@@ -308,8 +308,9 @@ Projection from the 925d68d run above (README at 925d68d): with 9 Liberty files 
 4 (3 corners x 3 biases) and today's cells, the stages that grow with the files (the
 regeneration, the independent arcs and limits, the extracted function and DC, the sense
 latch: 4741 test seconds in that run) take 9/4 as long, about 10 700 test seconds, and the
-suite about 12 200 on 2 workers: some 110 minutes on 2 cores with the build. **Not met:
-room for the next release on 2 cores** — the table sweeps, 60 % of the characterization
+suite about 12 200 on 2 workers: some 110 minutes on 2 cores with the build. **Not
+reached: room for the next release on 2 cores** (the CI row of docs/unmet.md once the next
+release's rows are built) — the table sweeps, 60 % of the characterization
 now, need a step that follows the output edges (issue 31).
 
 ## Cost of the characterization
@@ -336,12 +337,12 @@ Task seconds, which are CPU seconds:
 | the three storing cells | 6029 | 2984 | 0.49 |
 | every cell | 7902 | 4508 | 0.57 |
 
-**Not met: the storing cells at one third of their cost before (0.49) and the whole
-characterization at one half (0.57).** What is left is the table sweeps (60 % of it), whose
+**Issue 29's aims for that change, not reached: the storing cells at one third of their
+cost before (0.49) and the whole characterization at one half (0.57).** What is left is the table sweeps (60 % of it), whose
 step is fixed at an eighth of each point's shortest output edge: a step that follows the
 edges is issue 31's.
 
-**Not met: every value within 1 % of the files before** (`python -m omwell.libdiff`,
+**Issue 29's aim, not reached: every value within 1 % of the files before** (`python -m omwell.libdiff`,
 23d772e against 94ed221; README at 0023b2a). The combinational cells' values are the same
 bytes but their pin capacitances (within 0.17 %), the constraints and pulse widths within
 their search's resolution but for two points (1.03 and 1.04 of it); the storing cells'
@@ -727,13 +728,18 @@ corner that misses it is a row of docs/unmet.md.
 
 ## What is not met
 
-Each of these is stated above with its run; the list the CI checks is docs/unmet.md.
+The list is docs/unmet.md: `.ci/run` prints it and measures each row again. Of the figures
+above:
 
-- The whole `.ci/run` within 60 minutes on 2 cores: 3683 s at 95d9520.
-- Room for the next release (9 Liberty files) on 2 cores: about 110 minutes projected.
-- The storing cells' characterization at one third of its cost before (0.49) and the whole
-  characterization at one half (0.57).
-- Every Liberty value within 1 % of the files before held states.
-- The sense latch's byte-for-byte regeneration on a clone whose kpex gives another form of
-  its netlist.
-- Not built: the fast corner, and reverse bias for standby.
+- The whole `.ci/run` within 60 minutes on 2 cores (3683 s at 95d9520): row `ci-time`.
+- The sense latch's byte-for-byte regeneration whatever form kpex gives its netlist: row
+  `regen-senselatch-forms`.
+- The demo block's claimed 4 ns clock at ss, zero bias: row `block-setup-ss-zero`.
+- Not built: the fast corner and reverse bias for standby (rows `liberty-*`), the wider
+  gates and the flip-flop variants (rows `cell-*`).
+- Issue 29's aims for its change, measured once side by side against its parent commit
+  and not standing figures (the standing one they serve is the CI time): the storing cells'
+  characterization at one third of its cost before (0.49), the whole at one half (0.57),
+  every Liberty value within 1 % of the files before held states. Room for the next
+  release (9 Liberty files) on 2 cores, about 110 minutes projected, is the CI row once
+  the next release's rows are built.
