@@ -182,8 +182,8 @@ def main(argv=None) -> int:
     flow_seconds = run_flow()
     counts = cell_counts()
     missing = sorted(set(cell_names()) - set(counts))
-    timing = {(c.name, b.name): sta(c.name, b.name) for c in sim.CORNERS for b in sim.BIASES
-              if (ROOT / "lib" / f"omwell_{c.name}_{b.name}.lib").exists()}
+    # every corner and bias: a missing Liberty file fails here, it never leaves a row out
+    timing = {(c.name, b.name): sta(c.name, b.name) for c in sim.CORNERS for b in sim.BIASES}
     verdict = check_gds()
     text = report(flow_seconds, step_times(), counts, design_area(), timing, verdict)
     (ROOT / "docs" / "block.md").write_text(text)

@@ -1442,8 +1442,8 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
                   if str(t["related_pin"]).strip('"') == pin and t["when"] is None)
     result = {}
     for key in ("cell_rise", "cell_fall"):
-        if key not in sim_tables:
-            continue
+        if key not in sim_tables:  # the arc's bench must measure both edges its tables hold
+            raise RuntimeError(f"spot check of {cell} {bkey} at {corner.name}/{bias.name}: no simulated {key}")
         table = timing.get_groups(key)[0]
         index_1 = [float(v) * 1e-9 for v in table.get_array("index_1")[0]]
         index_2 = [float(v) * 1e-12 for v in table.get_array("index_2")[0]]

@@ -53,6 +53,16 @@ def pytest_runtest_logreport(report):
             test["measured"][row] = val
 
 
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """Nothing is skipped: a test that skips itself at run time fails, naming why."""
+    outcome = yield
+    report = outcome.get_result()
+    if report.skipped:
+        report.outcome = "failed"
+        report.longrepr = f"{item.nodeid}: skipped ({report.longrepr}); nothing in this suite may skip"
+
+
 def pytest_collectreport(report):
     if report.failed:  # a module that cannot be collected runs none of its tests
         _outcomes[report.nodeid] = {"outcome": "failed", "measured": {}}

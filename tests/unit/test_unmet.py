@@ -140,3 +140,19 @@ def test_no_test_is_skipped_or_expected_to_fail():
                                         "unittest.skip", "SkipTest")) and path.name != "test_unmet.py":
                 found.append(f"{path.relative_to(ROOT)}:{k}: {line.strip()}")
     assert found == []
+
+
+def test_a_test_that_skips_itself_fails_and_is_recorded_as_failed(tmp_path):
+    """tests/conftest.py turns a run-time skip into a failure, and the run it writes says so."""
+    import os
+    import subprocess
+    import sys
+    case = tmp_path / "test_skips.py"
+    case.write_text("import pytest\n\ndef test_skips():\n    pytest.skip('no tool')\n")
+    result = tmp_path / "run.json"
+    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "tests.conftest",
+                           "--rootdir", str(tmp_path), str(case)], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "OMWELL_UNMET_RUN": str(result)}, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    tests = json.loads(result.read_text())["tests"]
+    assert [t["outcome"] for t in tests.values()] == ["failed"], tests
