@@ -1,0 +1,62 @@
+"""Every bound on the project's work, named once, each with why.
+
+Work is bounded by counts, never by seconds, so that no result and no failure depends on how
+fast or how loaded the machine is. The only seconds here are hang guards: a tool still
+running at its guard is killed with everything it started and fails with tool.ToolTimeout,
+which names the command and its log. A guard is not a work limit, and nothing is run again
+after it (a rerun after a stall would hide the fault).
+
+tests/unit/test_tool.py keeps every hang guard and every count here: a literal passed as a
+tool's time limit anywhere else fails it.
+"""
+
+# --- ngspice 45: what bounds the work of one transient ------------------------------------
+# (the study: docs in the report of this change; each option below gives the same measured
+# values to the printed digit as the same deck without it)
+
+# Newton iterations per attempt at a time point. ngspice's ITL4 defaults to 10, but its
+# NIiter raises any limit under 100 to 100 (.option itl4=1 runs as itl4=100): 100 is what it
+# applies. sim.header states it in every deck (`.option itl4=100`), so that it holds in any
+# ngspice that drops the floor.
+NGSPICE_NEWTON_PER_POINT = 100
+
+# Attempts at one time point. An attempt that does not converge is made again at 1/8 of
+# the step; once the step is below delmin = 1e-11 x tmax the run stops ("timestep too
+# small"), so after at most 13 cuts (8^12.2 = 1e11). ngspice's own, not an option: stated
+# here, set nowhere. (ITL5, its "total iteration limit", and LIMPTS are accepted and ignored.)
+NGSPICE_CUTS_PER_POINT = 13
+
+# Time points of one transient: at most this many per tmax of its span, i.e. a mean step of
+# at least tmax / 10. ngspice's own bound, span / delmin, is 1e11 per tmax: none in
+# practice. sim.run_deck appends `stop after N` (N = this x span / tmax) to every deck
+# without a .control section, and a run that reaches it fails naming its deck. The 548
+# such decks of a full run take at most 1.11 points per tmax (the independent caps decks).
+# Decks with a .control section of their own (liberty, held, tests/independent) are not
+# bounded so: theirs `delete all` breakpoints between runs.
+NGSPICE_POINTS_PER_TMAX = 10
+
+# --- searches ------------------------------------------------------------------------------
+
+# proof.highest_toggle: halvings of the clock range between a passing and a failing rate
+# (0.5 .. 12 GHz in 7 halvings: within 90 MHz)
+TOGGLE_BISECTIONS = 7
+
+# Bounds still written in the modules that use them (owned elsewhere): the same values,
+# which tests/unit/test_tool.py compares, until those modules import them from here.
+ROUTE_ROUNDS = 40  # route.Router.route: negotiation rounds (PathFinder) before it gives up
+ROUTE_STALL_ROUNDS = 8  # route.STALL_ROUNDS: rounds without fewer clashes before it gives up
+CONSTRAINT_SEARCH_RUNS = 20  # liberty.MAX_RUNS: runs of one constraint or pulse-width point
+LIMIT_SECANT_STEPS = 3  # liberty.LIMIT_ITERATIONS: secant steps of a max_capacitance search
+SWITCH_SIM_PASSES = 2000  # switchsim.settle: passes of the switch-level model until it settles
+DRIVEN_SECANT_STEPS = 3  # tests/independent/bench.DRIVEN_ITERATIONS: a driven stage's load
+
+# --- hang guards (seconds): a stalled tool fails naming its command; not work limits ------
+
+NGSPICE_HANG_S = 1800  # the longest ngspice run of the suite takes about 100 s (a Liberty search)
+KPEX_HANG_S = 900  # kpex on the flip-flop: about a minute on a loaded host
+KIT_DECK_HANG_S = 900  # the kit's DRC and LVS: the block's DRC under two minutes, its flat LVS one
+STA_HANG_S = 300  # OpenSTA or openroad reading a Liberty or the block: seconds
+ICARUS_HANG_S = 120  # iverilog and vvp on one cell's vectors: under a second
+QUICK_HANG_S = 60  # git status, make -n -p: under a second
+FLOW_HANG_S = 1800  # make -C flow (omwell.block): about three minutes
+MAKE_CLEAN_HANG_S = 120  # make -C flow clean-block (omwell.block): a removal
