@@ -8,6 +8,10 @@ PEX_VENV := .venv-pex
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+# Repeatable runs: Python's hash seed fixed for the suite and every tool it starts, and the
+# flow's random seed (ORFS passes OR_SEED to the detailed router as -or_seed)
+export PYTHONHASHSEED := 0
+export OR_SEED        := 42
 
 # `make` after `make` builds nothing: build/.built is newer than every cell source and every
 # module the build imports (tests/unit/test_make.py keeps this list whole), and the build
