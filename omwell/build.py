@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cdl, layout, lef, tool
+from . import cdl, checks, layout, lef, tool
 from .canvas import canvas
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,9 +47,7 @@ def write_gds(drawing: layout.Drawing, path: Path) -> None:
     lay = kdb.Layout()
     lay.dbu = 0.001
     drawing.to_cell(lay)
-    options = kdb.SaveLayoutOptions()
-    options.gds2_write_timestamps = False  # the same source gives the same bytes
-    lay.write(str(path), options)
+    lay.write(str(path), checks.gds_options())  # no time stamp: the same source gives the same bytes
 
 
 def _make(job: tuple[Path, Path]) -> tuple[str, int, str, str]:

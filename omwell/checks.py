@@ -17,10 +17,16 @@ from .canvas import canvas
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_PYTHON = os.environ.get("KIT_PYTHON", "/opt/eda/bin/python")
-# the block's DRC takes under two minutes here, its flat LVS one
-DECK_TIMEOUT = 900
 DRC = PDK / "libs.tech/klayout/tech/drc/run_drc.py"
 LVS = PDK / "libs.tech/klayout/tech/lvs/run_lvs.py"
+
+
+def gds_options() -> kdb.SaveLayoutOptions:
+    """GDS without time stamps (KLayout writes the time of writing into every library and
+    cell header by default): the same layout gives the same bytes whenever it is written."""
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    return options
 
 
 def _load(layout: kdb.Layout, gds_dir: Path, name: str) -> kdb.Cell:
@@ -70,7 +76,7 @@ def make_layout(gds_dir: Path, top_name: str, rows: list[list[str]], out: Path,
     if flatten:
         top.flatten(-1, True)
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    layout.write(str(out), gds_options())
     return out
 
 
@@ -83,7 +89,8 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
         stale.unlink()
     cmd = [KIT_PYTHON, str(DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--no_density"]
-    proc = tool.run(cmd, DECK_TIMEOUT, log=run_dir / "drc.log", retries=1)
+    from . import bounds  # here: the build imports this module, and a hang guard is no input of it
+    proc = tool.run(cmd, bounds.KIT_DECK_HANG_S, log=run_dir / "drc.log")
     log = run_dir / "drc.log"
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
@@ -108,7 +115,8 @@ def run_lvs(gds: Path, netlist: Path, top: str, run_dir: Path, run_mode: str = "
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [KIT_PYTHON, str(LVS), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={top}",
            f"--run_dir={run_dir}", f"--run_mode={run_mode}", "--combine_devices"]
-    proc = tool.run(cmd, DECK_TIMEOUT, log=run_dir / "lvs.log", retries=1)
+    from . import bounds  # here: the build imports this module, and a hang guard is no input of it
+    proc = tool.run(cmd, bounds.KIT_DECK_HANG_S, log=run_dir / "lvs.log")
     log = proc.stdout + proc.stderr
     match = bool(re.search(r"Congratulations! Netlists match", log))
     return match, log
@@ -139,7 +147,7 @@ def lvs_wrapper(gds_dir: Path, cell: str, out: Path, names: list[str] | None = N
     """
     layout = wrapper_layout(gds_dir, cell, names)
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    layout.write(str(out), gds_options())
     return out
 
 
@@ -240,7 +248,7 @@ def array_layout(gds_dir: Path, rows: list[list[str]], out: Path, top_name: str 
             if shape.text_string not in POWER_NETS:
                 shapes.erase(shape)
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    layout.write(str(out), gds_options())
     return out
 
 
@@ -604,7 +612,7 @@ def drc_batch_layout(gds_dir: Path, items: dict, out: Path) -> tuple[kdb.Layout,
     if top.bbox().area() >= DRC_UNTILED_AREA:
         raise ValueError(f"the DRC batch is {top.bbox()}: 1 mm2 or more, where the deck tiles")
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    layout.write(str(out), gds_options())
     return layout, boxes
 
 
@@ -731,7 +739,7 @@ def lvs_batch_inputs(gds_dir: Path, netlist_dir: Path, items: dict, gds: Path, n
     for name, cell in cells.items():
         _ports_at_top(layout, top, cell, boxes[name].p1 - cell.bbox().p1, name)
     gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
+    layout.write(str(gds), gds_options())
     netlist.write_text("\n".join(parts + lines) + "\n")
     return boxes
 

@@ -5,6 +5,7 @@ frame its p-wells need, into build/pex/<cell>/. kpex runs the kit's LVS first.
 """
 from __future__ import annotations
 
+import contextlib
 import fcntl
 import os
 import sys
@@ -12,7 +13,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import build, cdl, checks, sim, tool
+from . import bounds, build, cdl, checks, sim, tool
 
 ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
@@ -22,14 +23,27 @@ KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
 # comes out the same every time.
 STEADY = sim.STEADY
 STEADY_ENV = {"PDK": "ihp-sg13g2", **sim.STEADY_ENV}
-# the flip-flop takes about a minute on a loaded host
-KPEX_TIMEOUT = 600
 # klayout.db is not documented as safe for several Python threads at once
 _KDB = threading.Lock()
 
 
+@contextlib.contextmanager
+def _only_one(out: Path, cell: str):
+    """The cell's extraction folder to this thread or process alone (pytest-xdist workers,
+    `make extract` beside a test session, the threads of extract_all): a lock file per cell."""
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / f"{cell}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
+
+
 def extract(cell: str, out: Path = ROOT / "build" / "pex", mode: str = "RC") -> Path:
     """mode: klayout-pex's RC (resistors and capacitors) or CC (capacitors only)."""
+    with _only_one(out, cell):
+        return _extract(cell, out, mode)
+
+
+def _extract(cell: str, out: Path, mode: str) -> Path:
     run = out / cell
     with _KDB:
         gds = checks.lvs_wrapper(ROOT / "build" / "gds", cell, run / f"{cell}.gds")
@@ -40,7 +54,7 @@ def _kpex(gds: Path, schematic: Path, cell: str, mode: str, run: Path) -> Path:
     """kpex (2.5D, run steady) on one cell into run/kpex; returns its netlist."""
     cmd = STEADY + [KPEX, "--pdk", "ihp-sg13g2", "--gds", gds, "--cell", cell, "--schematic", schematic,
                     "--2.5D", "--mode", mode, "--out-dir", run / "kpex"]
-    proc = tool.run(cmd, KPEX_TIMEOUT, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log", retries=1)
+    proc = tool.run(cmd, bounds.KPEX_HANG_S, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log")
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not found:
         raise RuntimeError(f"kpex failed on {cell}: see {run / 'kpex.log'}")
@@ -50,14 +64,12 @@ def _kpex(gds: Path, schematic: Path, cell: str, mode: str, run: Path) -> Path:
 def cached(cell: str, out: Path = ROOT / "build" / "pex") -> Path:
     """The cell's extracted netlist, made once (a lock keeps parallel workers from
     extracting the same cell twice) and again whenever the layout is newer."""
-    out.mkdir(parents=True, exist_ok=True)
-    with open(out / f"{cell}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with _only_one(out, cell):
         found = sorted((out / cell).glob("kpex/*/*_k25d_pex_netlist.spice"))
         gds = ROOT / "build" / "gds" / f"{cell}.gds"
         if found and found[0].stat().st_mtime > gds.stat().st_mtime:
             return found[0]
-        return extract(cell, out)
+        return _extract(cell, out, "RC")
 
 
 def extract_all(cells: list[str], jobs: int = tool.cores()) -> dict[str, Path]:
@@ -89,16 +101,18 @@ def extract_kit(cell: str, out: Path = ROOT / "build" / "pex" / "kit", mode: str
     import klayout.db as kdb
 
     run = out / cell
-    run.mkdir(parents=True, exist_ok=True)
-    found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
-    if found:
-        return found[0]
-    lay = kdb.Layout()
-    lay.read(str(KIT / "gds" / "sg13g2_stdcell.gds"))
-    options = kdb.SaveLayoutOptions()
-    options.select_cell(lay.cell(cell).cell_index())
-    lay.write(str(run / f"{cell}.gds"), options)
-    text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
-    start = text.index(f".SUBCKT {cell} ")
-    (run / f"{cell}.cdl").write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
-    return _kpex(run / f"{cell}.gds", run / f"{cell}.cdl", cell, mode, run)
+    with _only_one(out, cell):
+        run.mkdir(parents=True, exist_ok=True)
+        found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
+        if found:
+            return found[0]
+        with _KDB:
+            lay = kdb.Layout()
+            lay.read(str(KIT / "gds" / "sg13g2_stdcell.gds"))
+            options = checks.gds_options()
+            options.select_cell(lay.cell(cell).cell_index())
+            lay.write(str(run / f"{cell}.gds"), options)
+        text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
+        start = text.index(f".SUBCKT {cell} ")
+        (run / f"{cell}.cdl").write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
+        return _kpex(run / f"{cell}.gds", run / f"{cell}.cdl", cell, mode, run)

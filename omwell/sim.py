@@ -6,6 +6,7 @@ Biases: zero (VPW = 0, VNW = VDD) and forward (VPW = +0.3 V, VNW = VDD - 0.3 V).
 """
 from __future__ import annotations
 
+import math
 import os
 import platform
 import re
@@ -13,7 +14,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import tool
+from . import bounds, tool
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -64,20 +65,73 @@ def spiceinit(run_dir: Path) -> None:
 
 
 def header(corner: Corner, bias: Bias) -> list[str]:
+    """Models, temperature, the bound on Newton iterations per time point (ngspice's own,
+    stated: bounds.NGSPICE_NEWTON_PER_POINT), supplies and well biases."""
     return [f".lib {NGSPICE_DIR / 'models' / 'cornerMOSlv.lib'} {corner.section}",
-            f".temp {corner.temp}",
+            f".temp {corner.temp}", f".option itl4={bounds.NGSPICE_NEWTON_PER_POINT}",
             f"Vvdd VDD 0 {corner.vdd}", "Vvss VSS 0 0",
             f"Vvpw VPW 0 {bias.vpw(corner)}", f"Vvnw VNW 0 {bias.vnw(corner)}"]
 
 
-def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> str:
-    """Run a deck in batch mode in run_dir; returns what ngspice printed."""
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_TRAN = re.compile(r"^\.tran[ \t]+(.*)$", re.I | re.M)
+_STOPPED = re.compile(r"condition met: stop\s+after\s+(\d+)")
+
+
+def _number(text: str) -> float:
+    """A SPICE number: 10p, 2.5e-11, 14n, 1meg."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if m is None:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def point_bound(deck: str) -> int | None:
+    """The most time points the deck's .tran may take (bounds.NGSPICE_POINTS_PER_TMAX per
+    tmax of its span, tmax as ngspice sets it), or None for a deck that runs its analyses
+    from a .control section of its own or has no .tran."""
+    found = _TRAN.search(deck)
+    if found is None or re.search(r"(?im)^\.control\b", deck):
+        return None
+    times = []  # tstep tstop [tstart [tmax]], then words such as uic
+    for word in found.group(1).split():
+        try:
+            times.append(_number(word))
+        except ValueError:
+            break
+    step, stop = times[:2]
+    span = stop - (times[2] if len(times) > 2 else 0.0)
+    # tmax: the 4th time, else the step, but at most span / 50 (ngspice's TRANinit)
+    tmax = min(times[3] if len(times) > 3 else step, span / 50)
+    return math.ceil(round(bounds.NGSPICE_POINTS_PER_TMAX * span / tmax, 6))  # 2000.0000000002 is 2000
+
+
+def bounded(deck: str) -> str:
+    """The deck with its bound on time points (point_bound) as a .control section that
+    sets `stop after N`, runs the deck's analyses once and quits; a deck the bound does not
+    apply to as it is. The measured values are the same to the printed digit."""
+    points = point_bound(deck)
+    if points is None:
+        return deck
+    body = deck.rstrip().splitlines()
+    if not body or body[-1].strip().lower() != ".end":
+        raise ValueError("a deck must end with .end")
+    return "\n".join(body[:-1] + [".control", f"stop after {points}", "run", "quit", ".endc", ".end"]) + "\n"
+
+
+def run_deck(deck: str, run_dir: Path, name: str) -> str:
+    """Run a deck in batch mode in run_dir, bounded (`bounded`); returns what ngspice
+    printed. A run that reaches its bound on time points fails naming its deck."""
     run_dir.mkdir(parents=True, exist_ok=True)
     spiceinit(run_dir)
-    (run_dir / f"{name}.sp").write_text(deck)
+    (run_dir / f"{name}.sp").write_text(bounded(deck))
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    proc = tool.run(STEADY + ["ngspice", "-b", f"{name}.sp"], timeout, cwd=run_dir, env=env,
+    proc = tool.run(STEADY + ["ngspice", "-b", f"{name}.sp"], bounds.NGSPICE_HANG_S, cwd=run_dir, env=env,
                     log=run_dir / f"{name}.log")
+    stopped = _STOPPED.search(proc.stderr)
+    if stopped:
+        raise RuntimeError(f"ngspice reached the bound of {stopped.group(1)} time points "
+                           f"(bounds.NGSPICE_POINTS_PER_TMAX per tmax) on {run_dir / name}.sp: see {name}.log")
     if proc.returncode != 0 and "=" not in proc.stdout:
         raise RuntimeError(f"ngspice failed on {run_dir / name}.sp: see {name}.log")
     return proc.stdout
@@ -86,12 +140,11 @@ def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> str:
 _MEAS = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.I | re.M)
 
 
-def run(deck: str, run_dir: Path, name: str, timeout: int = 600,
-        optional: tuple[str, ...] = ()) -> dict[str, float]:
+def run(deck: str, run_dir: Path, name: str, optional: tuple[str, ...] = ()) -> dict[str, float]:
     """Run a deck in batch mode; returns its .meas results. ngspice drops a measure that
     fails (an error on stderr, exit code 0): every .meas of the deck must come back with a
     value, but those named in `optional` (a crossing that may not happen)."""
-    out = run_deck(deck, run_dir, name, timeout)
+    out = run_deck(deck, run_dir, name)
     found = dict((m.group(1).lower(), float(m.group(2))) for m in
                  re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M))
     wanted = [m.lower() for m in _MEAS.findall(deck)]
@@ -162,7 +215,9 @@ def dc_levels(netlist: Path, cell: str, corner: Corner, bias: Bias, run_dir: Pat
     lines += [f"Xdut {' '.join(ports)} {cell}", ".tran 10p 10n"]
     lines += [f".meas tran v_{n.lower()} find v({n}) at=9n" for n in nodes]
     lines += [f".meas tran i_{s} find i({s}) at=9n" for s in ("vvdd", "vvpw", "vvnw")] + [".end"]
-    return run("\n".join(lines) + "\n", run_dir, f"{cell}_{corner.name}_{bias.name}_dc")
+    # the inputs' levels in the name: runs of one cell at other levels keep their own files
+    held_at = "".join(f"_{pin}{level}" for pin, level in sorted((inputs or {}).items()))
+    return run("\n".join(lines) + "\n", run_dir, f"{cell}_{corner.name}_{bias.name}_dc{held_at}")
 
 
 def decap(netlist: Path, cell: str, corner: Corner, bias: Bias, run_dir: Path) -> tuple[float, float]:

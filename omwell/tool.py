@@ -1,10 +1,10 @@
 """One way to run an outside tool (ngspice, kpex, the kit's decks, OpenROAD, sta, make).
 
-Every run has a time limit, after which the tool and everything it started (its process
-group: run_drc.py's klayout, the flow's yosys and openroad) is killed and a ToolTimeout names
-the command, so a stalled tool fails its check instead of holding CI until its limit.
-A tool that can stall without cause (KLayout's threaded decks, kpex) is given `retries`:
-the same run again, from the start, after a stall; a run that ends is never repeated.
+Every run has a hang guard (seconds, from omwell/bounds.py): a tool still running then is
+killed with everything it started (its process group: run_drc.py's klayout, the flow's yosys
+and openroad), and a ToolTimeout names the command and its log, so a stalled tool fails its
+check instead of holding CI. The guard is no work limit (the work of a run is bounded by
+counts, bounds.py) and a stalled run is never run again: a rerun would hide the fault.
 stdin is /dev/null: under pytest-xdist a worker's stdin is its channel to the controller,
 and a child must never be able to read it.
 """
@@ -12,8 +12,8 @@ from __future__ import annotations
 
 import os
 import signal
+import shlex
 import subprocess
-import sys
 from pathlib import Path
 
 
@@ -27,31 +27,23 @@ def cores() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def run(cmd: list[str], timeout: float, *, cwd: Path | None = None, env: dict | None = None,
-        check: bool = False, log: Path | None = None, retries: int = 0) -> subprocess.CompletedProcess:
-    """Run cmd to completion within `timeout` seconds, capturing its text output (written
-    to `log` when given, also on a timeout)."""
-    for _ in range(retries):
-        try:
-            return _run_once(cmd, timeout, cwd, env, check, log)
-        except ToolTimeout as stall:
-            sys.stderr.write(f"omwell: {stall}; running it again\n")
-    return _run_once(cmd, timeout, cwd, env, check, log)
-
-
-def _run_once(cmd, timeout, cwd, env, check, log) -> subprocess.CompletedProcess:
-    proc = subprocess.Popen([str(c) for c in cmd], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+def run(cmd: list[str], hang_s: float, *, cwd: Path | None = None, env: dict | None = None,
+        check: bool = False, log: Path | None = None) -> subprocess.CompletedProcess:
+    """Run cmd once to completion, capturing its text output (written to `log` when given,
+    also after a stall). hang_s: its hang guard, a name from omwell/bounds.py."""
+    args = [str(c) for c in cmd]
+    proc = subprocess.Popen(args, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                             start_new_session=True)
     try:
-        out, err = proc.communicate(timeout=timeout)
+        out, err = proc.communicate(timeout=hang_s)
     except subprocess.TimeoutExpired:
         _kill_group(proc)
         out, err = proc.communicate()
         if log is not None:
-            log.write_text(f"{out}{err}\nkilled after {timeout:.0f} s\n")
-        raise ToolTimeout(f"{' '.join(str(c) for c in cmd[:4])} ... did not finish within "
-                          f"{timeout:.0f} s (killed{f'; see {log}' if log else ''})") from None
+            log.write_text(f"{out}{err}\nkilled by its hang guard after {hang_s:g} s\n")
+        raise ToolTimeout(f"`{shlex.join(args)}`{f' (in {cwd})' if cwd else ''} did not finish within its hang "
+                          f"guard of {hang_s:g} s: killed, not run again{f'; see {log}' if log else ''}") from None
     finally:
         if proc.poll() is None:  # an interrupt while waiting: leave no tool behind
             _kill_group(proc)

@@ -7,7 +7,7 @@ from __future__ import annotations
 import itertools
 from pathlib import Path
 
-from . import function, tool
+from . import bounds, function, tool
 
 LATCH = [dict(GATE=1, D=0), dict(GATE=1, D=1), dict(GATE=0, D=1), dict(GATE=0, D=0),
          dict(GATE=1, D=0), dict(GATE=0, D=0), dict(GATE=0, D=1), dict(GATE=1, D=1),
@@ -40,8 +40,8 @@ def icarus(library: Path, name: str, vectors: list[dict], outputs: list[str], tm
     tb += ["  end", "endmodule"]
     tmp.mkdir(parents=True, exist_ok=True)
     (tmp / "tb.v").write_text("\n".join(tb) + "\n")
-    tool.run(["iverilog", "-g2012", "-o", tmp / "sim", tmp / "tb.v", library], 120, check=True)
-    out = tool.run(["vvp", "-n", tmp / "sim"], 120, check=True)
+    tool.run(["iverilog", "-g2012", "-o", tmp / "sim", tmp / "tb.v", library], bounds.ICARUS_HANG_S, check=True)
+    out = tool.run(["vvp", "-n", tmp / "sim"], bounds.ICARUS_HANG_S, check=True)
     rows = [line.split() for line in out.stdout.splitlines() if line.strip()]
     # every vector drives the model to a known level: a missing row or value, or an x or z
     # (an undriven output, a missing assign) is no reference to compare against

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from omwell import liberty, sim, tool, verilog
+from omwell import bounds, liberty, sim, tool, verilog
 
 from test_extracted_function import extracted
 
@@ -34,7 +34,7 @@ report_check_types -min_pulse_width -verbose
 exit
 """)
     (ROOT / "build" / "checks").mkdir(parents=True, exist_ok=True)
-    proc = tool.run(["sta", "-no_init", "-exit", script], 300, log=ROOT / "build" / "checks" / f"sta_{lib.stem}.log")
+    proc = tool.run(["sta", "-no_init", "-exit", script], bounds.STA_HANG_S, log=ROOT / "build" / "checks" / f"sta_{lib.stem}.log")
     text = proc.stdout + proc.stderr
     assert "Error" not in text and "data arrival time" in text, text
     assert "omw_dfrtp_1" in text
@@ -58,7 +58,7 @@ puts "CHECKS"
 report_check_types -max_capacitance -max_slew -violators
 exit
 """)
-    proc = tool.run(["sta", "-no_init", "-exit", script], 300,
+    proc = tool.run(["sta", "-no_init", "-exit", script], bounds.STA_HANG_S,
                     log=ROOT / "build" / "checks" / f"sta_limits_{lib.stem}.log")
     text = proc.stdout + proc.stderr
     assert "Error" not in text and "CHECKS" in text, text
@@ -95,7 +95,7 @@ set_case_analysis 0 [get_ports a1]
 report_edges -from u1/S -to u1/X
 exit
 """)
-    proc = tool.run(["sta", "-no_init", "-exit", script], 300,
+    proc = tool.run(["sta", "-no_init", "-exit", script], bounds.STA_HANG_S,
                     log=ROOT / "build" / "checks" / f"sta_when_{lib.stem}.log")
     text = proc.stdout + proc.stderr
     assert "Error" not in text and "Warning" not in text, text

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from omwell import build, checks, tool
+from omwell import bounds, build, checks, tool
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 GDS = ROOT / "build" / "gds"
@@ -48,7 +48,7 @@ def test_generated_views_equal_the_committed_ones():
     again from the sources: they must come out as committed (deterministic, and no
     source changed without its views)."""
     views = ["lef", "verilog", "docs/area.md"]
-    diff = tool.run(["git", "status", "--porcelain", "--", *views], 60, cwd=ROOT, check=True).stdout
+    diff = tool.run(["git", "status", "--porcelain", "--", *views], bounds.QUICK_HANG_S, cwd=ROOT, check=True).stdout
     assert diff == "", f"regenerated views differ from the committed ones:\n{diff}"
 
 

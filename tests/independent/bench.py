@@ -354,7 +354,7 @@ def transient(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias,
     steps = int(round(stop / step))
     lines += [".option klu", f".tran {step * 1e12:g}p {stop * 1e9:.6f}n"] + [f".{m}" for m in meas] + [".end"]
     deck = "\n".join(lines) + "\n"
-    found = _memo_run(lambda: sim.run(deck, run_dir, name, timeout=max(600, steps // 20)), deck, run_dir, name)
+    found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
     return _read(copies, found, corner.vdd, f"{run_dir / name}.sp")
 
 
@@ -430,7 +430,7 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
     ctl += [f"tran {step * 1e12:g}p {stop * 1e9:.6f}n"] + meas + ["quit", ".endc", ".end"]
     deck = "\n".join(lines + ctl) + "\n"
     steps = int(round((stop + DRIVEN_ITERATIONS * tuned_end) / step))
-    found = _memo_run(lambda: sim.run(deck, run_dir, name, timeout=max(600, steps // 20)), deck, run_dir, name)
+    found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
     results = _read(copies, found, v, f"{run_dir / name}.sp")
     tuned = []
     for k, (pin, level, target, guess) in enumerate(targets):

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from omwell import benchmark, build
+from omwell import benchmark, bounds, build
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 MAKEFILE = ROOT / "Makefile"
@@ -20,7 +20,7 @@ ENV = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "
 def make(tree: Path, *args: str) -> subprocess.CompletedProcess:
     # PY=true: the recipes run, and do nothing but the Makefile's own steps (the stamp)
     return subprocess.run(["make", "-C", str(tree), "PY=true", "JOBS=1", *args], env=ENV,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=bounds.QUICK_HANG_S)
 
 
 def built_copy(tmp_path: Path) -> Path:
@@ -59,7 +59,7 @@ def test_the_stamp_depends_on_every_module_the_build_imports():
                                "print(*sorted(m.__file__ for n, m in sys.modules.items() if n.split('.')[0] == 'omwell'))"],
         cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     database = subprocess.run(["make", "-C", str(ROOT), "-p", "-q", "all"], env=ENV, capture_output=True,
-                              text=True, stdin=subprocess.DEVNULL, timeout=60).stdout
+                              text=True, stdin=subprocess.DEVNULL, timeout=bounds.QUICK_HANG_S).stdout
     generator = re.search(r"^GENERATOR := (.*)$", database, re.M).group(1).split()
     assert sorted(str(Path(p).relative_to(ROOT)) for p in imported) == sorted(generator)
 
