@@ -11,8 +11,9 @@ tool's time limit anywhere else fails it.
 """
 
 # --- ngspice 45: what bounds the work of one transient ------------------------------------
-# (the study: docs in the report of this change; each option below gives the same measured
-# values to the printed digit as the same deck without it)
+# Each option set below gives the same measured values to the printed digit as the deck
+# without it: itl4=100 on 19 decks of sim, proof, liberty, held and tests/independent (752
+# values), `stop after` on the 12 of them without a .control section (193 values).
 
 # Newton iterations per attempt at a time point. ngspice's ITL4 defaults to 10, but its
 # NIiter raises any limit under 100 to 100 (.option itl4=1 runs as itl4=100): 100 is what it
