@@ -8,16 +8,15 @@ PEX_VENV := .venv-pex
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
-# Repeatable runs: Python's hash seed fixed for the suite and every tool it starts, and the
-# flow's random seed (ORFS passes OR_SEED to the detailed router as -or_seed)
+# Repeatable runs: Python's hash seed fixed for the suite and every tool it starts (the
+# flow's random seed, OR_SEED, is fixed in flow/designs/omw_demo/config.mk)
 export PYTHONHASHSEED := 0
-export OR_SEED        := 42
 
 # `make` after `make` builds nothing: build/.built is newer than every cell source and every
 # module the build imports (tests/unit/test_make.py keeps this list whole), and the build
 # rewrites only files whose bytes change, so the extraction cache keyed on a GDS's age holds
 BUILT     := build/.built
-GENERATOR := $(addprefix omwell/,__init__.py build.py canvas.py cdl.py checks.py converter.py \
+GENERATOR := $(addprefix omwell/,__init__.py bounds.py build.py canvas.py cdl.py checks.py converter.py \
                function.py layout.py lef.py report.py route.py tool.py verilog.py)
 # `make benchmark CORES=2`: each stage of the suite timed on that many cores (STAGES=build,unit picks some)
 CORES   ?= 2

@@ -13,24 +13,22 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import checks, sim, tool
+from . import bounds, checks, sim, tool
 from .build import ROOT, cell_names
 
 DESIGN = "omw_demo"
 BUILD = ROOT / "build" / "flow"
 RESULTS = BUILD / "work" / "results" / "omwell" / DESIGN / "base"
 LOGS = BUILD / "work" / "logs" / "omwell" / DESIGN / "base"
-# about 2 minutes here; a stalled global placement must not hold CI
-FLOW_TIMEOUT = 1800
 FRAME_CELLS = ("omw_tap", "omw_end", "omw_fill_1", "omw_fill_2", "omw_fill_4", "omw_decap_4")
 
 
 def run_flow() -> float:
     """make -C flow from a clean work folder; returns the wall time in seconds."""
-    tool.run(["make", "-C", ROOT / "flow", "clean-block"], 120, check=True)
+    tool.run(["make", "-C", ROOT / "flow", "clean-block"], bounds.MAKE_CLEAN_HANG_S, check=True)
     t0 = time.monotonic()
     BUILD.mkdir(parents=True, exist_ok=True)
-    proc = tool.run(["make", "-C", ROOT / "flow"], FLOW_TIMEOUT, log=BUILD / "flow.log")
+    proc = tool.run(["make", "-C", ROOT / "flow"], bounds.FLOW_HANG_S, log=BUILD / "flow.log")
     if proc.returncode != 0:
         raise RuntimeError(f"flow failed: see {BUILD / 'flow.log'}\n{proc.stdout[-3000:]}{proc.stderr[-2000:]}")
     return time.monotonic() - t0
@@ -68,7 +66,7 @@ def design_area(results: Path = RESULTS) -> tuple[float, float, float]:
                       "  set area [expr $area + double([$m getWidth]) * [$m getHeight]]\n"
                       "}\n"
                       "puts \"AREA [expr double([$core dx]) * [$core dy] / $dbu / $dbu] [expr $area / $dbu / $dbu]\"\n")
-    out = tool.run(["openroad", "-no_init", "-exit", script], 300).stdout
+    out = tool.run(["openroad", "-no_init", "-exit", script], bounds.STA_HANG_S).stdout
     core, cells = (float(v) for v in re.search(r"AREA (\S+) (\S+)", out).groups())
     return core, cells, cells / core
 
@@ -85,7 +83,7 @@ def sta(corner: str, bias: str, results: Path = RESULTS) -> dict[str, float]:
                       "puts \"WNS_MIN [sta::worst_slack_cmd min]\"\n"
                       "puts \"TNS [total_negative_slack -max]\"\n"
                       "exit\n")
-    proc = tool.run(["sta", "-no_init", "-no_splash", "-exit", script], 300,
+    proc = tool.run(["sta", "-no_init", "-no_splash", "-exit", script], bounds.STA_HANG_S,
                     log=BUILD / f"sta_{corner}_{bias}.log")
     vals = dict(re.findall(r"^(WNS_MAX|WNS_MIN|TNS) (\S+)", proc.stdout, re.M))
     if len(vals) != 3 or re.search(r"^Error", proc.stdout + proc.stderr, re.M):
@@ -119,7 +117,7 @@ def lvs_layout(gds: Path, out: Path) -> Path:
     tie = layout.create_cell("omw_lvs_substrate_tie")
     checks._substrate_tie(layout, tie)
     top.insert(kdb.CellInstArray(tie.cell_index(), kdb.Trans(kdb.Vector(*core))))
-    layout.write(str(out))
+    layout.write(str(out), checks.gds_options())
     return out
 
 

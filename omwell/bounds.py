@@ -42,14 +42,26 @@ NGSPICE_POINTS_PER_TMAX = 10
 # (0.5 .. 12 GHz in 7 halvings: within 90 MHz)
 TOGGLE_BISECTIONS = 7
 
+# converter.order_columns: steps of the search for the column order with the fewest breaks;
+# once past it, the best order found so far is kept (the first descent always finds one)
+COLUMN_SEARCH_STEPS = 200_000
+# converter.improve_order: rounds of the local search over the column order, each a full
+# pass that must lower the cost; past it the best order so far is kept (the library's
+# cells take at most 3: omw_dfrtp_1, omw_dlhq_1, omw_senselatch_1)
+ORDER_ROUNDS = 20
+# route._fill_gaps and route._widen_necks: passes over one net's shapes (each pass merges
+# what the one before added)
+ROUTE_SHAPE_PASSES = 3
+
 # Bounds still written in the modules that use them (owned elsewhere): the same values,
 # which tests/unit/test_tool.py compares, until those modules import them from here.
-ROUTE_ROUNDS = 40  # route.Router.route: negotiation rounds (PathFinder) before it gives up
-ROUTE_STALL_ROUNDS = 8  # route.STALL_ROUNDS: rounds without fewer clashes before it gives up
 CONSTRAINT_SEARCH_RUNS = 20  # liberty.MAX_RUNS: runs of one constraint or pulse-width point
 LIMIT_SECANT_STEPS = 3  # liberty.LIMIT_ITERATIONS: secant steps of a max_capacitance search
-SWITCH_SIM_PASSES = 2000  # switchsim.settle: passes of the switch-level model until it settles
 DRIVEN_SECANT_STEPS = 3  # tests/independent/bench.DRIVEN_ITERATIONS: a driven stage's load
+
+ROUTE_ROUNDS = 40  # route.Router.route: negotiation rounds (PathFinder) before it gives up
+ROUTE_STALL_ROUNDS = 8  # route.Router.route: rounds without fewer clashes before it gives up
+SWITCH_SIM_PASSES = 2000  # switchsim.settle: passes of the switch-level model until it settles
 
 # --- hang guards (seconds): a stalled tool fails naming its command; not work limits ------
 
@@ -59,5 +71,6 @@ KIT_DECK_HANG_S = 900  # the kit's DRC and LVS: the block's DRC under two minute
 STA_HANG_S = 300  # OpenSTA or openroad reading a Liberty or the block: seconds
 ICARUS_HANG_S = 120  # iverilog and vvp on one cell's vectors: under a second
 QUICK_HANG_S = 60  # git status, make -n -p: under a second
+SUBPROCESS_TEST_HANG_S = 300  # a unit test's own Python run of a check module: seconds
 FLOW_HANG_S = 1800  # make -C flow (omwell.block): about three minutes
 MAKE_CLEAN_HANG_S = 120  # make -C flow clean-block (omwell.block): a removal

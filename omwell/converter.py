@@ -13,6 +13,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import Callable
 
+from . import bounds
 from .canvas import OmwellCanvas, canvas as default_canvas
 from .cdl import CdlError, Device, Subckt
 
@@ -168,7 +169,6 @@ def pair_halves(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger],
     return pairs
 
 
-SEARCH_BUDGET = 200_000  # search steps; the best order found so far is kept
 
 
 def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
@@ -188,7 +188,7 @@ def order_columns(sub: Subckt, nfingers: list[Finger], pfingers: list[Finger]
 
     def search(cols: list[Column], n_left: list[Finger], p_left: list[Finger], cost: int):
         steps[0] += 1
-        if steps[0] > SEARCH_BUDGET and best["cols"] is not None:
+        if steps[0] > bounds.COLUMN_SEARCH_STEPS and best["cols"] is not None:
             return
         if best["cost"] is not None and cost >= best["cost"]:
             return
@@ -251,9 +251,9 @@ def order_cost(cols: list[Column]) -> float:
 def improve_order(cols: list[Column]) -> list[Column]:
     """Local search over the column order: reverse a run of columns, or move one."""
     best, best_cost = list(cols), order_cost(cols)
-    improved = True
-    while improved:
-        improved = False
+    improved, rounds = True, 0
+    while improved and rounds < bounds.ORDER_ROUNDS:
+        improved, rounds = False, rounds + 1
         n = len(best)
         for i in range(n):
             for j in range(i + 1, n + 1):

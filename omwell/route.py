@@ -24,9 +24,10 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from . import bounds
+
 WIRE = "Metal1"
 M2 = "M2"  # first element of a Metal2 grid node
-STALL_ROUNDS = 8  # negotiation gives up after this many rounds without progress
 VIA_COST = 6000  # Metal2 only where Metal1, poly and diffusion cannot do
 GRID = 5  # nm
 Shape = tuple[str, kdb.Box]
@@ -215,7 +216,7 @@ class Router:
         return None
 
     # --- nets: negotiated congestion ----------------------------------------------
-    def route(self, terminals: dict[str, list[str]], iterations: int = 40) -> dict[str, Routed]:
+    def route(self, terminals: dict[str, list[str]], iterations: int = bounds.ROUTE_ROUNDS) -> dict[str, Routed]:
         """terminals: net -> hubs it must join. Nets may overlap at a rising price until
         none does (PathFinder-style negotiation)."""
         nets = sorted(terminals, key=lambda n: (-len(terminals[n]), n))
@@ -242,7 +243,7 @@ class Router:
                 return routes
             stalled = stalled + 1 if len(clashes) >= fewest else 0
             fewest = min(fewest, len(clashes))
-            if stalled > STALL_ROUNDS:
+            if stalled > bounds.ROUTE_STALL_ROUNDS:
                 break
             for key in clashes:
                 history[key] = history.get(key, 0.0) + 1000.0
@@ -405,7 +406,7 @@ def _fill_gaps(region: kdb.Region, space: int) -> kdb.Region:
     """Shapes of one net whose corners face each other closer than the space rule (two
     gate pads on one poly, offset on the diagonal: the closing above does not join them)
     are joined by the box between the facing edges."""
-    for _ in range(3):
+    for _ in range(bounds.ROUTE_SHAPE_PASSES):
         gaps = region.space_check(space)
         if gaps.is_empty():
             return region
@@ -423,7 +424,7 @@ def _outward_on_grid(box: kdb.Box) -> kdb.Box:
 def _widen_necks(region: kdb.Region, width: int) -> kdb.Region:
     """Shapes of one net that overlap only at a corner leave a neck under the minimum
     width; cover each such neck with a box of the minimum width."""
-    for _ in range(3):
+    for _ in range(bounds.ROUTE_SHAPE_PASSES):
         necks = region.width_check(width)
         if necks.is_empty():
             return region

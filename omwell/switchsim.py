@@ -7,6 +7,7 @@ changes, so latches and flip-flops hold their state between steps.
 """
 from __future__ import annotations
 
+from . import bounds
 from .cdl import Subckt
 
 SUPPLIES = {"VDD": 1, "VSS": 0, "VNW": 1, "VPW": 0}
@@ -20,7 +21,7 @@ def _conducts(d, values) -> bool:
 
 
 def settle(sub: Subckt, inputs: dict[str, int], state: dict[str, object] | None = None,
-           limit: int = 2000) -> dict[str, object]:
+           limit: int = bounds.SWITCH_SIM_PASSES) -> dict[str, object]:
     values: dict[str, object] = dict(state or {})
     values.update(SUPPLIES)
     values.update(inputs)

@@ -47,7 +47,7 @@ def test_every_gds_is_the_same_bytes_a_second_later(tmp_path):
 
 # owned elsewhere, its GDS to be written with checks.gds_options(): listed until then, and a
 # listed file without a bare write fails too, so that the list shrinks with the fix
-PENDING = {"omwell/block.py": "layout.write(str(out)): a time stamp in the block's GDS"}
+PENDING: dict[str, str] = {}
 
 
 @pytest.mark.parametrize("path", sorted(ROOT.glob("omwell/*.py")), ids=lambda p: p.relative_to(ROOT).as_posix())

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from omwell import checks, libdiff, proof, report, sim, vectors
+from omwell import bounds, checks, libdiff, proof, report, sim, vectors
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 INDEPENDENT = ROOT / "tests" / "independent"
@@ -302,7 +302,7 @@ def test_the_independent_definition_of_a_cell_is_read_not_defaulted():
 
 def _python(code: str, cwd: Path, **env) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-c", textwrap.dedent(code)], cwd=cwd, capture_output=True, text=True,
-                          env=dict(os.environ, PYTHONPATH=str(ROOT), **env), timeout=300)
+                          env=dict(os.environ, PYTHONPATH=str(ROOT), **env), timeout=bounds.SUBPROCESS_TEST_HANG_S)
 
 
 def test_the_liberty_files_are_named_not_globbed(tmp_path):
@@ -324,7 +324,7 @@ def test_a_missing_tt_zero_file_fails_the_collection_of_its_benches(tmp_path):
     (they were an empty, skipped set)."""
     for module in ("test_driven.py", "test_interp.py"):
         out = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
-                              str(INDEPENDENT / module)], cwd=ROOT, capture_output=True, text=True, timeout=300,
+                              str(INDEPENDENT / module)], cwd=ROOT, capture_output=True, text=True, timeout=bounds.SUBPROCESS_TEST_HANG_S,
                              env=dict(os.environ, OMWELL_LIB_DIR=str(tmp_path),
                                       OMWELL_UNMET_RUN=str(tmp_path / "unmet.json")))
         assert out.returncode != 0 and "omwell_tt_zero.lib" in out.stdout, out.stdout[-2000:]
@@ -336,5 +336,5 @@ def test_an_empty_parameter_set_fails_at_collection(tmp_path):
                                             "def test_each(x):\n    pass\n")
     out = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-c", str(ROOT / "pytest.ini"),
                           "--rootdir", str(tmp_path), str(tmp_path / "test_empty.py")],
-                         cwd=tmp_path, capture_output=True, text=True, timeout=300)
+                         cwd=tmp_path, capture_output=True, text=True, timeout=bounds.SUBPROCESS_TEST_HANG_S)
     assert out.returncode != 0 and "Empty parameter set" in out.stdout, out.stdout[-2000:]

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from omwell import bounds, proof, route, sim, switchsim, tool
+from omwell import bounds, converter, proof, route, sim, switchsim, tool
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -53,11 +53,8 @@ def test_output_log_and_stdin(tmp_path):
 SOURCES = sorted(p for p in [*ROOT.glob("omwell/*.py"), *ROOT.glob("tests/**/*.py")]
                  if p.relative_to(ROOT).as_posix() not in ("omwell/bounds.py", "omwell/tool.py")
                  and p != Path(__file__).resolve())
-# owned elsewhere, their hang guards to come from omwell/bounds.py (block.py: FLOW_HANG_S,
-# MAKE_CLEAN_HANG_S, STA_HANG_S; test_missing_inputs.py: QUICK_HANG_S): listed until then, and a listed file without a loose
-# guard fails too, so that the list shrinks with the fix
-PENDING = {"omwell/block.py": "tool.run with 120 and 300 and FLOW_TIMEOUT = 1800",
-           "tests/unit/test_missing_inputs.py": "subprocess.run(..., timeout=300) in _python"}
+# a file whose guards are not yet named in bounds.py would be listed here (and fail once fixed)
+PENDING: dict[str, str] = {}
 
 
 def _guards(tree: ast.AST):
@@ -104,16 +101,19 @@ def test_the_runs_of_ngspice_take_no_time_limit_of_their_own():
 
 def test_the_counts_of_searches_come_from_bounds():
     assert inspect.signature(proof.highest_toggle).parameters["steps"].default == bounds.TOGGLE_BISECTIONS
+    assert inspect.signature(route.Router.route).parameters["iterations"].default == bounds.ROUTE_ROUNDS
+    assert inspect.signature(switchsim.settle).parameters["limit"].default == bounds.SWITCH_SIM_PASSES
+    for module, names in ((route, ("ROUTE_STALL_ROUNDS", "ROUTE_SHAPE_PASSES")),
+                          (converter, ("COLUMN_SEARCH_STEPS", "ORDER_ROUNDS"))):
+        text = inspect.getsource(module)
+        assert all(f"bounds.{n}" in text for n in names), (module.__name__, names)
 
 
 def test_the_counts_still_written_elsewhere_equal_those_in_bounds():
     """Until their modules import them (owned elsewhere), the same values in both places."""
     from omwell import liberty
-    assert inspect.signature(route.Router.route).parameters["iterations"].default == bounds.ROUTE_ROUNDS
-    assert route.STALL_ROUNDS == bounds.ROUTE_STALL_ROUNDS
     assert liberty.MAX_RUNS == bounds.CONSTRAINT_SEARCH_RUNS
     assert liberty.LIMIT_ITERATIONS == bounds.LIMIT_SECANT_STEPS
-    assert inspect.signature(switchsim.settle).parameters["limit"].default == bounds.SWITCH_SIM_PASSES
     bench = ast.parse((ROOT / "tests" / "independent" / "bench.py").read_text())
     driven = [n.value.value for n in bench.body if isinstance(n, ast.Assign)
               and any(isinstance(t, ast.Name) and t.id == "DRIVEN_ITERATIONS" for t in n.targets)]
