@@ -17,6 +17,7 @@ ORFS = $(MAKE) -C $(FLOW_HOME) --no-print-directory \
 all: prep
 	$(ORFS) finish
 	$(ORFS) gds
+	klayout -zz -rd gds=$(RESULTS)/6_final.gds -r gds_nostamp.py && mv $(RESULTS)/6_final.gds.nostamp $(RESULTS)/6_final.gds
 	RESULTS_DIR=$(RESULTS) CDL_FILE=$(BUILD)/omwell.cdl OUT=$(BUILD)/$(DESIGN).cdl \
 	  openroad -no_init -exit lvs_netlist.tcl > $(BUILD)/lvs_netlist.log
 

@@ -2,6 +2,7 @@
 merged GDS is clean in the kit's DRC, matches its final netlist in the kit's LVS, and
 meets its clock at every corner and bias. The flow runs once, in one worker."""
 import functools
+import struct
 
 import pytest
 
@@ -25,6 +26,24 @@ def test_block_uses_every_row_cell(flow):
     counts = block.cell_counts()
     missing = sorted(set(build.cell_names()) - set(counts))
     assert not missing, f"cells not in the block: {missing}"
+
+
+def gds_stamps(path) -> list[tuple[int, ...]]:
+    """The dates of a GDS file's BGNLIB and BGNSTR records (12 numbers each)."""
+    data, i, found = path.read_bytes(), 0, []
+    while i + 4 <= len(data):
+        size, kind = struct.unpack(">HH", data[i:i + 4])
+        if size == 0:
+            break
+        if kind in (0x0102, 0x0502):
+            found.append(struct.unpack(">12h", data[i + 4:i + 28]))
+        i += size
+    return found
+
+
+def test_block_merged_gds_carries_no_time_stamps(flow):
+    stamps = gds_stamps(block.RESULTS / "6_final.gds")
+    assert stamps and all(s == (0,) * 12 for s in stamps), f"time stamps in 6_final.gds: {sorted(set(stamps))[:3]}"
 
 
 def test_block_merged_gds_is_drc_clean(flow):
