@@ -178,8 +178,13 @@ track (pitch 0.48), with room for a block router's Via1 on each.
 
 ## Checks
 
-`make test` runs every check below. Each outside tool runs with a time limit, and a test
-still running after 30 minutes prints every thread's stack. The simulated checks run at
+`make test` runs every check below. Work is bounded by counts (ngspice time points and
+Newton iterations, search steps, router rounds: every bound named once in
+`omwell/bounds.py`); an outside tool that hangs past its guard fails naming its command and
+is never run again. Nothing is skipped: a test that skips itself fails. A check that fails
+because a figure is not met stays in the suite and is a row of
+[docs/unmet.md](docs/unmet.md); `.ci/run` is green only when every failure is such a row
+and every row measures what the list says. The simulated checks run at
 every corner (tt, ss) and every bias (zero, forward) unless the row says otherwise.
 
 | check | what must hold | source of the limit |
@@ -209,6 +214,11 @@ every corner (tt, ss) and every bias (zero, forward) unless the row says otherwi
 | Regeneration (`tests/cells/test_regenerate.py`) | `make lib` again equals `lib/` byte for byte; the datasheets again equal `docs/cells/` | project decision: the committed files are what `make lib` writes |
 | Proof, reduced (`tests/cells/test_proof.py`) | the extracted 11-stage ring of `omw_inv_1` is faster and leakier at forward than at zero bias; the toggle-rate bisection is consistent | project decision: the library's purpose, leakage for speed |
 | Views (`tests/cells/test_views.py`) | every LEF pin on a layout shape of its own net and layer; room for a Via1 on a Metal2 track at every Metal1 pin; no cell equals a kit cell in Activ, GatPoly and Metal1; LEF, Verilog and `docs/area.md` regenerate equal | project decision: a block router can reach every pin; the rest: source not written down |
+| The unmet list (`tests/unit/test_unmet.py`, `.ci/run`) | each row's check ran, failed and measured the listed value (exactly, or within the row's spread); a met row, a moved value, a check that did not run or a failure no row lists fails the run | Omwell mission, "Honest gates" (one list of unmet figures, printed by CI at every run) |
+| Aims beside the kit (`tests/cells/test_aims.py`, `tests/cells/test_proof.py`) | each cell's area at most 1.4 x its kit cell's; the flip-flop's toggle rate at least the kit's at zero bias and 1.15 x at forward, its `docs/proof.md` brackets simulated again | area: project aim since the area report; toggle rate: issue 35, Must deliver 1. The cells and biases that miss are rows of docs/unmet.md |
+| Parts not built (`tests/unit/test_mission.py`) | each cell, Liberty file, Liberty entry and check the mission asks for exists | Omwell mission, "What Omwell is" and "Honest gates"; issues 21, 22, 32 to 35. Each is a row of docs/unmet.md until built |
+| Repeatable runs (`tests/unit/test_tool.py`, `tests/unit/test_gds_stamp.py`, `tests/block/test_block.py`) | every bound and hang guard named in `omwell/bounds.py`; a stalled tool runs once; every GDS the project and the flow write carries no time stamp | Omwell mission, "Honest gates" (repeatable: limits by count, never by seconds) |
+| The machine image (`.ci/check-image`, `tests/unit/test_ci.py`) | OpenROAD, OpenSTA, Yosys, KLayout, Icarus, ngspice 45, the kit, ORFS and Python 3.12 present, each one missing named | project decision: CI installs what packages can give and names what only the image has |
 | Block (`tests/block/test_block.py`) | every row cell in the final DEF; kit DRC 0 markers; kit LVS (flat) match; OpenSTA with routed parasitics meets the demo's claimed clock (4 ns) at every corner and bias (ss at zero bias misses: a row of docs/unmet.md) | SG13G2 layout rules; the kit's LVS deck; the clock of the demo's SDC (`flow/designs/omw_demo/constraint.sdc`) |
 
 Documents cited: "SG13G2 layout rules" (IHP SG13G2 open-source layout rules, in the kit's
