@@ -228,9 +228,10 @@ Omwell", both in the project's shared design notes; "Independent checks of the L
 files" (the notes of `tests/independent`). The reasons behind each check and how it works:
 [design notes, "The checks in detail"](docs/design.md#the-checks-in-detail).
 
-One known limit of the regeneration check: klayout-pex does not always extract the sense
-latch in the same form, and a clone whose form differs from the one `lib/` was made from
-fails the byte-for-byte comparison ([design notes, "Repeatability"](docs/design.md#repeatability)).
+One known limit of the regeneration check (row `regen-netlist-order` of docs/unmet.md):
+klayout-pex does not always give the sense latch's netlist in the same element order, one
+printed delay of 196 depends on that order, and a clone whose order differs from the one
+`lib/` was made from fails the byte-for-byte comparison ([design notes, "Repeatability"](docs/design.md#repeatability)).
 
 ## Corners and biases
 

@@ -621,14 +621,23 @@ for byte.
   shape to 1e-4 of its slew, max_capacitance to 0.1 fF, each arc's pace to 0.1 ps — so the
   netlists' last-digit differences cannot move a table's axis or a point's step (README at
   28cb85d).
-- **Not met for the sense latch.** Its forms from kpex are not renumberings of one circuit
-  but differ in which of two nodes a coupling capacitor of a few aF lands on, and its
-  decision at the stated 10 mV moves by about 10 fs, the last printed digit (one to two
-  values per file). Of 16 extractions here 14 gave one form, from which `lib/` is made; a
-  clean clone whose kpex gives another fails the byte-for-byte regeneration. The latch
+- **Not met for the sense latch.** Its netlists from kpex come in more than one element
+  order, and the order moves a printed value. In 12 extractions (run with
+  `omwell.extract.extract` into folders of their own, 2 at a time, at 8dd2997; the test
+  that measured it is at da24d7f), 10 gave the netlist `lib/` is made from, one the same circuit
+  renumbered, and one another circuit: one 3.54 aF capacitor from VSS to the gate of the
+  drain node `dn` of XM3/XM7 lands on one or the other of XM5's two finger gates. Moving
+  that capacitor alone, in one element order, moves 2 to 5 simulated delays by 1 fs and no
+  printed value; reordering the same circuit moves one printed value of 196 (the limits and
+  rising-edge tables at tt and ss, zero bias): at tt, CLK -> Q cell_fall at 0.7 ns and
+  0.2443 pF prints 1.18362 from `lib/`'s netlist and 1.18361 from the renumbered one, from
+  the other circuit and from `lib/`'s netlist with its elements reversed. (The delays pass
+  through ngspice's `echo`, 6 significant digits.) A clean clone whose kpex gives another
+  order fails the byte-for-byte regeneration. The earlier account, from 16 extractions with
+  14 of one form (247f791; README at 696c457), named the capacitor as the cause; the runs
+  above show it is the order. The fix is one canonical netlist per cell (issue 31, Must
+  deliver 1); until then it is the row `regen-netlist-order` of docs/unmet.md. The latch
   (`omw_dlhq_1`), whose kpex forms differ as often (7 and 5 of 12), repeats to the digit.
-  (247f791 gives 14 of 16 extractions; README at 696c457; run not recorded beyond those
-  commits.)
 - **Clean clones.** Three clean clones of 95d9520 regenerated the four files byte for byte
   (the CI run above and two clones characterized on their own 2 cores; "The
   characterization's cost: design notes", section "Regeneration on clean clones").
@@ -732,8 +741,8 @@ The list is docs/unmet.md: `.ci/run` prints it and measures each row again. Of t
 above:
 
 - The whole `.ci/run` within 60 minutes on 2 cores (3683 s at 95d9520): row `ci-time`.
-- The sense latch's byte-for-byte regeneration whatever form kpex gives its netlist: row
-  `regen-senselatch-forms`.
+- The sense latch's byte-for-byte regeneration whatever order kpex gives its netlist: row
+  `regen-netlist-order`.
 - The demo block's claimed 4 ns clock at ss, zero bias: row `block-setup-ss-zero`.
 - Not built: the fast corner and reverse bias for standby (rows `liberty-*`), the wider
   gates and the flip-flop variants (rows `cell-*`).
