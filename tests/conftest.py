@@ -44,7 +44,9 @@ def measured(record_property):
 def pytest_runtest_logreport(report):
     stage = stage_of(report.nodeid)
     _durations[stage] = _durations.get(stage, 0.0) + report.duration
-    test = _outcomes.setdefault(report.nodeid, {"outcome": "passed", "measured": {}})
+    # xdist's loadgroup appends "@group" to a grouped test's id; the list names the test
+    nodeid = report.nodeid.rsplit("@", 1)[0] if "@" in report.nodeid.rpartition("::")[2] else report.nodeid
+    test = _outcomes.setdefault(nodeid, {"outcome": "passed", "measured": {}})
     if report.failed or (report.skipped and test["outcome"] == "passed"):
         test["outcome"] = "failed" if report.failed else "skipped"
     for key, value in report.user_properties:
