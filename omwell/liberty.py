@@ -1441,8 +1441,10 @@ def spot_check(cell: str, lib_text: str, netlist: Path, corner: sim.Corner, bias
     timing = next(t for t in opin.get_groups("timing")
                   if str(t["related_pin"]).strip('"') == pin and t["when"] is None)
     result = {}
-    for key in ("cell_rise", "cell_fall"):
-        if key not in sim_tables:  # the arc's bench must measure both edges its tables hold
+    # every delay table the Liberty's arc holds (a comparator's decision only falls, its
+    # precharge only rises) must have been simulated
+    for key in [k for k in ("cell_rise", "cell_fall") if timing.get_groups(k)]:
+        if key not in sim_tables:
             raise RuntimeError(f"spot check of {cell} {bkey} at {corner.name}/{bias.name}: no simulated {key}")
         table = timing.get_groups(key)[0]
         index_1 = [float(v) * 1e-9 for v in table.get_array("index_1")[0]]
