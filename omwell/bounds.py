@@ -32,8 +32,13 @@ NGSPICE_CUTS_PER_POINT = 13
 # practice. sim.run_deck appends `stop after N` (N = this x span / tmax) to every deck
 # without a .control section, and a run that reaches it fails naming its deck. The 548
 # such decks of a full run take at most 1.11 points per tmax (the independent caps decks).
-# Decks with a .control section of their own (liberty, held, tests/independent) are not
-# bounded so: theirs `delete all` breakpoints between runs.
+# Decks with a .control section of their own (liberty, held, tests/independent) run every
+# `tran` as sim.control_tran writes it: `stop after N` before it, `delete all` after it
+# (in ngspice 45 a breakpoint outlives its run until `delete` or `reset`, and `stop after`
+# counts each run's points afresh: a bound left standing would stop a longer run after it).
+# A run whose stop is a vector (the constraint searches' `$&tstop`) takes N from the latest
+# stop it can have. ngspice counts only the points from a run's tstart on: the held
+# snapshot's preamble, before its tstart, is not counted.
 NGSPICE_POINTS_PER_TMAX = 10
 
 # --- searches ------------------------------------------------------------------------------
@@ -53,11 +58,10 @@ ORDER_ROUNDS = 20
 # what the one before added)
 ROUTE_SHAPE_PASSES = 3
 
-# Bounds still written in the modules that use them (owned elsewhere): the same values,
-# which tests/unit/test_tool.py compares, until those modules import them from here.
+# The searches of liberty and tests/independent/bench, which read them under these names:
 CONSTRAINT_SEARCH_RUNS = 20  # liberty.MAX_RUNS: runs of one constraint or pulse-width point
 LIMIT_SECANT_STEPS = 3  # liberty.LIMIT_ITERATIONS: secant steps of a max_capacitance search
-DRIVEN_SECANT_STEPS = 3  # tests/independent/bench.DRIVEN_ITERATIONS: a driven stage's load
+DRIVEN_SECANT_STEPS = 3  # tests/independent/bench.DRIVEN_ITERATIONS: secant steps on a driven stage's load
 
 ROUTE_ROUNDS = 40  # route.Router.route: negotiation rounds (PathFinder) before it gives up
 ROUTE_STALL_ROUNDS = 8  # route.Router.route: rounds without fewer clashes before it gives up

@@ -176,8 +176,9 @@ def _simulate(netlist: Path, cell: str, held: Held, corner: sim.Corner, bias: si
     lines = [f"* {name}", f".include {netlist}"] + sim.header(corner, bias) + [".option klu"]
     lines += list(held.stimulus) + [f"Xdut {' '.join(ports)} {cell}", ".control", "set filetype=ascii",
                                     # only the last steps are kept: the snapshot is the last
-                                    f"tran {SNAPSHOT_STEP:g} {held.at:g} {held.at - 2 * SNAPSHOT_STEP:g} "
-                                    f"{SNAPSHOT_STEP:g}",
+                                    # (`stop after` counts only these, not the preamble's)
+                                    *sim.control_tran(SNAPSHOT_STEP, held.at, held.at - 2 * SNAPSHOT_STEP,
+                                                      SNAPSHOT_STEP),
                                     f"write {raw.name}", ".endc", ".end"]
     sim.run_deck("\n".join(lines) + "\n", run_dir, name)
     log = run_dir / f"{name}.log"
@@ -240,8 +241,8 @@ START_AT = 20e-12  # before any measured edge begins (each leads its first input
 
 def start_lines(out: str) -> list[str]:
     """Control lines that report `out` just after a held run starts (echo START)."""
-    return [f"tran 5p {START_AT:g}", f"meas tran start find v({out}) at={START_AT:g}", 'echo "START $&start"',
-            "destroy all"]
+    return [*sim.control_tran("5p", START_AT), f"meas tran start find v({out}) at={START_AT:g}",
+            'echo "START $&start"', "destroy all"]
 
 
 def check_start(stdout: str, out: str, level: int, vdd: float, state_name: str, log: Path) -> None:

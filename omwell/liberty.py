@@ -67,7 +67,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, extract, held, report, sim, tool, verilog
+from . import bounds, build, extract, held, report, sim, tool, verilog
 from .function import arcs, condition
 
 ROOT = build.ROOT
@@ -108,7 +108,7 @@ MIN_STEP, MAX_STEP = 1e-12, 25e-12
 # the input's own tail, whichever ends later.
 RESPONSE = 3.0
 LIMIT_STEP = "25p"  # the max_capacitance search: the tables' step at their last point
-LIMIT_ITERATIONS = 3  # secant steps on the load after two starting loads
+LIMIT_ITERATIONS = bounds.LIMIT_SECANT_STEPS  # secant steps on the load after two starting loads
 LIMIT_START = (40e-15, 100e-15)  # times the drive
 LIMIT_REACH = 1.3  # the search's edge times allow transitions up to this x MAX_TRANSITION
 LIMIT_CONVERGED = 0.002  # the found load's transition within 0.2 % of MAX_TRANSITION
@@ -174,7 +174,8 @@ def _measure_shape(corner: sim.Corner, bias: sim.Bias) -> dict:
         lines += [f"X{k} {' '.join(pins.get(p, p) for p in ports)} {DRIVER}", f"C{k} n{k + 1} 0 {DRIVER_LOAD:g}"]
     # an even number of inversions: the tap rises with the input, then falls at 3 ns
     wave = RUNS / DRIVER / f"{name}.txt"
-    lines += [".control", "tran 0.5p 5.5n", f"wrdata {wave} v(n{DRIVER_STAGES - 1})", ".endc", ".end"]
+    lines += [".control", *sim.control_tran("0.5p", "5.5n"), f"wrdata {wave} v(n{DRIVER_STAGES - 1})",
+              ".endc", ".end"]
     sim.run_deck("\n".join(lines) + "\n", RUNS / DRIVER, name)
     rows = [[float(x) for x in line.split()] for line in wave.read_text().splitlines() if line.strip()]
     shapes = {}
@@ -354,7 +355,7 @@ def _sweep(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, slew
             # load is a device value, which `alter` sets without one: one reset per slew
             if j == 0:
                 lines += [f"alterparam tslew={s:g}", f"alterparam t1={t['t1']:g}", "reset"]
-            lines += [f"alter cload = {c:g}", f"tran {t['step']:g} {t['stop']:g}"]
+            lines += [f"alter cload = {c:g}", *sim.control_tran(t["step"], t["stop"])]
             lines += [f"meas tran m{k} {m}" for k, m in enumerate(meas)]
             lines += ['echo "POINT ' + " ".join(f"$&m{k}" for k in range(n_meas)) + '"', "destroy all"]
     lines += [".endc", ".end"]
@@ -417,8 +418,8 @@ def limit(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path) -> tu
     def evaluate(load: str, t: dict, step: str, result: str) -> list[str]:
         # an edge that does not end in time counts as far too slow; the results are copied
         # into vectors declared before the first run, which `destroy all` leaves
-        return [f"alter cload = {load}", f"stop when {passed}", f"tran {step} {t['stop']:g}",
-                "delete all", f"let r0 = {10 * MAX_TRANSITION:g}", f"meas tran r0 {bench.meas[1]}",
+        return [f"alter cload = {load}", f"stop when {passed}", *sim.control_tran(step, t["stop"]),
+                f"let r0 = {10 * MAX_TRANSITION:g}", f"meas tran r0 {bench.meas[1]}",
                 f"let d0 = {10 * MAX_TRANSITION:g}", f"meas tran d0 {bench.meas[0]}", f"let {result} = r0",
                 "let delay = d0", "destroy all"]
 
@@ -654,7 +655,7 @@ STEPS = 9
 # each. At most MAX_RUNS runs a point.
 SLOPE = 4e10  # the setup of D rising at 20 ps slews, tt, zero bias: about 0.04 a picosecond
 JUMP = 60e-12
-MAX_RUNS = 20
+MAX_RUNS = bounds.CONSTRAINT_SEARCH_RUNS
 # A failing run of a crossing check stops once Q has not crossed by this x its reference
 # delay after its deadline; its measure is then this x the reference delay.
 MARGIN = 0.5
@@ -764,12 +765,14 @@ def search(netlist: Path, cell: str, spec: dict, inputs: list[str], probe: Probe
     lines += [f"let {x} = 0" for x in names + list(refs.values()) + [f"r{j}" for j in range(len(points))]]
     lines += [f"let slope = {-SLOPE:g}"] + held.start_lines(out)
 
-    def run(lead: float, tail: float, step: float, stop: str) -> list[str]:
-        """One run at tt = x, stopped early by `stop` (a `stop when` condition), to tend."""
+    def run(lead: float, tail: float, step: float, stop: str, lo: float, hi: float) -> list[str]:
+        """One run at tt = x (within lo .. hi), stopped early by `stop` (a `stop when`
+        condition), to tend; bounded in time points as its latest tstop allows."""
+        latest = max(lead, lead - sign * lo, lead - sign * hi) + tail
         return [f"let tc = {lead:g} - ({sign}) * x", f"if tc < {lead:g}", f"  let tc = {lead:g}", "end",
                 f"let tstop = tc + {tail:g}", "alterparam tt=$&x", "alterparam tc=$&tc", "reset",
                 f"let tlim = tc + ({probe.k:g}) * x + {PUSH_OUT} * dref", f"let tcut = tlim + {MARGIN} * dref",
-                f"stop when {stop}", f"tran {step:g} $&tstop", "delete all",
+                f"stop when {stop}", *sim.control_tran(step, "$&tstop", longest=latest),
                 "let n = length(time)", "let tend = time[n - 1]"]
 
     ranges, predicted, measured = [], _predictions(points), set()
@@ -785,7 +788,7 @@ def search(netlist: Path, cell: str, spec: dict, inputs: list[str], probe: Probe
             if ref not in measured:
                 measured.add(ref)
                 over = f"v({out}) > {h:g}" if probe.check == "rise" else f"v({out}) < {h:g}"
-                lines += [f"let x = {hi:g}"] + run(lead, tail, step, over)
+                lines += [f"let x = {hi:g}"] + run(lead, tail, step, over, lo, hi)
                 lines += ["let tq = -1", f"meas tran tq when v({out})={h:g} {probe.check}=1",
                           f"let {refs[ref]} = tq - tc - ({probe.k:g}) * x", f'echo "REF $&{refs[ref]}"',
                           "destroy all"]
@@ -798,7 +801,7 @@ def search(netlist: Path, cell: str, spec: dict, inputs: list[str], probe: Probe
                   "let gq = 0", "let iq = 0", f"repeat {MAX_RUNS}", " if done = 0"]
         if crossing:
             late = f"v({out}) < {h:g}" if probe.check == "rise" else f"v({out}) > {h:g}"
-            body = run(lead, tail, step, f"time > $&tcut when {late}")
+            body = run(lead, tail, step, f"time > $&tcut when {late}", lo, hi)
             above = probe.check == "rise"
             cap = math.log((PUSH_OUT - 1 + MARGIN) / (PUSH_OUT - 1))  # not crossed by tcut
             body += [f"let fx = {cap:.6g}", "let pass = 0",
@@ -814,7 +817,7 @@ def search(netlist: Path, cell: str, spec: dict, inputs: list[str], probe: Probe
                      "    let pass = 1", "  end", "end"]
         else:
             away = f"v({out}) > {h:g}" if probe.check == "low" else f"v({out}) < {h:g}"
-            body = run(lead, tail, step, away)
+            body = run(lead, tail, step, away, lo, hi)
             cap = math.log(5)  # stopped once Q is half-way
             # Q's largest move off its level, against the move that fails
             body += [f"meas tran qm {'max' if probe.check == 'low' else 'min'} v({out}) from=0 to=$&tend",

@@ -99,11 +99,43 @@ def point_bound(deck: str) -> int | None:
             times.append(_number(word))
         except ValueError:
             break
-    step, stop = times[:2]
-    span = stop - (times[2] if len(times) > 2 else 0.0)
+    return tran_points(*times[:4])
+
+
+def tran_points(step: float, stop: float, start: float = 0.0, tmax: float | None = None) -> int:
+    """The most time points a `tran step stop [start [tmax]]` may take: bounds.NGSPICE_POINTS_PER_TMAX
+    per tmax of its span. ngspice counts (for `stop after`) only the points from start on."""
+    span = stop - start
     # tmax: the 4th time, else the step, but at most span / 50 (ngspice's TRANinit)
-    tmax = min(times[3] if len(times) > 3 else step, span / 50)
+    tmax = min(tmax if tmax is not None else step, span / 50)
     return math.ceil(round(bounds.NGSPICE_POINTS_PER_TMAX * span / tmax, 6))  # 2000.0000000002 is 2000
+
+
+def control_tran(step: float | str, stop: float | str, start: float | str | None = None,
+                 tmax: float | str | None = None, longest: float | None = None) -> list[str]:
+    """The control lines of one transient in a deck's own .control section, bounded as a deck
+    without one is (`bounded`): `stop after N` (tran_points), the `tran`, then `delete all`.
+    A time given as a string goes into the `tran` as it is (a SPICE number, or a vector as
+    `$&tstop`), a float as `:g`. A stop that is a vector needs `longest`, the latest it can
+    be, and N is that stop's bound, written here (`stop after` takes digits only, and ngspice
+    prints a vector past six digits as 1.23457E+06).
+
+    In ngspice 45 a breakpoint outlives its `tran` (until `delete` or `reset`), and `stop
+    after N` counts each run's points afresh: a bound left standing would stop a later,
+    longer run at its N. The `delete all` ends this run's bound and any `stop when` set for
+    it. A run that reaches N prints "condition met: stop after N" on stderr, which run_deck
+    fails on, naming the deck; a `stop when` that fires prints its own condition."""
+    times = [step, stop]
+    if start is not None or tmax is not None:
+        times.append(0.0 if start is None else start)
+    if tmax is not None:
+        times.append(tmax)
+    words = [t if isinstance(t, str) else f"{t:g}" for t in times]
+    vector = [k for k, w in enumerate(words) if w.startswith("$")]
+    if vector and (vector != [1] or longest is None):
+        raise ValueError(f"tran {' '.join(words)}: only the stop may be a vector, with the latest it can be")
+    points = tran_points(*[longest if k in vector else _number(w) for k, w in enumerate(words)])
+    return [f"stop after {points}", f"tran {' '.join(words)}", "delete all"]
 
 
 def bounded(deck: str) -> str:

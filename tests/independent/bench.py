@@ -1,7 +1,8 @@
 """Benches of their own for the Liberty's arcs, limits and pin capacitances: decks, stimuli
 and measurements written here, apart from omwell/liberty.py. From the project they take only
 the extracted netlists (omwell.extract), the kit models, corners and well biases
-(omwell.sim.header) and the ngspice runner (omwell.sim.run, run_deck).
+(omwell.sim.header), the ngspice runner (omwell.sim.run, run_deck) with its bound on a
+control section's transients (omwell.sim.control_tran), and the counts of omwell.bounds.
 
 Input edges are shaped as a real driver's: the output edge of the 4th omw_inv_1 in a chain
 of five (each stage loaded with 10 fF, the first driven by a linear 50 ps ramp), simulated
@@ -23,7 +24,7 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from omwell import extract, sim
+from omwell import bounds, extract, sim
 
 POWER = ("VDD", "VSS", "VPW", "VNW")
 # Fixed steps (ngspice's error control does not act on these cells). The step follows the
@@ -152,7 +153,7 @@ def _driver_shape(corner: sim.Corner, bias: sim.Bias) -> dict[str, tuple]:
                  f"{(t_down - half) * 1e9:.6f}n {v:g} {(t_down + half) * 1e9:.6f}n 0)")
     for k in range(1, CHAIN_STAGES + 1):
         lines += [_instance(k, ports, CHAIN, {"A": f"n{k - 1}", "Y": f"n{k}"}), f"C{k} n{k} 0 {CHAIN_LOAD:g}"]
-    lines += [".option klu", ".control", f"tran {CHAIN_STEP} {t_stop * 1e9:g}n",
+    lines += [".option klu", ".control", *sim.control_tran(CHAIN_STEP, f"{t_stop * 1e9:g}n"),
               f"wrdata shape_{corner.name}_{bias.name}.txt v(n{CHAIN_TAP})", "quit", ".endc", ".end"]
     run_dir = (RUNS / "driver").resolve()
     name = f"shape_{corner.name}_{bias.name}"
@@ -351,7 +352,6 @@ def transient(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias,
     the output's 20-80 % (s), 'slew': the input's 20-80 % (s)}}. An output that has not
     settled (within 2 % of its rail) before the copy's next event is an error."""
     lines, stop, meas = _deck(cell, copies, corner, bias, name)
-    steps = int(round(stop / step))
     lines += [".option klu", f".tran {step * 1e12:g}p {stop * 1e9:.6f}n"] + [f".{m}" for m in meas] + [".end"]
     deck = "\n".join(lines) + "\n"
     found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
@@ -363,7 +363,7 @@ def transient(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias,
 DRIVEN_LEAD = 0.15e-9  # the chain's first stages, before its last stage's edge
 # secant steps on the load of the last stage, a fixed count: on omw_inv_1 and omw_aoi21_1
 # (tt and ss) the slew came within 0.01 % of its target after the third
-DRIVEN_ITERATIONS = 3
+DRIVEN_ITERATIONS = bounds.DRIVEN_SECANT_STEPS
 DRIVEN_TOL = 0.005  # the pin's slew must come within this of the target
 
 
@@ -406,7 +406,7 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
     # the tuning transients end once every tuned edge has ended (the measured one runs on)
     tuned_end = min(stop, max(begin + CHAIN_RAMP / 0.6 + DRIVEN_LEAD + 4.5 * target + 0.1e-9
                               for _, _, begin, _, target in tune))
-    ctl.append(f"  tran {step * 1e12:g}p {tuned_end * 1e9:.6f}n")
+    ctl += ["  " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{tuned_end * 1e9:.6f}n")]
     for k, pin, begin, way, target in tune:
         node, td = f"v({pin}_{k})", f"td={begin * 1e9:.6f}n"
         ctl += [f"  meas tran a{k} when {node}={0.2 * v:.6g} {td} {way}=1",
@@ -427,9 +427,8 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
     ctl += ["  destroy all", "  let it = it + 1", "end"]
     for k, pin, begin, way, target in tune:
         ctl += [f"alter Cx{k}_{pin} = c{k}", f'echo "cx{k} = $&c{k}"']
-    ctl += [f"tran {step * 1e12:g}p {stop * 1e9:.6f}n"] + meas + ["quit", ".endc", ".end"]
+    ctl += sim.control_tran(f"{step * 1e12:g}p", f"{stop * 1e9:.6f}n") + meas + ["quit", ".endc", ".end"]
     deck = "\n".join(lines + ctl) + "\n"
-    steps = int(round((stop + DRIVEN_ITERATIONS * tuned_end) / step))
     found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
     results = _read(copies, found, v, f"{run_dir / name}.sp")
     tuned = []

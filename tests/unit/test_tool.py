@@ -109,15 +109,18 @@ def test_the_counts_of_searches_come_from_bounds():
         assert all(f"bounds.{n}" in text for n in names), (module.__name__, names)
 
 
-def test_the_counts_still_written_elsewhere_equal_those_in_bounds():
-    """Until their modules import them (owned elsewhere), the same values in both places."""
+def test_the_counts_read_under_names_of_their_own_come_from_bounds():
+    """liberty's and the independent bench's counts, under the names those modules use."""
     from omwell import liberty
+    text = inspect.getsource(liberty)
+    assert "MAX_RUNS = bounds.CONSTRAINT_SEARCH_RUNS" in text
+    assert "LIMIT_ITERATIONS = bounds.LIMIT_SECANT_STEPS" in text
     assert liberty.MAX_RUNS == bounds.CONSTRAINT_SEARCH_RUNS
     assert liberty.LIMIT_ITERATIONS == bounds.LIMIT_SECANT_STEPS
     bench = ast.parse((ROOT / "tests" / "independent" / "bench.py").read_text())
-    driven = [n.value.value for n in bench.body if isinstance(n, ast.Assign)
+    driven = [ast.unparse(n.value) for n in bench.body if isinstance(n, ast.Assign)
               and any(isinstance(t, ast.Name) and t.id == "DRIVEN_ITERATIONS" for t in n.targets)]
-    assert driven == [bounds.DRIVEN_SECANT_STEPS]
+    assert driven == ["bounds.DRIVEN_SECANT_STEPS"]
 
 
 # the modules that read a clock, each for a report of seconds only (no result depends on it)
