@@ -1462,7 +1462,11 @@ def logic_cells() -> list[str]:
 
 
 def generate(out_dir: Path, jobs: int | None = None, log=print) -> list[Path]:
-    """Characterize every logic cell and write the four Liberty files into out_dir."""
+    """Characterize every logic cell and write the four Liberty files into out_dir. The
+    runs go to a folder of this output's own (build/char/<out_dir's name>), so that `make
+    lib` and the regeneration test never share a run folder."""
+    global RUNS
+    RUNS = ROOT / "build" / "char" / out_dir.name
     areas = {c: w * h for c, (w, h) in report.lef_sizes(ROOT / "lef" / "omwell.lef").items()}
     results = characterize_all(logic_cells(), jobs, log)
     split = split_arcs(results)

@@ -1,12 +1,12 @@
 """What a table run's time step and netlist cost and buy: one characterization deck (a table
-sweep that `make lib` left in build/char/<cell>/) run again with other steps and with its
+sweep that `make lib` left in build/char/lib/<cell>/) run again with other steps and with its
 resistors shorted, each against the same deck at half its step. Prints, per variant, the
 CPU seconds of the run and the largest difference over the deck's points of its output
 edges' delays, their transitions and the charge drawn from VDD in the first energy window;
 and, from ngspice's own counts of the deck as the characterizer runs it, its time points,
 Newton iterations and where the analysis time goes.
 
-    python -m omwell.stepstudy build/char/omw_dfrtp_1/omw_dfrtp_1_CLK_Q_tt_zero_7x7.sp [--points 28:49]
+    python -m omwell.stepstudy build/char/lib/omw_dfrtp_1/omw_dfrtp_1_CLK_Q_tt_zero_7x7.sp [--points 28:49]
 
 Variants: the fixed step x 1 (the characterizer's), x 2 and x 4; ngspice's truncation error
 control (a smaller charge tolerance, trtol 1, a tighter reltol) with the longest step 4 and

@@ -175,3 +175,31 @@ def test_a_run_past_its_bound_of_time_points_fails_naming_its_deck(tmp_path, mon
     monkeypatch.setattr(bounds, "NGSPICE_POINTS_PER_TMAX", 0.5)  # half the points the run takes
     with pytest.raises(RuntimeError, match=r"reached the bound of 200 time points .*rc_short\.sp: see rc_short\.log"):
         sim.run(RC, tmp_path, "rc_short")
+
+
+RC_CONTROL = """* RC step, its transient from its own .control section
+V1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)
+R1 in out 1k
+C1 out 0 1p
+.control
+{lines}
+echo "DONE $&vout"
+.endc
+.end
+"""
+
+
+def _rc(tmp_path, lines):
+    text = "\n".join(lines + ["let vout = v(out)[length(v(out)) - 1]"])
+    return sim.run_deck(RC_CONTROL.format(lines=text), tmp_path, "rc")
+
+
+def test_a_control_tran_within_its_bound_runs_and_a_stop_when_is_not_the_bound(tmp_path):
+    out = _rc(tmp_path, ["stop when v(out) > 0.5"] + sim.control_tran(10e-12, 4e-9))
+    assert "DONE" in out
+
+
+def test_a_control_tran_past_its_bound_fails_naming_its_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(bounds, "NGSPICE_POINTS_PER_TMAX", 0.2)  # a fifth of the points the run needs
+    with pytest.raises(RuntimeError, match=r"reached the bound of \d+ time points .*rc\.sp"):
+        _rc(tmp_path, sim.control_tran(10e-12, 4e-9))
