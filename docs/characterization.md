@@ -272,7 +272,7 @@ a step by as little, and the value is a run's own tt, printed to 0.1 ps.
 Run before held states (issue 17), on the characterizer of then (`python -m omwell.stepstudy`,
 at 790ac61), from a profile in which half of the cost was the flip-flop's, a third of all of it the flip-flop's bisections (setup, hold,
 recovery, removal at 3 x 3 slews, 10 runs a point). `python -m omwell.stepstudy DECK --points
-A:B` runs one of the characterizer's table decks (from `build/char/`) again with other steps
+A:B` runs one of the characterizer's table decks (from `build/char/lib/`) again with other steps
 and with every resistor shorted, each against the deck at half its step, and gives
 ngspice's own counts of the deck as the characterizer runs it. On the flip-flop's CLK -> Q
 table (tt, zero bias, its 21 points at 0.4 to 1 ns): 58 140 time points, all of the fixed

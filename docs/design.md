@@ -103,14 +103,33 @@ built every cell again (the build stage's time in [Time per stage](#time-per-sta
 ## How outside tools run
 
 Every outside tool (ngspice, kpex, the kit's decks, OpenROAD, sta, the flow) runs through
-`omwell/tool.py`: with stdin on /dev/null (an xdist worker's stdin is its channel to the
-controller) and a time limit, after which the tool's whole process group is killed and the
-check fails naming the command; the KLayout decks and kpex are run once more after a stall.
-A test still running after 30 minutes prints every thread's stack (`faulthandler_timeout`).
+`omwell/tool.py`, with stdin on /dev/null (an xdist worker's stdin is its channel to the
+controller). Work is bounded by counts, never by seconds, each bound named once in
+`omwell/bounds.py` with why: ngspice's time points (`stop after N`, N = 10 per tmax of a
+transient's span, in every deck and every `tran` of a deck's own `.control` section; a run
+that reaches it fails naming its deck) and Newton iterations per point (`itl4`, which
+ngspice raises to 100 whatever is set), the searches' runs and secant steps, the toggle
+bisection's halvings, the column search's steps and the order's rounds, the router's
+rounds, the flow's iterations (`DETAILED_ROUTE_END_ITERATION`, the antenna repairs and
+global routing's congestion iterations, in `flow/designs/omw_demo/config.mk`). The only
+seconds left are hang guards: a tool still running at its guard is killed with its process
+group and fails naming its command and log, and is never run again (until 8dd2997 the
+KLayout decks and kpex were run once more after a stall, which hides a fault). The study
+that chose the ngspice bounds, with the values unchanged to the printed digit and `lib/`
+byte for byte the same: `omwell/bounds.py` and the messages of 81db120 and e88ff42. One
+bound is not built: a transient with a tstart (the held snapshots) counts only its points
+after it (row `bound-before-tstart` of docs/unmet.md). A test still running after 30
+minutes prints every thread's stack (`faulthandler_timeout`), which stops nothing.
 
-Why: one CI run stopped at its 7200 s limit with two tests unfinished, which a clean clone
-here never repeated (560–840 s in three runs; README at b88a043, run not recorded beyond
-that commit). These limits turn such a stall into a named failure.
+Why the guards: one CI run stopped at its 7200 s limit with two tests unfinished, which a
+clean clone here never repeated (560–840 s in three runs; README at b88a043, run not
+recorded beyond that commit). A guard turns such a stall into a named failure.
+
+Repeatable runs: `PYTHONHASHSEED=0` for the suite and every tool it starts (Makefile,
+`.ci/run`), `OR_SEED=42` for the flow (its config), every ngspice run on one thread, each
+characterization's runs in a folder of their own (`build/char/<output>`), every GDS the
+project and the flow write without time stamps (`checks.gds_options()`;
+`flow/gds_nostamp.py` after ORFS's merge).
 
 Jobs follow the cores a process may use (`tool.cores()`, what `nproc` prints), not
 `os.cpu_count()` (2f58622; the failure that led to it is under
