@@ -20,9 +20,13 @@ and `docs/area.md`. `make test` runs every check in the table under [Checks](#ch
 Run `make test` after `make`: it builds nothing again unless a cell source (`cells/`) or a
 module the build imports is newer than `build/.built`.
 
-`.ci/run` is the CI. It installs what it uses (apt packages too), runs `make test` on 2
-cores, and at the end prints the list of unmet figures, [docs/unmet.md](docs/unmet.md), and
-measures each of its rows again. `make release` refuses while that list holds a row.
+`.ci/run` is the CI. It installs what it uses (apt packages too), checks the tools only the
+machine image carries, runs `make test` on 2 cores, and at the end prints the list of unmet
+figures, [docs/unmet.md](docs/unmet.md), with each row measured again in that run. `make
+test` reports each listed miss as a failed test; `python -m omwell.unmet check` judges a
+run's results (`build/unmet/run.json`) against the list, and `.ci/run` is green only when
+every failure is a row and every row holds. `make release VERSION=x.y` refuses while the
+list holds a row.
 
 Other targets:
 
