@@ -165,9 +165,9 @@ def judge(rows: list[Row], run: dict, ci_seconds: float | None = None, ci_cores:
     return verdicts
 
 
-def render(verdicts: list[Verdict]) -> str:
+def render(verdicts: list[Verdict], path: Path = LIST) -> str:
     rows = [v for v in verdicts if v.row is not None]
-    lines = [f"Unmet figures and parts not built ({LIST.relative_to(ROOT)}): {len(rows)} rows", "",
+    lines = [f"Unmet figures and parts not built ({path}): {len(rows)} rows", "",
              "| row | target | listed | this run | verdict |", "|---|---|---|---|---|"]
     for v in rows:
         lines.append(f"| {v.row.id} | {v.row.target} | {v.row.measured} | {v.now} | {v.fault or 'holds'} |")
@@ -212,7 +212,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"unmet list: the run's results {args.run} cannot be read ({err}): no row is measured again",
               file=sys.stderr)
     verdicts = judge(rows, run, args.ci_seconds, args.ci_cores)
-    print(render(verdicts), end="")
+    print(render(verdicts, args.list.relative_to(ROOT) if args.list.is_relative_to(ROOT) else args.list), end="")
     return 1 if any(v.fault for v in verdicts) else 0
 
 

@@ -321,6 +321,17 @@ characterized on 2 cores of its own (1880 and 1937 s for the characterization al
 regenerated `lib/` byte for byte, as the CI run's regeneration test did (details: "The
 characterization's cost: design notes", section "Regeneration on clean clones").
 
+Run: `HOME=$(mktemp -d) bash .ci/run` on a clean clone at 08f047b (`.ci/run` now installs
+its apt packages, checks the machine image and pins `make test` to two cores itself):
+green, 764 passed and 64 failed, every failure a row of docs/unmet.md and every row holding,
+in **4446 s on 2 cores: not met (row `ci-time`)**. The apt packages, venvs, build and
+extraction took 656 s (01:01:48 to 01:12:44 by the log's clock), the suite 3998 s; per stage
+(test seconds summed over both workers): the Liberty regeneration 3737, independent arcs
+1511, between points 1203, limits 454, block 238, proof (with the toggle rates beside the
+kit) 181, extracted function and DC 151, DRC and LVS 95, unit 63. The regeneration was the
+last to end: its own pool of 2 ngspice runs shared the two cores with the other worker's
+tests for most of its length, so it took 3737 s against 2986 s at 95d9520.
+
 ### The next release on 2 cores
 
 Projection from the 925d68d run above (README at 925d68d): with 9 Liberty files instead of
