@@ -63,6 +63,10 @@ CONSTRAINT_SEARCH_RUNS = 20  # liberty.MAX_RUNS: runs of one constraint or pulse
 LIMIT_SECANT_STEPS = 3  # liberty.LIMIT_ITERATIONS: secant steps of a max_capacitance search
 DRIVEN_SECANT_STEPS = 3  # tests/independent/bench.DRIVEN_ITERATIONS: secant steps on a driven stage's load
 
+# canon.canonical: namings tried where colour refinement leaves nodes tied (each tied node
+# in turn, the smallest text kept); the library's cells need one each
+CANON_LEAVES = 64
+
 ROUTE_ROUNDS = 40  # route.Router.route: negotiation rounds (PathFinder) before it gives up
 ROUTE_STALL_ROUNDS = 8  # route.Router.route: rounds without fewer clashes before it gives up
 SWITCH_SIM_PASSES = 2000  # switchsim.settle: passes of the switch-level model until it settles

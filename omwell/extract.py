@@ -1,5 +1,7 @@
 """RC extraction of each cell with klayout-pex (2.5D, RC) inside END|TAP|cell|TAP|END, the
-frame its p-wells need, into build/pex/<cell>/. kpex runs the kit's LVS first.
+frame its p-wells need, into build/pex/<cell>/. kpex runs the kit's LVS first. Every
+simulation reads the netlist in canonical form (omwell/canon.py), build/pex/<cell>/<cell>.spice:
+kpex returns one layout in several forms, and ngspice's last digits follow the form.
 
     python -m omwell.extract [cells...]
 """
@@ -13,7 +15,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bounds, build, cdl, checks, sim, tool
+from . import bounds, build, canon, cdl, checks, sim, tool
 
 ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
@@ -47,11 +49,12 @@ def _extract(cell: str, out: Path, mode: str) -> Path:
     run = out / cell
     with _KDB:
         gds = checks.lvs_wrapper(ROOT / "build" / "gds", cell, run / f"{cell}.gds")
-    return _kpex(gds, ROOT / "build" / "cdl" / f"{cell}.cdl", cell, mode, run)
+    schematic = ROOT / "build" / "cdl" / f"{cell}.cdl"
+    return canon.write(_kpex(gds, schematic, cell, mode, run), schematic, cell, run / f"{cell}.spice")
 
 
 def _kpex(gds: Path, schematic: Path, cell: str, mode: str, run: Path) -> Path:
-    """kpex (2.5D, run steady) on one cell into run/kpex; returns its netlist."""
+    """kpex (2.5D, run steady) on one cell into run/kpex; returns its netlist as kpex wrote it."""
     cmd = STEADY + [KPEX, "--pdk", "ihp-sg13g2", "--gds", gds, "--cell", cell, "--schematic", schematic,
                     "--2.5D", "--mode", mode, "--out-dir", run / "kpex"]
     proc = tool.run(cmd, bounds.KPEX_HANG_S, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log")
@@ -62,13 +65,13 @@ def _kpex(gds: Path, schematic: Path, cell: str, mode: str, run: Path) -> Path:
 
 
 def cached(cell: str, out: Path = ROOT / "build" / "pex") -> Path:
-    """The cell's extracted netlist, made once (a lock keeps parallel workers from
-    extracting the same cell twice) and again whenever the layout is newer."""
+    """The cell's extracted netlist in canonical form, made once (a lock keeps parallel
+    workers from extracting the same cell twice) and again whenever the layout is newer."""
     with _only_one(out, cell):
-        found = sorted((out / cell).glob("kpex/*/*_k25d_pex_netlist.spice"))
+        netlist = out / cell / f"{cell}.spice"
         gds = ROOT / "build" / "gds" / f"{cell}.gds"
-        if found and found[0].stat().st_mtime > gds.stat().st_mtime:
-            return found[0]
+        if netlist.exists() and netlist.stat().st_mtime > gds.stat().st_mtime:
+            return netlist
         return _extract(cell, out, "RC")
 
 
@@ -103,9 +106,9 @@ def extract_kit(cell: str, out: Path = ROOT / "build" / "pex" / "kit", mode: str
     run = out / cell
     with _only_one(out, cell):
         run.mkdir(parents=True, exist_ok=True)
-        found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
-        if found:
-            return found[0]
+        netlist = run / f"{cell}.spice"
+        if netlist.exists():
+            return netlist
         with _KDB:
             lay = kdb.Layout()
             lay.read(str(KIT / "gds" / "sg13g2_stdcell.gds"))
@@ -115,4 +118,5 @@ def extract_kit(cell: str, out: Path = ROOT / "build" / "pex" / "kit", mode: str
         text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
         start = text.index(f".SUBCKT {cell} ")
         (run / f"{cell}.cdl").write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
-        return _kpex(run / f"{cell}.gds", run / f"{cell}.cdl", cell, mode, run)
+        raw = _kpex(run / f"{cell}.gds", run / f"{cell}.cdl", cell, mode, run)
+        return canon.write(raw, run / f"{cell}.cdl", cell, netlist)

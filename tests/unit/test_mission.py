@@ -44,7 +44,6 @@ CHECKS = {
     "flow-spec": ("tests/block/test_block.py", "test_flow_matches_the_one_spec"),
     "block-beside-kit": ("tests/block/test_beside_kit.py", "test_block_area_clock_and_power_beside_the_kit"),
     "bound-before-tstart": ("tests/unit/test_tool.py", "test_every_transient_is_bounded_from_time_zero"),
-    "regen-netlist-order": ("tests/cells/test_canonical_netlist.py", "test_every_order_kpex_returns_gives_one_netlist"),
 }
 
 

@@ -232,10 +232,10 @@ Omwell", both in the project's shared design notes; "Independent checks of the L
 files" (the notes of `tests/independent`). The reasons behind each check and how it works:
 [design notes, "The checks in detail"](docs/design.md#the-checks-in-detail).
 
-One known limit of the regeneration check (row `regen-netlist-order` of docs/unmet.md):
-klayout-pex does not always give the sense latch's netlist in the same element order, one
-printed delay of 196 depends on that order, and a clone whose order differs from the one
-`lib/` was made from fails the byte-for-byte comparison ([design notes, "Repeatability"](docs/design.md#repeatability)).
+Every simulation reads a cell's extracted netlist in one canonical form
+(`build/pex/<cell>/<cell>.spice`, `omwell/canon.py`): klayout-pex returns one layout in
+several forms (element order, net numbers, source and drain swapped, port order), and
+ngspice's last digits follow the form ([design notes, "Repeatability"](docs/design.md#repeatability)).
 
 ## Corners and biases
 

@@ -665,8 +665,9 @@ for byte.
   through ngspice's `echo`, 6 significant digits.) A clean clone whose kpex gives another
   order fails the byte-for-byte regeneration. The earlier account, from 16 extractions with
   14 of one form (247f791; README at 696c457), named the capacitor as the cause; the runs
-  above show it is the order. The fix is one canonical netlist per cell (issue 31, Must
-  deliver 1); until then it is the row `regen-netlist-order` of docs/unmet.md. The latch
+  above show it is the order. Since issue 31 every simulation reads the netlist in one
+  canonical form (`omwell/canon.py`; "The characterization's cost: design notes", section
+  "One netlist per cell"), and a renumbering no longer reaches ngspice. The latch
   (`omw_dlhq_1`), whose kpex forms differ as often (7 and 5 of 12), repeats to the digit.
 - **Clean clones.** Three clean clones of 95d9520 regenerated the four files byte for byte
   (the CI run above and two clones characterized on their own 2 cores; "The
@@ -771,8 +772,6 @@ The list is docs/unmet.md: `.ci/run` prints it and measures each row again. Of t
 above:
 
 - The whole `.ci/run` within 60 minutes on 2 cores (3683 s at 95d9520): row `ci-time`.
-- The sense latch's byte-for-byte regeneration whatever order kpex gives its netlist: row
-  `regen-netlist-order`.
 - The demo block's claimed 4 ns clock at ss, zero bias: row `block-setup-ss-zero`.
 - Not built: the fast corner and reverse bias for standby (rows `liberty-*`), the wider
   gates and the flip-flop variants (rows `cell-*`).

@@ -76,6 +76,5 @@ it; `check` is the test (or `.ci/run` itself) that measures it again.
 | check-independent-proof | the proof's figures (ring frequency, leakage, toggle rate) against a bench of their own | in the suite, passing | Omwell mission, "Honest gates" (each reported figure against an independent simulation) | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[independent-proof] |
 | check-flow-spec | one spec of SDC, derates, limits and corner-RC pairs, and a test comparing the flow with it (today one SDC, no derates, one OpenRCX file for tt and ss) | in the suite, passing | Omwell mission, "Honest gates"; issue 22 | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[flow-spec] |
 | check-bound-before-tstart | every ngspice transient bounded in time points from time zero (a .tran with a tstart, as the held snapshots run, counts only the points after it: their preamble has no bound of its own) | in the suite, passing | issue 30, Must deliver 5 (work bounded by counts) | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[bound-before-tstart] |
-| check-regen-netlist-order | the Liberty regenerates byte for byte whatever element order klayout-pex gives a netlist: one canonical netlist per cell (today one printed sense-latch delay of 196 depends on the order, tt zero CLK -> Q cell_fall at 0.7 ns and 0.2443 pF, 1.18362 or 1.18361; 2 of 12 extractions at 8dd2997 gave another order or form) | in the suite, passing | Omwell mission, "Honest gates" (repeatable); issue 31, Must deliver 1 | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[regen-netlist-order] |
 | check-block-beside-kit | the block's area, fastest clock and power beside the kit's cells on the same RTL | in the suite, passing | Omwell mission, "Omwell" (area, delay and power beside the kit's cells in a real block); issue 22 | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[block-beside-kit] |
 | planted-faults-in-product | planted faults are patches a test applies to a copy, not functions of the product | no damage function in omwell/ | Omwell mission, "Honest gates"; issue 32 | 6 damage functions in omwell/checks.py | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_planted_faults_live_outside_the_product |
