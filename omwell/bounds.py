@@ -58,9 +58,9 @@ ORDER_ROUNDS = 20
 # what the one before added)
 ROUTE_SHAPE_PASSES = 3
 
-# The searches of liberty and tests/independent/bench, which read them under these names:
-CONSTRAINT_SEARCH_RUNS = 20  # liberty.MAX_RUNS: runs of one constraint or pulse-width point
-LIMIT_SECANT_STEPS = 3  # liberty.LIMIT_ITERATIONS: secant steps of a max_capacitance search
+# The searches of the characterizer and tests/independent/bench, which read them under these names:
+CONSTRAINT_SEARCH_RUNS = 20  # sequential.MAX_RUNS: runs of one constraint or pulse-width point
+LIMIT_SECANT_STEPS = 3  # tables.LIMIT_ITERATIONS: secant steps of a max_capacitance search
 DRIVEN_SECANT_STEPS = 3  # tests/independent/bench.DRIVEN_ITERATIONS: secant steps on a driven stage's load
 
 ROUTE_ROUNDS = 40  # route.Router.route: negotiation rounds (PathFinder) before it gives up

@@ -15,7 +15,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import liberty, verilog
+from . import liberty, sequential, verilog
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 CONSTRAINTS = ("rise_constraint", "fall_constraint")
@@ -77,17 +77,17 @@ def _resolutions(cell: str, pin: str, timing_type: str, edge: str) -> list[float
     """The search resolution (ns) of each point of a constraint table, or None."""
     spec = verilog.definition(liberty.ROOT / "cells" / cell)
     seq = spec.get("sequential")
-    probe = seq and liberty.sequential_probes(seq).get((pin, timing_type, edge))
+    probe = seq and sequential.sequential_probes(seq).get((pin, timing_type, edge))
     if not probe:
         return None
-    return [liberty.search_range(probe, cs, ds)[2] * 1e9 for cs, ds in liberty._constraint_points()]
+    return [sequential.search_range(probe, cs, ds)[2] * 1e9 for cs, ds in sequential._constraint_points()]
 
 
 def _pulse_resolution(cell: str, pin: str, key: str) -> float | None:
     spec = verilog.definition(liberty.ROOT / "cells" / cell)
     seq = spec.get("sequential")
-    probe = seq and liberty.sequential_probes(seq).get((pin, "min_pulse_width", key.rsplit("_", 1)[1]))
-    return liberty.search_range(probe, liberty.PULSE_SLEW, liberty.PULSE_SLEW)[2] * 1e9 if probe else None
+    probe = seq and sequential.sequential_probes(seq).get((pin, "min_pulse_width", key.rsplit("_", 1)[1]))
+    return sequential.search_range(probe, sequential.PULSE_SLEW, sequential.PULSE_SLEW)[2] * 1e9 if probe else None
 
 
 def compare(old_dir: Path, new_dir: Path) -> dict[str, Kind]:

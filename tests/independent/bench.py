@@ -1,8 +1,9 @@
 """Benches of their own for the Liberty's arcs, limits and pin capacitances: decks, stimuli
-and measurements written here, apart from omwell/liberty.py. From the project they take only
-the extracted netlists (omwell.extract), the kit models, corners and well biases
-(omwell.sim.header), the ngspice runner (omwell.sim.run, run_deck) with its bound on a
-control section's transients (omwell.sim.control_tran), and the counts of omwell.bounds.
+and measurements written here, apart from the characterizer's (omwell/liberty.py and its
+modules). From the project they take only the extracted netlists (omwell.extract), the kit
+models, corners and well biases (omwell.sim.header), the ngspice runner (omwell.sim.run,
+run_deck) with its bound on a control section's transients (omwell.sim.control_tran), and
+the counts of omwell.bounds.
 
 Input edges are shaped as a real driver's: the output edge of the 4th omw_inv_1 in a chain
 of five (each stage loaded with 10 fF, the first driven by a linear 50 ps ramp), simulated

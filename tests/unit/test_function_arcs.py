@@ -4,7 +4,7 @@ conditional paths from the same states; the characterizer's worst-of-states defa
 its split threshold; the held states (omwell/held.py) the storing cells' runs start from."""
 from pathlib import Path
 
-from omwell import cdl, function, held, liberty, verilog
+from omwell import cdl, function, held, libwriter, verilog
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -51,17 +51,17 @@ def _state(value: float, edge_value: float) -> tuple:
 def test_default_is_the_worst_state_at_every_point():
     a = ((), "", {"cell_rise": [[1.0, 5.0]], "cell_fall": [[2.0, 2.0]], "loads": [1, 2], "slews": [1]})
     b = ((), "", {"cell_rise": [[3.0, 4.0]], "loads": [1, 2], "slews": [1]})
-    top = liberty.worst([a, b])
+    top = libwriter.worst([a, b])
     assert top["cell_rise"] == [[3.0, 5.0]] and top["cell_fall"] == [[2.0, 2.0]]
 
 
 def test_split_threshold_just_past_and_just_inside():
-    limit = liberty.SPLIT
+    limit = libwriter.SPLIT
     inside = [_state(1.0, 1.0), _state(1.0 - limit + 1e-4, 1.0)]
     past = [_state(1.0, 1.0), _state(1.0 - limit - 1e-4, 1.0)]
-    assert liberty.spread(inside) <= limit < liberty.spread(past)
+    assert libwriter.spread(inside) <= limit < libwriter.spread(past)
     transition_past = [_state(1.0, 1.0), _state(1.0, 1.0 - limit - 1e-4)]
-    assert liberty.spread(transition_past) > limit
+    assert libwriter.spread(transition_past) > limit
 
 
 def test_held_states_are_defined_and_cover_both_stored_values():

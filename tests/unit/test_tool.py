@@ -110,13 +110,12 @@ def test_the_counts_of_searches_come_from_bounds():
 
 
 def test_the_counts_read_under_names_of_their_own_come_from_bounds():
-    """liberty's and the independent bench's counts, under the names those modules use."""
-    from omwell import liberty
-    text = inspect.getsource(liberty)
-    assert "MAX_RUNS = bounds.CONSTRAINT_SEARCH_RUNS" in text
-    assert "LIMIT_ITERATIONS = bounds.LIMIT_SECANT_STEPS" in text
-    assert liberty.MAX_RUNS == bounds.CONSTRAINT_SEARCH_RUNS
-    assert liberty.LIMIT_ITERATIONS == bounds.LIMIT_SECANT_STEPS
+    """The characterizer's and the independent bench's counts, under the names those modules use."""
+    from omwell import sequential, tables
+    assert "MAX_RUNS = bounds.CONSTRAINT_SEARCH_RUNS" in inspect.getsource(sequential)
+    assert "LIMIT_ITERATIONS = bounds.LIMIT_SECANT_STEPS" in inspect.getsource(tables)
+    assert sequential.MAX_RUNS == bounds.CONSTRAINT_SEARCH_RUNS
+    assert tables.LIMIT_ITERATIONS == bounds.LIMIT_SECANT_STEPS
     bench = ast.parse((ROOT / "tests" / "independent" / "bench.py").read_text())
     driven = [ast.unparse(n.value) for n in bench.body if isinstance(n, ast.Assign)
               and any(isinstance(t, ast.Name) and t.id == "DRIVEN_ITERATIONS" for t in n.targets)]

@@ -79,7 +79,7 @@ the constraints agree with the bisections within their resolution (below).
 
 ## The searches
 
-Each constraint and pulse width is one ngspice run of control code (`liberty.search`):
+Each constraint and pulse width is one ngspice run of control code (`sequential.search`):
 
 - **The measure** of a run is the logarithm of Q's push-out past its reference delay over
   the push-out that fails (10 % of the delay), or for the latch's hold and the removal of

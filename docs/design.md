@@ -393,6 +393,18 @@ well-kept candidates, but neither knows bias pins: the cells have `VPW` and `VNW
 ngspice on the klayout-pex extracted netlists (`omwell/extract.py`; every run's set-up from
 `omwell/sim.py`).
 
+`omwell/liberty.py` is the command (`python -m omwell.liberty`): it lists every cell's
+runs, schedules them in a pool of jobs, spot-checks a table and writes the files. The
+measurements are modules by kind:
+
+| module | what it holds |
+|---|---|
+| `omwell/stimulus.py` | the driver's edge shape, the sources made of it or of plain ramps, the held states' preambles, a run's step; `RUNS`, the run folder `generate` sets |
+| `omwell/tables.py` | the delay, transition and energy tables of an arc (`tables`), the combinational benches, each output's max_capacitance (`limit`) |
+| `omwell/sequential.py` | the storing cells' clock and clear benches, the sense latch's, and the constraint and pulse-width searches (`search`) |
+| `omwell/pins.py` | the input pin capacitances and the leakages |
+| `omwell/libwriter.py` | the Liberty file of one corner and bias (`write_lib`): worst and split arcs, mean power, number formats |
+
 ### Corners and the forward bias
 
 tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C), each at zero bias (`VPW` 0 V, `VNW` = VDD) and

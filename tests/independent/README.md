@@ -1,9 +1,10 @@
 # Independent checks of the Liberty files
 
-The characterizer (`omwell/liberty.py`) writes the Liberty files; the checks here judge them
-with code of their own, so that a fault in the characterizer's measurement is not repeated
-by the check that should find it. From the project they take only the extracted netlists
-(`omwell.extract`), the kit models, corners and biases and the ngspice runner (`omwell.sim`).
+The characterizer (`omwell/liberty.py` and its modules) writes the Liberty files; the
+checks here judge them with code of their own, so that a fault in the characterizer's
+measurement is not repeated by the check that should find it. From the project they take
+only the extracted netlists (`omwell.extract`), the kit models, corners and biases and the
+ngspice runner (`omwell.sim`).
 `OMWELL_LIB_DIR=<dir>` points them at another set of files (a trial run), else `lib/`; the
 set is every corner and bias by name (`arcset.LIBS`), so a file missing from it fails.
 
