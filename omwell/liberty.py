@@ -1,4 +1,4 @@
-"""The characterizer: every cell's runs from its extracted netlist, scheduled, and the Liberty files written.
+"""The characterizer: every cell's runs, scheduled, and the Liberty files written.
 
 Every ngspice run is a batch: all table points of an arc's output edge in one run
 (`alterparam`, `reset`, `tran` in a `.control` loop), every pin capacitance of a cell (of a
