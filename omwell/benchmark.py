@@ -43,6 +43,7 @@ STAGES = {
     "views": Stage(("tests/cells/test_views.py", "tests/cells/test_aims.py"), "cell"),
     "extracted function and DC": Stage(("tests/cells/test_extracted_function.py",
                                         "tests/cells/test_extracted_dc.py"), "logic cell x corner x bias"),
+    "canonical netlists": Stage(("tests/cells/test_canonical_netlist.py",), "cell with devices"),
     "sense latch": Stage(("tests/cells/test_senselatch.py",), "corner x bias"),
     "Liberty in OpenSTA and spot checks": Stage(("tests/cells/test_liberty.py", "tests/cells/test_held.py"), "logic cell"),
     "Liberty arcs (independent)": Stage(("tests/independent/test_arcs.py",), "logic cell x corner x bias"),

@@ -37,7 +37,8 @@ NGSPICE_CUTS_PER_POINT = 13
 # (in ngspice 45 a breakpoint outlives its run until `delete` or `reset`, and `stop after`
 # counts each run's points afresh: a bound left standing would stop a longer run after it).
 # A run whose stop is a vector (the constraint searches' `$&tstop`) takes N from the latest
-# stop it can have. ngspice counts only the points from a run's tstart on: the held
+# stop it can have. A run under ngspice's own error control (the table sweeps: a tmax above
+# their step) takes N as a run at its `bound` step would (its fixed step of before). ngspice counts only the points from a run's tstart on: the held
 # snapshot's preamble, before its tstart, is not counted.
 NGSPICE_POINTS_PER_TMAX = 10
 

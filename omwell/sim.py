@@ -112,7 +112,8 @@ def tran_points(step: float, stop: float, start: float = 0.0, tmax: float | None
 
 
 def control_tran(step: float | str, stop: float | str, start: float | str | None = None,
-                 tmax: float | str | None = None, longest: float | None = None) -> list[str]:
+                 tmax: float | str | None = None, longest: float | None = None,
+                 bound: float | None = None) -> list[str]:
     """The control lines of one transient in a deck's own .control section, bounded as a deck
     without one is (`bounded`): `stop after N` (tran_points), the `tran`, then `delete all`.
     A time given as a string goes into the `tran` as it is (a SPICE number, or a vector as
@@ -134,7 +135,10 @@ def control_tran(step: float | str, stop: float | str, start: float | str | None
     vector = [k for k, w in enumerate(words) if w.startswith("$")]
     if vector and (vector != [1] or longest is None):
         raise ValueError(f"tran {' '.join(words)}: only the stop may be a vector, with the latest it can be")
-    points = tran_points(*[longest if k in vector else _number(w) for k, w in enumerate(words)])
+    times = [longest if k in vector else _number(w) for k, w in enumerate(words)]
+    # a run under ngspice's error control (a tmax above its step) may take as many points
+    # as a run at the step `bound`: N is that run's
+    points = tran_points(*times) if bound is None else tran_points(bound, times[1], times[2] if len(times) > 2 else 0.0)
     return [f"stop after {points}", f"tran {' '.join(words)}", "delete all"]
 
 

@@ -1,17 +1,19 @@
 """What a table run's time step and netlist cost and buy: one characterization deck (a table
-sweep that `make lib` left in build/char/lib/<cell>/) run again with other steps and with its
-resistors shorted, each against the same deck at half its step. Prints, per variant, the
-CPU seconds of the run and the largest difference over the deck's points of its output
-edges' delays, their transitions and the charge drawn from VDD in the first energy window;
-and, from ngspice's own counts of the deck as the characterizer runs it, its time points,
-Newton iterations and where the analysis time goes.
+sweep that `make lib` left in build/char/lib/<cell>/) run again with other step settings and
+with its resistors shorted, each against the same deck at a fixed step a quarter of the
+point's step. Prints, per variant, ngspice's Newton iterations and time points (counts: the
+same on any machine, unlike CPU seconds), its CPU seconds, and the largest difference over
+the deck's points of its output edges' delays, their transitions and the charge drawn from
+VDD in the first energy window.
 
-    python -m omwell.stepstudy build/char/lib/omw_dfrtp_1/omw_dfrtp_1_CLK_Q_tt_zero_7x7.sp [--points 28:49]
+    python -m omwell.stepstudy build/char/lib/omw_mux2_1/omw_mux2_1_S_rise_X_A00_A11_tt_zero_7x7.sp [--points 28:49]
 
-Variants: the fixed step x 1 (the characterizer's), x 2 and x 4; ngspice's truncation error
-control (a smaller charge tolerance, trtol 1, a tighter reltol) with the longest step 4 and
-8 times the fixed one; every resistor of the extracted netlist shorted. Why the
-characterizer keeps its fixed step and netlist: README, "Cost of the characterization".
+Variants: the characterizer's own (ngspice's error control, tables.TABLE_OPTIONS, the
+longest step an eighth of the slew); a fixed step at the point's step x 1 (the
+characterizer's before issue 31) and x 1.5; the error control at ngspice's default charge
+tolerance and at looser settings; every resistor of the extracted netlist shorted. Why the
+characterizer runs as it does: "The characterization's cost: design notes", section "The
+table sweeps' step".
 """
 from __future__ import annotations
 
@@ -21,31 +23,42 @@ import resource
 import sys
 from pathlib import Path
 
-from . import sim
+from . import sim, tables
 
-VARIANTS = {  # name: (step factor, longest step factor or None for fixed, options, resistors shorted)
-    "fixed x 0.5 (reference)": (0.5, None, "", False),
-    "fixed x 1 (the characterizer's)": (1, None, "", False),
-    "fixed x 2": (2, None, "", False),
-    "fixed x 4": (4, None, "", False),
-    "LTE chgtol=1e-16 trtol=1, tmax x 4": (1, 4, "chgtol=1e-16 trtol=1", False),
-    "LTE chgtol=1e-18 reltol=1e-4, tmax x 4": (1, 4, "chgtol=1e-18 reltol=1e-4", False),
-    "LTE chgtol=1e-18 reltol=2e-4, tmax x 8": (1, 8, "chgtol=1e-18 reltol=2e-4", False),
-    "fixed x 1, resistors shorted": (1, None, "", True),
+# name: (fixed step factor, or None for the error control; its options; the longest step
+# as slews per step; resistors shorted)
+VARIANTS = {
+    "fixed x 0.25 (reference)": (0.25, "", None, False),
+    "the characterizer's": (None, tables.TABLE_OPTIONS.removeprefix(".option "), tables.TMAX_PER_SLEW, False),
+    "fixed x 1 (before issue 31)": (1, "", None, False),
+    "fixed x 1.5": (1.5, "", None, False),
+    "error control, chgtol 1e-14 (default)": (None, "", tables.TMAX_PER_SLEW, False),
+    "error control, chgtol 1e-17 trtol 1": (None, "chgtol=1e-17 trtol=1", tables.TMAX_PER_SLEW, False),
+    "the characterizer's, resistors shorted": (None, tables.TABLE_OPTIONS.removeprefix(".option "),
+                                               tables.TMAX_PER_SLEW, True),
 }
-COUNTS = {"Transient timepoints": "time points", "Transient iterations": "Newton iterations",
-          "Transient analysis time": "analysis s", "Matrix load time": "device evaluation s",
-          "Matrix factor time": "matrix factoring s"}
+COUNTS = {"Transient iterations": "Newton iterations", "Transient timepoints": "time points"}
 
 
-def variant(deck: str, factor: float, longest: float | None, options: str) -> str:
-    def tran(m):
-        step = float(m.group(2))
-        tail = f" 0 {step * longest:g}" if longest else ""
-        return f"{m.group(1)}tran {step * factor:g} {m.group(3)}{tail}"
+def variant(deck: str, factor: float | None, options: str, per_slew: float | None) -> str:
+    """The deck with every point's `tran` at a fixed step (its step x factor), or under the
+    error control with `options` and the longest step slew / per_slew (at least its step);
+    each point's bound on time points four times the characterizer's."""
+    deck = re.sub(r"^\.option chgtol.*\n", "", deck, flags=re.M)
     if options:
-        deck = deck.replace(".option klu", f".option klu {options}")
-    return re.sub(r"^(\s*)tran (\S+) (\S+)$", tran, deck, flags=re.M)
+        deck = deck.replace(".control\n", f".option {options}\n.control\n", 1)
+    out, slew = [], None
+    for line in deck.splitlines():
+        if m := re.match(r"alterparam tslew=(\S+)", line):
+            slew = float(m.group(1))
+        if m := re.match(r"^tran (\S+) (\S+)(?: \S+ \S+)?$", line):
+            step = float(m.group(1))
+            line = (f"tran {step * factor:g} {m.group(2)}" if factor is not None
+                    else f"tran {step:g} {m.group(2)} 0 {max(step, slew / per_slew):g}")
+        if m := re.match(r"^stop after (\d+)$", line):
+            line = f"stop after {int(m.group(1)) * 4}"
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def shorted(netlist: str) -> str:
@@ -114,31 +127,27 @@ def main(argv=None) -> int:
     include = re.search(r"^\.include (\S+)$", deck, re.M)
     (folder / "shorted.spice").write_text(shorted(Path(include.group(1)).read_text()))
     results = {}
-    for name, (factor, longest, options, short) in VARIANTS.items():
-        text = variant(deck, factor, longest, options)
+    for name, (factor, options, per_slew, short) in VARIANTS.items():
+        text = variant(deck, factor, options, per_slew).replace("destroy all\n", "rusage all\ndestroy all\n")
         if short:
             text = text.replace(include.group(0), f".include {(folder / 'shorted.spice').resolve()}")
-        if name.startswith("fixed x 1 ("):  # ngspice's counts of every point
-            text = text.replace("destroy all\n", "rusage all\ndestroy all\n")
         results[name] = run(text, folder, re.sub(r"\W+", "_", name).strip("_"))
-    reference = results["fixed x 0.5 (reference)"][0]
+    reference = results["fixed x 0.25 (reference)"][0]
     # each point's measures: per output edge a delay and a transition (trig/targ), then per
     # energy window the charges of VDD, VNW and VPW and two levels
     first = deck.split(".control\n")[1].split("destroy all")[0]
     edges = sum(1 for line in first.splitlines() if line.startswith("meas tran") and " trig " in line)
     columns = [range(0, edges, 2), range(1, edges, 2), [edges]]
-    print(f"{args.deck.name}, points {args.points}: CPU seconds and the largest difference from the run at "
-          "half the step in delay, transition and VDD charge")
-    for name, (found, cpu, _) in results.items():
+    print(f"{args.deck.name}, points {args.points}: Newton iterations, time points, CPU seconds and the "
+          "largest difference from the reference in delay, transition and VDD charge")
+    for name, (found, cpu, stdout) in results.items():
+        counts = [sum(float(m) for m in re.findall(rf"^{key} = (\S+)", stdout, re.M)) for key in COUNTS]
         if len(found) != len(reference) or not found:
-            print(f"{name:42s} {cpu:7.1f} s  (not every point measured)")
+            print(f"{name:42s} {counts[0]:9.0f} {counts[1]:8.0f} {cpu:7.1f} s  (not every point measured)")
             continue
         worst = [max(abs(p[k] / r[k] - 1) for p, r in zip(found, reference) for k in ks if r[k]) for ks in columns]
-        print(f"{name:42s} {cpu:7.1f} s  " + "  ".join(f"{w * 100:6.2f} %" for w in worst))
-    _, cpu, stdout = results["fixed x 1 (the characterizer's)"]
-    counts = {label: sum(float(m) for m in re.findall(rf"^{key} = (\S+)", stdout, re.M)) for key, label in COUNTS.items()}
-    print(f"the characterizer's run, {len(reference)} points, {cpu:.1f} CPU s: "
-          + ", ".join(f"{label} {value:.4g}" for label, value in counts.items()))
+        print(f"{name:42s} {counts[0]:9.0f} {counts[1]:8.0f} {cpu:7.1f} s  "
+              + "  ".join(f"{w * 100:6.2f} %" for w in worst))
     return 0
 
 

@@ -15,12 +15,19 @@ SLEWS = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.4e-9, 0.7e-9, MAX_TRANSITION)
 # Loads of an output's tables as fractions of its max_capacitance in that file: dense at
 # small loads (where the input slew still sets the delay), up to the limit itself.
 LOAD_FRACTIONS = (0.005, 0.02, 0.05, 0.12, 0.25, 0.5, 1.0)
-# The table sweeps' time step is fixed per point (ngspice's truncation error control does
-# not act on these cells: its charge tolerance, 1e-14 C, is above a few-fF node's charge, so
-# the step is the largest step), an eighth of the shortest output edge the point can have
-# (at 10 ps steps a 10 ps edge came out 17 % long, at 5 ps 5 %). A fixed step also repeats:
-# a step that followed the edges (a smaller chgtol) followed the netlist's element order,
-# which klayout-pex does not repeat, and moved the tables in the fifth digit between clones.
+# The table sweeps' time step (issue 31): ngspice's own truncation error control with the
+# tolerances below, its longest step an eighth of the input's slew (never under the fixed
+# step a point had before), its first step and its bound on time points that fixed step: an
+# eighth of the shortest output edge the point can have (at 10 ps steps a 10 ps edge came
+# out 17 % long, at 5 ps 5 %). At ngspice's default charge tolerance (1e-14 C, above a
+# few-fF node's charge) the error control does not act, and a 1 ns input edge sampled
+# every eighth of its slew left transitions 70 to 270 % off; at these, against a fixed step
+# a quarter as long, delays within 0.4 %, transitions 1.4 %, charges 0.3 % on the studied
+# decks, in 0.49 to 0.70 of the fixed step's Newton iterations ("The characterization's
+# cost: design notes", section "The table sweeps' step"). The step follows the netlist's
+# order of elements in its last digits: every run reads the canonical netlist (omwell/canon.py).
+TABLE_OPTIONS = ".option chgtol=1e-17 trtol=1 reltol=3e-4"
+TMAX_PER_SLEW = 8
 STEP_PER_EDGE = 8
 MIN_STEP, MAX_STEP = 1e-12, 25e-12
 # How long an output takes to settle after its input's 50 % point: the cell's own delay,
@@ -122,7 +129,8 @@ def _sweep(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, slew
     and the output's voltage at its start and its highest."""
     shape = driver_shape(corner, bias)
     name = f"{bench.name}_{corner.name}_{bias.name}_{len(slews)}x{len(loads)}"
-    lines = _deck(bench, corner, bias, name, run_dir) + _start_lines(bench)
+    lines = _deck(bench, corner, bias, name, run_dir)
+    lines = lines[:-1] + [TABLE_OPTIONS] + lines[-1:] + _start_lines(bench)
     n_meas = len(bench.meas) + 5
     for s in slews:
         for j, c in enumerate(loads):
@@ -134,7 +142,8 @@ def _sweep(bench: Bench, corner: sim.Corner, bias: sim.Bias, run_dir: Path, slew
             # load is a device value, which `alter` sets without one: one reset per slew
             if j == 0:
                 lines += [f"alterparam tslew={s:g}", f"alterparam t1={t['t1']:g}", "reset"]
-            lines += [f"alter cload = {c:g}", *sim.control_tran(t["step"], t["stop"])]
+            lines += [f"alter cload = {c:g}",
+                      *sim.control_tran(t["step"], t["stop"], 0.0, max(t["step"], s / TMAX_PER_SLEW), bound=t["step"])]
             lines += [f"meas tran m{k} {m}" for k, m in enumerate(meas)]
             lines += ['echo "POINT ' + " ".join(f"$&m{k}" for k in range(n_meas)) + '"', "destroy all"]
     lines += [".endc", ".end"]
