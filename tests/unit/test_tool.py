@@ -202,3 +202,21 @@ def test_a_control_tran_past_its_bound_fails_naming_its_deck(tmp_path, monkeypat
     monkeypatch.setattr(bounds, "NGSPICE_POINTS_PER_TMAX", 0.2)  # a fifth of the points the run needs
     with pytest.raises(RuntimeError, match=r"reached the bound of \d+ time points .*rc\.sp"):
         _rc(tmp_path, sim.control_tran(10e-12, 4e-9))
+
+
+def test_a_control_tran_under_error_control_takes_its_bound_from_the_stated_step():
+    """A tmax above the step (ngspice's own step control, as the table sweeps run) takes the
+    bound of a run at the stated `bound` step, not of its tmax."""
+    lines = sim.control_tran(2e-12, 4e-9, 0.0, 100e-12, bound=2e-12)
+    assert lines[:2] == [f"stop after {bounds.NGSPICE_POINTS_PER_TMAX * 2000}", "tran 2e-12 4e-09 0 1e-10"]
+    # without it, the tmax's (at most span / 50: 80 ps)
+    assert sim.control_tran(2e-12, 4e-9, 0.0, 100e-12)[0] == f"stop after {bounds.NGSPICE_POINTS_PER_TMAX * 50}"
+
+
+def test_a_control_tran_under_error_control_past_its_bound_fails(tmp_path, monkeypatch):
+    """The RC step under the error control runs within the bound of its stated step, and
+    fails naming its deck past it (a hundredth of the points allowed: 4 for 4 ns at 10 ps)."""
+    assert "DONE" in _rc(tmp_path, sim.control_tran(10e-12, 4e-9, 0.0, 80e-12, bound=10e-12))
+    monkeypatch.setattr(bounds, "NGSPICE_POINTS_PER_TMAX", 0.01)
+    with pytest.raises(RuntimeError, match=r"reached the bound of 4 time points .*rc\.sp"):
+        _rc(tmp_path, sim.control_tran(10e-12, 4e-9, 0.0, 80e-12, bound=10e-12))

@@ -7,6 +7,55 @@ measures; this page keeps the measurements behind its choices.
 What the characterizer measures and why, and the Liberty section this page cites, are in the
 design notes ([design.md](design.md), section "The Liberty files: how they are made and why").
 
+## One netlist per cell (issue 31)
+
+klayout-pex returns one layout's netlist in several forms. Seen here (issue 30's 12
+extractions of `omw_senselatch_1` at 8dd2997, and the port order of today's extractions):
+the elements in another order, the unnamed nets and sub-nodes under other numbers (`$10`,
+`VSS.$9.Metal2`), a transistor's drain and source exchanged with their areas and
+perimeters, the ports of the `.SUBCKT` line in another order (`omw_inv_1`: `VNW VPW VDD Y A
+VSS`, `omw_inv_8`: `VNW VPW A VDD Y VSS`), and once a different circuit: a 3.54 aF capacitor
+from VSS on the gate of the other of XM5's two fingers. ngspice's results follow the
+element order in their last digits, and at 8dd2997 that moved one printed delay of 196
+(tt, CLK -> Q cell_fall at 0.7 ns and 0.2443 pF: 1.18362 or 1.18361), so a clean clone
+whose kpex gave another order failed the regeneration.
+
+Every simulation now reads the netlist in one canonical form (`omwell/canon.py`, written by
+`omwell.extract` to `build/pex/<cell>/<cell>.spice` beside kpex's own):
+
+- the ports in the order of the cell's CDL;
+- every other node named from the circuit: colour refinement from the ports outward (a
+  node's first colour is its schematic net's name, `''` for kpex's unnamed `$N`; then,
+  until the number of colours stops growing, its colour and the multiset of the elements
+  it touches, each as its model, its values and the colours at its other terminals); a
+  transistor's drain and source share a role but for their own area and perimeter, so an
+  exchange of both is the same element; where nodes still tie, each is tried in turn and
+  the smallest text kept (at most `bounds.CANON_LEAVES` = 64 namings; none of the library's
+  19 netlists has a tie: refinement alone tells every node apart, 0.01 to 0.15 s a cell);
+- a node named `<schematic net>.<k>` (`n.<k>` when unnamed), k in colour order; each
+  transistor's drain and source, each resistor's and capacitor's ends, in node order; the
+  elements sorted and numbered per kind.
+
+The proof (`tests/cells/test_canonical_netlist.py`, every cell with devices, on this run's
+own extraction): kpex's netlist and four forms of it (elements reversed with nets and
+elements renumbered; every drain and source and every R and C turned; ports reversed and
+elements sorted by their text; another header) give the very text the simulations read.
+A capacitor moved to another node, a value changed in its last digit, or a drain and
+source exchanged without their areas give another text (on a small case,
+`tests/cases/canon_nand2.spice`). The same edge from kpex's netlist and from the canonical
+one (`omw_inv_1`, `omw_nand2_1`, `omw_aoi21_1`, tt, 4 fF) gives the same delay and VDD
+charge to the six digits ngspice prints; a copy with one transistor's drain and source
+exchanged without its areas moves them by more than 1e-4, which the test requires of it.
+kpex's own files are not committed (extraction output), so the forms are made from each
+run's netlist by the changes kpex was seen to make; three more extractions of the sense
+latch here (other run folders and environment sizes) gave kpex's first form again.
+
+What the canonical form cannot remove is a different circuit: the capacitor on the other
+finger. Measured at da24d7f (`tests/cells/test_senselatch_forms.py`, since removed: the
+product's limit searches and tables of the decision arcs, tt and ss, zero bias), that
+capacitor moved 2 to 5 simulated delays by 1 fs and no printed value; the one printed
+value that moved then followed the order, which the canonical form now fixes.
+
 ## Held states (issue 29)
 
 Before, every bisection step and table point of a storing cell simulated its whole preamble
