@@ -37,41 +37,41 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A1 → Y rise delay, ps | 90.7 | 79.5 | 128.9 | 112.9 |
-| A1 → Y fall delay, ps | 91.6 | 83.0 | 129.3 | 117.2 |
-| A1 → Y rise transition, ps | 54.8 | 51.5 | 79.2 | 72.2 |
-| A1 → Y fall transition, ps | 61.5 | 58.0 | 89.0 | 82.6 |
-| A1 → Y rise energy, fJ | 12.46 | 12.91 | 9.81 | 10.33 |
+| A1 → Y fall delay, ps | 91.6 | 82.9 | 129.4 | 117.1 |
+| A1 → Y rise transition, ps | 55.0 | 51.5 | 79.5 | 72.2 |
+| A1 → Y fall transition, ps | 61.6 | 58.1 | 89.0 | 82.7 |
+| A1 → Y rise energy, fJ | 12.45 | 12.91 | 9.80 | 10.32 |
 | A1 → Y fall energy, fJ | -0.11 | -0.10 | 0.26 | 0.28 |
 | A2 → Y rise delay, ps | 99.0 | 87.4 | 140.2 | 123.7 |
-| A2 → Y fall delay, ps | 94.1 | 84.0 | 136.0 | 121.8 |
-| A2 → Y rise transition, ps | 60.8 | 57.0 | 88.2 | 80.6 |
-| A2 → Y fall transition, ps | 55.9 | 52.3 | 84.2 | 77.8 |
+| A2 → Y fall delay, ps | 94.1 | 84.0 | 136.0 | 121.7 |
+| A2 → Y rise transition, ps | 60.9 | 57.0 | 88.4 | 80.6 |
+| A2 → Y fall transition, ps | 55.9 | 52.3 | 84.3 | 77.8 |
 | A2 → Y rise energy, fJ | 14.43 | 14.90 | 11.25 | 11.79 |
-| A2 → Y fall energy, fJ | 0.10 | 0.19 | 0.42 | 0.58 |
-| B1 → Y rise delay, ps | 87.0 | 78.3 | 120.1 | 107.0 |
-| B1 → Y fall delay, ps | 70.6 | 63.5 | 97.8 | 88.0 |
-| B1 → Y rise transition, ps | 66.8 | 63.0 | 92.5 | 85.3 |
-| B1 → Y fall transition, ps | 54.0 | 50.8 | 73.7 | 68.8 |
+| A2 → Y fall energy, fJ | 0.09 | 0.19 | 0.42 | 0.58 |
+| B1 → Y rise delay, ps | 87.1 | 78.4 | 120.2 | 107.1 |
+| B1 → Y fall delay, ps | 70.6 | 63.5 | 97.8 | 87.9 |
+| B1 → Y rise transition, ps | 67.0 | 63.0 | 92.8 | 85.4 |
+| B1 → Y fall transition, ps | 54.1 | 50.9 | 73.7 | 68.8 |
 | B1 → Y rise energy, fJ | 8.93 | 9.11 | 7.12 | 7.25 |
-| B1 → Y fall energy, fJ | -1.26 | -1.00 | -0.80 | -0.58 |
-| B1 → Y when `!A1 & !A2` rise delay, ps | 67.2 | 59.8 | 92.3 | 81.7 |
-| B1 → Y when `!A1 & !A2` fall delay, ps | 69.6 | 62.5 | 96.6 | 86.8 |
-| B1 → Y when `!A1 & !A2` rise transition, ps | 51.0 | 48.5 | 67.2 | 62.7 |
-| B1 → Y when `!A1 & !A2` fall transition, ps | 44.8 | 42.3 | 61.3 | 57.3 |
+| B1 → Y fall energy, fJ | -1.26 | -0.98 | -0.80 | -0.58 |
+| B1 → Y when `!A1 & !A2` rise delay, ps | 67.3 | 59.8 | 92.4 | 81.7 |
+| B1 → Y when `!A1 & !A2` fall delay, ps | 69.6 | 62.5 | 96.7 | 86.8 |
+| B1 → Y when `!A1 & !A2` rise transition, ps | 51.4 | 48.7 | 67.6 | 63.0 |
+| B1 → Y when `!A1 & !A2` fall transition, ps | 45.0 | 42.5 | 61.6 | 57.5 |
 | B1 → Y when `!A1 & !A2` rise energy, fJ | 8.22 | 8.42 | 6.58 | 6.71 |
-| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.30 | -1.09 | -0.84 | -0.67 |
-| B1 → Y when `!A1 & A2` rise delay, ps | 77.2 | 69.0 | 107.0 | 94.6 |
-| B1 → Y when `!A1 & A2` fall delay, ps | 70.1 | 63.0 | 97.3 | 87.5 |
-| B1 → Y when `!A1 & A2` rise transition, ps | 62.1 | 58.5 | 84.7 | 78.3 |
-| B1 → Y when `!A1 & A2` fall transition, ps | 44.5 | 42.0 | 60.9 | 56.9 |
+| B1 → Y when `!A1 & !A2` fall energy, fJ | -1.30 | -1.07 | -0.83 | -0.66 |
+| B1 → Y when `!A1 & A2` rise delay, ps | 77.2 | 69.0 | 107.1 | 94.6 |
+| B1 → Y when `!A1 & A2` fall delay, ps | 70.1 | 62.9 | 97.3 | 87.5 |
+| B1 → Y when `!A1 & A2` rise transition, ps | 62.4 | 58.6 | 85.0 | 78.4 |
+| B1 → Y when `!A1 & A2` fall transition, ps | 44.6 | 42.1 | 61.1 | 57.1 |
 | B1 → Y when `!A1 & A2` rise energy, fJ | 8.20 | 8.39 | 6.57 | 6.70 |
-| B1 → Y when `!A1 & A2` fall energy, fJ | -1.25 | -1.03 | -0.79 | -0.62 |
-| B1 → Y when `A1 & !A2` rise delay, ps | 87.0 | 78.3 | 120.1 | 107.0 |
-| B1 → Y when `A1 & !A2` fall delay, ps | 70.6 | 63.5 | 97.8 | 88.0 |
-| B1 → Y when `A1 & !A2` rise transition, ps | 66.8 | 63.0 | 92.5 | 85.3 |
-| B1 → Y when `A1 & !A2` fall transition, ps | 54.0 | 50.8 | 73.7 | 68.8 |
-| B1 → Y when `A1 & !A2` rise energy, fJ | 10.35 | 10.52 | 8.20 | 8.33 |
-| B1 → Y when `A1 & !A2` fall energy, fJ | -1.24 | -0.87 | -0.79 | -0.46 |
+| B1 → Y when `!A1 & A2` fall energy, fJ | -1.24 | -1.01 | -0.79 | -0.61 |
+| B1 → Y when `A1 & !A2` rise delay, ps | 87.1 | 78.4 | 120.2 | 107.1 |
+| B1 → Y when `A1 & !A2` fall delay, ps | 70.6 | 63.5 | 97.8 | 87.9 |
+| B1 → Y when `A1 & !A2` rise transition, ps | 67.0 | 63.0 | 92.8 | 85.4 |
+| B1 → Y when `A1 & !A2` fall transition, ps | 54.1 | 50.9 | 73.7 | 68.8 |
+| B1 → Y when `A1 & !A2` rise energy, fJ | 10.35 | 10.52 | 8.20 | 8.32 |
+| B1 → Y when `A1 & !A2` fall energy, fJ | -1.23 | -0.86 | -0.78 | -0.45 |
 
 ## Leakage
 

@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 101.6 | 90.4 | 146.1 | 129.5 |
-| A → X fall delay, ps | 95.0 | 84.2 | 135.0 | 119.3 |
-| A → X rise transition, ps | 30.7 | 28.3 | 46.3 | 41.6 |
-| A → X fall transition, ps | 26.6 | 24.4 | 41.7 | 37.5 |
-| A → X rise energy, fJ | 3.82 | 4.03 | 3.21 | 3.36 |
-| A → X fall energy, fJ | 9.86 | 10.12 | 7.81 | 8.01 |
+| A → X rise delay, ps | 101.7 | 90.4 | 146.2 | 129.5 |
+| A → X fall delay, ps | 95.0 | 84.2 | 135.1 | 119.3 |
+| A → X rise transition, ps | 30.9 | 28.3 | 46.6 | 41.7 |
+| A → X fall transition, ps | 26.7 | 24.4 | 41.9 | 37.6 |
+| A → X rise energy, fJ | 3.83 | 4.05 | 3.21 | 3.37 |
+| A → X fall energy, fJ | 9.86 | 10.14 | 7.82 | 8.02 |
 
 ## Leakage
 

@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 115.7 | 103.1 | 166.0 | 147.2 |
-| A → X fall delay, ps | 113.0 | 100.9 | 158.8 | 141.0 |
-| A → X rise transition, ps | 33.7 | 31.0 | 50.8 | 45.6 |
-| A → X fall transition, ps | 31.8 | 29.1 | 49.3 | 44.3 |
-| A → X rise energy, fJ | 7.65 | 8.02 | 6.22 | 6.53 |
-| A → X fall energy, fJ | 13.05 | 13.34 | 10.38 | 10.61 |
+| A → X rise delay, ps | 115.8 | 103.1 | 166.1 | 147.2 |
+| A → X fall delay, ps | 113.1 | 100.8 | 158.9 | 141.0 |
+| A → X rise transition, ps | 33.8 | 31.1 | 51.2 | 45.7 |
+| A → X fall transition, ps | 31.8 | 29.2 | 49.5 | 44.4 |
+| A → X rise energy, fJ | 7.66 | 8.03 | 6.23 | 6.52 |
+| A → X fall energy, fJ | 13.06 | 13.36 | 10.38 | 10.62 |
 
 ## Leakage
 

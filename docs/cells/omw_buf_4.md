@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 135.1 | 120.8 | 193.0 | 171.4 |
-| A → X fall delay, ps | 131.1 | 117.2 | 183.7 | 162.9 |
-| A → X rise transition, ps | 38.0 | 34.8 | 57.1 | 51.3 |
-| A → X fall transition, ps | 36.0 | 32.8 | 55.5 | 49.6 |
-| A → X rise energy, fJ | 15.46 | 16.06 | 12.35 | 12.82 |
-| A → X fall energy, fJ | 20.90 | 21.48 | 16.50 | 16.96 |
+| A → X rise delay, ps | 135.2 | 120.8 | 193.2 | 171.5 |
+| A → X fall delay, ps | 131.1 | 117.2 | 183.8 | 162.9 |
+| A → X rise transition, ps | 38.2 | 34.9 | 57.4 | 51.3 |
+| A → X fall transition, ps | 36.2 | 32.9 | 55.7 | 49.7 |
+| A → X rise energy, fJ | 15.46 | 16.07 | 12.36 | 12.82 |
+| A → X fall energy, fJ | 20.91 | 21.51 | 16.51 | 16.96 |
 
 ## Leakage
 

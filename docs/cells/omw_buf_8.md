@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 142.0 | 127.5 | 200.6 | 179.0 |
-| A → X fall delay, ps | 143.8 | 128.8 | 201.9 | 179.1 |
-| A → X rise transition, ps | 40.2 | 36.8 | 60.0 | 54.0 |
-| A → X fall transition, ps | 40.1 | 36.4 | 61.4 | 54.8 |
-| A → X rise energy, fJ | 31.41 | 32.60 | 24.97 | 25.89 |
-| A → X fall energy, fJ | 38.87 | 40.16 | 30.64 | 31.61 |
+| A → X rise delay, ps | 142.1 | 127.5 | 200.8 | 179.1 |
+| A → X fall delay, ps | 143.9 | 128.7 | 202.0 | 179.1 |
+| A → X rise transition, ps | 40.4 | 36.9 | 60.3 | 54.1 |
+| A → X fall transition, ps | 40.3 | 36.5 | 61.6 | 54.9 |
+| A → X rise energy, fJ | 31.42 | 32.61 | 24.98 | 25.89 |
+| A → X fall energy, fJ | 38.91 | 40.20 | 30.66 | 31.63 |
 
 ## Leakage
 

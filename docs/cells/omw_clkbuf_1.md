@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → X rise delay, ps | 101.8 | 90.7 | 146.2 | 129.6 |
-| A → X fall delay, ps | 96.3 | 85.4 | 137.7 | 121.8 |
-| A → X rise transition, ps | 26.1 | 24.2 | 38.5 | 34.9 |
-| A → X fall transition, ps | 27.8 | 25.4 | 43.9 | 39.5 |
-| A → X rise energy, fJ | 5.20 | 5.52 | 4.31 | 4.54 |
-| A → X fall energy, fJ | 11.55 | 11.83 | 9.18 | 9.40 |
+| A → X rise delay, ps | 101.9 | 90.7 | 146.3 | 129.6 |
+| A → X fall delay, ps | 96.3 | 85.4 | 137.8 | 121.8 |
+| A → X rise transition, ps | 26.3 | 24.3 | 38.7 | 35.1 |
+| A → X fall transition, ps | 27.9 | 25.5 | 44.1 | 39.5 |
+| A → X rise energy, fJ | 5.20 | 5.54 | 4.31 | 4.54 |
+| A → X fall energy, fJ | 11.56 | 11.85 | 9.19 | 9.40 |
 
 ## Leakage
 

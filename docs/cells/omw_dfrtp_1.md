@@ -36,15 +36,15 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) rise delay, ps | 352.4 | 311.5 | 552.6 | 482.6 |
+| CLK → Q (rising edge) rise delay, ps | 352.5 | 311.6 | 552.7 | 482.7 |
 | CLK → Q (rising edge) fall delay, ps | 206.8 | 184.2 | 319.7 | 282.6 |
 | CLK → Q (rising edge) rise transition, ps | 47.7 | 42.8 | 75.8 | 67.4 |
-| CLK → Q (rising edge) fall transition, ps | 32.7 | 29.7 | 52.8 | 47.6 |
-| CLK → Q (rising edge) rise energy, fJ | 24.56 | 25.26 | 19.92 | 20.65 |
-| CLK → Q (rising edge) fall energy, fJ | 17.88 | 18.53 | 14.86 | 15.49 |
-| RESET_B → Q (clear) fall delay, ps | 132.8 | 119.2 | 188.8 | 168.2 |
-| RESET_B → Q (clear) fall transition, ps | 33.9 | 31.1 | 53.2 | 47.8 |
-| RESET_B → Q (clear) fall energy, fJ | 36.64 | 38.14 | 29.08 | 30.72 |
+| CLK → Q (rising edge) fall transition, ps | 32.7 | 29.7 | 52.9 | 47.6 |
+| CLK → Q (rising edge) rise energy, fJ | 24.57 | 25.27 | 19.92 | 20.64 |
+| CLK → Q (rising edge) fall energy, fJ | 17.89 | 18.54 | 14.87 | 15.50 |
+| RESET_B → Q (clear) fall delay, ps | 132.8 | 119.1 | 188.8 | 168.2 |
+| RESET_B → Q (clear) fall transition, ps | 34.0 | 31.1 | 53.2 | 47.8 |
+| RESET_B → Q (clear) fall energy, fJ | 36.65 | 38.16 | 29.08 | 30.71 |
 
 ## Timing checks at 0.2 ns clock and data slews
 
@@ -69,7 +69,7 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | mean over the states | 0.441 | 1.571 | 2.722 | 37.944 |
-| `!CLK & !D & !RESET_B` | 0.430 | 1.375 | 2.444 | 35.703 |
+| `!CLK & !D & !RESET_B` | 0.431 | 1.375 | 2.444 | 35.703 |
 | `!CLK & D & !RESET_B` | 0.416 | 1.404 | 2.162 | 41.871 |
 | `CLK & !D & !RESET_B` | 0.424 | 1.548 | 2.829 | 35.444 |
 | `CLK & D & !RESET_B` | 0.493 | 1.960 | 3.453 | 38.757 |

@@ -35,17 +35,17 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| D → Q rise delay, ps | 185.0 | 163.2 | 284.8 | 249.4 |
-| D → Q fall delay, ps | 187.1 | 164.6 | 279.9 | 244.2 |
-| D → Q rise transition, ps | 47.8 | 43.0 | 75.4 | 67.1 |
-| D → Q fall transition, ps | 46.2 | 41.5 | 73.1 | 64.9 |
-| D → Q rise energy, fJ | 12.43 | 12.98 | 10.06 | 10.62 |
-| D → Q fall energy, fJ | 22.52 | 23.25 | 17.68 | 18.46 |
-| GATE → Q (rising edge) rise delay, ps | 165.2 | 146.4 | 250.1 | 219.1 |
+| D → Q rise delay, ps | 185.1 | 163.3 | 284.9 | 249.4 |
+| D → Q fall delay, ps | 187.1 | 164.5 | 279.9 | 244.2 |
+| D → Q rise transition, ps | 47.9 | 43.0 | 75.4 | 67.2 |
+| D → Q fall transition, ps | 46.3 | 41.5 | 73.2 | 64.9 |
+| D → Q rise energy, fJ | 12.43 | 12.98 | 10.07 | 10.62 |
+| D → Q fall energy, fJ | 22.52 | 23.26 | 17.67 | 18.46 |
+| GATE → Q (rising edge) rise delay, ps | 165.2 | 146.4 | 250.1 | 219.2 |
 | GATE → Q (rising edge) fall delay, ps | 218.8 | 193.1 | 333.3 | 291.1 |
-| GATE → Q (rising edge) rise transition, ps | 49.0 | 44.2 | 76.3 | 68.1 |
-| GATE → Q (rising edge) fall transition, ps | 45.6 | 40.7 | 72.8 | 64.5 |
-| GATE → Q (rising edge) rise energy, fJ | 12.38 | 13.02 | 10.23 | 10.72 |
+| GATE → Q (rising edge) rise transition, ps | 49.0 | 44.3 | 76.4 | 68.0 |
+| GATE → Q (rising edge) fall transition, ps | 45.7 | 40.8 | 72.9 | 64.5 |
+| GATE → Q (rising edge) rise energy, fJ | 12.39 | 13.02 | 10.25 | 10.72 |
 | GATE → Q (rising edge) fall energy, fJ | 19.00 | 19.74 | 15.25 | 15.90 |
 
 ## Timing checks at 0.2 ns clock and data slews

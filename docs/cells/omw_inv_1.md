@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 60.6 | 53.3 | 81.4 | 71.9 |
-| A → Y fall delay, ps | 59.9 | 52.8 | 82.5 | 73.5 |
-| A → Y rise transition, ps | 43.0 | 40.9 | 54.5 | 51.4 |
-| A → Y fall transition, ps | 38.8 | 36.6 | 51.4 | 48.3 |
+| A → Y rise delay, ps | 60.6 | 53.4 | 81.5 | 72.0 |
+| A → Y fall delay, ps | 59.8 | 52.7 | 82.5 | 73.5 |
+| A → Y rise transition, ps | 43.4 | 41.0 | 55.0 | 51.6 |
+| A → Y fall transition, ps | 39.0 | 36.8 | 51.8 | 48.5 |
 | A → Y rise energy, fJ | 5.12 | 5.34 | 4.06 | 4.20 |
-| A → Y fall energy, fJ | -1.37 | -1.26 | -0.98 | -0.93 |
+| A → Y fall energy, fJ | -1.37 | -1.24 | -0.98 | -0.92 |
 
 ## Leakage
 

@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 58.5 | 51.3 | 78.7 | 69.4 |
-| A → Y fall delay, ps | 62.9 | 56.1 | 85.0 | 76.5 |
-| A → Y rise transition, ps | 42.4 | 40.3 | 53.5 | 50.6 |
-| A → Y fall transition, ps | 40.4 | 38.1 | 53.5 | 50.3 |
-| A → Y rise energy, fJ | 8.84 | 9.31 | 6.96 | 7.28 |
-| A → Y fall energy, fJ | -2.68 | -2.54 | -1.92 | -1.88 |
+| A → Y rise delay, ps | 58.5 | 51.3 | 78.8 | 69.4 |
+| A → Y fall delay, ps | 62.9 | 56.0 | 85.1 | 76.4 |
+| A → Y rise transition, ps | 42.6 | 40.4 | 54.0 | 50.8 |
+| A → Y fall transition, ps | 40.6 | 38.3 | 53.9 | 50.5 |
+| A → Y rise energy, fJ | 8.84 | 9.31 | 6.97 | 7.28 |
+| A → Y fall energy, fJ | -2.68 | -2.51 | -1.92 | -1.86 |
 
 ## Leakage
 

@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 56.7 | 49.5 | 76.0 | 66.7 |
-| A → Y fall delay, ps | 61.1 | 54.2 | 82.1 | 73.5 |
-| A → Y rise transition, ps | 41.0 | 38.8 | 51.2 | 48.3 |
-| A → Y fall transition, ps | 39.0 | 36.7 | 51.1 | 48.0 |
-| A → Y rise energy, fJ | 16.76 | 17.54 | 13.09 | 13.53 |
-| A → Y fall energy, fJ | -6.77 | -6.43 | -5.12 | -5.01 |
+| A → Y rise delay, ps | 56.7 | 49.5 | 76.1 | 66.7 |
+| A → Y fall delay, ps | 61.1 | 54.1 | 82.1 | 73.4 |
+| A → Y rise transition, ps | 41.2 | 39.1 | 51.6 | 48.6 |
+| A → Y fall transition, ps | 39.3 | 36.9 | 51.5 | 48.3 |
+| A → Y rise energy, fJ | 16.77 | 17.54 | 13.08 | 13.53 |
+| A → Y fall energy, fJ | -6.76 | -6.37 | -5.12 | -4.99 |
 
 ## Leakage
 

@@ -34,12 +34,12 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 57.2 | 50.0 | 76.4 | 67.1 |
-| A → Y fall delay, ps | 61.5 | 54.6 | 82.4 | 73.8 |
-| A → Y rise transition, ps | 41.2 | 39.1 | 51.4 | 48.6 |
-| A → Y fall transition, ps | 39.2 | 36.9 | 51.2 | 48.1 |
-| A → Y rise energy, fJ | 33.15 | 34.70 | 25.87 | 26.75 |
-| A → Y fall energy, fJ | -13.30 | -12.62 | -10.05 | -9.82 |
+| A → Y rise delay, ps | 57.3 | 50.0 | 76.5 | 67.2 |
+| A → Y fall delay, ps | 61.4 | 54.5 | 82.4 | 73.7 |
+| A → Y rise transition, ps | 41.5 | 39.3 | 51.8 | 48.8 |
+| A → Y fall transition, ps | 39.4 | 37.1 | 51.7 | 48.4 |
+| A → Y rise energy, fJ | 33.17 | 34.72 | 25.89 | 26.74 |
+| A → Y fall energy, fJ | -13.30 | -12.53 | -10.04 | -9.78 |
 
 ## Leakage
 

@@ -36,60 +36,60 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A0 → X rise delay, ps | 124.1 | 110.8 | 180.3 | 160.1 |
-| A0 → X fall delay, ps | 161.6 | 144.5 | 236.4 | 208.4 |
-| A0 → X rise transition, ps | 37.5 | 34.5 | 56.8 | 51.3 |
-| A0 → X fall transition, ps | 43.5 | 39.2 | 68.4 | 60.9 |
-| A0 → X rise energy, fJ | 4.39 | 4.68 | 3.70 | 3.96 |
-| A0 → X fall energy, fJ | 14.71 | 15.09 | 11.66 | 11.97 |
-| A0 → X when `!A1 & !S` rise delay, ps | 124.1 | 110.8 | 180.3 | 160.1 |
-| A0 → X when `!A1 & !S` fall delay, ps | 156.4 | 138.7 | 230.1 | 201.2 |
-| A0 → X when `!A1 & !S` rise transition, ps | 33.6 | 30.8 | 51.2 | 46.0 |
-| A0 → X when `!A1 & !S` fall transition, ps | 43.5 | 39.2 | 68.4 | 60.9 |
-| A0 → X when `!A1 & !S` rise energy, fJ | 4.87 | 5.07 | 4.10 | 4.27 |
-| A0 → X when `!A1 & !S` fall energy, fJ | 14.30 | 14.78 | 11.31 | 11.72 |
+| A0 → X rise delay, ps | 124.2 | 110.8 | 180.4 | 160.0 |
+| A0 → X fall delay, ps | 161.7 | 144.5 | 236.5 | 208.4 |
+| A0 → X rise transition, ps | 37.7 | 34.5 | 57.0 | 51.3 |
+| A0 → X fall transition, ps | 43.6 | 39.2 | 68.4 | 61.0 |
+| A0 → X rise energy, fJ | 4.39 | 4.70 | 3.71 | 3.97 |
+| A0 → X fall energy, fJ | 14.71 | 15.10 | 11.66 | 11.97 |
+| A0 → X when `!A1 & !S` rise delay, ps | 124.2 | 110.8 | 180.4 | 160.0 |
+| A0 → X when `!A1 & !S` fall delay, ps | 156.4 | 138.7 | 230.2 | 201.2 |
+| A0 → X when `!A1 & !S` rise transition, ps | 33.7 | 30.9 | 51.4 | 46.1 |
+| A0 → X when `!A1 & !S` fall transition, ps | 43.6 | 39.2 | 68.4 | 61.0 |
+| A0 → X when `!A1 & !S` rise energy, fJ | 4.87 | 5.08 | 4.10 | 4.28 |
+| A0 → X when `!A1 & !S` fall energy, fJ | 14.30 | 14.79 | 11.31 | 11.72 |
 | A0 → X when `A1 & !S` rise delay, ps | 122.1 | 108.0 | 178.0 | 156.4 |
-| A0 → X when `A1 & !S` fall delay, ps | 161.6 | 144.5 | 236.4 | 208.4 |
-| A0 → X when `A1 & !S` rise transition, ps | 37.5 | 34.5 | 56.8 | 51.3 |
-| A0 → X when `A1 & !S` fall transition, ps | 37.3 | 33.9 | 59.0 | 52.9 |
-| A0 → X when `A1 & !S` rise energy, fJ | 3.90 | 4.30 | 3.30 | 3.65 |
-| A0 → X when `A1 & !S` fall energy, fJ | 15.12 | 15.40 | 12.00 | 12.23 |
-| A1 → X rise delay, ps | 123.8 | 110.6 | 179.8 | 159.7 |
-| A1 → X fall delay, ps | 162.0 | 144.7 | 237.0 | 208.9 |
-| A1 → X rise transition, ps | 37.6 | 34.6 | 57.0 | 51.4 |
-| A1 → X fall transition, ps | 43.3 | 39.1 | 68.1 | 60.8 |
-| A1 → X rise energy, fJ | 4.56 | 4.86 | 3.85 | 4.12 |
-| A1 → X fall energy, fJ | 14.60 | 14.97 | 11.55 | 11.85 |
-| A1 → X when `!A0 & S` rise delay, ps | 123.8 | 110.6 | 179.8 | 159.7 |
-| A1 → X when `!A0 & S` fall delay, ps | 156.2 | 138.5 | 229.8 | 201.0 |
-| A1 → X when `!A0 & S` rise transition, ps | 33.5 | 30.8 | 51.1 | 45.9 |
-| A1 → X when `!A0 & S` fall transition, ps | 43.3 | 39.1 | 68.1 | 60.8 |
-| A1 → X when `!A0 & S` rise energy, fJ | 4.81 | 5.01 | 4.07 | 4.25 |
-| A1 → X when `!A0 & S` fall energy, fJ | 14.46 | 14.92 | 11.42 | 11.81 |
+| A0 → X when `A1 & !S` fall delay, ps | 161.7 | 144.5 | 236.5 | 208.4 |
+| A0 → X when `A1 & !S` rise transition, ps | 37.7 | 34.5 | 57.0 | 51.3 |
+| A0 → X when `A1 & !S` fall transition, ps | 37.5 | 34.0 | 59.3 | 53.1 |
+| A0 → X when `A1 & !S` rise energy, fJ | 3.91 | 4.31 | 3.31 | 3.65 |
+| A0 → X when `A1 & !S` fall energy, fJ | 15.12 | 15.42 | 12.00 | 12.23 |
+| A1 → X rise delay, ps | 123.9 | 110.5 | 179.9 | 159.7 |
+| A1 → X fall delay, ps | 162.1 | 144.8 | 237.1 | 208.9 |
+| A1 → X rise transition, ps | 37.7 | 34.6 | 57.2 | 51.4 |
+| A1 → X fall transition, ps | 43.5 | 39.1 | 68.3 | 60.8 |
+| A1 → X rise energy, fJ | 4.56 | 4.87 | 3.86 | 4.13 |
+| A1 → X fall energy, fJ | 14.61 | 14.97 | 11.56 | 11.86 |
+| A1 → X when `!A0 & S` rise delay, ps | 123.9 | 110.5 | 179.9 | 159.7 |
+| A1 → X when `!A0 & S` fall delay, ps | 156.2 | 138.5 | 229.9 | 201.0 |
+| A1 → X when `!A0 & S` rise transition, ps | 33.6 | 30.9 | 51.3 | 46.0 |
+| A1 → X when `!A0 & S` fall transition, ps | 43.5 | 39.1 | 68.3 | 60.8 |
+| A1 → X when `!A0 & S` rise energy, fJ | 4.81 | 5.02 | 4.08 | 4.25 |
+| A1 → X when `!A0 & S` fall energy, fJ | 14.47 | 14.92 | 11.42 | 11.80 |
 | A1 → X when `A0 & S` rise delay, ps | 122.2 | 108.1 | 178.2 | 156.5 |
-| A1 → X when `A0 & S` fall delay, ps | 162.0 | 144.7 | 237.0 | 208.9 |
-| A1 → X when `A0 & S` rise transition, ps | 37.6 | 34.6 | 57.0 | 51.4 |
-| A1 → X when `A0 & S` fall transition, ps | 37.3 | 34.0 | 59.1 | 53.0 |
-| A1 → X when `A0 & S` rise energy, fJ | 4.30 | 4.72 | 3.63 | 3.99 |
-| A1 → X when `A0 & S` fall energy, fJ | 14.75 | 15.01 | 11.69 | 11.90 |
-| S → X rise delay, ps | 160.3 | 141.8 | 239.1 | 209.9 |
-| S → X fall delay, ps | 206.5 | 182.6 | 311.8 | 273.7 |
-| S → X rise transition, ps | 33.2 | 30.4 | 50.7 | 45.7 |
-| S → X fall transition, ps | 37.0 | 33.6 | 58.7 | 52.7 |
-| S → X rise energy, fJ | 12.61 | 13.09 | 10.17 | 10.67 |
-| S → X fall energy, fJ | 18.92 | 19.38 | 14.96 | 15.40 |
+| A1 → X when `A0 & S` fall delay, ps | 162.1 | 144.8 | 237.1 | 208.9 |
+| A1 → X when `A0 & S` rise transition, ps | 37.7 | 34.6 | 57.2 | 51.4 |
+| A1 → X when `A0 & S` fall transition, ps | 37.5 | 34.0 | 59.4 | 53.1 |
+| A1 → X when `A0 & S` rise energy, fJ | 4.31 | 4.72 | 3.63 | 4.00 |
+| A1 → X when `A0 & S` fall energy, fJ | 14.74 | 15.02 | 11.70 | 11.91 |
+| S → X rise delay, ps | 160.4 | 141.8 | 239.2 | 210.0 |
+| S → X fall delay, ps | 206.5 | 182.6 | 311.9 | 273.7 |
+| S → X rise transition, ps | 33.2 | 30.5 | 51.0 | 45.7 |
+| S → X fall transition, ps | 37.2 | 33.7 | 59.0 | 52.9 |
+| S → X rise energy, fJ | 12.60 | 13.09 | 10.17 | 10.67 |
+| S → X fall energy, fJ | 18.92 | 19.39 | 14.96 | 15.40 |
 | S → X when `!A0 & A1` rise delay, ps | 125.7 | 111.0 | 185.3 | 163.2 |
 | S → X when `!A0 & A1` fall delay, ps | 164.1 | 144.3 | 244.0 | 213.1 |
-| S → X when `!A0 & A1` rise transition, ps | 33.2 | 30.4 | 50.7 | 45.7 |
-| S → X when `!A0 & A1` fall transition, ps | 37.0 | 33.6 | 58.7 | 52.7 |
+| S → X when `!A0 & A1` rise transition, ps | 33.2 | 30.5 | 51.0 | 45.7 |
+| S → X when `!A0 & A1` fall transition, ps | 37.2 | 33.7 | 59.0 | 52.9 |
 | S → X when `!A0 & A1` rise energy, fJ | 5.48 | 5.90 | 4.69 | 5.13 |
-| S → X when `!A0 & A1` fall energy, fJ | 25.24 | 25.78 | 19.84 | 20.36 |
-| S → X when `A0 & !A1` rise delay, ps | 160.3 | 141.8 | 239.1 | 209.9 |
-| S → X when `A0 & !A1` fall delay, ps | 206.5 | 182.6 | 311.8 | 273.7 |
-| S → X when `A0 & !A1` rise transition, ps | 32.1 | 29.2 | 50.1 | 44.8 |
-| S → X when `A0 & !A1` fall transition, ps | 36.5 | 33.0 | 58.5 | 52.4 |
+| S → X when `!A0 & A1` fall energy, fJ | 25.24 | 25.80 | 19.85 | 20.36 |
+| S → X when `A0 & !A1` rise delay, ps | 160.4 | 141.8 | 239.2 | 210.0 |
+| S → X when `A0 & !A1` fall delay, ps | 206.5 | 182.6 | 311.9 | 273.7 |
+| S → X when `A0 & !A1` rise transition, ps | 32.3 | 29.3 | 50.3 | 44.9 |
+| S → X when `A0 & !A1` fall transition, ps | 36.7 | 33.1 | 58.9 | 52.5 |
 | S → X when `A0 & !A1` rise energy, fJ | 19.73 | 20.27 | 15.65 | 16.22 |
-| S → X when `A0 & !A1` fall energy, fJ | 12.60 | 12.98 | 10.07 | 10.43 |
+| S → X when `A0 & !A1` fall energy, fJ | 12.60 | 12.98 | 10.08 | 10.43 |
 
 ## Leakage
 
@@ -102,7 +102,7 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 | `!A0 & !A1 & S` | 0.221 | 0.807 | 1.150 | 19.176 |
 | `!A0 & A1 & !S` | 0.222 | 0.681 | 0.854 | 18.709 |
 | `!A0 & A1 & S` | 0.212 | 0.954 | 1.674 | 15.802 |
-| `A0 & !A1 & !S` | 0.221 | 0.782 | 1.290 | 16.062 |
+| `A0 & !A1 & !S` | 0.221 | 0.783 | 1.290 | 16.062 |
 | `A0 & !A1 & S` | 0.214 | 0.853 | 1.239 | 18.449 |
 | `A0 & A1 & !S` | 0.189 | 0.621 | 0.907 | 15.857 |
 | `A0 & A1 & S` | 0.181 | 0.793 | 1.293 | 15.598 |

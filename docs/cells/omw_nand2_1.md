@@ -35,17 +35,17 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| A → Y rise delay, ps | 65.9 | 58.6 | 88.4 | 78.5 |
-| A → Y fall delay, ps | 68.9 | 61.1 | 96.3 | 85.5 |
-| A → Y rise transition, ps | 45.9 | 43.6 | 59.0 | 55.3 |
-| A → Y fall transition, ps | 47.8 | 44.7 | 66.2 | 61.2 |
+| A → Y rise delay, ps | 66.0 | 58.6 | 88.5 | 78.5 |
+| A → Y fall delay, ps | 68.9 | 61.0 | 96.3 | 85.5 |
+| A → Y rise transition, ps | 46.2 | 43.8 | 59.4 | 55.5 |
+| A → Y fall transition, ps | 48.0 | 44.8 | 66.6 | 61.4 |
 | A → Y rise energy, fJ | 6.50 | 6.70 | 5.19 | 5.32 |
-| A → Y fall energy, fJ | -1.27 | -1.13 | -0.89 | -0.79 |
-| B → Y rise delay, ps | 73.7 | 66.2 | 97.9 | 87.8 |
+| A → Y fall energy, fJ | -1.27 | -1.12 | -0.89 | -0.79 |
+| B → Y rise delay, ps | 73.7 | 66.2 | 98.0 | 87.8 |
 | B → Y fall delay, ps | 73.9 | 64.7 | 105.1 | 92.5 |
-| B → Y rise transition, ps | 49.6 | 47.2 | 64.5 | 60.5 |
-| B → Y fall transition, ps | 41.1 | 38.3 | 59.9 | 54.8 |
-| B → Y rise energy, fJ | 8.56 | 8.71 | 6.74 | 6.84 |
+| B → Y rise transition, ps | 49.8 | 47.2 | 64.7 | 60.6 |
+| B → Y fall transition, ps | 41.2 | 38.4 | 60.1 | 54.9 |
+| B → Y rise energy, fJ | 8.56 | 8.72 | 6.74 | 6.84 |
 | B → Y fall energy, fJ | -1.16 | -0.93 | -0.77 | -0.54 |
 
 ## Leakage
@@ -54,7 +54,7 @@ Static power from VDD and both well biases (incl. the well junctions' current at
 
 | input state: leakage, nW | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| mean over the states | 0.061 | 0.228 | 0.322 | 6.592 |
+| mean over the states | 0.061 | 0.227 | 0.322 | 6.592 |
 | `!A & !B` | 0.049 | 0.076 | 0.051 | 6.307 |
 | `!A & B` | 0.045 | 0.132 | 0.154 | 6.830 |
 | `A & !B` | 0.042 | 0.122 | 0.140 | 6.719 |

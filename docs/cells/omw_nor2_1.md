@@ -36,17 +36,17 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
 | A → Y rise delay, ps | 78.5 | 68.2 | 110.8 | 96.3 |
-| A → Y fall delay, ps | 75.5 | 68.3 | 103.8 | 94.2 |
-| A → Y rise transition, ps | 49.6 | 46.6 | 70.1 | 64.0 |
-| A → Y fall transition, ps | 46.5 | 44.3 | 63.5 | 59.8 |
-| A → Y rise energy, fJ | 10.32 | 10.70 | 8.03 | 8.46 |
-| A → Y fall energy, fJ | -1.16 | -1.20 | -0.65 | -0.71 |
-| B → Y rise delay, ps | 72.0 | 64.0 | 99.8 | 87.7 |
-| B → Y fall delay, ps | 66.0 | 59.2 | 91.5 | 82.0 |
-| B → Y rise transition, ps | 56.5 | 53.3 | 75.7 | 70.2 |
-| B → Y fall transition, ps | 41.1 | 38.8 | 55.4 | 51.7 |
+| A → Y fall delay, ps | 75.5 | 68.2 | 103.9 | 94.1 |
+| A → Y rise transition, ps | 49.7 | 46.7 | 70.2 | 64.3 |
+| A → Y fall transition, ps | 46.7 | 44.4 | 63.7 | 60.0 |
+| A → Y rise energy, fJ | 10.32 | 10.70 | 8.03 | 8.45 |
+| A → Y fall energy, fJ | -1.16 | -1.19 | -0.65 | -0.71 |
+| B → Y rise delay, ps | 72.0 | 64.0 | 99.9 | 87.8 |
+| B → Y fall delay, ps | 66.0 | 59.1 | 91.5 | 82.0 |
+| B → Y rise transition, ps | 56.8 | 53.5 | 76.0 | 70.5 |
+| B → Y fall transition, ps | 41.2 | 38.9 | 55.5 | 51.9 |
 | B → Y rise energy, fJ | 7.25 | 7.52 | 5.74 | 5.93 |
-| B → Y fall energy, fJ | -1.85 | -1.73 | -1.29 | -1.24 |
+| B → Y fall energy, fJ | -1.84 | -1.71 | -1.28 | -1.23 |
 
 ## Leakage
 

@@ -51,18 +51,18 @@ Delay from 50 % to 50 %, transition 20-80 %; internal energy per output transiti
 
 | arc | tt zero | tt fwd | ss zero | ss fwd |
 |---|---|---|---|---|
-| CLK → Q (rising edge) fall delay, ps | 392.9 | 313.0 | 687.5 | 512.1 |
-| CLK → Q (rising edge) fall transition, ps | 95.2 | 73.9 | 192.3 | 140.1 |
-| CLK → Q (rising edge) fall energy, fJ | 41.30 | 42.90 | 31.63 | 33.68 |
-| CLK → Q (falling edge) rise delay, ps | 186.5 | 167.0 | 290.0 | 259.1 |
-| CLK → Q (falling edge) rise transition, ps | 37.2 | 34.3 | 58.3 | 53.2 |
+| CLK → Q (rising edge) fall delay, ps | 392.8 | 312.7 | 688.2 | 512.2 |
+| CLK → Q (rising edge) fall transition, ps | 95.3 | 74.0 | 192.7 | 140.3 |
+| CLK → Q (rising edge) fall energy, fJ | 41.31 | 42.93 | 31.66 | 33.73 |
+| CLK → Q (falling edge) rise delay, ps | 186.6 | 167.0 | 290.0 | 259.2 |
+| CLK → Q (falling edge) rise transition, ps | 37.5 | 34.4 | 58.5 | 53.2 |
 | CLK → Q (falling edge) rise energy, fJ | 38.32 | 38.82 | 31.38 | 31.88 |
-| CLK → QN (rising edge) fall delay, ps | 296.0 | 259.1 | 467.9 | 402.2 |
-| CLK → QN (rising edge) fall transition, ps | 51.8 | 48.0 | 97.9 | 86.9 |
-| CLK → QN (rising edge) fall energy, fJ | 35.42 | 37.22 | 25.75 | 28.52 |
-| CLK → QN (falling edge) rise delay, ps | 182.6 | 163.5 | 284.7 | 254.6 |
-| CLK → QN (falling edge) rise transition, ps | 36.4 | 33.5 | 57.2 | 52.1 |
-| CLK → QN (falling edge) rise energy, fJ | 38.80 | 39.23 | 31.77 | 32.20 |
+| CLK → QN (rising edge) fall delay, ps | 295.9 | 259.1 | 467.9 | 402.0 |
+| CLK → QN (rising edge) fall transition, ps | 51.9 | 48.2 | 98.0 | 87.1 |
+| CLK → QN (rising edge) fall energy, fJ | 35.42 | 37.25 | 25.76 | 28.52 |
+| CLK → QN (falling edge) rise delay, ps | 182.7 | 163.5 | 284.7 | 254.6 |
+| CLK → QN (falling edge) rise transition, ps | 36.6 | 33.6 | 57.6 | 52.2 |
+| CLK → QN (falling edge) rise energy, fJ | 38.81 | 39.23 | 31.76 | 32.20 |
 
 ## Leakage
 
