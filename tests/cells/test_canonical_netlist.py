@@ -205,3 +205,96 @@ def test_the_canonical_netlist_simulates_as_kpex_wrote_it(cell, tmp_path):
         a, b, d = runs["kpex"][key], runs["canonical"][key], runs["damaged"][key]
         assert abs(b - a) <= 1e-6 * abs(a), f"{cell} {key}: kpex {a}, canonical {b}"
         assert abs(d - a) > 1e-4 * abs(a), f"{cell} {key}: the damaged copy {d} moved nothing from {a}"
+
+
+# --- the one difference the canonical form cannot remove -----------------------------------
+
+SENSE = "omw_senselatch_1"
+PRINTED = {"cell_fall": (1e9, 5), "fall_transition": (1e9, 5), "fall_power": (1e12, 6)}  # as libwriter prints them
+
+
+def _split_statements(lines: list[str]) -> list[list[int]]:
+    out: list[list[int]] = []
+    for i, line in enumerate(lines):
+        if line.startswith("+") and out:
+            out[-1].append(i)
+        else:
+            out.append([i])
+    return out
+
+
+def other_circuit(text: str) -> str:
+    """kpex's netlist of the sense latch with its one VSS capacitor on the gate poly of `dn`
+    (the net INP's NMOS pull down, which gates other devices) moved to dn's other gate: the
+    other circuit kpex was seen to return (it puts the capacitor on the XM5 finger it numbers
+    first). Fails when the netlist holds no such capacitor."""
+    base = lambda node: node.split(".")[0]
+    lines = text.splitlines()
+    statements = [" ".join(lines[i] if k == 0 else lines[i][1:] for k, i in enumerate(s))
+                  for s in _split_statements(lines)]
+    devices = [s.split()[1:6] for s in statements if s.startswith("X")]  # d g s b model
+    pulled = {base(n) for d, g, s, b, model in devices if base(g) == "INP" and "nmos" in model for n in (d, s)}
+    dn = pulled & {base(g) for d, g, s, b, model in devices}
+    assert len(dn) == 1, f"not one net pulled down by INP's NMOS that gates devices: {sorted(dn)}"
+    gates = sorted({g for d, g, s, b, model in devices if base(g) in dn})
+    assert len(gates) == 2, f"dn's gates are not two nodes: {gates}"
+    caps = [i for i, line in enumerate(lines) if line.startswith("C") and "VSS" in line.split()[1:3]
+            and set(line.split()[1:3]) & set(gates)]
+    assert len(caps) == 1, f"not one capacitor from VSS to dn's gates {gates}"
+    words = lines[caps[0]].split()
+    at = next(n for n in words[1:3] if n in gates)
+    other = next(g for g in gates if g != at)
+    lines[caps[0]] = " ".join(words[:1] + [other if n == at else n for n in words[1:3]] + words[3:])
+    return "\n".join(lines) + "\n"
+
+
+def _decision(netlist: Path, corner, bias, run: Path) -> dict:
+    """The sense latch's decision tables (CLK rising, an output falling) as `python -m
+    omwell.liberty` makes them: each CLK arc's limit search, then the rising arcs' tables."""
+    from omwell import liberty, stimulus, tables
+
+    benches = liberty.benches(SENSE, netlist, corner, stimulus.driver_shape(corner, bias))
+    found = [((SENSE, corner.name, bias.name, "limit", b.out) + key, tables.limit(b, corner, bias, run))
+             for key, b in benches]
+    limits = liberty.max_capacitances(found)[(SENSE, corner.name, bias.name)]
+    return {b.out: tables.tables(tables.paced(b, limits["pace"][key]), corner, bias, run, limits["cmax"][b.out])
+            for key, b in benches if key[2] == "rising_edge"}
+
+
+def test_the_other_sense_latch_circuit_prints_the_same(tmp_path, monkeypatch, measured):
+    """Both circuits kpex returns of the sense latch (the capacitor on one or the other
+    finger), each in canonical form, through the product's limit searches and decision
+    tables at tt and ss, zero bias: the printed values that differ. A clone whose kpex gives
+    the other circuit regenerates the Liberty byte for byte only when none does (row
+    regen-senselatch-circuit of docs/unmet.md)."""
+    from omwell import held, libwriter, stimulus
+
+    monkeypatch.setattr(stimulus, "RUNS", tmp_path / "char")
+    ports = canon.cdl_ports(ROOT / "build" / "cdl" / f"{SENSE}.cdl", SENSE)
+    raw = _raw(SENSE)
+    mine = extracted(SENSE).read_text()
+    theirs = _canonical(other_circuit(raw.read_text()), SENSE, ports)
+    assert theirs != mine
+    found = {}
+    for label, text in (("this run's", mine), ("the other", theirs)):
+        path = tmp_path / label.replace(" ", "_").replace("'", "") / f"{SENSE}.spice"
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+        monkeypatch.setattr(held, "_SNAPSHOTS", {})  # held states are kept by name, not by netlist
+        for corner in sim.CORNERS:
+            found[label, corner.name] = _decision(path, corner, sim.BIASES[0], path.parent / corner.name)
+    differ, compared, named = 0, 0, []
+    for corner in sim.CORNERS:
+        a, b = found["this run's", corner.name], found["the other", corner.name]
+        for out in sorted(a):
+            for key, (scale, digits) in PRINTED.items():
+                for i, row in enumerate(a[out][key]):
+                    for j, value in enumerate(row):
+                        pa = libwriter._num(value * scale, digits)
+                        pb = libwriter._num(b[out][key][i][j] * scale, digits)
+                        compared += 1
+                        if pa != pb:
+                            differ += 1
+                            named.append(f"{corner.name} CLK -> {out} {key} [{i}][{j}]: {pa} vs {pb}")
+    measured("regen-senselatch-circuit", f"{differ} of {compared} printed values differ")
+    assert compared and differ == 0, f"{differ} of {compared} printed values differ: " + "; ".join(named[:8])

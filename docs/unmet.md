@@ -15,7 +15,7 @@ it; `check` is the test (or `.ci/run` itself) that measures it again.
 | row | what | target | source | measured | agrees | run | check |
 |---|---|---|---|---|---|---|---|
 | ci-time | the whole `.ci/run` on a clean clone with an empty HOME | at most 3600 s on 2 cores | Omwell mission, "Packages, network, machine" | 4446 s on 2 cores | within 25 % | `HOME=$(mktemp -d) bash .ci/run` on a clean clone at 08f047b (3683 s at 95d9520) | .ci/run |
-| block-setup-ss-zero | the demo block's worst setup slack at ss, zero bias, at its claimed clock | at least 0.000 ns at 4 ns | the block's claimed clock, 4 ns (project decision; issue 30, Must deliver 7) | -0.072 ns | exactly | `python -m omwell.block` at 141d153 | tests/block/test_block.py::test_block_meets_its_clock_setup[ss-zero] |
+| block-setup-ss-zero | the demo block's worst setup slack at ss, zero bias, at its claimed clock | at least 0.000 ns at 4 ns | the block's claimed clock, 4 ns (project decision; issue 30, Must deliver 7) | -0.089 ns | exactly | `python -m omwell.block` at bbf1b9e (the Liberty of issue 31) | tests/block/test_block.py::test_block_meets_its_clock_setup[ss-zero] |
 | toggle-tt-zero | omw_dfrtp_1's highest toggle rate beside sg13g2_dfrbp_1's, tt, zero bias (docs/proof.md) | at least 1.00 x | Omwell mission, "What Omwell is" (the flip-flop's toggle rate per bias beside sg13g2_dfrbp_1); aim from issue 35, Must deliver 1 | 0.63 | exactly | `make proof` at d5d1873; brackets simulated again by the check | tests/cells/test_proof.py::test_toggle_rate_beside_the_kit[tt-zero] |
 | toggle-tt-fwd | omw_dfrtp_1's highest toggle rate at forward bias beside sg13g2_dfrbp_1's at zero, tt | at least 1.15 x | Omwell mission, "What Omwell is"; aim from issue 35, Must deliver 1 | 0.69 | exactly | `make proof` at d5d1873; brackets simulated again by the check | tests/cells/test_proof.py::test_toggle_rate_beside_the_kit[tt-fwd] |
 | toggle-ss-zero | omw_dfrtp_1's highest toggle rate beside sg13g2_dfrbp_1's, ss, zero bias | at least 1.00 x | Omwell mission, "What Omwell is"; aim from issue 35, Must deliver 1 | 0.59 | exactly | `make proof` at d5d1873; brackets simulated again by the check | tests/cells/test_proof.py::test_toggle_rate_beside_the_kit[ss-zero] |
@@ -76,5 +76,6 @@ it; `check` is the test (or `.ci/run` itself) that measures it again.
 | check-independent-proof | the proof's figures (ring frequency, leakage, toggle rate) against a bench of their own | in the suite, passing | Omwell mission, "Honest gates" (each reported figure against an independent simulation) | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[independent-proof] |
 | check-flow-spec | one spec of SDC, derates, limits and corner-RC pairs, and a test comparing the flow with it (today one SDC, no derates, one OpenRCX file for tt and ss) | in the suite, passing | Omwell mission, "Honest gates"; issue 22 | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[flow-spec] |
 | check-bound-before-tstart | every ngspice transient bounded in time points from time zero (a .tran with a tstart, as the held snapshots run, counts only the points after it: their preamble has no bound of its own) | in the suite, passing | issue 30, Must deliver 5 (work bounded by counts) | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[bound-before-tstart] |
+| regen-senselatch-circuit | the Liberty regenerates byte for byte whichever of the two circuits klayout-pex extracts for the sense latch (a 3.54 aF capacitor from VSS on the gate of one or the other of XM5's fingers; 1 of 12 extractions at 8dd2997 gave the other): the decision arcs' limit searches and tables (cell_fall, fall_transition, fall_power) from both circuits in canonical form, tt and ss, zero bias | 0 printed values differ | Omwell mission, "Honest gates" (repeatable); issue 31, Must deliver 1 | 19 of 588 printed values differ | exactly | `pytest tests/cells/test_canonical_netlist.py -k other_sense` at bbf1b9e with the test of the commit after it | tests/cells/test_canonical_netlist.py::test_the_other_sense_latch_circuit_prints_the_same |
 | check-block-beside-kit | the block's area, fastest clock and power beside the kit's cells on the same RTL | in the suite, passing | Omwell mission, "Omwell" (area, delay and power beside the kit's cells in a real block); issue 22 | not in the suite | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_named_check_is_in_the_suite[block-beside-kit] |
 | planted-faults-in-product | planted faults are patches a test applies to a copy, not functions of the product | no damage function in omwell/ | Omwell mission, "Honest gates"; issue 32 | 6 damage functions in omwell/checks.py | exactly | `pytest tests/unit/test_mission.py` at 141d153 | tests/unit/test_mission.py::test_planted_faults_live_outside_the_product |
