@@ -51,10 +51,127 @@ run's netlist by the changes kpex was seen to make; three more extractions of th
 latch here (other run folders and environment sizes) gave kpex's first form again.
 
 What the canonical form cannot remove is a different circuit: the capacitor on the other
-finger. Measured at da24d7f (`tests/cells/test_senselatch_forms.py`, since removed: the
-product's limit searches and tables of the decision arcs, tt and ss, zero bias), that
-capacitor moved 2 to 5 simulated delays by 1 fs and no printed value; the one printed
-value that moved then followed the order, which the canonical form now fixes.
+finger. `tests/cells/test_canonical_netlist.py::test_the_other_sense_latch_circuit_prints_the_same`
+builds the other circuit from this run's kpex netlist (the capacitor moved to the other
+gate), puts both in canonical form and runs the product's limit searches and decision
+tables (CLK -> Q, QN falling: cell_fall, fall_transition, fall_power) at tt and ss, zero
+bias (about 5 CPU minutes): **19 of 588 printed values differ** (bbf1b9e, the table sweeps
+under ngspice's error control; largest: ss, CLK -> Q fall_transition at the second slew, 0.05 ns, and the fourth load, 0.12 of
+max_capacitance: 0.21121 against 0.21096 ns), and 3 of 588 with the fixed step of before (the same
+comparison with `tables.TABLE_OPTIONS` emptied and the longest step the fixed one, one
+run here; among them tt CLK -> Q cell_fall at 0.7 ns and 0.2443 pF, 1.18362 against
+1.18361, the value the earlier account laid on the order). Either way a clean clone whose
+kpex returns the other circuit fails the byte-for-byte regeneration: row
+`regen-senselatch-circuit` of docs/unmet.md. (At da24d7f the comparison of cell_fall alone,
+in one element order, moved 2 to 5 delays by 1 fs and no printed value.)
+
+## The table sweeps' step (issue 31)
+
+Until issue 31 every table point ran at a fixed step, an eighth of the shortest output edge
+it could make (1 to 25 ps): ngspice's truncation error control did not act (its default
+charge tolerance, 1e-14 C, is above a few-fF node's charge), and a step that followed the
+edges followed the netlist's element order, which kpex did not repeat. With one canonical
+netlist per cell the second reason is gone. The table sweeps now run under ngspice's own
+control (`omwell/tables.py`):
+
+- `.option chgtol=1e-17 trtol=1 reltol=3e-4` in each table deck (`tables.TABLE_OPTIONS`);
+- each point's `tran` with its fixed step of before as its first step, and its longest
+  step an eighth of the input's slew, never under that step (`tables.TMAX_PER_SLEW`);
+- its bound on time points that of a run at the fixed step (`sim.control_tran(...,
+  bound=step)`): under the error control a run takes fewer points than that, and a run
+  that does not fails naming its deck.
+
+The limit searches (25 ps), the constraint searches and the pin capacitances keep their
+fixed steps.
+
+**The settings.** `python -m omwell.stepstudy DECK` runs a table deck again with other
+settings, each against a fixed step a quarter of the point's, and counts ngspice's Newton
+iterations and time points (the same on any machine). On three decks of bbf1b9e (tt, zero
+bias, all 49 points; CPU seconds of one run each, one core each, side by side), the
+largest difference over the points in delay, transition and the VDD charge of the
+energy window:
+
+| deck | setting | Newton iterations | time points | CPU s | delay | transition | VDD charge |
+|---|---|---:|---:|---:|---:|---:|---:|
+| omw_mux2_1 S -> X rising (A0 = 0, A1 = 1) | fixed, a quarter (reference) | 905 920 | 407 107 | 36.1 | | | |
+| | **the characterizer's** | 114 817 | 40 626 | 7.3 | 0.08 % | 0.78 % | 0.12 % |
+| | fixed (before issue 31) | 236 038 | 102 972 | 10.7 | 0.10 % | 0.39 % | 0.16 % |
+| | fixed x 1.5 | 162 533 | 69 195 | 9.4 | 0.27 % | 0.90 % | 0.41 % |
+| | error control at the default chgtol 1e-14 | 45 370 | 17 244 | 4.4 | 5.45 % | 184.18 % | 31.46 % |
+| | error control, chgtol 1e-17, trtol 1 (reltol 1e-3) | 82 140 | 29 951 | 6.0 | 0.23 % | 2.29 % | 0.25 % |
+| | the characterizer's, resistors shorted | 114 005 | 40 439 | 5.9 | 1.06 % | 1.16 % | 0.51 % |
+| omw_nand2_1 A -> Y falling (B = 1) | fixed, a quarter (reference) | 482 065 | 215 906 | 8.6 | | | |
+| | **the characterizer's** | 91 076 | 34 822 | 2.8 | 0.38 % | 1.37 % | 0.09 % |
+| | fixed (before issue 31) | 130 289 | 55 218 | 3.3 | 0.06 % | 0.31 % | 0.13 % |
+| | fixed x 1.5 | 89 499 | 37 340 | 2.4 | 0.27 % | 0.72 % | 0.30 % |
+| | error control at the default chgtol 1e-14 | 39 117 | 15 776 | 1.6 | 7.04 % | 22.59 % | 4.91 % |
+| | error control, chgtol 1e-17, trtol 1 (reltol 1e-3) | 59 111 | 23 380 | 1.3 | 0.88 % | 2.96 % | 0.51 % |
+| | the characterizer's, resistors shorted | 93 497 | 35 805 | 1.4 | 2.00 % | 1.35 % | 0.08 % |
+| omw_senselatch_1 CLK -> QN falling (the decision) | fixed, a quarter (reference) | 903 078 | 400 167 | 101.4 | | | |
+| | **the characterizer's** | 131 971 | 46 023 | 21.8 | 0.09 % | 1.01 % | 0.08 % |
+| | fixed (before issue 31) | 245 382 | 101 272 | 31.2 | 0.20 % | 0.28 % | 2.34 % |
+| | fixed x 1.5 | 167 037 | 68 042 | 22.0 | 0.48 % | 0.52 % | 3.30 % |
+| | error control at the default chgtol 1e-14 | 54 266 | 19 577 | 10.8 | 14.00 % | 161.19 % | 12.22 % |
+| | error control, chgtol 1e-17, trtol 1 (reltol 1e-3) | 94 438 | 33 547 | 16.9 | 0.17 % | 2.02 % | 0.14 % |
+| | the characterizer's, resistors shorted | 135 348 | 47 487 | 12.9 | 5.07 % | 8.35 % | 1.65 % |
+
+The error control at the default charge tolerance does not follow the output edges (a
+slow input's eighth is the step across them); a tighter charge tolerance alone leaves
+transitions 2 to 3 % off; `reltol` 3e-4 brings them within 1.4 %. The transitions are the
+largest difference: a crossing is read between time points, and the error control puts
+fewer of them on the edge. The internal energy (the charges times their voltages less the
+load's C x V^2, the difference of two close numbers at large loads) is no worse: against
+the reference, the largest difference over the mux2, nand2 and buf_8 decks' points is 0.3 %
+of the energy plus the load's C x V^2 (0.2 % at the fixed step), 1.8 % of the energy itself
+(3.2 % at the fixed step; a study script of this run, not kept).
+
+**Within the independent checks' tolerances.** `tests/independent` (251 tests: every
+combinational arc's points, the limits, the points between the table's, the driven
+bench; TOL_DELAY 1 %, TOL_TRANSITION 2 %, TOL_CAP 2 %, TOL_LIMIT 1 %, none changed) pass on
+the regenerated files (`OMWELL_LIB_DIR=<the files> pytest tests/independent`, at f323da1,
+the files of bbf1b9e). Against the files of the fixed step (the same commit's parent
+characterized side by side, below; `python -m omwell.libdiff`):
+
+| entry | values | largest difference | where |
+|---|---:|---:|---|
+| cell_rise | 6468 | 0.559 % | omwell_ss_zero omw_aoi21_1 Y B1 (!A1 & !A2) [43]: 0.18592 -> 0.18488 |
+| cell_fall | 6664 | 0.452 % | omwell_tt_zero omw_senselatch_1 Q CLK rising_edge [12]: 0.76048 -> 0.75704 |
+| rise_transition | 6468 | 1.334 % | omwell_ss_zero omw_buf_2 X A [44]: 0.10416 -> 0.10555 |
+| fall_transition | 6664 | 1.172 % | omwell_ss_zero omw_inv_2 Y A [23]: 0.09129 -> 0.09236 |
+| rise_power | 6468 | 11.242 % | omwell_tt_zero omw_clkbuf_1 X A [13]: 0.005328 -> 0.005927 pJ |
+| fall_power | 6664 | (a value near 0) | omwell_tt_fwd omw_inv_8 Y A [28]: 0.000002 -> 0.000177 pJ |
+| every other entry (pin capacitances, max_capacitance, leakages, constraints, pulse widths) | | 0 | not run under the error control |
+
+The entries that move most in relative terms are the smallest energies (5.3 fJ and
+0.002 fJ above); which step is nearer the truth for them was not measured (on the three
+decks studied against the reference, the error control's energies were no further off
+than the fixed step's). The committed files from the netlists kpex returned before
+(03e0d5b) and the canonical netlists at the fixed step differ in leakages only (largest
+0.228 -> 0.227 nW and 0.43 -> 0.431 nW: the last printed digit; the operating point
+follows the element order).
+
+**The cost, side by side.** The same table decks (every 7 x 7 deck of omw_buf_2,
+omw_nand2_1, omw_mux2_1, omw_dfrtp_1 and omw_senselatch_1 at tt, zero bias: 25 decks), the
+fixed-step deck and the error-control deck one after the other on one core: 479.6 -> 292.6
+CPU seconds, **0.61** (omw_senselatch_1 0.53, omw_dfrtp_1 0.65, omw_mux2_1 0.65, omw_buf_2
+0.75, omw_nand2_1 0.79). The whole characterization, `python -m omwell.liberty --profile`
+at f323da1's parent (fixed step; 2 jobs on cores 6-7) and at f323da1 (3 jobs on cores 0-2),
+started together, on the same canonical netlists: 4702 -> 3772 CPU seconds of the process
+(user + sys), 0.80; per kind, task seconds:
+
+| kind | fixed step | error control | after / before |
+|---|---:|---:|---:|
+| tables | 2695 | 1911 | 0.71 |
+| searches (probes) | 1284 | 1142 | 0.89 |
+| limits | 317 | 263 | 0.83 |
+| pin capacitances | 301 | 313 | 1.04 |
+| held states | 109 | 100 | 0.92 |
+| leakages | 30 | 30 | 1.00 |
+| all | 4736 | 3759 | 0.79 |
+
+Only the tables changed; the kinds that run the same decks came out 0.83 to 1.04 of
+before, the spread of two core sets on this machine: so the tables' own gain is the one
+measured on one core (0.61), and the whole characterization's about 0.8.
 
 ## Held states (issue 29)
 

@@ -600,16 +600,18 @@ pool of `nproc` workers, the costliest first: the driver's edge shapes and the h
 then the limit searches (which also measure each arc's shortest output edges and its own
 delay near no load), then everything else; ngspice uses KLU.
 
-Each table point's step is fixed — an eighth of the shortest output edge the point can make
-(the arc's own edge near no load at that slew, or the load's share of the limit's edge),
-between 1 and 25 ps, and at most half the input's slew — and its edge times follow its slew
-and load. Why fixed: ngspice's truncation error control does not act on these cells (its
-default charge tolerance is above a few-fF node's charge), so the step is the largest step,
-and a step that followed the edges (a smaller `chgtol`) followed the netlist's element
-order, which klayout-pex does not repeat, and moved the tables in the fifth digit between
-clones (d4cbe11). Against the same points at a third of the step: within 0.14 % in delay
-and 0.31 % in transition (omw_inv_1, omw_buf_1, omw_nand2_1; README at 28cb85d; run not
-recorded beyond that commit). The constraint searches step 20 ps where the slews allow
+Each table point runs under ngspice's own truncation error control (issue 31;
+`tables.TABLE_OPTIONS`: `chgtol` 1e-17 C, `trtol` 1, `reltol` 3e-4). Its first step, and the
+step its bound on time points is counted in, is the point's fixed step of before: an eighth
+of the shortest output edge the point can make (the arc's own edge near no load at that
+slew, or the load's share of the limit's edge), between 1 and 25 ps, and at most half the
+input's slew; its longest step is an eighth of the input's slew, never under that step.
+At ngspice's default charge tolerance (1e-14 C, above a few-fF node's charge) the control
+does not act, which is why the steps were fixed until then; a step that follows the edges
+follows the netlist's element order in its last digits, and every run now reads the
+canonical netlist. The study behind the settings, their accuracy and their cost: "The
+characterization's cost: design notes", section "The table sweeps' step". The limit
+searches keep a fixed 25 ps step; the constraint searches step 20 ps where the slews allow
 (10 ps at 20 ps slews; they read levels, not slopes: the flip-flop's setup and hold the same
 as at 2 ps; README at 6dd8a3a and 94ed221), the pin capacitances 10 ps.
 
@@ -656,15 +658,17 @@ for byte.
   `omw_dfrtp_1`, each pinned to one core, gave three different netlists (element order,
   source and drain swapped, net numbers), and clean clones extracted `omw_dlhq_1` and
   `omw_senselatch_1` apart (README at d4cbe11; run not recorded beyond that commit).
-- **The simulations must not depend on it.** With a fixed step the tables repeat to the
+- **The simulations must not depend on it.** With a fixed step the tables repeated to the
   printed digit; with a step that followed the edges (a smaller `chgtol`, tried for the
-  transitions) the latch's tables moved in the fifth digit between clones. What the
+  transitions) the latch's tables moved in the fifth digit between clones, whose kpex had
+  numbered the netlist otherwise. Since issue 31 every run reads the canonical netlist,
+  and the table sweeps follow the edges. What the
   simulations measure for the runs that follow is rounded before it is used — the driver's
   shape to 1e-4 of its slew, max_capacitance to 0.1 fF, each arc's pace to 0.1 ps — so the
   netlists' last-digit differences cannot move a table's axis or a point's step (README at
   28cb85d).
 - **Not met for the sense latch.** Its netlists from kpex come in more than one element
-  order, and the order moves a printed value. In 12 extractions (run with
+  order and in two circuits, and both moved a printed value. In 12 extractions (run with
   `omwell.extract.extract` into folders of their own, 2 at a time, at 8dd2997; the test
   that measured it is at da24d7f), 10 gave the netlist `lib/` is made from, one the same circuit
   renumbered, and one another circuit: one 3.54 aF capacitor from VSS to the gate of the
@@ -679,7 +683,11 @@ for byte.
   14 of one form (247f791; README at 696c457), named the capacitor as the cause; the runs
   above show it is the order. Since issue 31 every simulation reads the netlist in one
   canonical form (`omwell/canon.py`; "The characterization's cost: design notes", section
-  "One netlist per cell"), and a renumbering no longer reaches ngspice. The latch
+  "One netlist per cell"), and a renumbering no longer reaches ngspice. The other circuit
+  still does: from both circuits in canonical form, 19 of the 588 printed values of the
+  decision tables differ under the table sweeps' error control (3 of 588 at the fixed step
+  of before), so a clone whose kpex gives the other circuit fails the regeneration (row
+  `regen-senselatch-circuit` of docs/unmet.md). The latch
   (`omw_dlhq_1`), whose kpex forms differ as often (7 and 5 of 12), repeats to the digit.
 - **Clean clones.** Three clean clones of 95d9520 regenerated the four files byte for byte
   (the CI run above and two clones characterized on their own 2 cores; "The
