@@ -38,7 +38,7 @@ Other targets:
 | `make proof` | runs the proof benches and writes [docs/proof.md](docs/proof.md) |
 | `make block` | takes the demo design through OpenROAD and writes [docs/block.md](docs/block.md) |
 | `make benchmark CORES=2` | times every stage of the checks on 2 cores (`STAGES=build,unit` picks some) into `build/benchmark_2cores.md` |
-| `make extract` | extracts every cell with devices (klayout-pex) into `build/pex/` |
+| `make extract` | extracts every cell with devices (klayout-pex) into `build/pex/`, each netlist also in canonical form (`build/pex/<cell>/<cell>.spice`, what every simulation reads) |
 | `make unit` | runs only the unit tests (`tests/unit`) |
 | `make clean` | removes `build/` |
 
@@ -216,6 +216,7 @@ every corner (tt, ss) and every bias (zero, forward) unless the row says otherwi
 | Liberty between points, independent (`tests/independent/test_interp.py`) | simulation against the tables' bilinear interpolation within 5 % in delay and 4 % in transition (tt, zero bias) | same document as above |
 | Liberty with a real driver, independent (`tests/independent/test_driven.py`) | one arc per cell driven by a chain of `omw_inv` tuned to the slew within 0.5 %: within 5 % of the table (tt, zero bias) | same document as above |
 | Regeneration (`tests/cells/test_regenerate.py`) | `make lib` again equals `lib/` byte for byte; the datasheets again equal `docs/cells/` | project decision: the committed files are what `make lib` writes |
+| Canonical netlists (`tests/cells/test_canonical_netlist.py`) | every form klayout-pex was seen to return of a cell's netlist gives one text; a different circuit gives another; the canonical netlist gives kpex's delay and charge within 1e-6 | project decision: the regeneration must not follow the form kpex happens to return |
 | Proof, reduced (`tests/cells/test_proof.py`) | the extracted 11-stage ring of `omw_inv_1` is faster and leakier at forward than at zero bias; the toggle-rate bisection is consistent | project decision: the library's purpose, leakage for speed |
 | Views (`tests/cells/test_views.py`) | every LEF pin on a layout shape of its own net and layer; room for a Via1 on a Metal2 track at every Metal1 pin; no cell equals a kit cell in Activ, GatPoly and Metal1; LEF, Verilog and `docs/area.md` regenerate equal | project decision: a block router can reach every pin; the rest: source not written down |
 | The unmet list (`tests/unit/test_unmet.py`, `.ci/run`) | each row's check ran, failed and measured the listed value (exactly, or within the row's spread); a met row, a moved value, a check that did not run or a failure no row lists fails the run | Omwell mission, "Honest gates" (one list of unmet figures, printed by CI at every run) |
