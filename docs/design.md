@@ -793,6 +793,8 @@ above:
 
 - The whole `.ci/run` within 60 minutes on 2 cores (3683 s at 95d9520): row `ci-time`.
 - The demo block's claimed 4 ns clock at ss, zero bias: row `block-setup-ss-zero`.
+- The sense latch's byte-for-byte regeneration whichever of its two circuits klayout-pex
+  extracts: row `regen-senselatch-circuit`.
 - Not built: the fast corner and reverse bias for standby (rows `liberty-*`), the wider
   gates and the flip-flop variants (rows `cell-*`).
 - Issue 29's aims for its change, measured once side by side against its parent commit
