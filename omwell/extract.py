@@ -21,10 +21,17 @@ ROOT = build.ROOT
 KPEX = Path(os.environ.get("KPEX", ROOT / ".venv-pex" / "bin" / "kpex"))
 # KLayout's deep-mode LVS inside kpex numbers unnamed nets in an order that follows memory
 # addresses, so two extractions of one layout differed in net names and element order (and
-# ngspice's results in the last digits): kpex runs steady (sim.STEADY), and the netlist
-# comes out the same every time.
+# ngspice's results in the last digits): kpex runs steady (sim.STEADY). Its LVS also ran on
+# 22 threads (kpex's own setting, not an option), and the order in which they finished
+# moved a coupling capacitor from one finger's gate to another's now and then (a clean
+# clone's omw_dfrtp_1 at 2bcf5ab: another circuit, another Liberty): kpex runs with its LVS
+# and its own work on one thread each (KPEX_ONE_THREAD, `--threads 1`).
 STEADY = sim.STEADY
 STEADY_ENV = {"PDK": "ihp-sg13g2", **sim.STEADY_ENV}
+KPEX_ONE_THREAD = ("import sys; from klayout_pex.klayout.lvs_runner import LVSRunner; "
+                   "assert 'thr' in LVSRunner.SCRIPT_PARAMETERS, 'kpex has no LVS thread count to set'; "
+                   "LVSRunner.SCRIPT_PARAMETERS['thr'] = '1'; "
+                   "from klayout_pex.__main__ import main; sys.exit(main())")
 # klayout.db is not documented as safe for several Python threads at once
 _KDB = threading.Lock()
 
@@ -54,9 +61,11 @@ def _extract(cell: str, out: Path, mode: str) -> Path:
 
 
 def _kpex(gds: Path, schematic: Path, cell: str, mode: str, run: Path) -> Path:
-    """kpex (2.5D, run steady) on one cell into run/kpex; returns its netlist as kpex wrote it."""
-    cmd = STEADY + [KPEX, "--pdk", "ihp-sg13g2", "--gds", gds, "--cell", cell, "--schematic", schematic,
-                    "--2.5D", "--mode", mode, "--out-dir", run / "kpex"]
+    """kpex (2.5D, run steady, one thread) on one cell into run/kpex; returns its netlist as
+    kpex wrote it."""
+    cmd = STEADY + [KPEX.parent / "python", "-c", KPEX_ONE_THREAD, "--threads", "1", "--pdk", "ihp-sg13g2",
+                    "--gds", gds, "--cell", cell, "--schematic", schematic, "--2.5D", "--mode", mode,
+                    "--out-dir", run / "kpex"]
     proc = tool.run(cmd, bounds.KPEX_HANG_S, env=dict(os.environ, **STEADY_ENV), log=run / "kpex.log")
     found = sorted(run.glob("kpex/*/*_k25d_pex_netlist.spice"))
     if proc.returncode != 0 or not found:

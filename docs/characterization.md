@@ -50,6 +50,15 @@ kpex's own files are not committed (extraction output), so the forms are made fr
 run's netlist by the changes kpex was seen to make; three more extractions of the sense
 latch here (other run folders and environment sizes) gave kpex's first form again.
 
+kpex's LVS ran on 22 threads, and which finished first decided now and then which
+finger's gate a coupling capacitor landed on: a clean clone at 2bcf5ab (`.ci/run`)
+extracted `omw_dfrtp_1` with two capacitors (1.49 and 2.86 aF) on the gate of the other
+finger of Q's NMOS, and its regenerated files differed from `lib/` in 12 entries (largest:
+a removal constraint 3.5 ps lower, half a resolution; the tables by at most 0.2 %). kpex now
+runs single-threaded (`omwell/extract.py`): three extractions of `omw_dfrtp_1` gave one
+netlist, byte for byte the one `lib/` is made from, and all 19 canonical netlists came out
+as before (1 min 17 s on 5 cores for all of them).
+
 What the canonical form cannot remove is a different circuit: the capacitor on the other
 finger. `tests/cells/test_canonical_netlist.py::test_the_other_sense_latch_circuit_prints_the_same`
 builds the other circuit from this run's kpex netlist (the capacitor moved to the other

@@ -658,6 +658,15 @@ for byte.
   `omw_dfrtp_1`, each pinned to one core, gave three different netlists (element order,
   source and drain swapped, net numbers), and clean clones extracted `omw_dlhq_1` and
   `omw_senselatch_1` apart (README at d4cbe11; run not recorded beyond that commit).
+  The cause found in issue 31: kpex runs its LVS on 22 threads (a setting of its own, not
+  an option), and which finishes first decides now and then which finger's gate a coupling
+  capacitor lands on. A clean clone at 2bcf5ab extracted `omw_dfrtp_1` as another circuit
+  (two capacitors, 1.49 and 2.86 aF, on the gate of the other finger of Q's NMOS) and its
+  regeneration differed from `lib/` in 12 entries (a removal constraint by 3.5 ps). kpex now
+  runs its LVS and its own work on one thread each (`omwell/extract.py`,
+  `KPEX_ONE_THREAD`): three such extractions of `omw_dfrtp_1` in folders and environments
+  of different sizes gave one netlist, byte for byte the 22-thread one `lib/` is made from,
+  and the 19 cells' canonical netlists came out the same as before.
 - **The simulations must not depend on it.** With a fixed step the tables repeated to the
   printed digit; with a step that followed the edges (a smaller `chgtol`, tried for the
   transitions) the latch's tables moved in the fifth digit between clones, whose kpex had
