@@ -28,7 +28,16 @@ _s = libcheck._s
 
 
 def parse(name: str):
+    """The file parsed afresh: for a caller that changes it (a damaged copy)."""
     return parse_liberty(LIBS[name].read_text())
+
+
+@functools.lru_cache(maxsize=16)
+def reading(text: str):
+    """A Liberty text parsed once, for reading only: every test reads the same few files
+    (and damaged copies of them), at 0.3 CPU-seconds a parse. A caller that changes the
+    file takes parse() or parse_liberty() of its own."""
+    return parse_liberty(text)
 
 
 def cells(lib) -> dict[str, object]:
@@ -162,30 +171,36 @@ def sense_spec(cell: str) -> dict | None:
 
 
 def sweep(name: str, cell: str, arcs: list[Arc], points: list[tuple[float, float]], tag: str,
-          step: float | None = None, text: str | None = None) -> dict:
+          text: str | None = None) -> dict:
     """The bench at every (slew, load) point (s, F) of every arc: {(arc, slew, load):
-    {label: measured}}, one transient; the windows sized from the Liberty `text` (the
-    file's own by default). Without `step`, the step follows the fastest output edge the
-    Liberty expects (bench.step_for), and a run whose fastest measured edge had fewer steps
-    than that asks for runs again at the step it needs."""
+    {label: measured}}, one transient per slew (`<tag>_<cell>_<file>`, then `_s<k>` where
+    there are several: a slow slew's edges do not run at a fast one's step); the windows
+    sized from the Liberty `text` (the file's own by default). The step follows the fastest
+    output edge the Liberty expects (bench.step_for), and a run whose fastest measured edge
+    had fewer steps than that asks for runs again at the step it needs."""
     corner, bias = CASES[name]
-    lib = parse_liberty(text) if text is not None else parse(name)
+    lib = reading(text if text is not None else LIBS[name].read_text())
     group = cells(lib)[cell]
-    pts = []
-    for slew, load in points:
-        est = [estimate(lib, group, a, slew, load) for a in arcs]
-        delay, trans = max(e[0] for e in est), max(e[1] for e in est)
-        pts.append((slew, load, bench.settle_window(delay, trans)))
-    auto = step is None
-    if auto:
-        step = bench.step_for(min(fastest(lib, group, a, s, l) for a in arcs for s, l in points))
-    while True:
-        found = bench.arc_sweep(cell, arcs, kind(cell, group), pts, corner, bias, RUNS / cell,
-                                f"{tag}_{cell}_{name}", step, sense_spec(cell))
-        quickest = min(m["transition"] for res in found.values() for m in res.values())
-        if not auto or step <= bench.step_for(quickest):
-            return found
-        step = bench.step_for(quickest)
+    slews = sorted({slew for slew, _ in points})
+    found: dict = {}
+    for k, slew in enumerate(slews):
+        pts = []
+        for s, load in points:
+            if s == slew:
+                est = [estimate(lib, group, a, slew, load) for a in arcs]
+                delay, trans = max(e[0] for e in est), max(e[1] for e in est)
+                pts.append((slew, load, bench.settle_window(delay, trans)))
+        step = bench.step_for(min(fastest(lib, group, a, slew, load) for a in arcs for _, load, _ in pts))
+        run = f"{tag}_{cell}_{name}" + (f"_s{k}" if len(slews) > 1 else "")
+        while True:
+            part = bench.arc_sweep(cell, arcs, kind(cell, group), pts, corner, bias, RUNS / cell, run, step,
+                                   sense_spec(cell))
+            quickest = min(m["transition"] for res in part.values() for m in res.values())
+            if step <= bench.step_for(quickest):
+                break
+            step = bench.step_for(quickest)
+        found.update(part)
+    return found
 
 
 def worst_states(lib, group, arcs, points) -> list:

@@ -20,6 +20,7 @@ import functools
 import hashlib
 import json
 import os
+import re
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,26 +28,37 @@ from pathlib import Path
 from omwell import bounds, extract, sim
 
 POWER = ("VDD", "VSS", "VPW", "VNW")
-# Fixed steps (ngspice's error control does not act on these cells). The step follows the
-# fastest output edge a deck expects: a 20-80 % edge of STEPS_PER_EDGE steps at least,
-# between STEP and MAX_STEP (`step_for`). Measured against 0.25 ps (tt, zero bias; omw_inv_4,
-# omw_buf_8, omw_nand2_1 at 20 ps, 200 ps and 1 ns slews, the two smallest loads, output
-# edges from 12 ps): within 0.23 % in transition and less in delay; at 8 steps per edge
-# up to 0.93 %.
+# Fixed steps but in the pin capacitance decks (cap_tran): ngspice's truncation-error control
+# does not act on these cells at its default charge floor (chgtol 1e-14 C against nodes of a
+# few fF), and made to act (chgtol 1e-18 C, trtol 1) it takes the 20-80 % edges in too few
+# steps (transitions 1 to 2 % off; 0.6 % at reltol 3e-4, for as many points as a fixed
+# step). The step follows the fastest output edge a deck expects: a 20-80 % edge of
+# STEPS_PER_EDGE steps at least, between STEP and MAX_STEP (`step_for`; before, the limit
+# runs had 10 ps, the others at most 5 ps). Against 0.25 ps (steps.py: every bench of
+# omw_inv_4, omw_buf_8, omw_nand2_1 and omw_dfrtp_1, tt, zero bias): within 0.04 % in delay
+# and 0.24 % in transition (the fastest edges, at 1 ps), the limit runs' transitions within
+# 0.02 %; at 8 steps per edge up to 0.93 %; without MAX_STEP (1 ns edges at 60 ps) delays
+# moved by up to 1.1 % (the sense latch's; 0.3 % the flip-flop's, omw_mux2_1's: inner nodes).
 STEP = 1e-12
 STEPS_PER_EDGE = 16
-MAX_STEP = 5e-12
-# the limit runs: input and output edges near 1 ns; the worst output transition at
-# max_capacitance of omw_inv_1, omw_nand2_1 and omw_buf_1 at 10 ps is within 0.004 % of 1 ps
-LIMIT_STEP = 10e-12
+MAX_STEP = 20e-12
+# the accuracy study (steps.py) runs every bench at this fixed step instead (None: the
+# benches' own steps)
+FIXED_STEP: float | None = None
 
 
 def step_for(fastest: float) -> float:
     """The fixed step for a deck whose fastest output edge (20-80 %) is `fastest` s."""
+    if FIXED_STEP is not None:
+        return FIXED_STEP
     return min(MAX_STEP, max(STEP, round(fastest / STEPS_PER_EDGE / STEP) * STEP))
-T_EDGE = 3.0e-9  # the edge whose charge gives a pin capacitance (50 %)
+CAP_START = 0.05e-9  # the 50 % of a pin capacitance deck's first set-up edge
+T_EDGE = CAP_START + 2.7e-9  # the edge whose charge gives a pin capacitance (50 %)
+# the same edge in a deck where nothing moves before it (every input at its level from the
+# start: the operating point holds until the edge)
+T_EDGE_AT_REST = 0.3e-9
+CAP_BEFORE, CAP_AFTER = 0.25e-9, 1.3e-9  # the charge: from this before the edge to this after
 CAP_SLEW = 0.1e-9  # its 20-80 % slew, the characterizer's
-CAP_STEP = "10p"  # a charge, not a crossing time: within 0.3 % of a 1 ps step
 QUICK = 20e-12  # 20-80 % of the set-up edges (linear) before a measured edge
 QUICK_GAP = 0.25e-9  # between set-up edges
 SETUP_GAP = 1.0e-9  # data settled before a clock edge: beyond the flip-flop's setup at ss
@@ -54,7 +66,7 @@ SETUP_GAP = 1.0e-9  # data settled before a clock edge: beyond the flip-flop's s
 # its precharge delay (tt, 20 ps, 1.2 fF) is 134.8 ps after 0.6 ns high, 142.8 ps after
 # 1 ns and 144.0 ps from 2 ns on (the decided latch's inner nodes still move until then)
 SENSE_HIGH = 2.0e-9
-START = 0.1e-9  # the first edge begins here; the operating point is read before it
+START = 20e-12  # the first edge begins here; the operating point is read before it
 
 # --- the driver's edge ------------------------------------------------------------------------
 
@@ -196,7 +208,8 @@ class Copy:
     loads: dict = field(default_factory=dict)  # output -> F
     dc: dict = field(default_factory=dict)  # pin -> volts
     currents: dict = field(default_factory=dict)  # pin -> A into the pin
-    marks: list = field(default_factory=list)  # (label, pin, begin, next event, output, pin level)
+    # (label, pin, begin, next event, output, pin level, end of the window if it is the last)
+    marks: list = field(default_factory=list)
     driven: dict = field(default_factory=dict)  # pin -> drive of the inverter chain into it
     driven_slew: float = 0.0  # the slew a driven pin's chain is tuned to (its set-up edges too)
 
@@ -230,14 +243,18 @@ class Copy:
             self.waves[pin] += [(self.t, self.level[pin] * self.v), (self.t + ramp, level * self.v)]
             t50 = self.t + ramp / 2 + DRIVEN_LEAD + slew
             self.t = max(t50 + 3.2 * slew, t50 + settle)
+            past = t50 + 0.75 * slew  # beyond the pin's 80 % (20 %)
         else:
             shape = self.shape["rise" if level else "fall"]
             t50 = self.t - shape[0][0] * slew
             self.waves[pin] += [(t50 + u * slew, y * self.v) for u, y in shape]
             self.t = max(t50 + shape[-1][0] * slew, t50 + settle)
+            past = t50 + _crossing(shape, 0.8 if level else 0.2) * slew
         self.level[pin] = level
         if label is not None:
-            self.marks.append((label, pin, begin, self.t, out, level))
+            # the end of the window if nothing follows: the last edge's (see `transient`)
+            last = max(t50 + last_window(settle), past + TAIL_BASE)
+            self.marks.append((label, pin, begin, self.t, out, level, min(self.t, last)))
 
 
 def _source(name: str, node: str, points) -> str:
@@ -278,9 +295,23 @@ def _memo_run(call, deck: str, run_dir: Path, name: str):
 _MEMO: dict[str, object] = {}
 
 
-def _deck(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias, name: str):
+def _windows(c: Copy, trim: bool) -> list[float]:
+    """The end of each mark's window: the next event, but for a copy's last edge, with
+    `trim`, the shorter window of `last_window` (nothing follows it)."""
+    ends = [m[3] for m in c.marks]
+    if trim and c.marks and c.marks[-1][3] >= c.t:
+        ends[-1] = c.marks[-1][6]
+    return ends
+
+
+def _end(c: Copy, trim: bool) -> float:
+    return _windows(c, trim)[-1] if trim and c.marks and c.marks[-1][3] >= c.t else c.t
+
+
+def _deck(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias, name: str, trim: bool = False):
     """The circuit of a deck (every copy, its sources, loads and driving chains), its stop
-    time and the measurements of every mark (as `meas` lines without the dot)."""
+    time and the measurements of every mark (as `meas` lines without the dot); with `trim`,
+    each copy's last window the shorter one (`last_window`)."""
     path = netlist(cell)
     ports = _ports(path, cell)
     v = corner.vdd
@@ -289,10 +320,11 @@ def _deck(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias, nam
     lines += [f".include {netlist(f'omw_inv_{d}')}" for d in chains if f"omw_inv_{d}" != cell]
     lines += sim.header(corner, bias)
     meas = []
-    stop = max(c.t for c in copies) + 20e-12
+    stop = max(_end(c, trim) for c in copies) + 20e-12
     for k, c in enumerate(copies):
         for pin, wave in c.waves.items():
-            wave = wave + [(stop + 1e-9, wave[-1][1])]
+            # a B source's pwl goes on along its last segment: held from the last point on
+            wave = wave + [(max(stop, wave[-1][0]) + 1e-9, wave[-1][1])]
             if pin in c.driven:
                 # an odd chain: its input moves the other way
                 stages = chain_stages(c.driven[pin])
@@ -309,7 +341,7 @@ def _deck(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias, nam
         lines += [f"I{k}_{pin} 0 {pin}_{k} {amps:.6g}" for pin, amps in c.currents.items()]
         lines.append(_instance(k, ports, cell))
         lines += [f"Cl{k}_{out} {out}_{k} 0 {load:.6g}" for out, load in c.loads.items()]
-        for n, (label, pin, begin, after, out, _) in enumerate(c.marks):
+        for n, ((label, pin, begin, _, out, *_), after) in enumerate(zip(c.marks, _windows(c, trim))):
             tag, node, inp = f"k{k}m{n}", f"v({out}_{k})", f"v({pin}_{k})"
             td = f"td={begin * 1e9:.6f}n"
             meas += [f"meas tran {tag}o0 find {node} at={begin * 1e9:.6f}n",
@@ -321,23 +353,34 @@ def _deck(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias, nam
     return lines, stop, meas
 
 
+def _save(meas: list[str]) -> str:
+    """A `.save` of the vectors the measurements read, and no others (ngspice keeps every
+    node's otherwise: 3 % of a run's time, a third of its memory)."""
+    vectors = sorted(set(re.findall(r"\b[vi]\([^()]+\)", "\n".join(meas))))
+    return ".save " + " ".join(vectors)
+
+
+class Unsettled(RuntimeError):
+    """An output that did not cross or settle inside its window."""
+
+
 def _read(copies: list[Copy], found: dict, v: float, where: str) -> list[dict]:
     results = []
     for k, c in enumerate(copies):
         res = {}
-        for n, (label, pin, begin, after, out, _) in enumerate(c.marks):
+        for n, (label, pin, begin, after, out, *_) in enumerate(c.marks):
             tag = f"k{k}m{n}"
             missing = [key for key in ("o0", "oe", "i50", "i20", "i80", "o50", "o20", "o80") if f"{tag}{key}" not in found]
             if missing:
                 before = found.get(f"{tag}o0")
-                raise RuntimeError(f"{where}: copy {k} {label}: {pin} or {out} did not cross "
-                                   f"({', '.join(missing)} not found; {out} at "
-                                   f"{'?' if before is None else f'{before:.3f}'} V before the edge)")
+                raise Unsettled(f"{where}: copy {k} {label}: {pin} or {out} did not cross "
+                                f"({', '.join(missing)} not found; {out} at "
+                                f"{'?' if before is None else f'{before:.3f}'} V before the edge)")
             before, settled = found[f"{tag}o0"], found[f"{tag}oe"]
             edge = "rise" if before < v / 2 else "fall"
             if abs(settled - (v if edge == "rise" else 0.0)) > 0.02 * v:
-                raise RuntimeError(f"{where}: copy {k} {label}: {out} at {settled:.3f} V "
-                                   f"when the next event begins (window too short)")
+                raise Unsettled(f"{where}: copy {k} {label}: {out} at {settled:.3f} V "
+                                f"when the next event begins (window too short)")
             res[label] = {"edge": edge, "delay": found[f"{tag}o50"] - found[f"{tag}i50"],
                           "transition": abs(found[f"{tag}o80"] - found[f"{tag}o20"]),
                           "slew": abs(found[f"{tag}i80"] - found[f"{tag}i20"])}
@@ -350,11 +393,27 @@ def transient(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias,
     """All copies in one transient with a fixed step. For each copy, {label: {'edge': the
     output's edge ('rise'/'fall'), 'delay': input 50 % to output 50 % (s), 'transition':
     the output's 20-80 % (s), 'slew': the input's 20-80 % (s)}}. An output that has not
-    settled (within 2 % of its rail) before the copy's next event is an error."""
-    lines, stop, meas = _deck(cell, copies, corner, bias, name)
-    lines += [".option klu", f".tran {step * 1e12:g}p {stop * 1e9:.6f}n"] + [f".{m}" for m in meas] + [".end"]
+    settled (within 2 % of its rail) before the copy's next event is an error.
+
+    The run first stops where every copy's last window of `last_window` ends; an output
+    that has not crossed or settled by then runs the deck again to the full windows (as
+    `<name>_full`). At a fixed step the points up to the earlier stop are the same, and so
+    is every measurement but the settled level."""
+    try:
+        return _transient(cell, copies, corner, bias, run_dir, name, step, trim=True)
+    except Unsettled:
+        return _transient(cell, copies, corner, bias, run_dir, f"{name}_full", step, trim=False)
+
+
+def _transient(cell: str, copies: list[Copy], corner: sim.Corner, bias: sim.Bias, run_dir: Path,
+               name: str, step: float, trim: bool) -> list[dict]:
+    lines, stop, meas = _deck(cell, copies, corner, bias, name, trim)
+    lines += [_save(meas), ".option klu", f".tran {step * 1e12:g}p {stop * 1e9:.6f}n"]
+    lines += [f".{m}" for m in meas] + [".end"]
     deck = "\n".join(lines) + "\n"
-    found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
+    # trimmed, a crossing that has not come yet is for _read to find (and the full run)
+    optional = tuple(m.split()[2] for m in meas) if trim else ()
+    found = _memo_run(lambda: sim.run(deck, run_dir, name, optional), deck, run_dir, name)
     return _read(copies, found, corner.vdd, f"{run_dir / name}.sp")
 
 
@@ -365,6 +424,9 @@ DRIVEN_LEAD = 0.15e-9  # the chain's first stages, before its last stage's edge
 # (tt and ss) the slew came within 0.01 % of its target after the third
 DRIVEN_ITERATIONS = bounds.DRIVEN_SECANT_STEPS
 DRIVEN_TOL = 0.005  # the pin's slew must come within this of the target
+# the last tuning transient is the measured one where every slew came this close (the third
+# came within 0.01 % on omw_inv_1, omw_nand2_1, omw_aoi21_1 and omw_dfrtp_1)
+DRIVEN_CLOSE = DRIVEN_TOL / 5
 
 
 def chain_stages(drive: int) -> tuple[int, int, int]:
@@ -385,10 +447,24 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
     guess of the last stage's extra load, F). In one ngspice run: DRIVEN_ITERATIONS
     transients, each followed by a secant step (the first a proportional one) per copy on
     that load, towards the pin's 20-80 % slew of the copy's first edge in that direction;
-    then the measured transient. Returns the measurements (as `transient`) and, per copy,
-    (the extra load, F; the pin's slew reached, s); a slew off its target by more than
-    DRIVEN_TOL is the caller's to judge."""
-    lines, stop, meas = _deck(cell, copies, corner, bias, name)
+    then the measured transient. The last tuning transient runs as long as the measured
+    one: where every copy's slew came within DRIVEN_CLOSE of its target there (or its
+    chain is at its fastest, no extra load and still slower), it is the measured one.
+    Returns the measurements (as `transient`) and, per copy, (the extra load, F; the
+    pin's slew reached, s); a slew off its target by more than DRIVEN_TOL is the caller's
+    to judge. Windows as `transient`'s: the last edge's the shorter, and the deck runs
+    again (`<name>_full`) to the full ones where an output has not settled by then."""
+    try:
+        return _driven_transient(cell, copies, targets, corner, bias, run_dir, name, step, trim=True)
+    except Unsettled:
+        return _driven_transient(cell, copies, targets, corner, bias, run_dir, f"{name}_full", step,
+                                 trim=False)
+
+
+def _driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int, float, float]],
+                      corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str, step: float,
+                      trim: bool) -> tuple[list[dict], list[tuple[float, float]]]:
+    lines, stop, meas = _deck(cell, copies, corner, bias, name, trim)
     v = corner.vdd
     ctl = [".option klu", ".control"]
     saved = sorted({f"v({p}_{k})" for k, c in enumerate(copies) for _, p, *_ in c.marks}
@@ -400,18 +476,36 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
         ctl += [f"let c{k} = {guess:.6g}", f"let cp{k} = 0", f"let sp{k} = 0", f"let sn{k} = 0",
                 f"let cn{k} = 0"]
         tune.append((k, pin, begin, way, target))
-    ctl += [f"save {' '.join(saved)}", "let it = 0", f"while it < {DRIVEN_ITERATIONS}"]
+    last = DRIVEN_ITERATIONS - 1
+    ctl += [f"save {' '.join(saved)}", "let it = 0", "let tuned = 0", f"while it < {DRIVEN_ITERATIONS}"]
     for k, pin, begin, way, target in tune:
         ctl.append(f"  alter Cx{k}_{pin} = c{k}")
-    # the tuning transients end once every tuned edge has ended (the measured one runs on)
+    # the tuning transients end once every tuned edge has ended; the last runs as long as
+    # the measured one (and is the measured one where the slews came close)
     tuned_end = min(stop, max(begin + CHAIN_RAMP / 0.6 + DRIVEN_LEAD + 4.5 * target + 0.1e-9
                               for _, _, begin, _, target in tune))
-    ctl += ["  " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{tuned_end * 1e9:.6f}n")]
+    ctl += [f"  if it < {last}"]
+    ctl += ["    " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{tuned_end * 1e9:.6f}n")]
+    ctl += ["  else"]
+    ctl += ["    " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{stop * 1e9:.6f}n")]
+    ctl += ["  end", "  let close = 1"]
     for k, pin, begin, way, target in tune:
         node, td = f"v({pin}_{k})", f"td={begin * 1e9:.6f}n"
         ctl += [f"  meas tran a{k} when {node}={0.2 * v:.6g} {td} {way}=1",
                 f"  meas tran b{k} when {node}={0.8 * v:.6g} {td} {way}=1",
                 f"  let sn{k} = abs(b{k} - a{k})",
+                f"  let ok{k} = 0",
+                f"  if abs(sn{k} - {target:.6g}) < {DRIVEN_CLOSE * target:.6g}",
+                f"    let ok{k} = 1",
+                "  end",
+                f"  if c{k} = 0",
+                f"    if sn{k} > {target:.6g}",
+                f"      let ok{k} = 1",
+                "    end",
+                "  end",
+                f"  if ok{k} = 0",
+                "    let close = 0",
+                "  end",
                 "  if it = 0",
                 f"    let cn{k} = c{k} * {target:.6g} / sn{k}",
                 "  else",
@@ -422,12 +516,18 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
                 "  end",
                 f"  if cn{k} < 0",
                 f"    let cn{k} = 0",
-                "  end",
-                f"  let cp{k} = c{k}", f"  let sp{k} = sn{k}", f"  let c{k} = cn{k}"]
-    ctl += ["  destroy all", "  let it = it + 1", "end"]
+                "  end"]
+    ctl += [f"  if it = {last}", "    let tuned = close", "  end", "  if tuned = 0"]
     for k, pin, begin, way, target in tune:
-        ctl += [f"alter Cx{k}_{pin} = c{k}", f'echo "cx{k} = $&c{k}"']
-    ctl += sim.control_tran(f"{step * 1e12:g}p", f"{stop * 1e9:.6f}n") + meas + ["quit", ".endc", ".end"]
+        ctl += [f"    let cp{k} = c{k}", f"    let sp{k} = sn{k}", f"    let c{k} = cn{k}"]
+    ctl += ["    destroy all", "  end", "  let it = it + 1", "end", "if tuned = 0"]
+    for k, pin, begin, way, target in tune:
+        ctl += [f"  alter Cx{k}_{pin} = c{k}"]
+    ctl += ["  " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{stop * 1e9:.6f}n")]
+    ctl += ["end"]
+    for k, pin, begin, way, target in tune:
+        ctl += [f'echo "cx{k} = $&c{k}"']
+    ctl += meas + ["quit", ".endc", ".end"]
     deck = "\n".join(lines + ctl) + "\n"
     found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
     results = _read(copies, found, v, f"{run_dir / name}.sp")
@@ -438,11 +538,26 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
     return results, tuned
 
 
+SETTLE_BASE = 0.2e-9
+
+
 def settle_window(delay: float, transition: float) -> float:
     """How long after an input edge's 50 % point its output is given to settle: from the
     expected delay and transition (the Liberty's, only to size the window; an output that has not
     settled at its end is an error, not a measurement)."""
-    return 0.2e-9 + 1.5 * delay + 4.0 * transition
+    return SETTLE_BASE + 1.5 * delay + 4.0 * transition
+
+
+TAIL_BASE = 20e-12
+TAIL_SHARE = 0.8
+
+
+def last_window(settle: float) -> float:
+    """The window after a copy's last edge (nothing follows it): TAIL_BASE and TAIL_SHARE of
+    `settle` without its SETTLE_BASE (1.2 delays and 3.2 transitions), and past the input's
+    80 % (20 %) point. `transient` runs the deck again to the full windows where an output
+    has not crossed or settled by then."""
+    return TAIL_BASE + TAIL_SHARE * max(0.0, settle - SETTLE_BASE)
 
 
 # --- combinational arcs -----------------------------------------------------------------------
@@ -685,26 +800,46 @@ def cap_runs(cell: str, inputs: list[str], kind: dict, corner: sim.Corner, bias:
             for code in range(2 ** len(others)):
                 levels = {p: (code >> n) & 1 for n, p in enumerate(others)} | {pin: start}
                 for value in stored_values:
-                    k = len(cases)
-                    waves = _preamble(inputs, kind, levels, value, v)
-                    for p in inputs:
-                        wave = waves[p]
-                        if p == pin:
-                            last = float(wave[-1].split()[1])
-                            wave = wave + _ramp(T_EDGE, CAP_SLEW, last, v - last)
-                        lines.append(f"V{k}_{p} {p}_{k} 0 PWL({' '.join(wave)})")
-                    lines.append(_instance(k, ports, cell))
-                    if value is not None:
-                        meas.append(f".meas tran q{k} find v({kind['output']}_{k}) at={(T_EDGE - 0.3e-9) * 1e9:g}n")
-                    meas.append(f".meas tran c{k} integ i(V{k}_{pin}) from={(T_EDGE - 0.25e-9) * 1e9:g}n "
-                                f"to={(T_EDGE + 1.3e-9) * 1e9:g}n")
-                    cases.append((pin, "fall" if start else "rise", levels, value))
-    lines += [".option klu", f".tran {CAP_STEP} {(T_EDGE + 1.5e-9) * 1e9:g}n"] + meas + [".end"]
+                    cases.append((pin, "fall" if start else "rise", levels, value,
+                                  _preamble(inputs, kind, levels, value, v)))
+    # where no input moves before the edge, the edge comes early (the operating point is the
+    # state it would settle to)
+    moved = any(len(w) > 1 for *_, waves in cases for w in waves.values())
+    edge = T_EDGE if moved else T_EDGE_AT_REST
+    for k, (pin, _, _, value, waves) in enumerate(cases):
+        for p in inputs:
+            wave = waves[p]
+            if p == pin:
+                last = float(wave[-1].split()[1])
+                wave = wave + _ramp(edge, CAP_SLEW, last, v - last)
+            lines.append(f"V{k}_{p} {p}_{k} 0 PWL({' '.join(wave)})")
+        lines.append(_instance(k, ports, cell))
+        if value is not None:
+            meas.append(f".meas tran q{k} find v({kind['output']}_{k}) at={(edge - 0.3e-9) * 1e9:g}n")
+        meas.append(f".meas tran c{k} integ i(V{k}_{pin}) from={(edge - CAP_BEFORE) * 1e9:g}n "
+                    f"to={(edge + CAP_AFTER) * 1e9:g}n")
+    lines += [_save(meas), ".option klu", *cap_tran(edge + CAP_AFTER + 20e-12)] + meas + [".end"]
     deck = "\n".join(lines) + "\n"
     found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
     return [{"pin": pin, "edge": edge, "levels": levels, "written": value,
              "stored": (int(found[f"q{k}"] > v / 2) if value is not None else None), "cap": abs(found[f"c{k}"]) / v}
-            for k, (pin, edge, levels, value) in enumerate(cases)]
+            for k, (pin, edge, levels, value, _) in enumerate(cases)]
+
+
+# The pin capacitance decks: a charge, integrated, with ngspice's truncation-error control on
+# the charges (its default floor, chgtol = 1e-14 C, lets it pass over nodes of a few fF), at
+# most CAP_TMAX a step. Against 1 ps, the flip-flop's 48 cases (tt, zero bias): within 0.10 %
+# (steps.py: 0.065 %) for 0.85 of the points of 10 ps fixed steps, which were within 0.15 %
+# (25 ps: 1.5 %; chgtol 1e-16: 0.6 %; through a B source, without breakpoints: 1.9 % at 10 ps).
+CAP_TMAX = 40e-12
+CAP_CHGTOL = 1e-17
+
+
+def cap_tran(stop: float) -> list[str]:
+    """The .tran (and its option) of a pin capacitance deck that stops at `stop` s."""
+    if FIXED_STEP is not None:
+        return [f".tran {FIXED_STEP * 1e12:g}p {stop * 1e9:.6f}n"]
+    return [f".option chgtol={CAP_CHGTOL:g}", f".tran 10p {stop * 1e9:.6f}n 0 {CAP_TMAX * 1e12:g}p"]
 
 
 def _preamble(inputs: list[str], kind: dict, levels: dict, value: int | None, v: float) -> dict[str, list[str]]:
@@ -713,7 +848,7 @@ def _preamble(inputs: list[str], kind: dict, levels: dict, value: int | None, v:
     enable first, pins in `last` last)."""
     now = {p: 0 for p in inputs}
     waves = {p: ["0 0"] for p in inputs}
-    t = 0.3e-9
+    t = CAP_START
 
     def move(p, level):
         nonlocal t

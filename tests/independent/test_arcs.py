@@ -188,7 +188,7 @@ def _at(lib, table, slew: float, load: float) -> float:
 def _arc_sims(name: str, cell: str) -> tuple:
     """One transient per table point (each with a window to fit its slew and load)."""
     corner, bias = CASES[name]
-    lib = _lib(name)
+    lib = arcset.reading(LIBS[name].read_text())
     group = _cells(lib)[cell]
     cases = _cases(lib, group)
     found = [None] * len(cases)
@@ -212,7 +212,7 @@ def _arc_sims(name: str, cell: str) -> tuple:
 
 def arc_value_faults(text: str, name: str, cell: str, sims) -> list[str]:
     """The default and `when` tables at the simulated points against the simulations."""
-    lib = parse_liberty(text)
+    lib = arcset.reading(text)
     group = _cells(lib)[cell]
     funcs = dict(_combinational(group))
     faults = []
@@ -307,7 +307,7 @@ def _kind(cell) -> dict:
 @functools.lru_cache(maxsize=None)
 def _cap_sims(name: str, cell: str) -> tuple:
     corner, bias = CASES[name]
-    group = _cells(_lib(name))[cell]
+    group = _cells(arcset.reading(LIBS[name].read_text()))[cell]
     return tuple(bench.cap_runs(cell, _inputs(group), _kind(group), corner, bias, (RUNS / cell).resolve(),
                                 f"caps_{cell}_{name}"))
 
@@ -322,7 +322,7 @@ def _holds(group, sim: dict) -> int:
 
 
 def cap_faults(text: str, name: str, cell: str, sims) -> list[str]:
-    group = _cells(parse_liberty(text))[cell]
+    group = _cells(arcset.reading(text))[cell]
     faults = []
     for pin in _inputs(group):
         where = f"{name} {cell} {pin}"

@@ -39,7 +39,7 @@ DRIVES = bench.DRIVES
 
 
 def _cells(name: str) -> list[str]:
-    lib = arcset.parse(name)
+    lib = arcset.reading(LIBS[name].read_text())
     return sorted(c for c, g in arcset.cells(lib).items() if arcset.arcs_into(c, g))
 
 
@@ -111,7 +111,7 @@ def _driven(name: str, cell: str) -> tuple:
     """Rows of (arc, label, slew index, target slew, load, drive, extra load, slew reached,
     measured), one ngspice run per slew."""
     corner, bias = arcset.CASES[name]
-    lib = arcset.parse(name)
+    lib = arcset.reading(LIBS[name].read_text())
     group = arcset.cells(lib)[cell]
     arcs = _arcs(cell, group)
     i1, i2 = _axes(lib, group, arcs[0])
@@ -155,7 +155,7 @@ def _driven(name: str, cell: str) -> tuple:
 def _shaped(name: str, cell: str) -> dict:
     """The bench's shaped edges at the same points (for the figures only): {(arc, label,
     slew): measured}."""
-    lib = arcset.parse(name)
+    lib = arcset.reading(LIBS[name].read_text())
     group = arcset.cells(lib)[cell]
     arcs = sorted({r[0] for r in _driven(name, cell)}, key=str)
     points = sorted({(r[3], r[4]) for r in _driven(name, cell)})
@@ -183,8 +183,7 @@ def comparison(text: str, name: str, cell: str, rows) -> list[dict]:
     """Per slew, output edge and quantity, the worst over the side states (as the default
     table holds) against the table interpolated at the slew the pin reached: dicts of
     where, key, n (slew index), table, value, diff (table against value, relative), drive, cx."""
-    from liberty.parser import parse_liberty
-    lib = parse_liberty(text)
+    lib = arcset.reading(text)
     group = arcset.cells(lib)[cell]
     worst: dict[tuple, list] = {}
     for arc, label, n, target, load, drive, cx, reached, m in rows:

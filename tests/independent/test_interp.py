@@ -54,7 +54,7 @@ def _cells(name: str) -> list[str]:
     inverter stages on the same kind of axes. Run once against lib/ (tt, zero bias) they
     were within the tolerances: largest errors 1.2 % (omw_dfrtp_1 RESET_B -> Q), 2.0 %
     (omw_dlhq_1 D -> Q) and 1.6 % (omw_senselatch_1 CLK -> Q)."""
-    lib = arcset.parse(name)
+    lib = arcset.reading(LIBS[name].read_text())
     return sorted(c for c, g in arcset.cells(lib).items() if arcset.arcs_into(c, g)
                   and all(a.kind == "comb" for arcs in arcset.arcs_into(c, g).values() for a in arcs))
 
@@ -81,7 +81,7 @@ def _interp_sims(name: str, cell: str) -> tuple:
     """(arc, label, slew s, load F, measured) at every centre of every arc into every
     output (the worst side states, `arcset.worst_states`); one run per output and slew interval
     (its points share a window)."""
-    lib = arcset.parse(name)
+    lib = arcset.reading(LIBS[name].read_text())
     group = arcset.cells(lib)[cell]
     rows = []
     for out, arcs in arcset.arcs_into(cell, group).items():
@@ -100,7 +100,7 @@ def _interp_sims(name: str, cell: str) -> tuple:
 def errors(text: str, name: str, cell: str, rows) -> list[tuple]:
     """(where, quantity, table, simulated, relative error, table group, key) per simulated
     point, output edge and quantity: the worst over the side states and input edges."""
-    lib = parse_liberty(text)
+    lib = arcset.reading(text)
     group = arcset.cells(lib)[cell]
     worst: dict[tuple, tuple] = {}
     for arc, label, slew, load, m in rows:

@@ -43,7 +43,7 @@ TOL_LIMIT = 0.01
 
 
 def _with_arcs(name: str) -> list[str]:
-    lib = arcset.parse(name)
+    lib = arcset.reading(LIBS[name].read_text())
     return sorted(c for c, g in arcset.cells(lib).items() if arcset.arcs_into(c, g))
 
 
@@ -144,17 +144,16 @@ def test_axes_that_end_at_the_limits_pass():
 @functools.lru_cache(maxsize=None)
 def _limit_sims(name: str, cell: str, out: str, slew: float, load: float) -> tuple:
     """(arc, label, measured) of every arc into `out` at this slew and load, one transient."""
-    lib = arcset.parse(name)
+    lib = arcset.reading(LIBS[name].read_text())
     arcs = arcset.arcs_into(cell, arcset.cells(lib)[cell])[out]
-    found = arcset.sweep(name, cell, arcs, [(slew, load)], f"limit_{out}_{load * 1e15:.4g}fF",
-                         bench.LIMIT_STEP)
+    found = arcset.sweep(name, cell, arcs, [(slew, load)], f"limit_{out}_{load * 1e15:.4g}fF")
     return tuple((arc, label, m) for (arc, _, _), res in found.items() for label, m in res.items())
 
 
 def limit_sim_faults(text: str, name: str, cell: str, simulate) -> list[str]:
     """Each output's worst simulated transition (simulate(out, slew s, load F)) at the
     file's max_transition and max_capacitance against max_transition."""
-    lib = parse_liberty(text)
+    lib = arcset.reading(text)
     group = arcset.cells(lib)[cell]
     faults = []
     for out in arcset.arcs_into(cell, group):
