@@ -332,16 +332,33 @@ kit) 181, extracted function and DC 151, DRC and LVS 95, unit 63. The regenerati
 last to end: its own pool of 2 ngspice runs shared the two cores with the other worker's
 tests for most of its length, so it took 3737 s against 2986 s at 95d9520.
 
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at 2bcf5ab (issue 31:
+canonical netlists, the table sweeps under ngspice's error control): 809 passed and 65
+failed in **3495 s on 2 cores, within the mission's 60 minutes; issue 31's 45 minutes not
+met (row `ci-time-45`)**. Red, for one cause: this clone's kpex extracted `omw_dfrtp_1` as
+another circuit (two coupling capacitors on another finger's gate), and the regeneration
+differed from `lib/` in 12 entries; kpex runs single-threaded since (see "Repeatability").
+The apt packages, venvs, build and extraction took 583 s, the suite 2912 s; per stage (test
+seconds over both workers): the Liberty regeneration 2425, independent arcs 1238, between
+points 571, limits 157, canonical netlists 464 (the sense latch's other circuit 314 of it),
+block 273, proof 213, extracted function and DC 139, DRC and LVS 115, OpenSTA and spot
+checks 90. The independent checks' own benches have cost less since (issue 31: 1000 test
+seconds on 4 workers against 1936 on 3 for the three stages, `pytest tests/independent` on
+`lib/`, one after the other on this machine).
+
 ### The next release on 2 cores
 
-Projection from the 925d68d run above (README at 925d68d): with 9 Liberty files instead of
-4 (3 corners x 3 biases) and today's cells, the stages that grow with the files (the
-regeneration, the independent arcs and limits, the extracted function and DC, the sense
-latch: 4741 test seconds in that run) take 9/4 as long, about 10 700 test seconds, and the
-suite about 12 200 on 2 workers: some 110 minutes on 2 cores with the build. **Not
-reached: room for the next release on 2 cores** (the CI row of docs/unmet.md once the next
-release's rows are built) — the table sweeps, 60 % of the characterization
-now, need a step that follows the output edges (issue 31).
+Projection (issue 31) from the characterization's profile at f323da1 (`python -m omwell.liberty
+--profile`, "The characterization's cost: design notes", section "The table sweeps' step"):
+its 18 cells cost 940 CPU seconds per corner and bias. The next release's 17 cells priced
+as the built cell nearest each in inputs, stages and outputs (NAND3, NOR3, OAI21 as AOI21;
+AOI22 and OAI22 as 4/3 of it; XOR2 and XNOR2 as MUX2; AND2 and OR2 as NAND2 or NOR2 and
+half a BUF; NAND2 and NOR2 at drive 2 as drive 1; the clock buffers as the buffers;
+dfrbp 1.3, dfxtp 0.6 and dfstp 1.0 times dfrtp) add 1771 CPU seconds per case: 35 cells x
+9 cases (3 corners x 3 biases) are about 24 400 CPU seconds, some 200 minutes on 2 cores
+for the characterization alone, before the independent checks of 9 files. **Not reached:
+room for the next release on 2 cores** (the CI row of docs/unmet.md once the next
+release's rows are built).
 
 ## Cost of the characterization
 
@@ -800,7 +817,8 @@ corner that misses it is a row of docs/unmet.md.
 The list is docs/unmet.md: `.ci/run` prints it and measures each row again. Of the figures
 above:
 
-- The whole `.ci/run` within 60 minutes on 2 cores (3683 s at 95d9520): row `ci-time`.
+- The whole `.ci/run` within 45 minutes on 2 cores (issue 31's aim; 3495 s at 2bcf5ab, within the
+  mission's 60 minutes): row `ci-time-45`.
 - The demo block's claimed 4 ns clock at ss, zero bias: row `block-setup-ss-zero`.
 - The sense latch's byte-for-byte regeneration whichever of its two circuits klayout-pex
   extracts: row `regen-senselatch-circuit`.
