@@ -425,7 +425,7 @@ DRIVEN_LEAD = 0.15e-9  # the chain's first stages, before its last stage's edge
 DRIVEN_ITERATIONS = bounds.DRIVEN_SECANT_STEPS
 DRIVEN_TOL = 0.005  # the pin's slew must come within this of the target
 # the last tuning transient is the measured one where every slew came this close (the third
-# came within 0.01 % on omw_inv_1, omw_nand2_1, omw_aoi21_1 and omw_dfrtp_1)
+# came within 0.08 % in every deck of test_driven on lib/)
 DRIVEN_CLOSE = DRIVEN_TOL / 5
 
 
@@ -439,17 +439,19 @@ def chain_stages(drive: int) -> tuple[int, int, int]:
 DRIVES = (1, 2, 4, 8)
 
 
-def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int, float, float]],
+def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int, float, float, float]],
                      corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str,
                      step: float = STEP) -> tuple[list[dict], list[tuple[float, float]]]:
     """Copies whose measured pin is driven by a chain of inverters (Copy.driven). targets,
     per copy: (pin, its edge to tune: 1 rising / 0 falling, the slew it must have, a first
-    guess of the last stage's extra load, F). In one ngspice run: DRIVEN_ITERATIONS
-    transients, each followed by a secant step (the first a proportional one) per copy on
-    that load, towards the pin's 20-80 % slew of the copy's first edge in that direction;
-    then the measured transient. The last tuning transient runs as long as the measured
-    one: where every copy's slew came within DRIVEN_CLOSE of its target there (or its
-    chain is at its fastest, no extra load and still slower), it is the measured one.
+    guess of the last stage's extra load, F, the slew's slope against that load, s/F, from
+    the driver's table). In one ngspice run: DRIVEN_ITERATIONS transients, each followed by
+    a secant step per copy on that load (the first a step along the slope: a proportional
+    one left the 20 ps slews, where the chain's own edge is most of the slew, 10 % off after
+    the second transient), towards the pin's 20-80 % slew of the copy's first edge in that
+    direction; then the measured transient. The last tuning transient runs as long as the
+    measured one: where every copy's slew came within DRIVEN_CLOSE of its target there (or
+    its chain is at its fastest, no extra load and still slower), it is the measured one.
     Returns the measurements (as `transient`) and, per copy, (the extra load, F; the
     pin's slew reached, s); a slew off its target by more than DRIVEN_TOL is the caller's
     to judge. Windows as `transient`'s: the last edge's the shorter, and the deck runs
@@ -461,7 +463,7 @@ def driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int
                                  trim=False)
 
 
-def _driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int, float, float]],
+def _driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, int, float, float, float]],
                       corner: sim.Corner, bias: sim.Bias, run_dir: Path, name: str, step: float,
                       trim: bool) -> tuple[list[dict], list[tuple[float, float]]]:
     lines, stop, meas = _deck(cell, copies, corner, bias, name, trim)
@@ -470,26 +472,26 @@ def _driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, in
     saved = sorted({f"v({p}_{k})" for k, c in enumerate(copies) for _, p, *_ in c.marks}
                    | {f"v({m[4]}_{k})" for k, c in enumerate(copies) for m in c.marks})
     tune = []
-    for k, (pin, level, target, guess) in enumerate(targets):
+    for k, (pin, level, target, guess, slope) in enumerate(targets):
         begin = next(m[2] for m in copies[k].marks if m[1] == pin and m[5] == level)
         way = "rise" if level else "fall"
         ctl += [f"let c{k} = {guess:.6g}", f"let cp{k} = 0", f"let sp{k} = 0", f"let sn{k} = 0",
                 f"let cn{k} = 0"]
-        tune.append((k, pin, begin, way, target))
+        tune.append((k, pin, begin, way, target, slope))
     last = DRIVEN_ITERATIONS - 1
     ctl += [f"save {' '.join(saved)}", "let it = 0", "let tuned = 0", f"while it < {DRIVEN_ITERATIONS}"]
-    for k, pin, begin, way, target in tune:
+    for k, pin, begin, way, target, _ in tune:
         ctl.append(f"  alter Cx{k}_{pin} = c{k}")
     # the tuning transients end once every tuned edge has ended; the last runs as long as
     # the measured one (and is the measured one where the slews came close)
     tuned_end = min(stop, max(begin + CHAIN_RAMP / 0.6 + DRIVEN_LEAD + 4.5 * target + 0.1e-9
-                              for _, _, begin, _, target in tune))
+                              for _, _, begin, _, target, _ in tune))
     ctl += [f"  if it < {last}"]
     ctl += ["    " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{tuned_end * 1e9:.6f}n")]
     ctl += ["  else"]
     ctl += ["    " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{stop * 1e9:.6f}n")]
     ctl += ["  end", "  let close = 1"]
-    for k, pin, begin, way, target in tune:
+    for k, pin, begin, way, target, slope in tune:
         node, td = f"v({pin}_{k})", f"td={begin * 1e9:.6f}n"
         ctl += [f"  meas tran a{k} when {node}={0.2 * v:.6g} {td} {way}=1",
                 f"  meas tran b{k} when {node}={0.8 * v:.6g} {td} {way}=1",
@@ -507,7 +509,7 @@ def _driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, in
                 "    let close = 0",
                 "  end",
                 "  if it = 0",
-                f"    let cn{k} = c{k} * {target:.6g} / sn{k}",
+                f"    let cn{k} = c{k} + ({target:.6g} - sn{k}) / {slope:.6g}",
                 "  else",
                 f"    let cn{k} = c{k}",
                 f"    if abs(sn{k} - sp{k}) > 1e-16",
@@ -518,21 +520,21 @@ def _driven_transient(cell: str, copies: list[Copy], targets: list[tuple[str, in
                 f"    let cn{k} = 0",
                 "  end"]
     ctl += [f"  if it = {last}", "    let tuned = close", "  end", "  if tuned = 0"]
-    for k, pin, begin, way, target in tune:
+    for k, pin, begin, way, target, _ in tune:
         ctl += [f"    let cp{k} = c{k}", f"    let sp{k} = sn{k}", f"    let c{k} = cn{k}"]
     ctl += ["    destroy all", "  end", "  let it = it + 1", "end", "if tuned = 0"]
-    for k, pin, begin, way, target in tune:
+    for k, pin, begin, way, target, _ in tune:
         ctl += [f"  alter Cx{k}_{pin} = c{k}"]
     ctl += ["  " + x for x in sim.control_tran(f"{step * 1e12:g}p", f"{stop * 1e9:.6f}n")]
     ctl += ["end"]
-    for k, pin, begin, way, target in tune:
+    for k, pin, begin, way, target, _ in tune:
         ctl += [f'echo "cx{k} = $&c{k}"']
     ctl += meas + ["quit", ".endc", ".end"]
     deck = "\n".join(lines + ctl) + "\n"
     found = _memo_run(lambda: sim.run(deck, run_dir, name), deck, run_dir, name)
     results = _read(copies, found, v, f"{run_dir / name}.sp")
     tuned = []
-    for k, (pin, level, target, guess) in enumerate(targets):
+    for k, (pin, level, target, *_) in enumerate(targets):
         label = next(m[0] for m in copies[k].marks if m[1] == pin and m[5] == level)
         tuned.append((found[f"cx{k}"], results[k][label]["slew"]))
     return results, tuned
@@ -828,11 +830,12 @@ def cap_runs(cell: str, inputs: list[str], kind: dict, corner: sim.Corner, bias:
 
 # The pin capacitance decks: a charge, integrated, with ngspice's truncation-error control on
 # the charges (its default floor, chgtol = 1e-14 C, lets it pass over nodes of a few fF), at
-# most CAP_TMAX a step. Against 1 ps, the flip-flop's 48 cases (tt, zero bias): within 0.10 %
-# (steps.py: 0.065 %) for 0.85 of the points of 10 ps fixed steps, which were within 0.15 %
-# (25 ps: 1.5 %; chgtol 1e-16: 0.6 %; through a B source, without breakpoints: 1.9 % at 10 ps).
+# most CAP_TMAX a step. Against 1 ps, the flip-flop's 48 cases (tt, zero bias): within 0.09 %
+# for 0.85 of the time points (accepted and rejected) of 10 ps fixed steps, which were within
+# 0.15 % (chgtol 1e-17: 0.06 %, as many points; 3e-17: 0.26 %; 25 ps fixed steps: 1.5 %; the
+# edge through a B source, without breakpoints: 1.9 % at 10 ps).
 CAP_TMAX = 40e-12
-CAP_CHGTOL = 1e-17
+CAP_CHGTOL = 2e-17
 
 
 def cap_tran(stop: float) -> list[str]:

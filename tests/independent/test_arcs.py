@@ -187,27 +187,31 @@ def _at(lib, table, slew: float, load: float) -> float:
 @functools.lru_cache(maxsize=None)
 def _arc_sims(name: str, cell: str) -> tuple:
     """One transient per table point (each with a window to fit its slew and load)."""
+    lib = arcset.reading(LIBS[name].read_text())
+    points = sorted({(c[6], c[7]) for c in _cases(lib, _cells(lib)[cell])})
+    return tuple(row for point in points for row in point_sims(name, cell, point))
+
+
+@functools.lru_cache(maxsize=None)
+def point_sims(name: str, cell: str, point: tuple[int, int]) -> tuple:
+    """((case, {input edge: (output edge, delay, transition)}), ...) of every case at one
+    table point (slew index, load index), one transient. test_limits takes the last point's
+    where the tables end at the limits (the same cases: every arc, side state and edge)."""
     corner, bias = CASES[name]
     lib = arcset.reading(LIBS[name].read_text())
     group = _cells(lib)[cell]
-    cases = _cases(lib, group)
-    found = [None] * len(cases)
-    for point in sorted({(c[6], c[7]) for c in cases}):
-        ks = [k for k, c in enumerate(cases) if (c[6], c[7]) == point]
-        expect = [_expect(lib, group, cases[k]) for k in ks]
-        # the step follows the fastest edge the table expects; again finer if one came faster
-        step = bench.step_for(min(e[2] for e in expect))
-        while True:
-            res = bench.arc_runs(cell, [cases[k][:5] for k in ks], corner, bias, (RUNS / cell).resolve(),
-                                 f"arcs_{cell}_{name}_{point[0]}_{point[1]}",
-                                 expect=[e[:2] for e in expect], step=step)
-            quickest = min(r[e][2] for r in res for e in r)
-            if step <= bench.step_for(quickest):
-                break
-            step = bench.step_for(quickest)
-        for k, r in zip(ks, res):
-            found[k] = r
-    return tuple(zip(cases, found))
+    cases = [c for c in _cases(lib, group) if (c[6], c[7]) == point]
+    expect = [_expect(lib, group, c) for c in cases]
+    # the step follows the fastest edge the table expects; again finer if one came faster
+    step = bench.step_for(min(e[2] for e in expect))
+    while True:
+        res = bench.arc_runs(cell, [c[:5] for c in cases], corner, bias, (RUNS / cell).resolve(),
+                             f"arcs_{cell}_{name}_{point[0]}_{point[1]}",
+                             expect=[e[:2] for e in expect], step=step)
+        quickest = min(r[e][2] for r in res for e in r)
+        if step <= bench.step_for(quickest):
+            return tuple(zip(cases, res))
+        step = bench.step_for(quickest)
 
 
 def arc_value_faults(text: str, name: str, cell: str, sims) -> list[str]:

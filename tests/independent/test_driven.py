@@ -3,12 +3,12 @@ sensitizing side state of it (the default table holds the worst), at three input
 (the first, middle and last of the table's index_1) and the middle load of its index_2,
 with the input pin driven as a real driver drives it: a chain of three inverters ending in
 omw_inv_<drive> (bench.chain_stages; the first driven by a linear 50 ps ramp), the last
-stage's extra load tuned in ngspice (secant steps, a fixed count) until the 20-80 % slew at
-the pin is the table's slew within 0.5 %. The delay (the pin's 50 % to the output's 50 %)
-and the output transition must agree with the table, interpolated at the slew reached,
-within TOL_DRIVEN; at tt, zero bias (one file: the cost). Where the table's first slew is
-faster than the chain ending in omw_inv_8 can make with no extra load, the pin is driven at
-that fastest edge (and the table read there).
+stage's extra load tuned in ngspice (a step along the driver's table slope, then secant
+steps, a fixed count) until the 20-80 % slew at the pin is the table's slew within 0.5 %.
+The delay (the pin's 50 % to the output's 50 %) and the output transition must agree with
+the table, interpolated at the slew reached, within TOL_DRIVEN; at tt, zero bias (one file:
+the cost). Where the table's first slew is faster than the chain ending in omw_inv_8 can
+make with no extra load, the pin is driven at that fastest edge (and the table read there).
 
 The arc: a combinational cell's arc with the most sensitizing states (aoi21's B1, the mux's
 S; where the arc is split by `when`, the states whose tables are the largest at these
@@ -76,10 +76,11 @@ def _axes(lib, group, arc: Arc) -> tuple[list[float], list[float]]:
     raise ValueError(f"{arc}: no table")
 
 
-def _drive(lib, pin_cap: float, slew: float) -> tuple[int, float]:
-    """(drive, a first guess of the extra load, F): the weakest omw_inv whose table, at the
-    pin's capacitance and a 50 ps input, is at most 0.6 of the slew; the guess from its
-    table's slope over its last load interval."""
+def _drive(lib, pin_cap: float, slew: float) -> tuple[int, float, float]:
+    """(drive, a first guess of the extra load, F, the slew's slope against the load, s/F):
+    the weakest omw_inv whose table, at the pin's capacitance and a 50 ps input, is at most
+    0.6 of the slew; the guess and the slope from its table's slope over its last load
+    interval."""
     cells = arcset.cells(lib)
     choice = None
     for d in DRIVES:
@@ -96,7 +97,7 @@ def _drive(lib, pin_cap: float, slew: float) -> tuple[int, float]:
             hi = libcheck.interpolate(i1, i2, vals, x, i2[-1])
             lo = libcheck.interpolate(i1, i2, vals, x, i2[-2])
             slope = max(slope, (hi - lo) * 1e-9 / ((i2[-1] - i2[-2]) * 1e-12))
-        choice = (d, max(0.5e-15, (slew - est) / slope))
+        choice = (d, max(0.5e-15, (slew - est) / slope), slope)
         if est <= 0.6 * slew:
             return choice
     return choice
@@ -123,7 +124,7 @@ def _driven(name: str, cell: str) -> tuple:
     rows = []
     for n in _slews(i1):
         slew = i1[n] * 1e-9
-        drive, guess = _drive(lib, pin_cap, slew)
+        drive, guess, slope = _drive(lib, pin_cap, slew)
         est = [arcset.estimate(lib, group, a, slew, load) for a in arcs]
         settle = bench.settle_window(max(e[0] for e in est), max(e[1] for e in est))
         copies, targets, keys = [], [], []
@@ -133,7 +134,7 @@ def _driven(name: str, cell: str) -> tuple:
                 if arc.kind == "sense" and level == 0:
                     continue  # the sense latch's arc here is the decision (rising_edge)
                 copies.append(c)
-                targets.append((arc.pin, level, slew, guess))
+                targets.append((arc.pin, level, slew, guess, slope))
                 keys.append(arc)
         # the step follows the fastest edge expected at the pin and the output (the chain's
         # first stages are not measured); again finer if one came faster

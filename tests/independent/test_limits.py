@@ -29,8 +29,9 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 import arcset
-import bench
 import libcheck
+import test_arcs
+from bench import Arc
 
 LIBS = arcset.LIBS
 _s = libcheck._s
@@ -143,11 +144,38 @@ def test_axes_that_end_at_the_limits_pass():
 
 @functools.lru_cache(maxsize=None)
 def _limit_sims(name: str, cell: str, out: str, slew: float, load: float) -> tuple:
-    """(arc, label, measured) of every arc into `out` at this slew and load, one transient."""
+    """(arc, label, measured) of every arc into `out` at this slew and load, one transient;
+    where every arc into `out` is combinational and its tables end at this slew and load,
+    test_arcs's transient at their last point, which simulates the same cases (every arc,
+    side state and input edge)."""
     lib = arcset.reading(LIBS[name].read_text())
-    arcs = arcset.arcs_into(cell, arcset.cells(lib)[cell])[out]
+    group = arcset.cells(lib)[cell]
+    arcs = arcset.arcs_into(cell, group)[out]
+    last = _last_point(lib, group, arcs, slew, load)
+    if last is not None:
+        rows = test_arcs.point_sims(name, cell, last)
+        found = tuple((Arc(pin, o, "comb", state, "combinational"), label, {"edge": e, "delay": d, "transition": t})
+                      for (pin, o, _, _, _, state, _, _), res in rows if o == out
+                      for label, (e, d, t) in res.items())
+        want = {(a, label) for a in arcs for label in ("rise", "fall")}
+        if len(found) == len(want) and {(a, label) for a, label, _ in found} == want:
+            return found
     found = arcset.sweep(name, cell, arcs, [(slew, load)], f"limit_{out}_{load * 1e15:.4g}fF")
     return tuple((arc, label, m) for (arc, _, _), res in found.items() for label, m in res.items())
+
+
+def _last_point(lib, group, arcs, slew: float, load: float) -> tuple[int, int] | None:
+    """The (slew, load) index of the last point of test_arcs's tables (each arc's default
+    cell_rise) where every arc is combinational and that point is this slew and load."""
+    if not all(a.kind == "comb" for a in arcs):
+        return None
+    found = set()
+    for a in arcs:
+        i1, i2 = libcheck.axes(lib, libcheck.default_arc(group, a.out, a.pin).get_groups("cell_rise")[0])
+        if (i1[-1] * 1e-9, i2[-1] * 1e-12) != (slew, load):
+            return None
+        found.add((len(i1) - 1, len(i2) - 1))
+    return found.pop() if len(found) == 1 else None
 
 
 def limit_sim_faults(text: str, name: str, cell: str, simulate) -> list[str]:

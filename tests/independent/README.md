@@ -42,19 +42,61 @@ set is every corner and bias by name (`arcset.LIBS`), so a file missing from it 
   the flip-flop and latch come from the Liberty's `ff`/`latch` groups, the sense latch's from
   its definition.json. Driven bench: the pin driven by a chain of three omw_inv (two halving
   stages before omw_inv_<drive>), the last stage's
-  extra load tuned in the ngspice `.control` loop (a proportional step, then secant steps,
-  3 in all; the slew came within 0.01 % after the third) to the slew wanted.
+  extra load tuned in the ngspice `.control` loop to the slew wanted (a step along the
+  driver's table slope of slew against load, then secant steps, 3 in all; a proportional
+  first step left the 20 ps slews 10 % off after the second transient). The third
+  tuning transient runs as long as the measured one and is the measured one where every
+  slew came within 0.1 % of its target there (every deck on lib/: within 0.08 %), or the
+  chain is at its fastest (no extra load, and still slower).
 - `arcset.py`: which arcs lead into each output and the sweeps that run them.
+- `steps.py` (a study, not a test): every bench of a few cells run at its own steps and at
+  a fixed fine step, and the differences (below).
 
-Steps are fixed (ngspice's error control does not act on these cells) and follow the
-fastest output edge a deck expects (from the Liberty, only to choose the step): at least 16
-steps per 20-80 % edge, 1 to 5 ps; a run whose fastest measured edge was shorter runs again
-finer. Against 0.25 ps (omw_inv_4, omw_buf_8, omw_nand2_1; 20 ps to 1 ns slews; edges from
-12 ps): within 0.23 % in transition, less in delay (8 steps per edge: 0.93 %). The limit
-runs (1 ns edges) use 10 ps: within 0.004 % of 1 ps. An output that has not settled within
-2 % of its rail before its copy's next event fails the run. Runs go to
-`build/checks/independent/<cell>/`; under pytest-xdist a deck runs once per session and
-the workers share its result (`bench._memo_run`).
+**Steps.** Every run but the pin capacitances' steps at a fixed step: ngspice's
+truncation-error control does not act on these cells at its default charge floor (chgtol
+1e-14 C against nodes of a few fF), and made to act (chgtol 1e-18 C, trtol 1) it takes the
+20-80 % edges in too few steps: transitions 1 to 2 % off at a third of the points, 0.6 % at
+reltol 3e-4 for as many points as the fixed step (20 decks of omw_inv_4, omw_buf_8,
+omw_nand2_1 and omw_mux2_1 against 0.25 ps). The step follows the fastest output edge a
+deck expects (from the Liberty, only to choose the step): at least 16 steps per 20-80 %
+edge, 1 to 20 ps (before 898cca4: 1 to 5 ps, the limit runs 10 ps; without the 20 ps bound, 1 ns
+edges at 60 ps, delays moved by up to 1.1 %: the sense latch's and the flip-flop's inner
+nodes are faster than their outputs); a run whose fastest measured edge was shorter runs
+again finer; a sweep of several slews (test_driven's shaped edges) runs one deck per slew.
+The pin capacitance decks integrate a charge and let ngspice's truncation-error control act
+on the charges (chgtol 2e-17 C, at most 40 ps a step): on the flip-flop's 48 cases within
+0.09 % of 1 ps, for 0.85 of the time points of 10 ps fixed steps (within 0.15 %; chgtol
+1e-17: 0.06 % for as many points; 3e-17: 0.26 %; 25 ps fixed steps: 1.5 %). Only the vectors
+the measurements read are kept (`.save`: 3 % of a run's time).
+
+**Windows.** The first edge begins at 20 ps (was 0.1 ns; the operating point holds until
+then). An output that has not settled within 2 % of its rail before its copy's next event
+fails the run. After a copy's last edge nothing follows, and its window (0.2 ns, 1.5 delays
+and 4 transitions past the input's 50 %, from the Liberty) is first cut to 20 ps, 1.2
+delays and 3.2 transitions (and past the input's 80 % point): where an output has not
+crossed or settled by then, the deck runs again to the full windows (`<deck>_full`). At a
+fixed step the points before the earlier stop are the same, and so is every value read. A
+pin capacitance deck's preamble begins at 0.05 ns (was 0.3 ns) and its edge comes 2.7 ns
+after, as before; where no input moves before the edge (every input at its level from the
+start) the edge is at 0.3 ns; the run stops 20 ps after the charge is read (1.3 ns after
+the edge).
+
+**Accuracy** (`python tests/independent/steps.py`: every bench of omw_inv_4, omw_buf_8,
+omw_nand2_1 and omw_dfrtp_1 at tt, zero bias, against the same benches at a fixed 0.25 ps
+step, the pin capacitances at 1 ps; the largest difference of any value):
+
+| test | delay | transition | other |
+|---|---:|---:|---|
+| arcs (every side state, 3 table points) | 0.024 % | 0.22 % | |
+| pin capacitance | | | 0.092 % |
+| between points | 0.038 % | 0.23 % | |
+| limits | | 0.019 % | |
+| driven | 0.030 % | 0.17 % | slew reached 0.07 % |
+
+Against TOL_DELAY 1 %, TOL_TRANSITION 2 %, TOL_CAP 2 %, TOL_LIMIT 1 %, TOL_INTERP 5 % /
+4 % and TOL_DRIVEN 5 %: a ninth of each or less (the transitions' largest at the fastest edges, 12 ps at 1 ps
+steps, as before). Runs go to `build/checks/independent/<cell>/`; under pytest-xdist a deck
+runs once per session and the workers share its result (`bench._memo_run`).
 
 ## The tests and their tolerances
 
@@ -93,7 +135,10 @@ below is against the 7 x 7 files of issue 16 (the trial run that became `lib/`).
   must lie within **TOL_LIMIT 1 %** of max_transition on both sides (above: overstated;
   below: understated, and a router buffers what it need not). Measured: with the
   characterizer's edge, all 68 outputs of the four files within 0.065 %; damaged
-  (max_capacitance x 1.1 and x 0.9, simulated again) they move by 8 to 10 %.
+  (max_capacitance x 1.1 and x 0.9, simulated again) they move by 8 to 10 %. Where every
+  arc into the output is combinational and its tables end at the limits (all such outputs
+  of lib/), the transient is test_arcs's at the tables' last point, which simulates the
+  same cases (every arc, side state and input edge; `test_arcs.point_sims`).
 - `test_interp.py`: every default arc of every combinational cell (the flip-flop, latch and
   sense latch cost 376, 116 and 156 CPU-seconds more; run once they were within the
   tolerances, largest 1.2 %, 2.0 % and 1.6 %), the worst of its side states (every state,
