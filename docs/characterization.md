@@ -182,6 +182,32 @@ Only the tables changed; the kinds that run the same decks came out 0.83 to 1.04
 before, the spread of two core sets on this machine: so the tables' own gain is the one
 measured on one core (0.61), and the whole characterization's about 0.8.
 
+## The independent checks' cost (issue 31)
+
+`tests/independent` keeps its tolerances and its own benches; what changed is theirs to
+choose (its README: steps up to 20 ps at 16 per expected output edge, shorter windows run
+again in full where an output has not settled, the pin capacitances under ngspice's error
+control, the driven bench's last tuning run the measured one, the limits from the arcs'
+own transients where they coincide). CPU seconds per Liberty file, the whole of
+`pytest tests/independent` at 03e0d5b's benches and at 898cca4's, each pinned to one core
+of its own and started together (on the files of 03e0d5b; the tolerance and damaged-copy
+cases apart):
+
+| Liberty file | before | after (898cca4) | after / before |
+|---|---:|---:|---:|
+| omwell_tt_zero (with the driven bench and the points between) | 634 | 400 | 0.63 |
+| omwell_tt_fwd | 211 | 134 | 0.63 |
+| omwell_ss_zero | 207 | 142 | 0.69 |
+| omwell_ss_fwd | 218 | 130 | 0.60 |
+| the tolerance and damaged-copy cases | 18 | 10 | 0.56 |
+| all | 1287 | 816 | 0.63 |
+
+Per test file: arcs 706 -> 480, driven 290 -> 186, between points 121 -> 75, limits 170 ->
+75. The commit after (3cb29d7: the limits from the arcs' transients, the driven bench's
+first step along the driver's slope) was not timed side by side; on `lib/` at 6 workers
+the three stages took 522, 232 and 47 test seconds, 231.8 s in all, every one of the 251
+tests passing.
+
 ## Held states (issue 29)
 
 Before, every bisection step and table point of a storing cell simulated its whole preamble
@@ -441,6 +467,14 @@ passed) and two clones built, extracted and characterized on their own 2 cores w
 1880 and 1937 s), compared with `cmp`. The searches' values depend on every run's measure
 continuously, but a klayout-pex netlist form that moves a measure in its last digits moves
 a step by as little, and the value is a run's own tt, printed to 0.1 ps.
+
+Issue 31 (the table sweeps under ngspice's error control, the canonical netlists), each
+clone with an empty HOME on 2 cores of its own, `make lib JOBS=2` then `git status` on
+`lib/` and `docs/cells/`: at 5499073 byte for byte (build 467 s, `make lib` 2326 s in all,
+the characterization with its extractions 1756 s); at 2bcf5ab byte for byte (build 391 s,
+1918 s in all, characterization 1429 s); the `.ci/run` at 2bcf5ab **not**: its kpex gave
+`omw_dfrtp_1` another circuit (section "One netlist per cell"), and kpex has run on one
+thread since. The third clone of the fix is the closing `.ci/run` of issue 31.
 
 ## The step study (issue 17)
 

@@ -334,8 +334,7 @@ tests for most of its length, so it took 3737 s against 2986 s at 95d9520.
 
 Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone at 2bcf5ab (issue 31:
 canonical netlists, the table sweeps under ngspice's error control): 809 passed and 65
-failed in **3495 s on 2 cores, within the mission's 60 minutes; issue 31's 45 minutes not
-met (row `ci-time-45`)**. Red, for one cause: this clone's kpex extracted `omw_dfrtp_1` as
+failed in **3495 s on 2 cores, within the mission's 60 minutes, not issue 31's 45**. Red, for one cause: this clone's kpex extracted `omw_dfrtp_1` as
 another circuit (two coupling capacitors on another finger's gate), and the regeneration
 differed from `lib/` in 12 entries; kpex runs single-threaded since (see "Repeatability").
 The apt packages, venvs, build and extraction took 583 s, the suite 2912 s; per stage (test
@@ -345,6 +344,17 @@ block 273, proof 213, extracted function and DC 139, DRC and LVS 115, OpenSTA an
 checks 90. The independent checks' own benches have cost less since (issue 31: 1000 test
 seconds on 4 workers against 1936 on 3 for the three stages, `pytest tests/independent` on
 `lib/`, one after the other on this machine).
+
+Run: `HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a clean clone at 8b9ba19 (kpex on
+one thread, the independent checks' benches of 898cca4): 811 passed and 64 failed in
+**2540 s on 2 cores, within issue 31's 45 minutes**; every failure a listed miss and every
+row holding but the 45-minute row, met (and taken off the list). The apt packages, venvs,
+build and extraction took 457 s, the suite 2083 s; per stage (test seconds over both
+workers): the Liberty regeneration 1875 (byte for byte), independent arcs 659, between
+points 380, limits 121, canonical netlists 359, block 188, proof 145, extracted function
+and DC 98, DRC and LVS 81. The same regeneration took 2425 s in the run at 2bcf5ab: a CPU
+second on this machine is not a fixed amount of work from one hour to the next, so the
+margin under 45 minutes is not firm.
 
 ### The next release on 2 cores
 
@@ -817,8 +827,6 @@ corner that misses it is a row of docs/unmet.md.
 The list is docs/unmet.md: `.ci/run` prints it and measures each row again. Of the figures
 above:
 
-- The whole `.ci/run` within 45 minutes on 2 cores (issue 31's aim; 3495 s at 2bcf5ab, within the
-  mission's 60 minutes): row `ci-time-45`.
 - The demo block's claimed 4 ns clock at ss, zero bias: row `block-setup-ss-zero`.
 - The sense latch's byte-for-byte regeneration whichever of its two circuits klayout-pex
   extracts: row `regen-senselatch-circuit`.

@@ -14,7 +14,6 @@ it; `check` is the test (or `.ci/run` itself) that measures it again.
 
 | row | what | target | source | measured | agrees | run | check |
 |---|---|---|---|---|---|---|---|
-| ci-time-45 | the whole `.ci/run` on a clean clone with an empty HOME | at most 2700 s on 2 cores | issue 31, Must deliver 5 (the mission's own limit, 60 minutes on 2 cores, was met at 2bcf5ab: 3495 s) | 3495 s on 2 cores | within 25 % | `HOME=$(mktemp -d) bash .ci/run` on a clean clone at 2bcf5ab | .ci/run |
 | block-setup-ss-zero | the demo block's worst setup slack at ss, zero bias, at its claimed clock | at least 0.000 ns at 4 ns | the block's claimed clock, 4 ns (project decision; issue 30, Must deliver 7) | -0.089 ns | exactly | `python -m omwell.block` at bbf1b9e (the Liberty of issue 31) | tests/block/test_block.py::test_block_meets_its_clock_setup[ss-zero] |
 | toggle-tt-zero | omw_dfrtp_1's highest toggle rate beside sg13g2_dfrbp_1's, tt, zero bias (docs/proof.md) | at least 1.00 x | Omwell mission, "What Omwell is" (the flip-flop's toggle rate per bias beside sg13g2_dfrbp_1); aim from issue 35, Must deliver 1 | 0.63 | exactly | `make proof` at d5d1873; brackets simulated again by the check | tests/cells/test_proof.py::test_toggle_rate_beside_the_kit[tt-zero] |
 | toggle-tt-fwd | omw_dfrtp_1's highest toggle rate at forward bias beside sg13g2_dfrbp_1's at zero, tt | at least 1.15 x | Omwell mission, "What Omwell is"; aim from issue 35, Must deliver 1 | 0.69 | exactly | `make proof` at d5d1873; brackets simulated again by the check | tests/cells/test_proof.py::test_toggle_rate_beside_the_kit[tt-fwd] |
