@@ -693,7 +693,12 @@ for byte.
   runs its LVS and its own work on one thread each (`omwell/extract.py`,
   `KPEX_ONE_THREAD`): three such extractions of `omw_dfrtp_1` in folders and environments
   of different sizes gave one netlist, byte for byte the 22-thread one `lib/` is made from,
-  and the 19 cells' canonical netlists came out the same as before.
+  and the 19 cells' canonical netlists came out the same as before. That did not end it: the
+  closing `.ci/run` of issue 31 (clean clone at 14da6cb, kpex on one thread) extracted the
+  sense latch as its other circuit, and its regeneration differed from `lib/` in exactly
+  the values row `regen-senselatch-circuit` measures (ss CLK -> Q fall_transition 0.21121
+  -> 0.21096). What else kpex's choice follows is not found; until it is, a clean clone
+  fails the regeneration now and then (2 of the 4 `.ci/run`s of issue 31).
 - **The simulations must not depend on it.** With a fixed step the tables repeated to the
   printed digit; with a step that followed the edges (a smaller `chgtol`, tried for the
   transitions) the latch's tables moved in the fifth digit between clones, whose kpex had
