@@ -831,9 +831,9 @@ def cap_runs(cell: str, inputs: list[str], kind: dict, corner: sim.Corner, bias:
 # The pin capacitance decks: a charge, integrated, with ngspice's truncation-error control on
 # the charges (its default floor, chgtol = 1e-14 C, lets it pass over nodes of a few fF), at
 # most CAP_TMAX a step. Against 1 ps, the flip-flop's 48 cases (tt, zero bias): within 0.09 %
-# for 0.85 of the time points (accepted and rejected) of 10 ps fixed steps, which were within
-# 0.15 % (chgtol 1e-17: 0.06 %, as many points; 3e-17: 0.26 %; 25 ps fixed steps: 1.5 %; the
-# edge through a B source, without breakpoints: 1.9 % at 10 ps).
+# for 0.95 of the CPU of 10 ps fixed steps, which were within 0.15 % (chgtol 1e-17: 0.06 %, as
+# costly; 3e-17: 0.26 %; 25 ps fixed steps: 1.5 %; the edge through a B source, without
+# breakpoints: 1.9 % at 10 ps).
 CAP_TMAX = 40e-12
 CAP_CHGTOL = 2e-17
 

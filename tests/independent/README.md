@@ -59,15 +59,17 @@ truncation-error control does not act on these cells at its default charge floor
 reltol 3e-4 for as many points as the fixed step (20 decks of omw_inv_4, omw_buf_8,
 omw_nand2_1 and omw_mux2_1 against 0.25 ps). The step follows the fastest output edge a
 deck expects (from the Liberty, only to choose the step): at least 16 steps per 20-80 %
-edge, 1 to 20 ps (before 898cca4: 1 to 5 ps, the limit runs 10 ps; without the 20 ps bound, 1 ns
-edges at 60 ps, delays moved by up to 1.1 %: the sense latch's and the flip-flop's inner
-nodes are faster than their outputs); a run whose fastest measured edge was shorter runs
-again finer; a sweep of several slews (test_driven's shaped edges) runs one deck per slew.
+edge, 1 to 20 ps (before 898cca4: 1 to 5 ps, the limit runs 10 ps; without the 20 ps
+bound, 1 ns edges at 60 ps, delays moved by up to 1.1 %: the sense latch's and the
+flip-flop's inner nodes are faster than their outputs); a run whose fastest measured edge
+was shorter runs again finer; a sweep of several slews (test_driven's shaped edges) runs
+one deck per slew.
 The pin capacitance decks integrate a charge and let ngspice's truncation-error control act
 on the charges (chgtol 2e-17 C, at most 40 ps a step): on the flip-flop's 48 cases within
-0.09 % of 1 ps, for 0.85 of the time points of 10 ps fixed steps (within 0.15 %; chgtol
-1e-17: 0.06 % for as many points; 3e-17: 0.26 %; 25 ps fixed steps: 1.5 %). Only the vectors
-the measurements read are kept (`.save`: 3 % of a run's time).
+0.09 % of 1 ps, for 0.95 of the CPU of 10 ps fixed steps (57.0 against 60.0 s, four runs
+each alternated on two cores), which were within 0.15 % (chgtol 1e-17: 0.06 %, as costly;
+3e-17: 0.26 %; 25 ps fixed steps: 1.5 %). Only the vectors the measurements read are kept
+(`.save`: 3 % of a run's time).
 
 **Windows.** The first edge begins at 20 ps (was 0.1 ns; the operating point holds until
 then). An output that has not settled within 2 % of its rail before its copy's next event
@@ -75,7 +77,8 @@ fails the run. After a copy's last edge nothing follows, and its window (0.2 ns,
 and 4 transitions past the input's 50 %, from the Liberty) is first cut to 20 ps, 1.2
 delays and 3.2 transitions (and past the input's 80 % point): where an output has not
 crossed or settled by then, the deck runs again to the full windows (`<deck>_full`). At a
-fixed step the points before the earlier stop are the same, and so is every value read. A
+fixed step the points before the earlier stop are the same, and so is every value read
+but the settled level (checked on omw_inv_4, omw_nand2_1, omw_mux2_1: to the digit). A
 pin capacitance deck's preamble begins at 0.05 ns (was 0.3 ns) and its edge comes 2.7 ns
 after, as before; where no input moves before the edge (every input at its level from the
 start) the edge is at 0.3 ns; the run stops 20 ps after the charge is read (1.3 ns after
@@ -94,9 +97,18 @@ step, the pin capacitances at 1 ps; the largest difference of any value):
 | driven | 0.030 % | 0.17 % | slew reached 0.07 % |
 
 Against TOL_DELAY 1 %, TOL_TRANSITION 2 %, TOL_CAP 2 %, TOL_LIMIT 1 %, TOL_INTERP 5 % /
-4 % and TOL_DRIVEN 5 %: a ninth of each or less (the transitions' largest at the fastest edges, 12 ps at 1 ps
-steps, as before). Runs go to `build/checks/independent/<cell>/`; under pytest-xdist a deck
-runs once per session and the workers share its result (`bench._memo_run`).
+4 % and TOL_DRIVEN 5 %: a ninth of each or less (the transitions' largest at the fastest
+edges, 12 ps at 1 ps steps, as before). Runs go to `build/checks/independent/<cell>/`;
+under pytest-xdist a deck runs once per session and the workers share its result
+(`bench._memo_run`).
+
+**Cost** (CPU seconds of `pytest tests/independent`, one process on a core of its own,
+before at 03e0d5b and after at 3cb29d7 started together; again with the cores swapped:
+1195 and 667): test_arcs 657 and 416, test_driven 273 and 140, test_interp 103 and 69,
+test_limits 160 and 39 (its combinational outputs read test_arcs's last point), all 1193
+and 665; per Liberty file tt_zero 569 and 322 (every test file), tt_fwd 206 and 114,
+ss_zero 196 and 110, ss_fwd 206 and 109 (test_arcs and test_limits), the damaged and
+tolerance cases 18 and 10.
 
 ## The tests and their tolerances
 
