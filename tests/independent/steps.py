@@ -97,8 +97,8 @@ RUN = {"arcs": _arcs, "caps": _caps, "interp": _interp, "limits": _limits, "driv
 
 
 def _clear():
-    for f in (test_arcs._arc_sims, test_arcs._cap_sims, test_interp._interp_sims, test_limits._limit_sims,
-              test_driven._driven, test_driven._shaped):
+    for f in (test_arcs._arc_sims, test_arcs.point_sims, test_arcs._cap_sims, test_interp._interp_sims,
+              test_limits._limit_sims, test_driven._driven, test_driven._shaped):
         f.cache_clear()
 
 
